@@ -158,6 +158,369 @@ def parse(name, out, rc, logf):
     return figs
 
 
+
+F_OUT = 19.2e9            # output frequency
+F_REF = 300e6             # reference
+N_DIV = 32
+T_VCO = 1 / F_OUT
+TMAX = T_VCO / 50         # trap, 50 steps a VCO cycle (frequency runs)
+T_CMP = 1 / (2 * F_REF)   # a comparison every 1.667 ns
+START_ERR = 25e-12        # the loop bench's starting phase error (DR-8)
+LOOP_CYCLES = 40          # reference cycles of the closed loop
+
+
+def behav_cells(names):
+    """Cells text with the named blocks taken from behav/ (bring-up only, never under signoff)."""
+    out = [open(os.path.join(ROOT, "behav", "xdig.inc")).read()]
+    for n in CELLS:
+        src = "behav" if n in names else "cells"
+        p = os.path.join(ROOT, src, n + ".sp")
+        if not os.path.exists(p):
+            raise BenchError(f"{src}/{n}.sp is missing")
+        out.append(open(p).read())
+    return "\n".join(out) + "\n"
+
+
+def opts(tmax):
+    return (".options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16\n"
+            f".param tmax={tmax:.6g}\n")
+
+
+def bits(code, n=5):
+    return [(code >> i) & 1 for i in range(n)]
+
+
+VCO_LOADS = """
+* the VCO with all its loads: coil, output buffer into 100 fF per side, the first divider
+Xvco vctrl b0 b1 b2 b3 b4 0 vbt tp tn ct vdd vcc 0 vco
+Xcoil tp tn ct 0 coil
+Xobuf tp tn outp outn vbt vcc 0 obuf
+Cop outp 0 100f
+Con outn 0 100f
+Xdiv1 tp tn 0 d2p d2n vbt vcc 0 div1
+Xbias 0 vbt vbm vmid vdd vcc 0 bias
+"""
+
+
+def vco_deck(band, vctrl, cycles=40, settle_ns=3.0):
+    """One band at one vctrl: frequency over the last `cycles` VCO cycles, obuf swing, VCEs."""
+    b = bits(band)
+    t_stop = settle_ns * 1e-9 + cycles * T_VCO
+    t_meas = settle_ns * 1e-9
+    src = "\n".join(f"Vb{i} b{i} 0 {{{v}*vdd}}" for i, v in enumerate(b))
+    return f"""Thelva VCO with loads, band {band}, vctrl {vctrl}
+.include header.spice
+.include cells.spice
+{opts(TMAX)}
+Vdd vdd 0 {{vdd}}
+Vcc vcc 0 {{vcc}}
+Vctl vctrl 0 {vctrl}
+{src}
+{VCO_LOADS}
+.control
+set num_threads=1
+tran {TMAX:.4g} {t_stop:.6g} 0 {TMAX:.4g}
+let vd = v(tp) - v(tn)
+let vo = v(outp) - v(outn)
+meas tran t1 when vd=0 rise=1 from={t_meas:.6g}
+meas tran tn when vd=0 rise={cycles - 4} from={t_meas:.6g}
+let f_ghz = ({cycles - 5}) / (tn - t1) / 1e9
+meas tran omax max vo from={t_meas:.6g}
+meas tran omin min vo from={t_meas:.6g}
+let swing_mvpp = (omax - omin) * 1000
+meas tran tend when vd=0 rise={cycles - 4} from={t_meas:.6g}
+echo "f_ghz = $&f_ghz"
+echo "swing_mvpp = $&swing_mvpp"
+quit
+.endc
+.end
+"""
+
+
+def pool(jobs, fn):
+    """Runs fn over jobs, a few ngspice processes at a time, each single-threaded."""
+    from concurrent.futures import ThreadPoolExecutor
+    n = max(1, min(4, (os.cpu_count() or 2) // 2))
+    with ThreadPoolExecutor(n) as ex:
+        return list(ex.map(fn, jobs))
+
+
+def vco_freq(run, band, vctrl, tag=""):
+    f = run.ngspice(f"vco_b{band}_v{vctrl:.3f}{tag}".replace(".", "p"), vco_deck(band, vctrl))
+    need(f, ["f_ghz", "swing_mvpp"], f"vco band {band} vctrl {vctrl}")
+    return f
+
+
+def need(figs, names, what):
+    miss = [n for n in names if n not in figs]
+    if miss:
+        raise BenchError(f"{what}: no value for {', '.join(miss)}")
+
+
+def cmd_vco(run):
+    jobs = [(b, v) for b in range(32) for v in (0.2, 0.6, 1.0)]
+    res = pool(jobs, lambda j: vco_freq(run, *j))
+    f = {j: r["f_ghz"] for j, r in zip(jobs, res)}
+    for b in range(32):
+        log(f"band {b:2d}: {f[(b, 0.2)]:.4f} {f[(b, 0.6)]:.4f} {f[(b, 1.0)]:.4f} GHz; "
+            f"reach -{(f[(b, 0.6)] - f[(b, 0.2)]) * 1e3:.0f} +{(f[(b, 1.0)] - f[(b, 0.6)]) * 1e3:.0f} MHz")
+    lo = [min(f[(b, 0.2)], f[(b, 1.0)]) for b in range(32)]
+    hi = [max(f[(b, 0.2)], f[(b, 1.0)]) for b in range(32)]
+    ov = []
+    for b in range(31):
+        o = min(hi[b], hi[b + 1]) - max(lo[b], lo[b + 1])
+        ov.append(100 * o / min(hi[b] - lo[b], hi[b + 1] - lo[b + 1]))
+    reach = [min(f[(b, 0.6)] - f[(b, 0.2)], f[(b, 1.0)] - f[(b, 0.6)]) * 1e3 for b in range(32)]
+    swing = min(r["swing_mvpp"] for j, r in zip(jobs, res) if abs(r["f_ghz"] - 19.2) < 0.4) \
+        if any(abs(r["f_ghz"] - 19.2) < 0.4 for r in res) else min(r["swing_mvpp"] for r in res)
+    print(f"fmin_ghz = {min(lo):.4f}")
+    print(f"fmax_ghz = {max(hi):.4f}")
+    print(f"overlap_pct = {min(ov):.2f}")
+    print(f"swing_mvpp = {swing:.1f}")
+    print(f"reach_min_mhz = {min(reach):.1f}")
+    kv = [(f[(b, 1.0)] - f[(b, 0.2)]) / 0.8 * 1e3 for b in range(32)]
+    print(f"kvco_min_mhz_per_v = {min(kv):.1f}")
+    print(f"kvco_max_mhz_per_v = {max(kv):.1f}")
+
+
+
+def bench_run(args):
+    """The corner's run folder; --behav A,B (bring-up only) takes those blocks from behav/."""
+    corner, rundir, behav = None, None, []
+    it = iter(args)
+    for a in it:
+        if a == "--corner":
+            corner = next(it, None)
+        elif a == "--dir":
+            rundir = next(it, None)
+        elif a == "--behav":
+            v = next(it, "")
+            behav = CELLS[:] if v == "all" else [x for x in v.split(",") if x]
+        else:
+            raise BenchError(f"unknown argument '{a}'")
+    if behav and os.environ.get("SIGNOFF_HEADER"):
+        raise BenchError("--behav is for bring-up by hand, never under signoff")
+    run = Run(corner, rundir)
+    if behav:
+        bad = [b for b in behav if b not in CELLS]
+        if bad:
+            raise BenchError(f"unknown block(s) {', '.join(bad)}")
+        with open(os.path.join(run.dir, "cells.spice"), "w") as f:
+            f.write(behav_cells(behav))
+    shutil.copy(os.path.join(ROOT, "cells", "thelva.sp"), os.path.join(run.dir, "thelva.spice"))
+    return run
+
+
+def find_lock(run):
+    """Band (nearest at vmid, as band search with its neighbour check) and the locked vctrl."""
+    fm = {}
+
+    def f_at(b, v=0.6):
+        if (b, v) not in fm:
+            fm[(b, v)] = vco_freq(run, b, v)["f_ghz"]
+        return fm[(b, v)]
+    f_ghz = F_OUT / 1e9
+    b = 0
+    for bit in (16, 8, 4, 2, 1):
+        if f_at(b + bit) <= f_ghz:
+            b += bit
+    if b < 31 and abs(f_at(b + 1) - f_ghz) < abs(f_at(b) - f_ghz):
+        b += 1
+    # vctrl by secant from vmid; the VCO runs at the loop's own time step
+    v0, v1 = 0.6, 0.8
+    f0, f1 = f_at(b, v0), f_at(b, v1)
+    for _ in range(4):
+        if f1 == f0:
+            raise BenchError(f"band {b}: no tuning between vctrl {v0} and {v1}")
+        v2 = v1 + (f_ghz - f1) * (v1 - v0) / (f1 - f0)
+        if not 0.15 <= v2 <= 1.05:
+            raise BenchError(f"band {b}: 19.2 GHz needs vctrl {v2:.3f} V, outside 0.2..1.0 V")
+        v0, f0 = v1, f1
+        v1, f1 = round(v2, 5), f_at(b, round(v2, 5))
+        if abs(f1 / f_ghz - 1) < 20e-6:
+            break
+    log(f"lock point: band {b}, vctrl {v1:.4f} V, {f1:.6f} GHz at the loop's time step")
+    return b, v1, f1
+
+
+def loop_deck(name, band, gcode, vlock, phase_deg, t_rel, t_hold, t_stop, vdd, vcc, power_from=None):
+    bb = bits(band)
+    gb = bits(gcode)
+    lv = lambda on: "{vdd}" if on else "0"
+    rows = [f"Thelva whole loop on transistors: {name}",
+            ".include header.spice", ".include cells.spice", ".include thelva.spice", opts(TMAX),
+            "Vdd vdd 0 {vdd}", "Vcc vcc 0 {vcc}",
+            f"Vref ref_in 0 sin(0 0.4 {F_REF:.6g} 0 0 {phase_deg:.6f})",
+            *[f"Vb{i} b{i} 0 {lv(x)}" for i, x in enumerate(bb)],
+            *[f"Vg{i} g{i} 0 {lv(x)}" for i, x in enumerate(gb)],
+            # preset held while the VCO starts, released at t_rel; Gm held until t_hold
+            f"Vrst rst 0 pwl(0 {{vdd}} {t_rel:.6g} {{vdd}} {t_rel + 10e-12:.6g} 0)",
+            f"Vrel rel 0 pwl(0 0 {t_rel:.6g} 0 {t_rel + 10e-12:.6g} {{vdd}})",
+            f"Vhold hold 0 pwl(0 {{vdd}} {t_hold:.6g} {{vdd}} {t_hold + 10e-12:.6g} 0)",
+            "Vpdc pdc 0 0", "Vpdr pdr 0 0", "Vpre preset 0 0", "Vpol pol 0 0", "Vgate gate 0 0",
+            "Vcrst crst 0 {vdd}", "Vreq requal 0 0", "Vhr hold_ref 0 0",
+            "Xdut ref_in outp outn vctrl b0 b1 b2 b3 b4 g0 g1 g2 g3 g4 pdc pdr rst rel hold",
+            "+ preset pol gate crst requal hold_ref clk_log cclk q0 q1 q2 wclk cmpo ref_sign vdd vcc 0 thelva",
+            "* the converter's clock load",
+            "Cop outp 0 100f", "Con outn 0 100f",
+            f".ic v(vctrl)={vlock:.6g}",
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            f"tran {TMAX:.4g} {t_stop:.6g} 0 {TMAX:.4g}"]
+    if power_from is not None:
+        rows += [f"meas tran idd avg i(Vdd) from={power_from:.6g} to={t_stop:.6g}",
+                 f"meas tran icc avg i(Vcc) from={power_from:.6g} to={t_stop:.6g}",
+                 f"let power_mw = -(idd*{vdd} + icc*{vcc})*1000",
+                 'echo "power_mw = $&power_mw"']
+    rows += [f"wrdata {name}.dat v(xdut.d32) v(xdut.p1) v(xdut.p1b) v(xdut.vr) v(xdut.va) "
+             "v(xdut.vb) v(vctrl)",
+             "let tlast = time[length(time)-1]", 'echo "t_end = $&tlast"', "quit", ".endc", ".end", ""]
+    return "\n".join(rows)
+
+
+def read_dat(path):
+    import numpy as np
+    with open(path) as f:
+        head = f.readline().split()
+    d = np.loadtxt(path, skiprows=1)
+    return {h: d[:, i] for i, h in enumerate(head)}
+
+
+def crossings(t, v, level, rising):
+    """Interpolated times where v crosses level, rising or falling."""
+    import numpy as np
+    a, b = v[:-1] - level, v[1:] - level
+    idx = np.nonzero((a < 0) & (b >= 0))[0] if rising else np.nonzero((a > 0) & (b <= 0))[0]
+    return t[idx] - a[idx] * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
+
+
+def slope_at(t, v, tc):
+    import numpy as np
+    i = np.searchsorted(t, tc)
+    j0, j1 = max(i - 3, 0), min(i + 3, len(t) - 1)
+    return (v[j1] - v[j0]) / (t[j1] - t[j0])
+
+
+def run_loop_deck(run, name, stop, **kw):
+    figs = run.ngspice(name, loop_deck(name, vdd=run.vdd, vcc=run.vcc, **kw))
+    need(figs, ["t_end"], name)
+    if figs["t_end"] < kw["t_stop"] * (1 - 1e-6):
+        raise BenchError(f"{name}: the transient stopped at {figs['t_end']:.4g} s, "
+                         f"short of {kw['t_stop']:.4g} s")
+    d = read_dat(os.path.join(run.dir, name + ".dat"))
+    return figs, d
+
+
+def comparisons(d, vdd):
+    """Sampling instants (p1 and p1b falls, at vdd/2) and V_R's mid crossings."""
+    import numpy as np
+    t = d["time"]
+    mid = vdd / 2
+    s1 = crossings(t, d["v(xdut.p1)"], mid, False)
+    s2 = crossings(t, d["v(xdut.p1b)"], mid, False)
+    vr_r = crossings(t, d["v(xdut.vr)"], mid, True)
+    vr_f = crossings(t, d["v(xdut.vr)"], mid, False)
+    ev = sorted([(x, "r") for x in s1] + [(x, "f") for x in s2])
+    out = []
+    for ts, kind in ev:
+        ref = vr_r if kind == "r" else vr_f
+        j = np.argmin(np.abs(ref - ts))
+        out.append((ts, kind, ts - ref[j], ref[j]))
+    return out
+
+
+def cmd_loop(run, args):
+    import numpy as np
+    vdd = run.vdd
+    band, vlock, f_lock = find_lock(run)
+    gcode = LOOP_GM_CODE
+    t_rel = 4e-9
+    # pre-run 1: Gm held, reference at phase 0: where the first comparisons fall
+    _, d1 = run_loop_deck(run, "pre1", None, band=band, gcode=gcode, vlock=vlock, phase_deg=0.0,
+                          t_rel=t_rel, t_hold=1.0, t_stop=t_rel + 6 * T_CMP + 2e-9)
+    c1 = comparisons(d1, vdd)
+    if len(c1) < 4:
+        raise BenchError("pre1: fewer than 4 comparisons: the dividers or NOV did not run")
+    t_first = c1[0][0]
+    rise = crossings(d1["time"], d1["v(xdut.vr)"], vdd / 2, True)
+    t_r = rise[rise < t_first][-1] if np.any(rise < t_first) else rise[0] - 1 / F_REF
+    # the reference is delayed by delay so that a rising V_R edge sits at the first sampling instant
+    delay = (t_first - t_r) % (1 / F_REF)
+    _, d2 = run_loop_deck(run, "pre2", None, band=band, gcode=gcode, vlock=vlock,
+                          phase_deg=-360 * F_REF * delay, t_rel=t_rel, t_hold=1.0,
+                          t_stop=t_rel + 10 * T_CMP + 2e-9)
+    c2 = comparisons(d2, vdd)
+    t = d2["time"]
+    # detector's own zero: where va = vb; from the held samples after several slave refreshes
+    tau_r = np.mean([c[2] for c in c2[4:] if c[1] == "r"])
+    tau_f = np.mean([c[2] for c in c2[4:] if c[1] == "f"])
+    sr_r = abs(slope_at(t, d2["v(xdut.vr)"], [c[3] for c in c2 if c[1] == "r"][-1]))
+    sr_f = abs(slope_at(t, d2["v(xdut.vr)"], [c[3] for c in c2 if c[1] == "f"][-1]))
+    dv = d2["v(xdut.va)"][-1] - d2["v(xdut.vb)"][-1]
+    delta0 = (sr_r * tau_r + sr_f * tau_f - dv) / (sr_r + sr_f)
+    periods = np.diff([c[0] for c in c2])
+    start_ppm = (np.mean(periods) / T_CMP - 1) * 1e6
+    log(f"pre2: tau_r {tau_r*1e12:.2f} ps, tau_f {tau_f*1e12:.2f} ps, SR_R {sr_r/1e9:.2f}/"
+        f"{sr_f/1e9:.2f} V/ns, va-vb {dv*1e3:.2f} mV, detector zero {delta0*1e12:.2f} ps")
+    # main run: the divider's edge START_ERR late of the detector's zero at the first comparison
+    delay2 = (delay + (tau_r - delta0) - START_ERR) % (1 / F_REF)
+    t_hold = t_first - 0.5e-9
+    t_stop = t_first + LOOP_CYCLES / F_REF + 0.2e-9
+    power_from = t_stop - 16 * T_CMP
+    figs, d = run_loop_deck(run, "loop", None, band=band, gcode=gcode, vlock=vlock,
+                            phase_deg=-360 * F_REF * delay2, t_rel=t_rel, t_hold=t_hold,
+                            t_stop=t_stop, power_from=power_from)
+    need(figs, ["power_mw"], "loop")
+    c = comparisons(d, vdd)
+    c = [x for x in c if x[0] >= t_first - 0.1e-9]
+    if len(c) < 2 * LOOP_CYCLES - 1:
+        raise BenchError(f"loop: {len(c)} comparisons, fewer than {2 * LOOP_CYCLES - 1}")
+    err = np.array([x[2] - delta0 for x in c])
+    ts = np.array([x[0] for x in c])
+    n = len(c)
+    freq_ppm = abs((ts[n - 1] - ts[n - 17]) / 16 / T_CMP - 1) * 1e6
+    settle = np.max(np.abs(err[n - 8:])) / abs(err[0]) * 100
+    with open(os.path.join(run.dir, "loop_phase.txt"), "w") as f:
+        f.write("# comparison time_ns edge phase_error_ps (of the detector's zero)\n")
+        for k, x in enumerate(c):
+            f.write(f"{k} {x[0]*1e9:.6f} {x[1]} {(x[2]-delta0)*1e12:.4f}\n")
+    print(f"band = {band}")
+    print(f"gm_code = {gcode}")
+    print(f"vctrl_lock_v = {vlock:.5f}")
+    print(f"start_ppm = {start_ppm:.1f}")
+    print(f"start_err_ps = {err[0]*1e12:.3f}")
+    print(f"sr_r_v_per_ns = {sr_r/1e9:.3f}")
+    print(f"freq_ppm = {freq_ppm:.2f}")
+    print(f"settle_pct = {settle:.2f}")
+    print(f"power_mw = {figs['power_mw']:.3f}")
+    st = run.ngspice("standby", standby_deck(band, gcode, vlock))
+    need(st, ["standby_ua"], "standby")
+    print(f"standby_ua = {st['standby_ua']:.3f}")
+
+
+LOOP_GM_CODE = 8
+
+
+def standby_deck(band, gcode, vlock):
+    bb, gb = bits(band), bits(gcode)
+    lv = lambda on: "{vdd}" if on else "0"
+    return "\n".join([
+        "Thelva standby: operating point with every standby line set",
+        ".include header.spice", ".include cells.spice", ".include thelva.spice",
+        "Vdd vdd 0 {vdd}", "Vcc vcc 0 {vcc}", "Vref ref_in 0 0",
+        *[f"Vb{i} b{i} 0 {lv(x)}" for i, x in enumerate(bb)],
+        *[f"Vg{i} g{i} 0 {lv(x)}" for i, x in enumerate(gb)],
+        "Vrst rst 0 {vdd}", "Vrel rel 0 0", "Vhold hold 0 {vdd}", "Vpdc pdc 0 {vdd}",
+        "Vpdr pdr 0 {vdd}", "Vpre preset 0 0", "Vpol pol 0 0", "Vgate gate 0 0",
+        "Vcrst crst 0 {vdd}", "Vreq requal 0 0", "Vhr hold_ref 0 0",
+        "Xdut ref_in outp outn vctrl b0 b1 b2 b3 b4 g0 g1 g2 g3 g4 pdc pdr rst rel hold",
+        "+ preset pol gate crst requal hold_ref clk_log cclk q0 q1 q2 wclk cmpo ref_sign vdd vcc 0 thelva",
+        "Cop outp 0 100f", "Con outn 0 100f",
+        f".nodeset v(vctrl)={vlock:.6g}",
+        ".control", "set num_threads=1", "op",
+        "let standby_ua = (abs(i(Vdd)) + abs(i(Vcc)))*1e6",
+        'echo "standby_ua = $&standby_ua"', "quit", ".endc", ".end", ""])
+
+
 def cmd_deck(args):
     corner, rundir, deck = "typ", None, None
     it = iter(args)
@@ -184,6 +547,10 @@ def main(argv):
     try:
         if argv[1] == "deck":
             cmd_deck(argv[2:])
+        elif argv[1] == "vco":
+            cmd_vco(bench_run(argv[2:]))
+        elif argv[1] == "loop":
+            cmd_loop(bench_run(argv[2:]), argv[2:])
         else:
             raise BenchError(f"unknown bench '{argv[1]}'")
     except BenchError as e:

@@ -1,0 +1,81 @@
+vco_band: VCO frequency, swing and currents for one band code at one vctrl
+* The VCO with its coil, loaded by obuf (+100 fF per side) and a 10 fF per side stand-in for
+* div1's input; vbt from a unit reference (npn13G2 Nx=1 over 2 kohm rppd at 100 uA), buffered.
+* The tank is kicked by a 100 uA, 10 ps differential current pulse so every run starts alike.
+* Transient: trap, 1 ps max step (1/50 of a 19.2 GHz period), 3 ns; the frequency is counted
+* over rising zero crossings 24 to 48 of v(tp)-v(tn) (24 cycles).
+.include header.spice
+.include cells.spice
+
+.param band=16 vc=0.6
+.param b0v={vdd*(band-2*floor(band/2))}
+.param b1v={vdd*(floor(band/2)-2*floor(band/4))}
+.param b2v={vdd*(floor(band/4)-2*floor(band/8))}
+.param b3v={vdd*(floor(band/8)-2*floor(band/16))}
+.param b4v={vdd*floor(band/16)}
+
+* supplies, split to read each block's current
+Vccv vccv 0 {vcc}
+Vcco vcco 0 {vcc}
+Vddv vddv 0 {vdd}
+Vccr vccr 0 {vcc}
+* bias line: unit reference, buffered to a low impedance
+Iref vccr r 100u
+XQr r r er 0 npn13G2 Nx=1
+XRr er 0 0 rppd w=1u l=7.5u
+Ebt vbt 0 r 0 1
+
+Vctrl vctrl 0 {vc}
+Vpd pd 0 0
+Vb0 b0 0 {b0v}
+Vb1 b1 0 {b1v}
+Vb2 b2 0 {b2v}
+Vb3 b3 0 {b3v}
+Vb4 b4 0 {b4v}
+
+Xvco vctrl b0 b1 b2 b3 b4 pd vbt tp tn ct vddv vccv 0 vco
+Xcoil tp tn ct 0 coil
+Xobuf tp tn outp outn vbt vcco 0 obuf
+Clp outp 0 100f
+Cln outn 0 100f
+* stand-in for div1's input (cells/div1.sp not yet written)
+Cd1p tp 0 10f
+Cd1n tn 0 10f
+* start kick
+Ik tn tp pulse(0 100u 10p 2p 2p 10p 1)
+
+.options method=trap
+.save v(tp) v(tn) v(outp) v(outn) v(ct) i(vccv) i(vcco) i(vddv)
+.tran 1p 3n 0 1p
+
+.control
+set num_threads=1
+run
+let vd = v(tp)-v(tn)
+let vo = v(outp)-v(outn)
+meas tran t1 when vd=0 rise=24
+meas tran t2 when vd=0 rise=48
+let f_ghz = 24/(t2-t1)/1e9
+meas tran vdmax max vd from=t1 to=t2
+meas tran vdmin min vd from=t1 to=t2
+meas tran vomax max vo from=t1 to=t2
+meas tran vomin min vo from=t1 to=t2
+meas tran ivco avg i(vccv) from=t1 to=t2
+meas tran idd avg i(vddv) from=t1 to=t2
+meas tran iob avg i(vcco) from=t1 to=t2
+meas tran vcm avg v(tp) from=t1 to=t2
+let tend = time[length(time)-1]*1e9
+let tank_vppd = vdmax-vdmin
+let swing_mvpp = (vomax-vomin)*1000
+let vco_ma = -(ivco+idd)*1000
+let obuf_ma = -iob*1000
+echo "f_ghz = $&f_ghz"
+echo "tank_vppd_v = $&tank_vppd"
+echo "tank_cm_v = $&vcm"
+echo "swing_mvpp = $&swing_mvpp"
+echo "vco_ma = $&vco_ma"
+echo "obuf_ma = $&obuf_ma"
+echo "tend_ns = $&tend"
+quit
+.endc
+.end

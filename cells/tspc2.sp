@@ -1,0 +1,30 @@
+* tspc2: TSPC divide-by-2, the fifth divider stage (d16 1.2 GHz -> d32 600 MHz)
+* Positive-edge true-single-phase flop (Yuan-Svensson) with its inverted output fed back to D.
+*   s1: input stage, transparent while d16 is low (s1 = not qb)
+*   s2: precharged high while d16 is low, evaluates s2 = not s1 on the rising edge
+*   qb: output stage, qb = not s2 while d16 is high, held while d16 is low
+*   d32 = not qb, through a buffer that drives nov, tspc8 and the wire.
+* Preset (rst high): s2 is pulled low and its precharge path is cut, so qb = 1, d32 = 0 and
+* s1 = 0, all held statically whatever level d16 rests at. After rst falls the first rising
+* edge of d16 makes d32 rise (whether d16 was high or low at release).
+* 12 devices.
+.subckt tspc2 d16 rst d32 vdd vss
+* input stage: p-stack of D and clock, n pull-down of D
+XMP1 s1a qb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1   ; D pull-up, series with the clock p: 2x n width for the stack
+XMP2 s1 d16 s1a vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1   ; clock p of the input stage
+XMN1 s1 qb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1    ; D pull-down, single device
+* precharge/evaluate stage
+XMPR s2a rst vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1  ; preset cuts the precharge; wide so it barely slows it
+XMP3 s2 d16 s2a vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1   ; precharge of s2 while d16 is low
+XMN2 s2 s1 s2b vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1    ; evaluate: s1 high discharges s2 (2-stack)
+XMN3 s2b d16 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1  ; clock foot of the evaluate stack
+XMNR s2 rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1   ; preset: holds s2 low (no fight: precharge is cut)
+* output stage
+XMP4 qb s2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1    ; qb high when s2 low
+XMN4 qb d16 s3a vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1   ; clock n of the output stack
+XMN5 s3a s2 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1   ; s2 high pulls qb low
+* output buffer (d32 drives nov, tspc8 and about 30 um of wire)
+XMP6 d32 qb vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1   ; ~2x n width for equal edges into ~15 fF
+XMN6 d32 qb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1   ; buffer pull-down
+Cw_d32 d32 vss 8f                                           ; wire load: 2 fF + 0.2 fF/um x 30 um
+.ends tspc2

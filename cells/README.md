@@ -35,7 +35,7 @@ subcircuit: a capacitor named `Cw_<port>` of 2 fF plus 0.2 fF per um of planned 
 | gm | va vb c0 c1 c2 c3 c4 hold vctrl vbm vdd vss | current into vctrl is +Gm (va - vb); Gm rises with the code c4..c0; hold high: output high-Z |
 | lpf | vctrl preset vmid vdd vss | series R and C from vctrl to vss, C2 from vctrl to vss; preset high ties vctrl to vmid |
 | vco | vctrl b0 b1 b2 b3 b4 pd vbt tp tn ct vdd vcc vss | frequency rises with vctrl and with the band code b4..b0; the coil joins tp, tn, ct outside |
-| coil | tp tn ct | pi model, about 200 pH differential, Q 10 at 19.2 GHz |
+| coil | tp tn ct vss | pi model, about 200 pH differential, Q 10 at 19.2 GHz |
 | obuf | tp tn outp outn vbt vcc vss | CML buffer into 100 fF per side (the load is the bench's) |
 | div1 | tp tn rst d2p d2n vbt vcc vss | input buffer and first CML /2; rst high holds its preset |
 | polsw | d2p d2n pol d2sp d2sn vbt vdd vcc vss | crossing switch; pol retimed by a CML flop on d2 |
