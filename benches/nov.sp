@@ -30,7 +30,7 @@ meas tran p1b_max max v(p1b) from=3n to=8.3n
 meas tran p2a_max max v(p2a) from=3n to=8.3n
 meas tran p2b_max max v(p2b) from=3n to=8.3n
 meas tran stb_max max v(stb) from=3n to=8.3n
-let hold_ok = (p1_min > 0.9*vd) and (p1b_max < 0.1*vd) and (p2a_max < 0.1*vd) and (p2b_max < 0.1*vd) and (stb_max < 0.1*vd)
+let hold_ok = (p1_min gt 0.9*vd)*(p1b_max lt 0.1*vd)*(p2a_max lt 0.1*vd)*(p2b_max lt 0.1*vd)*(stb_max lt 0.1*vd)
 echo "preset_hold_ok = $&hold_ok"
 * first d32 rise after release -> first p1 fall (after release, p1 has not fallen before)
 meas tran t_d32_1 when v(d32)=$&vh rise=1 from=8.32n
@@ -103,7 +103,6 @@ echo "gap10_p1f_p2ar_ps = $&h1"
 echo "gap10_p2af_p1r_ps = $&h2"
 echo "gap10_p1bf_p2br_ps = $&h3"
 echo "gap10_p2bf_p1br_ps = $&h4"
-let gmin = vecmin(vector(1))
 let gl = h1
 if h2 < gl
   let gl = h2

@@ -167,6 +167,8 @@ TMAX = T_VCO / 50         # trap, 50 steps a VCO cycle (frequency runs)
 T_CMP = 1 / (2 * F_REF)   # a comparison every 1.667 ns
 START_ERR = 25e-12        # the loop bench's starting phase error (DR-8)
 LOOP_CYCLES = 40          # reference cycles of the closed loop
+T_KICK = 1e-9             # the start-up seed ends here
+T_REL = 4e-9              # dividers and NOV released from preset, the VCO running
 
 
 def behav_cells(names):
@@ -181,8 +183,8 @@ def behav_cells(names):
     return "\n".join(out) + "\n"
 
 
-def opts(tmax):
-    return (".options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16\n"
+def opts(tmax, rshunt=1e9):
+    return (f".options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt={rshunt:.3g}\n"
             f".param tmax={tmax:.6g}\n")
 
 
@@ -192,6 +194,7 @@ def bits(code, n=5):
 
 VCO_LOADS = """
 * the VCO with all its loads: coil, output buffer into 100 fF per side, the first divider
+* (running), and the bias cell for its tail line
 Xvco vctrl b0 b1 b2 b3 b4 0 vbt tp tn ct vdd vcc 0 vco
 Xcoil tp tn ct 0 coil
 Xobuf tp tn outp outn vbt vcc 0 obuf
@@ -202,11 +205,22 @@ Xbias 0 vbt vbm vmid vdd vcc 0 bias
 """
 
 
-def vco_deck(band, vctrl, cycles=40, settle_ns=3.0):
-    """One band at one vctrl: frequency over the last `cycles` VCO cycles, obuf swing, VCEs."""
+def kick(node_p, node_n, until=1.0e-9):
+    """Start-up seed: a train of 10 uA, 10 ps differential current pulses every 100 ps, standing
+    in for the noise that starts a real oscillator; it ends at `until`."""
+    pts = ["0 0"]
+    t = 10e-12
+    while t < until:
+        pts += [f"{t:.4g} 0", f"{t + 2e-12:.4g} 10u", f"{t + 12e-12:.4g} 10u", f"{t + 14e-12:.4g} 0"]
+        t += 100e-12
+    return f"Ikick {node_n} {node_p} pwl({' '.join(pts)})"
+
+
+def vco_deck(band, vctrl, cycles=30, settle_ns=3.0):
+    """One band at one vctrl: frequency over `cycles` VCO cycles after settle_ns, obuf swing."""
     b = bits(band)
-    t_stop = settle_ns * 1e-9 + cycles * T_VCO
     t_meas = settle_ns * 1e-9
+    t_stop = t_meas + (cycles + 2) * T_VCO * 1.15
     src = "\n".join(f"Vb{i} b{i} 0 {{{v}*vdd}}" for i, v in enumerate(b))
     return f"""Thelva VCO with loads, band {band}, vctrl {vctrl}
 .include header.spice
@@ -217,18 +231,18 @@ Vcc vcc 0 {{vcc}}
 Vctl vctrl 0 {vctrl}
 {src}
 {VCO_LOADS}
+{kick("tp", "tn")}
 .control
 set num_threads=1
 tran {TMAX:.4g} {t_stop:.6g} 0 {TMAX:.4g}
 let vd = v(tp) - v(tn)
 let vo = v(outp) - v(outn)
 meas tran t1 when vd=0 rise=1 from={t_meas:.6g}
-meas tran tn when vd=0 rise={cycles - 4} from={t_meas:.6g}
-let f_ghz = ({cycles - 5}) / (tn - t1) / 1e9
-meas tran omax max vo from={t_meas:.6g}
-meas tran omin min vo from={t_meas:.6g}
+meas tran t2 when vd=0 rise={cycles + 1} from={t_meas:.6g}
+let f_ghz = {cycles} / (t2 - t1) / 1e9
+meas tran omax max vo from=t1 to=t2
+meas tran omin min vo from=t1 to=t2
 let swing_mvpp = (omax - omin) * 1000
-meas tran tend when vd=0 rise={cycles - 4} from={t_meas:.6g}
 echo "f_ghz = $&f_ghz"
 echo "swing_mvpp = $&swing_mvpp"
 quit
@@ -240,7 +254,7 @@ quit
 def pool(jobs, fn):
     """Runs fn over jobs, a few ngspice processes at a time, each single-threaded."""
     from concurrent.futures import ThreadPoolExecutor
-    n = max(1, min(4, (os.cpu_count() or 2) // 2))
+    n = max(1, min(3, (os.cpu_count() or 2) // 3))  # three corners run side by side
     with ThreadPoolExecutor(n) as ex:
         return list(ex.map(fn, jobs))
 
@@ -264,6 +278,10 @@ def cmd_vco(run):
     for b in range(32):
         log(f"band {b:2d}: {f[(b, 0.2)]:.4f} {f[(b, 0.6)]:.4f} {f[(b, 1.0)]:.4f} GHz; "
             f"reach -{(f[(b, 0.6)] - f[(b, 0.2)]) * 1e3:.0f} +{(f[(b, 1.0)] - f[(b, 0.6)]) * 1e3:.0f} MHz")
+    with open(os.path.join(run.dir, "bands.txt"), "w") as fh:
+        fh.write(f"# corner {run.corner}: band, frequency (GHz) at vctrl 0.2, 0.6 and 1.0 V\n")
+        for b in range(32):
+            fh.write(f"{b} {f[(b, 0.2)]:.5f} {f[(b, 0.6)]:.5f} {f[(b, 1.0)]:.5f}\n")
     lo = [min(f[(b, 0.2)], f[(b, 1.0)]) for b in range(32)]
     hi = [max(f[(b, 0.2)], f[(b, 1.0)]) for b in range(32)]
     ov = []
@@ -343,12 +361,66 @@ def find_lock(run):
     return b, v1, f1
 
 
+def subckts(text):
+    """{name: [element lines]} of every subcircuit in a netlist text (continuations joined)."""
+    subs, cur = {}, None
+    lines = []
+    for raw in text.splitlines():
+        ln = raw.split("$")[0].split(";")[0].rstrip()
+        if ln.lstrip().startswith("+") and lines:
+            lines[-1] += " " + ln.lstrip()[1:]
+        else:
+            lines.append(ln.strip())
+    for ln in lines:
+        low = ln.lower()
+        if low.startswith(".subckt"):
+            cur = low.split()[1]
+            subs[cur] = []
+        elif low.startswith(".ends"):
+            cur = None
+        elif cur and ln and not ln.startswith("*"):
+            subs[cur].append(ln)
+    return subs
+
+
+def hbt_paths(subs, cell, prefix):
+    """Hierarchical names of every npn13G2 instance under `cell`."""
+    out = []
+    for ln in subs.get(cell, []):
+        t = [x for x in ln.split() if "=" not in x]
+        if len(t) < 2 or t[0][0] not in "xX":
+            continue
+        name, model = t[0].lower(), t[-1].lower()
+        if model == "npn13g2":
+            out.append(f"{prefix}.{name}")
+        elif model in subs and model != cell:
+            out += hbt_paths(subs, model, f"{prefix}.{name}")
+    return out
+
+
+def loop_nodesets(run):
+    """Start the operating point near its solution: without it the npn13G2 thermal limiter meets
+    a NaN on the first Newton pass and the op fails. Self-heating nodes t in kelvin above
+    ambient; the tank and the output near their DC levels."""
+    text = open(os.path.join(run.dir, "cells.spice")).read() + "\n" + \
+        open(os.path.join(run.dir, "thelva.spice")).read()
+    subs = subckts(text)
+    vcc = run.vcc
+    ns = [f"v(tp)={vcc - 0.5:.4g}", f"v(tn)={vcc - 0.5:.4g}", f"v(xdut.ct)={vcc - 0.5:.4g}",
+          f"v(outp)={vcc - 0.2:.4g}", f"v(outn)={vcc - 0.2:.4g}"]
+    ns += [f"v({p}.t)=1" for p in hbt_paths(subs, "thelva", "xdut")]
+    return ".nodeset " + " ".join(ns)
+
+
 def loop_deck(name, band, gcode, vlock, phase_deg, t_rel, t_hold, t_stop, vdd, vcc, power_from=None):
     bb = bits(band)
     gb = bits(gcode)
     lv = lambda on: "{vdd}" if on else "0"
     rows = [f"Thelva whole loop on transistors: {name}",
-            ".include header.spice", ".include cells.spice", ".include thelva.spice", opts(TMAX),
+            ".include header.spice", ".include cells.spice", ".include thelva.spice",
+            "* rshunt 10 Mohm: with 1 Gohm the operating point of the divider chain's latches in",
+            "* preset fails (NaN); 10 Mohm moves vctrl by under 0.2 mV over the run",
+            opts(TMAX, rshunt=1e7),
             "Vdd vdd 0 {vdd}", "Vcc vcc 0 {vcc}",
             f"Vref ref_in 0 sin(0 0.4 {F_REF:.6g} 0 0 {phase_deg:.6f})",
             *[f"Vb{i} b{i} 0 {lv(x)}" for i, x in enumerate(bb)],
@@ -359,10 +431,11 @@ def loop_deck(name, band, gcode, vlock, phase_deg, t_rel, t_hold, t_stop, vdd, v
             f"Vhold hold 0 pwl(0 {{vdd}} {t_hold:.6g} {{vdd}} {t_hold + 10e-12:.6g} 0)",
             "Vpdc pdc 0 0", "Vpdr pdr 0 0", "Vpre preset 0 0", "Vpol pol 0 0", "Vgate gate 0 0",
             "Vcrst crst 0 {vdd}", "Vreq requal 0 0", "Vhr hold_ref 0 0",
-            "Xdut ref_in outp outn vctrl b0 b1 b2 b3 b4 g0 g1 g2 g3 g4 pdc pdr rst rel hold",
+            "Xdut ref_in outp outn tp tn vctrl b0 b1 b2 b3 b4 g0 g1 g2 g3 g4 pdc pdr rst rel hold",
             "+ preset pol gate crst requal hold_ref clk_log cclk q0 q1 q2 wclk cmpo ref_sign vdd vcc 0 thelva",
             "* the converter's clock load",
             "Cop outp 0 100f", "Con outn 0 100f",
+            kick("tp", "tn", until=T_KICK),
             f".ic v(vctrl)={vlock:.6g}",
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
             f"tran {TMAX:.4g} {t_stop:.6g} 0 {TMAX:.4g}"]
@@ -433,7 +506,7 @@ def cmd_loop(run, args):
     vdd = run.vdd
     band, vlock, f_lock = find_lock(run)
     gcode = LOOP_GM_CODE
-    t_rel = 4e-9
+    t_rel = T_REL
     # pre-run 1: Gm held, reference at phase 0: where the first comparisons fall
     _, d1 = run_loop_deck(run, "pre1", None, band=band, gcode=gcode, vlock=vlock, phase_deg=0.0,
                           t_rel=t_rel, t_hold=1.0, t_stop=t_rel + 6 * T_CMP + 2e-9)
@@ -445,22 +518,32 @@ def cmd_loop(run, args):
     t_r = rise[rise < t_first][-1] if np.any(rise < t_first) else rise[0] - 1 / F_REF
     # the reference is delayed by delay so that a rising V_R edge sits at the first sampling instant
     delay = (t_first - t_r) % (1 / F_REF)
-    _, d2 = run_loop_deck(run, "pre2", None, band=band, gcode=gcode, vlock=vlock,
-                          phase_deg=-360 * F_REF * delay, t_rel=t_rel, t_hold=1.0,
-                          t_stop=t_rel + 10 * T_CMP + 2e-9)
-    c2 = comparisons(d2, vdd)
-    t = d2["time"]
-    # detector's own zero: where va = vb; from the held samples after several slave refreshes
-    tau_r = np.mean([c[2] for c in c2[4:] if c[1] == "r"])
-    tau_f = np.mean([c[2] for c in c2[4:] if c[1] == "f"])
-    sr_r = abs(slope_at(t, d2["v(xdut.vr)"], [c[3] for c in c2 if c[1] == "r"][-1]))
-    sr_f = abs(slope_at(t, d2["v(xdut.vr)"], [c[3] for c in c2 if c[1] == "f"][-1]))
-    dv = d2["v(xdut.va)"][-1] - d2["v(xdut.vb)"][-1]
-    delta0 = (sr_r * tau_r + sr_f * tau_f - dv) / (sr_r + sr_f)
-    periods = np.diff([c[0] for c in c2])
-    start_ppm = (np.mean(periods) / T_CMP - 1) * 1e6
-    log(f"pre2: tau_r {tau_r*1e12:.2f} ps, tau_f {tau_f*1e12:.2f} ps, SR_R {sr_r/1e9:.2f}/"
-        f"{sr_f/1e9:.2f} V/ns, va-vb {dv*1e3:.2f} mV, detector zero {delta0*1e12:.2f} ps")
+    # The detector's zero (the sampling-to-V_R offset where va = vb) is found with Gm held, by
+    # Newton steps on the reference's delay: the master's tracking lag depends on the level it
+    # samples at, so the zero is measured at its own operating point.
+    for it in range(1, 5):
+        name = f"zero{it}"
+        _, d2 = run_loop_deck(run, name, None, band=band, gcode=gcode, vlock=vlock,
+                              phase_deg=-360 * F_REF * delay, t_rel=t_rel, t_hold=1.0,
+                              t_stop=t_rel + 10 * T_CMP + 2e-9)
+        c2 = comparisons(d2, vdd)
+        t = d2["time"]
+        tau_r = np.mean([c[2] for c in c2[4:] if c[1] == "r"])
+        tau_f = np.mean([c[2] for c in c2[4:] if c[1] == "f"])
+        sr_r = abs(slope_at(t, d2["v(xdut.vr)"], [c[3] for c in c2 if c[1] == "r"][-1]))
+        sr_f = abs(slope_at(t, d2["v(xdut.vr)"], [c[3] for c in c2 if c[1] == "f"][-1]))
+        dv = d2["v(xdut.va)"][-1] - d2["v(xdut.vb)"][-1]
+        delta0 = (sr_r * tau_r + sr_f * tau_f - dv) / (sr_r + sr_f)
+        log(f"{name}: tau_r {tau_r*1e12:.2f} ps, tau_f {tau_f*1e12:.2f} ps, SR_R {sr_r/1e9:.2f}/"
+            f"{sr_f/1e9:.2f} V/ns, va-vb {dv*1e3:.2f} mV, detector zero {delta0*1e12:.2f} ps")
+        if it == 1:
+            periods = np.diff([c[0] for c in c2])
+            start_ppm = (np.mean(periods) / T_CMP - 1) * 1e6
+        if abs(dv) < 0.004:
+            break
+        delay = (delay + (tau_r - delta0)) % (1 / F_REF)
+    else:
+        raise BenchError(f"the detector's zero did not settle: va-vb {dv*1e3:.1f} mV after 4 steps")
     # main run: the divider's edge START_ERR late of the detector's zero at the first comparison
     delay2 = (delay + (tau_r - delta0) - START_ERR) % (1 / F_REF)
     t_hold = t_first - 0.5e-9
@@ -506,13 +589,14 @@ def standby_deck(band, gcode, vlock):
     return "\n".join([
         "Thelva standby: operating point with every standby line set",
         ".include header.spice", ".include cells.spice", ".include thelva.spice",
+        ".options rshunt=1e7",
         "Vdd vdd 0 {vdd}", "Vcc vcc 0 {vcc}", "Vref ref_in 0 0",
         *[f"Vb{i} b{i} 0 {lv(x)}" for i, x in enumerate(bb)],
         *[f"Vg{i} g{i} 0 {lv(x)}" for i, x in enumerate(gb)],
         "Vrst rst 0 {vdd}", "Vrel rel 0 0", "Vhold hold 0 {vdd}", "Vpdc pdc 0 {vdd}",
         "Vpdr pdr 0 {vdd}", "Vpre preset 0 0", "Vpol pol 0 0", "Vgate gate 0 0",
         "Vcrst crst 0 {vdd}", "Vreq requal 0 0", "Vhr hold_ref 0 0",
-        "Xdut ref_in outp outn vctrl b0 b1 b2 b3 b4 g0 g1 g2 g3 g4 pdc pdr rst rel hold",
+        "Xdut ref_in outp outn tp tn vctrl b0 b1 b2 b3 b4 g0 g1 g2 g3 g4 pdc pdr rst rel hold",
         "+ preset pol gate crst requal hold_ref clk_log cclk q0 q1 q2 wclk cmpo ref_sign vdd vcc 0 thelva",
         "Cop outp 0 100f", "Con outn 0 100f",
         f".nodeset v(vctrl)={vlock:.6g}",

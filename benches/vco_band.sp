@@ -1,6 +1,6 @@
 vco_band: VCO frequency, swing and currents for one band code at one vctrl
-* The VCO with its coil, loaded by obuf (+100 fF per side) and a 10 fF per side stand-in for
-* div1's input; vbt from a unit reference (npn13G2 Nx=1 over 2 kohm rppd at 100 uA), buffered.
+* The VCO with its coil, loaded by obuf (+100 fF per side) and by div1 (running, rst low);
+* vbt from a unit reference (npn13G2 Nx=1 over 2 kohm rppd at 100 uA), buffered.
 * The tank is kicked by a 100 uA, 10 ps differential current pulse so every run starts alike.
 * Transient: trap, 1 ps max step (1/50 of a 19.2 GHz period), 3 ns; the frequency is counted
 * over rising zero crossings 24 to 48 of v(tp)-v(tn) (24 cycles).
@@ -19,10 +19,19 @@ Vccv vccv 0 {vcc}
 Vcco vcco 0 {vcc}
 Vddv vddv 0 {vdd}
 Vccr vccr 0 {vcc}
+Vccd vccd 0 {vcc}
 * bias line: unit reference, buffered to a low impedance
 Iref vccr r 100u
 XQr r r er 0 npn13G2 Nx=1
-XRr er 0 0 rppd w=1u l=7.5u
+.nodeset v(r)={0.4*vcc} v(er)=0.2 v(tp)={vcc-0.5} v(tn)={vcc-0.5} v(ct)={vcc-0.5} v(xvco.e)={vcc-1.35}
++ v(xvco.tb)={0.4*vcc} v(xvco.et)=0.2 v(xobuf.e)={vcc-1.35} v(outp)={vcc-0.2} v(outn)={vcc-0.2} v(xobuf.et)=0.2
++ v(xqr.t)=1 v(xvco.xq1.t)=10 v(xvco.xq2.t)=10 v(xvco.xqt.t)=1 v(xobuf.xq1.t)=8 v(xobuf.xq2.t)=8 v(xobuf.xqt.t)=1
+* Operating point: nodesets (scaled to the corner's vcc; self-heating nodes t in kelvin above
+* ambient) start it near the solution. Without them, away from 25 C, the first Newton pass meets
+* a NaN in the npn13G2 thermal limiter (one device alone shows it) and the gmin stepping that
+* follows can stop on a singular-matrix warning. rshunt 1 Gohm (below) ties the resistors'
+* unused thermal nodes.
+XRr er 0 0 rppd w=2u l=15.2u b=0
 Ebt vbt 0 r 0 1
 
 Vctrl vctrl 0 {vc}
@@ -38,13 +47,11 @@ Xcoil tp tn ct 0 coil
 Xobuf tp tn outp outn vbt vcco 0 obuf
 Clp outp 0 100f
 Cln outn 0 100f
-* stand-in for div1's input (cells/div1.sp not yet written)
-Cd1p tp 0 10f
-Cd1n tn 0 10f
+Xd1 tp tn 0 d2p d2n vbt vccd 0 div1
 * start kick
 Ik tn tp pulse(0 100u 10p 2p 2p 10p 1)
 
-.options method=trap
+.options method=trap rshunt=1e9
 .save v(tp) v(tn) v(outp) v(outn) v(ct) i(vccv) i(vcco) i(vddv)
 .tran 1p 3n 0 1p
 
@@ -64,18 +71,25 @@ meas tran ivco avg i(vccv) from=t1 to=t2
 meas tran idd avg i(vddv) from=t1 to=t2
 meas tran iob avg i(vcco) from=t1 to=t2
 meas tran vcm avg v(tp) from=t1 to=t2
+meas tran vtpmax max v(tp) from=t1 to=t2
+meas tran vtpmin min v(tp) from=t1 to=t2
 let tend = time[length(time)-1]*1e9
 let tank_vppd = vdmax-vdmin
+let tank_se_pk = (vtpmax-vtpmin)/2
 let swing_mvpp = (vomax-vomin)*1000
 let vco_ma = -(ivco+idd)*1000
 let obuf_ma = -iob*1000
 echo "f_ghz = $&f_ghz"
 echo "tank_vppd_v = $&tank_vppd"
 echo "tank_cm_v = $&vcm"
+echo "tank_se_pk_v = $&tank_se_pk"
 echo "swing_mvpp = $&swing_mvpp"
 echo "vco_ma = $&vco_ma"
 echo "obuf_ma = $&obuf_ma"
 echo "tend_ns = $&tend"
+if tend < 2.999
+  echo "error: the transient stopped at $&tend ns, short of 3 ns"
+end
 quit
 .endc
 .end

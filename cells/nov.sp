@@ -1,6 +1,9 @@
 * nov: steering toggle with parity reset and non-overlapping phases (d32 600 MHz -> 300 MHz)
 * Two TSPC flops clocked by d32 rising edges:
-*   A (p1): D = p1, so p1 toggles;  B (p1b): D = na = not p1, so p1b = not p1 after each edge.
+*   A (p1): D = p1, so p1 toggles.
+*   B (p1b): D = sa1, A's input-stage node (= not p1 as sampled while d32 was low). It does not
+*   move while B evaluates (na would: it flips with p1 right after the edge and starves B's
+*   evaluate), so p1b = not p1 after every edge, re-imposed at each edge.
 * p1 and p1b are the output-stage nodes themselves: each FALLING edge (a sampling instant) is
 * one NMOS stack (d32 nearest the output) from the d32 rising edge, the shortest path there is.
 * The two output stages, their loads and keepers are identical, so the two sampling edges match.
@@ -8,12 +11,14 @@
 * p2b = d32 and not p1b (delayed): likewise in p1b's low half.
 * stb = not d32 and not p2b and p1b low: the second half of p1b's low half, after p2b has fallen.
 * rel low (preset): A's s2 held low with its precharge cut (p1 = 1 static); B's output held low
-* with its pull-up cut (p1b = 0 static); p1bd forced high (p2b = stb = 0); p1 = 1 gives p2a = 0.
+* and its input node sb1 held low, so sb2 stays high and p1b's pull-up stays off (p1b = 0; d32 is
+* held low by tspc2's preset meanwhile, else sb2 would float high while d32 is high); p1bd is
+* forced high (p2b = stb = 0); p1 = 1 gives p2a = 0.
 * The first d32 rising edge after rel rises makes p1 fall and p1b rise.
-* 56 devices.
+* 57 devices.
 .subckt nov d32 rel p1 p1b p2a p2b stb vdd vss
 * preset line
-XMR1 relb rel vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1       ; relb drives 3 preset gates
+XMR1 relb rel vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1       ; relb drives 5 small preset gates
 XMR2 relb rel vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 * ---- flop A: p1 ----
 XMA1 sa1x p1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1        ; input stage, D = p1: small, has a half period
@@ -21,26 +26,27 @@ XMA2 sa1 d32 sa1x vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1       ; clock p of th
 XMA3 sa1 p1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMA4 sa2x relb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1      ; preset cuts the precharge
 XMA5 sa2 d32 sa2x vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1       ; precharge while d32 low
-XMA6 sa2 sa1 sa2y vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1       ; evaluate: sets p1's rise time (2 stages)
-XMA7 sa2y d32 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+XMA6 sa2y sa1 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1       ; evaluate: sets p1's rise time; data device at the foot,
+XMA7 sa2 d32 sa2y vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1       ; clock at the top: sa2's fall does not couple into sa1
 XMA8 sa2 relb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1       ; preset holds sa2 low -> p1 = 1
 XMA9 p1 sa2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1         ; p1 rise into ~20 fF
 XMA10 p1 d32 sa3 vss sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1        ; sampling edge: d32 (last to arrive) next to the output
 XMA11 sa3 sa2 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1       ; sa2 already high: sa3 sits at 0 before the edge
 * ---- flop B: p1b ----
-XMB1 sb1x na vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1        ; input stage, D = na = not p1
-XMB2 sb1 d32 sb1x vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMB3 sb1 na vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMB0 sb1w relb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1      ; preset cuts B's input stage (not timing critical)
+XMB1 sb1x sa1 sb1w vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1      ; input stage, D = sa1 (steady through the edge)
+XMB2 sb1 d32 sb1x vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+XMB3 sb1 sa1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMB4 sb1 relb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1       ; preset holds sb1 low: sb2 stays high, p1b's pull-up off
 XMB5 sb2 d32 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1        ; precharge while d32 low (no preset cut needed)
-XMB6 sb2 sb1 sb2y vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
-XMB7 sb2y d32 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
-XMB8 p1bx relb vdd vdd sg13_lv_pmos w=5.0u l=0.13u ng=2 m=1      ; preset cuts p1b's pull-up; 2x A9 so the rise matches
-XMB9 p1b sb2 p1bx vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1       ; as A9
+XMB6 sb2y sb1 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1       ; as A6, A7
+XMB7 sb2 d32 sb2y vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+XMB9 p1b sb2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1        ; as A9
 XMB10 p1b d32 sb3 vss sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1       ; as A10: the other sampling edge
 XMB11 sb3 sb2 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1       ; as A11
 XMB12 p1b relb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1      ; preset holds p1b low
 * ---- inverses and keepers (p1, p1b float while d32 is low) ----
-XMK1 na p1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1          ; na = not p1: D of B, keeper, p2a path
+XMK1 na p1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1          ; na = not p1: keeper, p2a path
 XMK2 na p1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMK3 p1 na vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1          ; weak keeper: long, narrow
 XMK4 p1 na vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1

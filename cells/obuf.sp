@@ -4,8 +4,8 @@
 XQ1 outn tp e vss npn13G2 Nx=2        $ Nx=2: 3.6 mA switched, inside the 6 mA model range
 XQ2 outp tn e vss npn13G2 Nx=2
 XQT e vbt et vss npn13G2 Nx=1 m=36    $ 36 unit tails: 3.6 mA
-XRT et vss vss rppd w=1u l=7.5u m=36  $ 2 kohm unit emitter resistor
-XRLP vcc outp vss rppd w=4u l=1.45u   $ ~100 ohm load: swing vs the 100 fF pole at 19.2 GHz
+XRT et vss vss rppd w=2u l=15.2u b=0 m=36  $ 2 kohm unit emitter resistor (bias's reference geometry)
+XRLP vcc outp vss rppd w=4u l=1.45u   $ ~112 ohm: with ~115 fF a side, ~600 mVppd at 19 GHz; out CM vcc-0.2 V
 XRLN vcc outn vss rppd w=4u l=1.45u
 Cw_tp tp vss 6f
 Cw_tn tn vss 6f

@@ -1,0 +1,113 @@
+ckdiv_fade: DR-7, clk_log with the reference fading to zero and returning; wake; current
+.include header.spice
+.include cells.spice
+.options method=trap
+* vr: a 300 MHz sine about vdd/2 (the slowest edges a fading buffer could give), amplitude
+* full (vdd/2) to 100 ns, fading linearly to zero at 200 ns, zero (vr resting at mid-rail)
+* to 300 ns, back to full at 400 ns, full to the end
+Vddc vddc 0 {vdd}
+Vamp amp 0 PWL(0 1 100n 1 200n 0 300n 0 400n 1)
+Bvr vr 0 V=v(vddc)*(0.5 + 0.5*v(amp)*sin(2*pi*300e6*time))
+* pd high to 20 ns (standby exit at 20 ns); requal (the watchdog) 260..270 ns
+Vpd pd 0 PWL(0 {vdd} 20n {vdd} 20.05n 0)
+Vrq requal 0 PWL(0 0 260n 0 260.05n {vdd} 270n {vdd} 270.05n 0)
+Xc vr pd requal clk_log vddc 0 ckdiv
+Cl clk_log 0 5f                      ; the logic's clock input
+.control
+set num_threads=1
+tran 20p 560n
+let vd = v(vddc)[0]
+let vh = 0.5*vd
+let n = length(time)
+let t1 = time[1,n-1]
+* edges of clk_log at vdd/2, and its excursions at 20 % and 80 % (a runt crosses one, not the other)
+let h = v(clk_log) gt vh
+let r = (h[1,n-1] - h[0,n-2]) gt 0.5
+let f = (h[0,n-2] - h[1,n-1]) gt 0.5
+let a20 = v(clk_log) gt 0.2*vd
+let a80 = v(clk_log) gt 0.8*vd
+let r20 = mean((a20[1,n-1] - a20[0,n-2]) gt 0.5)*(n-1)
+let r80 = mean((a80[1,n-1] - a80[0,n-2]) gt 0.5)*(n-1)
+let f20 = mean((a20[0,n-2] - a20[1,n-1]) gt 0.5)*(n-1)
+let f80 = mean((a80[0,n-2] - a80[1,n-1]) gt 0.5)*(n-1)
+let nrise = mean(r)*(n-1)
+let nfall = mean(f)*(n-1)
+echo "clk_log_rises = $&nrise"
+echo "clk_log_falls = $&nfall"
+let runts = abs(r20 - r80) + abs(f20 - f80)
+echo "clk_log_runts = $&runts"
+* shortest high and low pulses: times of the edges, paired in order
+let tr = vector(nrise)
+let tf = vector(nfall)
+let i = 0
+let jr = 0
+let jf = 0
+while i < n-1
+  if r[i] > 0.5
+    let tr[jr] = t1[i]
+    let jr = jr + 1
+  end
+  if f[i] > 0.5
+    let tf[jf] = t1[i]
+    let jf = jf + 1
+  end
+  let i = i + 1
+end
+* clk_log starts low, so fall k follows rise k and rise k+1 follows fall k (an unfinished last
+* pulse at the end of the run is left out)
+let hmin = 1
+let lmin = 1
+let k = 0
+while k < nfall
+  let hw = tf[k] - tr[k]
+  if hw < hmin
+    let hmin = hw
+  end
+  if k < nrise - 1
+    let lw = tr[k+1] - tf[k]
+    if lw < lmin
+      let lmin = lw
+    end
+  end
+  let k = k + 1
+end
+let hmin = hmin*1e9
+let lmin = lmin*1e9
+echo "clk_log_min_high_ns = $&hmin"
+echo "clk_log_min_low_ns = $&lmin"
+* clean vr edges (inside: the Schmitt output) counted from a clear's end to clk_log's first rise
+let s = v(xc.vrs) gt vh
+let sr = (s[1,n-1] - s[0,n-2]) gt 0.5
+let vfull_hi = v(vr) gt 0.9*vd
+let vfr = (vfull_hi[1,n-1] - vfull_hi[0,n-2]) gt 0.5
+meas tran tpd_first when v(clk_log)=$&vh rise=1 from=20.05n
+meas tran trq_first when v(clk_log)=$&vh rise=1 from=270.05n
+let w1 = (t1 gt 20.05n)*(t1 lt tpd_first)
+let w2 = (t1 gt 270.05n)*(t1 lt trq_first)
+let e1 = mean(sr*w1)*(n-1)
+let e2 = mean(sr*w2)*(n-1)
+let e2full = mean(vfr*w2)*(n-1)
+echo "edges_pd_to_first_clk = $&e1"
+echo "edges_requal_to_first_clk = $&e2"
+echo "full_swing_vr_edges_requal_to_first_clk = $&e2full"
+* clk_log must stay low between requal and its restart
+meas tran clk_max_rq max v(clk_log) from=260.5n to=$&trq_first
+let t_rq1 = trq_first - 1n
+meas tran clk_max_rq2 max v(clk_log) from=261n to=$&t_rq1
+echo "clk_log_max_while_requalifying_v = $&clk_max_rq2"
+* delay from vr's rising mid-crossing (sine: t = k / 300 MHz) to clk_log's rise, steady state
+meas tran tcs when v(clk_log)=$&vh rise=1 from=450n
+let dck = (tcs - floor(tcs*300e6)/300e6)*1e12
+echo "vr_to_clk_log_ps = $&dck"
+* current, 6 clk_log periods in steady state
+meas tran ic avg i(vddc) from=440n to=520n
+let i_ckdiv_ua = -ic*1e6
+echo "i_ckdiv_ua = $&i_ckdiv_ua"
+meas tran icz avg i(vddc) from=220n to=300n
+let i_ckdiv_novr_ua = -icz*1e6
+echo "i_ckdiv_vr_midrail_ua = $&i_ckdiv_novr_ua"
+let tend = time[length(time)-1]*1e9
+echo "t_end_ns = $&tend"
+quit
+.endc
+.end

@@ -32,7 +32,7 @@ subcircuit: a capacitor named `Cw_<port>` of 2 fF plus 0.2 fF per um of planned 
 | nov | d32 rel p1 p1b p2a p2b stb vdd vss | p1/p1b toggle on each d32 rising edge; rel low holds p1=1, p1b=0, p2a=p2b=stb=0 |
 | dspd | vr p1 p1b p2a p2b va vb vdd vss | C1 tracks vr while p1 is high, samples at its fall; p2a moves C1 to C3 (va); p1b, C2, p2b, C4 (vb) likewise |
 | cmp | va vb stb hold_ref out ref_sign vdd vss | clocked comparator with a switched-capacitor reference of alpha x the held sample |
-| gm | va vb c0 c1 c2 c3 c4 hold vctrl vbm vdd vss | current into vctrl is +Gm (va - vb); Gm rises with the code c4..c0; hold high: output high-Z |
+| gm | va vb c0 c1 c2 c3 c4 hold vctrl vbm vdd vcc vss | current into vctrl is +Gm (va - vb); degenerated unit cells on vcc, their tails switched by the code c4..c0; hold high: output high-Z |
 | lpf | vctrl preset vmid vdd vss | series R and C from vctrl to vss, C2 from vctrl to vss; preset high ties vctrl to vmid |
 | vco | vctrl b0 b1 b2 b3 b4 pd vbt tp tn ct vdd vcc vss | frequency rises with vctrl and with the band code b4..b0; the coil joins tp, tn, ct outside |
 | coil | tp tn ct vss | pi model, about 200 pH differential, Q 10 at 19.2 GHz |
