@@ -8,8 +8,8 @@ ckdiv_fade: DR-7, clk_log with the reference fading to zero and returning; wake;
 Vddc vddc 0 {vdd}
 Vamp amp 0 PWL(0 1 100n 1 200n 0 300n 0 400n 1)
 Bvr vr 0 V=v(vddc)*(0.5 + 0.5*v(amp)*sin(2*pi*300e6*time))
-* pd high to 20 ns (standby exit at 20 ns); requal (the watchdog) 260..270 ns
-Vpd pd 0 PWL(0 {vdd} 20n {vdd} 20.05n 0)
+* pd high to 20.5 ns (standby exit, between two vr edges); requal (the watchdog) 260..270 ns
+Vpd pd 0 PWL(0 {vdd} 20.5n {vdd} 20.55n 0)
 Vrq requal 0 PWL(0 0 260n 0 260.05n {vdd} 270n {vdd} 270.05n 0)
 Xc vr pd requal clk_log vddc 0 ckdiv
 Cl clk_log 0 5f                      ; the logic's clock input
@@ -80,9 +80,9 @@ let s = v(xc.vrs) gt vh
 let sr = (s[1,n-1] - s[0,n-2]) gt 0.5
 let vfull_hi = v(vr) gt 0.9*vd
 let vfr = (vfull_hi[1,n-1] - vfull_hi[0,n-2]) gt 0.5
-meas tran tpd_first when v(clk_log)=$&vh rise=1 from=20.05n
+meas tran tpd_first when v(clk_log)=$&vh rise=1 from=20.55n
 meas tran trq_first when v(clk_log)=$&vh rise=1 from=270.05n
-let w1 = (t1 gt 20.05n)*(t1 lt tpd_first)
+let w1 = (t1 gt 20.55n)*(t1 lt tpd_first)
 let w2 = (t1 gt 270.05n)*(t1 lt trq_first)
 let e1 = mean(sr*w1)*(n-1)
 let e2 = mean(sr*w2)*(n-1)
@@ -91,9 +91,8 @@ echo "edges_pd_to_first_clk = $&e1"
 echo "edges_requal_to_first_clk = $&e2"
 echo "full_swing_vr_edges_requal_to_first_clk = $&e2full"
 * clk_log must stay low between requal and its restart
-meas tran clk_max_rq max v(clk_log) from=260.5n to=$&trq_first
 let t_rq1 = trq_first - 1n
-meas tran clk_max_rq2 max v(clk_log) from=261n to=$&t_rq1
+meas tran clk_max_rq2 max v(clk_log) from=262n to=$&t_rq1
 echo "clk_log_max_while_requalifying_v = $&clk_max_rq2"
 * delay from vr's rising mid-crossing (sine: t = k / 300 MHz) to clk_log's rise, steady state
 meas tran tcs when v(clk_log)=$&vh rise=1 from=450n

@@ -301,8 +301,8 @@ let tt = time
 let w = (tt ge 1.641667e-09)*(tt lt 2.683333e-09)
 let ii = -i(vtp)
 let n = mean(w)
-let q = mean(w*ii*cos(2*pi*1.92e+10*tt))*2/n
-let p = mean(w*ii*sin(2*pi*1.92e+10*tt))*2/n
+let q = mean(w*ii*cos(2*pi*1.92e+10*(tt-0.2e-9)))*2/n
+let p = mean(w*ii*sin(2*pi*1.92e+10*(tt-0.2e-9)))*2/n
 let cin_0p25_ff = q/(2*pi*1.92e+10*0.25)*1e15
 let gin_0p25_us = p/0.25*1e6
 echo "cin_0p25_ff = $&cin_0p25_ff"
@@ -320,8 +320,8 @@ let tt = time
 let w = (tt ge 1.641667e-09)*(tt lt 2.683333e-09)
 let ii = -i(vtp)
 let n = mean(w)
-let q = mean(w*ii*cos(2*pi*1.92e+10*tt))*2/n
-let p = mean(w*ii*sin(2*pi*1.92e+10*tt))*2/n
+let q = mean(w*ii*cos(2*pi*1.92e+10*(tt-0.2e-9)))*2/n
+let p = mean(w*ii*sin(2*pi*1.92e+10*(tt-0.2e-9)))*2/n
 let cin_0p5_ff = q/(2*pi*1.92e+10*0.5)*1e15
 let gin_0p5_us = p/0.5*1e6
 echo "cin_0p5_ff = $&cin_0p5_ff"
@@ -336,8 +336,8 @@ let tt = time
 let w = (tt ge 1.641667e-09)*(tt lt 2.683333e-09)
 let ii = -i(vtp)
 let n = mean(w)
-let q = mean(w*ii*cos(2*pi*1.92e+10*tt))*2/n
-let p = mean(w*ii*sin(2*pi*1.92e+10*tt))*2/n
+let q = mean(w*ii*cos(2*pi*1.92e+10*(tt-0.2e-9)))*2/n
+let p = mean(w*ii*sin(2*pi*1.92e+10*(tt-0.2e-9)))*2/n
 let cin_0p7_ff = q/(2*pi*1.92e+10*0.7)*1e15
 let gin_0p7_us = p/0.7*1e6
 echo "cin_0p7_ff = $&cin_0p7_ff"

@@ -9,7 +9,7 @@ rbuf: slew at the master capacitor, duty error, current, wake from pd
 *   C 400-1400 ns: pd high (rbuf stopped, vr low); 1400-1650 ns: pd low. t_valid: from pd's
 *     fall to the first C1 edge after which every C1 edge (both directions) is within 1 % of
 *     the period (33 ps) of its place in B.
-* Side circuit: a second dspd (p1 = 1) on a 0.6 V AC source: the capacitance vr drives.
+* Side circuit: a second dspd (p1 = 1) on vdd/2 + 10 mV at 100 MHz: the capacitance vr drives.
 .include header.spice
 .include cells.spice
 .param fr=300e6 aa=40 tg=40p
@@ -36,7 +36,7 @@ Cdl dl 0 1p
 Rdl dl 0 1e12
 Bdl dl 0 I=3.5e-6*v(en)*(v(va)-v(vb))
 * side circuit for the load of vr
-Vvr2 vr2 0 DC {vdd/2} AC 1
+Vvr2 vr2 0 SIN({vdd/2} 0.01 100e6)
 Vp1h p1h 0 {vdd}
 X2 vr2 p1h 0 0 0 va2 vb2 vdd 0 dspd
 C2ga va2 0 20f
@@ -119,10 +119,10 @@ echo "i_pd_ua = $&ipu"
 echo "t_first_edge_ns = $&tfirst"
 echo "t_valid_ns = $&tval"
 echo "t_end_ns = $&tend"
-* --- the load of vr (small-signal, p1 high, at vdd/2)
-ac lin 1 100e6 100e6
-let cvr=imag(-i(Vvr2))/(6.283185307*100e6)
-let cd=cvr*1e15
+* --- the load of vr (side circuit, p1 high, at vdd/2): in-phase-with-cos part of its current
+let icos=-i(Vvr2)*cos(6.283185307e8*time)
+meas tran qc integ icos from=1400e-9 to=1600e-9
+let cd=qc/100e-9/(6.283185307e8*0.01)*1e15
 let cf=cd+5+14
 echo "c_vr_dspd_ff = $&cd"
 echo "c_vr_total_ff = $&cf"
