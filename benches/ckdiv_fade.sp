@@ -75,8 +75,9 @@ let hmin = hmin*1e9
 let lmin = lmin*1e9
 echo "clk_log_min_high_ns = $&hmin"
 echo "clk_log_min_low_ns = $&lmin"
-* clean vr edges (inside: the Schmitt output) counted from a clear's end to clk_log's first rise
-let s = v(xc.vrs) gt vh
+* clean vr edges (inside: the Schmitt output vsb, rising on vr's falling edges, the ones ckdiv
+* counts) from a clear's end to clk_log's first rise
+let s = v(xc.vsb) gt vh
 let sr = (s[1,n-1] - s[0,n-2]) gt 0.5
 let vfull_hi = v(vr) gt 0.9*vd
 let vfr = (vfull_hi[1,n-1] - vfull_hi[0,n-2]) gt 0.5
@@ -94,9 +95,9 @@ echo "full_swing_vr_edges_requal_to_first_clk = $&e2full"
 let t_rq1 = trq_first - 1n
 meas tran clk_max_rq2 max v(clk_log) from=262n to=$&t_rq1
 echo "clk_log_max_while_requalifying_v = $&clk_max_rq2"
-* delay from vr's rising mid-crossing (sine: t = k / 300 MHz) to clk_log's rise, steady state
+* delay from vr's falling mid-crossing (sine: t = (k + 1/2) / 300 MHz) to clk_log's rise
 meas tran tcs when v(clk_log)=$&vh rise=1 from=450n
-let dck = (tcs - floor(tcs*300e6)/300e6)*1e12
+let dck = (tcs - (floor(tcs*300e6 - 0.5) + 0.5)/300e6)*1e12
 echo "vr_to_clk_log_ps = $&dck"
 * current, 6 clk_log periods in steady state
 meas tran ic avg i(vddc) from=440n to=520n

@@ -2,11 +2,13 @@ divchain: div1 - polsw (pol=0) - div2 x3 (k=15,10,7) - c2c - tspc2 from an ideal
 * The tank is an ideal differential sine, common mode 1.9 V, 0.5 V a side (div1 is AC-coupled:
 * common mode does not matter; the amplitude range is div1's own bench). Each block has its
 * own supply source so that its current is read alone. vbt: one unit reference (npn13G2 Nx=1
-* over 2 kohm rppd, selft=0 like the cells' tails) fed 100 uA, buffered ideally. No operating point: the transient starts
-* from zero (uic) with the supplies and the vbt reference ramped in 0.1 ns; rst high (preset)
-* until 3 ns, so every node has settled before the chain is released.
+* over 2 kohm rppd, selft=0 like the cells' tails) fed 100 uA, buffered ideally. No operating
+* point (with the preset on it does not converge): the transient starts from zero (uic) with
+* the supplies and the vbt reference ramped in 0.1 ns; rst high (preset) until 3 ns, so every
+* node has settled before the chain is released.
 * Figures, for each frequency F in 17, 19p2, 22:
-*   divides_F = 1 when d16 runs at fvco/16 and d32 at fvco/32 within 0.1 % (over 3 d32 periods from the second d32 edge)
+*   divides_F = 1 when d16 runs at fvco/16 and d32 at fvco/32 within 0.1 % (over 3 d32
+*   periods from the second d32 edge after release)
 *   f16_F_ghz, f32_F_ghz
 * and at 19.2 GHz the supply currents i_<block>_ua (averaged over three d32 periods), the duty of
 * d16 and c2c's delay (stage 4's zero crossing to d16 at half vdd), rising and falling.

@@ -2,7 +2,8 @@ dspd: detector gain K_t and linear range, driven by rbuf, ideal p1/p1b/p2a/p2b
 * Ideal phases from one phase variable: p1 falls at T/2 + delta (vr's rising mid-crossing at
 * lock), p1b is its complement, p2a/p2b sit in p1's and p1b's low halves with 40 ps gaps
 * (50 % points), ~30 ps edges. delta (node dt, in ns) = lock value + test offset.
-* A behavioural integrator on va - vb (this bench only) finds lock for 250 ns, then holds;
+* A behavioural integrator on va - vb (this bench only) finds lock over 80-250 ns (after rbuf
+* has settled), then holds;
 * a staircase of timing offsets follows, each held 30 ns (9 slave updates).
 * Loads: Gm input 20 fF per side (as assumed), the transistor cmp, ckdiv 5 fF on vr.
 .include header.spice
@@ -27,7 +28,7 @@ Vstb stb 0 0
 Vhr hr 0 0
 Xcm va vb stb hr cout rsign vdd 0 cmp
 * --- lock integrator (ns per volt): d(dl)/dt = -gi (va - vb)/Cdl while en = 1
-Ven en 0 PWL(0 1 {tl} 1 {tl+1n} 0)
+Ven en 0 PWL(0 0 80n 0 80.1n 1 {tl} 1 {tl+1n} 0)
 Cdl dl 0 1p
 Rdl dl 0 1e12
 Bdl dl 0 I=3.5e-6*v(en)*(v(va)-v(vb))

@@ -1,6 +1,6 @@
 dspd_fit: DR-1 - detector delay, slave pole and gain from a timing modulation of p1/p1b
 * Same drive as benches/dspd.sp (rbuf, ideal phases, Gm 20 fF, cmp, ckdiv 5 fF); lock by a
-* behavioural integrator for 250 ns, then held. Test offsets on the p1/p1b falls (node st, ns):
+* behavioural integrator over 80-250 ns, then held. Test offsets on the p1/p1b falls (node st, ns):
 *   260-320 ns: a +4 ps step -> retention a = C3/(C1+C3) from the successive slave updates,
 *     K_t at DC, update latency L (p1 fall to the middle of va's step);
 *   from 360 ns: 3 ps at 10, 30 and 100 MHz together; gain and phase of va - vb at each
@@ -27,7 +27,7 @@ Cgb vb 0 20f
 Vstb stb 0 0
 Vhr hr 0 0
 Xcm va vb stb hr cout rsign vdd 0 cmp
-Ven en 0 PWL(0 1 {tl} 1 {tl+1n} 0)
+Ven en 0 PWL(0 0 80n 0 80.1n 1 {tl} 1 {tl+1n} 0)
 Cdl dl 0 1p
 Rdl dl 0 1e12
 Bdl dl 0 I=3.5e-6*v(en)*(v(va)-v(vb))

@@ -1,7 +1,7 @@
 rbuf: slew at the master capacitor, duty error, current, wake from pd
 * rbuf from the ideal 300 MHz, 0.8 Vpp sine, loaded by dspd (with the Gm's 20 fF and the
 * transistor cmp on va/vb) and ckdiv's 5 fF. Phases ideal (as in benches/dspd.sp).
-*   A 0-250 ns: a behavioural integrator on va - vb locks the phases (p1 falls on vr's rising
+*   A 0-250 ns: a behavioural integrator on va - vb (from 80 ns) locks the phases (p1 falls on vr's rising
 *     edge); 250-300 ns at lock: va (lock level) and the rbuf supply current. The slew that
 *     the detector sees at lock is K_t/2 from benches/dspd.sp.
 *   B 300-400 ns: p1 = 1, p1b = p2a = p2b = 0: C1 follows every edge; slope at vdd/2 and
@@ -31,7 +31,7 @@ Cgb vb 0 20f
 Vstb stb 0 0
 Vhr hr 0 0
 Xcm va vb stb hr cout rsign vdd 0 cmp
-Ven en 0 PWL(0 1 250n 1 251n 0)
+Ven en 0 PWL(0 0 80n 0 80.1n 1 250n 1 251n 0)
 Cdl dl 0 1p
 Rdl dl 0 1e12
 Bdl dl 0 I=3.5e-6*v(en)*(v(va)-v(vb))

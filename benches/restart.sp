@@ -1,14 +1,15 @@
 restart: DR-3, latency from a V_R edge to the first d32 rise and first p1 fall after release
 * The chain div1 - polsw (pol = 0) - div2 x3 (k = 15, 10, 7) - c2c - tspc2 - nov, driven by an
 * ideal 19.2 GHz differential sine (common mode 2.0 V, 0.4 V a side) that already runs, all held
-* in preset (rst high, rel low) and released by one ideal step. The step comes after a V_R edge
-* by ckdiv's own vr -> clk_log delay (measured here, run 1) plus the logic's clock-to-output delay
-* (150 ps typ, 250 ps slow, 100 ps fast; picked from the corner's vdd).
-* Run 1: tank still, 80 ns: ckdiv qualifies vr and starts; its delay vr rise -> clk_log rise.
+* in preset (rst high, rel low) and released by one ideal step. The step follows a V_R falling
+* edge (ckdiv counts falling edges) by ckdiv's own vr -> clk_log delay (measured here, run 1)
+* plus the logic's clock-to-output delay (150 ps typ, 250 ps slow, 100 ps fast, from the vdd).
+* The locked place of that first p1 fall is the next V_R rising mid-crossing, 1667 ps later.
+* Run 1: tank still, 80 ns: ckdiv qualifies vr and starts; its delay vr fall -> clk_log rise.
 * Runs 2-7: arrangements 1 and 2 (below), tank running from the start at 3 phases (0, 120, 240
 * deg) against V_R; the presets settle for 20 ns (pr of the CML stages charges slowly from the
-* zero start), then the release after the V_R falling mid-crossing at 21.787 ns (V_R is symmetric:
-* the latency holds for either edge). L_d32, L_p1 are measured from that crossing.
+* zero start), then the release after the V_R falling mid-crossing at 21.787 ns. L_d32 and L_p1
+* are measured from that crossing.
 * Figures: ckdiv_delay_ps, t_logic_ps, l_d32_ps_<arr><phase>, l_p1_ps_<arr><phase> (from the V_R
 * crossing), l_step_to_p1_ps_<arr><phase> (from the release step: the chain alone), min/max and
 * spread per arrangement, and the error of the first p1 fall against its locked place.
@@ -27,20 +28,21 @@ Ebt vbt 0 vbtr 0 1
 * tank: phase ph (deg) and on/off through vamp
 Vamp amp 0 0
 Vph ph 0 0
-Btp tp 0 V=min(time/2n,1)*2.0 + 0.4*v(amp)*sin(2*pi*19.2e9*time + v(ph)*pi/180)
-Btn tn 0 V=min(time/2n,1)*2.0 - 0.4*v(amp)*sin(2*pi*19.2e9*time + v(ph)*pi/180)
-* V_R: 300 MHz, rail to rail, 250 ps edges (about 4.6 V/ns); rising mid-crossings at 0.12 + k x 3.3333 ns
+Btp tp 0 V=min(time/2n,1)*(2.0 + 0.4*v(amp)*sin(2*pi*19.2e9*time + v(ph)*pi/180))
+Btn tn 0 V=min(time/2n,1)*(2.0 - 0.4*v(amp)*sin(2*pi*19.2e9*time + v(ph)*pi/180))
+* V_R: 300 MHz, rail to rail, 250 ps edges (about 4.6 V/ns); mid-crossings rising at 0.12 and
+* falling at 1.7867 ns, + k x 3.3333 ns
 Vvr vr 0 PULSE(0 {vdd} 0 0.24n 0.24n 1.4267n 3.33333n)
-* ckdiv cleared by a pd pulse at the start, then qualifying vr
-Vpd pdc 0 PWL(0 {vdd} 2n {vdd} 2.02n 0)
+* ckdiv cleared by pd to 3 ns, then qualifying vr; every control line ramps with the supplies
+Vpd pdc 0 PWL(0 0 2n {vdd} 3n {vdd} 3.02n 0)
 Vz z 0 0
 Xck vr pdc z clk_log vdd 0 ckdiv
 Cclk clk_log 0 5f
 * release steps (20 ps): rst1 (div1), rsta (div2 x3, tspc2), rel (nov). Arrangement 1: all on
 * the aligned step. Arrangement 2: rsta and rel 2 ns earlier (their inputs are static while div1
 * is held), so div1's release alone is the timed event.
-Vrst1 rst1 0 PWL(0 {vdd} 100n {vdd} 100.02n 0)
-Vrsta rst 0 PWL(0 {vdd} 100n {vdd} 100.02n 0)
+Vrst1 rst1 0 PWL(0 0 2n {vdd} 100n {vdd} 100.02n 0)
+Vrsta rst 0 PWL(0 0 2n {vdd} 100n {vdd} 100.02n 0)
 Vrel rel 0 PWL(0 0 100n 0 100.02n {vdd})
 Vpol pol 0 0
 X1 tp tn rst1 d2p d2n vbt vcc 0 div1
@@ -64,7 +66,7 @@ tran 5p 80n uic
 let vd = v(vdd)[length(time)-1]
 let vh = 0.5*vd
 meas tran tck when v(clk_log)=$&vh rise=2
-let tck0 = tck - 0.12n
+let tck0 = tck - 1.78667n
 let kk = floor(tck0/3.33333n)
 let ckd = tck0 - kk*3.33333n
 let ckdiv_delay_ps = ckd*1e12
@@ -90,14 +92,14 @@ set tes2 = "$&tea2"
 set vds = "$&vd"
 set vhs = "$&vh"
 setplot const
-alter @vrst1[pwl] = [ 0 $vds $trs $vds $trs2 0 ]
+alter @vrst1[pwl] = [ 0 0 2e-9 $vds $trs $vds $trs2 0 ]
 alter vamp dc 1
 foreach arr 1 2
   if $arr = 1
-    alter @vrsta[pwl] = [ 0 $vds $trs $vds $trs2 0 ]
+    alter @vrsta[pwl] = [ 0 0 2e-9 $vds $trs $vds $trs2 0 ]
     alter @vrel[pwl] = [ 0 0 $trs 0 $trs2 $vds ]
   else
-    alter @vrsta[pwl] = [ 0 $vds $tes $vds $tes2 0 ]
+    alter @vrsta[pwl] = [ 0 0 2e-9 $vds $tes $vds $tes2 0 ]
     alter @vrel[pwl] = [ 0 0 $tes 0 $tes2 $vds ]
   end
   let lmin = 1

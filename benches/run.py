@@ -184,7 +184,9 @@ def behav_cells(names):
 
 
 def opts(tmax, rshunt=1e9):
-    return (f".options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt={rshunt:.3g}\n"
+    # reltol stays at ngspice's 1e-3: at 1e-4 the VCO-with-loads deck stopped at its first time
+    # step at slow (a NaN in an npn13G2 of div1)
+    return (f".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt={rshunt:.3g}\n"
             f".param tmax={tmax:.6g}\n")
 
 

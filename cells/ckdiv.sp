@@ -1,6 +1,9 @@
 * ckdiv: logic clock clk_log = vr/4 (300 -> 75 MHz), started only after 16 clean vr edges
 * vr enters through a Schmitt trigger (thresholds about 0.70 and 0.51 V at typ), so a fading
 * or stopped reference gives whole clean edges or none; every flop is clocked by it.
+* Everything counts vr's FALLING edges (vsb, the Schmitt output, rising), so clk_log rises one
+* Schmitt and one clocked inverter after a V_R falling edge: the logic's aligned release then
+* follows a falling edge and the first p1 fall lands on the next rising edge (DR-3).
 * clk_log = B of a two-flop Johnson counter (00 -> 10 -> 11 -> 01 -> 00, states AB) whose exit
 * from 00 needs ready: A' = not B and (A or ready), B' = A. Without ready it completes its
 * cycle and halts at 00 (clk_log low), so clk_log never carries a short pulse; once ready, it
@@ -14,14 +17,15 @@
 * while vr runs, and it is cleared on every pd or requal.
 * 133 devices.
 .subckt ckdiv vr pd requal clk_log vdd vss
-* ---- Schmitt trigger: vsb = not vr with hysteresis; vrs = vr cleaned ----
+* ---- Schmitt trigger: vsb = not vr with hysteresis (it clocks everything: vr's falling edges);
+*      vrs = not vsb ----
 XMS1 sp vr vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1   ; p stack: wide, vr -> clk_log is timed (aligned release)
 XMS2 vsb vr sp vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
 XMS3 sp vsb vss vdd sg13_lv_pmos w=0.3u l=0.4u ng=1 m=1   ; feedback p: pulls sp down while vsb is low -> lowers the falling threshold
 XMS4 vsb vr sn vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1   ; n stack
 XMS5 sn vr vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
 XMS6 sn vsb vdd vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1   ; feedback n: pulls sn up while vsb is high -> raises the rising threshold
-XMS7 vrs vsb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1   ; vrs clocks 2 static flops and the counter
+XMS7 vrs vsb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1   ; vrs: the flops' complementary clock
 XMS8 vrs vsb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
 * ---- clear = pd or requal ----
 XMC1 cx pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1   ; clrn = nor(pd, requal)
@@ -38,69 +42,69 @@ XMJ4 dA qb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMJ5 dA snA jb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1   ; series n: not A and not ready
 XMJ6 jb readyb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 * ---- flop A: static master-slave, clear; D = dA (state bit A) ----
-XMA01 aA1 dA vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; master input, open while vrs low
-XMA02 mnA vrs aA1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMA03 mnA vsb aA2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMA01 aA1 dA vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; master input, open while vsb low
+XMA02 mnA vsb aA1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMA03 mnA vrs aA2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMA04 aA2 dA vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMA05 aA3 mnA vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1   ; m = nor(mn, clr)
 XMA06 mA clr aA3 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMA07 mA mnA vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMA08 mA clr vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMA09 aA4 mA vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; master feedback, closed while vrs high
-XMA10 mnA vsb aA4 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMA11 mnA vrs aA5 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMA09 aA4 mA vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; master feedback, closed while vsb high
+XMA10 mnA vrs aA4 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMA11 mnA vsb aA5 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMA12 aA5 mA vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMA13 aA6 mA vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; slave input, open while vrs high
-XMA14 snA vsb aA6 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMA15 snA vrs aA7 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMA13 aA6 mA vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; slave input, open while vsb high
+XMA14 snA vrs aA6 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMA15 snA vsb aA7 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMA16 aA7 mA vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMA17 aA8 snA vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1   ; q = nor(sn, clr)
 XMA18 qA clr aA8 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMA19 qA snA vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMA20 qA clr vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMA21 aA9 qA vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; slave feedback, closed while vrs low
-XMA22 snA vrs aA9 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMA23 snA vsb aA10 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMA21 aA9 qA vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; slave feedback, closed while vsb low
+XMA22 snA vsb aA9 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMA23 snA vrs aA10 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMA24 aA10 qA vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 * ---- flop B: static master-slave, clear; D = qA (state bit B = clk_log) ----
-XMB01 aB1 qA vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; master input, open while vrs low
-XMB02 mnB vrs aB1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMB03 mnB vsb aB2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMB01 aB1 qA vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; master input, open while vsb low
+XMB02 mnB vsb aB1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMB03 mnB vrs aB2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMB04 aB2 qA vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMB05 aB3 mnB vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1   ; m = nor(mn, clr)
 XMB06 mB clr aB3 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMB07 mB mnB vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMB08 mB clr vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMB09 aB4 mB vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; master feedback, closed while vrs high
-XMB10 mnB vsb aB4 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMB11 mnB vrs aB5 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMB09 aB4 mB vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; master feedback, closed while vsb high
+XMB10 mnB vrs aB4 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMB11 mnB vsb aB5 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMB12 aB5 mB vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMB13 aB6 mB vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1   ; slave input, open while vrs high; B's is wide: it starts clk_log's rise
-XMB14 snB vsb aB6 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XMB15 snB vrs aB7 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
+XMB13 aB6 mB vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1   ; slave input, open while vsb high; B's is wide: it starts clk_log's rise
+XMB14 snB vrs aB6 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XMB15 snB vsb aB7 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 XMB16 aB7 mB vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 XMB17 aB8 snB vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1   ; q = nor(sn, clr)
 XMB18 qB clr aB8 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMB19 qB snB vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMB20 qB clr vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMB21 aB9 qB vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; slave feedback, closed while vrs low
-XMB22 snB vrs aB9 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMB23 snB vsb aB10 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMB21 aB9 qB vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; slave feedback, closed while vsb low
+XMB22 snB vsb aB9 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMB23 snB vrs aB10 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMB24 aB10 qB vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 * ---- output: clk_log = B, buffered from snB (~100 um to the logic's clock input) ----
 XMO1 clk_log snB vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=2 m=1   ; clk_log's rise (timed) into ~22 fF of wire and the logic
 XMO2 clk_log snB vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1   ; fall untimed: light on snB
-* ---- qualification: 5 TSPC /2 stages in ripple on vrs, cleared to qb = 1 ----
-XMW01 w0s1a w0qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; stage 1 toggles on vrs rising edges (minimum size: 300 MHz)
-XMW02 w0s1 vrs w0s1a vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+* ---- qualification: 5 TSPC /2 stages in ripple on vsb, cleared to qb = 1 ----
+XMW01 w0s1a w0qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; stage 1 toggles on vsb rising edges = vr falling edges (minimum size: 300 MHz)
+XMW02 w0s1 vsb w0s1a vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMW03 w0s1 w0qb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMW04 w0s2a clr vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; clear cuts the precharge
-XMW05 w0s2 vrs w0s2a vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMW05 w0s2 vsb w0s2a vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMW06 w0s2b w0s1 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
-XMW07 w0s2 vrs w0s2b vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+XMW07 w0s2 vsb w0s2b vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 XMW08 w0s2 clr vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1   ; clear holds s2 low: qb = 1
 XMW09 w0qb w0s2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMW010 w0qb vrs w0s3 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+XMW010 w0qb vsb w0s3 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 XMW011 w0s3 w0s2 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 XMW11 w1s1a w1qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; stage 2 on stage 1's rising qb (every 2nd edge)
 XMW12 w1s1 w0qb w1s1a vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1

@@ -110,3 +110,8 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
 - **The whole loop's operating point fails (NaN in an npn13G2).** Cause: the divider chain's CML
   latches held in preset; bisection points at div2, then div1 and polsw. A 10 Mohm rshunt cured
   one version of the cells, not the next. Fix: open.
+
+## Benches
+- **The vco bench stopped at its first time step at slow (band 0, vctrl 0.2 V)** with a NaN in an
+  npn13G2 of div1, in the CI run of the first build. Cause: the bench's reltol of 1e-4. Fix: the
+  ngspice default, 1e-3 (band 0 at slow then runs at 16.55 GHz, as the block bench gave).
