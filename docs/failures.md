@@ -115,3 +115,22 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
 - **The vco bench stopped at its first time step at slow (band 0, vctrl 0.2 V)** with a NaN in an
   npn13G2 of div1, in the CI run of the first build. Cause: the bench's reltol of 1e-4. Fix: the
   ngspice default, 1e-3 (band 0 at slow then runs at 16.55 GHz, as the block bench gave).
+
+## div1, polsw, div2, c2c
+- **The chain's operating point failed with NaN.** Fix: selft=0 on every npn13G2 of these cells
+  (said in each cell's header). With the preset on, the operating point still fails: the
+  chain's benches start from zero with ramped supplies (this is also why the whole loop's
+  operating point fails; open).
+- **c2c starved at about 30 uA (400 ps), then gave no output at fast** with too narrow a PMOS
+  mirror. Fix: a 1 Vbe + 0.3 V level shift, a 6 um pair, 3 kohm tail, 4 um mirror, skewed inverter.
+- **polsw's right-pair control settled only 8 ps before its pair took the current.** Fix: a
+  split-resistor level shift, the first latch at 0.2 mA, div1's followers at 0.4 mA (20 ps margin).
+- **The dividers kept running in preset** (a 40 kohm pull-up and a bootstrap capacitor). Fix:
+  6 kohm, no bootstrap capacitor.
+- **div1's preset device in the hold pair could not overturn the master every cycle.** Fix: moved
+  to the track pair, Nx=2.
+- **Release race: d4 came 104 ps late at some release phases** (stage 2 still partly preset when
+  div1's first edge came). Fix: 73 fF from rst to each divider's preset node.
+- **DR-9: DC VCE of 1.56 to 1.6 V** in the bias sink and level shifters, 1.6 to 1.7 V instantaneous
+  in follower and buffer tails, 2.4 V in the pol level shifter. Fix: collector resistors, a
+  collector-emitter capacitor in polsw, the buffer bias at vcc - 0.7 V.
