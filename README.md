@@ -33,10 +33,11 @@ Each row of the specification's check, its limit, its value at typ and the run t
 
 | row | limit | typ | run |
 |---|---|---|---|
-| band_low | <= 18.72 GHz | 17.52 GHz (slow 16.55, fast 18.55) | vco block bench `benches/vco_band.sp`, all 32 bands at 0.2/0.6/1.0 V |
-| band_high | >= 19.68 GHz | 20.71 GHz (slow 19.83, fast 21.57) | the same |
-| band_overlap | >= 20 % | 74.2 % (slow 71.5, fast 76.3) | the same |
-| out_swing | >= 400 mVppd | 592 mVppd least over bands (slow 598, fast 574) | the same |
+| band_low | <= 18.72 GHz | 17.52 GHz (slow 16.55); fast pending | `signoff run` vco bench, CI run of e617de8 (fast: the bench stops on an npn13G2 NaN; the block bench `benches/vco_band.sp` gave 18.55) |
+| band_high | >= 19.68 GHz | 20.73 GHz (slow 19.81); fast pending | the same (block bench fast 21.57) |
+| band_overlap | >= 20 % | 74.3 % (slow 71.3); fast pending | the same (block bench fast 76.3) |
+| out_swing | >= 400 mVppd | 591.5 mVppd (slow 614.6); fast pending | the same (block bench fast 574) |
+| band_reach (project's own, second review) | >= 100 MHz | 168.6 MHz (slow 165.6); fast pending | the same |
 | spur_600m | <= -45 dBc at slow | pending | spur bench not built |
 | bandwidth, phase_margin | 8 to 12 MHz, >= 55 deg | pending | model not built |
 | jitter, jitter_typ | <= 1.0 ps slow, <= 0.8 ps typ | pending | model not built |
