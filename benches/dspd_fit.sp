@@ -1,17 +1,17 @@
 dspd_fit: DR-1 - detector delay, slave pole and gain from a timing modulation of p1/p1b
 * Same drive as benches/dspd.sp (rbuf, ideal phases, Gm 20 fF, cmp, ckdiv 5 fF); lock by a
-* behavioural integrator over 150-300 ns, then held. Test offsets on the p1/p1b falls (node st, ns):
-*   310-370 ns: a +4 ps step -> retention a = C3/(C1+C3) from the successive slave updates,
+* behavioural integrator over 80-250 ns, then held. Test offsets on the p1/p1b falls (node st, ns):
+*   260-320 ns: a +4 ps step -> retention a = C3/(C1+C3) from the successive slave updates,
 *     K_t at DC, update latency L (p1 fall to the middle of va's step);
-*   from 410 ns: 3 ps at 10, 30 and 100 MHz together; gain and phase of va - vb at each
-*     tone over 510-610 ns (1, 3 and 10 whole periods).
+*   from 360 ns: 3 ps at 10, 30 and 100 MHz together; gain and phase of va - vb at each
+*     tone over 460-560 ns (1, 3 and 10 whole periods).
 * Fitted delay of the two interleaved 300 MHz holds with their slave pole:
 *   tau = L + T/2 (hold) + a T/(1-a) (slave pole, low-frequency group delay).
 .include header.spice
 .include cells.spice
 .param fr=300e6 aa=40 tg=40p
 .param s0={sin(6.283185307*fr*tg)}
-.param tl=300n
+.param tl=250n
 Vdd vdd 0 {vdd}
 Vin ref_in 0 SIN({vdd/2} 0.4 {fr})
 Vpd pd 0 0
@@ -27,26 +27,26 @@ Cgb vb 0 20f
 Vstb stb 0 0
 Vhr hr 0 0
 Xcm va vb stb hr cout rsign vdd 0 cmp
-Ven en 0 PWL(0 0 150n 0 150.1n 1 {tl} 1 {tl+1n} 0)
+Ven en 0 PWL(0 0 80n 0 80.1n 1 {tl} 1 {tl+1n} 0)
 Cdl dl 0 1p
 Rdl dl 0 1e12
 Bdl dl 0 I=3.5e-6*v(en)*(v(va)-v(vb))
-Bst st 0 V=((time>310e-9)&&(time<370e-9)) ? 0.004 : ((time>410e-9) ? 0.003*(sin(6.283185307e7*(time-410e-9))+sin(1.884955592e8*(time-410e-9))+sin(6.283185307e8*(time-410e-9))) : 0)
-Bdt dt 0 V=2.25+v(dl)+v(st)
+Bst st 0 V=((time>260e-9)&&(time<320e-9)) ? 0.004 : ((time>360e-9) ? 0.003*(sin(6.283185307e7*(time-360e-9))+sin(1.884955592e8*(time-360e-9))+sin(6.283185307e8*(time-360e-9))) : 0)
+Bdt dt 0 V=v(dl)+v(st)
 * C1 from the drawn cmim (15.2u x 15.2u) at this corner's cap_carea; absolute temperature
 Vc1 c1cap 0 {231.04*cap_carea+60.8*40e-18}
 Btk tk 0 V=temper+273.15
-.ic v(xrb.a)=0.45 v(xrb.b)=0.88 v(xrb.c)=0.6 v(xrb.d)=0.49 v(xrb.e)=0.55
+.ic v(dl)=2.25 v(xrb.a)=0.45 v(xrb.b)=0.88 v(xrb.c)=0.6 v(xrb.d)=0.49 v(xrb.e)=0.55
 .options method=trap reltol=1e-4
 .control
 set num_threads=1
-tran 4p 610n 0 4p
+tran 4p 560n 0 4p
 write dspd_fit.raw v(va) v(vb) v(dl) v(dt) v(st) v(p1) v(p2a) v(p2b)
 let tp=1/300e6
-meas tran dlock find v(dt) at=305e-9
+meas tran dlock find v(dl) at=255e-9
 let dlk=dlock*1e-9
 * --- step: slave values held in the middle of p1 high (va) and of p1b high (vb)
-let k0=floor((310e-9-dlk)/tp)
+let k0=floor((260e-9-dlk)/tp)
 let vah=vector(12)
 let vbh=vector(12)
 let n=0
@@ -77,18 +77,18 @@ let tau=lat+tp/2+ret*tp/(1-ret)
 * --- tones: Fourier sums of va - vb over 460-560 ns
 let dvab=v(va)-v(vb)
 let w1=6.283185307e7
-let s1v=dvab*sin(w1*(time-410e-9))
-let c1v=dvab*cos(w1*(time-410e-9))
-let s3v=dvab*sin(3*w1*(time-410e-9))
-let c3v=dvab*cos(3*w1*(time-410e-9))
-let s10v=dvab*sin(10*w1*(time-410e-9))
-let c10v=dvab*cos(10*w1*(time-410e-9))
-meas tran s1 integ s1v from=510e-9 to=610e-9
-meas tran c1 integ c1v from=510e-9 to=610e-9
-meas tran s3 integ s3v from=510e-9 to=610e-9
-meas tran c3 integ c3v from=510e-9 to=610e-9
-meas tran s10 integ s10v from=510e-9 to=610e-9
-meas tran c10 integ c10v from=510e-9 to=610e-9
+let s1v=dvab*sin(w1*(time-360e-9))
+let c1v=dvab*cos(w1*(time-360e-9))
+let s3v=dvab*sin(3*w1*(time-360e-9))
+let c3v=dvab*cos(3*w1*(time-360e-9))
+let s10v=dvab*sin(10*w1*(time-360e-9))
+let c10v=dvab*cos(10*w1*(time-360e-9))
+meas tran s1 integ s1v from=460e-9 to=560e-9
+meas tran c1 integ c1v from=460e-9 to=560e-9
+meas tran s3 integ s3v from=460e-9 to=560e-9
+meas tran c3 integ c3v from=460e-9 to=560e-9
+meas tran s10 integ s10v from=460e-9 to=560e-9
+meas tran c10 integ c10v from=460e-9 to=560e-9
 * gain (mV/ps) = 2/Tw sqrt(s^2+c^2)/A; phase lag from atan2(-c, s)
 let g1=2/100e-9*sqrt(s1^2+c1^2)/3
 let g3=2/100e-9*sqrt(s3^2+c3^2)/3

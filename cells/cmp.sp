@@ -20,9 +20,8 @@
 * high, i.e. 175 fF; Cm in series with Cx + gate (~45 fF) while hold_ref is low (normal
 * operation and residual phase). No strobe kick reaches va/vb (static preamp between);
 * va-vb coupling through the network is ~3 % (35 % without Cb).
-* Offset (sized, not yet run with mismatch): the preamp's (~3 mV) is stored by the auto-zero,
-* leaving ~Vos/(1+A) ~ 0.3 mV; the latch's (~5 mV) is divided by the preamp gain (~10) and the
-* input attenuation Cm/Ctot (~0.54): ~1.1 mV sigma in all, ~3.2 mV at 3 sigma.
+* Offset: the preamp's is stored by the auto-zero (residual ~ Vos/(1+A)); the latch's is
+* divided by the preamp gain (~8) and the input attenuation Cm/Ctot (~0.5).
 * Supply: the preamp takes ~20 uA all the time (there is no pd pin).
 .subckt cmp va vb stb hold_ref out ref_sign vdd vss
 * --- hold_ref derived controls
@@ -65,18 +64,17 @@ XK1b kx hrb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XK1c scb stb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XK1d scb hrb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 * --- StrongARM, PMOS input (inputs at ~0.35 V: 0.8 V of source-gate drive)
-XMT st scb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1          ; tail switch, on while strobed
-XM1 ni op st vdd sg13_lv_pmos w=4u l=0.26u ng=2 m=1            ; op high: less current into ni;
-*                                                               pair sigma ~3 mV, /5 at the input
-XM2 nj on st vdd sg13_lv_pmos w=4u l=0.26u ng=2 m=1
-XM3 la lb ni vdd sg13_lv_pmos w=2u l=0.26u ng=1 m=1            ; latch devices at L = 0.26u: their
-XM4 lb la nj vdd sg13_lv_pmos w=2u l=0.26u ng=1 m=1            ; offsets are divided by the pair's gain
-XM5 la lb vss vss sg13_lv_nmos w=1u l=0.26u ng=1 m=1
-XM6 lb la vss vss sg13_lv_nmos w=1u l=0.26u ng=1 m=1
-XR1 la scb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1        ; reset to vss between strobes
-XR2 lb scb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XR3 ni scb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XR4 nj scb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMT st scb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1          ; tail switch, on while strobed
+XM1 ni op st vdd sg13_lv_pmos w=2u l=0.26u ng=1 m=1            ; op high: less current into ni
+XM2 nj on st vdd sg13_lv_pmos w=2u l=0.26u ng=1 m=1
+XM3 la lb ni vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XM4 lb la nj vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XM5 la lb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XM6 lb la vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XR1 la scb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1        ; reset to vss between strobes
+XR2 lb scb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XR3 ni scb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XR4 nj scb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 * lb rises when op > on (D > alpha D_s); la rises otherwise.
 * --- NOR SR latch: lb sets q, la resets q
 XS1a q la vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1         ; q = NOR(la, qb)

@@ -1,6 +1,6 @@
 * div1: input buffer and first CML divide-by-2 (19.2 -> 9.6 GHz), on vcc. The drawn block.
 * tp/tn: VCO tank (common mode set by the VCO, 0.25-0.7 V single-ended), AC-coupled here,
-* so div1 works at any tank common mode; each tank node sees 4-6 fF and 0.13-0.2 mS.
+* so div1 works at any tank common mode; each tank node sees about 5 fF and 0.13-0.17 mS.
 * d2p/d2n: emitter-follower outputs at the clock-pair level (about vcc-1.0 V, 0.3 V swing),
 * falling on the first slave-track edge after rst falls.
 * rst high (1.2 V CMOS): master held with its p side high, so d2p stays high while the

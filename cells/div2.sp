@@ -2,8 +2,7 @@
 * inp/inn: CML input at the collector level (vcc .. vcc-0.3 V) from the stage before;
 * outp/outn: slave collectors, same level, toggling on each rising edge of inp-inn.
 * k = tail current in units of 100 uA (unit = npn13G2 Nx=1 over 2 kohm rppd on vbt):
-* two input emitter followers of me units and two latches of ml units each: k=15 -> 2x2 + 2x5
-* (1.4 mA), k=10 -> 2x1 + 2x4 (1.0 mA), k=7 -> 2x1 + 2x2 (0.6 mA); the rst level shift adds 48 uA.
+* two input emitter followers of me units and two latches of ml units each.
 * rst high (1.2 V CMOS): master and slave held with outp high, whatever the clock level.
 * rst low sinks about 48 uA from the rst driver, which also sees 73 fF (the release kick);
 * with vbt at 0 V the cell draws nothing.
