@@ -1,7 +1,7 @@
 # Thelva: 19.2 GHz integer-N PLL on IHP SG13G2.
-#   make loop   the whole transistor loop at typ; writes docs/plots/lock_typ.png
+#   make loop   the whole transistor loop at typ; writes doc/plots/lock_typ.png
 #   make test   the project's tests (pytest), then signoff run signoff/thelva.toml
-#   make vco    the VCO bench at typ; writes docs/plots/vco_bands_typ.png
+#   make vco    the VCO bench at typ; writes doc/plots/vco_bands_typ.png
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -19,12 +19,12 @@ build/deps.stamp:
 loop: deps
 	rm -rf runs/loop_$(CORNER)
 	$(PYTHON) benches/run.py loop --corner $(CORNER) --dir runs/loop_$(CORNER) | tee runs/loop_$(CORNER).txt
-	$(PYTHON) benches/plots.py lock runs/loop_$(CORNER) docs/plots/lock_$(CORNER).png
+	$(PYTHON) benches/plots.py lock runs/loop_$(CORNER) doc/plots/lock_$(CORNER).png
 
 vco: deps
 	rm -rf runs/vco_$(CORNER)
 	$(PYTHON) benches/run.py vco --corner $(CORNER) --dir runs/vco_$(CORNER) | tee runs/vco_$(CORNER).txt
-	$(PYTHON) benches/plots.py bands runs/vco_$(CORNER) docs/plots/vco_bands_$(CORNER).png
+	$(PYTHON) benches/plots.py bands runs/vco_$(CORNER) doc/plots/vco_bands_$(CORNER).png
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

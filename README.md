@@ -57,11 +57,11 @@ are in `build/signoff/thelva/report.json` after a run.
 
 On a fresh machine with the tools named below:
 
-    make loop    # the main job: the whole transistor loop at typ; writes docs/plots/lock_typ.png
+    make loop    # the main job: the whole transistor loop at typ; writes doc/plots/lock_typ.png
     make test    # pytest, then signoff run signoff/thelva.toml
 
 Both install the Python packages they use (numpy, scipy, control, matplotlib, pytest, cocotb).
-`make vco` runs the VCO bench at typ and writes docs/plots/vco_bands_typ.png. `CORNER=slow` or
+`make vco` runs the VCO bench at typ and writes doc/plots/vco_bands_typ.png. `CORNER=slow` or
 `fast` picks another corner.
 
 ## Tools the project needs
@@ -79,7 +79,7 @@ Both install the Python packages they use (numpy, scipy, control, matplotlib, py
 - `signoff/`: the configuration, the locked limits (an equal copy), the pending list.
 - `tests/`: pytest of the project's own; `tests/cases/` decks the project wrote for them,
   `tests/faults/` the planted fault.
-- `docs/`: `review.md` (the design review's findings with their tests), `failures.md` (each design
+- `doc/`: `review.md` (the design review's findings with their tests), `failures.md` (each design
   failure, cause and fix), `plots/`.
 - `rtl/README.md`: the logic's description (not built yet).
 
