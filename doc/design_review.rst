@@ -1,0 +1,249 @@
+Design review
+=============
+
+The plan was reviewed by reading before any circuit existed (DR-1 to DR-9), the first
+transistor build was reviewed as netlists, benches and short runs (BR-1 to BR-12), and the
+changed plan was reviewed once more (four faults). A second review of the plan added three
+cases. Each finding is listed with its failing case, its severity, the fix, the test or run
+that covers it, and its state.
+
+States:
+
+- **shown**: the test or run was made and shows the fix holding (the run is named);
+- **partly shown**: the block test ran, the loop-level test waits for a part not built yet;
+- **open**: not mended or not tested yet, and listed in ``signoff/pending``.
+
+Severity: *high* stops the loop or fails a row of the specification at some corner, *medium*
+costs margin or hides a fault, *low* costs time or clarity.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 6 22 20 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - DR-1 detector delay
+     - Two interleaved 300 MHz holds with a slave pole (about 3 ns), not one 600 MHz hold. With
+       C = 30 pF the phase margin is 53 to 54 deg at fast with R and C 10 % low.
+     - high
+     - C = 45 pF; the model holds the two holds and the slave pole.
+     - ``benches/dspd_fit.sp`` fits the delay and slave pole per corner; the blocks bench prints
+       the phase margin per corner.
+     - open
+   * - DR-2 trim step saturates Gm
+     - The 52 ps step puts 0.5 to 0.7 V across va-vb; a single tail-trimmed pair is linear to
+       about 0.2 V, so the trim raises Gm and the bandwidth lands at 12 to 22 MHz.
+     - high
+     - Degenerated unit cells, each with its own tail; at most 5 % compression at +-0.6 V at
+       every code and corner; the model takes the measured large-signal curve per code.
+     - ``benches/gm_sweep.sp`` at three corners; the trim run around the model.
+     - partly shown
+   * - DR-3 wake from any divider phase
+     - The dividers restart anywhere in +-1.67 ns; pull-in at Gm's saturated current takes 1.9
+       to 3.2 us against 1.5 us.
+     - high
+     - Aligned restart: dividers and NOV held in preset and released on a V_R edge.
+     - ``benches/restart.sp`` prints the release latency per corner; the model's wake over 64
+       restart phases; the logic's bench checks the release order.
+     - partly shown
+   * - DR-4 band search out of reach
+     - A binary search ends up to a step plus the count resolution away, beyond vctrl's reach.
+     - high
+     - The neighbouring band is counted too; every band reaches at least 0.8 step each way from
+       vmid.
+     - The vco bench prints each band's reach (``reach_min_mhz``); the logic's bench moves the
+       VCO across one band step.
+     - partly shown
+   * - DR-5 trim before acquisition
+     - The loop closes 50 to 90 MHz off with no frequency detector; the first SAR bit is decided
+       on a slipping detector.
+     - high
+     - Aligned release at closing, an acquire step with a time-out and the other band once.
+     - The logic's bench: cold starts with the band 0.5 and 1 step off, 16 release phases.
+     - open
+   * - DR-6 trim step sign
+     - pol reaches the crossing switch at any point of the 9.6 GHz cycle: a runt gives -52 ps and
+       every decision inverts.
+     - high
+     - pol retimed by a CML flop on d2; strobes from NOV; decisions follow ref_sign.
+     - ``benches/pol_sweep.sp`` sweeps pol's arrival over 16 phases at slow and fast; the
+       logic's bench with a -52 ps step and the pol delay swept over 3.3 ns.
+     - partly shown
+   * - DR-7 reference loss stops the logic clock
+     - No reference, no clk_log: lol is never set and Gm's offset walks vctrl.
+     - high
+     - A watchdog on wclk sets ref_lost and lol and holds Gm; registers on pclk; ckdiv
+       requalifies 16 clean edges.
+     - ``benches/ckdiv_fade.sp`` (shortest clk_log pulse); the logic's bench stops the
+       reference for 10 us.
+     - partly shown
+   * - DR-8 unbounded start of the loop run
+     - From the vmid preset the loop starts tens of MHz off; trap at 50 steps a cycle runs the
+       VCO about 1300 ppm slow.
+     - high
+     - The loop run starts at the locked vctrl found at its own time step, with 25 ps of error.
+     - The loop bench prints ``start_ppm`` and ``start_err_ps``.
+     - open
+   * - DR-9 HBTs above their characterised VCE
+     - A pair with its centre tap at vcc sits at 1.7 V DC and peaks near 2.7 V.
+     - high
+     - DC VCE at most 1.5 V at fast; low-impedance bases.
+     - ``benches/vco_vce.sp`` and ``benches/cml_vce.sp`` at fast.
+     - partly shown
+   * - Second review, case 1
+     - The trim runs vctrl out of range when the band is locked near an end of vctrl.
+     - medium
+     - Every band reaches at least 100 MHz each way from vmid (the project's row
+       ``band_reach``); the model's Gm output limit.
+     - The vco bench; the model's trim at both extreme locked voltages.
+     - partly shown
+   * - Second review, case 2
+     - The VCO drifts -280 MHz from -40 to 125 C at a fixed band, more than a band's reach.
+     - high
+     - A loss of lock that is not a reference loss re-runs the cold start once.
+     - ``benches/vco_drift.sp``; the logic's bench.
+     - open
+   * - Second review, case 3
+     - Standby during search or trim keeps unfinished codes.
+     - medium
+     - trim_done cleared when a search starts; a wake with trim_done clear runs the cold start.
+     - The logic's bench with standby at every step.
+     - open
+
+Review of the first build
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 6 22 20 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - BR-1 Gm window
+     - The cell spans 0.110 to 0.484 mS while a 10 MHz loop needs 0.047 to 0.231 mS.
+     - high
+     - Gm re-ranged with two codes to spare at each end and steps of at most 6.5 %.
+     - ``benches/gm_sweep.sp``; the blocks bench prints the trimmed code and its margin.
+     - open
+   * - BR-2 NOV into the detector
+     - p1 and p1b take 222 to 325 ps into the real masters; each PMOS opens 53 to 73 ps after
+       its NMOS.
+     - high
+     - A driver per master with matched true and complement stages.
+     - ``benches/nov.sp`` with the real dspd and tspc2; ``benches/detpath.sp``.
+     - open
+   * - BR-3 reference buffer start-up
+     - 150 to 300 ns to start at typ, no edge by 200 ns at slow.
+     - high
+     - A start-up that needs no edges.
+     - ``benches/rbuf.sp`` without .ic at three corners.
+     - open
+   * - BR-4 VCO saturation
+     - At fast, band 28, the pair's base-collector junction is forward-biased by 0.77 V and the
+       vco bench stops on a NaN.
+     - high
+     - AC-coupled cross-coupling, bases biased below the centre tap.
+     - ``benches/vco_vce.sp`` at slow and fast; the vco bench at fast.
+     - open
+   * - BR-5 divider chain in preset
+     - No operating point at slow; an undecided balance at fast; polsw's latches have no preset.
+     - high
+     - polsw's latches preset by rst; decks start from zero with ramped supplies.
+     - ``benches/restart.sp`` with pol' each way.
+     - open
+   * - BR-6 rst level shift
+     - The level-shift HBT peaks at 2.07 V VCE at each release.
+     - medium
+     - A clamp or a follower drive.
+     - ``benches/cml_vce.sp`` at fast.
+     - open
+   * - BR-7 loop measurement passes a dead loop
+     - A loop whose error never moves reads 1.57 % and 0 ppm when the first V_R edge is missing.
+     - high
+     - Settling against the imposed error, each parity against its own zero, the first
+       comparison checked.
+     - Known-answer tests of the loop bench's measurements.
+     - open
+   * - BR-8 no test of a measurement
+     - Six planted slips in the bench script passed every test.
+     - high
+     - Known-answer tests of every measurement.
+     - Each slip fails pytest.
+     - open
+   * - BR-9 standby reads the shunts
+     - 320.8 uA with rshunt, 36.6 uA without.
+     - medium
+     - No shunt in a current measurement.
+     - The loop bench's standby figure.
+     - open
+   * - BR-10 loop does not start in lock at fast
+     - Comparisons 3,796 ppm slow at the vctrl where the VCO-with-loads runs gave 19.2 GHz.
+     - high
+     - Find the load that differs; start within 100 ppm.
+     - The loop bench prints ``start_ppm`` and fails over 100.
+     - open
+   * - BR-11 comparator load moves with hold_ref
+     - 175 fF with hold_ref high, 45 fF otherwise: retention 0.27 to 0.44.
+     - medium
+     - Input followers in front of the comparator.
+     - ``benches/cmp.sp`` with 16 mismatch samples; ``benches/dspd_fit.sp`` with hold_ref high
+       and low.
+     - open
+   * - BR-12 loop bench cannot fit CI
+     - About 72 minutes a corner at 17 s per simulated ns.
+     - high
+     - The full loop at typ, the two-run form at slow and fast, KLU, a pool from a core budget.
+     - ``.ci/run`` prints its wall time.
+     - open
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 6 22 20 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - Gm range and steps
+     - 0.047 mS falls between codes of a linear code, so a trim within one code can miss 8 to
+       12 MHz.
+     - high
+     - BR-1 as amended.
+     - As BR-1.
+     - open
+   * - Two-run form hides a mis-fitted oscillator
+     - A behavioural oscillator fitted to the same runs starts at 0 ppm where the transistors
+       started 3,796 ppm slow.
+     - medium
+     - The ten-cycle transistor runs print their frequency error; the model is compared with
+       them too.
+     - The loop bench at slow and fast.
+     - open
+   * - Detector zero from another bench
+     - A zero 6.25 ps off reads 25 % on a settled loop.
+     - high
+     - Gm held for two reference cycles and va-vb read there; the run fails beyond 2 ps.
+     - The loop bench.
+     - open
+   * - Start-up left out of the CPU budget
+     - From zero with rbuf's start-up the typ run is about 240 ns, 68 minutes.
+     - medium
+     - rbuf's nodes set by .ic in the loop deck; supplies ramped in about 10 ns.
+     - The loop bench at typ; ``benches/rbuf.sp`` shows the start-up.
+     - open
