@@ -3,6 +3,7 @@
 #   make test   the project's tests (pytest), then signoff run signoff/thelva.toml
 #   make vco    the VCO bench at typ; writes doc/plots/vco_bands_typ.png
 PYTHON ?= python3
+SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 CORNER ?= typ
@@ -18,12 +19,14 @@ build/deps.stamp:
 
 loop: deps
 	rm -rf runs/loop_$(CORNER)
-	$(PYTHON) benches/run.py loop --corner $(CORNER) --dir runs/loop_$(CORNER) | tee runs/loop_$(CORNER).txt
+	mkdir -p runs doc/plots
+	set -o pipefail; $(PYTHON) benches/run.py loop --corner $(CORNER) --dir runs/loop_$(CORNER) | tee runs/loop_$(CORNER).txt
 	$(PYTHON) benches/plots.py lock runs/loop_$(CORNER) doc/plots/lock_$(CORNER).png
 
 vco: deps
 	rm -rf runs/vco_$(CORNER)
-	$(PYTHON) benches/run.py vco --corner $(CORNER) --dir runs/vco_$(CORNER) | tee runs/vco_$(CORNER).txt
+	mkdir -p runs doc/plots
+	set -o pipefail; $(PYTHON) benches/run.py vco --corner $(CORNER) --dir runs/vco_$(CORNER) | tee runs/vco_$(CORNER).txt
 	$(PYTHON) benches/plots.py bands runs/vco_$(CORNER) doc/plots/vco_bands_$(CORNER).png
 
 pytest: deps

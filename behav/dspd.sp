@@ -1,5 +1,5 @@
 * dspd (behavioural switches, real capacitor ratio): C3/(C1+C3) = 0.29
-.subckt dspd vr p1 p1b p2a p2b va vb vdd vss
+.subckt dspd vr p1 p1x p1b p1bx p2a p2b va vb vdd vss
 S1 vr m1 p1 vss sw
 S2 vr m2 p1b vss sw
 S3 m1 va p2a vss sw

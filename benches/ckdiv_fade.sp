@@ -1,18 +1,23 @@
-ckdiv_fade: DR-7, clk_log with the reference fading to zero and returning; wake; current
+ckdiv_fade: clk_log with the reference fading to zero and returning, wake, current
 .include header.spice
 .include cells.spice
 .options method=trap
-* vr: a 300 MHz sine about vdd/2 (the slowest edges a fading buffer could give), amplitude
-* full (vdd/2) to 100 ns, fading linearly to zero at 200 ns, zero (vr resting at mid-rail)
-* to 300 ns, back to full at 400 ns, full to the end
+
+* VR
+* A sine about vdd/2 has the slowest edges a fading buffer could give. Its amplitude is full to
+* 100 ns, fades to zero at 200 ns, rests at mid-rail to 300 ns and is full again from 400 ns.
 Vddc vddc 0 {vdd}
 Vamp amp 0 PWL(0 1 100n 1 200n 0 300n 0 400n 1)
-Bvr vr 0 V=v(vddc)*(0.5 + 0.5*v(amp)*sin(2*pi*300e6*time))
-* pd high to 20.5 ns (standby exit, between two vr edges); requal (the watchdog) 260..270 ns
+Bvr vrs 0 V=v(vddc)*(0.5 + 0.5*v(amp)*sin(2*pi*300e6*time))
+Rvr vrs vr 1k
+
+* PD AND REQUAL
+* pd falls at 20.5 ns, between two vr edges, and the watchdog's requal is high from 260 to 270 ns.
 Vpd pd 0 PWL(0 {vdd} 20.5n {vdd} 20.55n 0)
 Vrq requal 0 PWL(0 0 260n 0 260.05n {vdd} 270n {vdd} 270.05n 0)
 Xc vr pd requal clk_log vddc 0 ckdiv
 Cl clk_log 0 5f                      ; the logic's clock input
+
 .control
 set num_threads=1
 tran 20p 560n
@@ -20,7 +25,8 @@ let vd = v(vddc)[0]
 let vh = 0.5*vd
 let n = length(time)
 let t1 = time[1,n-1]
-* edges of clk_log at vdd/2, and its excursions at 20 % and 80 % (a runt crosses one, not the other)
+* EDGES OF CLK_LOG
+* A runt crosses one of the 20 % and 80 % levels but not the other.
 let h = v(clk_log) gt vh
 let r = (h[1,n-1] - h[0,n-2]) gt 0.5
 let f = (h[0,n-2] - h[1,n-1]) gt 0.5
@@ -36,7 +42,7 @@ echo "clk_log_rises = $&nrise"
 echo "clk_log_falls = $&nfall"
 let runts = abs(r20 - r80) + abs(f20 - f80)
 echo "clk_log_runts = $&runts"
-* shortest high and low pulses: times of the edges, paired in order
+* SHORTEST HIGH AND LOW PULSES
 let tr = vector(nrise)
 let tf = vector(nfall)
 let i = 0
@@ -53,8 +59,7 @@ while i < n-1
   end
   let i = i + 1
 end
-* clk_log starts low, so fall k follows rise k and rise k+1 follows fall k (an unfinished last
-* pulse at the end of the run is left out)
+* clk_log starts low, so fall k follows rise k. An unfinished last pulse is left out.
 let hmin = 1
 let lmin = 1
 let k = 0
@@ -75,8 +80,8 @@ let hmin = hmin*1e9
 let lmin = lmin*1e9
 echo "clk_log_min_high_ns = $&hmin"
 echo "clk_log_min_low_ns = $&lmin"
-* clean vr edges (inside: the Schmitt output vsb, rising on vr's falling edges, the ones ckdiv
-* counts) from a clear's end to clk_log's first rise
+* CLEAN VR EDGES FROM A CLEAR TO THE FIRST CLK_LOG RISE
+* They are counted on vsb, which rises on vr's falling edges.
 let s = v(xc.vsb) gt vh
 let sr = (s[1,n-1] - s[0,n-2]) gt 0.5
 let vfull_hi = v(vr) gt 0.9*vd
@@ -91,15 +96,15 @@ let e2full = mean(vfr*w2)*(n-1)
 echo "edges_pd_to_first_clk = $&e1"
 echo "edges_requal_to_first_clk = $&e2"
 echo "full_swing_vr_edges_requal_to_first_clk = $&e2full"
-* clk_log must stay low between requal and its restart
+* CLK_LOG LOW WHILE REQUALIFYING
 let t_rq1 = trq_first - 1n
 meas tran clk_max_rq2 max v(clk_log) from=262n to=$&t_rq1
 echo "clk_log_max_while_requalifying_v = $&clk_max_rq2"
-* delay from vr's falling mid-crossing (sine: t = (k + 1/2) / 300 MHz) to clk_log's rise
+* DELAY FROM VR'S FALLING MID-CROSSING TO CLK_LOG'S RISE
 meas tran tcs when v(clk_log)=$&vh rise=1 from=450n
 let dck = (tcs - (floor(tcs*300e6 - 0.5) + 0.5)/300e6)*1e12
 echo "vr_to_clk_log_ps = $&dck"
-* current, 6 clk_log periods in steady state
+* CURRENT (6 CLK_LOG PERIODS)
 meas tran ic avg i(vddc) from=440n to=520n
 let i_ckdiv_ua = -ic*1e6
 echo "i_ckdiv_ua = $&i_ckdiv_ua"

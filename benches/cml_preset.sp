@@ -1,338 +1,122 @@
-cml_preset: preset state of the divider chain and the delay from rst falling to its first edges
-* div1 - polsw - div2 x3 - c2c - tspc2 from an ideal 19.2 GHz tank (0.5 V a side). From zero
-* (uic, supplies ramped in 0.1 ns): preset until 3 ns; the chain runs 3-6 ns (so that polsw
-* holds pol) and is preset again from 6 ns, as on standby entry; then rst falls (30 ps edge) at
-* 9 ns plus a release phase swept over one VCO cycle in 8 steps (6.5 ps), with pol = 0, and once
-* more with pol = 1. While rst is high: the sign of d2, d4, d8, d16 (CML, p minus n) and the
-* levels of d16 and d32 (CMOS) are printed (1 = p side high / logic high). Delays are from
-* rst's 50 % crossing to the first zero crossing of d2, d4, d8, d16 (CML) and the first
-* 50 % crossing of d16 and d32 (CMOS).
+cml_preset: the divider chain from zero into its preset, released, and preset again
 .include header.spice
 .include cells.spice
 .options method=trap
-Vcc vcc 0 pwl(0 0 0.1n {vcc})
-Vdd vdd 0 pwl(0 0 0.1n {vdd})
-Iref 0 vbtr pwl(0 0 0.1n 100u)
+
+* SUPPLIES AND BIAS
+* Ramped over 10 ns from zero (uic), as the loop deck starts
+Vcc vcc 0 pwl(0 0 10n {vcc})
+Vdd vdd 0 pwl(0 0 10n {vdd})
+Iref 0 vbtr pwl(0 0 10n 100u)
 XQref vbtr vbtr eref 0 npn13G2 Nx=1 selft=0
 XRref eref 0 0 rppd w=1u l=7.5u
 Ebt vbt 0 vbtr 0 1
 Evh vh 0 vdd 0 0.5
-Vtcm tcm 0 pwl(0 0 0.1n 1.9)
-Vtp tp tcm sin(0 0.5 19.2g)
-Vtn tn tcm sin(0 -0.5 19.2g)
-Vrr rstr 0 pwl(0 0 0.1n 1 3n 1 3.03n 0 6n 0 6.03n 1 9n 1 9.03n 0)
-Brst rst 0 V=v(rstr)*v(vdd)
+
+* TANK
+* Running from the start, its amplitude and common mode rising with the supplies
+Btp tps 0 V=min(time/10n,1)*(1.9 + 0.5*sin(2*pi*19.2e9*time))
+Btn tns 0 V=min(time/10n,1)*(1.9 - 0.5*sin(2*pi*19.2e9*time))
+Rtp tps tp 50
+Rtn tns tn 50
+
+* RST AND POL DRIVERS
+* rst high from the start, low from 12 ns, high again from 15 ns (standby entry); pr takes
+* about 3 ns to come back over the clock at fast
+Vrr rstr 0 pwl(0 1 12n 1 12.03n 0 15n 0 15.03n 1)
+Brr rsti 0 V=v(rstr)*v(vdd)
+XMa1 rstb rsti vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMa2 rstb rsti 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMb1 rst rstb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+XMb2 rst rstb 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 Vpr polr 0 0
-Bpol pol 0 V=v(polr)*v(vdd)
+Bpi poli 0 V=(1-v(polr))*v(vdd)
+XMp1 pol poli vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMp2 pol poli 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+
+* CHAIN
 X1 tp tn rst d2p d2n vbt vcc 0 div1
-X2 d2p d2n pol d2sp d2sn vbt vdd vcc 0 polsw
+X2 d2p d2n pol rst d2sp d2sn vbt vdd vcc 0 polsw
 X3 d2sp d2sn rst d4p d4n vbt vcc 0 div2 k=15
 X4 d4p d4n rst d8p d8n vbt vcc 0 div2 k=10
 X5 d8p d8n rst d16p d16n vbt vcc 0 div2 k=7
 X6 d16p d16n d16 vbt vdd vcc 0 c2c
 X7 d16 rst d32 vdd 0 tspc2
+Cd32 d32 0 25f                                   ; nov and tspc8
+
 .control
 set num_threads=1
-* ---- pol = 0, rst falls at 9.0000 ns
-alter @vrr[pwl] = [ 0 0 0.1n 1 3n 1 3.03n 0 6n 0 6.03n 1 9.0000n 1 9.0300n 0 ]
-alter @vpr[dc] = 0
-tran 1.042p 12.200n 0 1.042p uic
-meas tran tr when v(rstr)=0.5 fall=2
-let d2 = v(d2p)-v(d2n)
-let d4 = v(d4p)-v(d4n)
-let d8 = v(d8p)-v(d8n)
-let d16c = v(d16p)-v(d16n)
-meas tran s2 find d2 at=8.9500n
-meas tran s4 find d4 at=8.9500n
-meas tran s8 find d8 at=8.9500n
-meas tran s16 find d16c at=8.9500n
-meas tran l16 find v(d16) at=8.9500n
-meas tran l32 find v(d32) at=8.9500n
-meas tran m2 min d2 from=6.5000n to=8.9500n
-meas tran x2 max d2 from=6.5000n to=8.9500n
-let preset_d2_pol0_ph0 = s2 gt 0
-let preset_d4_pol0_ph0 = s4 gt 0
-let preset_d8_pol0_ph0 = s8 gt 0
-let preset_d16cml_pol0_ph0 = s16 gt 0
-let preset_d16_pol0_ph0 = l16 gt 0.6
-let preset_d32_pol0_ph0 = l32 gt 0.6
-let preset_d2_static_pol0_ph0 = (m2*x2) gt 0
-echo "preset_d2_pol0_ph0 = $&preset_d2_pol0_ph0"
-echo "preset_d4_pol0_ph0 = $&preset_d4_pol0_ph0"
-echo "preset_d8_pol0_ph0 = $&preset_d8_pol0_ph0"
-echo "preset_d16cml_pol0_ph0 = $&preset_d16cml_pol0_ph0"
-echo "preset_d16_pol0_ph0 = $&preset_d16_pol0_ph0"
-echo "preset_d32_pol0_ph0 = $&preset_d32_pol0_ph0"
-echo "preset_d2_static_pol0_ph0 = $&preset_d2_static_pol0_ph0"
-meas tran e2 when d2=0 cross=1 from=tr
-meas tran e4 when d4=0 cross=1 from=tr
-meas tran e8 when d8=0 cross=1 from=tr
-meas tran e16c when d16c=0 cross=1 from=tr
-meas tran e16 when v(d16)=v(vh) cross=1 from=tr
-meas tran e32 when v(d32)=v(vh) cross=1 from=tr
-let rel_d2_pol0_ph0_ps = (e2-tr)*1e12
-echo "rel_d2_pol0_ph0_ps = $&rel_d2_pol0_ph0_ps"
-let rel_d4_pol0_ph0_ps = (e4-tr)*1e12
-echo "rel_d4_pol0_ph0_ps = $&rel_d4_pol0_ph0_ps"
-let rel_d8_pol0_ph0_ps = (e8-tr)*1e12
-echo "rel_d8_pol0_ph0_ps = $&rel_d8_pol0_ph0_ps"
-let rel_d16cml_pol0_ph0_ps = (e16c-tr)*1e12
-echo "rel_d16cml_pol0_ph0_ps = $&rel_d16cml_pol0_ph0_ps"
-let rel_d16_pol0_ph0_ps = (e16-tr)*1e12
-echo "rel_d16_pol0_ph0_ps = $&rel_d16_pol0_ph0_ps"
-let rel_d32_pol0_ph0_ps = (e32-tr)*1e12
-echo "rel_d32_pol0_ph0_ps = $&rel_d32_pol0_ph0_ps"
-set s32_0 = "$&rel_d32_pol0_ph0_ps"
-* ---- pol = 0, rst falls at 9.0065 ns
-alter @vrr[pwl] = [ 0 0 0.1n 1 3n 1 3.03n 0 6n 0 6.03n 1 9.0065n 1 9.0365n 0 ]
-alter @vpr[dc] = 0
-tran 1.042p 12.207n 0 1.042p uic
-meas tran tr when v(rstr)=0.5 fall=2
-let d2 = v(d2p)-v(d2n)
-let d4 = v(d4p)-v(d4n)
-let d8 = v(d8p)-v(d8n)
-let d16c = v(d16p)-v(d16n)
-meas tran e2 when d2=0 cross=1 from=tr
-meas tran e4 when d4=0 cross=1 from=tr
-meas tran e8 when d8=0 cross=1 from=tr
-meas tran e16c when d16c=0 cross=1 from=tr
-meas tran e16 when v(d16)=v(vh) cross=1 from=tr
-meas tran e32 when v(d32)=v(vh) cross=1 from=tr
-let rel_d2_pol0_ph1_ps = (e2-tr)*1e12
-echo "rel_d2_pol0_ph1_ps = $&rel_d2_pol0_ph1_ps"
-let rel_d4_pol0_ph1_ps = (e4-tr)*1e12
-echo "rel_d4_pol0_ph1_ps = $&rel_d4_pol0_ph1_ps"
-let rel_d8_pol0_ph1_ps = (e8-tr)*1e12
-echo "rel_d8_pol0_ph1_ps = $&rel_d8_pol0_ph1_ps"
-let rel_d16cml_pol0_ph1_ps = (e16c-tr)*1e12
-echo "rel_d16cml_pol0_ph1_ps = $&rel_d16cml_pol0_ph1_ps"
-let rel_d16_pol0_ph1_ps = (e16-tr)*1e12
-echo "rel_d16_pol0_ph1_ps = $&rel_d16_pol0_ph1_ps"
-let rel_d32_pol0_ph1_ps = (e32-tr)*1e12
-echo "rel_d32_pol0_ph1_ps = $&rel_d32_pol0_ph1_ps"
-set s32_1 = "$&rel_d32_pol0_ph1_ps"
-* ---- pol = 0, rst falls at 9.0130 ns
-alter @vrr[pwl] = [ 0 0 0.1n 1 3n 1 3.03n 0 6n 0 6.03n 1 9.0130n 1 9.0430n 0 ]
-alter @vpr[dc] = 0
-tran 1.042p 12.213n 0 1.042p uic
-meas tran tr when v(rstr)=0.5 fall=2
-let d2 = v(d2p)-v(d2n)
-let d4 = v(d4p)-v(d4n)
-let d8 = v(d8p)-v(d8n)
-let d16c = v(d16p)-v(d16n)
-meas tran e2 when d2=0 cross=1 from=tr
-meas tran e4 when d4=0 cross=1 from=tr
-meas tran e8 when d8=0 cross=1 from=tr
-meas tran e16c when d16c=0 cross=1 from=tr
-meas tran e16 when v(d16)=v(vh) cross=1 from=tr
-meas tran e32 when v(d32)=v(vh) cross=1 from=tr
-let rel_d2_pol0_ph2_ps = (e2-tr)*1e12
-echo "rel_d2_pol0_ph2_ps = $&rel_d2_pol0_ph2_ps"
-let rel_d4_pol0_ph2_ps = (e4-tr)*1e12
-echo "rel_d4_pol0_ph2_ps = $&rel_d4_pol0_ph2_ps"
-let rel_d8_pol0_ph2_ps = (e8-tr)*1e12
-echo "rel_d8_pol0_ph2_ps = $&rel_d8_pol0_ph2_ps"
-let rel_d16cml_pol0_ph2_ps = (e16c-tr)*1e12
-echo "rel_d16cml_pol0_ph2_ps = $&rel_d16cml_pol0_ph2_ps"
-let rel_d16_pol0_ph2_ps = (e16-tr)*1e12
-echo "rel_d16_pol0_ph2_ps = $&rel_d16_pol0_ph2_ps"
-let rel_d32_pol0_ph2_ps = (e32-tr)*1e12
-echo "rel_d32_pol0_ph2_ps = $&rel_d32_pol0_ph2_ps"
-set s32_2 = "$&rel_d32_pol0_ph2_ps"
-* ---- pol = 0, rst falls at 9.0195 ns
-alter @vrr[pwl] = [ 0 0 0.1n 1 3n 1 3.03n 0 6n 0 6.03n 1 9.0195n 1 9.0495n 0 ]
-alter @vpr[dc] = 0
-tran 1.042p 12.220n 0 1.042p uic
-meas tran tr when v(rstr)=0.5 fall=2
-let d2 = v(d2p)-v(d2n)
-let d4 = v(d4p)-v(d4n)
-let d8 = v(d8p)-v(d8n)
-let d16c = v(d16p)-v(d16n)
-meas tran e2 when d2=0 cross=1 from=tr
-meas tran e4 when d4=0 cross=1 from=tr
-meas tran e8 when d8=0 cross=1 from=tr
-meas tran e16c when d16c=0 cross=1 from=tr
-meas tran e16 when v(d16)=v(vh) cross=1 from=tr
-meas tran e32 when v(d32)=v(vh) cross=1 from=tr
-let rel_d2_pol0_ph3_ps = (e2-tr)*1e12
-echo "rel_d2_pol0_ph3_ps = $&rel_d2_pol0_ph3_ps"
-let rel_d4_pol0_ph3_ps = (e4-tr)*1e12
-echo "rel_d4_pol0_ph3_ps = $&rel_d4_pol0_ph3_ps"
-let rel_d8_pol0_ph3_ps = (e8-tr)*1e12
-echo "rel_d8_pol0_ph3_ps = $&rel_d8_pol0_ph3_ps"
-let rel_d16cml_pol0_ph3_ps = (e16c-tr)*1e12
-echo "rel_d16cml_pol0_ph3_ps = $&rel_d16cml_pol0_ph3_ps"
-let rel_d16_pol0_ph3_ps = (e16-tr)*1e12
-echo "rel_d16_pol0_ph3_ps = $&rel_d16_pol0_ph3_ps"
-let rel_d32_pol0_ph3_ps = (e32-tr)*1e12
-echo "rel_d32_pol0_ph3_ps = $&rel_d32_pol0_ph3_ps"
-set s32_3 = "$&rel_d32_pol0_ph3_ps"
-* ---- pol = 0, rst falls at 9.0260 ns
-alter @vrr[pwl] = [ 0 0 0.1n 1 3n 1 3.03n 0 6n 0 6.03n 1 9.0260n 1 9.0560n 0 ]
-alter @vpr[dc] = 0
-tran 1.042p 12.226n 0 1.042p uic
-meas tran tr when v(rstr)=0.5 fall=2
-let d2 = v(d2p)-v(d2n)
-let d4 = v(d4p)-v(d4n)
-let d8 = v(d8p)-v(d8n)
-let d16c = v(d16p)-v(d16n)
-meas tran e2 when d2=0 cross=1 from=tr
-meas tran e4 when d4=0 cross=1 from=tr
-meas tran e8 when d8=0 cross=1 from=tr
-meas tran e16c when d16c=0 cross=1 from=tr
-meas tran e16 when v(d16)=v(vh) cross=1 from=tr
-meas tran e32 when v(d32)=v(vh) cross=1 from=tr
-let rel_d2_pol0_ph4_ps = (e2-tr)*1e12
-echo "rel_d2_pol0_ph4_ps = $&rel_d2_pol0_ph4_ps"
-let rel_d4_pol0_ph4_ps = (e4-tr)*1e12
-echo "rel_d4_pol0_ph4_ps = $&rel_d4_pol0_ph4_ps"
-let rel_d8_pol0_ph4_ps = (e8-tr)*1e12
-echo "rel_d8_pol0_ph4_ps = $&rel_d8_pol0_ph4_ps"
-let rel_d16cml_pol0_ph4_ps = (e16c-tr)*1e12
-echo "rel_d16cml_pol0_ph4_ps = $&rel_d16cml_pol0_ph4_ps"
-let rel_d16_pol0_ph4_ps = (e16-tr)*1e12
-echo "rel_d16_pol0_ph4_ps = $&rel_d16_pol0_ph4_ps"
-let rel_d32_pol0_ph4_ps = (e32-tr)*1e12
-echo "rel_d32_pol0_ph4_ps = $&rel_d32_pol0_ph4_ps"
-set s32_4 = "$&rel_d32_pol0_ph4_ps"
-* ---- pol = 0, rst falls at 9.0326 ns
-alter @vrr[pwl] = [ 0 0 0.1n 1 3n 1 3.03n 0 6n 0 6.03n 1 9.0326n 1 9.0626n 0 ]
-alter @vpr[dc] = 0
-tran 1.042p 12.233n 0 1.042p uic
-meas tran tr when v(rstr)=0.5 fall=2
-let d2 = v(d2p)-v(d2n)
-let d4 = v(d4p)-v(d4n)
-let d8 = v(d8p)-v(d8n)
-let d16c = v(d16p)-v(d16n)
-meas tran e2 when d2=0 cross=1 from=tr
-meas tran e4 when d4=0 cross=1 from=tr
-meas tran e8 when d8=0 cross=1 from=tr
-meas tran e16c when d16c=0 cross=1 from=tr
-meas tran e16 when v(d16)=v(vh) cross=1 from=tr
-meas tran e32 when v(d32)=v(vh) cross=1 from=tr
-let rel_d2_pol0_ph5_ps = (e2-tr)*1e12
-echo "rel_d2_pol0_ph5_ps = $&rel_d2_pol0_ph5_ps"
-let rel_d4_pol0_ph5_ps = (e4-tr)*1e12
-echo "rel_d4_pol0_ph5_ps = $&rel_d4_pol0_ph5_ps"
-let rel_d8_pol0_ph5_ps = (e8-tr)*1e12
-echo "rel_d8_pol0_ph5_ps = $&rel_d8_pol0_ph5_ps"
-let rel_d16cml_pol0_ph5_ps = (e16c-tr)*1e12
-echo "rel_d16cml_pol0_ph5_ps = $&rel_d16cml_pol0_ph5_ps"
-let rel_d16_pol0_ph5_ps = (e16-tr)*1e12
-echo "rel_d16_pol0_ph5_ps = $&rel_d16_pol0_ph5_ps"
-let rel_d32_pol0_ph5_ps = (e32-tr)*1e12
-echo "rel_d32_pol0_ph5_ps = $&rel_d32_pol0_ph5_ps"
-set s32_5 = "$&rel_d32_pol0_ph5_ps"
-* ---- pol = 0, rst falls at 9.0391 ns
-alter @vrr[pwl] = [ 0 0 0.1n 1 3n 1 3.03n 0 6n 0 6.03n 1 9.0391n 1 9.0691n 0 ]
-alter @vpr[dc] = 0
-tran 1.042p 12.239n 0 1.042p uic
-meas tran tr when v(rstr)=0.5 fall=2
-let d2 = v(d2p)-v(d2n)
-let d4 = v(d4p)-v(d4n)
-let d8 = v(d8p)-v(d8n)
-let d16c = v(d16p)-v(d16n)
-meas tran e2 when d2=0 cross=1 from=tr
-meas tran e4 when d4=0 cross=1 from=tr
-meas tran e8 when d8=0 cross=1 from=tr
-meas tran e16c when d16c=0 cross=1 from=tr
-meas tran e16 when v(d16)=v(vh) cross=1 from=tr
-meas tran e32 when v(d32)=v(vh) cross=1 from=tr
-let rel_d2_pol0_ph6_ps = (e2-tr)*1e12
-echo "rel_d2_pol0_ph6_ps = $&rel_d2_pol0_ph6_ps"
-let rel_d4_pol0_ph6_ps = (e4-tr)*1e12
-echo "rel_d4_pol0_ph6_ps = $&rel_d4_pol0_ph6_ps"
-let rel_d8_pol0_ph6_ps = (e8-tr)*1e12
-echo "rel_d8_pol0_ph6_ps = $&rel_d8_pol0_ph6_ps"
-let rel_d16cml_pol0_ph6_ps = (e16c-tr)*1e12
-echo "rel_d16cml_pol0_ph6_ps = $&rel_d16cml_pol0_ph6_ps"
-let rel_d16_pol0_ph6_ps = (e16-tr)*1e12
-echo "rel_d16_pol0_ph6_ps = $&rel_d16_pol0_ph6_ps"
-let rel_d32_pol0_ph6_ps = (e32-tr)*1e12
-echo "rel_d32_pol0_ph6_ps = $&rel_d32_pol0_ph6_ps"
-set s32_6 = "$&rel_d32_pol0_ph6_ps"
-* ---- pol = 0, rst falls at 9.0456 ns
-alter @vrr[pwl] = [ 0 0 0.1n 1 3n 1 3.03n 0 6n 0 6.03n 1 9.0456n 1 9.0756n 0 ]
-alter @vpr[dc] = 0
-tran 1.042p 12.246n 0 1.042p uic
-meas tran tr when v(rstr)=0.5 fall=2
-let d2 = v(d2p)-v(d2n)
-let d4 = v(d4p)-v(d4n)
-let d8 = v(d8p)-v(d8n)
-let d16c = v(d16p)-v(d16n)
-meas tran e2 when d2=0 cross=1 from=tr
-meas tran e4 when d4=0 cross=1 from=tr
-meas tran e8 when d8=0 cross=1 from=tr
-meas tran e16c when d16c=0 cross=1 from=tr
-meas tran e16 when v(d16)=v(vh) cross=1 from=tr
-meas tran e32 when v(d32)=v(vh) cross=1 from=tr
-let rel_d2_pol0_ph7_ps = (e2-tr)*1e12
-echo "rel_d2_pol0_ph7_ps = $&rel_d2_pol0_ph7_ps"
-let rel_d4_pol0_ph7_ps = (e4-tr)*1e12
-echo "rel_d4_pol0_ph7_ps = $&rel_d4_pol0_ph7_ps"
-let rel_d8_pol0_ph7_ps = (e8-tr)*1e12
-echo "rel_d8_pol0_ph7_ps = $&rel_d8_pol0_ph7_ps"
-let rel_d16cml_pol0_ph7_ps = (e16c-tr)*1e12
-echo "rel_d16cml_pol0_ph7_ps = $&rel_d16cml_pol0_ph7_ps"
-let rel_d16_pol0_ph7_ps = (e16-tr)*1e12
-echo "rel_d16_pol0_ph7_ps = $&rel_d16_pol0_ph7_ps"
-let rel_d32_pol0_ph7_ps = (e32-tr)*1e12
-echo "rel_d32_pol0_ph7_ps = $&rel_d32_pol0_ph7_ps"
-set s32_7 = "$&rel_d32_pol0_ph7_ps"
-* ---- pol = 1, rst falls at 9.0000 ns
-alter @vrr[pwl] = [ 0 0 0.1n 1 3n 1 3.03n 0 6n 0 6.03n 1 9.0000n 1 9.0300n 0 ]
-alter @vpr[dc] = 1
-tran 1.042p 12.200n 0 1.042p uic
-meas tran tr when v(rstr)=0.5 fall=2
-let d2 = v(d2p)-v(d2n)
-let d4 = v(d4p)-v(d4n)
-let d8 = v(d8p)-v(d8n)
-let d16c = v(d16p)-v(d16n)
-meas tran s2 find d2 at=8.9500n
-meas tran s4 find d4 at=8.9500n
-meas tran s8 find d8 at=8.9500n
-meas tran s16 find d16c at=8.9500n
-meas tran l16 find v(d16) at=8.9500n
-meas tran l32 find v(d32) at=8.9500n
-meas tran m2 min d2 from=6.5000n to=8.9500n
-meas tran x2 max d2 from=6.5000n to=8.9500n
-let preset_d2_pol1_ph0 = s2 gt 0
-let preset_d4_pol1_ph0 = s4 gt 0
-let preset_d8_pol1_ph0 = s8 gt 0
-let preset_d16cml_pol1_ph0 = s16 gt 0
-let preset_d16_pol1_ph0 = l16 gt 0.6
-let preset_d32_pol1_ph0 = l32 gt 0.6
-let preset_d2_static_pol1_ph0 = (m2*x2) gt 0
-echo "preset_d2_pol1_ph0 = $&preset_d2_pol1_ph0"
-echo "preset_d4_pol1_ph0 = $&preset_d4_pol1_ph0"
-echo "preset_d8_pol1_ph0 = $&preset_d8_pol1_ph0"
-echo "preset_d16cml_pol1_ph0 = $&preset_d16cml_pol1_ph0"
-echo "preset_d16_pol1_ph0 = $&preset_d16_pol1_ph0"
-echo "preset_d32_pol1_ph0 = $&preset_d32_pol1_ph0"
-echo "preset_d2_static_pol1_ph0 = $&preset_d2_static_pol1_ph0"
-meas tran e2 when d2=0 cross=1 from=tr
-meas tran e4 when d4=0 cross=1 from=tr
-meas tran e8 when d8=0 cross=1 from=tr
-meas tran e16c when d16c=0 cross=1 from=tr
-meas tran e16 when v(d16)=v(vh) cross=1 from=tr
-meas tran e32 when v(d32)=v(vh) cross=1 from=tr
-let rel_d2_pol1_ph0_ps = (e2-tr)*1e12
-echo "rel_d2_pol1_ph0_ps = $&rel_d2_pol1_ph0_ps"
-let rel_d4_pol1_ph0_ps = (e4-tr)*1e12
-echo "rel_d4_pol1_ph0_ps = $&rel_d4_pol1_ph0_ps"
-let rel_d8_pol1_ph0_ps = (e8-tr)*1e12
-echo "rel_d8_pol1_ph0_ps = $&rel_d8_pol1_ph0_ps"
-let rel_d16cml_pol1_ph0_ps = (e16c-tr)*1e12
-echo "rel_d16cml_pol1_ph0_ps = $&rel_d16cml_pol1_ph0_ps"
-let rel_d16_pol1_ph0_ps = (e16-tr)*1e12
-echo "rel_d16_pol1_ph0_ps = $&rel_d16_pol1_ph0_ps"
-let rel_d32_pol1_ph0_ps = (e32-tr)*1e12
-echo "rel_d32_pol1_ph0_ps = $&rel_d32_pol1_ph0_ps"
-compose l32 values $s32_0 $s32_1 $s32_2 $s32_3 $s32_4 $s32_5 $s32_6 $s32_7
-let rel_d32_min_ps = vecmin(l32)
-let rel_d32_max_ps = vecmax(l32)
-echo "rel_d32_min_ps = $&rel_d32_min_ps"
-echo "rel_d32_max_ps = $&rel_d32_max_ps"
+set allok = 1
+foreach pv 0 1
+  alter vpr dc $pv
+  tran 1.042p 19.1n 0 1.042p uic
+  let tend = time[length(time)-1]*1e9
+  echo "t_end_ns_pol$pv = $&tend"
+  let d2 = v(d2p)-v(d2n)
+  let d2s = v(d2sp)-v(d2sn)
+  let polq = v(x2.qlp)-v(x2.qln)
+  let d4 = v(d4p)-v(d4n)
+  let d8 = v(d8p)-v(d8n)
+  let d16c = v(d16p)-v(d16n)
+
+* STATE IN PRESET
+* After the ramp (11-11.9 ns) and after re-entry (18.1-19 ns): each CML signal's sign
+* (1 = p side high, 0 = n side high, -1 = moving or under 0.2 V) and d16, d32 (1 = high)
+  foreach win 1 2
+    if $win = 1
+      let ta = 11n
+    else
+      let ta = 18.1n
+    end
+    let tb = ta + 0.9n
+    foreach sig d2 d2s polq d4 d8 d16c
+      meas tran lo min $sig from=$&ta to=$&tb
+      meas tran hi max $sig from=$&ta to=$&tb
+      let st = -1
+      if lo gt 0.2
+        let st = 1
+      end
+      if hi lt -0.2
+        let st = 0
+      end
+      if st lt 0
+        set allok = 0
+      end
+      echo preset_$sig{_pol}$pv{_}$win = $&st
+    end
+    meas tran l16 find v(d16) at=$&tb
+    meas tran l32 find v(d32) at=$&tb
+    let s16 = l16 gt 0.6
+    let s32 = l32 gt 0.6
+    echo preset_d16_pol$pv{_}$win = $&s16
+    echo preset_d32_pol$pv{_}$win = $&s32
+    meas tran prv find v(x3.pr) at=$&tb
+    meas tran psv find v(x2.ps) at=$&tb
+    echo pr_preset_v_pol$pv{_}$win = $&prv
+    echo ps_preset_v_pol$pv{_}$win = $&psv
+  end
+  meas tran prr find v(x3.pr) at=14.9n
+  meas tran psr find v(x2.ps) at=14.9n
+  echo "pr_released_v_pol$pv = $&prr"
+  echo "ps_released_v_pol$pv = $&psr"
+
+* RELEASE
+* From rst's mid-crossing to the first zero crossing of each CML stage and of d16, d32
+  meas tran tr when v(rst)=v(vh) fall=1 from=11n
+  meas tran e2 when d2=0 cross=1 from=tr
+  meas tran e2s when d2s=0 cross=1 from=tr
+  meas tran e4 when d4=0 cross=1 from=tr
+  meas tran e8 when d8=0 cross=1 from=tr
+  meas tran e16c when d16c=0 cross=1 from=tr
+  meas tran e16 when v(d16)=v(vh) cross=1 from=tr
+  meas tran e32 when v(d32)=v(vh) rise=1 from=tr
+  foreach sig e2 e2s e4 e8 e16c e16 e32
+    let l = ($sig - tr)*1e12
+    echo rel_$sig{_pol}$pv{_ps} = $&l
+  end
+  destroy $curplot
+end
+echo "preset_defined = $allok"
 quit
 .endc
 .end

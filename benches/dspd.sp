@@ -1,38 +1,35 @@
 dspd: detector gain K_t and linear range, driven by rbuf, ideal p1/p1b/p2a/p2b
-* Ideal phases from one phase variable: p1 falls at T/2 + delta (vr's rising mid-crossing at
-* lock), p1b is its complement, p2a/p2b sit in p1's and p1b's low halves with 40 ps gaps
-* (50 % points), ~30 ps edges. delta (node dt, in ns) = lock value + test offset.
-* A behavioural integrator on va - vb (this bench only) finds lock over 80-250 ns (after rbuf
-* has settled), then holds;
-* a staircase of timing offsets follows, each held 30 ns (9 slave updates).
-* Loads: Gm input 20 fF per side (as assumed), the transistor cmp, ckdiv 5 fF on vr.
 .include header.spice
 .include cells.spice
 .param fr=300e6 aa=40 tg=40p
 .param s0={sin(6.283185307*fr*tg)}
-.param tl=250n tw=30n
+.param tl=300n tw=30n
 Vdd vdd 0 {vdd}
 Vin ref_in 0 SIN({vdd/2} 0.4 {fr})
 Vpd pd 0 0
 Xrb ref_in pd vr vdd 0 rbuf
 Cck vr 0 5f
-* --- phases
+
+* IDEAL PHASES FROM ONE PHASE VARIABLE
+* p1 falls at T/2 + dt (ns), vr's rising mid-crossing at lock; p1b is its complement and serves
+* as p1x, p1 as p1bx; p2a and p2b sit in the low halves with 40 ps gaps.
 Bp1 p1 0 V={vdd}/2*(1+tanh({aa}*sin(6.283185307*{fr}*(time-1e-9*v(dt)))))
 Bp1b p1b 0 V={vdd}/2*(1-tanh({aa}*sin(6.283185307*{fr}*(time-1e-9*v(dt)))))
 Bp2a p2a 0 V={vdd}/2*(1+tanh({aa}*(-sin(6.283185307*{fr}*(time-1e-9*v(dt)))-{s0})))
 Bp2b p2b 0 V={vdd}/2*(1+tanh({aa}*(sin(6.283185307*{fr}*(time-1e-9*v(dt)))-{s0})))
-Xpd vr p1 p1b p2a p2b va vb vdd 0 dspd
-Cga va 0 20f
-Cgb vb 0 20f
+Xpd vr p1 p1b p1b p1 p2a p2b va vb vdd 0 dspd
+Cga va 0 6f                 ; gm input followers
+Cgb vb 0 6f
 Vstb stb 0 0
 Vhr hr 0 0
 Xcm va vb stb hr cout rsign vdd 0 cmp
-* --- lock integrator (ns per volt): d(dl)/dt = -gi (va - vb)/Cdl while en = 1
-Ven en 0 PWL(0 0 80n 0 80.1n 1 {tl} 1 {tl+1n} 0)
+* LOCK INTEGRATOR (THIS BENCH ONLY), HELD FROM tl
+* d(dl)/dt = -gi (va - vb)/Cdl while en = 1, dl in ns
+Ven en 0 PWL(0 0 150n 0 150.1n 1 {tl} 1 {tl+1n} 0)
 Cdl dl 0 1p
 Rdl dl 0 1e12
 Bdl dl 0 I=3.5e-6*v(en)*(v(va)-v(vb))
-* --- timing offsets after lock, in ns: 0, +-5, +-10, +-20, +-40, +-60, +-80, +-100, +-150 ps
+* TIMING OFFSETS AFTER LOCK (ns), EACH HELD tw
 Vst st 0 PWL(0 0 {tl+1*tw} 0 {tl+1*tw+0.1n} 0.005 {tl+2*tw} 0.005 {tl+2*tw+0.1n} -0.005
 + {tl+3*tw} -0.005 {tl+3*tw+0.1n} 0.010 {tl+4*tw} 0.010 {tl+4*tw+0.1n} -0.010
 + {tl+5*tw} -0.010 {tl+5*tw+0.1n} 0.020 {tl+6*tw} 0.020 {tl+6*tw+0.1n} -0.020
@@ -41,15 +38,16 @@ Vst st 0 PWL(0 0 {tl+1*tw} 0 {tl+1*tw+0.1n} 0.005 {tl+2*tw} 0.005 {tl+2*tw+0.1n}
 + {tl+11*tw} -0.060 {tl+11*tw+0.1n} 0.080 {tl+12*tw} 0.080 {tl+12*tw+0.1n} -0.080
 + {tl+13*tw} -0.080 {tl+13*tw+0.1n} 0.100 {tl+14*tw} 0.100 {tl+14*tw+0.1n} -0.100
 + {tl+15*tw} -0.100 {tl+15*tw+0.1n} 0.150 {tl+16*tw} 0.150 {tl+16*tw+0.1n} -0.150)
-Bdt dt 0 V=v(dl)+v(st)
-.ic v(dl)=2.25 v(xrb.a)=0.45 v(xrb.b)=0.88 v(xrb.c)=0.6 v(xrb.d)=0.49 v(xrb.e)=0.55
+Bdt dt 0 V=2.25+v(dl)+v(st)
+* rbuf's core starts from its settled bias: its own bench shows its start-up
+.ic v(xrb.a)=0.45 v(xrb.b)=0.88 v(xrb.c)=0.6 v(xrb.d)=0.49 v(xrb.e)=0.55
 .options method=trap reltol=1e-4
 .control
 set num_threads=1
-tran 4p 780n 0 4p
+tran 4p 830n 0 4p
 
 * level k is held over [tl+k*tw, tl+(k+1)*tw]; va - vb averaged over its last 6.67 ns
-let tl=250e-9
+let tl=300e-9
 let tw=30e-9
 let offs=vector(17)
 let dv=vector(17)
@@ -81,9 +79,9 @@ while k < 17
   let dv[k]=mdv
   let k=k+1
 end
-meas tran dlock find v(dl) at=250e-9
-meas tran vacm avg v(va) from=256e-9 to=279e-9
-meas tran vbcm avg v(vb) from=256e-9 to=279e-9
+meas tran dlock find v(dt) at=300e-9
+meas tran vacm avg v(va) from=306e-9 to=329e-9
+meas tran vbcm avg v(vb) from=306e-9 to=329e-9
 meas tran tend when v(ref_in)=0.6 cross=last
 * gain from +-5 ps (V per ps)
 let kt=(dv[1]-dv[2])/10

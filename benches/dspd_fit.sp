@@ -1,52 +1,51 @@
-dspd_fit: DR-1 - detector delay, slave pole and gain from a timing modulation of p1/p1b
-* Same drive as benches/dspd.sp (rbuf, ideal phases, Gm 20 fF, cmp, ckdiv 5 fF); lock by a
-* behavioural integrator over 80-250 ns, then held. Test offsets on the p1/p1b falls (node st, ns):
-*   260-320 ns: a +4 ps step -> retention a = C3/(C1+C3) from the successive slave updates,
-*     K_t at DC, update latency L (p1 fall to the middle of va's step);
-*   from 360 ns: 3 ps at 10, 30 and 100 MHz together; gain and phase of va - vb at each
-*     tone over 460-560 ns (1, 3 and 10 whole periods).
-* Fitted delay of the two interleaved 300 MHz holds with their slave pole:
-*   tau = L + T/2 (hold) + a T/(1-a) (slave pole, low-frequency group delay).
+dspd_fit: detector delay, slave pole and gain from a timing modulation of p1/p1b
 .include header.spice
 .include cells.spice
 .param fr=300e6 aa=40 tg=40p
 .param s0={sin(6.283185307*fr*tg)}
-.param tl=250n
+.param tl=300n hrv=0
 Vdd vdd 0 {vdd}
 Vin ref_in 0 SIN({vdd/2} 0.4 {fr})
 Vpd pd 0 0
 Xrb ref_in pd vr vdd 0 rbuf
 Cck vr 0 5f
+
+* IDEAL PHASES (AS IN THE dspd BENCH): p1b SERVES AS p1x, p1 AS p1bx
 Bp1 p1 0 V={vdd}/2*(1+tanh({aa}*sin(6.283185307*{fr}*(time-1e-9*v(dt)))))
 Bp1b p1b 0 V={vdd}/2*(1-tanh({aa}*sin(6.283185307*{fr}*(time-1e-9*v(dt)))))
 Bp2a p2a 0 V={vdd}/2*(1+tanh({aa}*(-sin(6.283185307*{fr}*(time-1e-9*v(dt)))-{s0})))
 Bp2b p2b 0 V={vdd}/2*(1+tanh({aa}*(sin(6.283185307*{fr}*(time-1e-9*v(dt)))-{s0})))
-Xpd vr p1 p1b p2a p2b va vb vdd 0 dspd
-Cga va 0 20f
-Cgb vb 0 20f
+Xpd vr p1 p1b p1b p1 p2a p2b va vb vdd 0 dspd
+Cga va 0 6f                 ; gm input followers
+Cgb vb 0 6f
 Vstb stb 0 0
-Vhr hr 0 0
+Vhr hr 0 {hrv*vdd}
 Xcm va vb stb hr cout rsign vdd 0 cmp
-Ven en 0 PWL(0 0 80n 0 80.1n 1 {tl} 1 {tl+1n} 0)
+
+* LOCK INTEGRATOR (THIS BENCH ONLY), HELD FROM tl
+Ven en 0 PWL(0 0 150n 0 150.1n 1 {tl} 1 {tl+1n} 0)
 Cdl dl 0 1p
 Rdl dl 0 1e12
 Bdl dl 0 I=3.5e-6*v(en)*(v(va)-v(vb))
-Bst st 0 V=((time>260e-9)&&(time<320e-9)) ? 0.004 : ((time>360e-9) ? 0.003*(sin(6.283185307e7*(time-360e-9))+sin(1.884955592e8*(time-360e-9))+sin(6.283185307e8*(time-360e-9))) : 0)
-Bdt dt 0 V=v(dl)+v(st)
-* C1 from the drawn cmim (15.2u x 15.2u) at this corner's cap_carea; absolute temperature
-Vc1 c1cap 0 {231.04*cap_carea+60.8*40e-18}
+
+* TEST OFFSETS (ns): A 4 ps STEP AT 310 ns, THEN 3 ps AT 10, 30 AND 100 MHz FROM 410 ns
+Bst st 0 V=((time>310e-9)&&(time<370e-9)) ? 0.004 : ((time>410e-9) ? 0.003*(sin(6.283185307e7*(time-410e-9))+sin(1.884955592e8*(time-410e-9))+sin(6.283185307e8*(time-410e-9))) : 0)
+Bdt dt 0 V=2.25+v(dl)+v(st)
+
+* C1 from the drawn cmim (8u x 8u) at this corner's cap_carea; absolute temperature
+Vc1 c1cap 0 {64*cap_carea+32*40e-18}
 Btk tk 0 V=temper+273.15
-.ic v(dl)=2.25 v(xrb.a)=0.45 v(xrb.b)=0.88 v(xrb.c)=0.6 v(xrb.d)=0.49 v(xrb.e)=0.55
-.options method=trap reltol=1e-4
+* rbuf's core starts from its settled bias: its own bench shows its start-up
+.ic v(xrb.a)=0.45 v(xrb.b)=0.88 v(xrb.c)=0.6 v(xrb.d)=0.49 v(xrb.e)=0.55
+.options method=trap reltol=1e-4 klu
 .control
 set num_threads=1
-tran 4p 560n 0 4p
-write dspd_fit.raw v(va) v(vb) v(dl) v(dt) v(st) v(p1) v(p2a) v(p2b)
+tran 4p 610n 0 4p
 let tp=1/300e6
-meas tran dlock find v(dl) at=255e-9
+meas tran dlock find v(dt) at=305e-9
 let dlk=dlock*1e-9
-* --- step: slave values held in the middle of p1 high (va) and of p1b high (vb)
-let k0=floor((260e-9-dlk)/tp)
+* STEP: SLAVE VALUES held in the middle of p1 high (va) and of p1b high (vb)
+let k0=floor((310e-9-dlk)/tp)
 let vah=vector(12)
 let vbh=vector(12)
 let n=0
@@ -73,22 +72,23 @@ let tfall=dlk+(k0+0.5)*tp
 let vhalf=(vah[1]+vah[2])/2
 meas tran tlat when v(va)=$&vhalf cross=1 from=$&tfall
 let lat=tlat-tfall
+* two interleaved holds with the slave pole: tau = L + T/2 + a T/(1-a)
 let tau=lat+tp/2+ret*tp/(1-ret)
-* --- tones: Fourier sums of va - vb over 460-560 ns
+* TONES: FOURIER SUMS OF va - vb OVER 510-610 ns
 let dvab=v(va)-v(vb)
 let w1=6.283185307e7
-let s1v=dvab*sin(w1*(time-360e-9))
-let c1v=dvab*cos(w1*(time-360e-9))
-let s3v=dvab*sin(3*w1*(time-360e-9))
-let c3v=dvab*cos(3*w1*(time-360e-9))
-let s10v=dvab*sin(10*w1*(time-360e-9))
-let c10v=dvab*cos(10*w1*(time-360e-9))
-meas tran s1 integ s1v from=460e-9 to=560e-9
-meas tran c1 integ c1v from=460e-9 to=560e-9
-meas tran s3 integ s3v from=460e-9 to=560e-9
-meas tran c3 integ c3v from=460e-9 to=560e-9
-meas tran s10 integ s10v from=460e-9 to=560e-9
-meas tran c10 integ c10v from=460e-9 to=560e-9
+let s1v=dvab*sin(w1*(time-410e-9))
+let c1v=dvab*cos(w1*(time-410e-9))
+let s3v=dvab*sin(3*w1*(time-410e-9))
+let c3v=dvab*cos(3*w1*(time-410e-9))
+let s10v=dvab*sin(10*w1*(time-410e-9))
+let c10v=dvab*cos(10*w1*(time-410e-9))
+meas tran s1 integ s1v from=510e-9 to=610e-9
+meas tran c1 integ c1v from=510e-9 to=610e-9
+meas tran s3 integ s3v from=510e-9 to=610e-9
+meas tran c3 integ c3v from=510e-9 to=610e-9
+meas tran s10 integ s10v from=510e-9 to=610e-9
+meas tran c10 integ c10v from=510e-9 to=610e-9
 * gain (mV/ps) = 2/Tw sqrt(s^2+c^2)/A; phase lag from atan2(-c, s)
 let g1=2/100e-9*sqrt(s1^2+c1^2)/3
 let g3=2/100e-9*sqrt(s3^2+c3^2)/3
@@ -127,6 +127,7 @@ let jit=vn/(sqrt(2)*srn)*sqrt(2*15e6/300e6)*1e15
 let c1ff=c1f*1e15
 let c3ff=c3f*1e15
 echo "retention = $&ret"
+echo "retention_hold_ref_low = $&ret"
 echo "c1_cmim_ff = $&c1ff"
 echo "c3_eff_ff = $&c3ff"
 echo "ktc_jitter_fs = $&jit"
@@ -143,7 +144,40 @@ echo "delay_10mhz_ns = $&d1"
 echo "delay_30mhz_ns = $&d3"
 echo "delay_100mhz_ns = $&d10"
 meas tran tend when v(ref_in)=0.6 cross=last
-echo "t_end_ns = $&tend"
+let tendn = tend*1e9
+echo "t_end_ns = $&tendn"
+
+* RETENTION WITH hold_ref HIGH (THE COMPARATOR TAKING ITS REFERENCE)
+alterparam hrv=1
+reset
+tran 4p 380n 0 4p
+let tp=1/300e6
+meas tran dlock find v(dt) at=305e-9
+let dlk=dlock*1e-9
+let k0=floor((310e-9-dlk)/tp)
+let vah=vector(12)
+let vbh=vector(12)
+let n=0
+while n < 12
+  let ta=dlk+(k0-1+n)*tp+tp/4
+  let tb=ta+tp/2
+  meas tran ma find v(va) at=$&ta
+  meas tran mb find v(vb) at=$&tb
+  let vah[n]=ma
+  let vbh[n]=mb
+  let n=n+1
+end
+let ra=(vah[11]-vah[3])/(vah[11]-vah[2])
+let ra2=(vah[11]-vah[4])/(vah[11]-vah[3])
+let rb=(vbh[11]-vbh[3])/(vbh[11]-vbh[2])
+let rb2=(vbh[11]-vbh[4])/(vbh[11]-vbh[3])
+let reth=(ra+ra2+rb+rb2)/4
+let ktdch=(vah[11]-vah[1]-vbh[11]+vbh[1])/4*1000
+echo "retention_hold_ref_high = $&reth"
+echo "kt_dc_hold_ref_high_mv_per_ps = $&ktdch"
+meas tran tend2 when v(ref_in)=0.6 cross=last
+let tendn2 = tend2*1e9
+echo "t_end_high_ns = $&tendn2"
 quit
 .endc
 .end

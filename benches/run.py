@@ -3,8 +3,12 @@
 
     python3 benches/run.py vco                 command bench 'vco' (under signoff)
     python3 benches/run.py loop                command bench 'loop' (under signoff)
+    python3 benches/run.py logic [--dir RUNDIR] command bench 'logic' (no corners)
     python3 benches/run.py deck DECK --corner typ [--dir RUNDIR]
                                                one plain block deck at one corner
+
+By hand, vco and loop take --corner and --dir, and for bring-up only --behav all|A,B (those
+blocks from behav/) and --top FILE (another loop netlist). THELVA_JOBS sets how many ngspice runs the vco bench starts at once by hand.
 
 Under signoff the corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST, and
 every run happens in $SIGNOFF_DIR. By hand, the header is written here for the named corner
@@ -19,6 +23,10 @@ import re
 import shutil
 import subprocess
 import sys
+
+import numpy as np
+
+import measure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -118,17 +126,14 @@ class Run:
         shutil.copy(init, os.path.join(self.dir, ".spiceinit"))
         self.env = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
 
-    def ngspice(self, name, text, stop_ns=None, timeout_min=60):
+    def ngspice(self, name, text):
         """Runs one deck in the run folder; returns {figure: value} of its 'name = number' lines."""
         deck = os.path.join(self.dir, name + ".sp")
         with open(deck, "w") as f:
             f.write(text)
         logf = os.path.join(self.dir, name + ".log")
-        try:
-            p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.dir, env=self.env,
-                               capture_output=True, text=True, timeout=timeout_min * 60)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{name}: ngspice did not finish within {timeout_min} minutes")
+        p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.dir, env=self.env,
+                           capture_output=True, text=True)
         out = p.stdout + p.stderr
         with open(logf, "w") as f:
             f.write(out)
@@ -159,16 +164,34 @@ def parse(name, out, rc, logf):
 
 
 
-F_OUT = 19.2e9            # output frequency
-F_REF = 300e6             # reference
+F_OUT = measure.F_OUT
+F_REF = measure.F_REF
 N_DIV = 32
+T_REF = 1 / F_REF
 T_VCO = 1 / F_OUT
+T_CMP = measure.T_CMP
 TMAX = T_VCO / 50         # trap, 50 steps a VCO cycle (frequency runs)
-T_CMP = 1 / (2 * F_REF)   # a comparison every 1.667 ns
-START_ERR = 25e-12        # the loop bench's starting phase error (DR-8)
-LOOP_CYCLES = 40          # reference cycles of the closed loop
-T_KICK = 1e-9             # the start-up seed ends here
-T_REL = 4e-9              # dividers and NOV released from preset, the VCO running
+VCTRL_POINTS = measure.VCTRL_POINTS
+
+# VCO BENCH
+SEEDED_SETTLE = 1.0e-9     # a seeded tank is within 30 ppm of its 3 ns frequency by 1 ns
+VCO_CYCLES = 30
+
+# LOOP BENCH
+T_RAMP = 10e-9            # supplies ramp from zero, as silicon powers up
+T_VCTRL = 11e-9           # vctrl let go by the bench
+T_REL = 13e-9             # dividers and NOV released from preset
+START_ERR = 25e-12        # imposed against the detector's zero (DR-8)
+START_TOL = 2e-12
+START_PPM_MAX = 100.0
+HOLD_CYCLES = 2           # Gm held while the starting error is read
+LOOP_CYCLES = 40
+CROSSOVER = 6.6e6         # the planned loop's crossover once trimmed to a 10 MHz closed-loop bandwidth
+# the planned filter and the detector's two holds with the slave pole (DR-1)
+R_LPF, C_LPF, C2_LPF = 2e3, 45e-12, 0.5e-12
+HOLD_DELAY = 3e-9
+RBUF_CYCLES = 75          # the core settles in about 150 ns from its operating point
+RBUF_STEP = 10e-12
 
 
 def behav_cells(names):
@@ -183,88 +206,16 @@ def behav_cells(names):
     return "\n".join(out) + "\n"
 
 
-def opts(tmax, rshunt=1e9):
+def opts(tmax, klu=False):
     # reltol stays at ngspice's 1e-3: at 1e-4 the VCO-with-loads deck stopped at its first time
     # step at slow (a NaN in an npn13G2 of div1)
-    return (f".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt={rshunt:.3g}\n"
+    solver = " klu" if klu else ""
+    return (f".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16{solver}\n"
             f".param tmax={tmax:.6g}\n")
 
 
-def bits(code, n=5):
+def bits(code, n):
     return [(code >> i) & 1 for i in range(n)]
-
-
-VCO_LOADS = """
-* the VCO with all its loads: coil, output buffer into 100 fF per side, the first divider
-* (running), and the bias cell for its tail line
-Xvco vctrl b0 b1 b2 b3 b4 0 vbt tp tn ct vdd vcc 0 vco
-Xcoil tp tn ct 0 coil
-Xobuf tp tn outp outn vbt vcc 0 obuf
-Cop outp 0 100f
-Con outn 0 100f
-Xdiv1 tp tn 0 d2p d2n vbt vcc 0 div1
-Xbias 0 vbt vbm vmid vdd vcc 0 bias
-"""
-
-
-def kick(node_p, node_n, until=1.0e-9):
-    """Start-up seed: a train of 10 uA, 10 ps differential current pulses every 100 ps, standing
-    in for the noise that starts a real oscillator; it ends at `until`."""
-    pts = ["0 0"]
-    t = 10e-12
-    while t < until:
-        pts += [f"{t:.4g} 0", f"{t + 2e-12:.4g} 10u", f"{t + 12e-12:.4g} 10u", f"{t + 14e-12:.4g} 0"]
-        t += 100e-12
-    return f"Ikick {node_n} {node_p} pwl({' '.join(pts)})"
-
-
-def vco_deck(band, vctrl, cycles=30, settle_ns=3.0):
-    """One band at one vctrl: frequency over `cycles` VCO cycles after settle_ns, obuf swing."""
-    b = bits(band)
-    t_meas = settle_ns * 1e-9
-    t_stop = t_meas + (cycles + 2) * T_VCO * 1.15
-    src = "\n".join(f"Vb{i} b{i} 0 {{{v}*vdd}}" for i, v in enumerate(b))
-    return f"""Thelva VCO with loads, band {band}, vctrl {vctrl}
-.include header.spice
-.include cells.spice
-{opts(TMAX)}
-Vdd vdd 0 {{vdd}}
-Vcc vcc 0 {{vcc}}
-Vctl vctrl 0 {vctrl}
-{src}
-{VCO_LOADS}
-{kick("tp", "tn")}
-.control
-set num_threads=1
-tran {TMAX:.4g} {t_stop:.6g} 0 {TMAX:.4g}
-let vd = v(tp) - v(tn)
-let vo = v(outp) - v(outn)
-meas tran t1 when vd=0 rise=1 from={t_meas:.6g}
-meas tran t2 when vd=0 rise={cycles + 1} from={t_meas:.6g}
-let f_ghz = {cycles} / (t2 - t1) / 1e9
-meas tran omax max vo from=t1 to=t2
-meas tran omin min vo from=t1 to=t2
-let swing_mvpp = (omax - omin) * 1000
-echo "f_ghz = $&f_ghz"
-echo "swing_mvpp = $&swing_mvpp"
-quit
-.endc
-.end
-"""
-
-
-def pool(jobs, fn):
-    """Runs fn over jobs, a few ngspice processes at a time, each single-threaded."""
-    from concurrent.futures import ThreadPoolExecutor
-    n = max(1, min(3, (os.cpu_count() or 2) // 3))  # three corners run side by side
-    with ThreadPoolExecutor(n) as ex:
-        return list(ex.map(fn, jobs))
-
-
-def vco_freq(run, band, vctrl, tag=""):
-    f = run.ngspice(f"vco_b{band}_v{vctrl:.3f}{tag}".replace(".", "p"), vco_deck(band, vctrl))
-    need(f, ["f_ghz", "swing_mvpp"], f"vco band {band} vctrl {vctrl}")
-    return f
 
 
 def need(figs, names, what):
@@ -273,40 +224,203 @@ def need(figs, names, what):
         raise BenchError(f"{what}: no value for {', '.join(miss)}")
 
 
+# NETLIST READING
+
+def subckts(text):
+    """{name: (ports, [element lines])} of every subcircuit in a netlist text."""
+    subs, cur = {}, None
+    lines = []
+    for raw in text.splitlines():
+        ln = raw.split("$")[0].split(";")[0].rstrip()
+        if ln.lstrip().startswith("+") and lines:
+            lines[-1] += " " + ln.lstrip()[1:]
+        else:
+            lines.append(ln.strip())
+    for ln in lines:
+        low = ln.lower()
+        if low.startswith(".subckt"):
+            t = [x for x in low.split()[1:] if "=" not in x]
+            cur = t[0]
+            subs[cur] = (t[1:], [])
+        elif low.startswith(".ends"):
+            cur = None
+        elif cur and ln and not ln.startswith("*") and not ln.startswith("."):
+            subs[cur][1].append(low)
+    return subs
+
+
+def element_nodes(line):
+    """Instance name, nodes and model (None for a primitive) of one element line."""
+    t = [x for x in line.split() if "=" not in x]
+    kind = t[0][0]
+    if kind == "x":
+        return t[0], t[1:-1], t[-1]
+    if kind in "rclvibegfhsd":
+        return t[0], t[1:3], None
+    if kind == "m":
+        return t[0], t[1:5], t[5] if len(t) > 5 else None
+    if kind == "q":
+        return t[0], t[1:4], None
+    if kind == "a":
+        return t[0], [], None
+    return t[0], t[1:3], None
+
+
+def ports_of(subs, cell):
+    if cell not in subs:
+        raise BenchError(f"no subcircuit {cell} in the netlist")
+    return subs[cell][0]
+
+
+def instances(subs, parent, cell):
+    """(instance, {port: net}) of every instance of `cell` directly inside `parent`."""
+    out = []
+    for ln in subs[parent][1]:
+        name, nodes, model = element_nodes(ln)
+        if model == cell:
+            ports = ports_of(subs, cell)
+            if len(nodes) != len(ports):
+                raise BenchError(f"{parent}: {name} has {len(nodes)} nodes, {cell} has "
+                                 f"{len(ports)} ports ({' '.join(ports)})")
+            out.append((name, dict(zip(ports, nodes))))
+    return out
+
+
+SUPPLIES = {"vdd", "vcc", "vss", "0"}
+
+
+def capacitor_nodes(subs, cell):
+    """Internal nodes of `cell` held by a capacitor: cap_cmim, a C, or a MOS with d = s = b."""
+    ports = set(ports_of(subs, cell))
+    out = []
+    for ln in subs[cell][1]:
+        name, nodes, model = element_nodes(ln)
+        held = []
+        if model == "cap_cmim" or name.startswith("c"):
+            held = nodes[:2]
+        elif model and model.startswith("sg13_") and len(nodes) == 4 and \
+                nodes[0] == nodes[2] == nodes[3]:
+            held = [nodes[1]]
+        for n in held:
+            if n not in ports and n not in SUPPLIES and n not in out:
+                out.append(n)
+    return out
+
+
+def xline(inst, cell, ports, nets):
+    """An instance line from the cell's own port list; `nets` maps a port to its net."""
+    return f"{inst} {' '.join(nets(p) for p in ports)} {cell}"
+
+
+def bench_net(p):
+    return "0" if p == "vss" else p
+
+
+# VCO WITH ITS LOADS
+
+def vco_loads(subs):
+    """The VCO with all its loads: coil, output buffer into 100 fF per side, the first divider
+    (running) and the bias cell for its tail line."""
+    tie = {"pd": "0", "rst": "0", "vss": "0"}
+    net = lambda p: tie.get(p, p)
+    rows = [xline("Xvco", "vco", ports_of(subs, "vco"), net),
+            xline("Xcoil", "coil", ports_of(subs, "coil"), net),
+            xline("Xobuf", "obuf", ports_of(subs, "obuf"), net),
+            "Cop outp 0 100f", "Con outn 0 100f",
+            xline("Xdiv1", "div1", ports_of(subs, "div1"), net),
+            xline("Xbias", "bias", ports_of(subs, "bias"), net)]
+    return "\n".join(rows)
+
+
+def seed(node_p, node_n, at=10e-12, charge=0.17e-12):
+    """One differential charge impulse into the tank (17 mA for 10 ps), near the tank charge at
+    its settled amplitude, so the oscillation starts there instead of growing from noise."""
+    i = charge / 10e-12
+    return (f"Iseed {node_n} {node_p} pwl(0 0 {at:.10g} 0 {at + 2e-12:.10g} {i:.4g} "
+            f"{at + 10e-12:.10g} {i:.4g} {at + 12e-12:.10g} 0)")
+
+
+def vco_deck(subs, band, vctrl, settle=SEEDED_SETTLE, cycles=VCO_CYCLES):
+    """One band at one vctrl: frequency over `cycles` VCO cycles, obuf swing."""
+    nb = len([p for p in ports_of(subs, "vco") if re.fullmatch(r"b\d+", p)])
+    b = bits(band, nb)
+    t_stop = settle + (cycles + 2) * T_VCO * 1.15
+    src = "\n".join(f"Vb{i} b{i} 0 {{{v}*vdd}}" for i, v in enumerate(b))
+    rows = [f"Thelva VCO with loads, band {band}, vctrl {vctrl}",
+            ".include header.spice", ".include cells.spice", opts(TMAX),
+            "Vdd vdd 0 {vdd}", "Vcc vcc 0 {vcc}", f"Vctl vctrl 0 {vctrl}", src, vco_loads(subs),
+            seed("tp", "tn"),
+            ".control", "set num_threads=1", "set numdgt=12",
+            f"tran {TMAX:.4g} {t_stop:.10g} 0 {TMAX:.4g}",
+            "let vd = v(tp) - v(tn)", "let vo = v(outp) - v(outn)",
+            f"meas tran t1 when vd=0 rise=1 from={settle:.6g}",
+            f"meas tran t2 when vd=0 rise={cycles + 1} from={settle:.6g}",
+            f"let f_ghz = {cycles} / (t2 - t1) / 1e9",
+            "meas tran omax max vo from=t1 to=t2", "meas tran omin min vo from=t1 to=t2",
+            "let swing_mvpp = (omax - omin) * 1000",
+            "print f_ghz", "print swing_mvpp",
+            "let t_end = time[length(time)-1]", "print t_end", "quit", ".endc", ".end", ""]
+    return "\n".join(rows), t_stop
+
+
+def vco_freq(run, subs, band, vctrl, settle=SEEDED_SETTLE):
+    name = f"vco_b{band}_v{vctrl:.5f}".replace(".", "p")
+    text, t_stop = vco_deck(subs, band, vctrl, settle)
+    f = run.ngspice(name, text)
+    need(f, ["f_ghz", "swing_mvpp", "t_end"], f"vco band {band} vctrl {vctrl}")
+    reached(name, f["t_end"], t_stop)
+    return f
+
+
+def reached(name, t_end, t_stop):
+    if t_end < t_stop * (1 - 1e-6):
+        raise BenchError(f"{name}: the transient stopped at {t_end:.4g} s, short of {t_stop:.4g} s")
+
+
+def pool_size():
+    """ngspice processes at once. Under signoff every corner of both command benches starts at
+    the same moment and each loop corner holds one core, so the rest is shared by the corners."""
+    cores = int(os.environ.get("THELVA_CORES") or os.cpu_count() or 1)
+    if os.environ.get("SIGNOFF_HEADER"):
+        return max(1, (cores - len(CORNERS)) // len(CORNERS))
+    return max(1, min(cores, int(os.environ.get("THELVA_JOBS", "1"))))
+
+
+def pool(jobs, fn):
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(pool_size()) as ex:
+        return list(ex.map(fn, jobs))
+
+
 def cmd_vco(run):
-    jobs = [(b, v) for b in range(32) for v in (0.2, 0.6, 1.0)]
-    res = pool(jobs, lambda j: vco_freq(run, *j))
+    subs = subckts(open(os.path.join(run.dir, "cells.spice")).read())
+    jobs = [(b, v) for b in range(32) for v in VCTRL_POINTS]
+    res = pool(jobs, lambda j: vco_freq(run, subs, *j))
     f = {j: r["f_ghz"] for j, r in zip(jobs, res)}
+    table = np.array([[f[(b, v)] for v in VCTRL_POINTS] for b in range(32)])
     for b in range(32):
-        log(f"band {b:2d}: {f[(b, 0.2)]:.4f} {f[(b, 0.6)]:.4f} {f[(b, 1.0)]:.4f} GHz; "
-            f"reach -{(f[(b, 0.6)] - f[(b, 0.2)]) * 1e3:.0f} +{(f[(b, 1.0)] - f[(b, 0.6)]) * 1e3:.0f} MHz")
+        lo, mid, hi = table[b]
+        log(f"band {b:2d}: {lo:.4f} {mid:.4f} {hi:.4f} GHz; "
+            f"reach -{(mid - lo) * 1e3:.0f} +{(hi - mid) * 1e3:.0f} MHz")
     with open(os.path.join(run.dir, "bands.txt"), "w") as fh:
         fh.write(f"# corner {run.corner}: band, frequency (GHz) at vctrl 0.2, 0.6 and 1.0 V\n")
         for b in range(32):
-            fh.write(f"{b} {f[(b, 0.2)]:.5f} {f[(b, 0.6)]:.5f} {f[(b, 1.0)]:.5f}\n")
-    lo = [min(f[(b, 0.2)], f[(b, 1.0)]) for b in range(32)]
-    hi = [max(f[(b, 0.2)], f[(b, 1.0)]) for b in range(32)]
-    ov = []
-    for b in range(31):
-        o = min(hi[b], hi[b + 1]) - max(lo[b], lo[b + 1])
-        ov.append(100 * o / min(hi[b] - lo[b], hi[b + 1] - lo[b + 1]))
-    reach = [min(f[(b, 0.6)] - f[(b, 0.2)], f[(b, 1.0)] - f[(b, 0.6)]) * 1e3 for b in range(32)]
-    swing = min(r["swing_mvpp"] for j, r in zip(jobs, res) if abs(r["f_ghz"] - 19.2) < 0.4) \
-        if any(abs(r["f_ghz"] - 19.2) < 0.4 for r in res) else min(r["swing_mvpp"] for r in res)
-    print(f"fmin_ghz = {min(lo):.4f}")
-    print(f"fmax_ghz = {max(hi):.4f}")
-    print(f"overlap_pct = {min(ov):.2f}")
+            fh.write(f"{b} " + " ".join(f"{x:.5f}" for x in table[b]) + "\n")
+    figs = measure.band_figures(table)
+    swing = measure.swing_near([r["f_ghz"] for r in res], [r["swing_mvpp"] for r in res])
+    print(f"fmin_ghz = {figs['fmin_ghz']:.4f}")
+    print(f"fmax_ghz = {figs['fmax_ghz']:.4f}")
+    print(f"overlap_pct = {figs['overlap_pct']:.2f}")
     print(f"swing_mvpp = {swing:.1f}")
-    print(f"reach_min_mhz = {min(reach):.1f}")
-    kv = [(f[(b, 1.0)] - f[(b, 0.2)]) / 0.8 * 1e3 for b in range(32)]
-    print(f"kvco_min_mhz_per_v = {min(kv):.1f}")
-    print(f"kvco_max_mhz_per_v = {max(kv):.1f}")
-
+    print(f"reach_min_mhz = {figs['reach_min_mhz']:.1f}")
+    print(f"kvco_min_mhz_per_v = {figs['kvco_min_mhz_per_v']:.1f}")
+    print(f"kvco_max_mhz_per_v = {figs['kvco_max_mhz_per_v']:.1f}")
 
 
 def bench_run(args):
-    """The corner's run folder; --behav A,B (bring-up only) takes those blocks from behav/."""
-    corner, rundir, behav = None, None, []
+    """The corner's run folder. Bring-up only: --behav A,B takes those blocks from behav/,
+    --top FILE another loop netlist."""
+    corner, rundir, behav, top = None, None, [], None
     it = iter(args)
     for a in it:
         if a == "--corner":
@@ -316,10 +430,12 @@ def bench_run(args):
         elif a == "--behav":
             v = next(it, "")
             behav = CELLS[:] if v == "all" else [x for x in v.split(",") if x]
+        elif a == "--top":
+            top = next(it, None)
         else:
             raise BenchError(f"unknown argument '{a}'")
-    if behav and os.environ.get("SIGNOFF_HEADER"):
-        raise BenchError("--behav is for bring-up by hand, never under signoff")
+    if (behav or top) and os.environ.get("SIGNOFF_HEADER"):
+        raise BenchError("--behav and --top are for bring-up by hand, never under signoff")
     run = Run(corner, rundir)
     if behav:
         bad = [b for b in behav if b not in CELLS]
@@ -327,17 +443,22 @@ def bench_run(args):
             raise BenchError(f"unknown block(s) {', '.join(bad)}")
         with open(os.path.join(run.dir, "cells.spice"), "w") as f:
             f.write(behav_cells(behav))
-    shutil.copy(os.path.join(ROOT, "cells", "thelva.sp"), os.path.join(run.dir, "thelva.spice"))
+    shutil.copy(top or os.path.join(ROOT, "cells", "thelva.sp"),
+                os.path.join(run.dir, "thelva.spice"))
+    run.behav = behav
     return run
 
 
-def find_lock(run):
-    """Band (nearest at vmid, as band search with its neighbour check) and the locked vctrl."""
+# LOOP BENCH SUB-RUNS
+
+def find_lock(run, subs):
+    """Band (nearest at vmid, as band search with its neighbour check), the locked vctrl and the
+    local K_VCO, from VCO-with-loads runs at the loop's own time step."""
     fm = {}
 
     def f_at(b, v=0.6):
         if (b, v) not in fm:
-            fm[(b, v)] = vco_freq(run, b, v)["f_ghz"]
+            fm[(b, v)] = vco_freq(run, subs, b, v)["f_ghz"]
         return fm[(b, v)]
     f_ghz = F_OUT / 1e9
     b = 0
@@ -346,7 +467,6 @@ def find_lock(run):
             b += bit
     if b < 31 and abs(f_at(b + 1) - f_ghz) < abs(f_at(b) - f_ghz):
         b += 1
-    # vctrl by secant from vmid; the VCO runs at the loop's own time step
     v0, v1 = 0.6, 0.8
     f0, f1 = f_at(b, v0), f_at(b, v1)
     for _ in range(4):
@@ -359,252 +479,611 @@ def find_lock(run):
         v1, f1 = round(v2, 5), f_at(b, round(v2, 5))
         if abs(f1 / f_ghz - 1) < 20e-6:
             break
-    log(f"lock point: band {b}, vctrl {v1:.4f} V, {f1:.6f} GHz at the loop's time step")
-    return b, v1, f1
+    kvco = measure.kvco_at(v0, f0 * 1e9, v1, f1 * 1e9)
+    log(f"lock point: band {b}, vctrl {v1:.4f} V, {f1:.6f} GHz at the loop's time step, "
+        f"K_VCO {kvco / 1e6:.0f} MHz/V")
+    return b, v1, kvco
 
 
-def subckts(text):
-    """{name: [element lines]} of every subcircuit in a netlist text (continuations joined)."""
-    subs, cur = {}, None
-    lines = []
-    for raw in text.splitlines():
-        ln = raw.split("$")[0].split(";")[0].rstrip()
-        if ln.lstrip().startswith("+") and lines:
-            lines[-1] += " " + ln.lstrip()[1:]
-        else:
-            lines.append(ln.strip())
-    for ln in lines:
-        low = ln.lower()
-        if low.startswith(".subckt"):
-            cur = low.split()[1]
-            subs[cur] = []
-        elif low.startswith(".ends"):
-            cur = None
-        elif cur and ln and not ln.startswith("*"):
-            subs[cur].append(ln)
-    return subs
+ZERO_CYCLES = 4           # slaves within 1 % of their value after four updates (retention ~0.3)
+KT_GUESS = 1.0e10         # V/s, the first secant step only
+ZERO_RUNS = 4
+ZERO_TOL = 1e-12
 
 
-def hbt_paths(subs, cell, prefix):
-    """Hierarchical names of every npn13G2 instance under `cell`."""
-    out = []
-    for ln in subs.get(cell, []):
-        t = [x for x in ln.split() if "=" not in x]
-        if len(t) < 2 or t[0][0] not in "xX":
+def held_reading(loop, name, start, phase, **deck):
+    """A run with Gm held: each parity's offset and va, vb after ZERO_CYCLES reference cycles."""
+    t_stop = T_REL + (ZERO_CYCLES + 0.3) * T_REF
+    ref0 = 0.4 * math.sin(math.radians(phase))
+    ic = loop.start_ic(start["vlock"], start["rbuf"], start["coupled"], ref0)
+    _, d = loop.simulate(name, t_stop, band=start["band"], gcode=start["gcode"], phase_deg=phase,
+                         t_rel=T_REL, t_hold=1.0, ic=ic, **deck)
+    comps = loop_comparisons(d, loop.run.vdd, T_REL, max_offset=T_REF)
+    late = [c for c in comps if c.time > t_stop - 1.2 * T_REF]
+    tau = {}
+    for parity in ("r", "f"):
+        mine = [c.offset for c in late if c.parity == parity]
+        if not mine:
+            raise BenchError(f"{name}: no comparison of parity {parity} in the last cycle")
+        tau[parity] = mine[-1]
+    va, vb = value_at(d, "v(xdut.va)", t_stop), value_at(d, "v(xdut.vb)", t_stop)
+    log(f"{name}: tau_r {tau['r'] * 1e12:.2f} ps, tau_f {tau['f'] * 1e12:.2f} ps, "
+        f"va {va:.4f} V, vb {vb:.4f} V")
+    return tau, va, vb
+
+
+def zero_runs(loop, start, first, **deck):
+    """The detector's zero on the loop itself, Gm held: secant steps on the reference's delay
+    until a reading falls within ZERO_TOL of va = vb. Both parities move together with the
+    delay, so each has its own offset at the zero. The readings also give the slaves' levels
+    for an imposed error (the loop run starts them there, so two held updates show that error
+    and nothing of the slaves' start)."""
+    phase = lambda shift: -360 * F_REF * shift
+    shift = (first.time - first.edge) % T_REF
+    readings = []
+    kt = KT_GUESS
+    for k in range(1, ZERO_RUNS + 1):
+        tau, va, vb = held_reading(loop, f"zero{k}", start, phase(shift), **deck)
+        readings.append((tau, va, vb))
+        if len(readings) >= 2:
+            (t1, va1, vb1), (t2, va2, vb2) = readings[-2:]
+            dt = t2["r"] - t1["r"]
+            if abs(dt) < 0.1e-12:
+                raise BenchError(f"zero runs: two readings only {dt * 1e12:.2f} ps apart")
+            ka, kb = (va2 - va1) / dt, (vb2 - vb1) / dt
+            kt = ka - kb
+            if kt <= 0:
+                raise BenchError(f"zero runs: va - vb falls as the divider's edge comes later "
+                                 f"(K_t {kt / 1e9:.3f} V/ns)")
+        to_zero = -(va - vb) / kt
+        if len(readings) >= 2 and abs(to_zero) < ZERO_TOL:
+            break
+        # a later reference edge shortens the offset
+        shift -= to_zero
+    else:
+        raise BenchError(f"zero runs: still {to_zero * 1e12:.2f} ps from va = vb after "
+                         f"{ZERO_RUNS} readings")
+    zero = {p: tau[p] + to_zero for p in ("r", "f")}
+    levels = {"va": (va + ka * to_zero, ka), "vb": (vb + kb * to_zero, kb)}
+    log(f"detector zero on the loop: K_t {kt / 1e9:.3f} V/ns, tau_r {zero['r'] * 1e12:.2f} ps, "
+        f"tau_f {zero['f'] * 1e12:.2f} ps, va {levels['va'][0]:.4f} V, vb {levels['vb'][0]:.4f} V")
+    return kt, zero, levels
+
+
+def slaves_at(levels, error):
+    return {n: v + k * error for n, (v, k) in levels.items()}
+
+
+def gm_per_code(run, subs, vlock):
+    """Gm of every code at the locked vctrl, input +-10 mV about vdd/2."""
+    gp = ports_of(subs, "gm")
+    nb = len([p for p in gp if re.fullmatch(r"c\d+", p)])
+    rows = ["Thelva Gm per code at the locked vctrl", ".include header.spice",
+            ".include cells.spice", ".options reltol=1e-4",
+            "Vdd vdd 0 {vdd}", "Vcc vcc 0 {vcc}", "Vcm cm 0 {vdd/2}",
+            "Vd d 0 0", "Ea va cm d 0 0.5", "Eb vb cm d 0 -0.5",
+            *[f"Vc{i} c{i} 0 0" for i in range(nb)],
+            xline("Xbias", "bias", ports_of(subs, "bias"),
+                  lambda p: {"pd": "0", "vss": "0"}.get(p, p)),
+            xline("Xg", "gm", gp, lambda p: {"hold": "0", "vctrl": "o", "vss": "0"}.get(p, p)),
+            f"Vo o 0 {vlock:.6g}",
+            ".control", "set num_threads=1", "set numdgt=12"]
+    for k in range(2 ** nb):
+        rows += [f"alter Vc{i} dc = {x * run.vdd:.4g}" for i, x in enumerate(bits(k, nb))]
+        rows += ["dc Vd -0.01 0.01 0.01", f"let gm{k}_ms = (i(Vo)[2] - i(Vo)[0]) / 0.02 * 1000",
+                 f"print gm{k}_ms"]
+    rows += ["quit", ".endc", ".end", ""]
+    figs = run.ngspice("gm_codes", "\n".join(rows))
+    gm = {k: measure.figure(figs, f"gm{k}_ms", "gm_codes") * 1e-3 for k in range(2 ** nb)}
+    if not all(g > 0 for g in gm.values()) and not all(g < 0 for g in gm.values()):
+        raise BenchError("gm_codes: Gm changes sign between codes")
+    return {k: abs(g) for k, g in gm.items()}, nb
+
+
+def rbuf_state(run, subs):
+    """Settled values of rbuf's capacitor-held nodes, from rbuf with its loads (the detector's
+    masters and ckdiv) started at its operating point; a coupling node is kept as the voltage
+    across its capacitor from the input."""
+    held = capacitor_nodes(subs, "rbuf")
+    if not held:
+        return {}, []
+    rp = ports_of(subs, "rbuf")
+    rows = ["Thelva rbuf with its loads, settled", ".include header.spice", ".include cells.spice",
+            opts(RBUF_STEP), "Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}",
+            f"Vref ref_src 0 sin(0 0.4 {F_REF:.6g})", "Rref ref_src ref_in 50",
+            xline("Xrbuf", "rbuf", rp, lambda p: {"pd": "0", "vss": "0"}.get(p, p)),
+            xline("Xdspd", "dspd", ports_of(subs, "dspd"),
+                  lambda p: {"p1": "hi", "p1x": "0", "p1b": "0", "p1bx": "hi", "p2a": "0",
+                             "p2b": "0", "vss": "0"}.get(p, p)),
+            xline("Xckdiv", "ckdiv", ports_of(subs, "ckdiv"),
+                  lambda p: {"pd": "0", "requal": "0", "vss": "0"}.get(p, p))]
+    t_stop = RBUF_CYCLES * T_REF
+    rows += [".control", "set num_threads=1", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
+             f"tran {RBUF_STEP:.4g} {t_stop:.10g} 0 {RBUF_STEP:.4g}",
+             "wrdata rbuf_state.dat v(ref_in) " + " ".join(f"v(xrbuf.{n})" for n in held),
+             "let t_end = time[length(time)-1]", 'print t_end',
+             "quit", ".endc", ".end", ""]
+    figs = run.ngspice("rbuf_state", "\n".join(rows))
+    need(figs, ["t_end"], "rbuf_state")
+    reached("rbuf_state", figs["t_end"], t_stop)
+    d = read_dat(os.path.join(run.dir, "rbuf_state.dat"))
+    t = d["time"]
+    last = t >= t[-1] - T_REF
+    before = (t >= t[-1] - 6 * T_REF) & (t < t[-1] - 5 * T_REF)
+    coupled = set()
+    for ln in subs["rbuf"][1]:
+        name, nodes, model = element_nodes(ln)
+        if (model == "cap_cmim" or name.startswith("c")) and "ref_in" in nodes[:2]:
+            coupled.update(n for n in nodes[:2] if n != "ref_in")
+    state = {}
+    for n in held:
+        v = measure.column(d, f"v(xrbuf.{n})")
+        if n in coupled:
+            v = v - d["v(ref_in)"]
+        elif np.ptp(v[last]) > 0.2:
             continue
-        name, model = t[0].lower(), t[-1].lower()
-        if model == "npn13g2":
-            out.append(f"{prefix}.{name}")
-        elif model in subs and model != cell:
-            out += hbt_paths(subs, model, f"{prefix}.{name}")
-    return out
+        drift = np.mean(v[last]) - np.mean(v[before])
+        if abs(drift) > 2e-3:
+            raise BenchError(f"rbuf_state: node {n} still moves {drift * 1e3:.1f} mV in five "
+                             f"reference cycles after {RBUF_CYCLES} cycles")
+        state[n] = float(np.mean(v[last]))
+    log("rbuf settled: " + ", ".join(f"{n} {v:.4f} V" for n, v in state.items())
+        + (" (across the input coupling: " + ", ".join(sorted(coupled)) + ")" if coupled else ""))
+    return state, sorted(coupled)
 
 
-def loop_nodesets(run):
-    """Start the operating point near its solution: without it the npn13G2 thermal limiter meets
-    a NaN on the first Newton pass and the op fails. Self-heating nodes t in kelvin above
-    ambient; the tank and the output near their DC levels."""
-    text = open(os.path.join(run.dir, "cells.spice")).read() + "\n" + \
-        open(os.path.join(run.dir, "thelva.spice")).read()
-    subs = subckts(text)
-    vcc = run.vcc
-    ns = [f"v(tp)={vcc - 0.5:.4g}", f"v(tn)={vcc - 0.5:.4g}", f"v(xdut.ct)={vcc - 0.5:.4g}",
-          f"v(outp)={vcc - 0.2:.4g}", f"v(outn)={vcc - 0.2:.4g}"]
-    ns += [f"v({p}.t)=1" for p in hbt_paths(subs, "thelva", "xdut")]
-    return ".nodeset " + " ".join(ns)
+# LOOP DECK
 
+class Loop:
+    """What every deck of the loop bench shares: the loop's netlist, its starting state and the
+    sources on its control pins."""
 
-def loop_deck(name, band, gcode, vlock, phase_deg, t_rel, t_hold, t_stop, vdd, vcc, power_from=None):
-    bb = bits(band)
-    gb = bits(gcode)
-    lv = lambda on: "{vdd}" if on else "0"
-    rows = [f"Thelva whole loop on transistors: {name}",
-            ".include header.spice", ".include cells.spice", ".include thelva.spice",
-            "* rshunt 10 Mohm: with 1 Gohm the operating point of the divider chain's latches in",
-            "* preset fails (NaN); 10 Mohm moves vctrl by under 0.2 mV over the run",
-            opts(TMAX, rshunt=1e7),
-            "Vdd vdd 0 {vdd}", "Vcc vcc 0 {vcc}",
-            f"Vref ref_in 0 sin(0 0.4 {F_REF:.6g} 0 0 {phase_deg:.6f})",
-            *[f"Vb{i} b{i} 0 {lv(x)}" for i, x in enumerate(bb)],
-            *[f"Vg{i} g{i} 0 {lv(x)}" for i, x in enumerate(gb)],
-            # preset held while the VCO starts, released at t_rel; Gm held until t_hold
-            f"Vrst rst 0 pwl(0 {{vdd}} {t_rel:.6g} {{vdd}} {t_rel + 10e-12:.6g} 0)",
-            f"Vrel rel 0 pwl(0 0 {t_rel:.6g} 0 {t_rel + 10e-12:.6g} {{vdd}})",
-            f"Vhold hold 0 pwl(0 {{vdd}} {t_hold:.6g} {{vdd}} {t_hold + 10e-12:.6g} 0)",
-            "Vpdc pdc 0 0", "Vpdr pdr 0 0", "Vpre preset 0 0", "Vpol pol 0 0", "Vgate gate 0 0",
-            "Vcrst crst 0 {vdd}", "Vreq requal 0 0", "Vhr hold_ref 0 0",
-            "Xdut ref_in outp outn tp tn vctrl b0 b1 b2 b3 b4 g0 g1 g2 g3 g4 pdc pdr rst rel hold",
-            "+ preset pol gate crst requal hold_ref clk_log cclk q0 q1 q2 wclk cmpo ref_sign vdd vcc 0 thelva",
-            "* the converter's clock load",
-            "Cop outp 0 100f", "Con outn 0 100f",
-            kick("tp", "tn", until=T_KICK),
-            f".ic v(vctrl)={vlock:.6g}",
-            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            f"tran {TMAX:.4g} {t_stop:.6g} 0 {TMAX:.4g}"]
-    if power_from is not None:
-        rows += [f"meas tran idd avg i(Vdd) from={power_from:.6g} to={t_stop:.6g}",
-                 f"meas tran icc avg i(Vcc) from={power_from:.6g} to={t_stop:.6g}",
-                 f"let power_mw = -(idd*{vdd} + icc*{vcc})*1000",
-                 'echo "power_mw = $&power_mw"']
-    rows += [f"wrdata {name}.dat v(xdut.d32) v(xdut.p1) v(xdut.p1b) v(xdut.vr) v(xdut.va) "
-             "v(xdut.vb) v(vctrl)",
-             "let tlast = time[length(time)-1]", 'echo "t_end = $&tlast"', "quit", ".endc", ".end", ""]
-    return "\n".join(rows)
+    def __init__(self, run, subs):
+        self.run, self.subs = run, subs
+        if "thelva" not in subs:
+            raise BenchError("thelva.spice holds no subcircuit thelva")
+        self.ports = ports_of(subs, "thelva")
+        self.band_bits = len([p for p in self.ports if re.fullmatch(r"b\d+", p)])
+        self.gm_bits = len([p for p in self.ports if re.fullmatch(r"g\d+", p)])
+        for ln in subs["thelva"][1]:
+            name, nodes, model = element_nodes(ln)
+            ports = ports_of(subs, model) if model in subs else nodes
+            if len(nodes) != len(ports):
+                raise BenchError(f"thelva: {name} has {len(nodes)} nodes, {model} has "
+                                 f"{len(ports)} ports ({' '.join(ports)})")
+        self.inst = {}
+        for cell in ("rbuf", "lpf", "dspd"):
+            found = instances(subs, "thelva", cell)
+            if len(found) != 1:
+                raise BenchError(f"thelva holds {len(found)} instances of {cell}, not one")
+            self.inst[cell] = found[0]
+
+    def top(self, cell, node):
+        """Deck name of `node` of the thelva instance of `cell`."""
+        inst, nets = self.inst[cell]
+        if node in nets:
+            net = nets[node]
+            return bench_net(net) if net in self.ports else f"xdut.{net}"
+        return f"xdut.{inst}.{node}"
+
+    def start_ic(self, vlock, rbuf, coupled, ref0, slaves=None):
+        ic = {}
+        for n, v in (slaves or {}).items():
+            ic[self.top("dspd", n)] = v
+        for n in capacitor_nodes(self.subs, "lpf") + ["vctrl"]:
+            ic[self.top("lpf", n)] = vlock
+        for n, v in rbuf.items():
+            ic[self.top("rbuf", n)] = v + ref0 if n in coupled else v
+        if rbuf:
+            ic[self.top("rbuf", "ref_in")] = ref0
+        # uic starts each cap_cmim from its inner node (behind 55 mohm), so that node is set too
+        for cell in ("lpf", "rbuf", "dspd"):
+            inst, _ = self.inst[cell]
+            for ln in self.subs[cell][1]:
+                name, nodes, model = element_nodes(ln)
+                plus = self.top(cell, nodes[0]) if model == "cap_cmim" else None
+                if plus in ic:
+                    ic[f"xdut.{inst}.{name}.1"] = ic[plus]
+        return ic
+
+    def sources(self, band, gcode, t_rel, t_hold, standby=False):
+        hi = lambda: f"pwl(0 0 {T_RAMP:.6g} {{vdd}})"
+        step = lambda t, up: (f"pwl(0 0 {T_RAMP:.6g} {{vdd}} {t:.10g} {{vdd}} {t + 10e-12:.10g} 0)"
+                              if not up else
+                              f"pwl(0 0 {t:.10g} 0 {t + 10e-12:.10g} {{vdd}})")
+        level = lambda on: hi() if on else "0"
+        bb, gb = bits(band, self.band_bits), bits(gcode, self.gm_bits)
+        drive = {f"b{i}": level(x) for i, x in enumerate(bb)}
+        drive.update({f"g{i}": level(x) for i, x in enumerate(gb)})
+        if standby:
+            drive.update(pdc=hi(), pdr=hi(), rst=hi(), rel="0", hold=hi(), requal=hi())
+        else:
+            # hold is high from the start, so that Gm cannot move vctrl while the supplies ramp
+            drive.update(pdc="0", pdr="0", rst=step(t_rel, False), rel=step(t_rel, True),
+                         hold=f"pwl(0 {{vdd}} {t_hold:.10g} {{vdd}} {t_hold + 10e-12:.10g} 0)",
+                         requal="0")
+        drive.update(preset="0", pol="0", gate="0", crst=hi(), hold_ref="0")
+        rows, open_ports = [], []
+        for p in self.ports:
+            if p in drive:
+                rows.append(f"V{p} {p} 0 {drive[p]}")
+            elif p not in ("ref_in", "vdd", "vcc", "vss"):
+                open_ports.append(p)
+        return rows, open_ports
+
+    def xdut(self):
+        return xline("Xdut", "thelva", self.ports, bench_net)
+
+    def deck(self, name, band, gcode, phase_deg, t_rel, t_hold, t_stop, ic, power_from=None,
+             cells="cells.spice", tmax=TMAX):
+        rows = [f"Thelva whole loop: {name}",
+                ".include header.spice", f".include {cells}", ".include thelva.spice",
+                opts(tmax, klu=True),
+                f"Vdd vdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})",
+                f"Vcc vcc 0 pwl(0 0 {T_RAMP:.6g} {{vcc}})",
+                f"Vref ref_src 0 sin(0 0.4 {F_REF:.6g} 0 0 {phase_deg:.6f})",
+                "Rref ref_src ref_in 50"]
+        src, open_ports = self.sources(band, gcode, t_rel, t_hold)
+        rows += src + [self.xdut(), "* the converter's clock load", "Cop outp 0 100f",
+                       "Con outn 0 100f",
+                       "* vctrl held at its locked value while the supplies ramp: until vdd is up",
+                       "* the filter's own preset switch conducts and pulls it towards vmid",
+                       f"Vlock vlock 0 {ic['vctrl']:.6g}", "Slock vctrl vlock lock 0 locksw",
+                       f"Vlockg lock 0 pwl(0 1 {T_VCTRL:.10g} 1 {T_VCTRL + 10e-12:.10g} 0)",
+                       ".model locksw sw(vt=0.5 vh=0.1 ron=10 roff=1e15)",
+                       "* the tank seeded once the supplies are up: its charge at a tank .ic would",
+                       "* drain away while they ramp", seed("tp", "tn", at=T_RAMP)]
+        rows.append(".ic " + " ".join(f"v({n})={v:.6g}" for n, v in ic.items()))
+        rows += [".control", "set num_threads=1", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
+                 f"tran {tmax:.4g} {t_stop:.10g} 0 {tmax:.4g} uic"]
+        if power_from is not None:
+            rows += [f"meas tran idd avg i(Vdd) from={power_from:.6g} to={t_stop:.6g}",
+                     f"meas tran icc avg i(Vcc) from={power_from:.6g} to={t_stop:.6g}",
+                     "let power_mw = -(idd*{vdd} + icc*{vcc})*1000".format(
+                         vdd=self.run.vdd, vcc=self.run.vcc),
+                     'print power_mw']
+        rows += [f"wrdata {name}.dat v(xdut.d32) v(xdut.p1) v(xdut.p1b) v(xdut.vr) v(xdut.va) "
+                 "v(xdut.vb) v(vctrl) v(tp) v(tn)",
+                 "let t_end = time[length(time)-1]", 'print t_end', "quit", ".endc",
+                 ".end", ""]
+        return "\n".join(rows), open_ports
+
+    def simulate(self, name, t_stop, **kw):
+        text, open_ports = self.deck(name, t_stop=t_stop, **kw)
+        open_ports = [p for p in open_ports if p not in ("outp", "outn", "tp", "tn", "vctrl")]
+        if open_ports:
+            log(f"{name}: thelva ports left to their own nets: {' '.join(open_ports)}")
+        figs = self.run.ngspice(name, text)
+        need(figs, ["t_end"], name)
+        reached(name, figs["t_end"], t_stop)
+        return figs, read_dat(os.path.join(self.run.dir, name + ".dat"))
+
+    def standby(self, band, gcode, vlock):
+        """Every standby line set and no shunt on any node. The operating point first; where it
+        will not converge without shunts, a transient into standby from ramped supplies."""
+        src, _ = self.sources(band, gcode, 0, 0, standby=True)
+        base = ["Thelva standby", ".include header.spice", ".include cells.spice",
+                ".include thelva.spice", "Vdd vdd 0 {vdd}", "Vcc vcc 0 {vcc}", "Vref ref_in 0 0"]
+        src = [ln.split(" pwl(")[0] + " {vdd}" if " pwl(" in ln else ln for ln in src]
+        tail = [self.xdut(), "Cop outp 0 100f", "Con outn 0 100f"]
+        try:
+            st = self.run.ngspice("standby", "\n".join(
+                base + src + tail + [f".nodeset v(vctrl)={vlock:.6g}", ".control",
+                                     "set num_threads=1", "set numdgt=12", "op",
+                                     "let standby_ua = (abs(i(Vdd)) + abs(i(Vcc)))*1e6",
+                                     'print standby_ua', "quit", ".endc", ".end",
+                                     ""]))
+            need(st, ["standby_ua"], "standby")
+            return st["standby_ua"], "operating point"
+        except BenchError as e:
+            log(f"standby: the operating point failed ({e}); a transient into standby instead")
+        t_stop = 60e-9
+        src, _ = self.sources(band, gcode, 0, 0, standby=True)
+        rows = ["Thelva standby, a transient into it", ".include header.spice",
+                ".include cells.spice", ".include thelva.spice", opts(20e-12, klu=True),
+                f"Vdd vdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})",
+                f"Vcc vcc 0 pwl(0 0 {T_RAMP:.6g} {{vcc}})", "Vref ref_in 0 0"] + src + tail
+        rows += [f".ic v(vctrl)={vlock:.6g}", ".control", "set num_threads=1", "set numdgt=12",
+                 f"tran 20p {t_stop:.10g} 0 20p uic",
+                 f"meas tran idd avg i(Vdd) from={t_stop - 5e-9:.6g} to={t_stop:.6g}",
+                 f"meas tran icc avg i(Vcc) from={t_stop - 5e-9:.6g} to={t_stop:.6g}",
+                 "let standby_ua = (abs(idd) + abs(icc))*1e6", 'print standby_ua',
+                 "let t_end = time[length(time)-1]", 'print t_end',
+                 "quit", ".endc", ".end", ""]
+        st = self.run.ngspice("standby_tran", "\n".join(rows))
+        need(st, ["standby_ua", "t_end"], "standby_tran")
+        reached("standby_tran", st["t_end"], t_stop)
+        return st["standby_ua"], f"transient, average of the last 5 ns of {t_stop * 1e9:.0f} ns"
 
 
 def read_dat(path):
-    import numpy as np
     with open(path) as f:
         head = f.readline().split()
-    d = np.loadtxt(path, skiprows=1)
+    d = np.loadtxt(path, skiprows=1, ndmin=2)
+    if d.shape[0] < 2 or d.shape[1] != len(head):
+        raise BenchError(f"{os.path.basename(path)}: no waveform data")
     return {h: d[:, i] for i, h in enumerate(head)}
 
 
-def crossings(t, v, level, rising):
-    """Interpolated times where v crosses level, rising or falling."""
-    import numpy as np
-    a, b = v[:-1] - level, v[1:] - level
-    idx = np.nonzero((a < 0) & (b >= 0))[0] if rising else np.nonzero((a > 0) & (b <= 0))[0]
-    return t[idx] - a[idx] * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
+def loop_comparisons(d, vdd, t_from, max_offset=None):
+    keep = d["time"] >= t_from
+    col = lambda n: measure.column(d, n)[keep]
+    return measure.comparisons(col("time"), col("v(xdut.p1)"), col("v(xdut.p1b)"),
+                               col("v(xdut.vr)"), vdd, max_offset)
 
 
-def slope_at(t, v, tc):
-    import numpy as np
-    i = np.searchsorted(t, tc)
-    j0, j1 = max(i - 3, 0), min(i + 3, len(t) - 1)
-    return (v[j1] - v[j0]) / (t[j1] - t[j0])
+def value_at(d, name, t):
+    return float(np.interp(t, d["time"], measure.column(d, name)))
 
 
-def run_loop_deck(run, name, stop, **kw):
-    figs = run.ngspice(name, loop_deck(name, vdd=run.vdd, vcc=run.vcc, **kw))
-    need(figs, ["t_end"], name)
-    if figs["t_end"] < kw["t_stop"] * (1 - 1e-6):
-        raise BenchError(f"{name}: the transient stopped at {figs['t_end']:.4g} s, "
-                         f"short of {kw['t_stop']:.4g} s")
-    d = read_dat(os.path.join(run.dir, name + ".dat"))
-    return figs, d
+def pre_run(loop, name, start, **deck):
+    """A short run with Gm held: the first sampling instant after the release."""
+    t_stop = T_REL + 3.5 * T_CMP
+    ic = loop.start_ic(start["vlock"], start["rbuf"], start["coupled"], 0.0)
+    _, d = loop.simulate(name, t_stop, band=start["band"], gcode=start["gcode"], phase_deg=0.0,
+                         t_rel=T_REL, t_hold=1.0, ic=ic, **deck)
+    before = (d["time"] >= T_REL - 1e-9) & (d["time"] < T_REL)
+    swing = np.ptp(measure.column(d, "v(tp)")[before] - measure.column(d, "v(tn)")[before])
+    if swing < 0.1:
+        raise BenchError(f"{name}: the VCO is not running at the release ({T_REL * 1e9:.0f} ns): "
+                         f"the tank swings {swing * 1e3:.0f} mV; its tail bias is not up yet")
+    comps = loop_comparisons(d, loop.run.vdd, T_REL, max_offset=T_REF)
+    if len(comps) < 2:
+        raise BenchError(f"{name}: {len(comps)} comparisons after the release: the dividers or "
+                         "NOV did not run")
+    log(f"{name}: first comparison {comps[0].parity} at {comps[0].time * 1e9:.4f} ns")
+    return comps[0], d
 
 
-def comparisons(d, vdd):
-    """Sampling instants (p1 and p1b falls, at vdd/2) and V_R's mid crossings."""
-    import numpy as np
-    t = d["time"]
-    mid = vdd / 2
-    s1 = crossings(t, d["v(xdut.p1)"], mid, False)
-    s2 = crossings(t, d["v(xdut.p1b)"], mid, False)
-    vr_r = crossings(t, d["v(xdut.vr)"], mid, True)
-    vr_f = crossings(t, d["v(xdut.vr)"], mid, False)
-    ev = sorted([(x, "r") for x in s1] + [(x, "f") for x in s2])
-    out = []
-    for ts, kind in ev:
-        ref = vr_r if kind == "r" else vr_f
-        j = np.argmin(np.abs(ref - ts))
-        out.append((ts, kind, ts - ref[j], ref[j]))
+def reference_phase(first, zero, offset):
+    """The reference's phase that puts its edge of the first comparison's parity `offset`
+    early of that parity's zero."""
+    shift = (first.time - zero[first.parity] - offset - first.edge) % T_REF
+    if shift > T_REF / 2:
+        shift -= T_REF
+    log(f"reference delayed by {shift * 1e12:.1f} ps for a {offset * 1e12:.0f} ps start")
+    return -360 * F_REF * shift
+
+
+def closed_loop(loop, name, start, first, phase, offset, hold_cycles, cycles, vlock=None,
+                power=False, **deck):
+    """The loop from `first` with Gm held for `hold_cycles` reference cycles, then `cycles` more.
+    Fails when the first comparison is not the intended one, when its error is more than
+    START_TOL from `offset`, or when the held loop runs off frequency."""
+    zero = start["zero"]
+    t_hold = first.time + hold_cycles * T_REF - 0.2e-9
+    t_stop = first.time + (hold_cycles + cycles) * T_REF - T_CMP / 2
+    power_from = t_stop - measure.FREQ_COUNT * T_CMP if power else None
+    ref0 = 0.4 * math.sin(math.radians(phase))
+    ic = loop.start_ic(vlock or start["vlock"], start["rbuf"], start["coupled"], ref0,
+                       slaves_at(start["levels"], offset))
+    figs, d = loop.simulate(name, t_stop, band=start["band"], gcode=start["gcode"],
+                            phase_deg=phase, t_rel=T_REL, t_hold=t_hold, ic=ic,
+                            power_from=power_from, **deck)
+    comps = loop_comparisons(d, loop.run.vdd, T_REL)
+    with open(os.path.join(loop.run.dir, f"{name}_phase.txt"), "w") as f:
+        f.write("# comparison time_ns parity phase_error_ps (of its parity's zero)\n")
+        for k, c in enumerate(comps):
+            f.write(f"{k} {c.time * 1e9:.6f} {c.parity} {(c.offset - zero[c.parity]) * 1e12:.4f}\n")
+    out = {"comps": comps, "d": d, "figs": figs, "t_hold": t_hold, "power_from": power_from}
+    out["start_err"] = measure.check_start(comps, zero, offset, first.parity, first.time,
+                                           START_TOL)
+    if hold_cycles:
+        # the first sampling edge after the release comes late of NOV's steady timing, so the
+        # held period is taken from the second comparison on
+        held = [c.time for c in comps[1:] if c.time < t_hold]
+        out["start_ppm"] = measure.mean_period_ppm(held)
+        if abs(out["start_ppm"]) > START_PPM_MAX:
+            raise BenchError(f"{name}: the comparisons run {out['start_ppm']:.0f} ppm off while Gm "
+                             f"holds, more than {START_PPM_MAX:.0f} ppm (the locked vctrl does "
+                             "not hold the loop)")
+        dv = value_at(d, "v(xdut.va)", t_hold) - value_at(d, "v(xdut.vb)", t_hold)
+        out["det_err"] = measure.detector_error(dv, start["kt"])
+        if abs(out["det_err"] - offset) > START_TOL:
+            raise BenchError(f"{name}: va - vb = {dv * 1e3:.2f} mV at the end of the hold shows "
+                             f"{out['det_err'] * 1e12:.2f} ps, more than {START_TOL * 1e12:.0f} ps "
+                             f"from the imposed {offset * 1e12:.0f} ps")
+    count = 2 * (hold_cycles + cycles)
+    if len(comps) != count:
+        raise BenchError(f"{name}: {len(comps)} comparisons, not {count}")
     return out
 
 
-def cmd_loop(run, args):
-    import numpy as np
-    vdd = run.vdd
-    band, vlock, f_lock = find_lock(run)
-    gcode = LOOP_GM_CODE
-    t_rel = T_REL
-    # pre-run 1: Gm held, reference at phase 0: where the first comparisons fall
-    _, d1 = run_loop_deck(run, "pre1", None, band=band, gcode=gcode, vlock=vlock, phase_deg=0.0,
-                          t_rel=t_rel, t_hold=1.0, t_stop=t_rel + 6 * T_CMP + 2e-9)
-    c1 = comparisons(d1, vdd)
-    if len(c1) < 4:
-        raise BenchError("pre1: fewer than 4 comparisons: the dividers or NOV did not run")
-    t_first = c1[0][0]
-    rise = crossings(d1["time"], d1["v(xdut.vr)"], vdd / 2, True)
-    t_r = rise[rise < t_first][-1] if np.any(rise < t_first) else rise[0] - 1 / F_REF
-    # the reference is delayed by delay so that a rising V_R edge sits at the first sampling instant
-    delay = (t_first - t_r) % (1 / F_REF)
-    # The detector's zero (the sampling-to-V_R offset where va = vb) is found with Gm held, by
-    # Newton steps on the reference's delay: the master's tracking lag depends on the level it
-    # samples at, so the zero is measured at its own operating point.
-    for it in range(1, 5):
-        name = f"zero{it}"
-        _, d2 = run_loop_deck(run, name, None, band=band, gcode=gcode, vlock=vlock,
-                              phase_deg=-360 * F_REF * delay, t_rel=t_rel, t_hold=1.0,
-                              t_stop=t_rel + 10 * T_CMP + 2e-9)
-        c2 = comparisons(d2, vdd)
-        t = d2["time"]
-        tau_r = np.mean([c[2] for c in c2[4:] if c[1] == "r"])
-        tau_f = np.mean([c[2] for c in c2[4:] if c[1] == "f"])
-        sr_r = abs(slope_at(t, d2["v(xdut.vr)"], [c[3] for c in c2 if c[1] == "r"][-1]))
-        sr_f = abs(slope_at(t, d2["v(xdut.vr)"], [c[3] for c in c2 if c[1] == "f"][-1]))
-        dv = d2["v(xdut.va)"][-1] - d2["v(xdut.vb)"][-1]
-        delta0 = (sr_r * tau_r + sr_f * tau_f - dv) / (sr_r + sr_f)
-        log(f"{name}: tau_r {tau_r*1e12:.2f} ps, tau_f {tau_f*1e12:.2f} ps, SR_R {sr_r/1e9:.2f}/"
-            f"{sr_f/1e9:.2f} V/ns, va-vb {dv*1e3:.2f} mV, detector zero {delta0*1e12:.2f} ps")
-        if it == 1:
-            periods = np.diff([c[0] for c in c2])
-            start_ppm = (np.mean(periods) / T_CMP - 1) * 1e6
-        if abs(dv) < 0.004:
-            break
-        delay = (delay + (tau_r - delta0)) % (1 / F_REF)
+def loop_start(run, subs, loop, **deck):
+    """Sub-runs at the corner that every loop run starts from: the lock point, Gm per code,
+    rbuf's settled state, the first comparison and the detector's zero on the loop itself, and
+    the Gm code for a 10 MHz loop."""
+    band, vlock, kvco = find_lock(run, subs)
+    gm, _ = gm_per_code(run, subs, vlock)
+    rbuf, coupled = rbuf_state(run, subs)
+    start = dict(band=band, vlock=vlock, kvco=kvco, gcode=0, rbuf=rbuf, coupled=coupled)
+    first, _ = pre_run(loop, "pre", start, **deck)
+    kt, zero, levels = zero_runs(loop, start, first, **deck)
+    gcode, f_c = measure.gm_code_for(CROSSOVER, gm, abs(kt), kvco, R_LPF, C_LPF, C2_LPF,
+                                     HOLD_DELAY)
+    pm, _ = measure.phase_margin(abs(kt), gm[gcode], kvco, R_LPF, C_LPF, C2_LPF, HOLD_DELAY)
+    log(f"Gm code {gcode}: {gm[gcode] * 1e3:.4f} mS, crossover {f_c / 1e6:.2f} MHz, "
+        f"phase margin {pm:.1f} deg (continuous-time loop, {HOLD_DELAY * 1e9:.1f} ns hold delay)")
+    start.update(kt=kt, zero=zero, levels=levels, gcode=gcode, f_c=f_c, first=first)
+    return start
+
+
+def print_start(start):
+    print(f"band = {start['band']}")
+    print(f"gm_code = {start['gcode']}")
+    print(f"kt_v_per_ns = {start['kt'] / 1e9:.4f}")
+    print(f"kvco_mhz_per_v = {start['kvco'] / 1e6:.1f}")
+    print(f"crossover_mhz = {start['f_c'] / 1e6:.3f}")
+    print(f"vctrl_lock_v = {start['vlock']:.5f}")
+
+
+def cmd_loop(run):
+    cells = open(os.path.join(run.dir, "cells.spice")).read()
+    subs = subckts(cells + "\n" + open(os.path.join(run.dir, "thelva.spice")).read())
+    loop = Loop(run, subs)
+    if run.corner == "typ":
+        loop_typ(run, subs, loop)
     else:
-        raise BenchError(f"the detector's zero did not settle: va-vb {dv*1e3:.1f} mV after 4 steps")
-    # main run: the divider's edge START_ERR late of the detector's zero at the first comparison
-    delay2 = (delay + (tau_r - delta0) - START_ERR) % (1 / F_REF)
-    t_hold = t_first - 0.5e-9
-    t_stop = t_first + LOOP_CYCLES / F_REF + 0.2e-9
-    power_from = t_stop - 16 * T_CMP
-    figs, d = run_loop_deck(run, "loop", None, band=band, gcode=gcode, vlock=vlock,
-                            phase_deg=-360 * F_REF * delay2, t_rel=t_rel, t_hold=t_hold,
-                            t_stop=t_stop, power_from=power_from)
-    need(figs, ["power_mw"], "loop")
-    c = comparisons(d, vdd)
-    c = [x for x in c if x[0] >= t_first - 0.1e-9]
-    if len(c) < 2 * LOOP_CYCLES - 1:
-        raise BenchError(f"loop: {len(c)} comparisons, fewer than {2 * LOOP_CYCLES - 1}")
-    err = np.array([x[2] - delta0 for x in c])
-    ts = np.array([x[0] for x in c])
-    n = len(c)
-    freq_ppm = abs((ts[n - 1] - ts[n - 17]) / 16 / T_CMP - 1) * 1e6
-    settle = np.max(np.abs(err[n - 8:])) / abs(err[0]) * 100
-    with open(os.path.join(run.dir, "loop_phase.txt"), "w") as f:
-        f.write("# comparison time_ns edge phase_error_ps (of the detector's zero)\n")
-        for k, x in enumerate(c):
-            f.write(f"{k} {x[0]*1e9:.6f} {x[1]} {(x[2]-delta0)*1e12:.4f}\n")
-    print(f"band = {band}")
-    print(f"gm_code = {gcode}")
-    print(f"vctrl_lock_v = {vlock:.5f}")
-    print(f"start_ppm = {start_ppm:.1f}")
-    print(f"start_err_ps = {err[0]*1e12:.3f}")
-    print(f"sr_r_v_per_ns = {sr_r/1e9:.3f}")
-    print(f"freq_ppm = {freq_ppm:.2f}")
-    print(f"settle_pct = {settle:.2f}")
-    print(f"power_mw = {figs['power_mw']:.3f}")
-    st = run.ngspice("standby", standby_deck(band, gcode, vlock))
-    need(st, ["standby_ua"], "standby")
-    print(f"standby_ua = {st['standby_ua']:.3f}")
+        loop_two_runs(run, subs, loop, cells)
 
 
-LOOP_GM_CODE = 8
+def loop_typ(run, subs, loop):
+    """Every block on transistors: Gm held for two reference cycles, then 40."""
+    start = loop_start(run, subs, loop)
+    first = start["first"]
+    phase = reference_phase(first, start["zero"], START_ERR)
+    r = closed_loop(loop, "loop", start, first, phase, START_ERR, HOLD_CYCLES, LOOP_CYCLES,
+                    power=True)
+    lock = measure.lock_figures(r["comps"], start["zero"], START_ERR)
+    power = measure.figure(r["figs"], "power_mw", "loop")
+    end = r["d"]["time"] >= r["power_from"]
+    vctrl_end = float(np.mean(measure.column(r["d"], "v(vctrl)")[end]))
+    standby, how = loop.standby(start["band"], start["gcode"], start["vlock"])
+    log(f"standby current from the {how}")
+    print_start(start)
+    print(f"start_ppm = {r['start_ppm']:.1f}")
+    print(f"start_err_ps = {r['start_err'] * 1e12:.3f}")
+    print(f"start_det_err_ps = {r['det_err'] * 1e12:.3f}")
+    print(f"freq_ppm = {lock['freq_ppm']:.2f}")
+    print(f"settle_pct = {lock['settle_pct']:.2f}")
+    print(f"vctrl_end_v = {vctrl_end:.5f}")
+    print(f"power_mw = {power:.3f}")
+    print(f"standby_ua = {standby:.3f}")
 
 
-def standby_deck(band, gcode, vlock):
-    bb, gb = bits(band), bits(gcode)
-    lv = lambda on: "{vdd}" if on else "0"
-    return "\n".join([
-        "Thelva standby: operating point with every standby line set",
-        ".include header.spice", ".include cells.spice", ".include thelva.spice",
-        ".options rshunt=1e7",
-        "Vdd vdd 0 {vdd}", "Vcc vcc 0 {vcc}", "Vref ref_in 0 0",
-        *[f"Vb{i} b{i} 0 {lv(x)}" for i, x in enumerate(bb)],
-        *[f"Vg{i} g{i} 0 {lv(x)}" for i, x in enumerate(gb)],
-        "Vrst rst 0 {vdd}", "Vrel rel 0 0", "Vhold hold 0 {vdd}", "Vpdc pdc 0 {vdd}",
-        "Vpdr pdr 0 {vdd}", "Vpre preset 0 0", "Vpol pol 0 0", "Vgate gate 0 0",
-        "Vcrst crst 0 {vdd}", "Vreq requal 0 0", "Vhr hold_ref 0 0",
-        "Xdut ref_in outp outn tp tn vctrl b0 b1 b2 b3 b4 g0 g1 g2 g3 g4 pdc pdr rst rel hold",
-        "+ preset pol gate crst requal hold_ref clk_log cclk q0 q1 q2 wclk cmpo ref_sign vdd vcc 0 thelva",
-        "Cop outp 0 100f", "Con outn 0 100f",
-        f".nodeset v(vctrl)={vlock:.6g}",
-        ".control", "set num_threads=1", "op",
-        "let standby_ua = (abs(i(Vdd)) + abs(i(Vcc)))*1e6",
-        'echo "standby_ua = $&standby_ua"', "quit", ".endc", ".end", ""])
+# TWO-RUN FORM (SLOW AND FAST)
+
+FIT_TMAX = 5e-12          # no 19.2 GHz node in the settling run
+FIT_SPAN = 0.1            # vctrl either side of the lock point for the oscillator's fit
+TEN_CYCLES = 10
+TEN_OFFSET = 10e-12
+FITTED = ("vco", "coil", "obuf", "div1", "polsw", "div2", "c2c", "tspc2")
+
+
+def oscillator_fit(run, subs, band, vlock):
+    """f(vctrl) = f0 + k1 (v - vlock) + k2 (v - vlock)^2 through three VCO-with-loads runs."""
+    vs = [round(vlock - FIT_SPAN, 5), round(vlock, 5), round(vlock + FIT_SPAN, 5)]
+    fs = [vco_freq(run, subs, band, v)["f_ghz"] * 1e9 for v in vs]
+    k2, k1, f0 = np.polyfit(np.array(vs) - vlock, fs, 2)
+    log(f"oscillator fit at band {band}: {f0 / 1e9:.6f} GHz at {vlock:.4f} V, "
+        f"{k1 / 1e6:.1f} MHz/V, {k2 / 1e6:.1f} MHz/V2")
+    return f0, k1, k2
+
+
+def rise_time(d, vdd, t_from):
+    """Mean 20-80 % rise time of d32 after t_from."""
+    keep = d["time"] >= t_from
+    t, v = d["time"][keep], measure.column(d, "v(xdut.d32)")[keep]
+    lo = measure.crossings(t, v, 0.2 * vdd, True)
+    hi = measure.crossings(t, v, 0.8 * vdd, True)
+    rises = [h - lo[lo < h][-1] for h in hi if np.any(lo < h)]
+    if not rises:
+        raise BenchError("no rising edge of d32 to fit")
+    return float(np.mean(rises))
+
+
+def fitted_cells(cells, subs, f0, k1, k2, vlock, t_rise):
+    """The cells text with the oscillator and the dividers as one phase integrator from vctrl to
+    d32 edges. The phase (in d32 cycles) is passed down the chain as a voltage; div1 takes its
+    zero at the release, tspc2 turns it into d32 edges of the fitted rise time."""
+    need_ports = {"vco": ["vctrl", "tp", "tn", "ct", "vss"], "coil": ["ct", "vss"],
+                  "obuf": ["outp", "outn", "vcc"], "div1": ["tp", "rst", "d2p", "d2n", "vss"],
+                  "polsw": ["d2p", "d2n", "d2sp", "d2sn", "vss"],
+                  "div2": ["inp", "inn", "outp", "outn", "vss"], "c2c": ["inp", "d16", "vss"],
+                  "tspc2": ["d16", "rst", "d32", "vdd", "vss"]}
+    for cell, names in need_ports.items():
+        miss = [n for n in names if n not in ports_of(subs, cell)]
+        if miss:
+            raise BenchError(f"the fitted {cell} needs port(s) {', '.join(miss)}")
+    slope = 1.386 / (2 * math.pi * F_REF * 2 * t_rise)
+    head = {}
+    for ln in cells.splitlines():
+        t = ln.split()
+        if t and t[0].lower() == ".subckt" and t[1].lower() in FITTED:
+            head[t[1].lower()] = ln.split("$")[0].split(";")[0].strip()
+    body = {
+        "vco": [f"Bf vss ph I = ({f0:.10g} + {k1:.10g}*(v(vctrl,vss)-{vlock:.6g}) + "
+                f"{k2:.10g}*(v(vctrl,vss)-{vlock:.6g})^2) / {N_DIV}",
+                "Cph ph vss 1", "Rph ph vss 1e15", "Btp tp vss V = v(ph)", "Btn tn vss V = 0",
+                "Rct ct vss 1k"],
+        "coil": ["Rct ct vss 1meg"],
+        "obuf": ["Rp outp vcc 1k", "Rn outn vcc 1k"],
+        "div1": ["Sh tp h rst vss fitsw", "Ch h vss 1p", "Bp d2p vss V = v(tp) - v(h)",
+                 "Bn d2n vss V = 0", ".model fitsw sw(vt=0.5 vh=0.01 ron=1 roff=1e15)"],
+        "polsw": ["Bp d2sp vss V = v(d2p)", "Bn d2sn vss V = v(d2n)"],
+        "div2": ["Bp outp vss V = v(inp)", "Bn outn vss V = v(inn)"],
+        "c2c": ["Bo d16 vss V = v(inp)"],
+        "tspc2": [f"Bo d32 vss V = v(rst,vss) > v(vdd,vss)/2 ? 0 : v(vdd,vss)*(0.5 + 0.5*tanh("
+                  f"{slope:.6g}*sin(6.283185307*(v(d16,vss) - 0.25))))"],
+    }
+    out = [drop_subckts(cells, FITTED)]
+    for cell in FITTED:
+        out += [head[cell], *body[cell], f".ends {cell}"]
+    return "\n".join(out) + "\n"
+
+
+def drop_subckts(text, names):
+    out, skip = [], False
+    for ln in text.splitlines():
+        t = ln.split()
+        if t and t[0].lower() == ".subckt" and t[1].lower() in names:
+            skip = True
+        if not skip:
+            out.append(ln)
+        if skip and t and t[0].lower() == ".ends":
+            skip = False
+    return "\n".join(out)
+
+
+def loop_two_runs(run, subs, loop, cells):
+    """The settling run with the oscillator and dividers fitted, every other block on transistors;
+    then ten reference cycles on transistors alone, started in lock with a 10 ps offset."""
+    start = loop_start(run, subs, loop)
+    f0, k1, k2 = oscillator_fit(run, subs, start["band"], start["vlock"])
+    roots = np.roots([k2, k1, f0 - F_OUT]) if k2 else np.array([(F_OUT - f0) / k1])
+    roots = [x.real for x in roots if abs(x.imag) < 1e-12 and abs(x.real) < 2 * FIT_SPAN]
+    if not roots:
+        raise BenchError("the oscillator fit does not reach 19.2 GHz near the lock point")
+    v_fit = start["vlock"] + min(roots, key=abs)
+
+    # transistor pre-run: the divider chain's d32 edges and where the comparisons fall
+    first_t, d_t = pre_run(loop, "pre_tran", start)
+    phase_t = reference_phase(first_t, start["zero"], TEN_OFFSET)
+    t_rise = rise_time(d_t, run.vdd, T_REL)
+    log(f"pre_tran: d32 20-80 % rise time {t_rise * 1e12:.1f} ps")
+
+    # settling run
+    with open(os.path.join(run.dir, "cells_fit.spice"), "w") as f:
+        f.write(fitted_cells(cells, subs, f0, k1, k2, start["vlock"], t_rise))
+    fit = dict(cells="cells_fit.spice", tmax=FIT_TMAX)
+    first_f, _ = pre_run(loop, "pre_fit", start, **fit)
+    phase_f = reference_phase(first_f, start["zero"], START_ERR)
+    r = closed_loop(loop, "loop", start, first_f, phase_f, START_ERR, HOLD_CYCLES, LOOP_CYCLES,
+                    **fit)
+    lock = measure.lock_figures(r["comps"], start["zero"], START_ERR)
+    log(f"settling run (oscillator and dividers fitted, {LOOP_CYCLES} cycles): freq_ppm "
+        f"{lock['freq_ppm']:.2f}, settle_pct {lock['settle_pct']:.2f}, start_ppm "
+        f"{r['start_ppm']:.1f}, start_err_ps {r['start_err'] * 1e12:.3f}")
+
+    # ten cycles on transistors
+    ten = closed_loop(loop, "ten", start, first_t, phase_t, TEN_OFFSET, 0, TEN_CYCLES,
+                      vlock=v_fit)
+    err = measure.phase_errors(ten["comps"], start["zero"])
+    ten_ppm = measure.freq_error_ppm([c.time for c in ten["comps"]])
+    corr = int(np.sign((err[0] - np.mean(err[-2:])) * err[0]))
+    log(f"ten-cycle transistor run from the fitted vctrl {v_fit:.5f} V: {len(err)} comparisons, "
+        f"error {err[0] * 1e12:.2f} -> {np.mean(err[-2:]) * 1e12:.2f} ps, {ten_ppm:.1f} ppm")
+
+    print_start(start)
+    print(f"vctrl_fit_v = {v_fit:.5f}")
+    print(f"start_ppm = {r['start_ppm']:.1f}")
+    print(f"start_err_ps = {r['start_err'] * 1e12:.3f}")
+    print(f"start_det_err_ps = {r['det_err'] * 1e12:.3f}")
+    print(f"freq_ppm = {lock['freq_ppm']:.2f}")
+    print(f"settle_pct = {lock['settle_pct']:.2f}")
+    print(f"cmp_count = {len(err)}")
+    print(f"corr_sign = {corr}")
+    print(f"ten_ppm = {abs(ten_ppm):.2f}")
 
 
 def cmd_deck(args):
@@ -626,6 +1105,38 @@ def cmd_deck(args):
         print(f"{k} = {v:.6g}")
 
 
+def cmd_logic(args):
+    rundir = None
+    it = iter(args)
+    for a in it:
+        if a == "--dir":
+            rundir = next(it, None)
+        else:
+            raise BenchError(f"unknown argument '{a}'")
+    rundir = os.path.abspath(rundir or os.environ.get("SIGNOFF_DIR") or
+                             os.path.join(ROOT, "runs", "logic"))
+    os.makedirs(rundir, exist_ok=True)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    p = subprocess.run(["make", "-s", "-C", os.path.join(ROOT, "tests", "logic"), f"RUN={rundir}"],
+                       env=env, capture_output=True, text=True)
+    out = p.stdout + p.stderr
+    with open(os.path.join(rundir, "logic.log"), "w") as f:
+        f.write(out)
+    cases = [ln for ln in out.splitlines() if ln.startswith(("ok  ", "MISS "))]
+    found = [m.group(1) for m in (re.match(r"^failures = (\d+)$", ln) for ln in out.splitlines())
+             if m]
+    if p.returncode != 0 or len(found) != 1 or not cases:
+        raise BenchError(f"the logic's bench did not run through (exit {p.returncode}, "
+                         f"{len(cases)} cases) [{rundir}/logic.log]")
+    misses = [ln for ln in cases if ln.startswith("MISS ")]
+    if int(found[0]) != len(misses):
+        raise BenchError(f"the logic's bench counts {found[0]} failures but lists {len(misses)} misses")
+    for ln in misses:
+        log(ln)
+    print(f"cases = {len(cases)}")
+    print(f"failures = {len(misses)}")
+
+
 def main(argv):
     if len(argv) < 2:
         log(__doc__)
@@ -636,10 +1147,12 @@ def main(argv):
         elif argv[1] == "vco":
             cmd_vco(bench_run(argv[2:]))
         elif argv[1] == "loop":
-            cmd_loop(bench_run(argv[2:]), argv[2:])
+            cmd_loop(bench_run(argv[2:]))
+        elif argv[1] == "logic":
+            cmd_logic(argv[2:])
         else:
             raise BenchError(f"unknown bench '{argv[1]}'")
-    except BenchError as e:
+    except (BenchError, measure.MeasureError) as e:
         log(f"bench error: {e}")
         return 1
     return 0

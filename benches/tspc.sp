@@ -15,11 +15,11 @@ Vgate gate 0 PWL(0 0 11.35n 0 11.37n {vdd} 61.35n {vdd} 61.37n 0)
 Vrel rel 0 {vdd}
 Xt d16 rst d32 vdd2 0 tspc2
 Xe d32 gate crst cclk q0 q1 q2 wclk vdd8 0 tspc8
-Xn d32 rel p1 p1b p2a p2b stb vddn 0 nov
-Cp1 p1 0 10f
-Cp1b p1b 0 10f
-Cp2a p2a 0 5f
-Cp2b p2b 0 5f
+Xn d32 rel p1 p1x p1b p1bx p2a p2b stb vddn 0 nov
+Vvr vr 0 {vdd/2}
+Xd vr p1 p1x p1b p1bx p2a p2b va vb vddn 0 dspd
+Cva va 0 16f
+Cvb vb 0 16f
 Cstb stb 0 5f
 .control
 set num_threads=1

@@ -1,9 +1,4 @@
 vco_band: VCO frequency, swing and currents for one band code at one vctrl
-* The VCO with its coil, loaded by obuf (+100 fF per side) and by div1 (running, rst low);
-* vbt from a unit reference (npn13G2 Nx=1 over 2 kohm rppd at 100 uA), buffered.
-* The tank is kicked by a 100 uA, 10 ps differential current pulse so every run starts alike.
-* Transient: trap, 1 ps max step (1/50 of a 19.2 GHz period), 3 ns; the frequency is counted
-* over rising zero crossings 24 to 48 of v(tp)-v(tn) (24 cycles).
 .include header.spice
 .include cells.spice
 
@@ -14,26 +9,28 @@ vco_band: VCO frequency, swing and currents for one band code at one vctrl
 .param b3v={vdd*(floor(band/8)-2*floor(band/16))}
 .param b4v={vdd*floor(band/16)}
 
-* supplies, split to read each block's current
+* SUPPLIES, SPLIT BY BLOCK
 Vccv vccv 0 {vcc}
 Vcco vcco 0 {vcc}
 Vddv vddv 0 {vdd}
 Vccr vccr 0 {vcc}
 Vccd vccd 0 {vcc}
-* bias line: unit reference, buffered to a low impedance
+
+* BIAS LINE
 Iref vccr r 100u
 XQr r r er 0 npn13G2 Nx=1
-.nodeset v(r)={0.4*vcc} v(er)=0.2 v(tp)={vcc-0.5} v(tn)={vcc-0.5} v(ct)={vcc-0.5} v(xvco.e)={vcc-1.35}
-+ v(xvco.tb)={0.4*vcc} v(xvco.et)=0.2 v(xobuf.e)={vcc-1.35} v(outp)={vcc-0.2} v(outn)={vcc-0.2} v(xobuf.et)=0.2
+.nodeset v(r)={0.4*vcc} v(er)=0.2 v(tp)={vcc-0.1} v(tn)={vcc-0.1} v(ct)={vcc-0.1}
++ v(xvco.bp)={vcc-0.5} v(xvco.bn)={vcc-0.5} v(xvco.bb)={vcc-0.5} v(xvco.e)={vcc-1.35}
++ v(xvco.tb)={0.4*vcc} v(xvco.et)=0.2 v(xobuf.bp)={vcc-0.6} v(xobuf.bn)={vcc-0.6} v(xobuf.bo)={vcc-0.6}
++ v(xobuf.e)={vcc-1.45} v(outp)={vcc-0.2} v(outn)={vcc-0.2} v(xobuf.et)=0.2
 + v(xqr.t)=1 v(xvco.xq1.t)=10 v(xvco.xq2.t)=10 v(xvco.xqt.t)=1 v(xobuf.xq1.t)=8 v(xobuf.xq2.t)=8 v(xobuf.xqt.t)=1
-* Operating point: nodesets (scaled to the corner's vcc; self-heating nodes t in kelvin above
-* ambient) start it near the solution. Without them, away from 25 C, the first Newton pass meets
-* a NaN in the npn13G2 thermal limiter (one device alone shows it) and the gmin stepping that
-* follows can stop on a singular-matrix warning. rshunt 1 Gohm (below) ties the resistors'
-* unused thermal nodes.
+* The nodesets (scaled to the corner's vcc, self-heating nodes t in kelvin above ambient) keep the
+* first Newton pass off a NaN in the npn13G2 thermal limiter away from 25 C. rshunt 1 Gohm ties
+* the resistors' unused thermal nodes.
 XRr er 0 0 rppd w=2u l=15.2u b=0
 Ebt vbt 0 r 0 1
 
+* CONTROLS
 Vctrl vctrl 0 {vc}
 Vpd pd 0 0
 Vb0 b0 0 {b0v}
@@ -42,17 +39,18 @@ Vb2 b2 0 {b2v}
 Vb3 b3 0 {b3v}
 Vb4 b4 0 {b4v}
 
+* VCO AND LOADS
 Xvco vctrl b0 b1 b2 b3 b4 pd vbt tp tn ct vddv vccv 0 vco
 Xcoil tp tn ct 0 coil
 Xobuf tp tn outp outn vbt vcco 0 obuf
 Clp outp 0 100f
 Cln outn 0 100f
 Xd1 tp tn 0 d2p d2n vbt vccd 0 div1
-* start kick
+* START KICK
 Ik tn tp pulse(0 100u 10p 2p 2p 10p 1)
 
 .options method=trap rshunt=1e9
-.save v(tp) v(tn) v(outp) v(outn) v(ct) i(vccv) i(vcco) i(vddv)
+.save v(tp) v(tn) v(outp) v(outn) v(ct) v(xvco.bp) v(xvco.bn) v(xvco.bb) v(xvco.e) i(vccv) i(vcco) i(vddv)
 .tran 1p 3n 0 1p
 
 .control

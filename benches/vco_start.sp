@@ -1,13 +1,4 @@
 vco_start: VCO start-up from pd falling, and pd alone stopping it
-* The VCO with its coil, obuf (+100 fF per side) and div1 (rst low), as in vco_band.sp.
-* Standby until 0.2 ns: pd high and vbt at 0 V (the bias lines are gated in standby). At 0.2 ns pd
-* falls and vbt rises (20 ps edges). A train of 10 uA, 10 ps differential current pulses every
-* 100 ps from 0.25 ns (0.1 fC each, ~0.3 mV on the tank) stands for the noise that starts a real
-* oscillator, the same every run.
-* start_ns: pd's 50 % fall to the first time v(tp)-v(tn) reaches 90 % of its settled peak (the peak
-* over 3.0-3.5 ns). At 3.5 ns pd rises with vbt kept up: stop_ratio is the tank peak over
-* 4.5-5.0 ns against the settled peak (pd alone must stop the oscillation).
-* Transient: trap, 1 ps max step, 5 ns. Band and vctrl below (band 0 has the lowest tank Q).
 .include header.spice
 .include cells.spice
 
@@ -18,22 +9,25 @@ vco_start: VCO start-up from pd falling, and pd alone stopping it
 .param b3v={vdd*(floor(band/8)-2*floor(band/16))}
 .param b4v={vdd*floor(band/16)}
 
+* SUPPLIES, SPLIT BY BLOCK
 Vccv vccv 0 {vcc}
 Vcco vcco 0 {vcc}
 Vddv vddv 0 {vdd}
 Vccr vccr 0 {vcc}
 Vccd vccd 0 {vcc}
-* bias line: unit reference, buffered; gated to 0 V by the standby control sb
+
+* BIAS LINE, GATED IN STANDBY
 Iref vccr r 100u
 XQr r r er 0 npn13G2 Nx=1
 XRr er 0 0 rppd w=2u l=15.2u b=0
 Vsb sb 0 pwl(0 1 0.19n 1 0.21n 0)
 Ebt vbt 0 vol='V(r)*(1-V(sb))'
-* nodesets (self-heating nodes t included) keep the operating point off the npn13G2 thermal
-* limiter's NaN away from 25 C; see vco_band.sp.
+* The nodesets (self-heating nodes t in kelvin above ambient) keep the first Newton pass off the
+* npn13G2 thermal limiter's NaN away from 25 C.
 .nodeset v(r)=0.95 v(er)=0.2
 + v(xqr.t)=1 v(xvco.xq1.t)=10 v(xvco.xq2.t)=10 v(xvco.xqt.t)=1 v(xobuf.xq1.t)=8 v(xobuf.xq2.t)=8 v(xobuf.xqt.t)=1
 
+* CONTROLS
 Vctrl vctrl 0 {vc}
 Vpd pd 0 pwl(0 {vdd} 0.19n {vdd} 0.21n 0 3.49n 0 3.51n {vdd})
 Vb0 b0 0 {b0v}
@@ -42,12 +36,14 @@ Vb2 b2 0 {b2v}
 Vb3 b3 0 {b3v}
 Vb4 b4 0 {b4v}
 
+* VCO AND LOADS
 Xvco vctrl b0 b1 b2 b3 b4 pd vbt tp tn ct vddv vccv 0 vco
 Xcoil tp tn ct 0 coil
 Xobuf tp tn outp outn vbt vcco 0 obuf
 Clp outp 0 100f
 Cln outn 0 100f
 Xd1 tp tn 0 d2p d2n vbt vccd 0 div1
+* 10 uA, 10 ps kicks every 100 ps stand for the noise that starts a real oscillator
 Ik tn tp pulse(0 10u 0.25n 2p 2p 10p 100p)
 
 .options method=trap rshunt=1e9

@@ -1,16 +1,15 @@
 vco_tank: capacitance and Q the VCO cell puts across the tank (bank, varactor), small signal
-* AC at 19.2 GHz into tp/tn (differential, 2.0 V common mode) with the tail off (vbt = 0 V): what
-* the cell presents apart from its active pair. Per-side capacitance c_se = 2 Im(Y)/w.
-* Bank: band 0 (all capacitors in) and 31 (all out) at vctrl 0.6 V; varactor: band 0 at
-* vctrl 0.2, 0.6, 1.0 V.
 .include header.spice
 .include cells.spice
+
 .param band=0
 .param b0v={vdd*(band-2*floor(band/2))}
 .param b1v={vdd*(floor(band/2)-2*floor(band/4))}
 .param b2v={vdd*(floor(band/4)-2*floor(band/8))}
 .param b3v={vdd*(floor(band/8)-2*floor(band/16))}
 .param b4v={vdd*floor(band/16)}
+
+* SUPPLIES AND CONTROLS, TAIL OFF
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 Vbt vbt 0 0
@@ -21,10 +20,12 @@ Vb1 b1 0 {b1v}
 Vb2 b2 0 {b2v}
 Vb3 b3 0 {b3v}
 Vb4 b4 0 {b4v}
+
+* VCO, TANK DRIVEN AT 19.2 GHZ
 Xvco vctrl b0 b1 b2 b3 b4 pd vbt tp tn ct vdd vcc 0 vco
 Vp tp cm dc 0 ac 0.5
 Vn cm tn dc 0 ac 0.5
-Vcm cm 0 2.0
+Vcm cm 0 {vcc-0.2}
 .options rshunt=1e9
 .control
 set num_threads=1

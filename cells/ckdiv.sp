@@ -1,24 +1,8 @@
-* ckdiv: logic clock clk_log = vr/4 (300 -> 75 MHz), started only after 16 clean vr edges
-* vr enters through a Schmitt trigger (thresholds about 0.70 and 0.51 V at typ), so a fading
-* or stopped reference gives whole clean edges or none; every flop is clocked by it.
-* Everything counts vr's FALLING edges (vsb, the Schmitt output, rising), so clk_log rises one
-* Schmitt and one clocked inverter after a V_R falling edge: the logic's aligned release then
-* follows a falling edge and the first p1 fall lands on the next rising edge (DR-3).
-* clk_log = B of a two-flop Johnson counter (00 -> 10 -> 11 -> 01 -> 00, states AB) whose exit
-* from 00 needs ready: A' = not B and (A or ready), B' = A. Without ready it completes its
-* cycle and halts at 00 (clk_log low), so clk_log never carries a short pulse; once ready, it
-* starts from 00 and rises on the second edge: every high and low lasts two vr periods.
-* ready: a set-reset latch set when a 5-stage TSPC ripple counter of vr rising edges (cleared
-* to qb = 1) sees its last stage fall, i.e. on the 16th edge.
-* pd high or requal high (levels) clear the counter, ready and the Johnson pair (clk_log = 0);
-* counting starts when both are low, clk_log's first rise is on the 18th edge after that.
-* The Johnson flops are static (clocked-inverter master-slave with clear): clk_log holds its
-* level through a stopped reference. The ripple counter is dynamic: its state is only used
-* while vr runs, and it is cleared on every pd or requal.
-* 133 devices.
 .subckt ckdiv vr pd requal clk_log vdd vss
-* ---- Schmitt trigger: vsb = not vr with hysteresis (it clocks everything: vr's falling edges);
-*      vrs = not vsb ----
+* SCHMITT TRIGGER vsb = NOT vr
+* A fading or stopped reference gives whole clean edges or none. Every flop is clocked by vsb
+* rising, that is on vr's falling edges, so the logic's aligned release follows a falling edge
+* and the first p1 fall lands on the next rising edge.
 XMS1 sp vr vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1   ; p stack: wide, vr -> clk_log is timed (aligned release)
 XMS2 vsb vr sp vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
 XMS3 sp vsb vss vdd sg13_lv_pmos w=0.3u l=0.4u ng=1 m=1   ; feedback p: pulls sp down while vsb is low -> lowers the falling threshold
@@ -27,21 +11,28 @@ XMS5 sn vr vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
 XMS6 sn vsb vdd vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1   ; feedback n: pulls sn up while vsb is high -> raises the rising threshold
 XMS7 vrs vsb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1   ; vrs: the flops' complementary clock
 XMS8 vrs vsb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
-* ---- clear = pd or requal ----
+
+* CLEAR = pd OR requal
 XMC1 cx pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1   ; clrn = nor(pd, requal)
 XMC2 clrn requal cx vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMC3 clrn pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMC4 clrn requal vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMC5 clr clrn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1   ; clr drives 2 flops' nor gates and 5 counter stages
 XMC6 clr clrn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-* ---- Johnson pair: dA = not(B or (not A and not ready)) (aoi21) ----
+
+* JOHNSON PAIR
+* clk_log is B of a two-flop Johnson counter (AB 00, 10, 11, 01) whose exit from 00 needs ready.
+* Without ready it completes its cycle and halts at 00, so clk_log never carries a short pulse
+* and every high and low lasts two vr periods.
 XMJ1 ja qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1   ; series p of B
 XMJ2 dA snA ja vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1   ; parallel p of not A
 XMJ3 dA readyb ja vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1   ; parallel p of not ready
 XMJ4 dA qb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMJ5 dA snA jb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1   ; series n: not A and not ready
 XMJ6 jb readyb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-* ---- flop A: static master-slave, clear; D = dA (state bit A) ----
+
+* FLOP A (D = dA)
+* The Johnson flops are static, so clk_log holds its level through a stopped reference.
 XMA01 aA1 dA vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; master input, open while vsb low
 XMA02 mnA vsb aA1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMA03 mnA vrs aA2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
@@ -66,7 +57,8 @@ XMA21 aA9 qA vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; slave feedback, cl
 XMA22 snA vsb aA9 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMA23 snA vrs aA10 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMA24 aA10 qA vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-* ---- flop B: static master-slave, clear; D = qA (state bit B = clk_log) ----
+
+* FLOP B (D = qA)
 XMB01 aB1 qA vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; master input, open while vsb low
 XMB02 mnB vsb aB1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMB03 mnB vrs aB2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
@@ -91,10 +83,15 @@ XMB21 aB9 qB vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; slave feedback, cl
 XMB22 snB vsb aB9 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMB23 snB vrs aB10 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMB24 aB10 qB vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-* ---- output: clk_log = B, buffered from snB (~100 um to the logic's clock input) ----
+
+* OUTPUT BUFFER (100 UM TO THE LOGIC)
 XMO1 clk_log snB vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=2 m=1   ; clk_log's rise (timed) into ~22 fF of wire and the logic
 XMO2 clk_log snB vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1   ; fall untimed: light on snB
-* ---- qualification: 5 TSPC /2 stages in ripple on vsb, cleared to qb = 1 ----
+
+* QUALIFICATION COUNTER
+* Five TSPC /2 stages in ripple are dynamic, which is safe because their state is only used
+* while vr runs and is cleared on every pd or requal. The fifth qb first falls on the 16th edge,
+* and clk_log first rises on the 18th.
 XMW01 w0s1a w0qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; stage 1 toggles on vsb rising edges = vr falling edges (minimum size: 300 MHz)
 XMW02 w0s1 vsb w0s1a vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMW03 w0s1 w0qb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
@@ -150,7 +147,8 @@ XMW48 w4s2 clr vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1   ; clear holds s2 
 XMW49 w4qb w4s2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMW410 w4qb w3qb w4s3 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 XMW411 w4s3 w4s2 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
-* ---- ready latch (nand set-reset): set by w4qb low, reset by clrn low ----
+
+* READY LATCH (SET BY w4qb LOW, RESET BY clrn LOW)
 XML1 ready w4qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; ready = nand(w4qb, readyb)
 XML2 ready readyb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XML3 ready w4qb lx1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
@@ -159,5 +157,7 @@ XML5 readyb clrn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; readyb = nand(
 XML6 readyb ready vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XML7 readyb clrn lx2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XML8 lx2 ready vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-Cw_clk_log clk_log vss 22f   ; wire load: 2 fF + 0.2 fF/um x 100 um to the logic
+
+* WIRE LOAD
+Cw_clk_log clk_log vss 22f   ; 2 fF + 0.2 fF/um x 100 um
 .ends ckdiv

@@ -1,51 +1,39 @@
-* div1: input buffer and first CML divide-by-2 (19.2 -> 9.6 GHz), on vcc. The drawn block.
-* tp/tn: VCO tank (common mode set by the VCO, 0.25-0.7 V single-ended), AC-coupled here,
-* so div1 works at any tank common mode; each tank node sees about 5 fF and 0.13-0.17 mS.
-* d2p/d2n: emitter-follower outputs at the clock-pair level (about vcc-1.0 V, 0.3 V swing),
-* falling on the first slave-track edge after rst falls.
-* rst high (1.2 V CMOS): master held with its p side high, so d2p stays high while the
-* VCO runs. rst low sinks about 48 uA from the rst driver, which also sees 73 fF (the
-* release kick); with vbt at 0 V nothing flows.
-* Every npn13G2 here has selft=0 (self-heating off): with it on, the kit's thermal node goes
-* NaN and the divider chain's operating point fails (the kit's known cure). ~0.5 mW a device.
 .subckt div1 tp tn rst d2p d2n vbt vcc vss
+* Every npn13G2 has selft=0: with self-heating on, the kit's thermal node went NaN and the
+* divider chain's operating point failed (about 0.5 mW a device).
 
-* bias string, 100 uA from one unit tail: vb1 = vcc-0.7 V (buffer bases), vb2 = vcc-0.95 V
-* (clock-pair bases, one Vbe under the latch emitters); 3 kohm more under vb2 keeps the sink's
-* VCE near 1.4 V at 2.625 V.
-XRb1 vcc vb1 vss rppd w=1u l=26.9u
-XRb2 vb1 vb2 vss rppd w=1u l=9.45u
-XRbc vb2 cbs vss rppd w=1u l=11.4u
+* BIAS STRING
+XRb1 vcc vb1 vss rppd w=1u l=26.9u               ; vb1 = vcc-0.7 V, buffer bases
+XRb2 vb1 vb2 vss rppd w=1u l=9.45u               ; vb2 = vcc-0.95 V, one Vbe under the latch emitters
+XRbc vb2 cbs vss rppd w=1u l=11.4u               ; keeps the sink's VCE near 1.4 V at 2.625 V
 XQbs cbs vbt ebs vss npn13G2 Nx=1 selft=0
 XRbs ebs vss vss rppd w=1u l=7.5u
 
-* tank coupling: minimum cap_cmim (73 fF), 10 kohm bias (corner 190 MHz, tank Q kept)
-XCip tp bp cap_cmim w=7u l=7u
+* TANK COUPLING
+XCip tp bp cap_cmim w=7u l=7u                    ; minimum cap_cmim, 4-6 fF on the tank
 XCin tn bn cap_cmim w=7u l=7u
-XRip vb1 bp vss rhigh w=0.5u l=3u
+XRip vb1 bp vss rhigh w=0.5u l=3u                ; 10 kohm: corner at 190 MHz, tank Q kept
 XRin vb1 bn vss rhigh w=0.5u l=3u
 
-* input buffer: a limiting pair, 0.5 mA, 600 ohm loads = 0.3 V whatever the tank amplitude;
-* bases at vcc-0.7 V keep VCE <= 1.4 V DC and the base under the collector +0.5 V at 0.7 V input;
-* 800 ohm over the tail: the emitters ride up to vcc-0.8 V at the input peaks
+* INPUT BUFFER
 XQbp on bp eb vss npn13G2 Nx=1 selft=0
 XQbn op bn eb vss npn13G2 Nx=1 selft=0
-XRbtc eb cbt vss rppd w=1u l=15.3u m=5
-XQbt cbt vbt ebt vss npn13G2 Nx=1 selft=0 m=5
+XRbtc eb cbt vss rppd w=1u l=15.3u m=5           ; 800 ohm: room for the emitters at the input peaks
+XQbt cbt vbt ebt vss npn13G2 Nx=1 selft=0 m=5    ; 0.5 mA
 XRbt ebt vss vss rppd w=1u l=7.5u m=5
-XRop vcc op vss rppd w=1u l=11.4u m=5
+XRop vcc op vss rppd w=1u l=11.4u m=5            ; 600 ohm: 0.3 V whatever the tank amplitude
 XRon vcc on vss rppd w=1u l=11.4u m=5
 
-* buffer to clock pairs: minimum cap_cmim, 10 kohm to vb2
+* BUFFER TO CLOCK PAIRS
 XCcp op cp cap_cmim w=7u l=7u
 XCcn on cn cap_cmim w=7u l=7u
 XRcp vb2 cp vss rhigh w=0.5u l=3u
 XRcn vb2 cn vss rhigh w=0.5u l=3u
 
-* master latch, 0.5 mA: tracks not(slave) while cn is high, holds while cp is high
+* MASTER LATCH
 XQc1 tm cn tlm vss npn13G2 Nx=1 selft=0
 XQc2 hm cp tlm vss npn13G2 Nx=1 selft=0
-XQtm tlm vbt etm vss npn13G2 Nx=1 selft=0 m=5
+XQtm tlm vbt etm vss npn13G2 Nx=1 selft=0 m=5    ; 0.5 mA
 XRtm etm vss vss rppd w=1u l=7.5u m=5
 XQd1 mn sn tm vss npn13G2 Nx=1 selft=0
 XQd2 mp sp tm vss npn13G2 Nx=1 selft=0
@@ -53,12 +41,14 @@ XQh1 mn mp hm vss npn13G2 Nx=1 selft=0
 XQh2 mp mn hm vss npn13G2 Nx=1 selft=0
 XRmp vcc mp vss rppd w=1u l=11.4u m=5
 XRmn vcc mn vss rppd w=1u l=11.4u m=5
-* preset: with pr at vcc this device (twice the track devices' size) outvotes the track pair,
-* pulling mn low (mp high) in every track phase; the hold phases keep it, so the master and
-* the slave stand still while the VCO runs
-XQpm mn pr tm vss npn13G2 Nx=2 selft=0
+* Preset branch: with pr over the clock's high level XQpm takes the whole tail, and XQpmc,
+* its base at vcc, passes it to mn. The cascode keeps XQpm's VCE at the clock devices' value,
+* and XRpm holds pm a Vbe under vcc while XQpm is off.
+XQpm pm pr tlm vss npn13G2 Nx=1 selft=0
+XQpmc mn vcc pm vss npn13G2 Nx=1 selft=0
+XRpm pm tlm vss rhigh w=0.5u l=36u               ; 120 kohm, 10 uA of the tail
 
-* slave latch, 0.5 mA: tracks the master while cp is high, holds while cn is high
+* SLAVE LATCH
 XQc3 ts cp tls vss npn13G2 Nx=1 selft=0
 XQc4 hs cn tls vss npn13G2 Nx=1 selft=0
 XQts tls vbt ets vss npn13G2 Nx=1 selft=0 m=5
@@ -69,34 +59,36 @@ XQh3 sn sp hs vss npn13G2 Nx=1 selft=0
 XQh4 sp sn hs vss npn13G2 Nx=1 selft=0
 XRsp vcc sp vss rppd w=1u l=11.4u m=5
 XRsn vcc sn vss rppd w=1u l=11.4u m=5
+XQps ps pr tls vss npn13G2 Nx=1 selft=0          ; preset: sn low, d2p high, even with the VCO still
+XQpsc sn vcc ps vss npn13G2 Nx=1 selft=0
+XRps ps tls vss rhigh w=0.5u l=36u
 
-* output emitter followers, 0.4 mA each: d2 at the clock-pair level for polsw (five bases a
-* side); 500 ohm over each tail keeps its VCE under 1.5 V at the top of the swing
-XQep vcc sp d2p vss npn13G2 Nx=1 selft=0
+* OUTPUT FOLLOWERS
+XQep vcc sp d2p vss npn13G2 Nx=1 selft=0         ; d2 at the clock-pair level for polsw
 XQen vcc sn d2n vss npn13G2 Nx=1 selft=0
-XRepc d2p cep vss rppd w=1u l=7.5u m=4
-XQept cep vbt eep vss npn13G2 Nx=1 selft=0 m=4
+XRepc d2p cep vss rppd w=1u l=7.5u m=4           ; 500 ohm keeps the tail's VCE under 1.5 V
+XQept cep vbt eep vss npn13G2 Nx=1 selft=0 m=4   ; 0.4 mA
 XReps eep vss vss rppd w=1u l=7.5u m=4
 XRenc d2n cen vss rppd w=1u l=7.5u m=4
 XQent cen vbt een vss npn13G2 Nx=1 selft=0 m=4
 XRens een vss vss rppd w=1u l=7.5u m=4
 
-* rst level shift: rst low -> XQls sinks 48 uA over 6 kohm, pr = vcc-0.3 V (preset off: that
-* is 0.3 V under the higher track-pair base); 25 kohm more in its collector keeps its VCE under
-* 1.3 V; its collector follows pr's release kick within ~80 ps, so VCE peaks near 1.9 V for
-* that time as each release begins (base held by vbt). rst high or vbt at 0 ->
-* no current, pr = vcc less ~5 mV of base current (preset on).
-XRlc pr cls vss rhigh w=0.5u l=7.5u
-XQls cls vbt els vss npn13G2 Nx=1 selft=0
-XRls els rst vss rhigh w=0.5u l=1.5u
-XRp vcc pr vss rhigh w=0.5u l=1.8u
-* release kick: rst's fall pulls pr down ~1 V at once through the minimum cap_cmim, a sharp
-* release that keeps the window where it meets a master transition narrow; pr then settles
-* to vcc-0.3 V in ~0.5 ns. (On rst's rise the kick lifts pr above vcc for ~0.3 ns; the
-* preset device clamps it through its base-collector junction.)
+* RST LEVEL SHIFT
+* pr: 0.8 vcc in preset, where XQpm and XQps take both tails from the clock pairs, and 0 V
+* released, so no current flows in it while the chain runs. Thick-oxide devices, because rsb
+* and pr swing in the vcc domain. An HBT switched at its emitter by rst saw its collector's
+* whole fall as VCE at each release, so none is used here. At release rst's fall pulls pr
+* down about 1 V through XCk at once, and pr stays under the clock's low level until XMrb
+* takes over, so the release is sharp though XRra is weak.
+XMra rsb rst vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+XRra vcc rsb vss rhigh w=0.5u l=30u              ; 100 kohm, 25 uA in preset only
+XMpp prp rsb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+XRp prp pr vss rhigh w=0.5u l=4.8u               ; 16 kohm
+XRg pr vss vss rhigh w=0.5u l=25.2u              ; 84 kohm: 25 uA in preset only
+XMrb pr rsb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XCk rst pr cap_cmim w=7u l=7u
 
-* wire load: 2 fF + 0.2 fF/um over about 20 um to polsw
-Cw_d2p d2p vss 6f
+* WIRE LOAD
+Cw_d2p d2p vss 6f                                ; about 20 um to polsw
 Cw_d2n d2n vss 6f
 .ends div1

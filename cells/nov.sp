@@ -1,80 +1,115 @@
-* nov: steering toggle with parity reset and non-overlapping phases (d32 600 MHz -> 300 MHz)
-* Two TSPC flops clocked by d32 rising edges:
-*   A (p1): D = p1, so p1 toggles.
-*   B (p1b): D = sa1, A's input-stage node (= not p1 as sampled while d32 was low). It does not
-*   move while B evaluates (na would: it flips with p1 right after the edge and starves B's
-*   evaluate), so p1b = not p1 after every edge, re-imposed at each edge.
-* p1 and p1b are the output-stage nodes themselves: each FALLING edge (a sampling instant) is
-* one NMOS stack (d32 nearest the output) from the d32 rising edge, the shortest path there is.
-* The two output stages, their loads and keepers are identical, so the two sampling edges match.
-* p2a = d32 and not p1 (delayed): the first half of p1's low half, starting after p1 has fallen.
-* p2b = d32 and not p1b (delayed): likewise in p1b's low half.
-* stb = not d32 and not p2b and p1b low: the second half of p1b's low half, after p2b has fallen.
-* rel low (preset): A's s2 held low with its precharge cut (p1 = 1 static); B's output held low
-* and its input node sb1 held low, so sb2 stays high and p1b's pull-up stays off (p1b = 0; d32 is
-* held low by tspc2's preset meanwhile, else sb2 would float high while d32 is high); p1bd is
-* forced high (p2b = stb = 0); p1 = 1 gives p2a = 0.
-* The first d32 rising edge after rel rises makes p1 fall and p1b rise.
-* 57 devices.
-.subckt nov d32 rel p1 p1b p2a p2b stb vdd vss
-* preset line
-XMR1 relb rel vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1       ; relb drives 5 small preset gates
+.subckt nov d32 rel p1 p1x p1b p1bx p2a p2b stb vdd vss
+* PRESET LINE
+XMR1 relb rel vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMR2 relb rel vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-* ---- flop A: p1 ----
-XMA1 sa1x p1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1        ; input stage, D = p1: small, has a half period
-XMA2 sa1 d32 sa1x vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1       ; clock p of the input stage
-XMA3 sa1 p1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+
+* FLOP A (a TOGGLES, D = a)
+XMA1 sa1x a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMA2 sa1 d32 sa1x vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMA3 sa1 a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMA4 sa2x relb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1      ; preset cuts the precharge
-XMA5 sa2 d32 sa2x vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1       ; precharge while d32 low
-XMA6 sa2y sa1 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1       ; evaluate: sets p1's rise time; data device at the foot,
-XMA7 sa2 d32 sa2y vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1       ; clock at the top: sa2's fall does not couple into sa1
-XMA8 sa2 relb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1       ; preset holds sa2 low -> p1 = 1
-XMA9 p1 sa2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1         ; p1 rise into ~20 fF
-XMA10 p1 d32 sa3 vss sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1        ; sampling edge: d32 (last to arrive) next to the output
-XMA11 sa3 sa2 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1       ; sa2 already high: sa3 sits at 0 before the edge
-* ---- flop B: p1b ----
-XMB0 sb1w relb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1      ; preset cuts B's input stage (not timing critical)
-XMB1 sb1x sa1 sb1w vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1      ; input stage, D = sa1 (steady through the edge)
+XMA5 sa2 d32 sa2x vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+XMA6 sa2y sa1 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1       ; data at the foot, clock at the top,
+XMA7 sa2 d32 sa2y vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1       ; so sa2's fall does not couple into sa1
+XMA8 sa2 relb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1       ; preset holds sa2 low, so a = 1
+XMA9 a sa2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMA10 a d32 sa3 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1          ; sampling edge: d32 next to the output
+XMA11 sa3 sa2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+
+* FLOP B (b = NOT a AFTER EVERY EDGE, D = sa1)
+* D is sa1, not the complement of a: sa1 stays put while B evaluates, whereas a flips right
+* after the edge and would starve B's evaluate.
+XMB0 sb1w relb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+XMB1 sb1x sa1 sb1w vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 XMB2 sb1 d32 sb1x vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 XMB3 sb1 sa1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMB4 sb1 relb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1       ; preset holds sb1 low: sb2 stays high, p1b's pull-up off
-XMB5 sb2 d32 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1        ; precharge while d32 low (no preset cut needed)
-XMB6 sb2y sb1 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1       ; as A6, A7
+XMB4 sb1 relb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1       ; preset: sb2 stays high, b's pull-up off
+XMB5 sb2 d32 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+XMB6 sb2y sb1 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 XMB7 sb2 d32 sb2y vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
-XMB9 p1b sb2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1        ; as A9
-XMB10 p1b d32 sb3 vss sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1       ; as A10: the other sampling edge
-XMB11 sb3 sb2 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1       ; as A11
-XMB12 p1b relb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1      ; preset holds p1b low
-* ---- inverses and keepers (p1, p1b float while d32 is low) ----
-XMK1 na p1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1          ; na = not p1: keeper, p2a path
-XMK2 na p1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMK3 p1 na vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1          ; weak keeper: long, narrow
-XMK4 p1 na vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1
-XMK5 nb p1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1         ; nb = not p1b, as na (same load on p1b)
-XMK6 nb p1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMK7 p1b nb vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1
-XMK8 p1b nb vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1
-XMK9 nbx p1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1        ; dummy gate load on p1b = A's input-stage gates on p1
-XMK10 nbx p1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-* ---- p2a, p2b, stb ----
-XMD1 d32b d32 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
-XMD2 d32b d32 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
-XMD3 p1d na vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1         ; p1d = p1 delayed two stages
-XMD4 p1d na vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMD5 p1bd nb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1        ; p1bd = nand(nb, rel): p1b delayed, forced 1 in preset
-XMD6 p1bd rel vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMD7 p1bd nb d7 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMD8 d7 rel vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMB9 b sb2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMB10 b d32 sb3 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1          ; the other sampling edge
+XMB11 sb3 sb2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMB12 b relb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1        ; preset holds b low
+XMB13 bdx b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1         ; dummy for A's input-stage gates on a
+XMB14 bdx b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+
+* KEEPERS (a AND b FLOAT WHILE d32 IS LOW)
+XMK1 a an vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1
+XMK2 a an vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1
+XMK3 b bn vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1
+XMK4 b bn vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1
+
+* MASTER 1 DRIVER: p1 = a (NMOS GATE), p1x = NOT a (PMOS GATE)
+* Both gates follow a's edge through the same number of stages: after a common inverter, an
+* always-on pass gate on the true side and an inverter on the complement side, each pair
+* cross-coupled by weak inverters, so p1x crosses vdd/2 with p1 whatever the corner.
+XMT0 an a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1            ; buffers a, so the flop's output stays light
+XMT1 an a vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMG1 an vdd cn vss sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1          ; pass gate, PMOS-heavy: its rising edge (sampling) and
+XMG2 an vss cn vdd sg13_lv_pmos w=7u l=0.13u ng=2 m=1            ; falling edge match the inverter XMT2/XMT3
+XMT2 tn an vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1
+XMT3 tn an vss vss sg13_lv_nmos w=3.3u l=0.13u ng=1 m=1
+XMX1 cn tn vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1          ; cross-coupled pair: pulls the
+XMX2 cn tn vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1          ; crossings of cn and tn together
+XMX3 tn cn vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
+XMX4 tn cn vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+XMD1 p1 cn vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 m=1           ; p1 into the 6u NMOS switch gate
+XMD2 p1 cn vss vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+XMD3 p1x tn vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 m=1          ; p1x into the 12u PMOS switch gate
+XMD4 p1x tn vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+XMY1 p1x p1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1         ; output pair as XMX1..4: it also holds the
+*                                                                  residual skew of a rising against a falling vr
+XMY2 p1x p1 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1
+XMY3 p1 p1x vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XMY4 p1 p1x vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1
+
+* MASTER 2 DRIVER: p1b = b, p1bx = NOT b (AS MASTER 1)
+XMT4 bn b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+XMT5 bn b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMG3 bn vdd cb vss sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
+XMG4 bn vss cb vdd sg13_lv_pmos w=7u l=0.13u ng=2 m=1
+XMT6 tb bn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1
+XMT7 tb bn vss vss sg13_lv_nmos w=3.3u l=0.13u ng=1 m=1
+XMX5 cb tb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
+XMX6 cb tb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+XMX7 tb cb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
+XMX8 tb cb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+XMD5 p1b cb vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 m=1
+XMD6 p1b cb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+XMD7 p1bx tb vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 m=1
+XMD8 p1bx tb vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+XMY5 p1bx p1b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XMY6 p1bx p1b vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1
+XMY7 p1b p1bx vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XMY8 p1b p1bx vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1
+
+* DELAYED COPIES
+XMN1 d32b d32 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XMN2 d32b d32 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+XMN3 na p1 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XMN4 na p1 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+XMN5 p1d na vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1         ; p1d = p1 two stages late
+XMN6 p1d na vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMN7 nb p1b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XMN8 nb p1b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+XMN9 p1bd nb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1        ; p1bd = nand(nb, rel): forced 1 in preset
+XMN10 p1bd rel vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMN11 p1bd nb n11 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMN12 n11 rel vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+
 * p2a = nor(d32b, p1d)
 XMP1 pa1 p1d vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 XMP2 p2a d32b pa1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 XMP3 p2a d32b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 XMP4 p2a p1d vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+
 * p2b = nor(d32b, p1bd)
 XMQ1 pb1 p1bd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 XMQ2 p2b d32b pb1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 XMQ3 p2b d32b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 XMQ4 p2b p1bd vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+
 * stb = nor(d32, p1bd, p2b)
 XMS1 ps1 p1bd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 XMS2 ps2 p2b ps1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
@@ -82,9 +117,12 @@ XMS3 stb d32 ps2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 XMS4 stb d32 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMS5 stb p1bd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMS6 stb p2b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-* wire loads: nov sits beside dspd and cmp, ~20 um runs
+
+* WIRE LOADS (nov sits beside dspd and cmp, about 20 um runs)
 Cw_p1 p1 vss 6f
+Cw_p1x p1x vss 6f
 Cw_p1b p1b vss 6f
+Cw_p1bx p1bx vss 6f
 Cw_p2a p2a vss 6f
 Cw_p2b p2b vss 6f
 Cw_stb stb vss 6f

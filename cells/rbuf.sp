@@ -1,42 +1,37 @@
-* rbuf: AC-coupled self-biased inverter, then a current-starved output stage.
-* ref_in (0.8 Vpp sine) -> Cc -> x; INV1 with Rf from y back to x biases x at its own trip
-* point, so the sine crosses it at 50 % duty. y2 = NOR(y, pd) sharpens y; z = NAND(y2, not pd)
-* drives the output switches; vr = not z, in phase with ref_in.
-* Each edge of vr is a constant current k I (47 x ~36 uA) into its load: dspd's master
-* capacitor (349 fF) with its switches (~170 fF), wiring and ckdiv (~20 fF), so the slew at the
-* master is k I / C. I comes from a Vgs/R core whose R is a switched capacitor (75 fF cmim)
-* clocked by z at 300 MHz: I = Vgs f C_ref, so the slew is a cmim ratio times Vgs f and holds
-* over the cap corners (+-10 %), where a resistor-defined current gave a 1.5x spread.
-* pd high: INV1, y2 and the core are switched off, z = 1, vr is pulled low; x and y float on Cc
-* and Rf and the core's a, b, c, d, e float on their capacitors, so both bias points are kept
-* and the edges come back as soon as pd falls.
-* From cold (power-up) the core needs ~150 ns to settle.
 .subckt rbuf ref_in pd vr vdd vss
-* --- pd inverter
+* PD INVERTER
 XIpn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XIpp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-* --- input: coupling and self-biased inverter
+
+* INPUT COUPLING AND SELF-BIASED INVERTER
+* x and y float on Cc and Rf in pd, so the inverter's trip point is kept for the wake.
 XCc ref_in x cap_cmim w=14u l=14u                              ; 300 fF: ~95 % of the sine reaches x
-XRf y x vss rhigh w=0.5u l=74u b=0 m=1                         ; 200 kohm: bias tau ~ Cc Rf/(1+A) ~ 8 ns
-XN1 y x n1s vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1            ; INV1: small, its crossbar is ~40 uA;
+XRf y x vss rhigh w=0.5u l=18.5u b=0 m=1                       ; 50 kohm: x droops in standby and must be back in ~10 ns
+XN1 y x n1s vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1            ; small, its crossbar is ~40 uA;
 *                                                               N/P ratio trims the duty of vr
 XN1g n1s pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1         ; footer, off in pd
 XP1 y x p1s vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XP1g p1s pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1          ; header, off in pd
-* --- y2 = NOR(y, pd) sharpens y (a few V/ns) so that the output switches turn on within
-* ~50 ps; in pd it is held low, so the floating y draws no crossbar current
-XN2 y2 y vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+
+* SHARPENER y2 = NOR(y, pd)
+* y2 is held low in pd, so the floating y draws no crossbar current.
+XN2 y2 y vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1             ; a few V/ns: switches on within ~50 ps
 XN2p y2 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XP2 y2 y p2s vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XP2p p2s pd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-* --- predriver z = NAND(y2, pdb): drives ~70 um of switch gates
-XZ1 z y2 zx vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1
+
+* PREDRIVER z = NAND(y2, pdb)
+XZ1 z y2 zx vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1             ; drives ~35 um of switch gates and Sa
 XZ2 zx pdb vss vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1
 XZ3 z y2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 m=1
 XZ4 z pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-* --- current reference I = Vgs(M1) f C_ref (Vgs at ~10 uA/square is nearly flat over corners)
+
+* CURRENT REFERENCE I = Vgs(M1) f C_ref
+* The resistor is C_ref switched by z at 300 MHz, so the edge current is a cmim ratio times
+* Vgs f and holds over the cap corners, where a resistor gave a 1.5x spread. Vgs at ~10 uA a
+* square is nearly flat over the corners.
 XM1 b a m1s vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1               ; Vgs reference, ~10 uA
-XM1g m1s pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1        ; pd: footer off, b is kept
+XM1g m1s pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1        ; footer, off in pd
 XCref ncap vss cap_cmim w=7u l=7u                              ; C_ref 75 fF: I = C_ref f V(a) ~ 10 uA
 XSa a z ncap vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1          ; z high: C_ref takes V(a)
 XSg ncap g0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1       ; z low: C_ref emptied
@@ -48,31 +43,45 @@ XG1 g0 z vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1          ; g0 = NOR(z, zd)
 XG2 g0 zd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1         ; rises only after zd has fallen,
 XG3 g1 z vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1          ; so Sg opens before Sa closes
 XG4 g0 zd g1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1          ; (Sa needs z > V(a) + Vt)
-XCa a vss cap_cmim w=26u l=26u                                 ; 1 pF: ripple of a ~ C_ref/C_a ~ 5 %
-XCb b vss cap_cmim w=26u l=26u                                 ; 1 pF: dominant pole of the core loop
+XCa a vss cap_cmim w=13u l=13u                                 ; 0.25 pF: small, because a only falls through C_ref
+XCb b vss cap_cmim w=18u l=18u                                 ; 0.5 pF: dominant pole, twice C_a
 XM2 c b a vss sg13_lv_nmos w=4u l=0.26u ng=1 m=1               ; follower closes the loop
-XMh vh pd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1           ; pd: header off, a, b, c, d, e float (kept)
+XMh vh pd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1           ; header, off in pd: a to e float and are kept
 XMP1 c c vh vdd sg13_lv_pmos w=2u l=0.26u ng=1 m=1             ; core PMOS diode
 XMP2 b c vh vdd sg13_lv_pmos w=2u l=0.26u ng=1 m=1             ; feeds M1
-XMst b vss vh vdd sg13_lv_pmos w=0.15u l=4u ng=1 m=1           ; start-up trickle (~1 uA)
-* --- output references: diode-connected units at moderate density (Vov ~0.2 V); footers and
-* the header vh keep d and e floating (held) in pd
-XMP3 d c vh vdd sg13_lv_pmos w=8.5u l=0.26u ng=4 m=1           ; 4.25 I ~ 43 uA (sets the slew)
+
+* START-UP
+* The core has a stable state at zero current. While M1's current, sensed by Msn on a, is
+* below about half its settled value, Msk pushes tens of uA into b, which needs no edge. The
+* kick goes into b and not the PMOS diode, so d and e are not overdriven. It stops before b
+* reaches its settled value, because a kick that drove b near vdd left the core at fast in a
+* second state with 30 % more current.
+XMsn sn a vss vss sg13_lv_nmos w=0.75u l=1u ng=1 m=1           ; M1's W/L x 3/8: ~2 uA settled
+XMsp sn vss vh vdd sg13_lv_pmos w=0.15u l=4u ng=1 m=1          ; ~1 uA pull-up: sn falls at ~half of I
+XMsi1 snb sn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMsi2 snb sn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMsk b snb vh vdd sg13_lv_pmos w=2u l=1u ng=1 m=1              ; the kick, off in pd with vh
+
+* OUTPUT REFERENCES
+* Diode-connected units at moderate density (Vov ~0.2 V). Footers and the header keep d and
+* e floating in pd.
+XMP3 d c vh vdd sg13_lv_pmos w=8.5u l=0.26u ng=4 m=1           ; 4.25 I ~ 43 uA a unit (sets the slew)
 XMnd d d nf vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1              ; NMOS unit diode
 XMn4 e d nf vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1              ; copy
 XMnf nf pdb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1         ; footer, off in pd
 XMpe e e vh vdd sg13_lv_pmos w=8u l=0.26u ng=2 m=1             ; PMOS unit diode
-* bypass of d and e: MOS capacitors (~6 pF each, 7x denser than cmim), so the output
-* devices' channel charge (switched every edge) moves d and e by only a few mV
-XCd vdd d vdd vdd sg13_lv_pmos w=20u l=10u ng=1 m=3            ; 600 um2, inverted (Vsg ~0.7 V)
-XCe vss e vss vss sg13_lv_nmos w=20u l=10u ng=1 m=3            ; 600 um2, inverted (Vgs ~0.6 V)
-* --- output: current sources (47 NMOS and 40 PMOS unit fingers) and switches; an edge is ~2 mA
-* into ~540 fF
-XMns ns d vss vss sg13_lv_nmos w=188u l=0.5u ng=47 m=1         ; falling-edge current, 47 units
-XMnw vr z ns vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1           ; switch (a cascode while vr is high)
-XMps ps e vdd vdd sg13_lv_pmos w=320u l=0.26u ng=80 m=1        ; rising-edge current, 40 units (stronger per unit)
-XMpw vr z ps vdd sg13_lv_pmos w=48u l=0.13u ng=12 m=1          ; switch
-XMpdv vr pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1         ; pd: vr low
-* --- wire load of vr (to dspd and ckdiv, ~60 um)
+* The bypass of d and e is a MOS capacitor, 7x denser than cmim. Its ~2 pF trades the ripple
+* from the channel charge switched every edge against the settling time at the wake.
+XCd vdd d vdd vdd sg13_lv_pmos w=20u l=10u ng=1 m=1            ; 200 um2, inverted (Vsg ~0.7 V)
+XCe vss e vss vss sg13_lv_nmos w=20u l=10u ng=1 m=1            ; 200 um2, inverted (Vgs ~0.6 V)
+
+* OUTPUT SOURCES AND SWITCHES
+XMns ns d vss vss sg13_lv_nmos w=76u l=0.5u ng=19 m=1          ; falling edge, 19 units (~0.8 mA)
+XMnw vr z ns vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1            ; switch, a cascode while vr is high
+XMps ps e vdd vdd sg13_lv_pmos w=140u l=0.26u ng=35 m=1        ; rising edge, 35 fingers (stronger per unit)
+XMpw vr z ps vdd sg13_lv_pmos w=24u l=0.13u ng=6 m=1           ; switch
+XMpdv vr pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1         ; vr low in pd
+
+* WIRE LOAD (VR TO DSPD AND CKDIV, ~60 UM)
 Cw_vr vr vss 14f
 .ends rbuf

@@ -1,18 +1,6 @@
-* tspc8: /8 of d32 (600 MHz -> 75 MHz), twice
-*   gated: a static ripple counter of three master-slave flops. Its clock gclk = d32 and gl,
-*     gl being gate latched while d32 is low, so gclk only ever carries whole d32 pulses (no
-*     runt when gate moves). q0..q2 hold statically while gate is low (readable at any time,
-*     even with d32 stopped); cclk = q2, the MSB.
-*   ungated: three TSPC /2 stages in ripple; wclk runs whenever d32 runs.
-*   rst high clears both: q0 = q1 = q2 = cclk = 0, wclk = 0.
-* Static flop (positive edge, clear): master = clocked inverter (D -> mn, open while clk low),
-* m = nor(mn, rst), clocked feedback inverter m -> mn (while clk high); slave = clocked
-* inverter m -> sn (while clk high), q = nor(sn, rst), clocked feedback q -> sn (while clk low).
-* Toggle: D = sn. Bit k+1 is clocked by sn_k (rising when q_k falls), with q_k as its clkb.
-* Flop devices are near minimum size: bit 0 is clocked at 600 MHz, far below their limit.
-* 133 devices.
 .subckt tspc8 d32 gate rst cclk q0 q1 q2 wclk vdd vss
-* ---- clock gate: latch gate while d32 is low, gclk = d32 and gl ----
+* CLOCK GATE
+* gate is latched while d32 is low, so gclk only carries whole d32 pulses.
 XMG1 d32b d32 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1   ; d32b for the latch's clocked inverters
 XMG2 d32b d32 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 XMG3 gx1 gate vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; latch input, open while d32 low
@@ -31,7 +19,8 @@ XMG15 gclkb d32 gx5 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1   ; d32 next to the
 XMG16 gx5 gl vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMG17 gclk gclkb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1   ; gclk drives bit 0's clocked inverters
 XMG18 gclk gclkb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-* ---- bit 0: static toggle flop, clk = gclk, clkb = gclkb ----
+* BIT 0 ON GCLK
+* Flop devices are near minimum size because 600 MHz is far below their limit.
 XM001 a01 sn0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; master input, open while clk low
 XM002 mn0 gclk a01 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XM003 mn0 gclkb a02 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
@@ -56,7 +45,7 @@ XM021 a09 qi0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; slave feedback, c
 XM022 sn0 gclk a09 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XM023 sn0 gclkb a010 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XM024 a010 qi0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-* ---- bit 1: static toggle flop, clk = sn0, clkb = qi0 ----
+* BIT 1 ON SN0
 XM101 a11 sn1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; master input, open while clk low
 XM102 mn1 sn0 a11 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XM103 mn1 qi0 a12 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
@@ -81,7 +70,7 @@ XM121 a19 qi1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; slave feedback, c
 XM122 sn1 sn0 a19 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XM123 sn1 qi0 a110 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XM124 a110 qi1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-* ---- bit 2: static toggle flop, clk = sn1, clkb = qi1 ----
+* BIT 2 ON SN1
 XM201 a21 sn2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; master input, open while clk low
 XM202 mn2 sn1 a21 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XM203 mn2 qi1 a22 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
@@ -106,7 +95,7 @@ XM221 a29 qi2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1   ; slave feedback, c
 XM222 sn2 sn1 a29 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XM223 sn2 qi1 a210 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XM224 a210 qi2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-* ---- readable outputs (to the logic, ~100 um): inverters from sn, so q = not sn ----
+* READABLE OUTPUTS
 XMO01 q0 sn0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1   ; q0 into ~22 fF
 XMO02 q0 sn0 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 XMO11 q1 sn1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
@@ -115,7 +104,7 @@ XMO21 q2 sn2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 XMO22 q2 sn2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 XMO31 cclk sn2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1   ; cclk = q2, its own buffer (a clock to the logic's counter)
 XMO32 cclk sn2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-* ---- ungated /8: TSPC /2 x3 in ripple (the clock never stops while d32 runs) ----
+* UNGATED /8 FOR WCLK
 XMW01 w0s1a w0qb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1   ; stage 1: toggles on d32 rising edges; small: 600 MHz is far below its limit
 XMW02 w0s1 d32 w0s1a vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
 XMW03 w0s1 w0qb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
@@ -151,7 +140,7 @@ XMW210 w2qb w1qb w2s3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMW211 w2s3 w2s2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMW31 wclk w2qb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1   ; wclk = not qb: low while cleared
 XMW32 wclk w2qb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-* wire loads: outputs run ~100 um to the logic
+* WIRE LOADS (100 UM TO THE LOGIC)
 Cw_cclk cclk vss 22f
 Cw_q0 q0 vss 22f
 Cw_q1 q1 vss 22f

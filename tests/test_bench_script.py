@@ -4,6 +4,10 @@ import os
 import subprocess
 import sys
 
+import pytest
+
+import run as script
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUN = [sys.executable, os.path.join(ROOT, "benches", "run.py")]
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -89,3 +93,148 @@ def test_kit_missing_under_pdk_root_is_refused(tmp_path):
     assert p.returncode != 0
     assert "no ihp-sg13g2 ngspice models" in p.stderr
     assert untouched(d)
+
+
+# LOOP DECK FROM THE NETLISTS
+
+
+TOP = """
+.subckt leaf a b c vss
+R1 a b 1k
+.ends leaf
+.subckt lpf vctrl preset vmid vdd vss
+XR vctrl rc vss rppd w=2u l=15.2u
+XC rc vss cap_cmim w=75u l=66.6u m=6
+.ends lpf
+.subckt rbuf ref_in pd vr vdd vss
+XCc ref_in x cap_cmim w=14u l=14u
+XCd vdd d vdd vdd sg13_lv_pmos w=20u l=10u
+XN1 vr x vss vss sg13_lv_nmos w=1u l=0.13u
+.ends rbuf
+.subckt vco vctrl b0 b1 pd vbt tp tn ct vdd vcc vss
+XQ1 tp bp e vss npn13G2
+XCX tn bp cap_cmim w=10u l=10u
+.ends vco
+.subckt coil tp tn ct vss
+L1 tp a 100p
+R1 a ct 1
+L2 ct tn 100p
+.ends coil
+.subckt gm va vb c0 c1 c2 hold vctrl vbm vdd vcc vss
+R1 va vctrl 1k
+.ends gm
+.subckt dspd vr p1 p1b va vb vdd vss
+XC3 va vss cap_cmim w=2u l=2u
+XS1 vr p1 va vss sg13_lv_nmos w=1u l=0.13u
+.ends dspd
+.subckt thelva vss g2 ref_in tp tn vctrl b1 b0 g0 g1 newpin rst rel hold pdc pdr vdd vcc
+Xr ref_in pdr vr vdd vss rbuf
+Xl vctrl preset vmid vdd vss lpf
+Xv vctrl b0 b1 pdc vbt tp tn ctap vdd vcc vss vco
+Xc tp tn ctap vss coil
+Xg va vb g0 g1 g2 hold vctrl vbm vdd vcc vss gm
+Xd vr p1 p1b va vb vdd vss dspd
+.ends thelva
+"""
+
+
+def test_loop_instance_line_follows_the_port_list():
+    loop = script.Loop(None, script.subckts(TOP))
+    assert loop.xdut() == ("Xdut 0 g2 ref_in tp tn vctrl b1 b0 g0 g1 newpin rst rel hold pdc pdr "
+                           "vdd vcc thelva")
+    rows, open_ports = loop.sources(band=2, gcode=5, t_rel=13e-9, t_hold=20e-9)
+    lines = {r.split()[0]: r for r in rows}
+    assert lines["Vb0"].endswith(" 0") and "{vdd}" in lines["Vb1"]
+    assert "{vdd}" in lines["Vg0"] and lines["Vg1"].endswith(" 0") and "{vdd}" in lines["Vg2"]
+    assert "1.3e-08 {vdd} 1.301e-08 0" in lines["Vrst"]
+    assert lines["Vhold"].endswith("pwl(0 {vdd} 2e-08 {vdd} 2.001e-08 0)")
+    assert open_ports == ["tp", "tn", "vctrl", "newpin"]
+
+
+def test_loop_start_state_names_follow_the_cells():
+    loop = script.Loop(None, script.subckts(TOP))
+    ic = loop.start_ic(0.61, {"x": 0.55, "d": 0.5}, ["x"], 0.1)
+    assert ic["vctrl"] == 0.61 and ic["xdut.xl.rc"] == 0.61 and ic["xdut.xl.xc.1"] == 0.61
+    assert ic["xdut.xr.x"] == pytest.approx(0.65) and ic["xdut.xr.d"] == 0.5
+    assert ic["ref_in"] == 0.1 and ic["xdut.xr.xcc.1"] == 0.1
+    ic = loop.start_ic(0.61, {}, [], 0.0, script.slaves_at({"va": (0.6, 5e9), "vb": (0.62, -5e9)},
+                                                          25e-12))
+    assert ic["xdut.va"] == pytest.approx(0.725) and ic["xdut.vb"] == pytest.approx(0.495)
+    assert ic["xdut.xd.xc3.1"] == pytest.approx(0.725)
+
+
+def test_loop_refuses_a_netlist_out_of_step_with_its_cells():
+    text = TOP.replace("Xg va vb g0 g1 g2 hold", "Xg va vb g0 g1 hold")
+    with pytest.raises(script.BenchError, match="xg has 10 nodes, gm has 11 ports"):
+        script.Loop(None, script.subckts(text))
+
+
+def test_behavioural_blocks_keep_the_cells_ports():
+    cells = script.subckts(script.cells_text())
+    for name in script.CELLS:
+        path = os.path.join(ROOT, "behav", name + ".sp")
+        behav = script.subckts(open(path).read())
+        assert behav[name][0] == cells[name][0], f"behav/{name}.sp ports differ from cells/{name}.sp"
+
+
+def test_bring_up_options_are_refused_under_signoff(tmp_path):
+    hdr = tmp_path / "header.spice"
+    hdr.write_text("* typ\n")
+    net = tmp_path / "net.spice"
+    net.write_text("\n")
+    p = bench(["loop", "--behav", "all"], tmp_path,
+                  env={"SIGNOFF_HEADER": str(hdr), "SIGNOFF_NETLIST": str(net),
+                       "SIGNOFF_DIR": str(tmp_path / "so")})
+    assert p.returncode != 0 and "never under signoff" in p.stderr
+
+
+
+FITTED_CELLS = """
+.subckt vco vctrl b0 pd vbt tp tn ct vdd vcc vss
+XQ1 tp tn e vss npn13G2
+.ends vco
+.subckt coil tp tn ct vss
+L1 tp ct 100p
+.ends coil
+.subckt obuf tp tn outp outn vbt vcc vss
+R1 outp vcc 1k
+.ends obuf
+.subckt div1 tp tn rst d2p d2n vbt vcc vss
+R1 d2p vcc 1k
+.ends div1
+.subckt polsw d2p d2n pol rst d2sp d2sn vbt vdd vcc vss
+R1 d2sp vcc 1k
+.ends polsw
+.subckt div2 inp inn rst outp outn vbt vcc vss k=15
+R1 outp vcc 1k
+.ends div2
+.subckt c2c inp inn d16 vbt vdd vcc vss
+R1 d16 vdd 1k
+.ends c2c
+.subckt tspc2 d16 rst d32 vdd vss
+R1 d32 vdd 1k
+.ends tspc2
+.subckt nov d32 rel p1 p1b vdd vss
+R1 p1 vdd 1k
+.ends nov
+"""
+
+
+def test_fitted_cells_replace_the_oscillator_and_dividers_only():
+    subs = script.subckts(FITTED_CELLS)
+    text = script.fitted_cells(FITTED_CELLS, subs, 19.2e9, 7e8, -1e8, 0.55, 20e-12)
+    fit = script.subckts(text)
+    assert sorted(fit) == sorted(subs)
+    for cell in script.FITTED:
+        assert fit[cell][0] == subs[cell][0]
+        assert not any("npn13g2" in ln for ln in fit[cell][1])
+    assert fit["nov"] == subs["nov"]
+    assert ".subckt div2 inp inn rst outp outn vbt vcc vss k=15" in text
+    assert "I = (1.92e+10 + 700000000*(v(vctrl,vss)-0.55) + -100000000*(v(vctrl,vss)-0.55)^2) / 32" \
+        in text
+
+
+def test_fitted_cells_refuse_a_cell_without_its_ports():
+    text = FITTED_CELLS.replace(".subckt tspc2 d16 rst d32 vdd vss", ".subckt tspc2 d16 d32 vdd vss")
+    with pytest.raises(script.BenchError, match="tspc2 needs port"):
+        script.fitted_cells(text, script.subckts(text), 19.2e9, 7e8, 0, 0.55, 20e-12)

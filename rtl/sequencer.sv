@@ -1,0 +1,514 @@
+// Start-up sequencer: band search, close, acquire, Gm trim, lock, standby and wake.
+module sequencer #(
+  parameter int          GM_BITS         = 6,
+  parameter logic [7:0]  POWERUP_CYCLES  = 8'd75,   // 1 us
+  parameter logic [7:0]  BAND_SETTLE     = 8'd8,    // 100 ns
+  parameter logic [7:0]  COARSE_CYCLES   = 8'd75,   // 1 us, band bits 4 to 2 and acquire
+  parameter logic [7:0]  FINE_CYCLES     = 8'd188,  // 2.5 us, band bits 1 and 0
+  parameter logic [7:0]  LOCK_CYCLES     = 8'd150,  // 2 us
+  parameter logic [7:0]  PRESET_CYCLES   = 8'd75,   // vctrl back to vmid before the other band
+  parameter logic [7:0]  TRIM_SETTLE     = 8'd60,   // 0.8 us
+  parameter logic [7:0]  WAKE_CYCLES     = 8'd12,   // 150 ns for the VCO
+  parameter logic [2:0]  ACQUIRE_WINDOWS = 3'd4,    // 4 us time-out
+  parameter logic [3:0]  LOCK_WINDOWS    = 4'd8,
+  parameter logic [3:0]  OOR_COUNTS      = 4'd5     // off frequency at band 0 or 31, fine window
+) (
+  input  logic               clk_log,
+  input  logic               rst_n,
+
+  input  logic               standby,        // synchronised
+  input  logic               cmpo,           // synchronised
+  input  logic               ref_sign,       // synchronised
+  input  logic               ref_event,      // one cycle, watchdog saw clk_log stop
+  input  logic               no_rerun,       // synchronised
+  input  logic               restart,        // one cycle
+  input  logic               clear,          // one cycle
+
+  output logic               count_start,
+  output logic               count_abort,
+  output logic [7:0]         count_cycles,
+  input  logic               count_done,
+  input  logic [11:0]        count,
+
+  output logic [4:0]         band,
+  output logic [GM_BITS-1:0] gm_code,
+  output logic               pdc,
+  output logic               pdr_request,
+  output logic               div_rst,
+  output logic               rel,
+  output logic               hold,
+  output logic               preset,
+  output logic               pol,
+  output logic               hold_ref,
+
+  output logic               locked,
+  output logic               lol,
+  output logic               ref_lost,
+  output logic               band_oor,
+  output logic               trim_done,
+  output logic [3:0]         step
+);
+
+  localparam logic [GM_BITS-1:0] GM_ACQUIRE = GM_BITS'(1) << (GM_BITS - 1);
+
+  typedef enum logic [4:0] {
+    S_POWERUP,
+    S_SEARCH_SET, S_SEARCH_SETTLE, S_SEARCH_COUNT,
+    S_NEIGHBOUR_SETTLE, S_NEIGHBOUR_COUNT,
+    S_OOR,
+    S_CLOSE_PRESET, S_CLOSE_ON, S_ACQUIRE, S_REPRESET,
+    S_TRIM_SET, S_TRIM_SETTLE, S_TRIM_WAIT, S_TRIM_DECIDE,
+    S_LOCK, S_TRACK, S_LOL_WAIT, S_HALT,
+    S_STANDBY_PRESET, S_STANDBY_PD, S_STANDBY_RBUF, S_STANDBY_WAIT,
+    S_WAKE_PD, S_WAKE_ON,
+    S_RECOVER
+  } state_t;
+
+  state_t state;
+
+  logic [7:0]         timer;
+  logic [2:0]         search_bit;
+  logic [4:0]         code;
+  logic [4:0]         trial;
+  logic [4:0]         measured_band;
+  logic signed [13:0] measured_error;
+  logic [4:0]         other_band;
+  logic [4:0]         alt_band;
+  logic               alt_used;
+  logic               rerun_used;
+  logic [2:0]         acquire_windows;
+  logic [3:0]         windows;
+  logic [1:0]         good;
+  logic               bad;
+  logic [2:0]         trim_bit;
+  logic               sign_known;
+  logic               expected_sign;
+  logic               repeated;
+
+  logic signed [13:0] error;
+  logic [12:0]        error_size;
+  logic [12:0]        measured_size;
+  logic               in_standby;
+
+  // WINDOW ERROR
+  assign error         = $signed({2'b00, count}) - $signed({3'b000, count_cycles, 3'b000});
+  assign error_size    = error[13] ? 13'(-error) : 13'(error);
+  assign measured_size = measured_error[13] ? 13'(-measured_error) : 13'(measured_error);
+
+  assign in_standby = state == S_STANDBY_PRESET || state == S_STANDBY_PD ||
+                      state == S_STANDBY_RBUF || state == S_STANDBY_WAIT;
+
+  // SEQUENCE
+  always_ff @(posedge clk_log or negedge rst_n)
+    if (!rst_n) begin
+      state           <= S_POWERUP;
+      timer           <= POWERUP_CYCLES;
+      search_bit      <= 3'd4;
+      code            <= '0;
+      trial           <= '0;
+      measured_band   <= '0;
+      measured_error  <= '0;
+      other_band      <= '0;
+      alt_band        <= '0;
+      alt_used        <= 1'b0;
+      rerun_used      <= 1'b0;
+      acquire_windows <= '0;
+      windows         <= '0;
+      good            <= '0;
+      bad             <= 1'b0;
+      trim_bit        <= '0;
+      sign_known      <= 1'b0;
+      expected_sign   <= 1'b0;
+      repeated        <= 1'b0;
+      count_start     <= 1'b0;
+      count_abort     <= 1'b0;
+      count_cycles    <= COARSE_CYCLES;
+      band            <= '0;
+      gm_code         <= GM_ACQUIRE;
+      pdc             <= 1'b0;
+      pdr_request     <= 1'b0;
+      div_rst         <= 1'b1;
+      rel             <= 1'b0;
+      hold            <= 1'b1;
+      preset          <= 1'b1;
+      pol             <= 1'b0;
+      hold_ref        <= 1'b1;
+      locked          <= 1'b0;
+      lol             <= 1'b0;
+      ref_lost        <= 1'b0;
+      band_oor        <= 1'b0;
+      trim_done       <= 1'b0;
+    end else begin
+      count_start <= 1'b0;
+      count_abort <= 1'b0;
+      if (timer != 8'd0) timer <= timer - 1'b1;
+
+      if (clear) begin
+        lol      <= 1'b0;
+        ref_lost <= 1'b0;
+      end
+
+      if (ref_event) begin
+        ref_lost <= 1'b1;
+        lol      <= 1'b1;
+        locked   <= 1'b0;
+      end
+
+      // Standby first, then a host restart, then a reference loss; each leaves any step.
+      if (standby && !in_standby) begin
+        count_abort <= 1'b1;
+        hold        <= 1'b1;
+        hold_ref    <= 1'b1;
+        locked      <= 1'b0;
+        state       <= S_STANDBY_PRESET;
+      end else if (restart) begin
+        lol        <= 1'b0;
+        ref_lost   <= 1'b0;
+        rerun_used <= 1'b0;
+        cold_start();
+      end else if (ref_event && !in_standby) begin
+        count_abort <= 1'b1;
+        hold        <= 1'b1;
+        hold_ref    <= 1'b1;
+        div_rst     <= 1'b1;
+        rel         <= 1'b0;
+        timer       <= 8'd4;
+        state       <= S_RECOVER;
+      end else begin
+        case (state)
+          // POWER-UP
+          S_POWERUP:
+            if (timer == 8'd0) begin
+              trim_done  <= 1'b0;
+              band_oor   <= 1'b0;
+              alt_used   <= 1'b0;
+              code       <= '0;
+              search_bit <= 3'd4;
+              div_rst    <= 1'b0;
+              state      <= S_SEARCH_SET;
+            end
+
+          // BAND SEARCH
+          S_SEARCH_SET: begin
+            trial <= code | (5'd1 << search_bit);
+            band  <= code | (5'd1 << search_bit);
+            timer <= BAND_SETTLE;
+            state <= S_SEARCH_SETTLE;
+          end
+
+          S_SEARCH_SETTLE:
+            if (timer == 8'd0) begin
+              window(search_bit >= 3'd2 ? COARSE_CYCLES : FINE_CYCLES);
+              state <= S_SEARCH_COUNT;
+            end
+
+          S_SEARCH_COUNT:
+            if (count_done) begin
+              if (error <= 0) code <= trial;
+
+              if (search_bit != 3'd0) begin
+                search_bit <= search_bit - 1'b1;
+                state      <= S_SEARCH_SET;
+              end else begin
+                measured_band  <= trial;
+                measured_error <= error;
+                if (error <= 0 && trial == 5'd31) begin
+                  // No band above the top one: keep it, flag it if it stays slow.
+                  alt_band <= 5'd30;
+                  finish_search(5'd31, error_size);
+                end else begin
+                  other_band <= (error > 0) ? code : trial + 1'b1;
+                  band       <= (error > 0) ? code : trial + 1'b1;
+                  timer      <= BAND_SETTLE;
+                  state      <= S_NEIGHBOUR_SETTLE;
+                end
+              end
+            end
+
+          S_NEIGHBOUR_SETTLE:
+            if (timer == 8'd0) begin
+              window(FINE_CYCLES);
+              state <= S_NEIGHBOUR_COUNT;
+            end
+
+          S_NEIGHBOUR_COUNT:
+            if (count_done) begin
+              if (error_size < measured_size) begin
+                alt_band <= measured_band;
+                finish_search(other_band, error_size);
+              end else begin
+                alt_band <= other_band;
+                finish_search(measured_band, measured_size);
+              end
+            end
+
+          S_OOR: ;
+
+          // CLOSE AND ACQUIRE
+          S_CLOSE_PRESET:
+            if (timer == 8'd0) begin
+              div_rst <= 1'b0;
+              rel     <= 1'b1;
+              state   <= S_CLOSE_ON;
+            end
+
+          S_CLOSE_ON: begin
+            preset          <= 1'b0;
+            hold            <= 1'b0;
+            acquire_windows <= '0;
+            window(COARSE_CYCLES);
+            state           <= S_ACQUIRE;
+          end
+
+          S_ACQUIRE:
+            if (count_done) begin
+              if (error_size <= 13'd1) begin
+                trim_bit   <= 3'(GM_BITS - 1);
+                gm_code    <= GM_ACQUIRE;
+                sign_known <= 1'b0;
+                repeated   <= 1'b0;
+                state      <= S_TRIM_SET;
+              end else if (acquire_windows == ACQUIRE_WINDOWS - 1'b1) begin
+                if (!alt_used) begin
+                  alt_used <= 1'b1;
+                  band     <= alt_band;
+                  preset   <= 1'b1;
+                  hold     <= 1'b1;
+                  div_rst  <= 1'b1;
+                  rel      <= 1'b0;
+                  timer    <= PRESET_CYCLES;
+                  state    <= S_REPRESET;
+                end else begin
+                  loss_of_lock();
+                end
+              end else begin
+                acquire_windows <= acquire_windows + 1'b1;
+                window(COARSE_CYCLES);
+              end
+            end
+
+          S_REPRESET:
+            if (timer == 8'd0) begin
+              timer <= 8'd4;
+              state <= S_CLOSE_PRESET;
+            end
+
+          // GM TRIM
+          S_TRIM_SET: begin
+            gm_code  <= gm_code | (GM_BITS'(1) << trim_bit);
+            hold_ref <= 1'b1;
+            timer    <= TRIM_SETTLE;
+            state    <= S_TRIM_SETTLE;
+          end
+
+          // The reference is taken half a cycle after the step (hold_ref leaves on the falling
+          // edge), once both slaves hold it and before the loop has pulled it back.
+          S_TRIM_SETTLE:
+            if (timer == 8'd0) begin
+              pol      <= ~pol;
+              hold_ref <= 1'b0;
+              timer    <= 8'd2;
+              state    <= S_TRIM_WAIT;
+            end
+
+          // cmpo as it stood two cycles after the step reaches here through its synchroniser.
+          S_TRIM_WAIT:
+            if (timer == 8'd0) state <= S_TRIM_DECIDE;
+
+          S_TRIM_DECIDE: begin
+            hold_ref <= 1'b1;
+            if (sign_known && ref_sign != expected_sign && !repeated) begin
+              // A reference of the other sign is taken again once; if it repeats, it stands.
+              repeated <= 1'b1;
+              state    <= S_TRIM_SET;
+            end else begin
+              sign_known    <= 1'b1;
+              expected_sign <= ref_sign;
+              repeated      <= 1'b0;
+              if (!cmpo) gm_code[trim_bit] <= 1'b0;
+              if (trim_bit == 3'd0) begin
+                trim_done <= 1'b1;
+                lock_start();
+              end else begin
+                trim_bit <= trim_bit - 1'b1;
+                state    <= S_TRIM_SET;
+              end
+            end
+          end
+
+          // LOCK AND LOSS OF LOCK
+          S_LOCK:
+            if (count_done) begin
+              windows <= windows + 1'b1;
+              if (error_size <= 13'd1) begin
+                bad <= 1'b0;
+                if (good == 2'd2) begin
+                  locked <= 1'b1;
+                  state  <= S_TRACK;
+                end else begin
+                  good <= good + 1'b1;
+                end
+                window(LOCK_CYCLES);
+              end else if (error_size > 13'd2 && bad) begin
+                loss_of_lock();
+              end else if (windows == LOCK_WINDOWS - 1'b1) begin
+                loss_of_lock();
+              end else begin
+                good <= '0;
+                bad  <= error_size > 13'd2;
+                window(LOCK_CYCLES);
+              end
+            end
+
+          S_TRACK:
+            if (count_done) begin
+              if (error_size > 13'd2 && bad) begin
+                loss_of_lock();
+              end else begin
+                bad <= error_size > 13'd2;
+                window(LOCK_CYCLES);
+              end
+            end
+
+          S_LOL_WAIT:
+            // A reference loss also stops the windows; it is told apart here before a re-run.
+            if (timer == 8'd0) begin
+              if (!no_rerun && !rerun_used) begin
+                rerun_used <= 1'b1;
+                cold_start();
+              end else begin
+                state <= S_HALT;
+              end
+            end
+
+          S_HALT: ;
+
+          // STANDBY
+          S_STANDBY_PRESET: begin
+            div_rst <= 1'b1;
+            rel     <= 1'b0;
+            state   <= S_STANDBY_PD;
+          end
+
+          S_STANDBY_PD: begin
+            pdc   <= 1'b1;
+            state <= S_STANDBY_RBUF;
+          end
+
+          S_STANDBY_RBUF: begin
+            pdr_request <= 1'b1;
+            state       <= S_STANDBY_WAIT;
+          end
+
+          S_STANDBY_WAIT:
+            if (!standby) begin
+              pdr_request <= 1'b0;
+              pdc         <= 1'b0;
+              timer       <= WAKE_CYCLES;
+              state       <= S_WAKE_PD;
+            end
+
+          // WAKE AND REFERENCE RECOVERY
+          S_WAKE_PD:
+            if (timer == 8'd0) begin
+              if (trim_done) begin
+                div_rst <= 1'b0;
+                rel     <= 1'b1;
+                state   <= S_WAKE_ON;
+              end else begin
+                cold_start();
+              end
+            end
+
+          S_WAKE_ON: begin
+            hold <= 1'b0;
+            lock_start();
+          end
+
+          S_RECOVER:
+            if (timer == 8'd0) begin
+              if (trim_done) begin
+                div_rst <= 1'b0;
+                rel     <= 1'b1;
+                state   <= S_WAKE_ON;
+              end else begin
+                cold_start();
+              end
+            end
+
+          default: cold_start();
+        endcase
+      end
+    end
+
+  // STEPS
+  task automatic window(input logic [7:0] cycles);
+    count_cycles <= cycles;
+    count_start  <= 1'b1;
+  endtask
+
+  task automatic cold_start();
+    count_abort <= 1'b1;
+    pdc         <= 1'b0;
+    pdr_request <= 1'b0;
+    preset      <= 1'b1;
+    hold        <= 1'b1;
+    div_rst     <= 1'b1;
+    rel         <= 1'b0;
+    hold_ref    <= 1'b1;
+    locked      <= 1'b0;
+    gm_code     <= GM_ACQUIRE;
+    timer       <= POWERUP_CYCLES;
+    state       <= S_POWERUP;
+  endtask
+
+  task automatic finish_search(input logic [4:0] chosen, input logic [12:0] chosen_size);
+    band <= chosen;
+    if ((chosen == 5'd0 || chosen == 5'd31) && chosen_size > 13'(OOR_COUNTS)) begin
+      band_oor <= 1'b1;
+      div_rst  <= 1'b1;
+      state    <= S_OOR;
+    end else begin
+      div_rst <= 1'b1;
+      rel     <= 1'b0;
+      timer   <= 8'd4;
+      state   <= S_CLOSE_PRESET;
+    end
+  endtask
+
+  task automatic lock_start();
+    good    <= '0;
+    bad     <= 1'b0;
+    windows <= '0;
+    window(LOCK_CYCLES);
+    state   <= S_LOCK;
+  endtask
+
+  task automatic loss_of_lock();
+    lol    <= 1'b1;
+    locked <= 1'b0;
+    timer  <= 8'd8;
+    state  <= S_LOL_WAIT;
+  endtask
+
+  always_comb
+    case (state)
+      S_POWERUP:                                  step = 4'd1;
+      S_SEARCH_SET, S_SEARCH_SETTLE, S_SEARCH_COUNT,
+      S_NEIGHBOUR_SETTLE, S_NEIGHBOUR_COUNT:      step = 4'd2;
+      S_CLOSE_PRESET, S_CLOSE_ON, S_REPRESET:     step = 4'd3;
+      S_ACQUIRE:                                  step = 4'd4;
+      S_TRIM_SET, S_TRIM_SETTLE, S_TRIM_WAIT,
+      S_TRIM_DECIDE:                              step = 4'd5;
+      S_LOCK:                                     step = 4'd6;
+      S_TRACK:                                    step = 4'd7;
+      S_LOL_WAIT, S_HALT:                         step = 4'd8;
+      S_OOR:                                      step = 4'd9;
+      S_STANDBY_PRESET, S_STANDBY_PD, S_STANDBY_RBUF,
+      S_STANDBY_WAIT:                             step = 4'd10;
+      S_WAKE_PD, S_WAKE_ON:                       step = 4'd11;
+      S_RECOVER:                                  step = 4'd12;
+      default:                                    step = 4'd0;
+    endcase
+
+endmodule

@@ -1,0 +1,122 @@
+// Thelva logic: sequencer, counters, watchdog and host registers.
+module thelva_logic #(
+  parameter int GM_BITS = 6
+) (
+  input  logic               por_n,
+  input  logic               clk_log,
+  input  logic               pclk,
+
+  // pins of the loop
+  input  logic               cclk,
+  input  logic [2:0]         q,
+  input  logic               wclk,
+  input  logic               cmpo,
+  input  logic               ref_sign,
+  output logic [4:0]         band,
+  output logic [GM_BITS-1:0] gm_code,
+  output logic               pdc,
+  output logic               pdr,
+  output logic               rst,
+  output logic               rel,
+  output logic               hold,
+  output logic               preset,
+  output logic               pol,
+  output logic               gate,
+  output logic               crst,
+  output logic               requal,
+  output logic               hold_ref,
+
+  // host
+  input  logic               standby,
+  input  logic [3:0]         addr,
+  input  logic [7:0]         wdata,
+  input  logic               we,
+  output logic [7:0]         rdata
+);
+
+  logic rst_log_n, rst_w_n, rst_p_n;
+
+  logic standby_s, cmpo_s, ref_sign_s, no_rerun_s;
+  logic restart_s, restart_last, clear_s, clear_last, lost_s, lost_last;
+
+  logic        count_start, count_abort, count_done;
+  logic [7:0]  count_cycles;
+  logic [11:0] count;
+
+  logic hold_request, hold_ref_request, div_rst, pdr_request;
+  logic locked, lol, ref_lost, band_oor, trim_done;
+  logic [3:0] step;
+
+  logic lost, lost_toggle;
+  logic no_rerun, restart_toggle, clear_toggle;
+
+  // RESETS
+  reset_sync u_rst_log (.clk(clk_log), .por_n(por_n), .rst_n(rst_log_n));
+  reset_sync u_rst_w   (.clk(wclk),    .por_n(por_n), .rst_n(rst_w_n));
+  reset_sync u_rst_p   (.clk(pclk),    .por_n(por_n), .rst_n(rst_p_n));
+
+  // INTO CLK_LOG
+  sync_bit u_standby  (.clk(clk_log), .rst_n(rst_log_n), .d(standby),        .q(standby_s));
+  sync_bit u_cmpo     (.clk(clk_log), .rst_n(rst_log_n), .d(cmpo),           .q(cmpo_s));
+  sync_bit u_ref_sign (.clk(clk_log), .rst_n(rst_log_n), .d(ref_sign),       .q(ref_sign_s));
+  sync_bit u_no_rerun (.clk(clk_log), .rst_n(rst_log_n), .d(no_rerun),       .q(no_rerun_s));
+  sync_bit u_restart  (.clk(clk_log), .rst_n(rst_log_n), .d(restart_toggle), .q(restart_s));
+  sync_bit u_clear    (.clk(clk_log), .rst_n(rst_log_n), .d(clear_toggle),   .q(clear_s));
+  sync_bit u_lost     (.clk(clk_log), .rst_n(rst_log_n), .d(lost_toggle),    .q(lost_s));
+
+  always_ff @(posedge clk_log or negedge rst_log_n)
+    if (!rst_log_n) begin
+      restart_last <= 1'b0;
+      clear_last   <= 1'b0;
+      lost_last    <= 1'b0;
+    end else begin
+      restart_last <= restart_s;
+      clear_last   <= clear_s;
+      lost_last    <= lost_s;
+    end
+
+  // BLOCKS
+  sequencer #(.GM_BITS(GM_BITS)) u_sequencer (
+    .clk_log(clk_log), .rst_n(rst_log_n),
+    .standby(standby_s), .cmpo(cmpo_s), .ref_sign(ref_sign_s),
+    .ref_event(lost_s ^ lost_last), .no_rerun(no_rerun_s),
+    .restart(restart_s ^ restart_last), .clear(clear_s ^ clear_last),
+    .count_start(count_start), .count_abort(count_abort), .count_cycles(count_cycles),
+    .count_done(count_done), .count(count),
+    .band(band), .gm_code(gm_code), .pdc(pdc), .pdr_request(pdr_request), .div_rst(div_rst),
+    .rel(rel), .hold(hold_request), .preset(preset), .pol(pol), .hold_ref(hold_ref_request),
+    .locked(locked), .lol(lol), .ref_lost(ref_lost), .band_oor(band_oor),
+    .trim_done(trim_done), .step(step)
+  );
+
+  window_count u_count (
+    .clk_log(clk_log), .rst_n(rst_log_n), .start(count_start), .abort(count_abort),
+    .cycles(count_cycles), .cclk(cclk), .q(q), .gate(gate), .crst(crst), .done(count_done),
+    .count(count)
+  );
+
+  watchdog u_watchdog (
+    .clk_log(clk_log), .rst_log_n(rst_log_n), .wclk(wclk), .rst_w_n(rst_w_n),
+    .lost(lost), .lost_toggle(lost_toggle), .requal(requal)
+  );
+
+  regs #(.GM_BITS(GM_BITS)) u_regs (
+    .pclk(pclk), .rst_n(rst_p_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
+    .band(band), .gm_code(gm_code),
+    .status({trim_done, band_oor, ref_lost, lol, locked}), .step(step), .lost(lost),
+    .no_rerun(no_rerun), .restart_toggle(restart_toggle), .clear_toggle(clear_toggle)
+  );
+
+  // PINS
+  // hold_ref moves on the falling edge of clk_log: a half-cycle path.
+  always_ff @(negedge clk_log or negedge rst_log_n)
+    if (!rst_log_n) hold_ref <= 1'b1;
+    else            hold_ref <= hold_ref_request;
+
+  // The watchdog holds Gm by itself, because clk_log has stopped when it fires. The standby pin
+  // clears pdr at once on wake, because clk_log only returns once rbuf runs again.
+  assign hold = hold_request | lost;
+  assign pdr  = standby & pdr_request;
+  assign rst  = div_rst;
+
+endmodule

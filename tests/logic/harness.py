@@ -1,0 +1,246 @@
+import math
+
+from cocotb.triggers import FallingEdge, Timer
+
+from model import Plant
+
+CYCLE_PS = 13333                 # one clk_log period, eight comparisons
+COMPARISONS = 8
+READ_PS = 10                     # outputs are read this long after the clk_log edge
+PINS_PS = 12333                  # comparator and /8 state pins move 1 ns before the next edge
+QUALIFY_CYCLES = 5               # ckdiv: clk_log rises on the 18th V_R edge, four to a cycle
+WAKE_CYCLES = 12                 # 150 ns from pdc low to the release
+
+
+class ReversedStep(Plant):
+    # A pol swap that takes a VCO cycle away instead of adding one (the runt of DR-6). A d32
+    # edge that is already due cannot come earlier, so the cycle is taken from the edge after
+    # it, and the comparator counts its strobes from there.
+    reverse = False
+
+    def set(self, **inputs):
+        next_edge = self.next_edge
+        super().set(**inputs)
+        if self.next_edge != next_edge:
+            self.next_edge = next_edge - 1
+            if self.next_edge - self.theta < 1:
+                self.next_edge += 1
+                self.reverse = True
+
+    def edge(self, record):
+        if not self.reverse:
+            super().edge(record)
+            return
+        super().edge(record)
+        self.step_edge = self.edges
+        self.step_updates = 0
+        self.next_edge -= 1
+        self.reverse = False
+
+
+def value(signal):
+    v = signal.value
+    return int(v) if v.is_resolvable else None
+
+
+# The logic's pins closed around the plant, one clk_log cycle at a time.
+class Loop:
+    def __init__(self, dut, fit, seed=1, pol_delay=0, reversed_step=False):
+        self.dut = dut
+        self.plant = (ReversedStep if reversed_step else Plant)(fit, seed)
+        self.pol_delay = pol_delay
+        self.cycle = 0
+        self.reference = True
+        self.ready = False
+        self.edges_seen = 0
+        self.gated = 0
+        self.ungated = 0
+        self.pins = {}
+        self.out = None
+        self.faults = []
+        self.since_pdc_low = 10**9
+        self.pol_cycle = None
+        self.cmpo_pin = 0
+        self.ref_sign_pin = 0
+
+    # PINS
+    def read(self):
+        d = self.dut
+        names = ("band", "gm_code", "pdc", "pdr", "rst", "rel", "hold", "preset", "pol", "gate",
+                 "crst", "requal", "hold_ref")
+        pins = {n: value(getattr(d, n)) for n in names}
+        pins["locked"] = value(d.u_sequencer.locked)
+        pins["lol"] = value(d.u_sequencer.lol)
+        pins["ref_lost"] = value(d.u_sequencer.ref_lost)
+        pins["band_oor"] = value(d.u_sequencer.band_oor)
+        pins["trim_done"] = value(d.u_sequencer.trim_done)
+        pins["step"] = value(d.u_sequencer.step)
+        for n, v in pins.items():
+            if v is None:
+                self.fault(f"{n} unknown")
+                pins[n] = 0
+        return pins
+
+    def fault(self, text):
+        if len(self.faults) < 20:
+            self.faults.append(f"cycle {self.cycle}: {text}")
+
+    # ORDER OF THE RELEASE AND OF STANDBY ENTRY
+    def check_order(self, old, new):
+        if new["pdc"]:
+            self.since_pdc_low = 0
+        else:
+            self.since_pdc_low += 1
+        if not old["rel"] and new["rel"]:
+            if new["rst"]:
+                self.fault("NOV released with the dividers still in preset")
+            if not new["hold"]:
+                self.fault("NOV released with Gm already on")
+            if self.since_pdc_low < WAKE_CYCLES:
+                self.fault(f"release {self.since_pdc_low} cycles after pdc fell")
+        if old["hold"] and not new["hold"] and (new["rst"] or not new["rel"] or new["pdc"]):
+            self.fault("Gm released before the dividers and NOV")
+        if not old["rst"] and new["rst"] and new["rel"]:
+            self.fault("dividers preset with NOV running")
+        if not old["pdc"] and new["pdc"] and (not new["hold"] or not new["rst"]):
+            self.fault("pdc raised before hold and the divider preset")
+        if not old["pdr"] and new["pdr"] and not new["pdc"]:
+            self.fault("pdr raised before pdc")
+        if old["pol"] != new["pol"]:
+            self.pol_cycle = self.cycle
+            if not new["hold_ref"]:
+                self.fault("pol stepped with the comparator not tracking")
+        if self.pol_cycle == self.cycle - 1 and new["hold_ref"]:
+            self.fault("reference not taken in the cycle after the pol step")
+
+    # CKDIV
+    # It clears on pdr or requal, and lets clk_log run once 18 V_R edges have passed.
+    def clk_log_runs(self, pins):
+        if pins.get("pdr") or pins.get("requal"):
+            self.ready, self.edges_seen = False, 0
+            return False
+        if not self.reference:
+            return False
+        if not self.ready:
+            self.edges_seen += 1
+            self.ready = self.edges_seen >= QUALIFY_CYCLES
+            return False
+        return True
+
+    # PLANT
+    def drive_plant(self, pins):
+        ref_on = self.reference and not pins["pdr"]
+        common = dict(band=pins["band"], gm_code=pins["gm_code"], hold=bool(pins["hold"]),
+                      preset=bool(pins["preset"]), pd=bool(pins["pdc"]),
+                      release=not pins["rst"], ref_on=ref_on)
+        pol = pins["pol"]
+        if self.pol_delay and pol != self.plant.inputs["pol"]:
+            self.plant.set(**common)
+            first = self.plant.advance(self.pol_delay)
+            self.plant.set(pol=pol)
+            second = self.plant.advance(COMPARISONS - self.pol_delay)
+            second["d32_edges"] += first["d32_edges"]
+            second["cmp"] = first["cmp"] + second["cmp"]
+            return second
+        self.plant.set(pol=pol, **common)
+        return self.plant.advance(COMPARISONS)
+
+    # /8 OF D32
+    # Transitions of a /8 state bit over the interval's d32 edges, spread evenly.
+    @staticmethod
+    def transitions(start, edges):
+        moves = []
+        for j in range(1, edges + 1):
+            before, after = ((start + j - 1) >> 2) & 1, ((start + j) >> 2) & 1
+            if before != after:
+                moves.append((READ_PS + round((j - 0.5) * (PINS_PS - READ_PS) / edges), after))
+        return moves
+
+    # ONE CLK_LOG CYCLE
+    async def step(self):
+        d = self.dut
+        runs = self.clk_log_runs(self.pins)
+        if runs:
+            d.clk_log.value = 1
+        await Timer(READ_PS, unit="ps")
+
+        new = self.read()
+        if self.pins:
+            self.check_order(self.pins, new)
+        self.pins = new
+        out = self.drive_plant(new)
+        self.out = out
+
+        schedule = []
+        if runs:
+            schedule.append((CYCLE_PS // 2, d.clk_log, 0))
+        if new["crst"]:
+            self.gated = self.ungated = 0
+            d.cclk.value = 0
+            d.wclk.value = 0
+        else:
+            edges = out["d32_edges"]
+            if new["gate"]:
+                schedule += [(t, d.cclk, v) for t, v in self.transitions(self.gated, edges)]
+                self.gated += edges
+            schedule += [(t, d.wclk, v) for t, v in self.transitions(self.ungated, edges)]
+            self.ungated += edges
+
+        if out["cmp"]:
+            _, q, sign = out["cmp"][-1]
+            # the cell's output stage: out is q taken in the direction of the reference
+            self.cmpo_pin, self.ref_sign_pin = (q if sign else 1 - q), sign
+        schedule.append((PINS_PS, d.cmpo, self.cmpo_pin))
+        schedule.append((PINS_PS, d.ref_sign, self.ref_sign_pin))
+        schedule.append((PINS_PS, d.q, self.gated & 7))
+        schedule.sort(key=lambda e: e[0])
+
+        now = READ_PS
+        for t, signal, v in schedule:
+            if t > now:
+                await Timer(t - now, unit="ps")
+                now = t
+            signal.value = v
+        await Timer(CYCLE_PS - now, unit="ps")
+        self.cycle += 1
+
+    async def run(self, cycles, until=None):
+        for _ in range(cycles):
+            await self.step()
+            if until is not None and until(self):
+                return True
+        return False
+
+    # RESET AND HOST
+    async def reset(self):
+        d = self.dut
+        for name, v in (("clk_log", 0), ("cclk", 0), ("q", 0), ("wclk", 0), ("cmpo", 0),
+                        ("ref_sign", 0), ("standby", 0), ("addr", 0), ("wdata", 0), ("we", 0)):
+            getattr(d, name).value = v
+        d.por_n.value = 0
+        await Timer(20, unit="ns")
+        d.por_n.value = 1
+        await self.step()
+
+    async def read_register(self, address):
+        d = self.dut
+        d.addr.value = address
+        await Timer(40, unit="ns")
+        return value(d.rdata)
+
+    # we is high over exactly one pclk rising edge
+    async def write_register(self, address, data):
+        d = self.dut
+        await FallingEdge(d.pclk)
+        d.addr.value = address
+        d.wdata.value = data
+        d.we.value = 1
+        await FallingEdge(d.pclk)
+        d.we.value = 0
+
+    def time_us(self):
+        return self.cycle * CYCLE_PS * 1e-6
+
+    def phase_error_ps(self):
+        e = self.out["phase_err_s"] if self.out else math.nan
+        return e * 1e12

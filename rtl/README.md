@@ -1,32 +1,149 @@
-# Thelva logic (not built yet)
+# Thelva logic
 
-The logic is synthesisable SystemVerilog on clk_log (75 MHz, the reference divided by four), with
-its register port on the host's pclk. It is not built yet; this is its description, which the RTL
-will follow. The sequence and its budgets are the architecture's (Sequence); the rules below add
-to it, from the cases of the second review of the plan.
+The logic is synthesisable SystemVerilog on clk_log (75 MHz, the reference divided by four by
+ckdiv). Three other clocks reach it: cclk and the /8 state q[2:0] from the gated TSPC /8 of d32,
+wclk from the ungated /8, and the host's pclk. Every crossing passes a synchroniser. The sequence
+and its budgets are the architecture's (Sequence); this note gives what the RTL adds to them.
 
-## Blocks
-- Start-up sequencer: power-up (bias settles, preset on, Gm on hold), band search, close, acquire,
-  Gm trim, lock.
-- Band search: binary over the 5-bit band code with vctrl preset to vmid and Gm on hold; counts
-  cclk (the gated TSPC /8 of d32) over a window, reads the /8's state when the gate closes; after
-  the fifth bit counts the neighbouring band and keeps the nearer; a code ending at 0 or 31 still
-  off frequency sets band_oor.
-- Gm trim: successive approximation of the 5-bit Gm code; each bit steps pol (one VCO cycle,
-  52 ps), takes the comparator's reference from the first strobe after both slaves update and its
-  residual two logic cycles after the step; decisions follow ref_sign; a bit whose reference is
-  outside 0.5 to 1.5 of its expected value is repeated.
-- Lock and loss-of-lock detection, the reference watchdog (wclk domain), the register block.
+| file | block |
+|---|---|
+| thelva_logic.sv | top: synchronisers into clk_log, the pins that more than one domain drives |
+| sequencer.sv | power-up, band search, close, acquire, Gm trim, lock, loss of lock, standby, wake |
+| window_count.sv | gate and crst of the /8, the cclk edge counter, the count in d32 periods |
+| watchdog.sv | reference watchdog on wclk |
+| regs.sv | host registers on pclk |
+| sync_bit.sv, reset_sync.sv | two-flop synchroniser, per-domain reset |
 
-## Rules from the second review of the plan
-- Codes are finished only when the whole cold start has ended: trim_done is cleared when a band
-  search starts and set only when the trim's last bit is decided.
-- Standby may arrive at any step. Wake restarts from the held codes without a search only when
-  trim_done is set; otherwise wake runs the full cold start (search, close, acquire, trim, lock).
-- The VCO drifts with temperature at a fixed band code. A band chosen at one temperature must
-  stay in reach across the specified range, or the logic must move the band: when vctrl's window
-  monitor or loss of lock shows the loop at the edge of its band, the logic re-runs the cold start
-  (the measured drift and the chosen remedy are recorded with the VCO bench's results).
-- Trim at the extremes: the trim must be decided with the loop locked anywhere in vctrl's range;
-  the model limits Gm's output to its measured range and the trim is run at both extreme locked
-  voltages.
+The Gm code width is the parameter GM_BITS (default 6) of thelva_logic, sequencer and regs.
+
+## Pins
+
+| pin | dir | meaning |
+|---|---|---|
+| por_n | in | power-on reset, low active, asynchronous |
+| clk_log, pclk | in | logic clock, host clock |
+| cclk, q[2:0], wclk | in | tspc8: gated count clock (q2), its state, ungated /8 |
+| cmpo, ref_sign | in | cmp: residual beyond alpha of the reference, sign of the reference |
+| standby | in | host standby request |
+| addr[3:0], wdata[7:0], we | in | host register port on pclk |
+| band[4:0] | out | VCO bank code b4..b0 (frequency rises with the code) |
+| gm_code | out | Gm code, GM_BITS wide |
+| pdc | out | standby of the VCO, Gm cells and bias lines |
+| pdr | out | standby of rbuf and ckdiv; standby and the sequencer's request, so the pin alone clears it |
+| rst | out | divider preset (div1 to tspc2, polsw) |
+| rel | out | NOV release, high to run |
+| hold | out | Gm output high-Z; also forced by the watchdog |
+| preset | out | vctrl tied to vmid |
+| pol | out | trim step, each change adds one VCO cycle |
+| gate, crst | out | tspc8 count gate and clear (crst also clears wclk for one cycle) |
+| requal | out | ckdiv requalify, a pulse of five wclk periods after a reference loss |
+| hold_ref | out | cmp tracks while high, takes the reference as it falls |
+| rdata[7:0] | out | register read data, combinational from addr |
+
+Every output has a defined value from the moment por_n is low, with no clock running.
+
+## Normal sequence
+
+Counts are clk_log cycles (13.33 ns). A count window holds the gate open for W cycles, so the
+target is exactly 8 W d32 periods. The count is 8 (cclk edges) - 8 q2 + q, read three cycles
+after the gate closes, when the counter is static.
+
+| step | cycles | what the logic does |
+|---|---|---|
+| power-up | 75 | pdc low, preset, hold and rst high, Gm code at mid scale |
+| band search | about 900 | rst low, so the dividers run. Each bit from 4 down sets a trial code, settles for 8 and counts (75 for bits 4 to 2, 188 for bits 1 and 0). The bit stays when the count is not above target. The neighbour (trial + 1 when bit 0 stayed, the code without bit 0 when it did not) is counted over 188 and the nearer band kept |
+| close | 5 | rst high for 4, then rst low and rel high on one clk_log edge, which ckdiv places after a V_R falling edge. Preset and hold fall on the next edge |
+| acquire | up to 4 windows of 75 | Acquired at a count within 1. After four misses the other bracketing band is tried once (vctrl back to vmid for 75, then close again). A second time-out is a loss of lock |
+| Gm trim | GM_BITS x 65 | Each bit from the MSB sets a trial code with hold_ref high and settles for 60. Then pol toggles and hold_ref falls half a cycle later. The bit stays when cmpo, as it stood two cycles after the step, says the loop is still too slow. trim_done is set when the LSB is decided |
+| lock | 3 windows of 150 | locked after three windows within 1 |
+
+With the planning fit this takes 25.8 us from reset (search 12.0 us, acquire 1.1 us, trim
+5.3 us, lock 6.3 us).
+
+The trim's plausibility check uses ref_sign. The first bit records the sign of its reference. A
+later bit whose reference has the other sign is stepped again once, and a second disagreement is
+taken as the new sign. Since cmpo is already taken in the direction of the reference, a step of
+either sign gives the same decisions. The comparator gives no magnitude, so the 0.5 to 1.5 window
+on the reference cannot be checked by the logic.
+
+## Special cases
+
+- Out of range: a search ending at band 0 or 31 more than 5 counts off in the 188-cycle window
+  sets band_oor and stops with hold, preset and rst high.
+- Loss of lock: in lock, two successive 2 us windows off by more than 2 set lol (sticky) and
+  clear locked. Eight cycles later the whole cold start runs again, once per host restart,
+  unless control bit 0 forbids it. Otherwise the sequencer halts with the loop as it is. The
+  wait lets a reference loss, which stops the windows too, take its own path first.
+- Standby (pin synchronised into clk_log) can come at any step. Hold rises, then rst (and rel
+  falls), then pdc, then the pdr request, one cycle apart. clk_log stops when rbuf does. The pin
+  clears pdr at once. When clk_log returns and the synchronised pin is low, pdc falls, 12 cycles
+  pass for the VCO, and the dividers and NOV are released on one edge, hold a cycle later. Then
+  the lock step runs again. With trim_done clear the wake runs the whole cold start instead.
+- Codes are finished only when the whole cold start has ended. trim_done and band_oor are
+  cleared when a search starts, and trim_done is set when the trim's last bit is decided.
+- Reference loss: the watchdog counts a three-bit Gray count of clk_log through a synchroniser
+  on wclk. Four wclk periods with no change set lost, which forces hold, pulses requal and
+  toggles a flag into clk_log. Lost clears after eight periods with changes. When clk_log
+  returns, the toggle sets ref_lost and lol (sticky) and the sequencer presets the dividers and
+  NOV for four cycles, then releases them as at wake (or runs the cold start when trim_done is
+  clear).
+
+## Registers
+
+| addr | name | bits |
+|---|---|---|
+| 0 | band | [4:0] band code |
+| 1 | gm | [GM_BITS-1:0] Gm code |
+| 2 | status | 0 locked, 1 lol, 2 ref_lost, 3 band_oor, 4 trim_done |
+| 3 | control | 0 no re-run after lol (read and write), 1 restart and 2 clear lol and ref_lost (write 1, read 0) |
+| 4 | step | 1 power-up, 2 search, 3 close, 4 acquire, 5 trim, 6 lock, 7 locked, 8 halted, 9 band_oor, 10 standby, 11 wake, 12 reference recovery |
+
+Codes and status are synchronised into pclk bit by bit and taken only when two successive
+samples agree, because they are several bits wide and move only at sequence steps. The
+watchdog's lost reaches status directly (lol and ref_lost set, locked clear), so the host sees a
+reference loss while clk_log is stopped. Restart and clear cross into clk_log as toggles.
+
+## Timing exceptions
+
+- crst clears the cclk counter asynchronously. It only moves while the gate is closed, when
+  cclk has no edges.
+- The count and q[2:0] are read through synchronisers three cycles after the gate closes, when
+  they are static.
+- hold_ref leaves a falling-edge flop of clk_log: a half-cycle path from the sequencer.
+- hold (watchdog), pdr (standby pin) and requal are combinations of flops of different domains
+  driving analog pins.
+
+## Verification
+
+- `make -C tests/logic reset` (and `python3 -m pytest tests/test_logic.py`): Icarus reset test,
+  which fails on any unknown output, in reset with no clock and for 400 cycles after it.
+- `make -C tests/logic` runs the cocotb bench (Icarus) around the model's plant (`model.Plant`)
+  with the fit at typ when the blocks bench has written one, otherwise the planning figures in
+  `tests/logic/planning.py`. It prints a line per case and `failures = N`, and exits non-zero
+  only when it cannot run. RUN=dir puts its build and results elsewhere than runs/logic.
+
+The bench models ckdiv (clk_log after 18 V_R edges, cleared by pdr or requal), the tspc8 counts
+and the comparator's output stage (the plant's decision taken in the direction of its
+reference). It checks the release order at every release and standby entry, and the trimmed code
+against a trim made on the plant alone from a locked start at each trial code.
+
+| case | checks |
+|---|---|
+| cold start | lock within 30 us, the band nearest at vmid, code within 1 of the locked-start trim, registers |
+| VCO shifted by 0.1 to 0.9 and 0.95 band step | lock within 30 us in a bracketing band, code within 1 |
+| 16 release phases, -150 to +150 ps | lock within 30 us, code within 1 |
+| VCO out of range by +-1.6 GHz | band_oor at band 0 or 31, stopped with Gm on hold |
+| trim step of -52 ps; pol path delay 1.67 and 3.33 ns | code within 1 |
+| VCO drift of -280 MHz while locked | lol, one cold start, lock in another band. With control bit 0 set, lol and a halt, then a host restart clears lol and locks |
+| reference stopped 10 us while locked | hold kept, lol and ref_lost readable while stopped, codes intact, relock without a search |
+| standby at each step | whole cold start when trim_done was clear, restart from held codes when set |
+| wake from 64 restart phases | within 2 ps of the locked error 1.5 us after the pin, no search, codes kept |
+
+With the planning fit every case passes except the trim path ones: the code moves to 58 and 61
+for pol path delays of 1.67 and 3.33 ns and to 60 for the -52 ps step, against 55 from a locked
+start. The residual is read two clk_log cycles after pol, so a late step leaves the loop less
+time to pull back, and at steps of 3.3 % each nanosecond of delay costs about two codes. Keeping
+within one code needs the residual strobe counted from the step on the comparator's side.
+
+The planted fault `tests/faults/logic_sar_sign.patch` inverts the trim's decision. It makes the
+bench report 30 failures, with every trim at code 0.
