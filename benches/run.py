@@ -176,9 +176,11 @@ VCTRL_POINTS = measure.VCTRL_POINTS
 # VCO BENCH
 SEEDED_SETTLE = 1.0e-9     # a seeded tank is within 30 ppm of its 3 ns frequency by 1 ns
 VCO_CYCLES = 30
+BANK_SETTLE = 0.6e-9      # the bank's figures: a seeded tank is within 1 MHz of its frequency here
+BANK_CYCLES = 20
 
 # LOOP BENCH
-T_RAMP = 10e-9            # supplies ramp from zero, as silicon powers up
+T_RAMP = 10e-9            # vcc and the control pins ramp from zero, as silicon powers up
 T_VCTRL = 11e-9           # vctrl let go by the bench
 T_REL = 13e-9             # dividers and NOV released from preset
 START_ERR = 25e-12        # imposed against the detector's zero (DR-8)
@@ -363,9 +365,9 @@ def vco_deck(subs, band, vctrl, settle=SEEDED_SETTLE, cycles=VCO_CYCLES):
     return "\n".join(rows), t_stop
 
 
-def vco_freq(run, subs, band, vctrl, settle=SEEDED_SETTLE):
+def vco_freq(run, subs, band, vctrl, settle=SEEDED_SETTLE, cycles=VCO_CYCLES):
     name = f"vco_b{band}_v{vctrl:.5f}".replace(".", "p")
-    text, t_stop = vco_deck(subs, band, vctrl, settle)
+    text, t_stop = vco_deck(subs, band, vctrl, settle, cycles)
     f = run.ngspice(name, text)
     need(f, ["f_ghz", "swing_mvpp", "t_end"], f"vco band {band} vctrl {vctrl}")
     reached(name, f["t_end"], t_stop)
@@ -395,7 +397,7 @@ def pool(jobs, fn):
 def cmd_vco(run):
     subs = subckts(open(os.path.join(run.dir, "cells.spice")).read())
     jobs = [(b, v) for b in range(32) for v in VCTRL_POINTS]
-    res = pool(jobs, lambda j: vco_freq(run, subs, *j))
+    res = pool(jobs, lambda j: vco_freq(run, subs, *j, settle=BANK_SETTLE, cycles=BANK_CYCLES))
     f = {j: r["f_ghz"] for j, r in zip(jobs, res)}
     table = np.array([[f[(b, v)] for v in VCTRL_POINTS] for b in range(32)])
     for b in range(32):
@@ -419,8 +421,8 @@ def cmd_vco(run):
 
 def bench_run(args):
     """The corner's run folder. Bring-up only: --behav A,B takes those blocks from behav/,
-    --top FILE another loop netlist."""
-    corner, rundir, behav, top = None, None, [], None
+    --top FILE another loop netlist, --cycles N a shorter closed loop."""
+    corner, rundir, behav, top, cycles = None, None, [], None, None
     it = iter(args)
     for a in it:
         if a == "--corner":
@@ -432,11 +434,14 @@ def bench_run(args):
             behav = CELLS[:] if v == "all" else [x for x in v.split(",") if x]
         elif a == "--top":
             top = next(it, None)
+        elif a == "--cycles":
+            cycles = int(next(it, "0"))
         else:
             raise BenchError(f"unknown argument '{a}'")
-    if (behav or top) and os.environ.get("SIGNOFF_HEADER"):
-        raise BenchError("--behav and --top are for bring-up by hand, never under signoff")
+    if (behav or top or cycles) and os.environ.get("SIGNOFF_HEADER"):
+        raise BenchError("--behav, --top and --cycles are for bring-up by hand, never under signoff")
     run = Run(corner, rundir)
+    run.cycles = cycles or LOOP_CYCLES
     if behav:
         bad = [b for b in behav if b not in CELLS]
         if bad:
@@ -485,9 +490,10 @@ def find_lock(run, subs):
     return b, v1, kvco
 
 
-ZERO_CYCLES = 4           # slaves within 1 % of their value after four updates (retention ~0.3)
-KT_GUESS = 1.0e10         # V/s, the first secant step only
-ZERO_RUNS = 4
+ZERO_CYCLES = 3           # slaves started at mid-rail are within a few mV after three updates
+ZERO_GUESS = 100e-12      # the masters lag V_R's fast edges, so the zero sits late of the edge
+ZERO_SPAN = 100e-12       # (about 150 ps at typ, 200 ps at slow)
+ZERO_RUNS = 6
 ZERO_TOL = 1e-12
 
 
@@ -495,7 +501,9 @@ def held_reading(loop, name, start, phase, **deck):
     """A run with Gm held: each parity's offset and va, vb after ZERO_CYCLES reference cycles."""
     t_stop = T_REL + (ZERO_CYCLES + 0.3) * T_REF
     ref0 = 0.4 * math.sin(math.radians(phase))
-    ic = loop.start_ic(start["vlock"], start["rbuf"], start["coupled"], ref0)
+    mid = loop.run.vdd / 2
+    ic = loop.start_ic(start["vlock"], start["rbuf"], start["coupled"], ref0,
+                       {"va": mid, "vb": mid})
     _, d = loop.simulate(name, t_stop, band=start["band"], gcode=start["gcode"], phase_deg=phase,
                          t_rel=T_REL, t_hold=1.0, ic=ic, **deck)
     comps = loop_comparisons(d, loop.run.vdd, T_REL, max_offset=T_REF)
@@ -513,40 +521,53 @@ def held_reading(loop, name, start, phase, **deck):
 
 
 def zero_runs(loop, start, first, **deck):
-    """The detector's zero on the loop itself, Gm held: secant steps on the reference's delay
-    until a reading falls within ZERO_TOL of va = vb. Both parities move together with the
-    delay, so each has its own offset at the zero. The readings also give the slaves' levels
-    for an imposed error (the loop run starts them there, so two held updates show that error
-    and nothing of the slaves' start)."""
+    """The detector's zero, Gm held. Two readings run side by side, the reference's edge
+    ZERO_GUESS and ZERO_GUESS + ZERO_SPAN early of the first sampling instant, then secant steps
+    until a reading falls within ZERO_TOL of va = vb. Both parities move together with the reference's delay, so each has its
+    own offset at the zero. The readings also give the slaves' levels for an imposed error (the
+    loop run starts them there, so two held updates show that error and nothing of the slaves'
+    start)."""
+    from concurrent.futures import ThreadPoolExecutor
     phase = lambda shift: -360 * F_REF * shift
-    shift = (first.time - first.edge) % T_REF
-    readings = []
-    kt = KT_GUESS
-    for k in range(1, ZERO_RUNS + 1):
-        tau, va, vb = held_reading(loop, f"zero{k}", start, phase(shift), **deck)
-        readings.append((tau, va, vb))
-        if len(readings) >= 2:
-            (t1, va1, vb1), (t2, va2, vb2) = readings[-2:]
-            dt = t2["r"] - t1["r"]
-            if abs(dt) < 0.1e-12:
-                raise BenchError(f"zero runs: two readings only {dt * 1e12:.2f} ps apart")
-            ka, kb = (va2 - va1) / dt, (vb2 - vb1) / dt
-            kt = ka - kb
-            if kt <= 0:
-                raise BenchError(f"zero runs: va - vb falls as the divider's edge comes later "
-                                 f"(K_t {kt / 1e9:.3f} V/ns)")
+    # a later reference edge shortens the offset
+    s0 = (first.time - first.edge) % T_REF
+    shifts = [s0 - ZERO_GUESS, s0 - ZERO_GUESS - ZERO_SPAN]
+    with ThreadPoolExecutor(2) as ex:
+        readings = list(ex.map(lambda k: held_reading(loop, f"zero{k + 1}", start,
+                                                      phase(shifts[k]), **deck), range(2)))
+    while True:
+        # the secant through the two readings nearest va = vb
+        order = sorted(range(len(readings)), key=lambda k: abs(readings[k][1] - readings[k][2]))
+        pair = [readings[k] for k in order[:2]]
+        (t1, va1, vb1), (t2, va2, vb2) = pair
+        dt = t2["r"] - t1["r"]
+        if abs(dt) < 0.1e-12:
+            raise BenchError(f"zero runs: two readings only {dt * 1e12:.2f} ps apart")
+        ka, kb = (va2 - va1) / dt, (vb2 - vb1) / dt
+        kt = ka - kb
+        if kt <= 0:
+            raise BenchError(f"zero runs: va - vb falls as the divider's edge comes later "
+                             f"(K_t {kt / 1e9:.3f} V/ns)")
+        tau, va, vb = pair[0]
         to_zero = -(va - vb) / kt
-        if len(readings) >= 2 and abs(to_zero) < ZERO_TOL:
+        if abs(to_zero) < ZERO_TOL:
             break
-        # a later reference edge shortens the offset
-        shift -= to_zero
-    else:
-        raise BenchError(f"zero runs: still {to_zero * 1e12:.2f} ps from va = vb after "
-                         f"{ZERO_RUNS} readings")
+        if len(readings) >= ZERO_RUNS:
+            raise BenchError(f"zero runs: still {to_zero * 1e12:.2f} ps from va = vb after "
+                             f"{ZERO_RUNS} readings")
+        # the next delay by the secant on the delay itself: V_R's start-up drift makes the late
+        # offsets follow the delay less than one for one
+        s1, s2 = shifts[order[0]], shifts[order[1]]
+        dv1, dv2 = va1 - vb1, va2 - vb2
+        shift = s1 - dv1 * (s1 - s2) / (dv1 - dv2)
+        shifts.append(shift)
+        readings.append(held_reading(loop, f"zero{len(readings) + 1}", start, phase(shift),
+                                     **deck))
     zero = {p: tau[p] + to_zero for p in ("r", "f")}
     levels = {"va": (va + ka * to_zero, ka), "vb": (vb + kb * to_zero, kb)}
     log(f"detector zero on the loop: K_t {kt / 1e9:.3f} V/ns, tau_r {zero['r'] * 1e12:.2f} ps, "
-        f"tau_f {zero['f'] * 1e12:.2f} ps, va {levels['va'][0]:.4f} V, vb {levels['vb'][0]:.4f} V")
+        f"tau_f {zero['f'] * 1e12:.2f} ps, va {levels['va'][0]:.4f} V, vb {levels['vb'][0]:.4f} V "
+        f"({len(readings)} readings)")
     return kt, zero, levels
 
 
@@ -719,15 +740,18 @@ class Loop:
         rows = [f"Thelva whole loop: {name}",
                 ".include header.spice", f".include {cells}", ".include thelva.spice",
                 opts(tmax, klu=True),
-                f"Vdd vdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})",
+                "* vdd is up from the start, so rbuf starts at the state its .ic gives (a ramp",
+                "* would couple its bias capacitors away from it); vcc ramps, as the CML chain",
+                "* needs to reach a defined preset",
+                "Vdd vdd 0 {vdd}",
                 f"Vcc vcc 0 pwl(0 0 {T_RAMP:.6g} {{vcc}})",
                 f"Vref ref_src 0 sin(0 0.4 {F_REF:.6g} 0 0 {phase_deg:.6f})",
                 "Rref ref_src ref_in 50"]
         src, open_ports = self.sources(band, gcode, t_rel, t_hold)
         rows += src + [self.xdut(), "* the converter's clock load", "Cop outp 0 100f",
                        "Con outn 0 100f",
-                       "* vctrl held at its locked value while the supplies ramp: until vdd is up",
-                       "* the filter's own preset switch conducts and pulls it towards vmid",
+                       "* vctrl held at its locked value until the control lines have settled: at",
+                       "* the start the filter's own preset switch can conduct towards vmid",
                        f"Vlock vlock 0 {ic['vctrl']:.6g}", "Slock vctrl vlock lock 0 locksw",
                        f"Vlockg lock 0 pwl(0 1 {T_VCTRL:.10g} 1 {T_VCTRL + 10e-12:.10g} 0)",
                        ".model locksw sw(vt=0.5 vh=0.1 ron=10 roff=1e15)",
@@ -781,7 +805,10 @@ class Loop:
         src, _ = self.sources(band, gcode, 0, 0, standby=True)
         rows = ["Thelva standby, a transient into it", ".include header.spice",
                 ".include cells.spice", ".include thelva.spice", opts(20e-12, klu=True),
-                f"Vdd vdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})",
+                "* vdd is up from the start, so rbuf starts at the state its .ic gives (a ramp",
+                "* would couple its bias capacitors away from it); vcc ramps, as the CML chain",
+                "* needs to reach a defined preset",
+                "Vdd vdd 0 {vdd}",
                 f"Vcc vcc 0 pwl(0 0 {T_RAMP:.6g} {{vcc}})", "Vref ref_in 0 0"] + src + tail
         rows += [f".ic v(vctrl)={vlock:.6g}", ".control", "set num_threads=1", "set numdgt=12",
                  f"tran 20p {t_stop:.10g} 0 20p uic",
@@ -889,22 +916,41 @@ def closed_loop(loop, name, start, first, phase, offset, hold_cycles, cycles, vl
     return out
 
 
-def loop_start(run, subs, loop, **deck):
+def loop_start(run, subs, loop, cells):
     """Sub-runs at the corner that every loop run starts from: the lock point, Gm per code,
-    rbuf's settled state, the first comparison and the detector's zero on the loop itself, and
-    the Gm code for a 10 MHz loop."""
-    band, vlock, kvco = find_lock(run, subs)
-    gm, _ = gm_per_code(run, subs, vlock)
-    rbuf, coupled = rbuf_state(run, subs)
+    rbuf's settled state, the oscillator's fit, the first comparison on transistors, the
+    detector's zero, and the Gm code for a 10 MHz loop. The zero is an offset between the
+    sampling edge and V_R, set by rbuf, NOV and the detector alone, so it is found with the
+    oscillator and dividers fitted (no 19.2 GHz node, FIT_TMAX steps) while the transistor
+    pre-run goes on beside it."""
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(1) as ex:
+        settled = ex.submit(rbuf_state, run, subs)
+        band, vlock, kvco = find_lock(run, subs)
+        gm, _ = gm_per_code(run, subs, vlock)
+        rbuf, coupled = settled.result()
     start = dict(band=band, vlock=vlock, kvco=kvco, gcode=0, rbuf=rbuf, coupled=coupled)
-    first, _ = pre_run(loop, "pre", start, **deck)
-    kt, zero, levels = zero_runs(loop, start, first, **deck)
+    f0, k1, k2 = oscillator_fit(run, subs, band, vlock)
+    # K_VCO from the fit over +-FIT_SPAN: the lock point's last secant step spans only a few mV
+    kvco = k1
+    start["kvco"] = kvco
+    with open(os.path.join(run.dir, "cells_zero.spice"), "w") as f:
+        f.write(fitted_cells(cells, subs, f0, k1, k2, vlock, T_RISE_ZERO))
+    fit = dict(cells="cells_zero.spice", tmax=FIT_TMAX)
+    with ThreadPoolExecutor(1) as ex:
+        transistors = ex.submit(pre_run, loop, "pre", start)
+        first_fit, _ = pre_run(loop, "pre_zero", start, **fit)
+        kt, zero, levels = zero_runs(loop, start, first_fit, **fit)
+        first, d_pre = transistors.result()
+    t_rise = rise_time(d_pre, run.vdd, T_REL)
+    log(f"pre: d32 20-80 % rise time {t_rise * 1e12:.1f} ps")
     gcode, f_c = measure.gm_code_for(CROSSOVER, gm, abs(kt), kvco, R_LPF, C_LPF, C2_LPF,
                                      HOLD_DELAY)
     pm, _ = measure.phase_margin(abs(kt), gm[gcode], kvco, R_LPF, C_LPF, C2_LPF, HOLD_DELAY)
     log(f"Gm code {gcode}: {gm[gcode] * 1e3:.4f} mS, crossover {f_c / 1e6:.2f} MHz, "
         f"phase margin {pm:.1f} deg (continuous-time loop, {HOLD_DELAY * 1e9:.1f} ns hold delay)")
-    start.update(kt=kt, zero=zero, levels=levels, gcode=gcode, f_c=f_c, first=first)
+    start.update(kt=kt, zero=zero, levels=levels, gcode=gcode, f_c=f_c, first=first,
+                 fit=(f0, k1, k2), t_rise=t_rise, d_pre=d_pre)
     return start
 
 
@@ -921,24 +967,27 @@ def cmd_loop(run):
     cells = open(os.path.join(run.dir, "cells.spice")).read()
     subs = subckts(cells + "\n" + open(os.path.join(run.dir, "thelva.spice")).read())
     loop = Loop(run, subs)
+    start = loop_start(run, subs, loop, cells)
     if run.corner == "typ":
-        loop_typ(run, subs, loop)
+        loop_typ(run, loop, start)
     else:
-        loop_two_runs(run, subs, loop, cells)
+        loop_two_runs(run, subs, loop, cells, start)
 
 
-def loop_typ(run, subs, loop):
+def loop_typ(run, loop, start):
     """Every block on transistors: Gm held for two reference cycles, then 40."""
-    start = loop_start(run, subs, loop)
     first = start["first"]
     phase = reference_phase(first, start["zero"], START_ERR)
-    r = closed_loop(loop, "loop", start, first, phase, START_ERR, HOLD_CYCLES, LOOP_CYCLES,
-                    power=True)
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(1) as ex:
+        held = ex.submit(loop.standby, start["band"], start["gcode"], start["vlock"])
+        r = closed_loop(loop, "loop", start, first, phase, START_ERR, HOLD_CYCLES, run.cycles,
+                        power=True)
+        standby, how = held.result()
     lock = measure.lock_figures(r["comps"], start["zero"], START_ERR)
     power = measure.figure(r["figs"], "power_mw", "loop")
     end = r["d"]["time"] >= r["power_from"]
     vctrl_end = float(np.mean(measure.column(r["d"], "v(vctrl)")[end]))
-    standby, how = loop.standby(start["band"], start["gcode"], start["vlock"])
     log(f"standby current from the {how}")
     print_start(start)
     print(f"start_ppm = {r['start_ppm']:.1f}")
@@ -954,10 +1003,11 @@ def loop_typ(run, subs, loop):
 # TWO-RUN FORM (SLOW AND FAST)
 
 FIT_TMAX = 5e-12          # no 19.2 GHz node in the settling run
+T_RISE_ZERO = 40e-12      # d16's rise in the zero runs; tspc2 and NOV regenerate the edges
 FIT_SPAN = 0.1            # vctrl either side of the lock point for the oscillator's fit
 TEN_CYCLES = 10
 TEN_OFFSET = 10e-12
-FITTED = ("vco", "coil", "obuf", "div1", "polsw", "div2", "c2c", "tspc2")
+FITTED = ("vco", "coil", "obuf", "div1", "polsw", "div2", "c2c")
 
 
 def oscillator_fit(run, subs, band, vlock):
@@ -983,19 +1033,20 @@ def rise_time(d, vdd, t_from):
 
 
 def fitted_cells(cells, subs, f0, k1, k2, vlock, t_rise):
-    """The cells text with the oscillator and the dividers as one phase integrator from vctrl to
-    d32 edges. The phase (in d32 cycles) is passed down the chain as a voltage; div1 takes its
-    zero at the release, tspc2 turns it into d32 edges of the fitted rise time."""
+    """The cells text with the oscillator and the CML dividers as one phase integrator from
+    vctrl to d16 edges. The phase (in d32 cycles) is passed down the chain as a voltage; div1
+    takes its zero at the release, c2c turns it into d16 edges of rise time t_rise, and the
+    transistor tspc2 makes d32 from them, so NOV sees d32 edges of their own shape and duty."""
     need_ports = {"vco": ["vctrl", "tp", "tn", "ct", "vss"], "coil": ["ct", "vss"],
                   "obuf": ["outp", "outn", "vcc"], "div1": ["tp", "rst", "d2p", "d2n", "vss"],
                   "polsw": ["d2p", "d2n", "d2sp", "d2sn", "vss"],
-                  "div2": ["inp", "inn", "outp", "outn", "vss"], "c2c": ["inp", "d16", "vss"],
-                  "tspc2": ["d16", "rst", "d32", "vdd", "vss"]}
+                  "div2": ["inp", "inn", "outp", "outn", "vss"],
+                  "c2c": ["inp", "d16", "vdd", "vss"]}
     for cell, names in need_ports.items():
         miss = [n for n in names if n not in ports_of(subs, cell)]
         if miss:
             raise BenchError(f"the fitted {cell} needs port(s) {', '.join(miss)}")
-    slope = 1.386 / (2 * math.pi * F_REF * 2 * t_rise)
+    slope = 1.386 / (2 * math.pi * F_REF * 4 * t_rise)
     head = {}
     for ln in cells.splitlines():
         t = ln.split()
@@ -1012,9 +1063,8 @@ def fitted_cells(cells, subs, f0, k1, k2, vlock, t_rise):
                  "Bn d2n vss V = 0", ".model fitsw sw(vt=0.5 vh=0.01 ron=1 roff=1e15)"],
         "polsw": ["Bp d2sp vss V = v(d2p)", "Bn d2sn vss V = v(d2n)"],
         "div2": ["Bp outp vss V = v(inp)", "Bn outn vss V = v(inn)"],
-        "c2c": ["Bo d16 vss V = v(inp)"],
-        "tspc2": [f"Bo d32 vss V = v(rst,vss) > v(vdd,vss)/2 ? 0 : v(vdd,vss)*(0.5 + 0.5*tanh("
-                  f"{slope:.6g}*sin(6.283185307*(v(d16,vss) - 0.25))))"],
+        "c2c": [f"Bo d16 vss V = v(vdd,vss)*(0.5 + 0.5*tanh("
+                f"{slope:.6g}*sin(6.283185307*(2*v(inp,vss) - 0.25))))"],
     }
     out = [drop_subckts(cells, FITTED)]
     for cell in FITTED:
@@ -1035,22 +1085,18 @@ def drop_subckts(text, names):
     return "\n".join(out)
 
 
-def loop_two_runs(run, subs, loop, cells):
+def loop_two_runs(run, subs, loop, cells, start):
     """The settling run with the oscillator and dividers fitted, every other block on transistors;
     then ten reference cycles on transistors alone, started in lock with a 10 ps offset."""
-    start = loop_start(run, subs, loop)
-    f0, k1, k2 = oscillator_fit(run, subs, start["band"], start["vlock"])
+    f0, k1, k2 = start["fit"]
     roots = np.roots([k2, k1, f0 - F_OUT]) if k2 else np.array([(F_OUT - f0) / k1])
     roots = [x.real for x in roots if abs(x.imag) < 1e-12 and abs(x.real) < 2 * FIT_SPAN]
     if not roots:
         raise BenchError("the oscillator fit does not reach 19.2 GHz near the lock point")
     v_fit = start["vlock"] + min(roots, key=abs)
 
-    # transistor pre-run: the divider chain's d32 edges and where the comparisons fall
-    first_t, d_t = pre_run(loop, "pre_tran", start)
+    first_t, t_rise = start["first"], start["t_rise"]
     phase_t = reference_phase(first_t, start["zero"], TEN_OFFSET)
-    t_rise = rise_time(d_t, run.vdd, T_REL)
-    log(f"pre_tran: d32 20-80 % rise time {t_rise * 1e12:.1f} ps")
 
     # settling run
     with open(os.path.join(run.dir, "cells_fit.spice"), "w") as f:
@@ -1058,10 +1104,10 @@ def loop_two_runs(run, subs, loop, cells):
     fit = dict(cells="cells_fit.spice", tmax=FIT_TMAX)
     first_f, _ = pre_run(loop, "pre_fit", start, **fit)
     phase_f = reference_phase(first_f, start["zero"], START_ERR)
-    r = closed_loop(loop, "loop", start, first_f, phase_f, START_ERR, HOLD_CYCLES, LOOP_CYCLES,
+    r = closed_loop(loop, "loop", start, first_f, phase_f, START_ERR, HOLD_CYCLES, run.cycles,
                     **fit)
     lock = measure.lock_figures(r["comps"], start["zero"], START_ERR)
-    log(f"settling run (oscillator and dividers fitted, {LOOP_CYCLES} cycles): freq_ppm "
+    log(f"settling run (oscillator and dividers fitted, {run.cycles} cycles): freq_ppm "
         f"{lock['freq_ppm']:.2f}, settle_pct {lock['settle_pct']:.2f}, start_ppm "
         f"{r['start_ppm']:.1f}, start_err_ps {r['start_err'] * 1e12:.3f}")
 

@@ -66,24 +66,29 @@ Review of the plan
        on a slipping detector.
      - high
      - Aligned release at closing, an acquire step with a time-out and the other band once.
-     - The logic's bench: cold starts with the band 0.5 and 1 step off, 16 release phases.
-     - open
+     - The logic's bench: cold starts with the band 0.5 and 0.95 step off, 16 release phases.
+     - partly shown: every case locks at 25.84 us with the code of a locked start, on the planning
+       fit; the corner fits are not written yet.
    * - DR-6 trim step sign
      - pol reaches the crossing switch at any point of the 9.6 GHz cycle: a runt gives -52 ps and
        every decision inverts.
      - high
      - pol retimed by a CML flop on d2; strobes from NOV; decisions follow ref_sign.
-     - ``benches/pol_sweep.sp`` sweeps pol's arrival over 16 phases at slow and fast; the
-       logic's bench with a -52 ps step and the pol delay swept over 3.3 ns.
-     - partly shown
+     - ``benches/pol_sweep.sp`` sweeps pol's arrival over 16 phases at slow and fast; the logic's
+       bench with a -52 ps step and the pol delay swept over 3.3 ns.
+     - partly shown: every swap adds one VCO cycle (50.8 to 54.7 ps at fast, 47.4 to 61.1 ps at
+       slow); the logic's bench passes the -52 ps step, and its pol delays of 1.67 and 3.33 ns
+       move the trimmed code by 3 and 6 codes (listed misses, open).
    * - DR-7 reference loss stops the logic clock
      - No reference, no clk_log: lol is never set and Gm's offset walks vctrl.
      - high
      - A watchdog on wclk sets ref_lost and lol and holds Gm; registers on pclk; ckdiv
        requalifies 16 clean edges.
-     - ``benches/ckdiv_fade.sp`` (shortest clk_log pulse); the logic's bench stops the
-       reference for 10 us.
-     - partly shown
+     - ``benches/ckdiv_fade.sp`` (shortest clk_log pulse); the logic's bench stops the reference
+       for 10 us.
+     - shown: no runt on clk_log at three corners (shortest pulse 6.46 ns); the logic's bench
+       holds Gm, keeps the codes and relocks through the wake path (on the planning fit; the
+       corner fits are not written yet).
    * - DR-8 unbounded start of the loop run
      - From the vmid preset the loop starts tens of MHz off; trap at 50 steps a cycle runs the
        VCO about 1300 ppm slow.
@@ -96,7 +101,8 @@ Review of the plan
      - high
      - DC VCE at most 1.5 V at fast; low-impedance bases.
      - ``benches/vco_vce.sp`` and ``benches/cml_vce.sp`` at fast.
-     - partly shown
+     - shown: largest DC VCE 1.344 V (VCO and obuf) and 1.417 V (dividers) at fast; peaks 1.44 and
+       1.468 V.
    * - Second review, case 1
      - The trim runs vctrl out of range when the band is locked near an end of vctrl.
      - medium
@@ -109,20 +115,15 @@ Review of the plan
      - high
      - A loss of lock that is not a reference loss re-runs the cold start once.
      - ``benches/vco_drift.sp``; the logic's bench.
-     - open
+     - partly shown: a -280 MHz drift while locked sets lol and one cold start relocks in another
+       band, on the planning fit.
    * - Second review, case 3
      - Standby during search or trim keeps unfinished codes.
      - medium
      - trim_done cleared when a search starts; a wake with trim_done clear runs the cold start.
      - The logic's bench with standby at every step.
-     - open
-
-Review of the first build
--------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 30 6 22 20 10
+     - partly shown: standby at power-up, search, close, acquire and trim runs the whole cold
+       start on wake; at lock the wake restarts from held codes, on the planning fit.
 
    * - Finding
      - Failing case
@@ -134,85 +135,95 @@ Review of the first build
      - The cell spans 0.110 to 0.484 mS while a 10 MHz loop needs 0.047 to 0.231 mS.
      - high
      - Gm re-ranged with two codes to spare at each end and steps of at most 6.5 %.
-     - ``benches/gm_sweep.sp``; the blocks bench prints the trimmed code and its margin.
-     - open
+     - ``benches/gm_sweep.sp`` at three corners; the blocks bench prints the trimmed code and its
+       margin.
+     - partly shown: a 6-bit code (4-bit mantissa, 2-bit exponent) spans 0.0288 to 0.432 mS at
+       typ, 0.0241 to 0.357 at slow and 0.0339 to 0.511 at fast, steps at most 6.30 %, compression
+       at most 4.19 % (slow), hold leakage 0.032 nA at most; 0.047 mS is code 10 (typ), 15 (slow),
+       6 (fast) and 0.231 mS is reached by code 49, 52, 44. The blocks bench is not built (open).
    * - BR-2 NOV into the detector
      - p1 and p1b take 222 to 325 ps into the real masters; each PMOS opens 53 to 73 ps after
        its NMOS.
      - high
      - A driver per master with matched true and complement stages.
-     - ``benches/nov.sp`` with the real dspd and tspc2; ``benches/detpath.sp``.
-     - open
+     - ``benches/nov.sp`` with the real dspd and tspc2 at three corners; the detector path bench.
+     - partly shown: sampling edges 46 to 50 ps at slow (33 to 35 at typ), sampling-edge gate skew
+       3.8 ps at most; the opening edges take 56 ps at slow and master 2's opening-edge skew is
+       5.8 ps there (open). The detector path deck ``benches/detpath.sp`` does not give valid
+       figures yet (open); the loop bench finds its zero on the loop itself.
    * - BR-3 reference buffer start-up
      - 150 to 300 ns to start at typ, no edge by 200 ns at slow.
      - high
      - A start-up that needs no edges.
      - ``benches/rbuf.sp`` without .ic at three corners.
-     - open
+     - shown: edges within 5 % of their final slew 47.1, 53.9 and 47.0 ns after power-up (typ,
+       slow, fast), 33.7, 47.2 and 36.9 ns after an unbounded standby; slew 3.9 to 4.5 V/ns at the
+       master, duty error 0.29 % at most.
    * - BR-4 VCO saturation
      - At fast, band 28, the pair's base-collector junction is forward-biased by 0.77 V and the
        vco bench stops on a NaN.
      - high
      - AC-coupled cross-coupling, bases biased below the centre tap.
      - ``benches/vco_vce.sp`` at slow and fast; the vco bench at fast.
-     - open
+     - shown: largest forward base-collector voltage 0.353 V at fast and 0.166 V at slow; the vco
+       bench ran all 96 points at fast (18.61 to 22.04 GHz, 73.3 %, 594 mVppd) and slow.
    * - BR-5 divider chain in preset
      - No operating point at slow; an undecided balance at fast; polsw's latches have no preset.
      - high
      - polsw's latches preset by rst; decks start from zero with ramped supplies.
-     - ``benches/restart.sp`` with pol' each way.
-     - open
+     - ``benches/cml_preset.sp`` from a 10 ns ramp; ``benches/restart.sp`` with pol' each way.
+     - partly shown: every latch preset from the ramp at typ and fast, and pol' follows pol in
+       preset; at slow stage 4 with pol = 1 is not preset (open). Release to the first d32 rise
+       1182/1132 ps (pol' 0/1) at typ, 1374/1327 at slow, 1133/1083 at fast.
    * - BR-6 rst level shift
      - The level-shift HBT peaks at 2.07 V VCE at each release.
      - medium
      - A clamp or a follower drive.
-     - ``benches/cml_vce.sp`` at fast.
-     - open
+     - ``benches/cml_vce.sp`` (generated by ``benches/cml_vce.py``) at fast.
+     - shown: the rst level shift has no HBT now; largest VCE at any instant after the ramp 1.468
+       V, largest DC VCE 1.417 V at fast.
    * - BR-7 loop measurement passes a dead loop
      - A loop whose error never moves reads 1.57 % and 0 ppm when the first V_R edge is missing.
      - high
      - Settling against the imposed error, each parity against its own zero, the first
        comparison checked.
-     - Known-answer tests of the loop bench's measurements.
-     - open
+     - Known-answer tests of the loop bench's measurements (``tests/test_measure.py``).
+     - shown for the measurements: the start check fails a first comparison of the wrong parity or
+       time and an error more than 2 ps from 25 ps; settling is taken against the imposed error,
+       each parity against its own zero.
    * - BR-8 no test of a measurement
      - Six planted slips in the bench script passed every test.
      - high
      - Known-answer tests of every measurement.
      - Each slip fails pytest.
-     - open
+     - shown: each of the six slips, applied to a scratch copy, fails 3 to 7 known-answer tests.
    * - BR-9 standby reads the shunts
      - 320.8 uA with rshunt, 36.6 uA without.
      - medium
      - No shunt in a current measurement.
-     - The loop bench's standby figure.
-     - open
+     - The loop bench's standby figure, from its own deck with no shunt.
+     - open until the loop bench's standby runs in CI.
    * - BR-10 loop does not start in lock at fast
      - Comparisons 3,796 ppm slow at the vctrl where the VCO-with-loads runs gave 19.2 GHz.
      - high
      - Find the load that differs; start within 100 ppm.
      - The loop bench prints ``start_ppm`` and fails over 100.
-     - open
+     - open until the loop bench runs at fast in CI.
    * - BR-11 comparator load moves with hold_ref
      - 175 fF with hold_ref high, 45 fF otherwise: retention 0.27 to 0.44.
      - medium
      - Input followers in front of the comparator.
-     - ``benches/cmp.sp`` with 16 mismatch samples; ``benches/dspd_fit.sp`` with hold_ref high
-       and low.
-     - open
+     - ``benches/cmp.sp`` with 16 mismatch samples; ``benches/dspd_fit.sp`` with hold_ref high and
+       low.
+     - open: input buffers on vdd could not pass 0.35 to 0.85 V and were withdrawn; the load is
+       44.7 fF with hold_ref low and 168 fF high (retention 0.305 and 0.248 at typ), offset 11.5
+       mV at 3 sigma from 16 samples at typ (limit 5 mV).
    * - BR-12 loop bench cannot fit CI
      - About 72 minutes a corner at 17 s per simulated ns.
      - high
      - The full loop at typ, the two-run form at slow and fast, KLU, a pool from a core budget.
      - ``.ci/run`` prints its wall time.
-     - open
-
-Review of the changed plan
---------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 30 6 22 20 10
+     - open until the CI run.
 
    * - Finding
      - Failing case
@@ -246,4 +257,50 @@ Review of the changed plan
      - medium
      - rbuf's nodes set by .ic in the loop deck; supplies ramped in about 10 ns.
      - The loop bench at typ; ``benches/rbuf.sp`` shows the start-up.
+     - open
+
+Found while building the repairs
+--------------------------------
+
+These faults were found by the block benches, the model and the logic's bench while the first
+build's findings were mended. They get the same treatment as the review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 6 22 20 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - Bias start-up
+     - From supplies ramped in 10 ns, vbt reached its value only after 41 to 83 ns, so at the
+       loop's divider release (13 ns) the VCO had no tail and the tank did not start.
+     - high
+     - A capacitively kicked start-up, a faster core and a split compensation at x.
+     - ``benches/bias.sp``, start-up copy with a 10 ns ramp and the real loads.
+     - shown: vbt within 1 % 1.06, 4.31 and 4.61 ns after the ramp (typ, slow, fast).
+   * - Trim target ratio
+     - With the reference at the second slave update and the residual at the sixteenth, the
+       model trims a 10 MHz loop at alpha 0.47 to 0.50, not the comparator's 0.25.
+     - high
+     - The comparator's capacitor ratio set from the model's trim on the corner fits.
+     - ``tests/test_model.py`` (the trim on the planning loop); the blocks bench.
+     - open
+   * - Residual strobe against the pol path delay
+     - The residual is read two clk_log cycles after pol toggles, so each 1.67 ns of pol path
+       delay leaves the loop less time to pull back and moves the trimmed code by about 3 codes.
+     - medium
+     - Count the residual strobe from the step on the comparator's side (the d32 domain).
+     - The logic's bench, pol path delays of 1.67 and 3.33 ns.
+     - open (two listed misses of the logic's bench)
+   * - Gm offset current
+     - At zero input Gm sources -1.4 to -6.2 uA at vctrl 0.6 V (up to 17.7 uA over vctrl), about
+       40 mV referred to its input at the low codes, a static phase offset of the locked loop.
+     - medium
+     - The model takes the offset from the Gm bench; the loop bench's zero is measured on the
+       loop with Gm held.
+     - ``benches/gm_sweep.sp``; the model.
      - open

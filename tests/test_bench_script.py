@@ -228,13 +228,14 @@ def test_fitted_cells_replace_the_oscillator_and_dividers_only():
     for cell in script.FITTED:
         assert fit[cell][0] == subs[cell][0]
         assert not any("npn13g2" in ln for ln in fit[cell][1])
-    assert fit["nov"] == subs["nov"]
+    assert fit["nov"] == subs["nov"] and fit["tspc2"] == subs["tspc2"]
     assert ".subckt div2 inp inn rst outp outn vbt vcc vss k=15" in text
     assert "I = (1.92e+10 + 700000000*(v(vctrl,vss)-0.55) + -100000000*(v(vctrl,vss)-0.55)^2) / 32" \
         in text
 
 
 def test_fitted_cells_refuse_a_cell_without_its_ports():
-    text = FITTED_CELLS.replace(".subckt tspc2 d16 rst d32 vdd vss", ".subckt tspc2 d16 d32 vdd vss")
-    with pytest.raises(script.BenchError, match="tspc2 needs port"):
+    text = FITTED_CELLS.replace(".subckt c2c inp inn d16 vbt vdd vcc vss",
+                                ".subckt c2c inp inn d16 vbt vcc vss")
+    with pytest.raises(script.BenchError, match="c2c needs port"):
         script.fitted_cells(text, script.subckts(text), 19.2e9, 7e8, 0, 0.55, 20e-12)

@@ -11,8 +11,8 @@ feedback divider of 32 is four npn13G2 CML divide-by-two stages and one TSPC sta
 75 MHz runs band search, Gm trim, lock detection and a standby that keeps its codes.
 
 ```
- ref 300 MHz --||--[rbuf]--vr--+--[dspd C1..C4]--va,vb--[gm, 5-bit tail trim]--vctrl--+--[vco 5-bit bank + varactor]--+--[obuf]--> 19.2 GHz
-                               |        ^ p1,p1b,p2a,p2b        [cmp]               [lpf R, C, C2]    | coil (pi, Q 10)   |
+ ref 300 MHz --||--[rbuf]--vr--+--[dspd C1..C4]--va,vb--[gm, 6-bit tail code]--vctrl--+--[vco 5-bit bank + varactor]--+--[obuf]--> 19.2 GHz
+                               |        ^ p1,p1x,p1b,p1bx,p2a,p2b [cmp]               [lpf R, C, C2]    | coil (pi, Q 10)   |
                             [ckdiv /4]  [nov]<------- d32 600 MHz -----+                               |                   |
                                |                               [tspc2]<-[c2c]<-[div2 x3]<-[polsw]<-[div1: buffer + CML /2]<-+
                             clk_log 75 MHz    [tspc8: band-search counter, watchdog clock] <- d32        [bias: constant-gm]
@@ -20,38 +20,43 @@ feedback divider of 32 is four npn13G2 CML divide-by-two stages and one TSPC sta
 
 ## Status
 
-This is the first build of the whole loop: every analog block exists as a first-cut transistor
-netlist (`cells/`, one block a file, ports in `cells/README.md`), each with its own bench
-(`benches/*.sp`), and a behavioural stand-in of each block (`behav/`) closed the loop first. The
-sampled loop model, the logic, its flow and the drawn divider come next; their rows wait in
-`signoff/pending`, which CI prints.
+Every analog block is a transistor netlist (`cells/`, one block a file, ports in
+`cells/README.md`) with its own bench (`benches/*.sp`). The repairs from the review of the first
+build are in (doc/design_review.rst): the VCO out of saturation, a divider chain with a defined
+preset, a NOV driver per master with a smaller detector, start-ups for the reference buffer and
+the bias that need no edges, and Gm on a 6-bit code. The loop bench starts the whole loop from
+zero with ramped supplies. The sampled loop model (`model/`) and the logic (`rtl/`) are built,
+with the logic's cocotb bench closed around the model; the blocks bench that fits the model at
+each corner, the spur bench, the logic's flow and the drawn div1 are not built yet. What is not
+met stands in `signoff/pending`, which CI prints.
 
 ## Results
 
-Each row of the specification's check, its limit, its value at typ and the run that made it.
-"pending" rows stand in `signoff/pending` with their reasons.
+Each row of the specification's check with its limit, its value and the run that made it.
+Figures marked "pending" stand in `signoff/pending` with their reasons.
 
-| row | limit | typ | run |
+| row | limit | value | source and run |
 |---|---|---|---|
-| band_low | <= 18.72 GHz | 17.52 GHz (slow 16.55); fast pending | `signoff run` vco bench, CI run of e617de8 (fast: the bench stops on an npn13G2 NaN; the block bench `benches/vco_band.sp` gave 18.55) |
-| band_high | >= 19.68 GHz | 20.73 GHz (slow 19.81); fast pending | the same (block bench fast 21.57) |
-| band_overlap | >= 20 % | 74.3 % (slow 71.3); fast pending | the same (block bench fast 76.3) |
-| out_swing | >= 400 mVppd | 591.5 mVppd (slow 614.6); fast pending | the same (block bench fast 574) |
-| band_reach (project's own, second review) | >= 100 MHz | 168.6 MHz (slow 165.6); fast pending | the same |
-| spur_600m | <= -45 dBc at slow | pending | spur bench not built |
-| bandwidth, phase_margin | 8 to 12 MHz, >= 55 deg | pending | model not built |
-| jitter, jitter_typ | <= 1.0 ps slow, <= 0.8 ps typ | pending | model not built |
-| cold_lock, wake | <= 30 us, <= 1.5 us | pending | logic and model not built |
-| supply_spur, duty_spur, area | stretch and reported | pending | model and layout not built |
-| lock_freq_typ, lock_phase_typ | <= 100 ppm, <= 25 % | pending | whole transistor loop not locking yet (see signoff/pending) |
-| lock_freq, lock_phase | the same at every corner | pending | as above |
-| model_match | <= 20 % | pending | model not built |
-| power | <= 60 mW at typ | pending | loop bench; block benches add to about 40 mW |
-| standby | <= 200 uA at typ | pending | loop bench |
-| logic_bench, flow_* | 0 failures, slack >= 0, 0 errors | pending | logic not built |
+| band_low | <= 18.72 GHz | 17.575 GHz typ, 16.637 slow, 18.608 fast | transistors, vco bench (`benches/run.py vco`, 96 points a corner), runs by hand on this build |
+| band_high | >= 19.68 GHz | 21.088 GHz typ, 20.161 slow, 22.037 fast | the same runs |
+| band_overlap | >= 20 % | 72.8 % typ, 71.5 slow, 73.3 fast | the same runs |
+| out_swing | >= 400 mVppd | 569 mVppd typ, 590 slow, 594 fast | the same runs |
+| band_reach (the project's own row) | >= 100 MHz | 140 MHz typ, 149 slow, 129 fast | the same runs |
+| lock_freq_typ, lock_phase_typ | <= 100 ppm, <= 25 % | pending | whole transistor loop at typ (`benches/run.py loop`), see `signoff/pending` |
+| lock_freq, lock_phase | the same at every corner | pending | typ as above; slow and fast by the two-run form |
+| power | <= 60 mW at typ | pending | the loop bench's typ run |
+| standby | <= 200 uA at typ | pending | the loop bench, no shunt |
+| model_match | <= 20 % | pending | the model is built; the blocks bench that fits it per corner is not |
+| bandwidth, phase_margin | 8 to 12 MHz, >= 55 deg | pending | the blocks bench is not built |
+| cold_lock, wake | <= 30 us, <= 1.5 us | pending | the blocks bench; the logic's bench locks in 25.84 us and wakes within 1.5 us on the planning fit |
+| jitter, jitter_typ | <= 1.0 ps slow, <= 0.8 ps typ | pending | the blocks bench's noise estimate is not built |
+| spur_600m | <= -45 dBc at slow | pending | the spur bench is not built |
+| supply_spur, duty_spur, area | stretch and reported | pending | the blocks bench and the drawn div1 are not built |
+| logic_bench | 0 failures | 2 failures (planning fit) | the logic's cocotb bench (`benches/run.py logic`), two listed misses |
+| flow_* | slack >= 0, 0 violations and errors | pending | the logic's OpenROAD flow is not built |
 
-The signoff run's own figures for the vco rows (`signoff run signoff/thelva.toml`, bench `vco`)
-are in `build/signoff/thelva/report.json` after a run.
+Block figures behind these rows, from each block's own bench on this build, are in
+doc/design_review.rst with the bench that made each.
 
 ## Two commands
 
@@ -68,25 +73,31 @@ Both install the Python packages they use (numpy, scipy, control, matplotlib, py
 
 - `signoff`, the project's sign-off. Its last line is the verdict, and only **SIGNOFF PASS** is
   signed off; SIGNOFF OPEN means that everything failing is listed in `signoff/pending`.
-- ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Python 3.11.
+- ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Python 3.11, Icarus
+  Verilog (the logic's reset test and cocotb bench).
 
 ## Layout of the repository
 
 - `cells/`: the leaf blocks, one subcircuit a file; `cells/thelva.sp` joins them into the loop.
 - `behav/`: behavioural stand-ins with the same ports, for bring-up only.
-- `benches/`: block decks (plain ngspice), `run.py` (the command benches `vco` and `loop`, and
-  `deck` to run one block deck at a corner), `plots.py` (datasheet plots).
+- `benches/`: block decks (plain ngspice), `run.py` (the command benches `vco`, `loop` and `logic`,
+  and `deck` to run one block deck at a corner), `measure.py` (every measurement the benches
+  make), `cml_vce.py` (generates `cml_vce.sp`), `plots.py` (datasheet plots).
+- `model/`: the sampled loop model (`python3 -m model CORNER` prints the loop from a saved fit).
+- `rtl/`: the logic, synthesisable SystemVerilog, described in `rtl/README.md`.
 - `signoff/`: the configuration, the locked limits (an equal copy), the pending list.
-- `tests/`: pytest of the project's own; `tests/cases/` decks the project wrote for them,
-  `tests/faults/` the planted fault.
-- `doc/`: `review.md` (the design review's findings with their tests), `failures.md` (each design
-  failure, cause and fix), `plots/`.
-- `rtl/README.md`: the logic's description (not built yet).
+- `tests/`: pytest of the project's own (measurements, model, bench script, cells, the logic's
+  reset test); `tests/logic/` the logic's cocotb bench; `tests/cases/` inputs the project wrote;
+  `tests/faults/` the planted faults.
+- `doc/`: `design_review.rst` (the design review's findings, their tests and state),
+  `failures.md` (each design failure, cause and fix), `plots/`.
 
 ## Benchmark
 
-A measurement, not a test. The whole-loop transient is 40 reference cycles (133 ns) after a 4 ns
-start at 50 steps a VCO cycle (trap, 1.04 ps maximum step), about 148,000 time points; with all
-17 blocks on transistors (137 npn13G2, about 550 MOS) ngspice takes about 17 s of one core per
-simulated ns on this machine (a 20 ns run took 347 s), so the main run alone takes about 40
-minutes, and the loop bench about 70 minutes a corner with its start-up and zero-finding runs.
+A measurement, not a test. The whole loop has 146 npn13G2 and 688 MOS devices. At typ its main
+run is 2 held and 40 locked reference cycles after a 13 ns start (about 153 ns) at 50 steps a VCO
+cycle (trap, 1.04 ps maximum step), about 147,000 time points. ngspice takes about 24 s of one core
+per simulated ns on this machine with three other runs beside it (the 18.8 ns pre-run at typ took
+7.7 minutes), so the main run alone takes about an hour and the typ loop bench about 80 minutes
+with its lock-point, zero and pre-runs. The slow and fast loop benches run the two-run form beside
+it. CI prints its own wall time at the end of `.ci/run`.

@@ -21,6 +21,14 @@ block's list.
   and pushed the sink into triode. Fix: widened to 8 um.
 - **Decks run by hand failed to load the kit.** Cause: the shell's PDK named another kit. Fix: the
   bench script sets PDK=ihp-sg13g2 for every run.
+- **The lines took 40 to 80 ns to settle after a 10 ns supply ramp**, so the VCO had no tail
+  at the loop's divider release. Causes: a 0.15u/10u trickle start-up that kept its injector off
+  during the ramp, a 5 uA core with long devices, x slewing 1.8 V on 100 uA into 1 pF and vbm
+  charged from 9 uA. Fix: a 100 fF capacitor from vdd to the start-up node with a stronger
+  injector, a 10 uA core with short devices, a vbm pre-charge, the vbm diode at four units, and
+  0.6 pF at x split mostly to vcc. vbt now settles within 4.6 ns of the ramp at every corner.
+- **Short core devices raised the fast corner's current by 15 %**, because rsil's positive
+  temperature coefficient over-corrected. Fix: NMOS kept at L = 0.5u and Rs of rppd only.
 
 ## gm (first design)
 - **A degenerated NMOS pair compressed 20 to 32 % at +-0.6 V on 1.2 V.** Cause: at vdd/2 common
@@ -59,6 +67,23 @@ block's list.
 - **rhigh degeneration looked steady over the three corners only by coincidence** (its worst
   sheet falls at 125 C). Fix: rppd, the loop filter's own resistor type, so Gm x R tracks.
 
+## gm (6-bit code)
+- **A linear 5-bit code spanned 4.4:1 at steps up to 11 %**, so it could not hold the loop's 0.047
+  to 0.231 mS at 6.5 % steps. Fix: a floating-point code, a 4-bit mantissa from 16 and a 2-bit
+  exponent, built of doubling groups.
+- **Halving the Sooch mirror raised compression at code 63 from 2.15 % to 4.0 %** and barely moved
+  the phase at code 0. Fix: the mirror kept at full size.
+- **192 DC sweeps held about 2 GB of memory in the gm bench.** Fix: `destroy all` after each code.
+
+## cmp
+- **Source followers on vdd cannot pass 0.35 to 0.85 V** (+0.41 V for a PMOS, -0.40 V for an NMOS
+  follower, measured at three corners). Complementary buffers gave a constant 58 to 60 fF load but
+  13 mV of offset at 3 sigma and only 75 to 130 MHz of bandwidth. Fix: withdrawn; open.
+- **The header's seed makes the kit's mismatch draw repeat** in every run. Fix: 16 copies in one
+  netlist, started from zero with ramped supplies (18 latched copies had no operating point).
+- **cap_cmim takes no `m=`, and the capacitor mismatch library clashes with instance
+  parameters.** Fix: separate capacitor instances, MOS mismatch only.
+
 ## vco, coil, obuf
 - **The first tank ran at 23.1 GHz at band 16.** Fix: bank and tank capacitance resized.
 - **Bits 0 to 2 needed less than the smallest cap_cmim (73.5 fF).** Fix: the coupling capacitor is
@@ -77,6 +102,17 @@ block's list.
   vbt. Fix: 10 um.
 - **Operating points away from 25 C failed:** the first Newton pass met a NaN in the npn13G2
   thermal limiter. Fix: nodesets (self-heating nodes included) and rshunt = 1 Gohm in the benches.
+- **The DC cross-coupled pair saturated** (base-collector forward by 0.77 V at fast, band 28), and the
+  self-heating model met a NaN. Fix: cap_cmim cross-coupling with the bases about 0.45 V under the
+  centre tap, and the centre-tap drop cut to 0.18 V for tail headroom.
+- **The base shift fell when cold** (0.36 V at fast, the pair 0.376 V forward). Fix: 2.2 kohm over
+  the two unit sinks.
+- **obuf would saturate on the higher tank common mode.** Fix: AC-coupled inputs biased at
+  vcc - 0.5 V, the bias sink behind 7.5 kohm so its VCE stays under 1.5 V.
+- **K_VCO grew 12 to 17 % on the upper bands with AC coupling** (890 MHz/V at slow, band 31). Fix:
+  the varactor coupling cut from 108 to 96 fF.
+- **A tank seeded by .ic fought the coil's DC short**, and an .ic on the bases decayed within
+  0.3 ns. Fix: one 0.17 pC differential charge impulse, which gives full amplitude at once.
 
 ## Swapping the transistor blocks into the loop (typ, 40 reference cycles, 25 ps start)
 Blocks were swapped in one at a time, in this order, each run keeping the blocks before it on
@@ -134,3 +170,87 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
 - **DR-9: DC VCE of 1.56 to 1.6 V** in the bias sink and level shifters, 1.6 to 1.7 V instantaneous
   in follower and buffer tails, 2.4 V in the pol level shifter. Fix: collector resistors, a
   collector-emitter capacitor in polsw, the buffer bias at vcc - 0.7 V.
+- **polsw's latches L1 and L3 held whatever they powered up in** while d2 stood high in preset, and
+  the operating point found an undecided balance. Fix: rst makes L1 and L3 transparent, so pol'
+  equals pol at release.
+- **The rst level-shift HBT saw 2.07 V VCE at each release**, switched at its emitter with a lagging
+  collector. Fix: a thick-oxide MOS level shift with no HBT.
+- **Data-level preset devices outvoted the track pair only 2:1**, and the rst kick lifted pr above
+  vcc. Fix: a preset branch on each tail with a cascode whose base is at vcc, and a 120 kohm bleed
+  to the tail.
+- **The released rst path put stage 3 at 1.06 mA.** Fix: a level shift that draws nothing when
+  released.
+- **At slow, stage 4 (k = 7) with pol = 1 was not preset after the power-up ramp.** Cause: a fixed
+  pr/vcc ratio cannot follow Vbe over temperature. Open (a pr that tracks Vbe is the next try).
+
+## rbuf
+- **The reference core has a stable zero-current state**, and its only way out was a 1 uA trickle
+  into 1 pF, so edges came 150 to 300 ns after power-up. Benches that set .ic on the core hid it.
+  Fix: a start-up that senses the core current on a and pushes tens of uA into b until about half
+  of it flows.
+- **A kick into the PMOS diode overdrove d and e**, and the wake from a drooped standby took 60 ns.
+  Fix: the kick goes into b.
+- **At fast the core stayed in a second state with 30 % more current** when the kick was stopped by
+  a PMOS copy of the current. Fix: sense on a and stop at about half the current.
+- **In a long standby at slow, a drifted high and x rose to about 1.05 V.** Fix: C_a 0.25 pF and Rf
+  50 kohm instead of 200 kohm.
+- **With C_a = C_b = 0.5 pF the core rang at fast** and the start-up fired again. Fix: C_a 0.25 pF.
+- **The old output gave about 8 V/ns into the smaller masters.** Fix: 19 NMOS units and 35 PMOS
+  fingers (3.9 to 4.5 V/ns).
+
+## nov, dspd
+- **Each master's PMOS was driven by the other flop, one stage later** (53 to 73 ps of skew).
+  Fix: a driver per master from one edge, a pass gate against an inverter, cross-coupled.
+- **A symmetric pass gate moved the sampling and opening edges apart** (+18 ps on the opening
+  edge). Fix: a PMOS-heavy pass gate.
+- **C1 was 349 fF** because the smallest cap_cmim was taken as 7u x 7u; the kit's minimum is
+  1.14 um. Fix: C1 = C2 = 97 fF, smaller switches.
+- **The detector path deck's timing did not follow its imposed reference steps** (40 ps steps moved
+  the offset by 71 ps), because V_R was still settling through the sweep. Open: the loop bench
+  finds its zero on the loop itself for now.
+
+## Loop bench
+- **The loop deck's tank .ic with an operating point stopped on 'timestep too small'** (the coil is a
+  DC short). Fix: a charge impulse once the supplies are up.
+- **`echo $&x` prints six digits**, so a reached stop time read as short. Fix: `print` with
+  numdgt=12.
+- **start_ppm read 410 ppm from NOV's first edge** after the release. Fix: the held period is taken
+  from the second comparison.
+- **The filter's preset switch pulled vctrl from 0.503 to 0.405 V during the supply ramp.** Fix: the
+  bench holds vctrl at its locked value until 11 ns.
+- **Gm per code as 64 instances on one bias took 239 s and loaded vbm.** Fix: one instance with
+  `alter` (62 s).
+- **The detector's zero from a separate deck was not usable yet** (see nov, dspd). Fix: held readings
+  on the loop with the oscillator and CML dividers fitted (no 19.2 GHz node, 5 ps steps), two side
+  by side and secant steps after them, beside the transistor pre-run.
+- **Whole-loop zero readings cost 11 minutes each at typ**, so up to four of them after the pre-run
+  put the typ bench past the CI budget. Fix: the fitted deck above.
+- **With tspc2 fitted too, the falling parity's offset read about 40 ps off the transistor loop's.**
+  Fix: tspc2 stays on transistors in the fitted deck, fed by fitted d16 edges.
+- **V_R's duty drifted by about 19 ps a cycle after the supply ramp**, because a ramping vdd coupled
+  rbuf's bias capacitors away from their .ic values. Fix: vdd is up from the start and only vcc
+  and the control pins ramp.
+- **The master samples lag V_R by tens of ps**: in the loop V_R's edges take 40 ps (rising) and
+  85 ps (falling) from 20 to 80 %, much faster than the master capacitor follows, so the detector's
+  zero sits near +100 ps of the sampling edge at typ. This is a fixed offset of the zero, found by
+  the zero readings; it is not a fault by itself.
+
+## Model
+- **The trim's strobe count started one update early after a pol step**, so the residual ratio was
+  not monotonic in the code. Fix: each pending slave update carries its edge number and is
+  compared with the step's.
+- **The code margin over every band took 21 s.** Fix: the loop gain is linear in Gm, so one
+  response per band and voltage serves every code (3.4 s).
+
+## Logic
+- **The trim cleared the Gm code and set the MSB a cycle later**, so the Gm pins saw code 0 for one
+  cycle. Fix: the trim starts from the mid code.
+- **hold_ref fell a whole cycle after pol**, taking the reference after the loop had started to pull
+  back. Fix: it leaves on the falling edge of clk_log.
+- **The reset test missed unknowns**, because a por_n initialised low gave no negedge in Icarus.
+  Fix: por_n driven from unknown to low.
+- **The relock check passed at once** while clk_log was stopped with `locked` frozen. Fix: wait for
+  `locked` to fall first.
+- **The -52 ps emulation lost its step** when a d32 edge was due as pol changed, and counted its
+  strobes from a time the plant no longer uses. Fix: the cycle is taken from the next edge and the
+  strobes are counted from that edge.
