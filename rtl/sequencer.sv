@@ -409,7 +409,7 @@ module sequencer #(
             end
 
           // WAKE AND REFERENCE RECOVERY
-          S_WAKE_PD:
+          S_WAKE_PD, S_RECOVER:
             if (timer == 8'd0) begin
               if (trim_done) begin
                 div_rst <= 1'b0;
@@ -424,17 +424,6 @@ module sequencer #(
             hold <= 1'b0;
             lock_start();
           end
-
-          S_RECOVER:
-            if (timer == 8'd0) begin
-              if (trim_done) begin
-                div_rst <= 1'b0;
-                rel     <= 1'b1;
-                state   <= S_WAKE_ON;
-              end else begin
-                cold_start();
-              end
-            end
 
           default: cold_start();
         endcase
