@@ -304,3 +304,15 @@ build's findings were mended. They get the same treatment as the review's findin
        loop with Gm held.
      - ``benches/gm_sweep.sp``; the model.
      - open
+   * - Slave phase overlaps its master's opening
+     - p2a (d32 and not p1d) is high twice in p1's low half, and its second pulse ends only when
+       the delayed p1d rises: the master tracks V_R while still joined to its slave, so va and vb
+       dip every cycle (0.94 to 0.71 V at slow). The fitted settling runs lock at -38.5/-44.0 ps
+       (slow) and -6.1/-4.8 ps (fast) of the zero found by held readings, and the hold's va - vb
+       disagrees with the timing by 137 ps (slow) and 49 ps (fast).
+     - high
+     - p2a and p2b gated to the first d32 pulse after their master's sampling edge, ending before
+       the master opens (at least 40 ps at fast).
+     - The loop bench's start checks (CI run of 36277de at slow and fast); ``benches/nov.sp``.
+     - open
+

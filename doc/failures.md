@@ -254,3 +254,16 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
 - **The -52 ps emulation lost its step** when a d32 edge was due as pol changed, and counted its
   strobes from a time the plant no longer uses. Fix: the cycle is taken from the next edge and the
   strobes are counted from that edge.
+- **The slaves' .ic did not hold at the start of the loop runs**: va and vb fell from their preset
+  0.89 and 0.85 V to about 0.35 V within 1 ns at slow. Cause: under `uic` the slave switches'
+  PMOS gates (local inverter outputs) start at 0 V, so each slave shares its charge with its empty
+  master. Open.
+- **The held va - vb at the end of the two held cycles read 162 ps (slow) and 74 ps (fast) for a
+  25 ps start** that the comparison timing showed within 2 ps, and the fitted settling runs then
+  locked at -38.5/-44.0 ps (slow) and -6.1/-4.8 ps (fast) of the held readings' zero, at 10.9 and
+  36.1 ppm (CI run of 36277de). Cause, from the waveforms: p2a = d32 and not p1d is high twice in
+  p1's low half; the second pulse ends only when the delayed p1d rises, so for a few tens of ps the
+  master is tracking V_R while still joined to its slave, and va and vb dip each cycle (0.94 to
+  0.71 V at slow). The held readings, the hold's end and the loop's average then disagree. Open:
+  p2a and p2b must end before their master opens.
+
