@@ -202,13 +202,15 @@ Review of the plan
      - medium
      - No shunt in a current measurement.
      - The loop bench's standby figure, from its own deck with no shunt.
-     - open until the loop bench's standby runs in CI.
+     - open: 319.9 uA with no shunt at typ (CI run of 36277de); the dividers' preset level shifts
+       draw about 50 uA each in standby.
    * - BR-10 loop does not start in lock at fast
      - Comparisons 3,796 ppm slow at the vctrl where the VCO-with-loads runs gave 19.2 GHz.
      - high
      - Find the load that differs; start within 100 ppm.
      - The loop bench prints ``start_ppm`` and fails over 100.
-     - open until the loop bench runs at fast in CI.
+     - partly shown: the fitted settling runs at slow and fast passed their start_ppm check; the
+       ten-cycle transistor runs did not start (CI run of 36277de).
    * - BR-11 comparator load moves with hold_ref
      - 175 fF with hold_ref high, 45 fF otherwise: retention 0.27 to 0.44.
      - medium
@@ -223,7 +225,9 @@ Review of the plan
      - high
      - The full loop at typ, the two-run form at slow and fast, KLU, a pool from a core budget.
      - ``.ci/run`` prints its wall time.
-     - open until the CI run.
+     - open: the typ loop bench took about 90 minutes in the CI run of 36277de (its main run 77
+       minutes), so CI takes over 90 minutes; a 95-minute guard on the loop bench keeps CI within
+       its 120.
 
    * - Finding
      - Failing case
@@ -314,5 +318,15 @@ build's findings were mended. They get the same treatment as the review's findin
      - p2a and p2b gated to the first d32 pulse after their master's sampling edge, ending before
        the master opens (at least 40 ps at fast).
      - The loop bench's start checks (CI run of 36277de at slow and fast); ``benches/nov.sp``.
+     - open
+   * - First d32 edge after the release
+     - In the whole transistor loop at typ the first comparison after the release comes about 60
+       ps early of the steady train (1.727 ns to the second instead of 1.667 ns), so a reference
+       placed on it starts the loop about 55 ps off instead of 25 ps; the aligned restart of wake
+       sees the same step.
+     - high
+     - The loop bench places the reference on the steady comparisons; the restart latency is
+       taken from the second d32 edge on, and the first edge's timing is mended in the chain.
+     - The loop bench at typ (CI run of 36277de); ``benches/restart.sp``.
      - open
 

@@ -42,10 +42,10 @@ Figures marked "pending" stand in `signoff/pending` with their reasons.
 | band_overlap | >= 20 % | 72.8 % typ, 71.5 slow, 73.3 fast | the same runs |
 | out_swing | >= 400 mVppd | 569 mVppd typ, 590 slow, 594 fast | the same runs |
 | band_reach (the project's own row) | >= 100 MHz | 140 MHz typ, 149 slow, 129 fast | the same runs |
-| lock_freq_typ, lock_phase_typ | <= 100 ppm, <= 25 % | pending | whole transistor loop at typ (`benches/run.py loop`), see `signoff/pending` |
-| lock_freq, lock_phase | the same at every corner | pending | typ as above; slow and fast by the two-run form |
-| power | <= 60 mW at typ | pending | the loop bench's typ run |
-| standby | <= 200 uA at typ | pending | the loop bench, no shunt |
+| lock_freq_typ, lock_phase_typ | <= 100 ppm, <= 25 % | pending: the loop locks (37.6 ppm, last 8 errors within 3.94 ps) but the bench stops at its start check | whole transistor loop at typ, CI run of 36277de (see `signoff/pending`) |
+| lock_freq, lock_phase | the same at every corner | pending: the fitted settling runs lock at 10.9 ppm (slow) and 36.1 ppm (fast), 38.5/44.0 ps and 6.1/4.8 ps off the held zero | two-run form at slow and fast, the same CI run |
+| power | <= 60 mW at typ | pending: 38.5 mW over the locked end, not printed | the same typ run |
+| standby | <= 200 uA at typ | pending: 319.9 uA | the loop bench's standby deck, no shunt, the same CI run |
 | model_match | <= 20 % | pending | the model is built; the blocks bench that fits it per corner is not |
 | bandwidth, phase_margin | 8 to 12 MHz, >= 55 deg | pending | the blocks bench is not built |
 | cold_lock, wake | <= 30 us, <= 1.5 us | pending | the blocks bench; the logic's bench locks in 25.84 us and wakes within 1.5 us on the planning fit |

@@ -266,4 +266,10 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
   master is tracking V_R while still joined to its slave, and va and vb dip each cycle (0.94 to
   0.71 V at slow). The held readings, the hold's end and the loop's average then disagree. Open:
   p2a and p2b must end before their master opens.
+- **The typ loop started about 55 ps off instead of 25 ps** (CI run of 36277de): the first comparison
+  after the release comes about 60 ps early of the steady train, and the reference was placed on
+  it. The loop still locked (37.6 ppm, last 8 errors within 3.94 ps of the zero, 38.5 mW), but the
+  bench stopped at its start check. Open: place the reference on the steady comparisons.
+- **Standby drew 319.9 uA at typ** with no shunt: the dividers' preset level shifts draw about 50 uA
+  each while held. Open.
 
