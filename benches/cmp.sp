@@ -8,22 +8,22 @@ cmp: decisions, reference ratio, offset over 16 mismatch samples, input capacita
 .include cells.spice
 .options method=trap
 .param fr=300e6
-.param cx={49*cap_carea+28*40e-18}
-.param cm={65.61*cap_carea+32.4*40e-18}
-Vac acap 0 {1-cx/cm}
-* Supplies ramp from zero in 2 ns: the operating point of 18 latched copies does not converge.
+.param cx={2.5921*cap_carea+6.44*40e-18}
+.param cm={4.41*cap_carea+8.4*40e-18}
+Vac acap 0 {(cm-cx)/(cm+cx)}
+* Supplies ramp from zero in 2 ns: the operating point of 19 latched copies does not converge.
 Vdd vdd 0 PWL(0 0 2n {vdd})
 Rstb stb0 stb 100
 Vstb stb0 0 PULSE(0 {vdd} 1n 30p 30p 0.8n {1/fr})
 
 * DECISIONS
-* Four cases: hold_ref high 7 ns after a step of D to D_s, then D ramps through about 0.25 D_s
-* (1.7 mV a strobe at 0.4 V); out must fall where D = alpha D_s. D_s = +0.4, -0.4, +0.15 V, then
-* +0.3 V at vcm - 0.1 V.
-Vdm dm 0 PWL(0 0 5n 0 5.1n 0.4 15n 0.4 15.1n 0.11 55n 0.09 55.1n 0
-+ 60n 0 60.1n -0.4 70n -0.4 70.1n -0.11 110n -0.09 110.1n 0
-+ 115n 0 115.1n 0.15 125n 0.15 125.1n 0.045 165n 0.03 165.1n 0
-+ 170n 0 170.1n 0.3 180n 0.3 180.1n 0.0825 220n 0.0675 250n 0.0675)
+* Four cases: hold_ref high 7 ns after a step of D to D_s, then 13 ns after hold_ref falls D
+* ramps through about 0.25 D_s (2.2 mV a strobe at 0.4 V); out must fall where D = alpha D_s.
+* D_s = +0.4, -0.4, +0.15 V, then +0.3 V at vcm - 0.1 V.
+Vdm dm 0 PWL(0 0 5n 0 5.1n 0.4 25n 0.4 25.1n 0.11 55n 0.09 55.1n 0
++ 60n 0 60.1n -0.4 80n -0.4 80.1n -0.11 110n -0.09 110.1n 0
++ 115n 0 115.1n 0.15 135n 0.15 135.1n 0.045 165n 0.03 165.1n 0
++ 170n 0 170.1n 0.3 190n 0.3 190.1n 0.0825 220n 0.0675 250n 0.0675)
 Vcs cs 0 PWL(0 0 170n 0 171n -0.1 250n -0.1)
 Bva va 0 V={vdd}/2+v(cs)+v(dm)/2
 Bvb vb 0 V={vdd}/2+v(cs)-v(dm)/2
@@ -33,11 +33,14 @@ Xc va vb stb hold_ref out ref_sign vdd 0 cmp
 
 * OFFSET
 * D_s = 0 is taken at 15 ns, then D ramps from -15 to +15 mV: each sample's out toggles where D
-* crosses its offset (0.5 mV a strobe).
+* crosses its offset (0.5 mV a strobe). The samples run at typ only, to keep the slow and fast runs
+* short; elsewhere their outputs are tied low and no offset is printed.
 Vdmm dmm 0 PWL(0 0 21n 0 21.1n -0.015 231n 0.015 250n 0.015)
 Bvam vam 0 V={vdd}/2+v(dmm)/2
 Bvbm vbm 0 V={vdd}/2-v(dmm)/2
 Vhrm hrm 0 PWL(0 0 5n 0 5.05n {vdd} 15n {vdd} 15.05n 0 250n 0)
+.if (vdd == 1.2)
+Vmf mflag 0 1
 Xm1 vam vbm stb hrm om1 rm1 vdd 0 cmp
 Xm2 vam vbm stb hrm om2 rm2 vdd 0 cmp
 Xm3 vam vbm stb hrm om3 rm3 vdd 0 cmp
@@ -54,22 +57,46 @@ Xm13 vam vbm stb hrm om13 rm13 vdd 0 cmp
 Xm14 vam vbm stb hrm om14 rm14 vdd 0 cmp
 Xm15 vam vbm stb hrm om15 rm15 vdd 0 cmp
 Xm16 vam vbm stb hrm om16 rm16 vdd 0 cmp
+.else
+Vmf mflag 0 0
+Rom1 om1 0 1k
+Rom2 om2 0 1k
+Rom3 om3 0 1k
+Rom4 om4 0 1k
+Rom5 om5 0 1k
+Rom6 om6 0 1k
+Rom7 om7 0 1k
+Rom8 om8 0 1k
+Rom9 om9 0 1k
+Rom10 om10 0 1k
+Rom11 om11 0 1k
+Rom12 om12 0 1k
+Rom13 om13 0 1k
+Rom14 om14 0 1k
+Rom15 om15 0 1k
+Rom16 om16 0 1k
+.endif
 
 * INPUT CAPACITANCE
-* va of a third copy ramps 0.4 to 0.8 V and back at 40 mV/ns; hold_ref high to 125 ns, then low.
-Vcva cva 0 PWL(0 0.4 20n 0.4 30n 0.8 40n 0.4 50n 0.8 60n 0.4 140n 0.4 150n 0.8 160n 0.4 170n 0.8 180n 0.4)
-Vcvb cvb 0 0.6
+* va of one copy and vb of another ramp 0.4 to 0.8 V and back at 40 mV/ns, the other input at
+* 0.6 V; hold_ref is high to 125 ns (taking D_s = 0 at 0.6 V), then low.
+Vcva cva 0 PWL(0 0.6 20n 0.6 25n 0.4 35n 0.8 45n 0.4 55n 0.8 60n 0.6
++ 140n 0.6 145n 0.4 155n 0.8 165n 0.4 175n 0.8 180n 0.6)
+Vcvb cvb 0 PWL(0 0.6 20n 0.6 25n 0.4 35n 0.8 45n 0.4 55n 0.8 60n 0.6
++ 140n 0.6 145n 0.4 155n 0.8 165n 0.4 175n 0.8 180n 0.6)
+Vcmid cmid 0 0.6
 Vchr chr 0 PWL(0 0 2n 0 2.05n {vdd} 125n {vdd} 125.05n 0)
-Xcap cva cvb 0 chr co crs vdd 0 cmp
+Xcapa cva cmid stb chr coa crsa vdd 0 cmp
+Xcapb cmid cvb stb chr cob crsb vdd 0 cmp
 
 .control
 set num_threads=1
-save v(acap) v(out) v(ref_sign) v(dm) v(dmm) v(stb) i(vdd) i(vcva) v(om1) v(om2) v(om3) v(om4) v(om5) v(om6) v(om7) v(om8) v(om9) v(om10) v(om11) v(om12) v(om13) v(om14) v(om15) v(om16)
-tran 10p 250n 0 10p uic
-meas tran tx1 when v(out)=0.6 fall=last from=16n to=55n
-meas tran tx2 when v(out)=0.6 fall=last from=71n to=110n
-meas tran tx3 when v(out)=0.6 fall=last from=126n to=165n
-meas tran tx4 when v(out)=0.6 fall=last from=181n to=220n
+save v(mflag) v(xc.la) v(xc.lb) v(acap) v(out) v(ref_sign) v(dm) v(dmm) v(stb) i(vdd) i(vcva) i(vcvb) v(om1) v(om2) v(om3) v(om4) v(om5) v(om6) v(om7) v(om8) v(om9) v(om10) v(om11) v(om12) v(om13) v(om14) v(om15) v(om16)
+tran 20p 250n 0 20p uic
+meas tran tx1 when v(out)=0.6 fall=last from=26n to=55n
+meas tran tx2 when v(out)=0.6 fall=last from=81n to=110n
+meas tran tx3 when v(out)=0.6 fall=last from=136n to=165n
+meas tran tx4 when v(out)=0.6 fall=last from=191n to=220n
 meas tran dx1 find v(dm) at=tx1
 meas tran dx2 find v(dm) at=tx2
 meas tran dx3 find v(dm) at=tx3
@@ -79,24 +106,28 @@ let a2 = dx2 / (-0.4)
 let a3 = dx3 / 0.15
 let a4 = dx4 / 0.3
 let aoff = (a1 - a2) * 0.2 * 1000
-meas tran o1 find v(out) at=17n
-meas tran r1 find v(ref_sign) at=17n
+let adec = (dx1 - dx2) / 0.8
+meas tran o1 find v(out) at=24n
+meas tran r1 find v(ref_sign) at=24n
 meas tran e1 find v(out) at=54n
-meas tran o2 find v(out) at=72n
-meas tran r2 find v(ref_sign) at=72n
+meas tran o2 find v(out) at=79n
+meas tran r2 find v(ref_sign) at=79n
 meas tran e2 find v(out) at=109n
-meas tran o3 find v(out) at=127n
-meas tran r3 find v(ref_sign) at=127n
+meas tran o3 find v(out) at=134n
+meas tran r3 find v(ref_sign) at=134n
 meas tran e3 find v(out) at=164n
-meas tran o4 find v(out) at=182n
-meas tran r4 find v(ref_sign) at=182n
+meas tran o4 find v(out) at=189n
+meas tran r4 find v(ref_sign) at=189n
 meas tran e4 find v(out) at=219n
-let nerr = (o1<0.6)+(r1<0.6)+(e1>0.6)+(o2<0.6)+(r2>0.6)+(e2>0.6)+(o3<0.6)+(r3<0.6)+(e3>0.6)+(o4<0.6)+(r4<0.6)+(e4>0.6)
+let nerr = (o1 lt 0.6)+(r1 lt 0.6)+(e1 gt 0.6)+(o2 lt 0.6)+(r2 gt 0.6)+(e2 gt 0.6)+(o3 lt 0.6)+(r3 lt 0.6)+(e3 gt 0.6)+(o4 lt 0.6)+(r4 lt 0.6)+(e4 gt 0.6)
 meas tran iav avg i(Vdd) from=20n to=230n
-let iua = -iav * 1e6 / 18
+meas tran mf find v(mflag) at=1n
+let copies = 3 + 16 * mf
+let iua = -iav * 1e6 / copies
 let tend = time[length(time)-1] * 1e9
 meas tran acap find v(acap) at=1n
 echo "alpha_cap = $&acap"
+echo "alpha_decisions = $&adec"
 echo "alpha_pos_400mv = $&a1"
 echo "alpha_neg_400mv = $&a2"
 echo "alpha_pos_150mv = $&a3"
@@ -106,6 +137,7 @@ echo "decision_errors = $&nerr"
 echo "i_ua_per_copy = $&iua"
 echo "t_end_ns = $&tend"
 
+if mf > 0.5
 let os = vector(16)
 meas tran tm1 when v(om1)=0.6 cross=last from=22n to=235n
 meas tran dm1 find v(dmm) at=tm1
@@ -163,16 +195,40 @@ echo "offset_mean_mv = $&om"
 echo "offset_sigma_mv = $&osd"
 echo "offset_3sigma_mv = $&o3s"
 echo "offset_max_abs_mv = $&omax"
+end
 
-* input capacitance: mean |i| over the rising legs, over 40 mV/ns
-meas tran ih1 avg i(Vcva) from=21n to=29n
-meas tran ih2 avg i(Vcva) from=41n to=49n
-meas tran il1 avg i(Vcva) from=141n to=149n
-meas tran il2 avg i(Vcva) from=161n to=169n
-let ch = abs(ih1 + ih2) / 2 / 4e7 * 1e15
-let cl = abs(il1 + il2) / 2 / 4e7 * 1e15
-echo "cin_hold_ref_high_ff = $&ch"
-echo "cin_hold_ref_low_ff = $&cl"
+* input capacitance: mean current over the rising legs, over 40 mV/ns
+meas tran iah1 avg i(Vcva) from=26n to=34n
+meas tran iah2 avg i(Vcva) from=46n to=54n
+meas tran ial1 avg i(Vcva) from=146n to=154n
+meas tran ial2 avg i(Vcva) from=166n to=174n
+meas tran ibh1 avg i(Vcvb) from=26n to=34n
+meas tran ibh2 avg i(Vcvb) from=46n to=54n
+meas tran ibl1 avg i(Vcvb) from=146n to=154n
+meas tran ibl2 avg i(Vcvb) from=166n to=174n
+let cah = abs(iah1 + iah2) / 2 / 4e7 * 1e15
+let cal = abs(ial1 + ial2) / 2 / 4e7 * 1e15
+let cbh = abs(ibh1 + ibh2) / 2 / 4e7 * 1e15
+let cbl = abs(ibl1 + ibl2) / 2 / 4e7 * 1e15
+echo "cin_va_hold_ref_high_ff = $&cah"
+echo "cin_va_hold_ref_low_ff = $&cal"
+echo "cin_vb_hold_ref_high_ff = $&cbh"
+echo "cin_vb_hold_ref_low_ff = $&cbl"
+
+* decision time: strobe (0.6 V) to the latch outputs 0.6 V apart, at D - alpha D_s = +7.8 mV
+* (strobe at 27.7 ns) and -7.8 mV (51 ns)
+let dl = abs(v(xc.la) - v(xc.lb))
+meas tran ts1 when v(stb)=0.6 rise=1 from=27n
+meas tran tl1 when dl=0.6 rise=1 from=27n
+meas tran ts2 when v(stb)=0.6 rise=1 from=50n
+meas tran tl2 when dl=0.6 rise=1 from=50n
+let td1 = (tl1 - ts1) * 1e12
+let td2 = (tl2 - ts2) * 1e12
+let tdec = td1
+if td2 > td1
+  let tdec = td2
+end
+echo "decision_ps = $&tdec"
 quit
 .endc
 .end

@@ -1,8 +1,8 @@
-detpath: detector path on transistors, characteristic per parity against the reference timing
+detpath: detector path on transistors, each parity's characteristic against the clock timing
 .include header.spice
 .include cells.spice
 .options method=trap klu
-.param fr=300e6 c0=0
+.param c0=0 dv={vdd-1.2}
 
 * SUPPLIES AND STANDING CONTROLS
 Vdd vdd 0 {vdd}
@@ -25,19 +25,21 @@ Vcrst crst 0 PWL(0 {vdd} 2n {vdd} 2.02n 0)
 Vpdk pdk 0 PWL(0 {vdd} 1n {vdd} 1.02n 0)
 Vrel rel 0 PWL(0 0 3n 0 3.02n {vdd})
 
-* REFERENCE: 0.8 Vpp SINE THROUGH 50 OHM, DELAYED BY c0 + v(st) (ps)
-* Each timing level is held five reference periods (the first one eight) and reached by a 1 ns
-* ramp right after the previous level's read-out window.
-Vst st 0 PWL(0 -150 26.6667n -150 27.6667n -110 43.3333n -110 44.3333n -80 60n -80 61n -55
-+ 76.6667n -55 77.6667n -35 93.3333n -35 94.3333n -20 110n -20 111n -10 126.6667n -10
-+ 127.6667n 0 143.3333n 0 144.3333n 10 160n 10 161n 20 176.6667n 20 177.6667n 35 193.3333n 35
-+ 194.3333n 55 210n 55 211n 80 226.6667n 80 227.6667n 110 243.3333n 110 244.3333n 150)
-Bref refs 0 V=0.4*sin(6.283185307*fr*(time-1e-12*({c0}+v(st))))
+* REFERENCE: 0.8 Vpp SINE THROUGH 50 OHM, DELAYED BY c0 (ps) AND NEVER MOVED IN A RUN
+Bref refs 0 V=0.4*sin(6.283185307*300e6*(time-1e-12*{c0}))
 Rref refs ref_in 50
 
-* d16 SOURCE: STAGE 4's CML OUTPUT, 0.3 V A SIDE, 50 ps EDGES THROUGH ITS 1.5 KOHM LOADS
-Vcp cps 0 PULSE({vcc-0.3} {vcc} 0.1n 50p 50p 366.67p 833.333p)
-Vcn cns 0 PULSE({vcc} {vcc-0.3} 0.1n 50p 50p 366.67p 833.333p)
+* CLOCK TIMING SWEEP (ps), d16 LATER AS st GROWS
+* The first level is held 24 reference periods while V_R settles, every other one four, each
+* reached in 0.1 ns, so that the slaves have three updates at the new level before it is read.
+Vst st 0 PWL(0 -110 80n -110 80.1n -70 93.3333n -70 93.4333n -40 106.6667n -40 106.7667n -20
++ 120n -20 120.1n 0 133.3333n 0 133.4333n 20 146.6667n 20 146.7667n 40 160n 40 160.1n 70
++ 173.3333n 70 173.4333n 110)
+
+* d16 SOURCE: STAGE 4's CML OUTPUT, 0.3 V A SIDE THROUGH ITS 1.5 KOHM LOADS
+* tanh(6 sin) gives 49 ps edges from 10 to 90 % at 1.2 GHz.
+Bcp cps 0 V={vcc}-0.15+0.15*tanh(6*sin(7.539822369e9*(time-1e-12*v(st))))
+Bcn cns 0 V={vcc}-0.15-0.15*tanh(6*sin(7.539822369e9*(time-1e-12*v(st))))
 Rcp cps d16p 1.5k
 Rcn cns d16n 1.5k
 
@@ -64,17 +66,18 @@ Xcmp va vb stb hold_ref cmpo ref_sign vdd 0 cmp
 Xgm va vb c0 c1 c2 c3 c4 c5 hold vctrl vbm vdd vcc 0 gm
 Xlpf vctrl preset vmid vdd 0 lpf
 
-* rbuf's core starts from its settled bias: its start-up is shown by its own bench
-.ic v(xrb.a)=0.45 v(xrb.b)=0.88 v(xrb.c)=0.6 v(xrb.d)=0.49 v(xrb.e)=0.55
+* rbuf's coupling and core start near their settled values (in vdd): its own bench shows start-up
+.ic v(xrb.x)={0.6426+0.697*dv+1.5*dv*dv+0.4*sin(-6.283185307*300e6*1e-12*c0)} v(xrb.a)={0.4288-0.383*dv-2.667*dv*dv} v(xrb.b)={0.8669-1.008*dv-4.208*dv*dv} v(xrb.d)={0.4598-0.618*dv-1.389*dv*dv} v(xrb.e)={0.5992+1.568*dv+4.222*dv*dv}
 
 .control
 set num_threads=1
 let tp = 1/300e6
 let th = tp/2
-let nl = 15
+let nl = 9
 
-* COARSE ALIGNMENT: p1 TO THE RISING V_R MID-CROSSING, THEN 40 ps LATE (THE MASTER'S LAG)
-tran 4p 12n 0 4p
+* ALIGNMENT: THE REFERENCE DELAYED SO THAT THE MEAN OFFSET IS 80 ps AT st = 0
+* This short run sits at st = -110 ps.
+tran 10p 14n 0 10p
 let vh = 0.5*v(vdd)[0]
 meas tran a_p1f when v(p1)=$&vh fall=1 from=8n
 let w = a_p1f - th
@@ -83,54 +86,72 @@ meas tran a_p1bf when v(p1b)=$&vh fall=1 from=a_p1f
 let w = a_p1bf - th
 meas tran a_vrf when v(vr)=$&vh fall=1 from=$&w
 let tr0 = (a_p1f - a_vrr)*1e12
-let df = (a_p1bf - a_vrf)*1e12 - tr0
-if df > th*1e12
-  let df = df - tp*1e12
-end
-if df < -th*1e12
-  let df = df + tp*1e12
-end
-let cnew = tr0 + df/2 - 40 - 150
-echo "align_tau_r_ps = $&tr0"
-echo "align_c0_ps = $&cnew"
+let tf0 = (a_p1bf - a_vrf)*1e12
+let cnew = (tr0 + tf0)/2 + 110 - 80
 alterparam c0 = $&cnew
 reset
 
 * SWEEP
-tran 4p 260.1n 0 4p
+* A 10 ps step limit moves p1's edge by 0.6 ps against 4 ps and takes 60 % of the time.
+tran 10p 190n 0 10p
 let vh = 0.5*v(vdd)[0]
-let x = vector(15)
-let xf = vector(15)
-let ya = vector(15)
-let yb = vector(15)
-let srr = vector(15)
-let srf = vector(15)
+let vlo = 0.4*v(vdd)[0]
+let vhi = 0.6*v(vdd)[0]
+let xr = vector(9)
+let xf = vector(9)
+let ya = vector(9)
+let yb = vector(9)
+let srr = vector(9)
+let srf = vector(9)
 let k = 0
 while k < nl
-  let t2 = (8 + 5*k)*tp
-  let t1 = t2 - tp
-  meas tran m_va avg v(va) from=$&t1 to=$&t2
-  meas tran m_vb avg v(vb) from=$&t1 to=$&t2
+  let te = 80e-9 + 4*k*tp
+  let t1 = te - 1.7*tp
   meas tran m_p1f when v(p1)=$&vh fall=1 from=$&t1
+  meas tran m_p2af when v(p2a)=$&vh fall=1 from=m_p1f
   let w = m_p1f - th
   meas tran m_vrr when v(vr)=$&vh rise=1 from=$&w
-  meas tran m_p1bf when v(p1b)=$&vh fall=1 from=$&t1
+  meas tran m_p1bf when v(p1b)=$&vh fall=1 from=m_p1f
+  meas tran m_p2bf when v(p2b)=$&vh fall=1 from=m_p1bf
   let w = m_p1bf - th
   meas tran m_vrf when v(vr)=$&vh fall=1 from=$&w
-  meas tran m_srr deriv v(vr) at=m_vrr
-  meas tran m_srf deriv v(vr) at=m_vrf
-  let x[k] = (m_p1f - m_vrr)*1e12
+
+  * held levels, from 50 ps after the slave phase to 50 ps before the master samples again
+  let wa1 = m_p2af + 50e-12
+  let wa2 = m_p1f + tp - 50e-12
+  let wb1 = m_p2bf + 50e-12
+  let wb2 = m_p1bf + tp - 50e-12
+  meas tran m_va avg v(va) from=$&wa1 to=$&wa2
+  meas tran m_vb avg v(vb) from=$&wb1 to=$&wb2
+
+  * V_R's slew between 40 and 60 % of vdd
+  let w = m_vrr - 0.2e-9
+  meas tran m_r4 when v(vr)=$&vlo rise=1 from=$&w
+  meas tran m_r6 when v(vr)=$&vhi rise=1 from=$&w
+  let w = m_vrf - 0.2e-9
+  meas tran m_f6 when v(vr)=$&vhi fall=1 from=$&w
+  meas tran m_f4 when v(vr)=$&vlo fall=1 from=$&w
+  let srr[k] = (vhi - vlo)/(m_r6 - m_r4)/1e9
+  let srf[k] = (vhi - vlo)/(m_f4 - m_f6)/1e9
+  let xr[k] = (m_p1f - m_vrr)*1e12
   let xf[k] = (m_p1bf - m_vrf)*1e12
   let ya[k] = m_va*1000
   let yb[k] = m_vb*1000
-  let srr[k] = m_srr/1e9
-  let srf[k] = -m_srf/1e9
   let k = k + 1
 end
 let y = ya - yb
-print x xf ya yb y
+let xm = (xr + xf)/2
+let k = 0
+while k < nl
+  let l1 = xr[k]
+  let l2 = xf[k]
+  let l3 = ya[k]
+  let l4 = yb[k]
+  echo "level $&k: offset r $&l1 ps, f $&l2 ps, va $&l3 mV, vb $&l4 mV"
+  let k = k + 1
+end
 
-* ZERO: va = vb, BY INTERPOLATION BETWEEN THE LEVELS THAT BRACKET IT
+* LOCK POINT: va = vb, BETWEEN THE LEVELS THAT BRACKET IT
 let jz = -1
 let j = 0
 while j < nl - 1
@@ -146,135 +167,141 @@ if jz lt 0
   quit
 end
 let fz = y[jz]/(y[jz] - y[jz+1])
-let z_r = x[jz] + fz*(x[jz+1] - x[jz])
+let z_r = xr[jz] + fz*(xr[jz+1] - xr[jz])
 let z_f = xf[jz] + fz*(xf[jz+1] - xf[jz])
-let va_z = ya[jz] + fz*(ya[jz+1] - ya[jz])
+let z_m = xm[jz] + fz*(xm[jz+1] - xm[jz])
+let v0 = ya[jz] + fz*(ya[jz+1] - ya[jz])
 
-* SLOPES OVER THE LEVELS EITHER SIDE OF THE ZERO (ABOUT +-15 ps)
-let j1 = jz - 1
-let j2 = jz + 2
-if j1 lt 0
-  let j1 = 0
+* SLOPES: LEAST SQUARES OVER THE LEVELS WITHIN 35 ps OF THE LOCK POINT
+let n = 0
+let sx = 0
+let sxx = 0
+let sa = 0
+let sxa = 0
+let sfx = 0
+let sfxx = 0
+let sb = 0
+let sfb = 0
+let smx = 0
+let smxx = 0
+let sy = 0
+let smy = 0
+let j = 0
+while j < nl
+  if abs(xm[j] - z_m) le 35
+    let n = n + 1
+    let sx = sx + xr[j]
+    let sxx = sxx + xr[j]*xr[j]
+    let sa = sa + ya[j]
+    let sxa = sxa + xr[j]*ya[j]
+    let sfx = sfx + xf[j]
+    let sfxx = sfxx + xf[j]*xf[j]
+    let sb = sb + yb[j]
+    let sfb = sfb + xf[j]*yb[j]
+    let smx = smx + xm[j]
+    let smxx = smxx + xm[j]*xm[j]
+    let sy = sy + y[j]
+    let smy = smy + xm[j]*y[j]
+  end
+  let j = j + 1
 end
-if j2 gt nl - 1
-  let j2 = nl - 1
+if n lt 3
+  echo "error: fewer than three levels within 35 ps of the lock point"
+  quit
 end
-let kt = (y[j2] - y[j1])/(x[j2] - x[j1])
-let kr = (ya[j2] - ya[j1])/(x[j2] - x[j1])
-let kf = -(yb[j2] - yb[j1])/(xf[j2] - xf[j1])
-let kt_vs = kt*1e9
+let kr = (n*sxa - sx*sa)/(n*sxx - sx*sx)
+let kf = -(n*sfb - sfx*sb)/(n*sfxx - sfx*sfx)
+let kt = (n*smy - smx*sy)/(n*smxx - smx*smx)
 
-* LINEAR RANGE: WHERE THE LARGE-SIGNAL GAIN FALLS 10 % SHORT OF THE SLOPE AT THE ZERO
-* Levels within 12 ps of the zero are taken as linear: their ratio is mostly read-out error.
-let e = y/(kt*(x - z_r))
-let er = (ya - va_z)/(kr*(x - z_r))
-let ef = -(yb - va_z)/(kf*(xf - z_f))
-let lu = x[nl-1] - z_r
-let ll = z_r - x[0]
-let lru = lu
-let lrl = ll
-let lfu = xf[nl-1] - z_f
-let lfl = z_f - xf[0]
-let du = 0
-let dru = 0
-let dfu = 0
+* BOTH PARITIES AT ONE OFFSET: va = vb ON THE TWO LINES
+let z_c = (kr*z_r + kf*z_f)/(kr + kf)
+
+* LINEAR RANGE OF EACH PARITY
+* The chord gain (level - v0)/(slope x offset) is followed out from the lock point each way
+* until it falls below 0.9; levels within 12 ps of it are skipped, since there the ratio is
+* mostly read-out error. A range not reached by the sweep is given as the sweep's end.
+let er = (ya - v0)/(kr*(xr - z_r))
+let ef = (v0 - yb)/(kf*(xf - z_f))
+let rr_late = xr[nl-1] - z_r
+let rf_late = xf[nl-1] - z_f
+let rr_early = z_r - xr[0]
+let rf_early = z_f - xf[0]
+let dr_done = 0
+let df_done = 0
 let j = jz + 1
 while j < nl
-  if abs(x[j] - z_r) gt 12
-    if du eq 0
-      if e[j] lt 0.9
-        let lu = x[j-1] - z_r + (x[j] - x[j-1])*(e[j-1] - 0.9)/(e[j-1] - e[j])
-        let du = 1
-      end
-    end
-    if dru eq 0
+  if abs(xr[j] - z_r) gt 12
+    if dr_done eq 0
       if er[j] lt 0.9
-        let lru = x[j-1] - z_r + (x[j] - x[j-1])*(er[j-1] - 0.9)/(er[j-1] - er[j])
-        let dru = 1
+        let rr_late = xr[j-1] - z_r + (xr[j] - xr[j-1])*(er[j-1] - 0.9)/(er[j-1] - er[j])
+        let dr_done = 1
       end
     end
-    if dfu eq 0
+  end
+  if abs(xf[j] - z_f) gt 12
+    if df_done eq 0
       if ef[j] lt 0.9
-        let lfu = xf[j-1] - z_f + (xf[j] - xf[j-1])*(ef[j-1] - 0.9)/(ef[j-1] - ef[j])
-        let dfu = 1
+        let rf_late = xf[j-1] - z_f + (xf[j] - xf[j-1])*(ef[j-1] - 0.9)/(ef[j-1] - ef[j])
+        let df_done = 1
       end
     end
   end
   let j = j + 1
 end
-let du = 0
-let dru = 0
-let dfu = 0
+let dr_done = 0
+let df_done = 0
 let j = jz
 while j ge 0
-  if abs(x[j] - z_r) gt 12
-    if du eq 0
-      if e[j] lt 0.9
-        let ll = z_r - x[j+1] + (x[j+1] - x[j])*(e[j+1] - 0.9)/(e[j+1] - e[j])
-        let du = 1
-      end
-    end
-    if dru eq 0
+  if abs(xr[j] - z_r) gt 12
+    if dr_done eq 0
       if er[j] lt 0.9
-        let lrl = z_r - x[j+1] + (x[j+1] - x[j])*(er[j+1] - 0.9)/(er[j+1] - er[j])
-        let dru = 1
+        let rr_early = z_r - xr[j+1] + (xr[j+1] - xr[j])*(er[j+1] - 0.9)/(er[j+1] - er[j])
+        let dr_done = 1
       end
     end
-    if dfu eq 0
+  end
+  if abs(xf[j] - z_f) gt 12
+    if df_done eq 0
       if ef[j] lt 0.9
-        let lfl = z_f - xf[j+1] + (xf[j+1] - xf[j])*(ef[j+1] - 0.9)/(ef[j+1] - ef[j])
-        let dfu = 1
+        let rf_early = z_f - xf[j+1] + (xf[j+1] - xf[j])*(ef[j+1] - 0.9)/(ef[j+1] - ef[j])
+        let df_done = 1
       end
     end
   end
   let j = j - 1
 end
-
-* SIDES BY THE SIGN OF tau - zero (LATER LEVELS HAVE THE SMALLER tau)
-let lp = abs(ll)
-let ln = abs(lu)
-let lrp = abs(lrl)
-let lrn = abs(lru)
-let lfp = abs(lfl)
-let lfn = abs(lfu)
-if x[nl-1] gt x[0]
-  let lp = abs(lu)
-  let ln = abs(ll)
-  let lrp = abs(lru)
-  let lrn = abs(lrl)
-  let lfp = abs(lfu)
-  let lfn = abs(lfl)
+let range_r = rr_late
+if rr_early lt range_r
+  let range_r = rr_early
+end
+let range_f = rf_late
+if rf_early lt range_f
+  let range_f = rf_early
 end
 
-* EACH MASTER'S OWN ZERO: ITS SAMPLE AT THE V_R MID-LEVEL
-let vm = vh*1000
-let zr_mid = z_r + (vm - va_z)/kr
-let zf_mid = z_f - (vm - va_z)/kf
-
+* V_R's SLEW AT THE LOCK POINT
 let sr_r = srr[jz]
 let sr_f = srf[jz]
-echo "kt_v_per_s = $&kt_vs"
-echo "kt_mv_per_ps = $&kt"
+
 echo "kt_r_mv_per_ps = $&kr"
 echo "kt_f_mv_per_ps = $&kf"
-echo "zero_tau_r_ps = $&z_r"
-echo "zero_tau_f_ps = $&z_f"
-let va_zv = va_z/1000
-echo "zero_va_v = $&va_zv"
-echo "zero_r_mid_ps = $&zr_mid"
-echo "zero_f_mid_ps = $&zf_mid"
-echo "lin_pos_ps = $&lp"
-echo "lin_neg_ps = $&ln"
-echo "lin_r_pos_ps = $&lrp"
-echo "lin_r_neg_ps = $&lrn"
-echo "lin_f_pos_ps = $&lfp"
-echo "lin_f_neg_ps = $&lfn"
+echo "zero_r_ps = $&z_r"
+echo "zero_f_ps = $&z_f"
+echo "range_r_ps = $&range_r"
+echo "range_f_ps = $&range_f"
+echo "kt_mv_per_ps = $&kt"
+echo "zero_common_ps = $&z_c"
+echo "zero_level_mv = $&v0"
+echo "range_r_early_ps = $&rr_early"
+echo "range_r_late_ps = $&rr_late"
+echo "range_f_early_ps = $&rf_early"
+echo "range_f_late_ps = $&rf_late"
 echo "sr_r_v_per_ns = $&sr_r"
 echo "sr_f_v_per_ns = $&sr_f"
 let tend = time[length(time)-1]
 let tend_ns = tend*1e9
 echo "t_end_ns = $&tend_ns"
-if tend lt 260e-9
+if tend lt 189.9e-9
   echo "error: the transient stopped at $&tend_ns ns"
 end
 quit

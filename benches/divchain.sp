@@ -4,18 +4,19 @@ divchain: div1 - polsw - div2 x3 - c2c - tspc2 from a 17, 19.2 and 22 GHz tank
 .options method=trap
 
 * SUPPLIES AND BIAS
-* One source a block, so that each current is read alone
-Vc1 vc1 0 pwl(0 0 3n {vcc})
-Vcp vcp 0 pwl(0 0 3n {vcc})
-Vc2 vc2 0 pwl(0 0 3n {vcc})
-Vc3 vc3 0 pwl(0 0 3n {vcc})
-Vc4 vc4 0 pwl(0 0 3n {vcc})
-Vc5 vc5 0 pwl(0 0 3n {vcc})
-Vdp vdp 0 pwl(0 0 3n {vdd})
-Vdc vdc 0 pwl(0 0 3n {vdd})
-Vdt vdt 0 pwl(0 0 3n {vdd})
-Vdr vdr 0 pwl(0 0 3n {vdd})
-Iref 0 vbtr pwl(0 0 3n 100u)
+* One source a block, so that each current is read alone. The dc values (vbt at 0 V, rst high)
+* are the standby state; every transient starts from zero.
+Vc1 vc1 0 dc {vcc} pwl(0 0 3n {vcc})
+Vcp vcp 0 dc {vcc} pwl(0 0 3n {vcc})
+Vc2 vc2 0 dc {vcc} pwl(0 0 3n {vcc})
+Vc3 vc3 0 dc {vcc} pwl(0 0 3n {vcc})
+Vc4 vc4 0 dc {vcc} pwl(0 0 3n {vcc})
+Vc5 vc5 0 dc {vcc} pwl(0 0 3n {vcc})
+Vdp vdp 0 dc {vdd} pwl(0 0 3n {vdd})
+Vdc vdc 0 dc {vdd} pwl(0 0 3n {vdd})
+Vdt vdt 0 dc {vdd} pwl(0 0 3n {vdd})
+Vdr vdr 0 dc {vdd} pwl(0 0 3n {vdd})
+Iref 0 vbtr dc 0 pwl(0 0 3n 100u)
 XQref vbtr vbtr eref 0 npn13G2 Nx=1 selft=0
 XRref eref 0 0 rppd w=1u l=7.5u
 Ebt vbt 0 vbtr 0 1
@@ -23,7 +24,7 @@ Evh vh 0 vdt 0 0.5
 
 * TANK
 * 0.5 V a side through 50 ohm; div1 is AC-coupled, so the common mode does not matter
-Vtcm tcm 0 pwl(0 0 3n 1.9)
+Vtcm tcm 0 dc 1.9 pwl(0 0 3n 1.9)
 Vtp tps tcm sin(0 0.5 19.2g)
 Vtn tns tcm sin(0 -0.5 19.2g)
 Rtp tps tp 50
@@ -31,7 +32,7 @@ Rtn tns tn 50
 
 * RST DRIVER
 * Preset until 4 ns
-Vrr rstr 0 pwl(0 1 4n 1 4.03n 0)
+Vrr rstr 0 dc 1 pwl(0 1 4n 1 4.03n 0)
 Brr rsti 0 V=v(rstr)*v(vdr)
 XMa1 rstb rsti vdr vdr sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMa2 rstb rsti 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -52,6 +53,16 @@ Cd32 d32 0 25f                                   ; nov and tspc8
 .control
 set num_threads=1
 set allok = 1
+
+* STANDBY
+* vbt at 0 V and rst high, as the bias leaves them in standby
+op
+let i_sb_vcc = -(i(Vc1)+i(Vcp)+i(Vc2)+i(Vc3)+i(Vc4)+i(Vc5))*1e6
+let i_sb_vdd = -(i(Vdp)+i(Vdc)+i(Vdt))*1e6
+echo "i_standby_vcc_ua = $&i_sb_vcc"
+echo "i_standby_vdd_ua = $&i_sb_vdd"
+destroy $curplot
+
 foreach f 17 19.2 22
   let fv = $f*1e9
   let tstep = 1/(50*fv)
@@ -80,6 +91,22 @@ foreach f 17 19.2 22
     set allok = 0
   end
   if $f = 19.2
+
+* PRESET
+* vbt up and rst high, the tank running, just before the release
+    meas tran p1 avg i(Vc1) from=3.5n to=3.95n
+    meas tran pcc avg i(Vcp) from=3.5n to=3.95n
+    meas tran pcd avg i(Vdp) from=3.5n to=3.95n
+    meas tran p2 avg i(Vc2) from=3.5n to=3.95n
+    meas tran p3 avg i(Vc3) from=3.5n to=3.95n
+    meas tran p4 avg i(Vc4) from=3.5n to=3.95n
+    meas tran p5 avg i(Vc5) from=3.5n to=3.95n
+    meas tran p5d avg i(Vdc) from=3.5n to=3.95n
+    meas tran p7d avg i(Vdt) from=3.5n to=3.95n
+    let i_pr_vcc = -(p1+pcc+p2+p3+p4+p5)*1e6
+    let i_pr_vdd = -(pcd+p5d+p7d)*1e6
+    echo "i_preset_vcc_ua = $&i_pr_vcc"
+    echo "i_preset_vdd_ua = $&i_pr_vdd"
 
 * CURRENTS
 * Averaged over three d32 periods

@@ -1,8 +1,8 @@
 dspd_fit: detector delay, slave pole and gain from a timing modulation of p1/p1b
 .include header.spice
 .include cells.spice
-.param fr=300e6 aa=40 tg=40p
-.param s0={sin(6.283185307*fr*tg)}
+.param fr=300e6 aa=40 tg=40p tw=900p
+.param s0={sin(6.283185307*fr*tg)} cw={cos(6.283185307*fr*tw)}
 .param tl=300n hrv=0
 Vdd vdd 0 {vdd}
 Vin ref_in 0 SIN({vdd/2} 0.4 {fr})
@@ -10,11 +10,15 @@ Vpd pd 0 0
 Xrb ref_in pd vr vdd 0 rbuf
 Cck vr 0 5f
 
-* IDEAL PHASES (AS IN THE dspd BENCH): p1b SERVES AS p1x, p1 AS p1bx
+* IDEAL PHASES: p1b SERVES AS p1x, p1 AS p1bx
+* p2a and p2b follow NOV's slave phases: high from tg to tw after their master's sampling edge,
+* the first d32 pulse of its hold.
 Bp1 p1 0 V={vdd}/2*(1+tanh({aa}*sin(6.283185307*{fr}*(time-1e-9*v(dt)))))
 Bp1b p1b 0 V={vdd}/2*(1-tanh({aa}*sin(6.283185307*{fr}*(time-1e-9*v(dt)))))
-Bp2a p2a 0 V={vdd}/2*(1+tanh({aa}*(-sin(6.283185307*{fr}*(time-1e-9*v(dt)))-{s0})))
-Bp2b p2b 0 V={vdd}/2*(1+tanh({aa}*(sin(6.283185307*{fr}*(time-1e-9*v(dt)))-{s0})))
+Bp2a p2a 0 V={vdd}/4*(1+tanh({aa}*(-sin(6.283185307*{fr}*(time-1e-9*v(dt)))-{s0})))
++ *(1+tanh({aa}*(-cos(6.283185307*{fr}*(time-1e-9*v(dt)))-{cw})))
+Bp2b p2b 0 V={vdd}/4*(1+tanh({aa}*(sin(6.283185307*{fr}*(time-1e-9*v(dt)))-{s0})))
++ *(1+tanh({aa}*(cos(6.283185307*{fr}*(time-1e-9*v(dt)))-{cw})))
 Xpd vr p1 p1b p1b p1 p2a p2b va vb vdd 0 dspd
 Cga va 0 6f                 ; gm input followers
 Cgb vb 0 6f

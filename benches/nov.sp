@@ -1,4 +1,4 @@
-nov: master gate edges and skew into the real dspd, sampling delay, non-overlap, preset, current
+nov: master gate edges and skew into the real dspd, sampling delay, slave phases, preset, current
 .include header.spice
 .include cells.spice
 .options method=trap
@@ -192,6 +192,28 @@ if h4 < gl
   let gl = h4
 end
 echo "gap10_min_ps = $&gl"
+
+* SLAVE PULSES PER REFERENCE PERIOD, OVER SIX PERIODS FROM p1f
+* Every rise through 10 % counts, so a runt that would half open a slave switch counts too.
+let tp = 3.33333e-9
+let n = length(time)
+let tn = time[1,n-1]
+let win = (tn gt p1f)*(tn lt p1f + 6*tp)
+let hia = v(p2a) gt vl
+let hib = v(p2b) gt vl
+let his = v(stb) gt vl
+let rua = (hia[1,n-1] - hia[0,n-2]) gt 0.5
+let rub = (hib[1,n-1] - hib[0,n-2]) gt 0.5
+let rus = (his[1,n-1] - his[0,n-2]) gt 0.5
+let npa = mean(rua*win)*(n-1)/6
+let npb = mean(rub*win)*(n-1)/6
+let nps = mean(rus*win)*(n-1)/6
+echo "p2a_pulses_per_period = $&npa"
+echo "p2b_pulses_per_period = $&npb"
+echo "stb_pulses_per_period = $&nps"
+let pulses_ok = (abs(npa - 1) lt 0.01)*(abs(npb - 1) lt 0.01)*(abs(nps - 1) lt 0.01)
+echo "pulses_ok = $&pulses_ok"
+
 meas tran p2ar when v(p2a)=$&vh rise=1 from=p1f
 meas tran p2af when v(p2a)=$&vh fall=1 from=p2ar
 meas tran p2br when v(p2b)=$&vh rise=1 from=p1bf

@@ -1,4 +1,4 @@
-restart: release latency from rst's fall to the first d32 rise and the first p1 fall
+restart: release latency to the first d32 rise and p1 fall, and each stage's first interval
 .include header.spice
 .include cells.spice
 .options method=trap
@@ -68,7 +68,7 @@ foreach pv 0 1
     setplot const
     alter @vtp[sin] = [ 0 0.5 19.2g 0 0 $ph ]
     alter @vtn[sin] = [ 0 -0.5 19.2g 0 0 $ph ]
-    tran 1.042p 14.2n 0 1.042p uic
+    tran 1.042p 19.2n 0 1.042p uic
     let tend = time[length(time)-1]*1e9
     echo t_end_ns_pol$pv{_ph}$ph = $&tend
     let pqd = v(x2.qlp)-v(x2.qln)
@@ -81,6 +81,62 @@ foreach pv 0 1
     let lp = (tp1 - tr)*1e12
     echo l_d32_pol$pv{_ph}$ph{_ps} = $&ld
     echo l_p1_pol$pv{_ph}$ph{_ps} = $&lp
+
+* FIRST INTERVALS
+* Each stage's first rise-to-rise interval after the release and a later one, about 4 ns on,
+* and how early its first crossing comes of the steady train extrapolated back
+    let d2 = v(d2p)-v(d2n)
+    let d2s = v(d2sp)-v(d2sn)
+    let d4 = v(d4p)-v(d4n)
+    let d8 = v(d8p)-v(d8n)
+    let d16c = v(d16p)-v(d16n)
+    let d16m = v(d16)-v(vh)
+    let d32m = v(d32)-v(vh)
+    foreach sig d2 d2s d4 d8 d16c d16m d32m
+      if $sig = d2
+        let n = 40
+      end
+      if $sig = d2s
+        let n = 40
+      end
+      if $sig = d4
+        let n = 20
+      end
+      if $sig = d8
+        let n = 10
+      end
+      if $sig = d16c
+        let n = 5
+      end
+      if $sig = d16m
+        let n = 5
+      end
+      if $sig = d32m
+        let n = 3
+      end
+      let n1 = n + 1
+      meas tran ra when $sig=0 rise=1 from=tr
+      meas tran rb when $sig=0 rise=2 from=tr
+      meas tran rm when $sig=0 rise=$&n from=tr
+      meas tran rn when $sig=0 rise=$&n1 from=tr
+      let first = (rb-ra)*1e12
+      let steady = (rn-rm)*1e12
+      let step = first - steady
+      echo t1_$sig{_pol}$pv{_ps} = $&first
+      echo tss_$sig{_pol}$pv{_ps} = $&steady
+      echo step_$sig{_pol}$pv{_ps} = $&step
+
+      let m = 2*n + 1
+      if $sig = d32m
+        let m = 3
+      end
+      let m2 = m + 2
+      meas tran ca when $sig=0 cross=1 from=tr
+      meas tran cm when $sig=0 cross=$&m from=tr
+      meas tran cn when $sig=0 cross=$&m2 from=tr
+      let early = (cm - (m-1)/2*(cn-cm) - ca)*1e12
+      echo early_$sig{_pol}$pv{_ps} = $&early
+    end
     if lp lt const.lmin
       let const.lmin = lp
     end

@@ -49,18 +49,24 @@ XQpsc outn vcc ps vss npn13G2 Nx=1 selft=0
 XRps ps tls vss rhigh w=0.5u l=36u
 
 * RST LEVEL SHIFT
-* pr: 0.8 vcc in preset, where XQpm and XQps take both tails from the clock pairs, and 0 V
-* released, so no current flows in it while the chain runs. Thick-oxide devices, because rsb
-* and pr swing in the vcc domain. An HBT switched at its emitter by rst saw its collector's
-* whole fall as VCE at each release, so none is used here. At release rst's fall pulls pr
-* down about 1 V through XCk at once, and pr stays under the clock's low level until XMrb
-* takes over, so the release is sharp though XRra is weak.
-XMra rsb rst vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
-XRra vcc rsb vss rhigh w=0.5u l=30u              ; 100 kohm, 25 uA in preset only
+* pr sits about 0.3 V under vcc in preset, over the clock's high level by a Vbe less 0.3 V at
+* every corner, and at 0 V released. Thick-oxide devices, because rsb and pr swing in the vcc
+* domain. XMv cuts XRra's current while vbt is at 0 V, so in standby rsb rises, pr falls to
+* 0 V and nothing flows; the preset returns with the tails at wake. The drop comes from XQk
+* on vbt, switched off through vk when released because its collector then falls to 0 V.
+* At release rst's fall pulls pr down through XCk at once, and XRra is strong enough that
+* XMrb takes over before XMpp can pull pr back over the clock.
+XMra rsb rst rsv vss sg13_hv_nmos w=8u l=0.45u ng=1 m=1
+XMv rsv vbt vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1      ; rsv stays under rst less a threshold
+XRra vcc rsb vss rhigh w=0.5u l=6u               ; 20 kohm, 120 uA in preset only
 XMpp prp rsb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
-XRp prp pr vss rhigh w=0.5u l=4.8u               ; 16 kohm
-XRg pr vss vss rhigh w=0.5u l=25.2u              ; 84 kohm: 25 uA in preset only
+XRp prp pr vss rhigh w=0.5u l=2u                 ; 6.6 kohm: 0.2 V of the drop, XMpp 0.1 V
 XMrb pr rsb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMk vbt prp vk vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMz vk rsb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XQk ck vk ek vss npn13G2 Nx=1 selft=0
+XRck pr ck vss rhigh w=0.5u l=10u                ; 33 kohm keeps VCE under 1.5 V
+XRek ek vss vss rhigh w=0.5u l=2.4u              ; 8 kohm: 30 uA
 XCk rst pr cap_cmim w=7u l=7u
 
 * WIRE LOAD

@@ -85,8 +85,8 @@ XMY7 p1b p1bx vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 XMY8 p1b p1bx vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1
 
 * DELAYED COPIES
-XMN1 d32b d32 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
-XMN2 d32b d32 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+XMN1 d32b d32 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1          ; into both slave gates and latches
+XMN2 d32b d32 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 XMN3 na p1 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
 XMN4 na p1 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 XMN5 p1d na vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1         ; p1d = p1 two stages late
@@ -98,17 +98,44 @@ XMN10 p1bd rel vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMN11 p1bd nb n11 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMN12 n11 rel vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
-* p2a = nor(d32b, p1d)
-XMP1 pa1 p1d vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XMP2 p2a d32b pa1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XMP3 p2a d32b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XMP4 p2a p1d vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+* SECOND-HALF LATCHES
+* p1's low half holds two d32 pulses, and the second one starts about 200 ps before p1 rises.
+* ya is set by the d32 low time inside p1's low half and cleared only by p1dn, a stage after
+* p1d, so it blocks p2a on that second pulse until p1d has taken over. yb2 does the same for p2b.
+XMN13 p1dn p1d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMN14 p1dn p1d vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMN15 p1bdn p1bd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMN16 p1bdn p1bd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XML1 yan p1dn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1       ; cleared while p1 is high
+XML2 yan d32b yl1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1       ; set by d32 low with p1 low
+XML3 yl1 p1dn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XML4 ya yan vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XML5 ya yan vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XML6 yan ya vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1         ; keeper
+XML7 yan ya vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1
+XML8 ybn p1bdn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XML9 ybn d32b yl2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XML10 yl2 p1bdn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XML11 yb2 ybn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XML12 yb2 ybn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XML13 ybn yb2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1
+XML14 ybn yb2 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1
 
-* p2b = nor(d32b, p1bd)
-XMQ1 pb1 p1bd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XMQ2 p2b d32b pb1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XMQ3 p2b d32b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XMQ4 p2b p1bd vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+* p2a = nor(d32b, p1d, ya)
+XMP1 pa1 p1d vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1         ; three in series
+XMP2 pa2 ya pa1 vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1
+XMP3 p2a d32b pa2 vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1
+XMP4 p2a d32b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMP5 p2a p1d vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMP6 p2a ya vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+
+* p2b = nor(d32b, p1bd, yb2)
+XMQ1 pb1 p1bd vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1
+XMQ2 pb2 yb2 pb1 vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1
+XMQ3 p2b d32b pb2 vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1
+XMQ4 p2b d32b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMQ5 p2b p1bd vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMQ6 p2b yb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 * stb = nor(d32, p1bd, p2b)
 XMS1 ps1 p1bd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1

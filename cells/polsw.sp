@@ -78,14 +78,21 @@ XR3n vcc qln vss rppd w=1u l=11.4u m=2
 
 * PRESET
 * rst makes L1 and L3 transparent, so the whole chain follows pol and pol' is defined at
-* release (d2 stands high in preset, which already opens L0 and L2). ps sits 0.65 V under vcc
-* in preset, above the clock's high level, and 1.5 V under it released, below its low level.
-XMrp rsb rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMrn rsb rst vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XRs1 vcc ps vss rhigh w=0.5u l=20u               ; 66 kohm
-XRs2 ps vss vss rhigh w=0.5u l=56.4u             ; 188 kohm: ps = 0.74 vcc in preset
-XRs3 ps psd vss rhigh w=0.5u l=17.25u            ; 57.5 kohm: ps = 0.4 vcc released, 23 uA
-XMs psd rsb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1  ; thick oxide: psd reaches vcc
+* release (d2 stands high in preset, which already opens L0 and L2). ps is made as div1's pr:
+* about 0.3 V under vcc in preset, over the clock's high level, and 0 V released and in
+* standby, drawing nothing then.
+XMra rsb rst rsv vss sg13_hv_nmos w=8u l=0.45u ng=1 m=1
+XMv rsv vbt vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XRra vcc rsb vss rhigh w=0.5u l=6u               ; 20 kohm, 120 uA in preset only
+XMpp psp rsb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+XRp psp ps vss rhigh w=0.5u l=2u                 ; 6.6 kohm
+XMrb ps rsb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMk vbt psp vk vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMz vk rsb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XQk ck vk ek vss npn13G2 Nx=1 selft=0
+XRck ps ck vss rhigh w=0.5u l=10u                ; 33 kohm keeps VCE under 1.5 V
+XRek ek vss vss rhigh w=0.5u l=2.4u              ; 8 kohm: 30 uA
+XCk rst ps cap_cmim w=7u l=7u
 XQ1p t1 ps tl1 vss npn13G2 Nx=1 selft=0
 XQ3p t3 ps tl3 vss npn13G2 Nx=1 selft=0
 
