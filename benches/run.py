@@ -3,6 +3,7 @@
 
     python3 benches/run.py vco                 command bench 'vco' (under signoff)
     python3 benches/run.py loop                command bench 'loop' (under signoff)
+    python3 benches/run.py blocks              command bench 'blocks' (under signoff)
     python3 benches/run.py logic [--dir RUNDIR] command bench 'logic' (no corners)
     python3 benches/run.py deck DECK --corner typ [--dir RUNDIR]
                                                one plain block deck at one corner
@@ -23,6 +24,8 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
+import time
 
 import numpy as np
 
@@ -132,9 +135,18 @@ class Run:
         with open(deck, "w") as f:
             f.write(text)
         logf = os.path.join(self.dir, name + ".log")
-        p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.dir, env=self.env,
-                           capture_output=True, text=True)
-        out = p.stdout + p.stderr
+        start = lambda: subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=self.dir,
+                                         env=self.env, stdout=subprocess.PIPE,
+                                         stderr=subprocess.PIPE, text=True)
+        if getattr(POOLED, "wait", False):
+            with POOL_START:
+                while busy_cores() >= cores():
+                    time.sleep(0.5)
+                p = start()
+        else:
+            p = start()
+        stdout, stderr = p.communicate()
+        out = stdout + stderr
         with open(logf, "w") as f:
             f.write(out)
         return parse(name, out, p.returncode, logf)
@@ -181,12 +193,15 @@ BANK_CYCLES = 20
 
 # LOOP BENCH
 T_RAMP = 10e-9            # vcc and the control pins ramp from zero, as silicon powers up
-T_VCTRL = 11e-9           # vctrl let go by the bench
+T_SEED = 7.5e-9           # before the tank can start from numerical noise, so the seed sets its phase
 T_REL = 13e-9             # dividers and NOV released from preset
+T_VCTRL = T_REL + 0.3e-9  # vctrl let go by the bench once the dividers have taken their first edge
 START_ERR = 25e-12        # imposed against the detector's zero (DR-8)
 START_TOL = 2e-12
 START_PPM_MAX = 100.0
 HOLD_CYCLES = 2           # Gm held while the starting error is read
+STEADY = 1                # the first sampling edge after the release comes early of the train
+STEADY_TOL = 2e-12
 LOOP_CYCLES = 40
 CROSSOVER = 6.6e6         # the planned loop's crossover once trimmed to a 10 MHz closed-loop bandwidth
 # the planned filter and the detector's two holds with the slave pole (DR-1)
@@ -365,8 +380,8 @@ def vco_deck(subs, band, vctrl, settle=SEEDED_SETTLE, cycles=VCO_CYCLES):
     return "\n".join(rows), t_stop
 
 
-def vco_freq(run, subs, band, vctrl, settle=SEEDED_SETTLE, cycles=VCO_CYCLES):
-    name = f"vco_b{band}_v{vctrl:.5f}".replace(".", "p")
+def vco_freq(run, subs, band, vctrl, settle=SEEDED_SETTLE, cycles=VCO_CYCLES, tag=""):
+    name = f"vco{tag}_b{band}_v{vctrl:.5f}".replace(".", "p")
     text, t_stop = vco_deck(subs, band, vctrl, settle, cycles)
     f = run.ngspice(name, text)
     need(f, ["f_ghz", "swing_mvpp", "t_end"], f"vco band {band} vctrl {vctrl}")
@@ -380,18 +395,49 @@ def reached(name, t_end, t_stop):
 
 
 def pool_size():
-    """ngspice processes at once. Under signoff every corner of both command benches starts at
-    the same moment and each loop corner holds one core, so the rest is shared by the corners."""
-    cores = int(os.environ.get("THELVA_CORES") or os.cpu_count() or 1)
+    """ngspice runs at once by hand (THELVA_JOBS); under signoff a run of the pool starts only
+    while the machine has a core free (see busy_cores), so the corners and benches that signoff
+    starts together share the cores, and a bench left alone takes them all."""
     if os.environ.get("SIGNOFF_HEADER"):
-        return max(1, (cores - len(CORNERS)) // len(CORNERS))
-    return max(1, min(cores, int(os.environ.get("THELVA_JOBS", "1"))))
+        return cores()
+    return max(1, min(cores(), int(os.environ.get("THELVA_JOBS", "1"))))
+
+
+def cores():
+    return int(os.environ.get("THELVA_CORES") or os.cpu_count() or 1)
+
+
+SIMULATORS = ("ngspice", "vvp")
+
+
+def busy_cores():
+    """Simulator processes running on this machine."""
+    n = 0
+    for pid in os.listdir("/proc"):
+        if pid.isdigit():
+            try:
+                with open(f"/proc/{pid}/comm") as f:
+                    n += f.read().strip() in SIMULATORS
+            except OSError:
+                pass
+    return n
+
+
+POOLED = threading.local()
+POOL_START = threading.Lock()
 
 
 def pool(jobs, fn):
     from concurrent.futures import ThreadPoolExecutor
+
+    def one(job):
+        POOLED.wait = bool(os.environ.get("SIGNOFF_HEADER"))
+        try:
+            return fn(job)
+        finally:
+            POOLED.wait = False
     with ThreadPoolExecutor(pool_size()) as ex:
-        return list(ex.map(fn, jobs))
+        return list(ex.map(one, jobs))
 
 
 def cmd_vco(run):
@@ -456,38 +502,73 @@ def bench_run(args):
 
 # LOOP BENCH SUB-RUNS
 
+VMID = 0.6
+LOCK_STEPS = 4
+LOCK_PPM = 20
+
+
 def find_lock(run, subs):
     """Band (nearest at vmid, as band search with its neighbour check), the locked vctrl and the
-    local K_VCO, from VCO-with-loads runs at the loop's own time step."""
-    fm = {}
-
-    def f_at(b, v=0.6):
-        if (b, v) not in fm:
-            fm[(b, v)] = vco_freq(run, subs, b, v)["f_ghz"]
-        return fm[(b, v)]
+    oscillator's fit about it, from VCO-with-loads runs at the loop's own time step. The band
+    is found from two pooled rounds of short runs (every fourth band, then the three between),
+    the lock point by quadratic steps on the full-length runs."""
     f_ghz = F_OUT / 1e9
-    b = 0
-    for bit in (16, 8, 4, 2, 1):
-        if f_at(b + bit) <= f_ghz:
-            b += bit
-    if b < 31 and abs(f_at(b + 1) - f_ghz) < abs(f_at(b) - f_ghz):
+    coarse = {}
+
+    def bank(bands):
+        res = pool(bands, lambda b: vco_freq(run, subs, b, VMID, settle=BANK_SETTLE,
+                                             cycles=BANK_CYCLES, tag="_bank"))
+        coarse.update({b: r["f_ghz"] for b, r in zip(bands, res)})
+    bank(sorted(set(range(0, 32, 4)) | {31}))
+    below = [b for b in coarse if coarse[b] <= f_ghz]
+    b = max(below) if below else 0
+    bank([x for x in range(b + 1, min(b + 4, 31)) if x not in coarse])
+    below = [x for x in coarse if coarse[x] <= f_ghz]
+    b = max(below) if below else 0
+    if b < 31 and abs(coarse[b + 1] - f_ghz) < abs(coarse[b] - f_ghz):
         b += 1
-    v0, v1 = 0.6, 0.8
-    f0, f1 = f_at(b, v0), f_at(b, v1)
-    for _ in range(4):
-        if f1 == f0:
-            raise BenchError(f"band {b}: no tuning between vctrl {v0} and {v1}")
-        v2 = v1 + (f_ghz - f1) * (v1 - v0) / (f1 - f0)
-        if not 0.15 <= v2 <= 1.05:
-            raise BenchError(f"band {b}: 19.2 GHz needs vctrl {v2:.3f} V, outside 0.2..1.0 V")
-        v0, f0 = v1, f1
-        v1, f1 = round(v2, 5), f_at(b, round(v2, 5))
-        if abs(f1 / f_ghz - 1) < 20e-6:
+    log("band search at vmid: " + ", ".join(f"{x} {coarse[x]:.4f}" for x in sorted(coarse))
+        + f" GHz; band {b}")
+
+    fine = {}
+
+    def at(vs):
+        vs = [round(v, 5) for v in vs if round(v, 5) not in fine]
+        for v in vs:
+            if not 0.15 <= v <= 1.05:
+                raise BenchError(f"band {b}: 19.2 GHz needs vctrl {v:.3f} V, outside 0.2..1.0 V")
+        res = pool(vs, lambda v: vco_freq(run, subs, b, v))
+        fine.update({v: r["f_ghz"] * 1e9 for v, r in zip(vs, res)})
+
+    def quadratic(centre):
+        vs = sorted(fine, key=lambda v: abs(v - centre))[:3]
+        return np.polyfit(np.array(vs) - centre, [fine[v] for v in vs], 2), centre
+
+    def solve(coef, centre):
+        k2, k1, f0 = coef
+        roots = np.roots([k2, k1, f0 - F_OUT]) if abs(k2) > 0 else np.array([(F_OUT - f0) / k1])
+        roots = [x.real for x in roots if abs(x.imag) < 1e-12]
+        if not roots:
+            raise BenchError(f"band {b}: the tuning curve does not reach {f_ghz} GHz")
+        return centre + min(roots, key=abs)
+
+    at([VMID - FIT_SPAN, VMID, VMID + FIT_SPAN])
+    vlock = solve(*quadratic(VMID))
+    for _ in range(LOCK_STEPS):
+        at([vlock])
+        if abs(fine[round(vlock, 5)] / F_OUT - 1) < LOCK_PPM * 1e-6:
             break
-    kvco = measure.kvco_at(v0, f0 * 1e9, v1, f1 * 1e9)
-    log(f"lock point: band {b}, vctrl {v1:.4f} V, {f1:.6f} GHz at the loop's time step, "
-        f"K_VCO {kvco / 1e6:.0f} MHz/V")
-    return b, v1, kvco
+        vlock = solve(*quadratic(vlock))
+    else:
+        raise BenchError(f"band {b}: no vctrl within {LOCK_PPM} ppm of {f_ghz} GHz after "
+                         f"{LOCK_STEPS} steps")
+    vlock = round(vlock, 5)
+    at([vlock - FIT_SPAN, vlock + FIT_SPAN])
+    (k2, k1, f0), _ = quadratic(vlock)
+    log(f"lock point: band {b}, vctrl {vlock:.4f} V, {fine[vlock] / 1e9:.6f} GHz at the loop's "
+        f"time step; oscillator fit {f0 / 1e9:.6f} GHz, {k1 / 1e6:.1f} MHz/V, "
+        f"{k2 / 1e6:.1f} MHz/V2")
+    return b, vlock, (f0, k1, k2)
 
 
 ZERO_CYCLES = 3           # slaves started at mid-rail are within a few mV after three updates
@@ -573,6 +654,33 @@ def zero_runs(loop, start, first, **deck):
 
 def slaves_at(levels, error):
     return {n: v + k * error for n, (v, k) in levels.items()}
+
+
+def vco_held_nodes(run, subs, band, vlock):
+    """The VCO's capacitor nodes that sit at a level of vdd or vctrl alone (the varactor's gate
+    bias among them), from the operating point of the VCO with its loads at two vcc levels. vdd
+    is up from the start of a loop deck, so these nodes start there at this level."""
+    nodes = [n for n in capacitor_nodes(subs, "vco")]
+    nb = len([p for p in ports_of(subs, "vco") if re.fullmatch(r"b\d+", p)])
+    rows = [f"Thelva VCO nodes held by vdd, band {band}", ".include header.spice",
+            ".include cells.spice", "Vdd vdd 0 {vdd}", "Vcc vcc 0 {vcc}",
+            f"Vctl vctrl 0 {vlock:.6g}",
+            *[f"Vb{i} b{i} 0 {{{v}*vdd}}" for i, v in enumerate(bits(band, nb))],
+            vco_loads(subs), ".control", "set num_threads=1", "set numdgt=12", "op"]
+    for k, n in enumerate(nodes):
+        rows += [f"let a{k} = v(xvco.{n})", f"print a{k}"]
+    rows += [f"alter Vcc = {0.9 * run.vcc:.6g}", "op"]
+    for k, n in enumerate(nodes):
+        rows += [f"let b{k} = v(xvco.{n})", f"print b{k}"]
+    rows += ["quit", ".endc", ".end", ""]
+    figs = run.ngspice("vco_nodes", "\n".join(rows))
+    held = {}
+    for k, n in enumerate(nodes):
+        a, b = measure.figure(figs, f"a{k}", "vco_nodes"), measure.figure(figs, f"b{k}", "vco_nodes")
+        if abs(a - b) < 1e-3 and abs(a) > 10e-3:
+            held[n] = a
+    log("VCO nodes held by vdd or vctrl: " + ", ".join(f"{n} {v:.4f} V" for n, v in held.items()))
+    return held
 
 
 def gm_per_code(run, subs, vlock):
@@ -673,7 +781,8 @@ class Loop:
                 raise BenchError(f"thelva: {name} has {len(nodes)} nodes, {model} has "
                                  f"{len(ports)} ports ({' '.join(ports)})")
         self.inst = {}
-        for cell in ("rbuf", "lpf", "dspd"):
+        self.vco_ic = {}
+        for cell in ("rbuf", "lpf", "dspd", "vco"):
             found = instances(subs, "thelva", cell)
             if len(found) != 1:
                 raise BenchError(f"thelva holds {len(found)} instances of {cell}, not one")
@@ -687,12 +796,22 @@ class Loop:
             return bench_net(net) if net in self.ports else f"xdut.{net}"
         return f"xdut.{inst}.{node}"
 
-    def start_ic(self, vlock, rbuf, coupled, ref0, slaves=None):
+    def start_ic(self, vlock, rbuf, coupled, ref0, slaves=None, vcap=None):
+        """Node voltages at t = 0: vctrl held at vlock by the bench until T_VCTRL, the filter's
+        capacitor at vcap (default vlock), rbuf at its settled state, the slaves and their
+        masters at the given levels."""
         ic = {}
+        masters = self.slave_masters()
         for n, v in (slaves or {}).items():
             ic[self.top("dspd", n)] = v
-        for n in capacitor_nodes(self.subs, "lpf") + ["vctrl"]:
-            ic[self.top("lpf", n)] = vlock
+            # uic leaves a node without a capacitor at 0 V (the slave switches' PMOS gates among
+            # them), so for the first few ps a slave shares with its master: the master starts
+            # at the slave's level
+            for m in masters[n]:
+                ic[self.top("dspd", m)] = v
+        ic[self.top("lpf", "vctrl")] = vlock
+        for n in capacitor_nodes(self.subs, "lpf"):
+            ic[self.top("lpf", n)] = vlock if vcap is None else vcap
         for n, v in rbuf.items():
             ic[self.top("rbuf", n)] = v + ref0 if n in coupled else v
         if rbuf:
@@ -706,6 +825,23 @@ class Loop:
                 if plus in ic:
                     ic[f"xdut.{inst}.{name}.1"] = ic[plus]
         return ic
+
+    def slave_masters(self):
+        """dspd's master node behind each slave port (va, vb): the other side of the MOS
+        switches on the slave."""
+        ports = set(ports_of(self.subs, "dspd"))
+        out = {"va": [], "vb": []}
+        for ln in self.subs["dspd"][1]:
+            name, nodes, model = element_nodes(ln)
+            if model and "mos" in model and len(nodes) == 4:
+                for slave in out:
+                    if slave in (nodes[0], nodes[2]):
+                        other = nodes[2] if nodes[0] == slave else nodes[0]
+                        if other not in ports and other not in out[slave]:
+                            out[slave].append(other)
+        if not out["va"] or not out["vb"]:
+            raise BenchError("dspd: no switch found between a master and va or vb")
+        return out
 
     def sources(self, band, gcode, t_rel, t_hold, standby=False):
         hi = lambda: f"pwl(0 0 {T_RAMP:.6g} {{vdd}})"
@@ -755,8 +891,18 @@ class Loop:
                        f"Vlock vlock 0 {ic['vctrl']:.6g}", "Slock vctrl vlock lock 0 locksw",
                        f"Vlockg lock 0 pwl(0 1 {T_VCTRL:.10g} 1 {T_VCTRL + 10e-12:.10g} 0)",
                        ".model locksw sw(vt=0.5 vh=0.1 ron=10 roff=1e15)",
-                       "* the tank seeded once the supplies are up: its charge at a tank .ic would",
-                       "* drain away while they ramp", seed("tp", "tn", at=T_RAMP)]
+                       "* the tank seeded as its tail comes up: a charge at a tank .ic would drain",
+                       "* away while the supplies ramp, and a tank that starts from numerical noise",
+                       "* takes a phase that any change elsewhere in the deck moves",
+                       seed("tp", "tn", at=T_SEED)]
+        if cells == "cells.spice":
+            inst, _ = self.inst["vco"]
+            for n, v in self.vco_ic.items():
+                ic[f"xdut.{inst}.{n}"] = v
+            for ln in self.subs["vco"][1]:
+                name, nodes, model = element_nodes(ln)
+                if model == "cap_cmim" and nodes[0] in self.vco_ic:
+                    ic[f"xdut.{inst}.{name}.1"] = self.vco_ic[nodes[0]]
         rows.append(".ic " + " ".join(f"v({n})={v:.6g}" for n, v in ic.items()))
         rows += [".control", "set num_threads=1", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
                  f"tran {tmax:.4g} {t_stop:.10g} 0 {tmax:.4g} uic"]
@@ -843,10 +989,14 @@ def value_at(d, name, t):
     return float(np.interp(t, d["time"], measure.column(d, name)))
 
 
-def pre_run(loop, name, start, **deck):
-    """A short run with Gm held: the first sampling instant after the release."""
-    t_stop = T_REL + 3.5 * T_CMP
-    ic = loop.start_ic(start["vlock"], start["rbuf"], start["coupled"], 0.0)
+def pre_run(loop, name, start, vcap=None, **deck):
+    """A short run with Gm held: the first comparison of the steady train, the oscillator's
+    frequency over the train, and how far the slaves moved from their start while the
+    supplies ramped (the loop runs start them that much apart)."""
+    t_stop = T_REL + (STEADY + 5.5) * T_CMP
+    mid = PRE_SLAVES * loop.run.vdd
+    ic = loop.start_ic(start["vlock"], start["rbuf"], start["coupled"], 0.0,
+                       {"va": mid, "vb": mid}, vcap)
     _, d = loop.simulate(name, t_stop, band=start["band"], gcode=start["gcode"], phase_deg=0.0,
                          t_rel=T_REL, t_hold=1.0, ic=ic, **deck)
     before = (d["time"] >= T_REL - 1e-9) & (d["time"] < T_REL)
@@ -855,11 +1005,35 @@ def pre_run(loop, name, start, **deck):
         raise BenchError(f"{name}: the VCO is not running at the release ({T_REL * 1e9:.0f} ns): "
                          f"the tank swings {swing * 1e3:.0f} mV; its tail bias is not up yet")
     comps = loop_comparisons(d, loop.run.vdd, T_REL, max_offset=T_REF)
-    if len(comps) < 2:
+    first = steady_comparison(comps, name)
+    steps = np.diff([c.time for c in comps])[STEADY:STEADY + 4]
+    f_run = N_DIV * len(steps) / np.sum(steps)
+    drift = {n: value_at(d, f"v(xdut.{n})", T_REL - 0.1e-9) - mid for n in ("va", "vb")}
+    log(f"{name}: {f_run / 1e9:.6f} GHz over the steady comparisons "
+        f"({(f_run / F_OUT - 1) * 1e6:.0f} ppm); slaves moved "
+        + ", ".join(f"{n} {v * 1e3:.1f} mV" for n, v in drift.items()) + " by the release")
+    return dict(first=first, d=d, f=f_run, drift=drift,
+                vcap=start["vlock"] if vcap is None else vcap)
+
+
+PRE_SLAVES = 0.75         # slaves and masters of the pre-run near the zero's level
+
+
+def steady_comparison(comps, name):
+    """The first comparison of the steady train, STEADY after the first one; the train must hold
+    its intervals from there."""
+    if len(comps) < STEADY + 5:
         raise BenchError(f"{name}: {len(comps)} comparisons after the release: the dividers or "
                          "NOV did not run")
-    log(f"{name}: first comparison {comps[0].parity} at {comps[0].time * 1e9:.4f} ns")
-    return comps[0], d
+    steps = np.diff([c.time for c in comps])
+    log(f"{name}: comparisons from {comps[0].time * 1e9:.4f} ns ({comps[0].parity}), intervals "
+        + " ".join(f"{x * 1e12:.1f}" for x in steps) + " ps")
+    # r-to-f and f-to-r intervals differ by the two flops' skew, so like is compared with like
+    if abs(steps[STEADY + 2] - steps[STEADY]) > STEADY_TOL:
+        raise BenchError(f"{name}: the comparisons are not steady from number {STEADY}: "
+                         f"intervals {steps[STEADY] * 1e12:.1f} and "
+                         f"{steps[STEADY + 2] * 1e12:.1f} ps")
+    return comps[STEADY]
 
 
 def reference_phase(first, zero, offset):
@@ -872,9 +1046,11 @@ def reference_phase(first, zero, offset):
     return -360 * F_REF * shift
 
 
-def closed_loop(loop, name, start, first, phase, offset, hold_cycles, cycles, vlock=None,
-                power=False, **deck):
-    """The loop from `first` with Gm held for `hold_cycles` reference cycles, then `cycles` more.
+def closed_loop(loop, name, start, first, phase, offset, hold_cycles, cycles, vcap=None,
+                drift=None, power=False, **deck):
+    """The loop from `first` with Gm held for `hold_cycles` reference cycles, then `cycles` more,
+    vctrl held at vlock until T_VCTRL and the filter starting at vcap, as in the pre-runs; the
+    slaves start `drift` apart from their levels for `offset`, so the ramp leaves them there.
     Fails when the first comparison is not the intended one, when its error is more than
     START_TOL from `offset`, or when the held loop runs off frequency."""
     zero = start["zero"]
@@ -882,8 +1058,9 @@ def closed_loop(loop, name, start, first, phase, offset, hold_cycles, cycles, vl
     t_stop = first.time + (hold_cycles + cycles) * T_REF - T_CMP / 2
     power_from = t_stop - measure.FREQ_COUNT * T_CMP if power else None
     ref0 = 0.4 * math.sin(math.radians(phase))
-    ic = loop.start_ic(vlock or start["vlock"], start["rbuf"], start["coupled"], ref0,
-                       slaves_at(start["levels"], offset))
+    slaves = {n: v - (drift or {}).get(n, 0.0)
+              for n, v in slaves_at(start["levels"], offset).items()}
+    ic = loop.start_ic(start["vlock"], start["rbuf"], start["coupled"], ref0, slaves, vcap)
     figs, d = loop.simulate(name, t_stop, band=start["band"], gcode=start["gcode"],
                             phase_deg=phase, t_rel=T_REL, t_hold=t_hold, ic=ic,
                             power_from=power_from, **deck)
@@ -893,12 +1070,10 @@ def closed_loop(loop, name, start, first, phase, offset, hold_cycles, cycles, vl
         for k, c in enumerate(comps):
             f.write(f"{k} {c.time * 1e9:.6f} {c.parity} {(c.offset - zero[c.parity]) * 1e12:.4f}\n")
     out = {"comps": comps, "d": d, "figs": figs, "t_hold": t_hold, "power_from": power_from}
-    out["start_err"] = measure.check_start(comps, zero, offset, first.parity, first.time,
-                                           START_TOL)
+    out["start_err"] = measure.check_start(comps[STEADY:], zero, offset, first.parity,
+                                           first.time, START_TOL)
     if hold_cycles:
-        # the first sampling edge after the release comes late of NOV's steady timing, so the
-        # held period is taken from the second comparison on
-        held = [c.time for c in comps[1:] if c.time < t_hold]
+        held = [c.time for c in comps[STEADY:] if c.time < t_hold]
         out["start_ppm"] = measure.mean_period_ppm(held)
         if abs(out["start_ppm"]) > START_PPM_MAX:
             raise BenchError(f"{name}: the comparisons run {out['start_ppm']:.0f} ppm off while Gm "
@@ -926,32 +1101,73 @@ def loop_start(run, subs, loop, cells):
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(1) as ex:
         settled = ex.submit(rbuf_state, run, subs)
-        band, vlock, kvco = find_lock(run, subs)
+        band, vlock, (f0, k1, k2) = find_lock(run, subs)
+        vco_nodes = vco_held_nodes(run, subs, band, vlock)
         gm, _ = gm_per_code(run, subs, vlock)
         rbuf, coupled = settled.result()
-    start = dict(band=band, vlock=vlock, kvco=kvco, gcode=0, rbuf=rbuf, coupled=coupled)
-    f0, k1, k2 = oscillator_fit(run, subs, band, vlock)
-    # K_VCO from the fit over +-FIT_SPAN: the lock point's last secant step spans only a few mV
     kvco = k1
-    start["kvco"] = kvco
+    start = dict(band=band, vlock=vlock, kvco=kvco, gcode=0, rbuf=rbuf, coupled=coupled)
+    loop.vco_ic = vco_nodes
     with open(os.path.join(run.dir, "cells_zero.spice"), "w") as f:
         f.write(fitted_cells(cells, subs, f0, k1, k2, vlock, T_RISE_ZERO))
     fit = dict(cells="cells_zero.spice", tmax=FIT_TMAX)
-    with ThreadPoolExecutor(1) as ex:
-        transistors = ex.submit(pre_run, loop, "pre", start)
-        first_fit, _ = pre_run(loop, "pre_zero", start, **fit)
+    with ThreadPoolExecutor(2) as ex:
+        high = ex.submit(pre_run, loop, "pre", start)
+        low = ex.submit(pre_run, loop, "pre_low", start, vcap=round(vlock - PRE_SPAN, 5))
+        first_fit = pre_run(loop, "pre_zero", start, **fit)["first"]
         kt, zero, levels = zero_runs(loop, start, first_fit, **fit)
-        first, d_pre = transistors.result()
+        pre = (high.result(), low.result())
+    d_pre = pre[0]["d"]
     t_rise = rise_time(d_pre, run.vdd, T_REL)
     log(f"pre: d32 20-80 % rise time {t_rise * 1e12:.1f} ps")
+    vrun = run_for(pre, F_OUT)
+    first, _ = run_at(pre, vrun)
+    drift = {n: (pre[0]["drift"][n] + pre[1]["drift"][n]) / 2 for n in ("va", "vb")}
+    log(f"pre: after the ramp the VCO runs {(pre[0]['f'] / F_OUT - 1) * 1e6:.0f} ppm off its own "
+        f"lock point, so the loop runs start with the filter at {vrun:.5f} V")
+    for p in pre:
+        p.pop("d")
     gcode, f_c = measure.gm_code_for(CROSSOVER, gm, abs(kt), kvco, R_LPF, C_LPF, C2_LPF,
                                      HOLD_DELAY)
     pm, _ = measure.phase_margin(abs(kt), gm[gcode], kvco, R_LPF, C_LPF, C2_LPF, HOLD_DELAY)
     log(f"Gm code {gcode}: {gm[gcode] * 1e3:.4f} mS, crossover {f_c / 1e6:.2f} MHz, "
         f"phase margin {pm:.1f} deg (continuous-time loop, {HOLD_DELAY * 1e9:.1f} ns hold delay)")
     start.update(kt=kt, zero=zero, levels=levels, gcode=gcode, f_c=f_c, first=first,
-                 fit=(f0, k1, k2), t_rise=t_rise, d_pre=d_pre)
+                 fit=(f0, k1, k2), t_rise=t_rise, pre=pre, vrun=vrun, drift=drift)
     return start
+
+
+def run_at(pre, v):
+    """The first steady comparison and the frequency of a run whose filter starts at v, by
+    linear interpolation between the two pre-runs. Both hold vctrl at the same voltage until
+    T_VCTRL, so they take the same divider edge and part only after it."""
+    a, b = pre
+    if a["first"].parity != b["first"].parity or \
+            abs(a["first"].time - b["first"].time) > T_VCO / 2:
+        raise BenchError("the two pre-runs took different divider edges: "
+                         f"{a['first'].time * 1e9:.4f} and {b['first'].time * 1e9:.4f} ns")
+    s = (v - a["vcap"]) / (b["vcap"] - a["vcap"])
+    if abs(s) > PRE_REACH:
+        raise BenchError(f"a loop run at {v:.4f} V lies too far outside the pre-runs' "
+                         f"{a['vcap']:.4f} and {b['vcap']:.4f} V")
+    t = a["first"].time + s * (b["first"].time - a["first"].time)
+    first = measure.Comparison(t, a["first"].parity, a["first"].offset + t - a["first"].time,
+                               a["first"].edge)
+    return first, a["f"] + s * (b["f"] - a["f"])
+
+
+def run_for(pre, f_target):
+    """The filter's starting voltage at which the loop deck's VCO runs at f_target over the
+    held comparisons, between (or near) the two pre-runs."""
+    a, b = pre
+    if b["f"] == a["f"]:
+        raise BenchError("the two pre-runs ran at the same frequency")
+    v = a["vcap"] + (f_target - a["f"]) * (b["vcap"] - a["vcap"]) / (b["f"] - a["f"])
+    return round(v, 5)
+
+
+PRE_SPAN = 0.1            # the second pre-run's filter below the lock point (typ needs ~0.09 V)
+PRE_REACH = 2.0
 
 
 def print_start(start):
@@ -961,6 +1177,8 @@ def print_start(start):
     print(f"kvco_mhz_per_v = {start['kvco'] / 1e6:.1f}")
     print(f"crossover_mhz = {start['f_c'] / 1e6:.3f}")
     print(f"vctrl_lock_v = {start['vlock']:.5f}")
+    print(f"vctrl_run_v = {start['vrun']:.5f}")
+    print(f"pre_ppm = {(start['pre'][0]['f'] / F_OUT - 1) * 1e6:.1f}")
 
 
 def cmd_loop(run):
@@ -982,7 +1200,7 @@ def loop_typ(run, loop, start):
     with ThreadPoolExecutor(1) as ex:
         held = ex.submit(loop.standby, start["band"], start["gcode"], start["vlock"])
         r = closed_loop(loop, "loop", start, first, phase, START_ERR, HOLD_CYCLES, run.cycles,
-                        power=True)
+                        vcap=start["vrun"], drift=start["drift"], power=True)
         standby, how = held.result()
     lock = measure.lock_figures(r["comps"], start["zero"], START_ERR)
     power = measure.figure(r["figs"], "power_mw", "loop")
@@ -1008,16 +1226,6 @@ FIT_SPAN = 0.1            # vctrl either side of the lock point for the oscillat
 TEN_CYCLES = 10
 TEN_OFFSET = 10e-12
 FITTED = ("vco", "coil", "obuf", "div1", "polsw", "div2", "c2c")
-
-
-def oscillator_fit(run, subs, band, vlock):
-    """f(vctrl) = f0 + k1 (v - vlock) + k2 (v - vlock)^2 through three VCO-with-loads runs."""
-    vs = [round(vlock - FIT_SPAN, 5), round(vlock, 5), round(vlock + FIT_SPAN, 5)]
-    fs = [vco_freq(run, subs, band, v)["f_ghz"] * 1e9 for v in vs]
-    k2, k1, f0 = np.polyfit(np.array(vs) - vlock, fs, 2)
-    log(f"oscillator fit at band {band}: {f0 / 1e9:.6f} GHz at {vlock:.4f} V, "
-        f"{k1 / 1e6:.1f} MHz/V, {k2 / 1e6:.1f} MHz/V2")
-    return f0, k1, k2
 
 
 def rise_time(d, vdd, t_from):
@@ -1095,17 +1303,21 @@ def loop_two_runs(run, subs, loop, cells, start):
         raise BenchError("the oscillator fit does not reach 19.2 GHz near the lock point")
     v_fit = start["vlock"] + min(roots, key=abs)
 
-    first_t, t_rise = start["first"], start["t_rise"]
+    # the fitted lock point carried into the transistors' power-up state, as at typ
+    v_ten = round(v_fit + start["vrun"] - start["vlock"], 5)
+    first_t, _ = run_at(start["pre"], v_ten)
+    t_rise = start["t_rise"]
     phase_t = reference_phase(first_t, start["zero"], TEN_OFFSET)
 
     # settling run
     with open(os.path.join(run.dir, "cells_fit.spice"), "w") as f:
         f.write(fitted_cells(cells, subs, f0, k1, k2, start["vlock"], t_rise))
     fit = dict(cells="cells_fit.spice", tmax=FIT_TMAX)
-    first_f, _ = pre_run(loop, "pre_fit", start, **fit)
+    pre_fit = pre_run(loop, "pre_fit", start, **fit)
+    first_f = pre_fit["first"]
     phase_f = reference_phase(first_f, start["zero"], START_ERR)
     r = closed_loop(loop, "loop", start, first_f, phase_f, START_ERR, HOLD_CYCLES, run.cycles,
-                    **fit)
+                    drift=pre_fit["drift"], **fit)
     lock = measure.lock_figures(r["comps"], start["zero"], START_ERR)
     log(f"settling run (oscillator and dividers fitted, {run.cycles} cycles): freq_ppm "
         f"{lock['freq_ppm']:.2f}, settle_pct {lock['settle_pct']:.2f}, start_ppm "
@@ -1113,12 +1325,12 @@ def loop_two_runs(run, subs, loop, cells, start):
 
     # ten cycles on transistors
     ten = closed_loop(loop, "ten", start, first_t, phase_t, TEN_OFFSET, 0, TEN_CYCLES,
-                      vlock=v_fit)
+                      vcap=v_ten, drift=start["drift"])
     err = measure.phase_errors(ten["comps"], start["zero"])
     ten_ppm = measure.freq_error_ppm([c.time for c in ten["comps"]])
-    corr = int(np.sign((err[0] - np.mean(err[-2:])) * err[0]))
+    corr = int(np.sign((err[STEADY] - np.mean(err[-2:])) * err[STEADY]))
     log(f"ten-cycle transistor run from the fitted vctrl {v_fit:.5f} V: {len(err)} comparisons, "
-        f"error {err[0] * 1e12:.2f} -> {np.mean(err[-2:]) * 1e12:.2f} ps, {ten_ppm:.1f} ppm")
+        f"error {err[STEADY] * 1e12:.2f} -> {np.mean(err[-2:]) * 1e12:.2f} ps, {ten_ppm:.1f} ppm")
 
     print_start(start)
     print(f"vctrl_fit_v = {v_fit:.5f}")
@@ -1196,6 +1408,9 @@ def main(argv):
             cmd_loop(bench_run(argv[2:]))
         elif argv[1] == "logic":
             cmd_logic(argv[2:])
+        elif argv[1] == "blocks":
+            import blocks
+            blocks.cmd_blocks(bench_run(argv[2:]))
         else:
             raise BenchError(f"unknown bench '{argv[1]}'")
     except (BenchError, measure.MeasureError) as e:

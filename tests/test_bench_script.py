@@ -3,6 +3,7 @@ kit each give a clear message and a non-zero exit, and overwrite nothing."""
 import os
 import subprocess
 import sys
+import types
 
 import pytest
 
@@ -123,9 +124,13 @@ L2 ct tn 100p
 .subckt gm va vb c0 c1 c2 hold vctrl vbm vdd vcc vss
 R1 va vctrl 1k
 .ends gm
-.subckt dspd vr p1 p1b va vb vdd vss
+.subckt dspd vr p1 p1b p2a p2b va vb vdd vss
 XC3 va vss cap_cmim w=2u l=2u
-XS1 vr p1 va vss sg13_lv_nmos w=1u l=0.13u
+XS1 vr p1 c1 vss sg13_lv_nmos w=1u l=0.13u
+XIa nota p2a vdd vdd sg13_lv_pmos w=1u l=0.13u
+XIb notb p2b vdd vdd sg13_lv_pmos w=1u l=0.13u
+XS3 c1 nota va vdd sg13_lv_pmos w=2u l=0.13u
+XS4 c2 notb vb vdd sg13_lv_pmos w=2u l=0.13u
 .ends dspd
 .subckt thelva vss g2 ref_in tp tn vctrl b1 b0 g0 g1 newpin rst rel hold pdc pdr vdd vcc
 Xr ref_in pdr vr vdd vss rbuf
@@ -133,7 +138,7 @@ Xl vctrl preset vmid vdd vss lpf
 Xv vctrl b0 b1 pdc vbt tp tn ctap vdd vcc vss vco
 Xc tp tn ctap vss coil
 Xg va vb g0 g1 g2 hold vctrl vbm vdd vcc vss gm
-Xd vr p1 p1b va vb vdd vss dspd
+Xd vr p1 p1b p2a p2b va vb vdd vss dspd
 .ends thelva
 """
 
@@ -152,7 +157,7 @@ def test_loop_instance_line_follows_the_port_list():
 
 
 def test_loop_start_state_names_follow_the_cells():
-    loop = script.Loop(None, script.subckts(TOP))
+    loop = script.Loop(types.SimpleNamespace(vdd=1.14), script.subckts(TOP))
     ic = loop.start_ic(0.61, {"x": 0.55, "d": 0.5}, ["x"], 0.1)
     assert ic["vctrl"] == 0.61 and ic["xdut.xl.rc"] == 0.61 and ic["xdut.xl.xc.1"] == 0.61
     assert ic["xdut.xr.x"] == pytest.approx(0.65) and ic["xdut.xr.d"] == 0.5
@@ -161,6 +166,12 @@ def test_loop_start_state_names_follow_the_cells():
                                                           25e-12))
     assert ic["xdut.va"] == pytest.approx(0.725) and ic["xdut.vb"] == pytest.approx(0.495)
     assert ic["xdut.xd.xc3.1"] == pytest.approx(0.725)
+    # each master starts at its own slave's level, so a slave switch that is on for the first
+    # few ps moves nothing
+    assert ic["xdut.xd.c1"] == pytest.approx(0.725) and ic["xdut.xd.c2"] == pytest.approx(0.495)
+    assert "xdut.xd.nota" not in ic
+    ic = loop.start_ic(0.61, {}, [], 0.0, None, vcap=0.58)
+    assert ic["vctrl"] == 0.61 and ic["xdut.xl.rc"] == 0.58 and ic["xdut.xl.xc.1"] == 0.58
 
 
 def test_loop_refuses_a_netlist_out_of_step_with_its_cells():
@@ -239,3 +250,103 @@ def test_fitted_cells_refuse_a_cell_without_its_ports():
                                 ".subckt c2c inp inn d16 vbt vcc vss")
     with pytest.raises(script.BenchError, match="c2c needs port"):
         script.fitted_cells(text, script.subckts(text), 19.2e9, 7e8, 0, 0.55, 20e-12)
+
+
+# LOCK POINT AND REFERENCE PLACEMENT
+
+def tuning(offset_ghz):
+    """A bank rising 100 MHz a band with a bent 400 MHz/V varactor curve about vmid."""
+    def vco_freq(run, subs, band, vctrl, **kw):
+        x = vctrl - 0.6
+        return {"f_ghz": 17.73 + offset_ghz + 0.1 * band + 0.4 * x - 0.3 * x * x}
+    return vco_freq
+
+
+@pytest.fixture
+def fake_vco(monkeypatch):
+    monkeypatch.setattr(script, "pool", lambda jobs, fn: [fn(j) for j in jobs])
+    return lambda offset: monkeypatch.setattr(script, "vco_freq", tuning(offset))
+
+
+def test_lock_point_is_the_nearest_band_and_its_vctrl(fake_vco):
+    fake_vco(0.0)
+    band, vlock, (f0, k1, k2) = script.find_lock(None, None)
+    # band 15 reads 19.23 GHz at vmid, band 14 19.13: 15 is nearer
+    assert band == 15
+    x = vlock - 0.6
+    assert abs(0.4 * x - 0.3 * x * x + 0.03) < 0.4e-6 * 19.2
+    assert abs(vlock - 0.5288) < 1e-4
+    assert abs(k1 - (0.4 - 0.6 * x) * 1e9) < 1e6
+    assert abs(k2 + 0.3e9) < 1e6
+    assert abs(f0 - 19.2e9) < 20e-6 * 19.2e9
+
+
+def test_lock_point_takes_the_band_above_when_it_is_nearer(fake_vco):
+    fake_vco(-0.06)
+    band, vlock, _ = script.find_lock(None, None)
+    # band 15 reads 19.17 GHz at vmid, band 14 19.07: 15 sits above the band search's pick, 14
+    assert band == 15 and vlock > 0.6
+
+
+def test_lock_point_refuses_a_curve_that_cannot_reach(fake_vco):
+    fake_vco(5.0)
+    with pytest.raises(script.BenchError, match="outside|does not reach"):
+        script.find_lock(None, None)
+
+
+def test_reference_is_placed_on_the_comparison_given():
+    zero = {"r": 150e-12, "f": 160e-12}
+    first = script.measure.Comparison(20e-9, "f", 100e-12, 20e-9 - 100e-12)
+    phase = script.reference_phase(first, zero, 25e-12)
+    # the sampling instant must sit 160 + 25 ps after the edge, so the edge moves 85 ps earlier
+    assert abs(phase - 360 * 300e6 * 85e-12) < 1e-9
+    other = script.measure.Comparison(20e-9, "r", 100e-12, 20e-9 - 100e-12)
+    assert abs(script.reference_phase(other, zero, 25e-12) - 360 * 300e6 * 75e-12) < 1e-9
+
+
+def train(intervals_ps, parity="r"):
+    t, out = 15e-9, []
+    for k, dt in enumerate([0.0] + list(intervals_ps)):
+        t += dt * 1e-12
+        p = parity if k % 2 == 0 else ("f" if parity == "r" else "r")
+        out.append(script.measure.Comparison(t, p, 100e-12, t - 100e-12))
+    return out
+
+
+def test_steady_train_starts_after_an_early_first_comparison():
+    comps = train([1727.0, 1667.0, 1665.5, 1667.5, 1665.4])
+    assert script.steady_comparison(comps, "pre") == comps[script.STEADY]
+
+
+def test_unsteady_train_is_refused():
+    with pytest.raises(script.BenchError, match="not steady"):
+        script.steady_comparison(train([1667.0, 1700.0, 1667.0, 1640.0, 1667.0]), "pre")
+    with pytest.raises(script.BenchError, match="comparisons after the release"):
+        script.steady_comparison(train([1667.0, 1667.0]), "pre")
+
+
+def pre(vcap, time, f):
+    return dict(vcap=vcap, f=f,
+                first=script.measure.Comparison(time, "f", 120e-12, time - 120e-12))
+
+
+def test_loop_runs_start_between_the_two_pre_runs():
+    # 2000 ppm fast at the lock point, 100 ppm slow 0.1 V below: 19.2 GHz at 2/2.1 of the way
+    runs = (pre(0.55, 16.300e-9, 19.2e9 * 1.002), pre(0.45, 16.310e-9, 19.2e9 * 0.9999))
+    v = script.run_for(runs, 19.2e9)
+    assert abs(v - (0.55 - 0.1 * 2 / 2.1)) < 1e-5
+    first, f = script.run_at(runs, v)
+    assert abs(first.time - (16.300e-9 + 10e-12 * 2 / 2.1)) < 0.01e-12
+    assert abs(f - 19.2e9) < 19.2e9 * 1e-6
+    assert first.edge == runs[0]["first"].edge and first.parity == "f"
+    # a later comparison holds a larger offset from the same reference edge
+    assert first.offset > runs[0]["first"].offset
+
+
+def test_pre_runs_on_different_divider_edges_are_refused():
+    runs = (pre(0.55, 16.300e-9, 19.24e9), pre(0.45, 16.360e-9, 19.20e9))
+    with pytest.raises(script.BenchError, match="different divider edges"):
+        script.run_at(runs, 0.5)
+    runs = (pre(0.55, 16.300e-9, 19.24e9), pre(0.45, 16.301e-9, 19.23e9))
+    with pytest.raises(script.BenchError, match="too far outside"):
+        script.run_at(runs, script.run_for(runs, 19.2e9))
