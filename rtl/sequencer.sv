@@ -307,11 +307,13 @@ module sequencer #(
             if (timer == 8'd0) begin
               pol      <= ~pol;
               hold_ref <= 1'b0;
-              timer    <= 8'd2;
+              timer    <= 8'd3;
               state    <= S_TRIM_WAIT;
             end
 
-          // cmpo as it stood two cycles after the step reaches here through its synchroniser.
+          // The comparator times its residual strobe from the step as it reaches the divider,
+          // up to 3.3 ns after pol leaves, and holds the decision. cmpo is therefore taken as it
+          // stands three cycles after pol, and hold_ref stays low until then.
           S_TRIM_WAIT:
             if (timer == 8'd0) state <= S_TRIM_DECIDE;
 

@@ -1,5 +1,6 @@
 # make            the cocotb bench around the model (prints a line per case and failures = N)
 # make reset      the Icarus reset test
+# make corner FIT=fit.json   one cold start and 64 wakes after 100 us of standby at that fit
 ROOT := $(abspath ../..)
 RUN ?= $(ROOT)/runs/logic
 GM_BITS ?= 6
@@ -20,3 +21,8 @@ include $(shell cocotb-config --makefiles)/Makefile.sim
 reset: | $(SIM_BUILD)
 	iverilog -g2012 -s reset_tb -o $(SIM_BUILD)/reset_tb.vvp reset_tb.sv $(VERILOG_SOURCES)
 	vvp -n $(SIM_BUILD)/reset_tb.vvp
+
+.PHONY: corner
+corner:
+	@test -n "$(FIT)" || (echo "make corner FIT=path/to/fit.json (absolute or from the repository)" >&2; exit 2)
+	@$(MAKE) -s sim COCOTB_TEST_MODULES=corner_bench FIT="$(FIT)" RUN="$(RUN)"

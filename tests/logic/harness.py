@@ -10,6 +10,7 @@ READ_PS = 10                     # outputs are read this long after the clk_log 
 PINS_PS = 12333                  # comparator and /8 state pins move 1 ns before the next edge
 QUALIFY_CYCLES = 5               # ckdiv: clk_log rises on the 18th V_R edge, four to a cycle
 WAKE_CYCLES = 12                 # 150 ns from pdc low to the release
+RESIDUAL_COMPARISONS = 16        # two logic cycles from the step to the residual strobe
 
 
 class ReversedStep(Plant):
@@ -62,6 +63,8 @@ class Loop:
         self.pol_cycle = None
         self.cmpo_pin = 0
         self.ref_sign_pin = 0
+        self.strobe = None
+        self.residual_at = None
 
     # PINS
     def read(self):
@@ -128,22 +131,52 @@ class Loop:
         return True
 
     # PLANT
+    # The interval is cut where pol reaches the divider and where the comparator takes its
+    # residual, so each lands on its own comparison.
     def drive_plant(self, pins):
         ref_on = self.reference and not pins["pdr"]
         common = dict(band=pins["band"], gm_code=pins["gm_code"], hold=bool(pins["hold"]),
                       preset=bool(pins["preset"]), pd=bool(pins["pdc"]),
                       release=not pins["rst"], ref_on=ref_on)
-        pol = pins["pol"]
-        if self.pol_delay and pol != self.plant.inputs["pol"]:
-            self.plant.set(**common)
-            first = self.plant.advance(self.pol_delay)
-            self.plant.set(pol=pol)
-            second = self.plant.advance(COMPARISONS - self.pol_delay)
-            second["d32_edges"] += first["d32_edges"]
-            second["cmp"] = first["cmp"] + second["cmp"]
-            return second
-        self.plant.set(pol=pol, **common)
-        return self.plant.advance(COMPARISONS)
+        self.plant.set(**common)
+        start = self.plant.k
+        stepped = pins["pol"] != self.plant.inputs["pol"]
+        if stepped:
+            self.residual_at = start + self.pol_delay + RESIDUAL_COMPARISONS
+
+        total = {"d32_edges": 0, "cmp": [], "errors": []}
+        done = 0
+        while done < COMPARISONS:
+            stop = COMPARISONS
+            if stepped and done < self.pol_delay:
+                stop = self.pol_delay
+            if self.residual_at is not None and done < self.residual_at - start < stop:
+                stop = self.residual_at - start
+            if stepped and done == self.pol_delay:
+                self.plant.set(pol=pins["pol"])
+            out = self.plant.advance(stop - done)
+            total["d32_edges"] += out["d32_edges"]
+            total["cmp"] += out["cmp"]
+            total["errors"] += out["errors"]
+            if out["cmp"]:
+                self.strobe = out["cmp"][-1]
+            done = stop
+            if self.residual_at == self.plant.k:
+                self.take_residual(pins)
+        out.update(total)
+        return out
+
+    # CMP
+    # The comparator counts d32 periods from the step and keeps the decision of its last strobe
+    # within two logic cycles of it, taken in the direction of the reference, until the next
+    # step.
+    def take_residual(self, pins):
+        self.residual_at = None
+        if pins["hold_ref"]:
+            self.fault("residual strobe with the comparator in auto-zero")
+        if self.strobe is not None:
+            _, q, sign = self.strobe
+            self.cmpo_pin, self.ref_sign_pin = (q if sign else 1 - q), sign
 
     # /8 OF D32
     # Transitions of a /8 state bit over the interval's d32 edges, spread evenly.
@@ -186,10 +219,6 @@ class Loop:
             schedule += [(t, d.wclk, v) for t, v in self.transitions(self.ungated, edges)]
             self.ungated += edges
 
-        if out["cmp"]:
-            _, q, sign = out["cmp"][-1]
-            # the cell's output stage: out is q taken in the direction of the reference
-            self.cmpo_pin, self.ref_sign_pin = (q if sign else 1 - q), sign
         schedule.append((PINS_PS, d.cmpo, self.cmpo_pin))
         schedule.append((PINS_PS, d.ref_sign, self.ref_sign_pin))
         schedule.append((PINS_PS, d.q, self.gated & 7))
@@ -210,6 +239,17 @@ class Loop:
             if until is not None and until(self):
                 return True
         return False
+
+    # STANDBY WITH CLK_LOG STOPPED
+    # While rbuf is down no clock reaches the logic, so the plant is stepped in one piece.
+    async def stand_still(self, cycles):
+        if not self.pins.get("pdr"):
+            raise RuntimeError("stand_still needs rbuf in standby")
+        out = self.plant.advance(COMPARISONS * cycles)
+        if out["d32_edges"]:
+            self.fault(f"{out['d32_edges']} d32 edges in standby")
+        await Timer(CYCLE_PS * cycles, unit="ps")
+        self.cycle += cycles
 
     # RESET AND HOST
     async def reset(self):

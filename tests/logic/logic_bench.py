@@ -21,10 +21,24 @@ def cycles(us):
 
 
 # FITS
+CORNERS = ("typ", "slow", "fast")
+
+
 def bench_fit():
     if os.path.isfile(fit_path("typ")):
         return load_fit("typ"), "fit_typ.json"
     return check_fit(planning_fit()), "planning figures (no fit written yet)"
+
+
+# a cold start for each corner's fit, and one on the planning fit for the corners without one
+def cold_start_fits():
+    fits = [(f"cold start at {c} (fit_{c}.json)", load_fit(c)) for c in CORNERS
+            if os.path.isfile(fit_path(c))]
+    missing = [c for c in CORNERS if not os.path.isfile(fit_path(c))]
+    if missing:
+        fits.append((f"cold start on the planning fit (no fit for {', '.join(missing)})",
+                     check_fit(planning_fit())))
+    return fits
 
 
 def vmid_frequencies(fit):
@@ -126,7 +140,8 @@ def lock_text(loop):
             f"Gm code {loop.pins['gm_code']}")
 
 
-async def case_cold_start(dut, fit, results, expected_code):
+async def case_cold_start(dut, fit, results, name):
+    expected_code = locked_trim(fit, nearest_bands(fit)[0])
     loop = await cold_start(dut, fit)
     await loop.run(cycles(4.0))
     error = loop.phase_error_ps()
@@ -134,7 +149,7 @@ async def case_cold_start(dut, fit, results, expected_code):
     ok = (loop.lock_us is not None and loop.lock_us <= COLD_LOCK_US and loop.pins["locked"]
           and loop.pins["band"] == nearest_bands(fit)[0] and abs(error) < 5 and regs
           and abs(loop.pins["gm_code"] - expected_code) <= 1)
-    results.add("cold start", ok, f"{lock_text(loop)} (locked start {expected_code}), error "
+    results.add(name, ok, f"{lock_text(loop)} (locked start {expected_code}), error "
                 f"{error:+.2f} ps 4 us later, registers {'agree' if regs else 'DISAGREE'}", loop)
 
 
@@ -156,6 +171,41 @@ async def case_release_phase(dut, fit, results, error_s, expected_code):
           and abs(code - expected_code) <= 1)
     results.add(f"release phase {error_s * 1e12:+.0f} ps", ok,
                 f"{lock_text(loop)} (locked start {expected_code})", loop)
+
+
+# ACQUIRE TIME-OUT
+# The searched band is left with no tuning, 70 MHz above the target, and its lower neighbour is
+# moved to 100 MHz below it, so the search still ends in the stuck band and every acquire window
+# reads at least two counts off.
+def stuck_band(fit):
+    out = copy.deepcopy(fit)
+    band = nearest_bands(fit)[0]
+    vco = Vco(fit)
+    out["vco"]["f_hz"][band] = [F_OUT + 70e6 + 1e3 * v for v in out["vco"]["vctrl_v"]]
+    lower = vco.f(band - 1, fit["lpf"]["vmid_v"]) - (F_OUT - 100e6)
+    out["vco"]["f_hz"][band - 1] = [f - lower for f in out["vco"]["f_hz"][band - 1]]
+    return out, band
+
+
+async def case_acquire_timeout(dut, fit, results):
+    stuck_fit, band = stuck_band(fit)
+    loop = Loop(dut, stuck_fit)
+    await loop.reset()
+    steps = []
+    for _ in range(cycles(40.0)):
+        await loop.step()
+        if not steps or steps[-1] != loop.pins["step"]:
+            steps.append(loop.pins["step"])
+        if settled(loop):
+            break
+    loop.lock_us = loop.time_us() if loop.pins["locked"] else None
+    expected = locked_trim(stuck_fit, band - 1)
+    other_band = steps[:6] == [1, 2, 3, 4, 3, 4]
+    ok = (other_band and loop.lock_us is not None and loop.lock_us <= COLD_LOCK_US
+          and loop.pins["band"] == band - 1 and abs(loop.pins["gm_code"] - expected) <= 1)
+    results.add(f"acquire time-out in band {band} (no tuning), band {band - 1} next", ok,
+                f"{'other band tried' if other_band else 'steps ' + str(steps)}, "
+                f"{lock_text(loop)} (locked start {expected})", loop)
 
 
 async def case_out_of_range(dut, fit, results, shift_hz):
@@ -353,25 +403,29 @@ async def case_wake_phases(dut, fit, results, wakes):
 @cocotb.test()
 async def logic_bench(dut):
     fit, source = bench_fit()
-    codes = len(fit["gm"]["current_a"])
-    if codes != 2 ** len(dut.gm_code):
-        raise RuntimeError(f"the fit has {codes} Gm codes and the logic "
-                           f"{2 ** len(dut.gm_code)}: build it with GM_BITS to match")
+    starts = cold_start_fits()
+    for name, each in [(source, fit)] + starts:
+        codes = len(each["gm"]["current_a"])
+        if codes != 2 ** len(dut.gm_code):
+            raise RuntimeError(f"{name}: the fit has {codes} Gm codes and the logic "
+                               f"{2 ** len(dut.gm_code)}: build it with GM_BITS to match")
     print(f"logic bench around the model, fit: {source}", flush=True)
     Clock(dut.pclk, 10, unit="ns").start()
     results = Results()
 
+    for name, each in starts:
+        await case_cold_start(dut, each, results, name)
     expected_code = locked_trim(fit, nearest_bands(fit)[0])
-    await case_cold_start(dut, fit, results, expected_code)
     for fraction in (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95):
         await case_shifted(dut, fit, results, fraction)
     for i in range(16):
         await case_release_phase(dut, fit, results, (-150 + 20 * i) * 1e-12, expected_code)
+    await case_acquire_timeout(dut, fit, results)
     for shift in (1.6e9, -1.6e9):
         await case_out_of_range(dut, fit, results, shift)
     await case_trim_path(dut, fit, results, "trim step -52 ps", expected_code,
                          reversed_step=True)
-    for delay in (1, 2):
+    for delay in (0, 1, 2):
         await case_trim_path(dut, fit, results, f"pol path delay {delay * 1.667:.2f} ns",
                              expected_code, pol_delay=delay)
     for no_rerun in (False, True):

@@ -23,7 +23,7 @@ The Gm code width is the parameter GM_BITS (default 6) of thelva_logic, sequence
 | por_n | in | power-on reset, low active, asynchronous |
 | clk_log, pclk | in | logic clock, host clock |
 | cclk, q[2:0], wclk | in | tspc8: gated count clock (q2), its state, ungated /8 |
-| cmpo, ref_sign | in | cmp: residual beyond alpha of the reference, sign of the reference |
+| cmpo, ref_sign | in | cmp: residual beyond alpha of the reference (held from one residual strobe to the next), sign of the reference |
 | standby | in | host standby request |
 | addr[3:0], wdata[7:0], we | in | host register port on pclk |
 | band[4:0] | out | VCO bank code b4..b0 (frequency rises with the code) |
@@ -54,11 +54,20 @@ after the gate closes, when the counter is static.
 | band search | about 900 | rst low, so the dividers run. Each bit from 4 down sets a trial code, settles for 8 and counts (75 for bits 4 to 2, 188 for bits 1 and 0). The bit stays when the count is not above target. The neighbour (trial + 1 when bit 0 stayed, the code without bit 0 when it did not) is counted over 188 and the nearer band kept |
 | close | 5 | rst high for 4, then rst low and rel high on one clk_log edge, which ckdiv places after a V_R falling edge. Preset and hold fall on the next edge |
 | acquire | up to 4 windows of 75 | Acquired at a count within 1. After four misses the other bracketing band is tried once (vctrl back to vmid for 75, then close again). A second time-out is a loss of lock |
-| Gm trim | GM_BITS x 65 | Each bit from the MSB sets a trial code with hold_ref high and settles for 60. Then pol toggles and hold_ref falls half a cycle later. The bit stays when cmpo, as it stood two cycles after the step, says the loop is still too slow. trim_done is set when the LSB is decided |
+| Gm trim | GM_BITS x 67 | Each bit from the MSB sets a trial code with hold_ref high and settles for 60. Then pol toggles and hold_ref falls half a cycle later. cmpo is read as it stands three cycles after pol, and the bit stays when it says the loop is still too slow. hold_ref rises once the bit is decided. trim_done is set when the LSB is decided |
 | lock | 3 windows of 150 | locked after three windows within 1 |
 
-With the planning fit this takes 25.8 us from reset (search 12.0 us, acquire 1.1 us, trim
-5.3 us, lock 6.3 us).
+With the planning fit this takes 25.9 us from reset (search 12.0 us, acquire 1.1 us, trim
+5.4 us, lock 6.3 us).
+
+The residual must be taken two logic cycles after the step reaches the divider, not after pol
+leaves the logic. The delay from pol to the first d32 edge that carries the step (the crossing
+switch, its retiming on d2 and the dividers) is not fixed, and each comparison the loop loses
+moves the trimmed code by about three codes. The comparator therefore counts 16 d32 periods from
+that edge, strobes its residual there and holds the decision on cmpo until the next step. The
+logic reads cmpo three cycles after pol, after the latest such strobe for a delay of up to
+3.3 ns, and keeps hold_ref low until then, because the comparator takes no decision while it
+auto-zeroes.
 
 The trim's plausibility check uses ref_sign. The first bit records the sign of its reference. A
 later bit whose reference has the other sign is stepped again once, and a second disagreement is
@@ -110,6 +119,7 @@ reference loss while clk_log is stopped. Restart and clear cross into clk_log as
 - The count and q[2:0] are read through synchronisers three cycles after the gate closes, when
   they are static.
 - hold_ref leaves a falling-edge flop of clk_log: a half-cycle path from the sequencer.
+- cmpo is read through its synchroniser three cycles after pol, when the comparator holds it.
 - hold (watchdog), pdr (standby pin) and requal are combinations of flops of different domains
   driving analog pins.
 
@@ -121,29 +131,46 @@ reference loss while clk_log is stopped. Restart and clear cross into clk_log as
   with the fit at typ when the blocks bench has written one, otherwise the planning figures in
   `tests/logic/planning.py`. It prints a line per case and `failures = N`, and exits non-zero
   only when it cannot run. RUN=dir puts its build and results elsewhere than runs/logic.
+- `make -C tests/logic corner FIT=fit.json` runs one cold start and 64 wakes after 100 us of
+  standby around the model at that fit (a path absolute or from the repository). The restart
+  errors are spread evenly over the fit's restart spread, and the standby droop is the fit's. It
+  prints `lock_us` (reset to locked), `wake_us` (the worst wake, from the pin's fall to the end
+  of the last logic cycle with a comparison more than 2 ps from the locked place), `gm_code`,
+  `band` and `failures` (its own two cases: the cold start as in the table below, and the wakes
+  within 1.5 us with no search and the codes kept). It exits non-zero when the fit is missing,
+  the cold start does not lock or a wake does not settle within 10 us.
 
 The bench models ckdiv (clk_log after 18 V_R edges, cleared by pdr or requal), the tspc8 counts
-and the comparator's output stage (the plant's decision taken in the direction of its
-reference). It checks the release order at every release and standby entry, and the trimmed code
-against a trim made on the plant alone from a locked start at each trial code.
+and the comparator's output stage: the plant's last strobe within 16 comparisons of the step,
+taken in the direction of its reference and held. It checks the release order at every release
+and standby entry, that hold_ref is low at every residual strobe, and the trimmed code against a
+trim made on the plant alone from a locked start at each trial code.
 
 | case | checks |
 |---|---|
-| cold start | lock within 30 us, the band nearest at vmid, code within 1 of the locked-start trim, registers |
+| cold start at each corner whose fit is under tests/cases, and on the planning fit while a corner has none | lock within 30 us, the band nearest at vmid, code within 1 of the locked-start trim, registers |
 | VCO shifted by 0.1 to 0.9 and 0.95 band step | lock within 30 us in a bracketing band, code within 1 |
 | 16 release phases, -150 to +150 ps | lock within 30 us, code within 1 |
+| acquire time-out: the searched band flat 70 MHz above the target, its lower neighbour 100 MHz below | the other band tried once, lock within 30 us in it, code within 1 |
 | VCO out of range by +-1.6 GHz | band_oor at band 0 or 31, stopped with Gm on hold |
-| trim step of -52 ps; pol path delay 1.67 and 3.33 ns | code within 1 |
+| trim step of -52 ps; pol path delay 0, 1.67 and 3.33 ns | code within 1 |
 | VCO drift of -280 MHz while locked | lol, one cold start, lock in another band. With control bit 0 set, lol and a halt, then a host restart clears lol and locks |
 | reference stopped 10 us while locked | hold kept, lol and ref_lost readable while stopped, codes intact, relock without a search |
 | standby at each step | whole cold start when trim_done was clear, restart from held codes when set |
 | wake from 64 restart phases | within 2 ps of the locked error 1.5 us after the pin, no search, codes kept |
 
-With the planning fit every case passes except the trim path ones: the code moves to 58 and 61
-for pol path delays of 1.67 and 3.33 ns and to 60 for the -52 ps step, against 55 from a locked
-start. The residual is read two clk_log cycles after pol, so a late step leaves the loop less
-time to pull back, and at steps of 3.3 % each nanosecond of delay costs about two codes. Keeping
-within one code needs the residual strobe counted from the step on the comparator's side.
+With the planning fit 44 of the 45 cases pass, in about three minutes on one core. Every trim
+ends at code 55, the code of a locked start, for pol path delays of 0, 1.67 and 3.33 ns and for
+the -52 ps step. The bench delays pol in whole comparisons, because the plant steps by
+comparisons, and delays between them are not run. The bench's comparator counts its residual
+strobe from the step, which the cmp cell does not do yet. That cell's decision follows every
+strobe while hold_ref is low, so on it the logic would take the residual three cycles after pol,
+less the pol path delay. The corner target on the planning fit prints lock_us = 25.919,
+wake_us = 0.533 (restart error -150 ps), gm_code = 55 and band = 15.
 
-The planted fault `tests/faults/logic_sar_sign.patch` inverts the trim's decision. It makes the
-bench report 30 failures, with every trim at code 0.
+The acquire time-out case is a listed miss. The other band locks at 31.44 us with the code of a
+locked start, because the 4 us time-out and the 1 us return to vmid come on top of the 25.9 us of a
+normal cold start.
+
+The planted fault `tests/faults/logic_sar_sign.patch` inverts the trim's decision. It raises the
+bench's failures from 1 to 32, with every trim at code 0.
