@@ -86,6 +86,10 @@ def check_fit(fit):
     if not isinstance(fit, dict):
         raise FitError("a fit is a JSON object")
     out = {"corner": str(fit.get("corner", "?"))}
+    if "generator" in fit:
+        if not isinstance(fit["generator"], str) or not fit["generator"].strip():
+            raise FitError("'generator' must name the command that wrote the fit")
+        out["generator"] = fit["generator"]
     for block, keys in SCALARS.items():
         out[block] = {k: number(fit, block, k) for k in keys}
 

@@ -139,9 +139,12 @@ def trim(base, gm, bw_hz=BW_TARGET):
     unit_grid = gain(system, GRID)
     bw = {}
 
+    # a code whose loop gain stays under 1 from the grid's start counts as no bandwidth
     def bandwidth(k):
         if k not in bw:
-            bw[k] = scaled_figures(system, unit_grid, gm.slope(k))["bw_hz"]
+            slope = gm.slope(k)
+            weak = slope * abs(unit_grid[0]) < 1
+            bw[k] = 0.0 if weak else scaled_figures(system, unit_grid, slope)["bw_hz"]
         return bw[k]
 
     # the bandwidth rises with the code, so bisect, then take the nearer neighbour

@@ -327,6 +327,16 @@ def test_garbled_fit_value_raises(path, value):
         model.check_fit(fit)
 
 
+def test_generator_is_kept_and_must_name_a_command():
+    fit = make_fit()
+    fit["generator"] = "python3 benches/blocks.py --corner test --save"
+    assert model.check_fit(fit)["generator"] == fit["generator"]
+    for value in ("", 3, None):
+        fit["generator"] = value
+        with pytest.raises(model.FitError):
+            model.check_fit(fit)
+
+
 def test_ragged_table_raises():
     fit = make_fit()
     fit["gm"]["current_a"][5] = fit["gm"]["current_a"][5][:-1]
@@ -372,3 +382,10 @@ def test_broken_fit_file_fails(tmp_path, capsys):
     path.write_text(json.dumps(fit))
     done = command(capsys, str(path))
     assert done.returncode != 0 and "lpf.c_f" in done.stderr
+
+
+def test_trim_takes_the_top_code_where_no_code_reaches_unity_gain():
+    from model.loop import trim
+    fit = model.check_fit(make_fit(kvco=1e2))
+    code, bandwidth = trim(model.loop_at(fit, 16, 0), model.Gm(fit))
+    assert (code, bandwidth) == (31, 0.0)

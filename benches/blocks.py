@@ -1,0 +1,645 @@
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+import measure
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import fit as model_fit  # noqa: E402
+from model import loop as model_loop  # noqa: E402
+from model.blocks import Vco  # noqa: E402
+
+T_VCO = 1 / measure.F_OUT
+T_REF = 1 / measure.F_REF
+DETCHAR_STOP = 220e-9
+RESTART_STOP = 14.2e-9
+CODES = 64
+GM_VD = [round(-0.8 + 0.05 * j, 3) for j in range(33)]
+GM_VO = [round(0.02 * j, 3) for j in range(61)]
+LEAK_VCTRL = [round(0.2 + 0.1 * j, 3) for j in range(9)]
+CMP_STEP = 0.4
+VCO_POINTS = (0.2, 0.4, 0.8, 1.0)
+VCO_SHAPE_BANDS = (0, 31)
+RANGE_SHARE = 0.5          # Gm's output range ends where its full-input current halves
+STANDBY_S = 100e-6
+STEP_TIMES = (8.1e-9, 32.1e-9)    # dspd_step's level steps (end of each edge)
+STEP_STOP = 57e-9
+STEP_UPDATES = 5
+LOGIC = os.path.join(ROOT, "tests", "logic")
+
+
+def bench_module(run):
+    # the Run's own module: benches/run.py is __main__ under the bench command
+    return sys.modules[type(run).__module__]
+
+
+def deck_text(name):
+    with open(os.path.join(ROOT, "benches", name + ".sp")) as f:
+        return f.read()
+
+
+# ROWS OF A LOG
+
+def rows(text, prefix):
+    """{name: values} of every 'row_NAME v1 v2 ...' line that a deck echoes."""
+    out = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if parts and parts[0].startswith("row_" + prefix):
+            if parts[0][4:] in out:
+                raise measure.MeasureError(f"row {parts[0]} is printed twice")
+            try:
+                out[parts[0][4:]] = np.array([float(x) for x in parts[1:]])
+            except ValueError:
+                raise measure.MeasureError(f"row {parts[0]} holds a value that is not a number")
+    return out
+
+
+def row(table, name, length):
+    if name not in table:
+        raise measure.MeasureError(f"no row {name}")
+    values = table[name]
+    if values.size != length or not np.all(np.isfinite(values)):
+        raise measure.MeasureError(f"row {name} has {values.size} values, not {length} finite ones")
+    return values
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    v = measure._array("values", np.ravel(values))
+    return float(v[np.argmax(np.abs(v))])
+
+
+# GM
+
+def gm_table(table):
+    """Current into vctrl (A) per code against va - vb."""
+    current = [row(table, f"current_c{k}", len(GM_VD)) * 1e-6 for k in range(CODES)]
+    for k, c in enumerate(current):
+        if not c[0] < 0 < c[-1]:
+            raise measure.MeasureError(f"Gm code {k} does not source at +0.8 V and sink at -0.8 V")
+    return GM_VD, [list(map(float, c)) for c in current]
+
+
+def output_range(vo, source, sink, v_ref):
+    """vctrl range over which a full input still gives RANGE_SHARE of its current at v_ref, the
+    narrowest over the codes given (rows of sourced and sunk current against vo)."""
+    vo = measure._array("vctrl axis", vo, 3)
+    low, high = -math.inf, math.inf
+    for i_up, i_down in zip(source, sink):
+        i_up, i_down = np.asarray(i_up, float), -np.asarray(i_down, float)
+        for current, side in ((i_up, "high"), (i_down, "low")):
+            at_ref = float(np.interp(v_ref, vo, current))
+            if at_ref <= 0:
+                raise measure.MeasureError(f"Gm gives no current at {v_ref} V on its {side} side")
+            good = current >= RANGE_SHARE * at_ref
+            start = int(np.argmin(np.abs(vo - v_ref)))
+            if side == "high":
+                j = start
+                while j + 1 < vo.size and good[j + 1]:
+                    j += 1
+                edge = vo[j] if j + 1 == vo.size else _cross(vo, current, RANGE_SHARE * at_ref, j)
+                high = min(high, edge)
+            else:
+                j = start
+                while j - 1 >= 0 and good[j - 1]:
+                    j -= 1
+                edge = vo[j] if j == 0 else _cross(vo, current, RANGE_SHARE * at_ref, j - 1)
+                low = max(low, edge)
+    if not low < v_ref < high:
+        raise measure.MeasureError(f"Gm's output range {low:.3f} to {high:.3f} V misses {v_ref} V")
+    return float(low), float(high)
+
+
+def _cross(x, y, level, i):
+    return float(x[i] + (level - y[i]) * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
+
+
+# DETECTOR
+
+def hold_levels(t, st, least):
+    """(start, end) of every stretch where the timing level st holds still for at least
+    `least` seconds."""
+    moving = np.concatenate([[False], np.diff(st) != 0])
+    out, begin = [], 0
+    for i in np.nonzero(moving)[0].tolist() + [len(t)]:
+        end = i - 1
+        if end > begin and t[end] - t[begin] >= least:
+            out.append((t[begin], t[end]))
+        begin = i
+    return out
+
+
+def detector_levels(t, vr, p1, p1b, va, vb, st, vdd, period=T_REF):
+    """Per timing level: each master's sampling time against V_R (s) and the slaves after the
+    level's last full update (V). A rising sample is timed against the nearest rising mid-crossing
+    of V_R, a falling one against half a period after it, so V_R's duty error shows in the
+    falling parity."""
+    t = measure._array("time", t, 10)
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    t, vr, p1, p1b, va, vb, st = (np.asarray(x, float)[keep] for x in (t, vr, p1, p1b, va, vb, st))
+    rises = measure.crossings(t, vr, vdd / 2, rising=True)
+    if rises.size < 2:
+        raise measure.MeasureError("V_R has no rising edges")
+    out = []
+    for begin, end in hold_levels(t, st, 2.5 * period):
+        row_level = []
+        for phase, slave, shift in ((p1, va, 0.0), (p1b, vb, period / 2)):
+            falls = measure.crossings(t, phase, vdd / 2, rising=False)
+            falls = falls[(falls > begin + period) & (falls < end)]
+            if falls.size < 2:
+                raise measure.MeasureError(f"fewer than two samples in the level at "
+                                           f"{begin * 1e9:.1f} ns")
+            sample = falls[-2]
+            edge = rises[np.argmin(np.abs(rises + shift - sample))] + shift
+            if abs(sample - edge) > period / 4:
+                raise measure.MeasureError(f"the sample at {sample * 1e9:.3f} ns has no V_R edge "
+                                           "within a quarter period")
+            row_level += [sample - edge, float(np.interp(falls[-1] - 5e-12, t, slave))]
+        out.append(row_level)
+    if len(out) < 7:
+        raise measure.MeasureError(f"{len(out)} timing levels, not at least 7")
+    return np.array(out)
+
+
+def detector_fit(levels, vdd, span=30e-12, read=12e-12, tol=0.1):
+    """Each parity's slope (twice its master's slope, V/s), zero and linear range, and the
+    common level, from the timing levels (x_rise, va, x_fall, vb). The common level is the
+    slaves' value where va = vb, so both zeros sit there on their own parity's time axis. The
+    linear range ends at the first level, beyond `read` of the zero, whose sample departs from
+    the line by more than `tol` of it."""
+    levels = np.asarray(levels, float)
+    if levels.ndim != 2 or levels.shape[1] != 4 or levels.shape[0] < 7:
+        raise measure.MeasureError("detector levels: need at least 7 rows of 4 values")
+    levels = levels[np.argsort(levels[:, 0])]
+    xr, va, xf, vb = levels.T
+    d = va - vb
+    cross = np.nonzero(np.sign(d[:-1]) * np.sign(d[1:]) < 0)[0]
+    exact = np.nonzero(d == 0)[0]
+    if cross.size + exact.size != 1:
+        raise measure.MeasureError(f"va - vb crosses zero {cross.size + exact.size} times over "
+                                   "the sweep")
+    if exact.size:
+        i, share = min(exact[0], len(d) - 2), float(exact[0] == len(d) - 1)
+    else:
+        i = cross[0]
+        share = d[i] / (d[i] - d[i + 1])
+    vcm = va[i] + share * (va[i + 1] - va[i])
+    sides = {}
+    for p, x, y, sign in (("rise", xr, va, 1), ("fall", xf, vb, -1)):
+        zero = x[i] + share * (x[i + 1] - x[i])
+        near = np.abs(x - zero) <= span
+        if near.sum() < 3:
+            raise measure.MeasureError(f"fewer than 3 levels within {span * 1e12:.0f} ps of the "
+                                       f"{p} zero")
+        slope = sign * np.polyfit(x[near] - zero, y[near], 1)[0]
+        if slope <= 0:
+            raise measure.MeasureError(f"the {p} sample does not follow its edge (slope "
+                                       f"{slope:.3g} V/s)")
+        reach = []
+        for direction in (-1, 1):
+            idx = np.nonzero(direction * (x - zero) > read)[0]
+            idx = idx[np.argsort(np.abs(x[idx] - zero))]
+            good = read
+            for j in idx:
+                line = slope * (x[j] - zero)
+                if abs(sign * (y[j] - vcm) - line) > tol * abs(line):
+                    break
+                good = abs(x[j] - zero)
+            reach.append(good)
+        linear = min(reach)
+        limit = min(vcm, vdd - vcm)
+        found = []
+        for j in (0, len(x) - 1):
+            offset, sample = x[j] - zero, sign * (y[j] - vcm)
+            if abs(offset) > linear and np.sign(sample) == np.sign(offset):
+                found.append(saturation(2 * slope, linear, offset, sample, limit))
+        sides[p] = {"kt_v_per_s": float(2 * slope), "zero_s": float(zero),
+                    "linear_s": float(linear), "saturation_v": float(min(found) if found else limit)}
+    return sides, float(vcm)
+
+
+def saturation(kt, linear, offset, sample, limit):
+    """Limit of the master sample about vcm such that the model's saturating curve passes
+    through a sample far from the zero: offset (s) from the zero and sample (V) about vcm."""
+    slope, x, y = kt / 2, abs(offset), abs(sample)
+    edge = slope * linear
+    if x <= linear:
+        raise measure.MeasureError("the far sample lies inside the linear range")
+    if y >= edge + slope * (x - linear):
+        return limit
+    if y <= edge:
+        return edge * 1.001
+
+    def curve(s):
+        knee = s - edge
+        return edge + knee * math.tanh(slope * (x - linear) / knee)
+    low, high = edge * (1 + 1e-9), limit
+    if curve(high) < y:
+        return limit
+    for _ in range(100):
+        mid = (low + high) / 2
+        low, high = (mid, high) if curve(mid) < y else (low, mid)
+    return (low + high) / 2
+
+
+# STANDBY
+
+def droop_near(rows_na, v_lock, span=0.1):
+    """Worst current into vctrl (with its sign) within span of the lock point, over the rows
+    given on the LEAK_VCTRL axis."""
+    points = [v_lock - span, v_lock, v_lock + span]
+    return worst([np.interp(v, LEAK_VCTRL, r) for r in rows_na for v in points])
+
+
+# DETECTOR SLAVES
+
+def step_samples(t, p1, slave, vdd, t_step, count):
+    """The slave just before each sampling instant (p1 fall) after a level step, and those
+    instants."""
+    falls = measure.crossings(t, p1, vdd / 2, rising=False)
+    falls = falls[falls > t_step]
+    if falls.size < count + 1:
+        raise measure.MeasureError(f"{falls.size} sampling instants after the step, not "
+                                   f"{count + 1}")
+    falls = falls[:count + 1]
+    return falls, np.interp(falls - 5e-12, t, slave)
+
+
+def retention_delay(t, p1, slave, vdd, t_step, count=STEP_UPDATES):
+    """Charge-sharing retention and the update delay of one slave after a level step.
+
+    v[k] is the slave before the (k+1)th sample after the step; the first sample may have
+    tracked only part of the step, so the ratio is taken over the later updates, where
+    v[k+1] - v[k] falls by the retention each time. The delay runs from the second sample to
+    the slave's crossing halfway through its update."""
+    t = measure._array("time", t, 10)
+    keep = np.concatenate([[True], np.diff(t) > 0])   # ngspice repeats a breakpoint's time
+    t, p1, slave = t[keep], np.asarray(p1)[keep], np.asarray(slave)[keep]
+    falls, v = step_samples(t, p1, slave, vdd, t_step, count + 1)
+    d = np.diff(v)[1:]
+    if np.any(d == 0) or np.any(np.sign(d) != np.sign(d[0])):
+        raise measure.MeasureError("the slave does not move one way after the step")
+    if abs(d[0]) < 1e-4:
+        raise measure.MeasureError(f"the slave moves only {abs(d[0]) * 1e3:.3f} mV on an update")
+    ratios = d[1:] / d[:-1]
+    retention = float(np.exp(np.mean(np.log(ratios))))
+    if not 0 < retention < 1:
+        raise measure.MeasureError(f"retention {retention:.3f} is outside 0 to 1")
+    half = (v[1] + v[2]) / 2
+    window = (t > falls[1]) & (t < falls[2])
+    cross = measure.crossings(t[window], slave[window], half, rising=bool(v[2] > v[1]))
+    if cross.size == 0:
+        raise measure.MeasureError("the slave never crosses half its update")
+    return retention, float(cross[0] - falls[1])
+
+
+# COMPARATOR
+
+def comparator_ratio(d_pos, d_neg, step=CMP_STEP):
+    """alpha and the offset (V) from where out falls after a +step and a -step."""
+    for name, v in (("d_fall_pos_v", d_pos), ("d_fall_neg_v", d_neg)):
+        if v is None or not math.isfinite(v):
+            raise measure.MeasureError(f"cmp: no value for {name}")
+    a_pos, a_neg = d_pos / step, d_neg / -step
+    alpha = (a_pos + a_neg) / 2
+    if not 0 < alpha < 1:
+        raise measure.MeasureError(f"cmp: alpha {alpha:.3f} is outside 0 to 1")
+    return alpha, (a_pos - a_neg) / 2 * step
+
+
+# RESTART
+
+def restart_spread(offsets, zero, widen=T_VCO / 2):
+    """First sampling instant's error against the locked place, per pol' state, widened by
+    half a VCO cycle each way because one tank phase is run."""
+    errors = [o - zero for o in measure._array("restart offsets", offsets, 1)]
+    return min(errors) - widen, max(errors) + widen
+
+
+# VCO
+
+def vco_table(f_vmid, shape, vmid, points=VCO_POINTS):
+    """Every band's frequency on a vctrl axis, by the tank's own equation: 1/f^2 is
+    4 pi^2 L (C0 + C_band + C_var(vctrl)), so each band's own 1/f^2 at vmid plus the varactor's
+    share, 1/f^2(v) - 1/f^2(vmid), taken from the bands in `shape` ({band: {vctrl: f}}) and
+    interpolated between them by band."""
+    f_vmid = measure._array("band frequencies at vmid", f_vmid, 2)
+    axis = sorted(set([round(v, 5) for v in points if abs(v - vmid) > 0.02] + [round(vmid, 5)]))
+    bands = sorted(shape)
+    if len(bands) < 2:
+        raise measure.MeasureError("the varactor's share needs at least two bands")
+    share = []
+    for b in bands:
+        if not 0 <= b < f_vmid.size:
+            raise measure.MeasureError(f"band {b} is outside the bank")
+        base = 1 / f_vmid[b] ** 2
+        row_b = []
+        for v in axis:
+            if abs(v - round(vmid, 5)) < 1e-9:
+                row_b.append(0.0)
+                continue
+            if v not in shape[b] or not shape[b][v] > 0:
+                raise measure.MeasureError(f"band {b} has no frequency at {v} V")
+            row_b.append(1 / shape[b][v] ** 2 - base)
+        share.append(row_b)
+    share = np.array(share)
+    table = []
+    for b in range(f_vmid.size):
+        s = [float(np.interp(b, bands, share[:, j])) for j in range(len(axis))]
+        table.append([float(1 / math.sqrt(1 / f_vmid[b] ** 2 + x)) for x in s])
+    return axis, table, share
+
+
+# THE LOGIC AROUND THE MODEL
+
+def logic_corner(fit_file, rundir):
+    """lock_us, wake_us, gm_code and band from the RTL around the model on this fit."""
+    os.makedirs(rundir, exist_ok=True)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    p = subprocess.run(["make", "-s", "-C", LOGIC, "corner", f"FIT={os.path.abspath(fit_file)}",
+                        f"RUN={os.path.abspath(rundir)}"], env=env, capture_output=True, text=True)
+    out = p.stdout + p.stderr
+    with open(os.path.join(rundir, "logic_corner.log"), "w") as f:
+        f.write(out)
+    figs = {}
+    for line in out.splitlines():
+        m = re.match(r"^\s*(lock_us|wake_us|gm_code|band)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if m:
+            figs[m.group(1)] = float(m.group(2))
+    if p.returncode != 0 or len(figs) != 4:
+        raise measure.MeasureError(f"the logic around the model did not run through (exit "
+                                   f"{p.returncode}) [{rundir}/logic_corner.log]")
+    return figs
+
+
+# BENCH
+
+class Jobs:
+    """Block decks at the corner, two ngspice runs at once unless THELVA_JOBS says otherwise."""
+
+    def __init__(self, run):
+        self.run, self.bench = run, bench_module(run)
+        self.count = 0
+
+    def deck(self, name, text=None):
+        self.count += 1
+        return self.run.ngspice(name, text if text is not None else deck_text(name))
+
+    def log_text(self, name):
+        with open(os.path.join(self.run.dir, name + ".log")) as f:
+            return f.read()
+
+
+def restart_deck(pol):
+    """benches/restart.sp for one pol' state, printing the first sampling instant and the V_R
+    edge it meets. The stage-interval read-out, when the deck holds one, is left out with the
+    5 ns it needs."""
+    text = deck_text("restart")
+    if "* FIRST INTERVALS" in text:
+        begin = text.index("* FIRST INTERVALS")
+        end = text.index("    if lp lt const.lmin", begin)
+        text = text[:begin] + text[end:]
+        text = text.replace("tran 1.042p 19.2n 0 1.042p uic", "tran 1.042p 14.2n 0 1.042p uic")
+    for old, new in (("foreach pv 0 1", f"foreach pv {pol}"),
+                     ("    meas tran tp1 when v(p1)=v(vh) fall=1 from=tr\n",
+                      "    meas tran tp1 when v(p1)=v(vh) fall=1 from=tr\n"
+                      "    meas tran tvr when v(vr)=v(vh) rise=1 from=tr\n"
+                      "    echo t_p1_s = $&tp1\n    echo t_vr_s = $&tvr\n")):
+        if old not in text:
+            raise measure.MeasureError(f"benches/restart.sp no longer holds '{old.strip()}'")
+        text = text.replace(old, new)
+    return text
+
+
+def fit_corner(run):
+    """Runs the block decks at the run's corner and returns the fit and its side figures."""
+    jobs = Jobs(run)
+    bench = jobs.bench
+    subs = bench.subckts(open(os.path.join(run.dir, "cells.spice")).read())
+    vdd = run.vdd
+    workers = max(1, int(os.environ.get("THELVA_JOBS") or 2))
+
+    # the passives and the VCO's load first: vmid sets the VCO's points
+    with ThreadPoolExecutor(workers) as ex:
+        droop = ex.submit(jobs.deck, "droop")
+        lpf = ex.submit(jobs.deck, "lpf")
+        droop, lpf = droop.result(), lpf.result()
+    vmid = measure.figure(droop, "vmid_v", "droop")
+    vmid_point = round(vmid, 5)
+
+    def vco(job):
+        band, v = job
+        jobs.count += 1
+        return bench.vco_freq(run, subs, band, v, settle=bench.BANK_SETTLE,
+                              cycles=bench.BANK_CYCLES)["f_ghz"] * 1e9
+
+    vco_jobs = [(b, vmid_point) for b in range(32)]
+    vco_jobs += [(b, v) for b in VCO_SHAPE_BANDS for v in VCO_POINTS if abs(v - vmid) > 0.02]
+    calls = [("detchar", lambda: jobs.deck("detchar")),
+             ("restart0", lambda: jobs.deck("restart_pol0", restart_deck(0))),
+             ("restart1", lambda: jobs.deck("restart_pol1", restart_deck(1))),
+             ("dspd_step", lambda: jobs.deck("dspd_step")),
+             ("cmp_fit", lambda: jobs.deck("cmp_fit")),
+             ("gm_fit", lambda: jobs.deck("gm_fit"))]
+    calls += [(job, (lambda j=job: vco(j))) for job in vco_jobs]
+    with ThreadPoolExecutor(workers) as ex:
+        futures = [(name, ex.submit(fn)) for name, fn in calls]
+        try:
+            done = {name: f.result() for name, f in futures}
+        except BaseException:
+            for _, f in futures:
+                f.cancel()
+            raise
+
+    # DETECTOR
+    d = bench.read_dat(os.path.join(run.dir, "detchar.dat"))
+    bench.reached("detchar", measure.figure(done["detchar"], "t_end", "detchar"), DETCHAR_STOP)
+    columns = [measure.column(d, n) for n in ("time", "v(vr)", "v(p1)", "v(p1b)", "v(va)", "v(vb)",
+                                              "v(st)")]
+    levels = detector_levels(*columns, vdd)
+    sides, vcm = detector_fit(levels, vdd)
+
+    # SLAVES
+    d = bench.read_dat(os.path.join(run.dir, "dspd_step.dat"))
+    t = measure.column(d, "time")
+    bench.reached("dspd_step", t[-1], STEP_STOP)
+    slaves = {}
+    for name, p1, slave in (("va", "v(p1)", "v(va)"), ("vb", "v(p1b)", "v(vb)")):
+        for when, t_step in zip(("low", "high"), STEP_TIMES):
+            slaves[(name, when)] = retention_delay(t, measure.column(d, p1),
+                                                   measure.column(d, slave), vdd, t_step)
+    retention = float(np.mean([slaves[(n, "low")][0] for n in ("va", "vb")]))
+    retention_high = float(np.mean([slaves[(n, "high")][0] for n in ("va", "vb")]))
+    delay = float(np.mean([slaves[(n, "low")][1] for n in ("va", "vb")]))
+
+    # GM
+    gm_rows = rows(jobs.log_text("gm_fit"), "")
+    vd, current = gm_table(gm_rows)
+    source = [row(gm_rows, f"source_c{k}", len(GM_VO)) for k in (0, 63)]
+    sink = [row(gm_rows, f"sink_c{k}", len(GM_VO)) for k in (0, 63)]
+    vmin, vmax = output_range(GM_VO, source, sink, vmid)
+    gm_figs = done["gm_fit"]
+    cout = max(measure.figure(gm_figs, f"cout_ff_c{k}", "gm_fit") for k in (0, 32, 63)) * 1e-15
+    hold = [row(gm_rows, f"hold_leak_{v}", len(LEAK_VCTRL)) for v in ("-0.8", "0", "0.8")]
+    hold_leak = worst(np.concatenate(hold)) * 1e-9
+
+    # FILTER, VCO LOAD, STANDBY
+    r = measure.figure(lpf, "r_kohm", "lpf") * 1e3
+    c = measure.figure(lpf, "c_pf", "lpf") * 1e-12
+    c2_lpf = measure.figure(lpf, "c2_pf", "lpf") * 1e-12
+    c_vco = measure.figure(droop, "vco_vctrl_ff", "droop") * 1e-15
+    droop_rows = rows(jobs.log_text("droop"), "standby")
+    hot = [row(droop_rows, f"standby_hot_b{b}", len(LEAK_VCTRL)) for b in (0, 31)]
+    cool = [row(droop_rows, f"standby_b{b}", len(LEAK_VCTRL)) for b in (0, 31)]
+    c_total = c + c2_lpf + c_vco + cout
+
+    # VCO
+    f_vmid = [done[(b, vmid_point)] for b in range(32)]
+    shape = {b: {v: done[(b, v)] for v in VCO_POINTS if (b, v) in done} for b in VCO_SHAPE_BANDS}
+    for b in VCO_SHAPE_BANDS:
+        shape[b][vmid_point] = f_vmid[b]
+    axis, table, share = vco_table(f_vmid, shape, vmid)
+    spread = np.ptp(share, axis=0) / np.maximum(np.max(np.abs(share), axis=0), 1e-30)
+    bench.log("varactor share of 1/f^2 across bands " + ", ".join(map(str, VCO_SHAPE_BANDS)) + ": "
+              + ", ".join(f"{v:.2f} V {s * 100:.1f} %" for v, s in zip(axis, spread)))
+
+    # standby droop near the lock point of the band search's band
+    vco_model = Vco({"vco": {"vctrl_v": axis, "f_hz": table}})
+    v_lock = vco_model.lock_vctrl(vco_model.search_band(vmid))
+    if v_lock is None:
+        raise measure.MeasureError("the band search's band does not reach 19.2 GHz")
+    slope_hot = droop_near(hot, v_lock) * 1e-9 / c_total
+    slope_corner = droop_near(cool, v_lock) * 1e-9 / c_total
+
+    # RESTART
+    offsets = []
+    for pol in (0, 1):
+        f = done[f"restart{pol}"]
+        t_p1 = measure.figure(f, "t_p1_s", f"restart pol {pol}")
+        t_vr = measure.figure(f, "t_vr_s", f"restart pol {pol}")
+        bench.reached(f"restart_pol{pol}",
+                      measure.figure(f, f"t_end_ns_pol{pol}_ph0", f"restart pol {pol}") * 1e-9,
+                      RESTART_STOP)
+        offsets.append(t_p1 - t_vr)
+    k = [sides[p]["kt_v_per_s"] for p in ("rise", "fall")]
+    place = (k[0] * sides["rise"]["zero_s"] + k[1] * sides["fall"]["zero_s"]) / sum(k)
+    error_min, error_max = restart_spread(offsets, place)
+
+    # COMPARATOR
+    cf = done["cmp_fit"]
+    checks = {"out_start_pos_v": True, "out_end_pos_v": False, "out_start_neg_v": True,
+              "out_end_neg_v": False}
+    for name, high in checks.items():
+        v = measure.figure(cf, name, "cmp_fit")
+        if (v > vdd / 2) != high:
+            raise measure.MeasureError(f"cmp_fit: {name} is {v:.3f} V, a wrong decision")
+    measure.figure(cf, "t_end", "cmp_fit")
+    bench.reached("cmp_fit", cf["t_end"], 112e-9)
+    alpha, offset = comparator_ratio(measure.figure(cf, "d_fall_pos_v", "cmp_fit"),
+                                     measure.figure(cf, "d_fall_neg_v", "cmp_fit"))
+    bench.reached("dspd_step", measure.figure(done["dspd_step"], "t_end", "dspd_step"), STEP_STOP)
+
+    fit = {
+        "corner": run.corner,
+        "dspd": {"vcm_v": vcm, "retention": retention, "slave_delay_s": delay,
+                 "rise": sides["rise"], "fall": sides["fall"]},
+        "gm": {"vd_v": vd, "current_a": current, "vctrl_min_v": vmin, "vctrl_max_v": vmax,
+               "cout_f": cout, "hold_leak_a": hold_leak},
+        "lpf": {"r_ohm": r, "c_f": c, "c2_f": c2_lpf + c_vco, "vmid_v": vmid},
+        "vco": {"vctrl_v": axis, "f_hz": table},
+        "restart": {"error_min_s": error_min, "error_max_s": error_max},
+        "standby": {"vctrl_slope_v_per_s": slope_hot},
+        "cmp": {"alpha": alpha, "offset_v": offset},
+    }
+    side_figures = {"retention_hold_ref_high": retention_high, "c2_lpf_f": c2_lpf,
+                    "c_vco_f": c_vco, "standby_slope_corner_v_per_s": slope_corner,
+                    "restart_offsets_s": offsets, "lock_place_s": place,
+                    "runs": jobs.count}
+    model_fit.check_fit(fit)
+    return fit, side_figures
+
+
+def cmd_blocks(run, save=False):
+    start = time.time()
+    bench = bench_module(run)
+    try:
+        fit, side = fit_corner(run)
+    except measure.MeasureError as err:
+        raise bench.BenchError(f"blocks: {err}") from None
+    fit_file = os.path.join(run.dir, "fit.json")
+    with open(fit_file, "w") as f:
+        json.dump(fit, f, indent=1)
+    bench.log(f"fit written to {fit_file}; {side['runs']} ngspice runs in "
+              f"{time.time() - start:.0f} s")
+    if save:
+        command = f"python3 benches/blocks.py --corner {run.corner} --save"
+        saved = dict(fit, generator=command)
+        path = model_fit.fit_path(run.corner)
+        with open(path, "w") as f:
+            json.dump(saved, f, indent=1)
+        bench.log(f"fit saved to {path}")
+
+    # MODEL AROUND THE LOGIC'S TRIM
+    try:
+        logic = logic_corner(fit_file, os.path.join(run.dir, "logic"))
+        result = model_loop.corner_figures(fit)
+        vco = Vco(model_fit.check_fit(fit))
+        band, code = int(logic["band"]), int(logic["gm_code"])
+        vctrl = vco.lock_vctrl(band)
+        if vctrl is None:
+            raise bench.BenchError(f"band {band} does not reach {measure.F_OUT / 1e9:.2f} GHz")
+        loop = model_loop.loop_at(fit, band, code, vctrl)
+        figures = model_loop.figures(loop)
+    except (model_fit.FitError, ValueError) as err:
+        raise bench.BenchError(f"blocks model: {err}") from None
+
+    bench.log(f"model's own 10 MHz code in band {result['band']}: {result['gm_code']} "
+              f"({result['bw_hz'] / 1e6:.3f} MHz); code margin least at band "
+              f"{result['margin_band']}, vctrl {result['margin_vctrl_v']:.3f} V, code "
+              f"{result['margin_code']}")
+    print(f"bw_mhz = {figures['bw_hz'] / 1e6:.3f}")
+    print(f"pm_deg = {figures['pm_deg']:.2f}")
+    print(f"lock_us = {logic['lock_us']:.3f}")
+    print(f"wake_us = {logic['wake_us']:.3f}")
+    print(f"margin_codes = {result['margin_codes']}")
+    print(f"gm_code = {code}")
+    print(f"band = {band}")
+    print(f"crossover_mhz = {figures['crossover_hz'] / 1e6:.3f}")
+    print(f"kvco_mhz_per_v = {loop.kvco / 1e6:.1f}")
+    print(f"kt_v_per_ns = {loop.kt / 1e9:.4f}")
+    print(f"gm_ms = {loop.gm * 1e3:.4f}")
+    print(f"retention = {fit['dspd']['retention']:.4f}")
+    print(f"retention_hold_ref_high = {side['retention_hold_ref_high']:.4f}")
+    print(f"slave_delay_ns = {fit['dspd']['slave_delay_s'] * 1e9:.4f}")
+    print(f"alpha = {fit['cmp']['alpha']:.4f}")
+    print(f"restart_min_ps = {fit['restart']['error_min_s'] * 1e12:.1f}")
+    print(f"restart_max_ps = {fit['restart']['error_max_s'] * 1e12:.1f}")
+    print(f"droop_mv_per_100us = {fit['standby']['vctrl_slope_v_per_s'] * STANDBY_S * 1e3:.4f}")
+    print(f"runs = {side['runs']}")
+
+
+def main(argv):
+    save = "--save" in argv
+    args = [a for a in argv if a != "--save"]
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import run as bench
+    try:
+        cmd_blocks(bench.bench_run(args), save=save)
+    except (bench.BenchError, measure.MeasureError) as err:
+        bench.log(f"bench error: {err}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,47 @@
+dspd_step: slave retention and update delay, from a step of the sampled level
+.include header.spice
+.include cells.spice
+.options method=trap
+Vdd vdd 0 {vdd}
+Vcc vcc 0 {vcc}
+
+* PHASES
+* Ideal phases as in the detector's delay bench, so the slaves' own charge sharing is measured
+* apart from NOV: p1b serves as p1x, p1 as p1bx, and each slave phase sits 40 ps inside its
+* master's hold.
+.param fr=300e6 aa=40 tg=40p
+.param s0={sin(6.283185307*fr*tg)}
+Bp1 p1 0 V={vdd}/2*(1+tanh({aa}*sin(6.283185307*{fr}*time)))
+Bp1b p1b 0 V={vdd}/2*(1-tanh({aa}*sin(6.283185307*{fr}*time)))
+Bp2a p2a 0 V={vdd}/2*(1+tanh({aa}*(-sin(6.283185307*{fr}*time)-{s0})))
+Bp2b p2b 0 V={vdd}/2*(1+tanh({aa}*(sin(6.283185307*{fr}*time)-{s0})))
+
+* SAMPLED LEVEL
+* vcm -50 mV, up 100 mV at 8 ns, back down at 32 ns, through rbuf's output resistance
+Vlev levs 0 PWL(0 {vdd/2-0.05} 8n {vdd/2-0.05} 8.1n {vdd/2+0.05} 32n {vdd/2+0.05} 32.1n {vdd/2-0.05})
+Rlev levs vr 300
+
+* hold_ref high for the second step
+Vhr hold_ref 0 PWL(0 0 30n 0 30.05n {vdd})
+
+* DETECTOR AND ITS LOADS
+Vstb stb 0 0
+Xpd vr p1 p1b p1b p1 p2a p2b va vb vdd 0 dspd
+Xcmp va vb stb hold_ref cmpo ref_sign vdd 0 cmp
+Vpd pd 0 0
+Xbias pd vbt vbm vmid vdd vcc 0 bias
+Vo vctrl 0 0.6
+XG va vb 0 0 0 0 0 vdd 0 vctrl vbm vdd vcc 0 gm
+
+.control
+set num_threads=1
+set numdgt=10
+set wr_singlescale
+set wr_vecnames
+tran 4p 57n 0 4p
+wrdata dspd_step.dat v(p1) v(p1b) v(va) v(vb)
+let t_end = time[length(time)-1]
+echo t_end = $&t_end
+quit
+.endc
+.end

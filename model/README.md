@@ -51,13 +51,15 @@ decided wherever the loop locks.
 ## Fit
 
 One JSON file per corner, `tests/cases/fit_CORNER.json`, written by the blocks bench from its own
-runs at that corner. The model never makes one up, and `python3 -m model CORNER` fails when the
-file is missing. Every key is required, and a missing, non-numeric or out-of-range value raises
-`FitError`.
+runs at that corner (`python3 benches/blocks.py --corner CORNER --save`, named in the file's own
+`generator` field). The model never makes one up, and `python3 -m model CORNER` fails when the
+file is missing. Every key below is required, and a missing, non-numeric or out-of-range value
+raises `FitError`.
 
 | key | unit | meaning |
 |---|---|---|
 | corner | | corner name |
+| generator | | the command that wrote the file (optional in a fit made by hand) |
 | dspd.vcm_v | V | common level of va and vb |
 | dspd.retention | | r = C3 / (C1 + C3), with the comparator's followers on the slaves |
 | dspd.slave_delay_s | s | master sample (p1 fall) to the middle of the slave's step |
@@ -70,12 +72,12 @@ file is missing. Every key is required, and a missing, non-numeric or out-of-ran
 | gm.vctrl_min_v, gm.vctrl_max_v | V | output range, past which Gm cannot push vctrl |
 | gm.cout_f | F | Gm's output capacitance, added to C2 |
 | gm.hold_leak_a | A | output current on hold at the corner's temperature, into vctrl |
-| lpf.r_ohm, lpf.c_f, lpf.c2_f | ohm, F | loop filter |
+| lpf.r_ohm, lpf.c_f, lpf.c2_f | ohm, F | loop filter, C2 with the VCO's load on vctrl |
 | lpf.vmid_v | V | preset level |
 | vco.vctrl_v | V | vctrl points, rising (0.2, 0.6, 1.0 V or finer) |
 | vco.f_hz | Hz | one row per band from band 0: VCO frequency at each vctrl_v |
 | restart.error_min_s, restart.error_max_s | s | first d32 edge after an aligned restart, against its locked place |
-| standby.vctrl_slope_v_per_s | V/s | vctrl slope in standby at the corner's temperature, everything in pd (negative for a droop) |
+| standby.vctrl_slope_v_per_s | V/s | vctrl slope in standby at 125 C (the wake row's standby), everything in pd, the worst within 0.1 V of the band search's lock point (negative for a droop) |
 | cmp.alpha | | reference capacitor ratio of the comparator |
 | cmp.offset_v | V | comparator offset, added to its reference |
 
