@@ -140,17 +140,23 @@ Review of the plan
      - partly shown: a 6-bit code (4-bit mantissa, 2-bit exponent) spans 0.0288 to 0.432 mS at
        typ, 0.0241 to 0.357 at slow and 0.0339 to 0.511 at fast, steps at most 6.30 %, compression
        at most 4.19 % (slow), hold leakage 0.032 nA at most; 0.047 mS is code 10 (typ), 15 (slow),
-       6 (fast) and 0.231 mS is reached by code 49, 52, 44. The blocks bench is not built (open).
+       6 (fast) and 0.231 mS is reached by code 49, 52, 44. The blocks bench (run by hand at
+       three corners, not yet under signoff) finds no code to spare at band 0 at every corner:
+       band 0 at vctrl 0.2 V needs code 63 at typ and fast, and at slow its K_VCO falls to about
+       zero at 1.0 V (open).
    * - BR-2 NOV into the detector
      - p1 and p1b take 222 to 325 ps into the real masters; each PMOS opens 53 to 73 ps after
        its NMOS.
      - high
      - A driver per master with matched true and complement stages.
      - ``benches/nov.sp`` with the real dspd and tspc2 at three corners; the detector path bench.
-     - partly shown: sampling edges 46 to 50 ps at slow (33 to 35 at typ), sampling-edge gate skew
-       3.8 ps at most; the opening edges take 56 ps at slow and master 2's opening-edge skew is
-       5.8 ps there (open). The detector path deck ``benches/detpath.sp`` does not give valid
-       figures yet (open); the loop bench finds its zero on the loop itself.
+     - partly shown: with the mended slave phases, sampling edges 46.1 to 49.5 ps at slow (32.6
+       to 34.6 at typ), sampling-edge gate skew 3.8 ps at most; the opening edges take 55.6 and
+       55.9 ps at slow and master 2's opening-edge skew is 5.7 ps there (open; two resizings
+       traded them against the sampling edges). The detector path deck ``benches/detpath.sp``
+       gives K_t 5.02/4.63 mV/ps (rising/falling parity), zeros 71.1/74.8 ps and linear ranges
+       75.5/40.7 ps at typ; at slow it stops on a floating slave at its operating point (open),
+       and it takes about 20 minutes a corner, so the blocks bench uses ``benches/detchar.sp``.
    * - BR-3 reference buffer start-up
      - 150 to 300 ns to start at typ, no edge by 200 ns at slow.
      - high
@@ -172,9 +178,12 @@ Review of the plan
      - high
      - polsw's latches preset by rst; decks start from zero with ramped supplies.
      - ``benches/cml_preset.sp`` from a 10 ns ramp; ``benches/restart.sp`` with pol' each way.
-     - partly shown: every latch preset from the ramp at typ and fast, and pol' follows pol in
-       preset; at slow stage 4 with pol = 1 is not preset (open). Release to the first d32 rise
-       1182/1132 ps (pol' 0/1) at typ, 1374/1327 at slow, 1133/1083 at fast.
+     - shown at block level: with the preset level a fixed drop under vcc from a vbt sink, every
+       latch is preset after the ramp and after re-entry with pol each way at typ, slow and fast
+       (``benches/cml_preset.sp``). Release to the first d32 rise 1339/1289 ps (pol 0/1) at typ,
+       1491/1444 at slow, 1245/1194 at fast; the first d32 interval is within 3.1 ps of the steady
+       one (``benches/restart.sp``, ideal tank). In preset, the forward base-collector voltage
+       of div1's preset device reaches 0.68 V at fast (was 0.44 V; open).
    * - BR-6 rst level shift
      - The level-shift HBT peaks at 2.07 V VCE at each release.
      - medium
@@ -217,9 +226,10 @@ Review of the plan
      - Input followers in front of the comparator.
      - ``benches/cmp.sp`` with 16 mismatch samples; ``benches/dspd_fit.sp`` with hold_ref high and
        low.
-     - open: input buffers on vdd could not pass 0.35 to 0.85 V and were withdrawn; the load is
-       44.7 fF with hold_ref low and 168 fF high (retention 0.305 and 0.248 at typ), offset 11.5
-       mV at 3 sigma from 16 samples at typ (limit 5 mV).
+     - partly shown (attempt 2): va and vb drive capacitors into summing nodes that a feedback
+       stage holds, so the load is 12.8 and 13.5 fF with hold_ref low and high at typ (11.9 to
+       14.5 fF over the corners), alpha 0.253 by capacitor ratio; the offset is 8.1 mV at 3 sigma
+       from 16 samples at typ (limit 5 mV), set by the preamp pair and the latch (open).
    * - BR-12 loop bench cannot fit CI
      - About 72 minutes a corner at 17 s per simulated ns.
      - high
@@ -292,14 +302,27 @@ build's findings were mended. They get the same treatment as the review's findin
      - high
      - The comparator's capacitor ratio set from the model's trim on the corner fits.
      - ``tests/test_model.py`` (the trim on the planning loop); the blocks bench.
-     - open
+     - open: on the blocks bench's corner fits (by hand) the logic trims at alpha 0.236 to 0.238
+       to codes 24, 25 and 32, giving 16.7, 17.5 and 15.1 MHz (typ, slow, fast); the model's own
+       10 MHz code at typ is 14 (9.97 MHz), which needs alpha near 0.55.
    * - Residual strobe against the pol path delay
      - The residual is read two clk_log cycles after pol toggles, so each 1.67 ns of pol path
        delay leaves the loop less time to pull back and moves the trimmed code by about 3 codes.
      - medium
-     - Count the residual strobe from the step on the comparator's side (the d32 domain).
-     - The logic's bench, pol path delays of 1.67 and 3.33 ns.
-     - open (two listed misses of the logic's bench)
+     - The logic reads cmpo three clk_log cycles after pol, with hold_ref low until then; the
+       comparator counts 16 d32 periods from the step and holds its decision.
+     - The logic's bench, pol path delays of 0, 1.67 and 3.33 ns.
+     - partly shown: the whole sweep trims to code 55 as from a locked start, with the bench's
+       comparator counting from the step; the comparator cell does not count yet (open).
+   * - Acquire time-out in a cold start
+     - A searched band that cannot tune to 19.2 GHz (70 MHz above it, its lower neighbour 100 MHz
+       below) times out after 4 us and returns to vmid in 1 us before the other band locks: the
+       cold start takes 31.44 us on the planning fit, against 30 us.
+     - medium
+     - Not mended yet. Counting the lock windows during the trim (a one-cycle step does not move
+       a count) would take the time-out off the path.
+     - The logic's bench (its acquire time-out case).
+     - open (a listed miss of the logic's bench)
    * - Gm offset current
      - At zero input Gm sources -1.4 to -6.2 uA at vctrl 0.6 V (up to 17.7 uA over vctrl), about
        40 mV referred to its input at the low codes, a static phase offset of the locked loop.
@@ -315,18 +338,63 @@ build's findings were mended. They get the same treatment as the review's findin
        (slow) and -6.1/-4.8 ps (fast) of the zero found by held readings, and the hold's va - vb
        disagrees with the timing by 137 ps (slow) and 49 ps (fast).
      - high
-     - p2a and p2b gated to the first d32 pulse after their master's sampling edge, ending before
-       the master opens (at least 40 ps at fast).
-     - The loop bench's start checks (CI run of 36277de at slow and fast); ``benches/nov.sp``.
-     - open
+     - A latch per slave phase: p2a and p2b high for the first d32 pulse after their master's
+       sampling edge only.
+     - ``benches/nov.sp`` at three corners; the loop bench's start checks at slow and fast.
+     - partly shown: one pulse of p2a, p2b and stb per reference period at typ, slow and fast,
+       low 673 to 759 ps before their master opens; the loop's start checks at slow and fast
+       wait for a CI run.
    * - First d32 edge after the release
-     - In the whole transistor loop at typ the first comparison after the release comes about 60
-       ps early of the steady train (1.727 ns to the second instead of 1.667 ns), so a reference
-       placed on it starts the loop about 55 ps off instead of 25 ps; the aligned restart of wake
-       sees the same step.
+     - In the whole transistor loop at typ the first comparison after the release comes 60 to
+       73 ps early of the steady train (1.727 and 1.740 ns to the second instead of 1.663 ns);
+       the aligned restart of wake sees the same step.
      - high
-     - The loop bench places the reference on the steady comparisons; the restart latency is
-       taken from the second d32 edge on, and the first edge's timing is mended in the chain.
-     - The loop bench at typ (CI run of 36277de); ``benches/restart.sp``.
-     - open
-
+     - The loop bench places the reference on the steady train (the second comparison on); the
+       first edge's timing is to be mended in the chain.
+     - The loop bench's pre-run at typ; ``benches/restart.sp``.
+     - open (the chain)
+   * - Standby current in the divider chain
+     - Each CML stage's rst level shift drew about 50 uA from vcc while rst was high, and standby
+       holds rst high: the whole loop's standby read 319.9 uA at typ (CI run of 36277de).
+     - high
+     - The level shift's current taken from vbt, which the bias turns off in standby.
+     - ``benches/divchain.sp`` (standby operating point); the loop bench's standby deck.
+     - partly shown: the chain draws 0.02 uA at most in standby at three corners; the whole loop's
+       standby waits for a CI run.
+   * - Tank phase set by numerical noise
+     - The loop deck seeded the tank at 10 ns, when the VCO had already started from numerical
+       noise (1.76 Vpp at 9.9 ns). Its phase then moved with any change elsewhere in the deck: the
+       main run of the same loop took its first divider edge one VCO cycle earlier than its
+       pre-run, so the steady train moved 45.8 ps and a start placed at 25 ps began at -29.5 ps.
+     - high
+     - The seed at 7.5 ns, as the tail comes up and before the tank can start by itself; vctrl
+       held by the bench until 0.3 ns after the release, so pre-run and main run are the same
+       up to the first divider edge.
+     - The loop bench at typ, pre-run against main run.
+     - open (run pending)
+   * - Preset slaves lost under uic
+     - Under uic a node without a capacitor starts at 0 V whatever its .ic (the slave switches'
+       PMOS gates are inverter outputs), so each preset slave shared with its empty master for
+       the first few ps: va fell from 0.95 to 0.56 V before the release.
+     - high
+     - Each master starts at its own slave's level.
+     - The loop bench at typ (va and vb at the release).
+     - open (run pending)
+   * - VCO off frequency after the power-up ramp
+     - Started as the loop deck starts it (supplies ramped in 10 ns), the VCO with its loads runs
+       19.323 GHz at 11-13 ns and 19.224 GHz at 27-29 ns against 19.200 GHz from its operating
+       point at the same vctrl, and the whole loop's pre-run ran 2140 to 2370 ppm fast over its
+       held comparisons. The bank switches' nodes are charged through their capacitors by the ramp
+       and bled through 12 kohm (about 10 ns with the junctions), the varactor's gate bias had no
+       capacitor (so its .ic could not hold under uic) and charged over about 25 ns, and the HBTs
+       warm up.
+     - medium
+     - In the VCO, a 2.1 kohm bleed on the bank nodes and 0.6 pF on the gate bias, which the loop
+       deck starts at its level (a run of the VCO with its loads from the ramp: within 470 ppm
+       from 16 ns, the rest self-heating). The loop bench makes two pre-runs, with the filter at
+       the lock point and 0.1 V below, and starts the loop runs between them where the VCO runs
+       at 19.2 GHz over the held comparisons.
+     - The loop bench's pre-runs (pre_ppm); the vco bench at three corners with the new bleed.
+     - partly shown: the vco bench's rows hold at three corners with the new bleed (by hand:
+       lowest band 17.577, 16.638 and 18.610 GHz, highest 21.088, 20.157 and 22.040 GHz at typ,
+       slow and fast); the loop's pre-runs with it wait for a CI run.

@@ -23,12 +23,14 @@ feedback divider of 32 is four npn13G2 CML divide-by-two stages and one TSPC sta
 Every analog block is a transistor netlist (`cells/`, one block a file, ports in
 `cells/README.md`) with its own bench (`benches/*.sp`). The repairs from the review of the first
 build are in (doc/design_review.rst): the VCO out of saturation, a divider chain with a defined
-preset, a NOV driver per master with a smaller detector, start-ups for the reference buffer and
-the bias that need no edges, and Gm on a 6-bit code. The loop bench starts the whole loop from
-zero with ramped supplies. The sampled loop model (`model/`) and the logic (`rtl/`) are built,
-with the logic's cocotb bench closed around the model; the blocks bench that fits the model at
-each corner, the spur bench, the logic's flow and the drawn div1 are not built yet. What is not
-met stands in `signoff/pending`, which CI prints.
+preset and no current in standby, a NOV driver per master with single slave phases and a smaller
+detector, a comparator with a constant input load, start-ups for the reference buffer and the
+bias that need no edges, Gm on a 6-bit code, and leaner logic-side dividers. The loop bench
+starts the whole loop from zero with ramped supplies. The sampled loop model (`model/`), the
+logic (`rtl/`) with its cocotb bench around the model, and the blocks bench that fits the model
+at each corner (`benches/blocks.py`, run by hand so far) are built; the spur bench, the noise
+estimate, the logic's flow and the drawn div1 are not. What is not met stands in
+`signoff/pending`, which CI prints.
 
 ## Results
 
@@ -37,22 +39,23 @@ Figures marked "pending" stand in `signoff/pending` with their reasons.
 
 | row | limit | value | source and run |
 |---|---|---|---|
-| band_low | <= 18.72 GHz | 17.575 GHz typ, 16.637 slow, 18.608 fast | transistors, vco bench (`benches/run.py vco`, 96 points a corner), runs by hand on this build |
-| band_high | >= 19.68 GHz | 21.088 GHz typ, 20.161 slow, 22.037 fast | the same runs |
-| band_overlap | >= 20 % | 72.8 % typ, 71.5 slow, 73.3 fast | the same runs |
-| out_swing | >= 400 mVppd | 569 mVppd typ, 590 slow, 594 fast | the same runs |
-| band_reach (the project's own row) | >= 100 MHz | 140 MHz typ, 149 slow, 129 fast | the same runs |
-| lock_freq_typ, lock_phase_typ | <= 100 ppm, <= 25 % | pending: the loop locks (37.6 ppm, last 8 errors within 3.94 ps) but the bench stops at its start check | whole transistor loop at typ, CI run of 36277de (see `signoff/pending`) |
-| lock_freq, lock_phase | the same at every corner | pending: the fitted settling runs lock at 10.9 ppm (slow) and 36.1 ppm (fast), 38.5/44.0 ps and 6.1/4.8 ps off the held zero | two-run form at slow and fast, the same CI run |
-| power | <= 60 mW at typ | pending: 38.5 mW over the locked end, not printed | the same typ run |
-| standby | <= 200 uA at typ | pending: 319.9 uA | the loop bench's standby deck, no shunt, the same CI run |
-| model_match | <= 20 % | pending | the model is built; the blocks bench that fits it per corner is not |
-| bandwidth, phase_margin | 8 to 12 MHz, >= 55 deg | pending | the blocks bench is not built |
-| cold_lock, wake | <= 30 us, <= 1.5 us | pending | the blocks bench; the logic's bench locks in 25.84 us and wakes within 1.5 us on the planning fit |
-| jitter, jitter_typ | <= 1.0 ps slow, <= 0.8 ps typ | pending | the blocks bench's noise estimate is not built |
+| band_low | <= 18.72 GHz | 17.577 GHz typ, 16.638 slow, 18.610 fast | transistors, vco bench (`benches/run.py vco`, 96 points a corner), runs by hand on this build |
+| band_high | >= 19.68 GHz | 21.088 GHz typ, 20.157 slow, 22.040 fast | the same runs |
+| band_overlap | >= 20 % | 72.8 % typ, 71.6 slow, 73.3 fast | the same runs |
+| out_swing | >= 400 mVppd | 573 mVppd typ, 593 slow, 598 fast | the same runs |
+| band_reach (the project's own row) | >= 100 MHz | 140 MHz typ, 148 slow, 128 fast | the same runs |
+| lock_freq_typ, lock_phase_typ | <= 100 ppm, <= 25 % | pending: the loop locked in the CI run of 36277de (37.6 ppm, last 8 errors within 3.94 ps) but the bench stopped at its start check; the mended start is not yet seen through | whole transistor loop at typ |
+| lock_freq, lock_phase | the same at every corner | pending: the two-run form at slow and fast with the mended NOV is not yet seen through | two-run form at slow and fast |
+| power | <= 60 mW at typ | pending: 38.5 mW over the locked end of the typ run in the CI run of 36277de | the typ loop run |
+| standby | <= 200 uA at typ | pending: 319.9 uA in the CI run of 36277de; the divider chain's share is now 0.02 uA at most | the loop bench's standby deck, no shunt |
+| model_match | <= 20 % | pending | the loop bench does not compare with the model yet |
+| bandwidth | 8 to 12 MHz | pending: 16.7 typ, 17.5 slow, 15.1 fast | model after the logic's trim, blocks bench by hand on an intermediate build of this revision |
+| phase_margin | >= 55 deg | pending: 59.2 typ, 59.0 slow, 58.2 fast | the same runs |
+| cold_lock, wake | <= 30 us, <= 1.5 us | pending: 25.92 us at each corner; 0.533, 0.760, 0.453 us | the logic around the model on the same runs' fits |
+| jitter, jitter_typ | <= 1.0 ps slow, <= 0.8 ps typ | pending | the noise estimate is not built |
 | spur_600m | <= -45 dBc at slow | pending | the spur bench is not built |
-| supply_spur, duty_spur, area | stretch and reported | pending | the blocks bench and the drawn div1 are not built |
-| logic_bench | 0 failures | 2 failures (planning fit) | the logic's cocotb bench (`benches/run.py logic`), two listed misses |
+| supply_spur, duty_spur, area | stretch and reported | pending | not estimated yet; the drawn div1 is not built |
+| logic_bench | 0 failures | 1 failure (planning fit): a cold start through an acquire time-out takes 31.44 us | the logic's cocotb bench (`benches/run.py logic`), by hand on this build |
 | flow_* | slack >= 0, 0 violations and errors | pending | the logic's OpenROAD flow is not built |
 
 Block figures behind these rows, from each block's own bench on this build, are in
@@ -68,6 +71,9 @@ On a fresh machine with the tools named below:
 Both install the Python packages they use (numpy, scipy, control, matplotlib, pytest, cocotb).
 `make vco` runs the VCO bench at typ and writes doc/plots/vco_bands_typ.png. `CORNER=slow` or
 `fast` picks another corner.
+`python3 benches/run.py blocks --corner typ` runs the blocks bench (block fits, the model and
+the logic around it) by hand; `python3 benches/blocks.py --corner typ --save` also writes the
+fit to tests/cases/fit_typ.json for the logic's bench.
 
 ## Tools the project needs
 
@@ -80,9 +86,10 @@ Both install the Python packages they use (numpy, scipy, control, matplotlib, py
 
 - `cells/`: the leaf blocks, one subcircuit a file; `cells/thelva.sp` joins them into the loop.
 - `behav/`: behavioural stand-ins with the same ports, for bring-up only.
-- `benches/`: block decks (plain ngspice), `run.py` (the command benches `vco`, `loop` and `logic`,
-  and `deck` to run one block deck at a corner), `measure.py` (every measurement the benches
-  make), `cml_vce.py` (generates `cml_vce.sp`), `plots.py` (datasheet plots).
+- `benches/`: block decks (plain ngspice), `run.py` (the command benches `vco`, `loop`, `logic`
+  and `blocks`, and `deck` to run one block deck at a corner), `blocks.py` (the blocks bench's
+  fits and model figures), `measure.py` (every measurement the benches make), `cml_vce.py`
+  (generates `cml_vce.sp`), `plots.py` (datasheet plots).
 - `model/`: the sampled loop model (`python3 -m model CORNER` prints the loop from a saved fit).
 - `rtl/`: the logic, synthesisable SystemVerilog, described in `rtl/README.md`.
 - `signoff/`: the configuration, the locked limits (an equal copy), the pending list.
@@ -94,10 +101,11 @@ Both install the Python packages they use (numpy, scipy, control, matplotlib, py
 
 ## Benchmark
 
-A measurement, not a test. The whole loop has 146 npn13G2 and 688 MOS devices. At typ its main
-run is 2 held and 40 locked reference cycles after a 13 ns start (about 153 ns) at 50 steps a VCO
-cycle (trap, 1.04 ps maximum step), about 147,000 time points. ngspice takes about 24 s of one core
-per simulated ns on this machine with three other runs beside it (the 18.8 ns pre-run at typ took
-7.7 minutes), so the main run alone takes about an hour and the typ loop bench about 80 minutes
-with its lock-point, zero and pre-runs. The slow and fast loop benches run the two-run form beside
-it. CI prints its own wall time at the end of `.ci/run`.
+A measurement, not a test. The whole loop has 146 npn13G2 and about 690 MOS devices. At typ its
+main run is 2 held and 40 locked reference cycles after a 13 ns start (about 155 ns) at 50 steps
+a VCO cycle (trap, 1.04 ps maximum step), about 150,000 time points, and 80 % of ngspice's time
+goes into evaluating the device models (a 16 ns run at typ: 15,424 time points, 3.2 Newton
+iterations each, 11 ms of model evaluation an iteration, by hand on this machine with other runs
+beside it). ngspice takes 24 to 40 s of one core per simulated ns here, so the main run alone
+takes about an hour and the typ loop bench about 80 minutes with its lock point, zero and two
+pre-runs. The slow and fast loop benches run the two-run form beside it. CI prints its own wall time at the end of `.ci/run`.

@@ -83,6 +83,18 @@ block's list.
   netlist, started from zero with ramped supplies (18 latched copies had no operating point).
 - **cap_cmim takes no `m=`, and the capacitor mismatch library clashes with instance
   parameters.** Fix: separate capacitor instances, MOS mismatch only.
+- **Latch kickback pulled on and op 0.5 V below vss**, turning the off auto-zero NMOS on and
+  moving gp by about 9 mV within 4 ns (typ, no mismatch). Fix: 30 fF on on and op.
+- **A fixed 4 ns ref_sign window missed decisions** (it caught one after the bench's step of D,
+  and at fast it closed before the next strobe). Fix: ref_sign follows q until the end of the
+  first whole strobe.
+- **A strobe 0.2 ns after the compare switches closed read the front before it had settled**
+  (ref_sign wrong in two of four cases at typ with mismatch). Fix: strobes wait for a delayed
+  compare enable.
+- **The bench's decision-error count used `<` and `>`**, which the control language takes as
+  redirections. Fix: `lt` and `gt`.
+- **The offset is 8.1 mV at 3 sigma (16 samples, typ)**, set by the preamp pair and the latch:
+  with mismatch off on those eight devices it was 1.9 mV. Open (attempt 2 of BR-11).
 
 ## vco, coil, obuf
 - **The first tank ran at 23.1 GHz at band 16.** Fix: bank and tank capacitance resized.
@@ -183,6 +195,36 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
 - **At slow, stage 4 (k = 7) with pol = 1 was not preset after the power-up ramp.** Cause: a fixed
   pr/vcc ratio cannot follow Vbe over temperature. Open (a pr that tracks Vbe is the next try).
 
+- **Standby drew about 50 uA a stage in the rst level shifts**: their resistors ran from vcc
+  whenever rst was high, and standby holds rst high. Fix: a vbt-gated device in series with the
+  rsb pull-down, so in standby rsb rises, pr falls to 0 V and nothing flows; the preset drop now
+  comes from a sink on vbt.
+- **BR-5 at slow (stage 4, pol = 1, not preset after the ramp)**: pr was a fixed fraction of vcc,
+  only about 60 mV over the clock's high level at 125 C. Fix: pr is vcc less a fixed drop from a
+  vbt sink, so its margin is a Vbe less that drop at every corner.
+- **A level shift with no static current stalled at slow**: its reset device had its source at
+  rst, so five stages sank their pull-up current into rst's driver and held rst near 0.8 V after
+  the release. Fix: no current into rst; the pull-down stays on rsb.
+- **A 100 kohm rsb pull-up let pr climb back to the clock's mid level** (1.41 to 1.62 V at typ for
+  about 1 ns) once the preset level was pulled up more stiffly. Fix: 20 kohm, which draws current
+  only in preset.
+- **A sink HBT switched only at its collector would saturate when released.** Fix: its base is
+  passed from vbt in preset and grounded when released.
+- **With 10 kohm, pr settled slowly after the supply ramp**, 50 to 75 mV over the clock at slow at
+  11.9 ns, and stages 3 and 4 were not preset. The cause was not isolated (it goes away without
+  XCk). Fix: 6.6 kohm and a smaller drop.
+
+## ckdiv, tspc8
+- **The count bits settled at 1.04 V high and 0.14 V low**: falling-edge TSPC stages drove the
+  22 fF output wires directly, and bit 0 could not fall within d32's 0.83 ns high time. Fix:
+  rising-edge stages on lightly loaded internal nodes, with inverters driving the wires.
+- **With the gate closed, q0 drifted 69 mV in 28 ns**: the gated clock was a precharged node that
+  floated high while d32 was high. Fix: a static NAND whose enable cannot fall while the gated
+  clock is low.
+- **The held count was lost about 70 ns after the gate closed at ff, 125 C, 1.14 V** (1.96 us at
+  slow), by leakage on the TSPC storage nodes. Fix: a weak keeper on each gated stage, driven by
+  the stage's own complementary node (the state then holds at least 1 us there).
+
 ## rbuf
 - **The reference core has a stable zero-current state**, and its only way out was a 1 uA trickle
   into 1 pF, so edges came 150 to 300 ns after power-up. Benches that set .ic on the core hid it.
@@ -206,8 +248,21 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
 - **C1 was 349 fF** because the smallest cap_cmim was taken as 7u x 7u; the kit's minimum is
   1.14 um. Fix: C1 = C2 = 97 fF, smaller switches.
 - **The detector path deck's timing did not follow its imposed reference steps** (40 ps steps moved
-  the offset by 71 ps), because V_R was still settling through the sweep. Open: the loop bench
-  finds its zero on the loop itself for now.
+  the offset by 71 ps), because V_R was still settling through the sweep. Fix: the sweep moves
+  d16's timing and the reference stays fixed within a run.
+- **Each slave phase was high twice in its master's hold.** Cause: nor(d32b, p1d) also passed the
+  second d32 pulse, which starts about 200 ps before the master opens and ends when p1d rises.
+  Fix: a latch per slave phase, set by d32's low time in the hold and cleared one stage after
+  p1d; the nov bench counts the pulses per period.
+- **A wider output PMOS for the opening edges slowed the sampling side** (sampling-edge skew
+  -7.9 ps at slow), and a stronger pass gate still left 53 ps edges. Open (BR-2).
+- **The detector path deck took about 30 minutes a corner.** Fix: nine levels of four periods and
+  a 10 ps step limit (about 20 minutes on a loaded machine, still too long for the blocks bench).
+- **V_R's crossing moves when p1 falls near it**, because the master leaves V_R's load there; the
+  early levels show a different slew. This is the circuit's behaviour, measured as the bench
+  script measures it.
+- **The slave nodes float at the detector path deck's operating point at slow** (a singular
+  matrix warning at va, which the bench script counts as a failure). Open.
 
 ## Loop bench
 - **The loop deck's tank .ic with an operating point stopped on 'timestep too small'** (the coil is a
@@ -234,6 +289,25 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
   85 ps (falling) from 20 to 80 %, much faster than the master capacitor follows, so the detector's
   zero sits near +100 ps of the sampling edge at typ. This is a fixed offset of the zero, found by
   the zero readings; it is not a fault by itself.
+- **The main run's steady train sat 45.8 ps from its pre-run's**, so a start placed at 25 ps began
+  at -29.5 ps. Cause: the tank was seeded at 10 ns, after the VCO had started from numerical
+  noise, so its phase moved with any change in the deck and the release took a different VCO
+  edge. Fix: the seed at 7.5 ns, and vctrl held until just after the release (the tank phase at
+  the release then agreed within 0.16 ps and the first d32 edge within 0.8 ps).
+- **The loop's VCO ran 2140 to 2370 ppm fast over the held comparisons** against the lock point
+  from the VCO-with-loads runs, because those start from an operating point and the loop deck
+  from a 10 ns ramp (the bank switch nodes, the varactor's gate bias and self-heating settle over
+  tens of ns). Fix: two pre-runs side by side with the filter at the lock point and 0.1 V below,
+  and the loop runs started between them where the VCO holds 19.2 GHz.
+- **Moving the filter voltage by a prediction missed by 14 ps**, because vctrl settles over about
+  5 ns after the bench lets it go (Gm and the varactor feed add about 1 pF to C2). Fix: the first
+  comparison is interpolated between the two pre-runs, which part only after the release.
+- **The .ic on a node without a capacitor does not hold under uic** (seen on the varactor's gate
+  bias and on the slave switches' PMOS gates). Fix: the masters start at their slaves' levels, so
+  a slave switch that is on for the first few ps moves nothing.
+- **The slaves moved about 0.3 V while the supplies ramped**, through the inputs of Gm and the
+  comparator. Fix: the pre-runs measure the move and the loop runs start the slaves that much
+  apart from their levels.
 
 ## Model
 - **The trim's strobe count started one update early after a pol step**, so the residual ratio was
@@ -257,7 +331,36 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
 - **The slaves' .ic did not hold at the start of the loop runs**: va and vb fell from their preset
   0.89 and 0.85 V to about 0.35 V within 1 ns at slow. Cause: under `uic` the slave switches'
   PMOS gates (local inverter outputs) start at 0 V, so each slave shares its charge with its empty
-  master. Open.
+  master. Fix: see the loop bench above.
+- **The trim read its residual two clk_log cycles after pol.** With the step reaching the divider
+  1.67 or 3.33 ns after pol, the loop had one or two comparisons less to pull back and the trim
+  ended at 58 and 61 against 55. Fix: the logic reads cmpo three cycles after pol with hold_ref
+  low until then, and the comparator counts 16 d32 periods from the step and holds its decision
+  (in the bench's comparator; the cell does not count yet).
+- **The bench's comparator followed every strobe**, so the RTL's read time, not the step, decided
+  which strobe was taken. Fix: the bench keeps the last strobe within 16 comparisons of the step
+  and checks that hold_ref is low there.
+- **A cold start with an acquire time-out locks at 31.44 us** on the planning fit (the searched
+  band with no tuning): the 4 us time-out and the 1 us return to vmid come on top of the normal
+  25.9 us. Open (a listed miss of the logic's bench).
+
+## Blocks bench
+- **The detector path deck stopped on a failed measure after 35 minutes at typ**, so its figures
+  could not feed the fit. Fix: the blocks bench takes the detector from a shorter deck
+  (benches/detchar.sp: real rbuf and dspd, ideal phases, 13 timing levels, about 2.5 minutes).
+- **With the real NOV the slave settled at 0.51 a period on va and not geometrically on vb**
+  (NOV's double slave pulse). Retention is measured with ideal phases until the mended NOV is
+  in every bench.
+- **`alter ... dc = {vdd}` is not valid inside .control.** Fix: the bank bits are driven from an E
+  source with a 0/1 selector.
+- **ngspice repeats a breakpoint's time point**, and the crossing finder refuses time that does
+  not increase. Fix: repeated points are dropped before crossings are read.
+- **At slow the comparator's decision 4 ns after hold_ref falls was still wrong.** Fix: each case
+  is read two strobes later, with the ramp widened to 0.35 to 0.15 of the step.
+- **At fast dspd_step's operating point failed with KLU** (singular matrix in the bias cell's
+  npn13G2). Fix: that deck uses the default solver.
+- **The model's trim raised 'no gain crossover' where a band's K_VCO falls to 0 at 1.0 V (slow).**
+  Fix: a code that never reaches unity gain counts as zero bandwidth.
 - **The held va - vb at the end of the two held cycles read 162 ps (slow) and 74 ps (fast) for a
   25 ps start** that the comparison timing showed within 2 ps, and the fitted settling runs then
   locked at -38.5/-44.0 ps (slow) and -6.1/-4.8 ps (fast) of the held readings' zero, at 10.9 and
