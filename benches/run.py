@@ -128,6 +128,7 @@ class Run:
         init = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
         shutil.copy(init, os.path.join(self.dir, ".spiceinit"))
         self.env = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        self.nice = 0
 
     def ngspice(self, name, text):
         """Runs one deck in the run folder; returns {figure: value} of its 'name = number' lines."""
@@ -135,9 +136,12 @@ class Run:
         with open(deck, "w") as f:
             f.write(text)
         logf = os.path.join(self.dir, name + ".log")
-        start = lambda: subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=self.dir,
-                                         env=self.env, stdout=subprocess.PIPE,
-                                         stderr=subprocess.PIPE, text=True)
+        command = ["ngspice", "-b", name + ".sp"]
+        if self.nice:
+            command = ["nice", "-n", str(self.nice)] + command
+        start = lambda: subprocess.Popen(command, cwd=self.dir, env=self.env,
+                                         stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                         text=True)
         if getattr(POOLED, "wait", False):
             with POOL_START:
                 while busy_cores() >= cores():
@@ -440,7 +444,13 @@ def pool(jobs, fn):
         return list(ex.map(one, jobs))
 
 
+# Under signoff every bench and corner starts at once, and the typ loop's main run is the longest
+# path of the whole check, so every other bench's runs yield the cores to it.
+NICE_SIDE = 10
+
+
 def cmd_vco(run):
+    run.nice = NICE_SIDE
     subs = subckts(open(os.path.join(run.dir, "cells.spice")).read())
     jobs = [(b, v) for b in range(32) for v in VCTRL_POINTS]
     res = pool(jobs, lambda j: vco_freq(run, subs, *j, settle=BANK_SETTLE, cycles=BANK_CYCLES))
@@ -900,9 +910,9 @@ class Loop:
             for n, v in self.vco_ic.items():
                 ic[f"xdut.{inst}.{n}"] = v
             for ln in self.subs["vco"][1]:
-                name, nodes, model = element_nodes(ln)
+                element, nodes, model = element_nodes(ln)
                 if model == "cap_cmim" and nodes[0] in self.vco_ic:
-                    ic[f"xdut.{inst}.{name}.1"] = self.vco_ic[nodes[0]]
+                    ic[f"xdut.{inst}.{element}.1"] = self.vco_ic[nodes[0]]
         rows.append(".ic " + " ".join(f"v({n})={v:.6g}" for n, v in ic.items()))
         rows += [".control", "set num_threads=1", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
                  f"tran {tmax:.4g} {t_stop:.10g} 0 {tmax:.4g} uic"]
@@ -1182,6 +1192,7 @@ def print_start(start):
 
 
 def cmd_loop(run):
+    run.nice = 0 if run.corner == "typ" else NICE_SIDE
     cells = open(os.path.join(run.dir, "cells.spice")).read()
     subs = subckts(cells + "\n" + open(os.path.join(run.dir, "thelva.spice")).read())
     loop = Loop(run, subs)

@@ -115,6 +115,8 @@ XN1 vr x vss vss sg13_lv_nmos w=1u l=0.13u
 .subckt vco vctrl b0 b1 pd vbt tp tn ct vdd vcc vss
 XQ1 tp bp e vss npn13G2
 XCX tn bp cap_cmim w=10u l=10u
+XCG gb vss cap_cmim w=20u l=20u
+Cw_vbt vbt vss 42f
 .ends vco
 .subckt coil tp tn ct vss
 L1 tp a 100p
@@ -350,3 +352,17 @@ def test_pre_runs_on_different_divider_edges_are_refused():
     runs = (pre(0.55, 16.300e-9, 19.24e9), pre(0.45, 16.301e-9, 19.23e9))
     with pytest.raises(script.BenchError, match="too far outside"):
         script.run_at(runs, script.run_for(runs, 19.2e9))
+
+
+def test_loop_deck_keeps_its_name_and_starts_the_vco_bias_nodes():
+    loop = script.Loop(types.SimpleNamespace(vdd=1.2, vcc=2.5), script.subckts(TOP))
+    loop.vco_ic = {"gb": 0.85}
+    text, _ = loop.deck("pre", band=1, gcode=0, phase_deg=0.0, t_rel=13e-9, t_hold=1.0,
+                        t_stop=20e-9, ic={"vctrl": 0.55})
+    assert "wrdata pre.dat " in text
+    ic = [ln for ln in text.splitlines() if ln.startswith(".ic ")][0]
+    assert "v(xdut.xv.gb)=0.85" in ic and "v(xdut.xv.xcg.1)=0.85" in ic
+    # the fitted decks have no VCO of their own, so its nodes are left out there
+    text, _ = loop.deck("pre_zero", band=1, gcode=0, phase_deg=0.0, t_rel=13e-9, t_hold=1.0,
+                        t_stop=20e-9, ic={"vctrl": 0.55}, cells="cells_zero.spice")
+    assert "wrdata pre_zero.dat " in text and "xdut.xv.gb" not in text

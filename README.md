@@ -108,4 +108,5 @@ goes into evaluating the device models (a 16 ns run at typ: 15,424 time points, 
 iterations each, 11 ms of model evaluation an iteration, by hand on this machine with other runs
 beside it). ngspice takes 24 to 40 s of one core per simulated ns here, so the main run alone
 takes about an hour and the typ loop bench about 80 minutes with its lock point, zero and two
-pre-runs. The slow and fast loop benches run the two-run form beside it. CI prints its own wall time at the end of `.ci/run`.
+pre-runs. The slow and fast loop benches run the two-run form beside it; they and the vco bench
+run ngspice at a lower priority, so the typ loop's runs keep their cores. CI prints its own wall time at the end of `.ci/run`.

@@ -308,6 +308,13 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
 - **The slaves moved about 0.3 V while the supplies ramped**, through the inputs of Gm and the
   comparator. Fix: the pre-runs measure the move and the loop runs start the slaves that much
   apart from their levels.
+- **The loop bench stopped at every corner after its pre-runs** (CI run of f72ba64): the deck
+  wrote its waveforms to cw_vbt.dat, because the loop that sets the VCO's bias nodes reused the
+  deck's name as its element variable. Fix: renamed, and a test that the deck writes its own name.
+- **The typ loop's start took about 38 minutes in that CI run** (24 ns of pre-runs at about 85 s
+  a simulated ns), with two pre-runs and the zero readings at each of three corners and the vco
+  bench filling every free core. Fix: the vco bench and the slow and fast loop benches run
+  ngspice at a lower priority, so the typ loop's runs keep their cores.
 
 ## Model
 - **The trim's strobe count started one update early after a pol step**, so the residual ratio was
