@@ -236,8 +236,11 @@ Review of the plan
      - The full loop at typ, the two-run form at slow and fast, KLU, a pool from a core budget.
      - ``.ci/run`` prints its wall time.
      - open: the typ loop bench took about 90 minutes in the CI run of 36277de (its main run 77
-       minutes), so CI takes over 90 minutes; a 95-minute guard on the loop bench keeps CI within
-       its 120.
+       minutes), and the landing of 9446148 took 110 minutes in CI; a 95-minute guard on the loop
+       bench keeps CI within its 120. Since then the pool starts a run only on a free core (the
+       bank fault's three corners took 9 minutes in the CI run of f72ba64), the side benches run
+       at a lower priority, and ckdiv and tspc8 lost 90 MOS; the nov and comparator repairs added
+       68, so the whole loop's cost per simulated ns is about where it was.
 
    * - Finding
      - Failing case
