@@ -39,7 +39,7 @@ Figures marked "pending" stand in `signoff/pending` with their reasons.
 
 | row | limit | value | source and run |
 |---|---|---|---|
-| band_low | <= 18.72 GHz | 17.577 GHz typ, 16.638 slow, 18.610 fast | transistors, vco bench (`benches/run.py vco`, 96 points a corner), runs by hand on this build |
+| band_low | <= 18.72 GHz | 17.577 GHz typ, 16.638 slow, 18.610 fast | transistors, vco bench (`benches/run.py vco`, 96 points a corner), by hand on the cells of 1cc3a6e (run folders runs/lead/vco_typ, vco_slow, vco_fast); all five rows met at every corner in the clean-clone CI run of f72ba64 |
 | band_high | >= 19.68 GHz | 21.088 GHz typ, 20.157 slow, 22.040 fast | the same runs |
 | band_overlap | >= 20 % | 72.8 % typ, 71.6 slow, 73.3 fast | the same runs |
 | out_swing | >= 400 mVppd | 573 mVppd typ, 593 slow, 598 fast | the same runs |
@@ -49,13 +49,13 @@ Figures marked "pending" stand in `signoff/pending` with their reasons.
 | power | <= 60 mW at typ | pending: 38.5 mW over the locked end of the typ run in the CI run of 36277de | the typ loop run |
 | standby | <= 200 uA at typ | pending: 319.9 uA in the CI run of 36277de; the divider chain's share is now 0.02 uA at most | the loop bench's standby deck, no shunt |
 | model_match | <= 20 % | pending | the loop bench does not compare with the model yet |
-| bandwidth | 8 to 12 MHz | pending: 16.7 typ, 17.5 slow, 15.1 fast | model after the logic's trim, blocks bench by hand on an intermediate build of this revision |
+| bandwidth | 8 to 12 MHz | pending: 16.7 typ, 17.5 slow, 15.1 fast | model after the logic's trim, blocks bench by hand on an intermediate build before 1cc3a6e (run folders runs/blocks/typ_final, slow_final, fast_final) |
 | phase_margin | >= 55 deg | pending: 59.2 typ, 59.0 slow, 58.2 fast | the same runs |
 | cold_lock, wake | <= 30 us, <= 1.5 us | pending: 25.92 us at each corner; 0.533, 0.760, 0.453 us | the logic around the model on the same runs' fits |
 | jitter, jitter_typ | <= 1.0 ps slow, <= 0.8 ps typ | pending | the noise estimate is not built |
 | spur_600m | <= -45 dBc at slow | pending | the spur bench is not built |
 | supply_spur, duty_spur, area | stretch and reported | pending | not estimated yet; the drawn div1 is not built |
-| logic_bench | 0 failures | 1 failure (planning fit): a cold start through an acquire time-out takes 31.44 us | the logic's cocotb bench (`benches/run.py logic`), by hand on this build |
+| logic_bench | 0 failures | 1 failure (planning fit): a cold start through an acquire time-out takes 31.44 us | the logic's cocotb bench (`benches/run.py logic`), by hand on 05f78e3's logic (run folder runs/lead/logic5); the same in the clean-clone CI run of f72ba64 |
 | flow_* | slack >= 0, 0 violations and errors | pending | the logic's OpenROAD flow is not built |
 
 Block figures behind these rows, from each block's own bench on this build, are in
