@@ -227,12 +227,18 @@ def behav_cells(names):
     return "\n".join(out) + "\n"
 
 
-def opts(tmax, klu=False):
+def opts(tmax, klu=False, abstol=1e-12):
     # reltol stays at ngspice's 1e-3: at 1e-4 the VCO-with-loads deck stopped at its first time
     # step at slow (a NaN in an npn13G2 of div1)
     solver = " klu" if klu else ""
-    return (f".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16{solver}\n"
+    return (f".options method=trap reltol=1e-3 abstol={abstol:.3g} vntol=1e-6 chgtol=1e-16{solver}\n"
             f".param tmax={tmax:.6g}\n")
+
+
+# The whole loop's decks converge device currents to 1 nA, not 1 pA: 2.89 instead of 3.17 Newton
+# iterations a step at typ, d32's edges within 0.07 ps and va within 10 uV of the 1 pA run at
+# 16 ns (runs/lead/speed, v0 against v2)
+LOOP_ABSTOL = 1e-9
 
 
 def bits(code, n):
@@ -339,10 +345,10 @@ def bench_net(p):
 
 # VCO WITH ITS LOADS
 
-def vco_loads(subs):
+def vco_loads(subs, rst="0"):
     """The VCO with all its loads: coil, output buffer into 100 fF per side, the first divider
-    (running) and the bias cell for its tail line."""
-    tie = {"pd": "0", "rst": "0", "vss": "0"}
+    (running, or on the line rst) and the bias cell for its tail line."""
+    tie = {"pd": "0", "rst": rst, "vss": "0"}
     net = lambda p: tie.get(p, p)
     rows = [xline("Xvco", "vco", ports_of(subs, "vco"), net),
             xline("Xcoil", "coil", ports_of(subs, "coil"), net),
@@ -581,6 +587,163 @@ def find_lock(run, subs):
     return b, vlock, (f0, k1, k2)
 
 
+# THE LOCK POINT AFTER POWER-UP
+# The loop deck powers up from zero, and its VCO runs off the lock point of the runs above for
+# some time after the ramp (self-heating, the bank's switch nodes, the varactor's gate bias). The
+# VCO with its loads is powered up as in the loop deck at two vctrl levels, and the loop runs hold
+# vctrl and the filter where it runs at 19.2 GHz over the held comparisons.
+
+RAMP_SPAN = 0.06          # the second power-up run below the lock point (fast ran ~2000 ppm high)
+RAMP_REACH = 0.2          # most the loop's vctrl may sit from the lock point
+RAMP_OUTSIDE = 0.01       # a level further than this outside the two runs gets a run of its own
+
+
+def ramp_window():
+    """The held comparisons of a loop run: from the steady train to the end of the hold."""
+    t_a = T_REL + (STEADY + 1) * T_CMP
+    return t_a, t_a + 2 * HOLD_CYCLES * T_CMP
+
+
+def ramp_deck(subs, band, vctrl, vco_ic, name, probes=()):
+    """The VCO with its loads powered up as in the loop deck: vcc and the band pins ramped from
+    zero, the tank seeded at T_SEED, div1 preset until T_REL, vctrl held, the VCO's capacitor
+    nodes started where the loop deck starts them."""
+    nb = len([p for p in ports_of(subs, "vco") if re.fullmatch(r"b\d+", p)])
+    hi = f"pwl(0 0 {T_RAMP:.6g} {{vdd}})"
+    t_a, t_b = ramp_window()
+    t_stop = t_b + 2 * T_VCO
+    ic = {f"xvco.{n}": v for n, v in vco_ic.items()}
+    for ln in subs["vco"][1]:
+        element, nodes, model = element_nodes(ln)
+        if model == "cap_cmim" and nodes[0] in vco_ic:
+            ic[f"xvco.{element}.1"] = vco_ic[nodes[0]]
+    rows = [f"Thelva VCO with loads from power-up, band {band}, vctrl {vctrl}",
+            ".include header.spice", ".include cells.spice",
+            opts(TMAX, klu=True, abstol=LOOP_ABSTOL),
+            "Vdd vdd 0 {vdd}", f"Vcc vcc 0 pwl(0 0 {T_RAMP:.6g} {{vcc}})",
+            f"Vctl vctrl 0 {vctrl:.6g}",
+            *[f"Vb{i} b{i} 0 {hi if x else 0}" for i, x in enumerate(bits(band, nb))],
+            f"Vrst rst 0 pwl(0 0 {T_RAMP:.6g} {{vdd}} {T_REL:.10g} {{vdd}} "
+            f"{T_REL + 10e-12:.10g} 0)",
+            vco_loads(subs, rst="rst"), seed("tp", "tn", at=T_SEED)]
+    if ic:
+        rows.append(".ic " + " ".join(f"v({n})={v:.6g}" for n, v in ic.items()))
+    waves = " ".join(["v(tp)", "v(tn)"] + [f"v(xvco.{n})" for n in probes])
+    rows += [f".save {waves}", ".control", "set num_threads=1", "set numdgt=12",
+             "set wr_singlescale", "set wr_vecnames",
+             f"tran {TMAX:.4g} {t_stop:.10g} 0 {TMAX:.4g} uic", f"wrdata {name}.dat {waves}",
+             "let t_end = time[length(time)-1]", "print t_end", "quit", ".endc", ".end", ""]
+    return "\n".join(rows), t_stop
+
+
+def ramp_freq(run, subs, band, vctrl, vlock, vco_ic):
+    name = f"ramp_b{band}_v{vctrl:.5f}".replace(".", "p")
+    text, t_stop = ramp_deck(subs, band, vctrl, held_at(vco_ic, vlock, vctrl), name)
+    figs = run.ngspice(name, text)
+    need(figs, ["t_end"], name)
+    reached(name, figs["t_end"], t_stop)
+    d = read_dat(os.path.join(run.dir, name + ".dat"))
+    return window_freq(d["time"], d["v(tp)"] - d["v(tn)"], *ramp_window())
+
+
+KICK_STEP = 0.1
+
+
+def bias_start(run, subs, band, vlock, held):
+    """The levels to start the VCO's vdd-held nodes at. Under uic the varactors' internal charge
+    starts at zero and pulls the gate bias (0.6 pF behind some 150 kohm) about 0.12 V off its
+    .ic in the first picoseconds, and it recovers over hundreds of ns, so the loop's VCO would
+    run with a lower gain and drift. Two power-up runs at the lock point, with the nodes started
+    at their levels and KICK_STEP above, give the start that leaves them at their operating
+    levels over the held comparisons."""
+    fixed = [n for n, (v, k) in held.items() if abs(k) < 0.01]
+    if not fixed:
+        return held
+    base = held_at(held, vlock, vlock)
+
+    def powered(shift):
+        name = f"kick_b{band}_{'up' if shift else 'op'}"
+        ic = dict(base)
+        ic.update({n: base[n] + shift for n in fixed})
+        text, t_stop = ramp_deck(subs, band, vlock, ic, name, probes=fixed)
+        figs = run.ngspice(name, text)
+        need(figs, ["t_end"], name)
+        reached(name, figs["t_end"], t_stop)
+        d = read_dat(os.path.join(run.dir, name + ".dat"))
+        t_a, t_b = ramp_window()
+        keep = (d["time"] >= t_a) & (d["time"] <= t_b)
+        return {n: float(np.mean(d[f"v(xvco.{n})"][keep])) for n in fixed}
+    low, high = pool([0.0, KICK_STEP], powered)
+    out = dict(held)
+    for n in fixed:
+        out[n] = (start_for(held[n][0], low[n], high[n], KICK_STEP, n), held[n][1])
+    log("VCO nodes after power-up from their levels: " + ", ".join(
+        f"{n} {low[n]:.4f} V (operating {held[n][0]:.4f} V), so started at {out[n][0]:.4f} V"
+        for n in fixed))
+    return out
+
+
+def start_for(target, low, high, step, name="node"):
+    """The start that leaves a node at target, from its levels `low` and `high` after starts at
+    target and target + step (a linear map)."""
+    gain = (high - low) / step
+    if gain < 0.1:
+        raise BenchError(f"the VCO's {name} does not follow its start ({gain:.3f} V/V)")
+    return target + (target - low) / gain
+
+
+def window_freq(t, vd, t_a, t_b):
+    """Mean frequency of vd's rising zero crossings from t_a to t_b."""
+    up = measure.crossings(t, vd, 0.0, True)
+    up = up[(up >= t_a) & (up <= t_b)]
+    if len(up) < 3:
+        raise BenchError(f"{len(up)} VCO cycles between {t_a * 1e9:.2f} and {t_b * 1e9:.2f} ns")
+    return (len(up) - 1) / (up[-1] - up[0])
+
+
+def lock_after_ramp(fit, vlock, points, f_target=F_OUT):
+    """The vctrl at which the powered-up VCO runs at f_target: the lock point's fit plus the
+    power-up offset, taken as linear in vctrl through the two runs."""
+    f0, k1, k2 = fit
+    f_fit = lambda v: f0 + k1 * (v - vlock) + k2 * (v - vlock) ** 2
+    (va, fa), (vb, fb) = points
+    da, db = fa - f_fit(va), fb - f_fit(vb)
+    s = (db - da) / (vb - va)
+    # f_fit(v) + da + s (v - va) = f_target, a quadratic in x = v - vlock
+    c = f0 + da - s * (va - vlock) - f_target
+    roots = np.roots([k2, k1 + s, c]) if k2 else np.array([-c / (k1 + s)])
+    roots = [x.real for x in roots if abs(x.imag) < 1e-12 and abs(x.real) <= RAMP_REACH]
+    if not roots:
+        raise BenchError(f"no vctrl within {RAMP_REACH} V of the lock point {vlock:.4f} V runs "
+                         f"at {f_target / 1e9:.4f} GHz after power-up ({fa / 1e9:.6f} GHz at "
+                         f"{va:.4f} V, {fb / 1e9:.6f} GHz at {vb:.4f} V)")
+    return round(vlock + min(roots, key=abs), 5)
+
+
+def ramp_lock(run, subs, band, vlock, fit, vco_ic):
+    """Two power-up runs, and a third at the level they point to where that lies more than
+    RAMP_OUTSIDE beyond them; the level from the two runs nearest it."""
+    points = {}
+
+    def at(vs):
+        fs = pool(vs, lambda v: ramp_freq(run, subs, band, v, vlock, vco_ic))
+        points.update(zip(vs, fs))
+        near = sorted(points, key=lambda v: abs(v - guess))[:2] if points.keys() - set(vs) \
+            else vs
+        return lock_after_ramp(fit, vlock, [(v, points[v]) for v in near])
+    guess = vlock
+    vrun = at([vlock, round(vlock - RAMP_SPAN, 5)])
+    if max(min(points) - vrun, vrun - max(points)) > RAMP_OUTSIDE:
+        guess = vrun
+        vrun = at([vrun])
+    t_a, t_b = ramp_window()
+    log(f"after power-up ({t_a * 1e9:.2f} to {t_b * 1e9:.2f} ns) the VCO with its loads runs "
+        + ", ".join(f"{f / 1e9:.6f} GHz ({(f / F_OUT - 1) * 1e6:.0f} ppm) at {v:.4f} V"
+                    for v, f in sorted(points.items(), reverse=True))
+        + f"; the loop runs hold vctrl at {vrun:.5f} V")
+    return vrun, points[vlock]
+
+
 ZERO_CYCLES = 3           # slaves started at mid-rail are within a few mV after three updates
 ZERO_GUESS = 100e-12      # the masters lag V_R's fast edges, so the zero sits late of the edge
 ZERO_SPAN = 100e-12       # (about 150 ps at typ, 200 ps at slow)
@@ -666,31 +829,43 @@ def slaves_at(levels, error):
     return {n: v + k * error for n, (v, k) in levels.items()}
 
 
+VCTRL_STEP = 0.05
+
+
 def vco_held_nodes(run, subs, band, vlock):
     """The VCO's capacitor nodes that sit at a level of vdd or vctrl alone (the varactor's gate
-    bias among them), from the operating point of the VCO with its loads at two vcc levels. vdd
-    is up from the start of a loop deck, so these nodes start there at this level."""
+    bias and the nodes that follow vctrl through the varactor's bias resistors), from the
+    operating point of the VCO with its loads at two vcc levels and two vctrl levels. vdd is up
+    from the start of a loop deck, so these nodes start there: {node: (level at vlock, change
+    per volt of vctrl)}."""
     nodes = [n for n in capacitor_nodes(subs, "vco")]
     nb = len([p for p in ports_of(subs, "vco") if re.fullmatch(r"b\d+", p)])
     rows = [f"Thelva VCO nodes held by vdd, band {band}", ".include header.spice",
             ".include cells.spice", "Vdd vdd 0 {vdd}", "Vcc vcc 0 {vcc}",
             f"Vctl vctrl 0 {vlock:.6g}",
             *[f"Vb{i} b{i} 0 {{{v}*vdd}}" for i, v in enumerate(bits(band, nb))],
-            vco_loads(subs), ".control", "set num_threads=1", "set numdgt=12", "op"]
-    for k, n in enumerate(nodes):
-        rows += [f"let a{k} = v(xvco.{n})", f"print a{k}"]
-    rows += [f"alter Vcc = {0.9 * run.vcc:.6g}", "op"]
-    for k, n in enumerate(nodes):
-        rows += [f"let b{k} = v(xvco.{n})", f"print b{k}"]
+            vco_loads(subs), ".control", "set num_threads=1", "set numdgt=12"]
+    steps = [("a", None), ("b", f"alter Vcc = {0.9 * run.vcc:.6g}"),
+             ("c", f"alter Vctl = {vlock - VCTRL_STEP:.6g}")]
+    for tag, change in steps:
+        rows += ([change] if change else []) + ["op"]
+        for k, n in enumerate(nodes):
+            rows += [f"let {tag}{k} = v(xvco.{n})", f"print {tag}{k}"]
     rows += ["quit", ".endc", ".end", ""]
     figs = run.ngspice("vco_nodes", "\n".join(rows))
     held = {}
     for k, n in enumerate(nodes):
-        a, b = measure.figure(figs, f"a{k}", "vco_nodes"), measure.figure(figs, f"b{k}", "vco_nodes")
+        a, b, c = (measure.figure(figs, f"{t}{k}", "vco_nodes") for t in "abc")
         if abs(a - b) < 1e-3 and abs(a) > 10e-3:
-            held[n] = a
-    log("VCO nodes held by vdd or vctrl: " + ", ".join(f"{n} {v:.4f} V" for n, v in held.items()))
+            held[n] = (a, (a - c) / VCTRL_STEP)
+    log("VCO nodes held by vdd or vctrl: " + ", ".join(
+        f"{n} {v:.4f} V ({k:+.2f} V/V of vctrl)" for n, (v, k) in held.items()))
     return held
+
+
+def held_at(held, vlock, vctrl):
+    """The held nodes' levels with vctrl at `vctrl`."""
+    return {n: v + k * (vctrl - vlock) for n, (v, k) in held.items()}
 
 
 def gm_per_code(run, subs, vlock):
@@ -773,6 +948,10 @@ def rbuf_state(run, subs):
 
 # LOOP DECK
 
+LOOP_WAVES = ("v(xdut.d32)", "v(xdut.p1)", "v(xdut.p1b)", "v(xdut.vr)", "v(xdut.va)", "v(xdut.vb)",
+              "v(vctrl)", "v(tp)", "v(tn)")
+
+
 class Loop:
     """What every deck of the loop bench shares: the loop's netlist, its starting state and the
     sources on its control pins."""
@@ -791,7 +970,7 @@ class Loop:
                 raise BenchError(f"thelva: {name} has {len(nodes)} nodes, {model} has "
                                  f"{len(ports)} ports ({' '.join(ports)})")
         self.inst = {}
-        self.vco_ic = {}
+        self.vco_ic, self.vlock = {}, 0.0
         for cell in ("rbuf", "lpf", "dspd", "vco"):
             found = instances(subs, "thelva", cell)
             if len(found) != 1:
@@ -885,7 +1064,7 @@ class Loop:
              cells="cells.spice", tmax=TMAX):
         rows = [f"Thelva whole loop: {name}",
                 ".include header.spice", f".include {cells}", ".include thelva.spice",
-                opts(tmax, klu=True),
+                opts(tmax, klu=True, abstol=LOOP_ABSTOL),
                 "* vdd is up from the start, so rbuf starts at the state its .ic gives (a ramp",
                 "* would couple its bias capacitors away from it); vcc ramps, as the CML chain",
                 "* needs to reach a defined preset",
@@ -907,13 +1086,16 @@ class Loop:
                        seed("tp", "tn", at=T_SEED)]
         if cells == "cells.spice":
             inst, _ = self.inst["vco"]
-            for n, v in self.vco_ic.items():
+            levels = held_at(self.vco_ic, self.vlock, ic["vctrl"])
+            for n, v in levels.items():
                 ic[f"xdut.{inst}.{n}"] = v
             for ln in self.subs["vco"][1]:
                 element, nodes, model = element_nodes(ln)
-                if model == "cap_cmim" and nodes[0] in self.vco_ic:
-                    ic[f"xdut.{inst}.{element}.1"] = self.vco_ic[nodes[0]]
+                if model == "cap_cmim" and nodes[0] in levels:
+                    ic[f"xdut.{inst}.{element}.1"] = levels[nodes[0]]
         rows.append(".ic " + " ".join(f"v({n})={v:.6g}" for n, v in ic.items()))
+        # only what the bench reads is kept: every node of a 150 ns run would hold 6 GB
+        rows.append(".save " + " ".join(LOOP_WAVES) + " vdd#branch vcc#branch")
         rows += [".control", "set num_threads=1", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
                  f"tran {tmax:.4g} {t_stop:.10g} 0 {tmax:.4g} uic"]
         if power_from is not None:
@@ -922,8 +1104,7 @@ class Loop:
                      "let power_mw = -(idd*{vdd} + icc*{vcc})*1000".format(
                          vdd=self.run.vdd, vcc=self.run.vcc),
                      'print power_mw']
-        rows += [f"wrdata {name}.dat v(xdut.d32) v(xdut.p1) v(xdut.p1b) v(xdut.vr) v(xdut.va) "
-                 "v(xdut.vb) v(vctrl) v(tp) v(tn)",
+        rows += [f"wrdata {name}.dat " + " ".join(LOOP_WAVES),
                  "let t_end = time[length(time)-1]", 'print t_end', "quit", ".endc",
                  ".end", ""]
         return "\n".join(rows), open_ports
@@ -999,14 +1180,14 @@ def value_at(d, name, t):
     return float(np.interp(t, d["time"], measure.column(d, name)))
 
 
-def pre_run(loop, name, start, vcap=None, **deck):
-    """A short run with Gm held: the first comparison of the steady train, the oscillator's
-    frequency over the train, and how far the slaves moved from their start while the
-    supplies ramped (the loop runs start them that much apart)."""
-    t_stop = T_REL + (STEADY + 5.5) * T_CMP
+def pre_run(loop, name, start, vhold, count=STEADY + 5, **deck):
+    """A short run with Gm held, vctrl and the filter at vhold: the first comparison of the
+    steady train and how far the slaves moved from their start while the supplies ramped (the
+    loop runs start them that much apart). With count = STEADY + 5 or more the train's
+    steadiness is checked too."""
+    t_stop = T_REL + (count + 0.5) * T_CMP
     mid = PRE_SLAVES * loop.run.vdd
-    ic = loop.start_ic(start["vlock"], start["rbuf"], start["coupled"], 0.0,
-                       {"va": mid, "vb": mid}, vcap)
+    ic = loop.start_ic(vhold, start["rbuf"], start["coupled"], 0.0, {"va": mid, "vb": mid})
     _, d = loop.simulate(name, t_stop, band=start["band"], gcode=start["gcode"], phase_deg=0.0,
                          t_rel=T_REL, t_hold=1.0, ic=ic, **deck)
     before = (d["time"] >= T_REL - 1e-9) & (d["time"] < T_REL)
@@ -1015,15 +1196,19 @@ def pre_run(loop, name, start, vcap=None, **deck):
         raise BenchError(f"{name}: the VCO is not running at the release ({T_REL * 1e9:.0f} ns): "
                          f"the tank swings {swing * 1e3:.0f} mV; its tail bias is not up yet")
     comps = loop_comparisons(d, loop.run.vdd, T_REL, max_offset=T_REF)
-    first = steady_comparison(comps, name)
-    steps = np.diff([c.time for c in comps])[STEADY:STEADY + 4]
-    f_run = N_DIV * len(steps) / np.sum(steps)
+    if count >= STEADY + 5:
+        first = steady_comparison(comps, name)
+    elif len(comps) < STEADY + 1:
+        raise BenchError(f"{name}: {len(comps)} comparisons after the release: the dividers or "
+                         "NOV did not run")
+    else:
+        first = comps[STEADY]
+        log(f"{name}: comparisons from {comps[0].time * 1e9:.4f} ns ({comps[0].parity}), "
+            f"comparison {STEADY} at {first.time * 1e9:.4f} ns ({first.parity})")
     drift = {n: value_at(d, f"v(xdut.{n})", T_REL - 0.1e-9) - mid for n in ("va", "vb")}
-    log(f"{name}: {f_run / 1e9:.6f} GHz over the steady comparisons "
-        f"({(f_run / F_OUT - 1) * 1e6:.0f} ppm); slaves moved "
-        + ", ".join(f"{n} {v * 1e3:.1f} mV" for n, v in drift.items()) + " by the release")
-    return dict(first=first, d=d, f=f_run, drift=drift,
-                vcap=start["vlock"] if vcap is None else vcap)
+    log(f"{name}: slaves moved " + ", ".join(f"{n} {v * 1e3:.1f} mV" for n, v in drift.items())
+        + " by the release")
+    return dict(first=first, d=d, drift=drift)
 
 
 PRE_SLAVES = 0.75         # slaves and masters of the pre-run near the zero's level
@@ -1056,10 +1241,10 @@ def reference_phase(first, zero, offset):
     return -360 * F_REF * shift
 
 
-def closed_loop(loop, name, start, first, phase, offset, hold_cycles, cycles, vcap=None,
+def closed_loop(loop, name, start, first, phase, offset, hold_cycles, cycles, vhold, vcap=None,
                 drift=None, power=False, **deck):
     """The loop from `first` with Gm held for `hold_cycles` reference cycles, then `cycles` more,
-    vctrl held at vlock until T_VCTRL and the filter starting at vcap, as in the pre-runs; the
+    vctrl held at vhold until T_VCTRL and the filter starting at vcap (default vhold); the
     slaves start `drift` apart from their levels for `offset`, so the ramp leaves them there.
     Fails when the first comparison is not the intended one, when its error is more than
     START_TOL from `offset`, or when the held loop runs off frequency."""
@@ -1070,7 +1255,7 @@ def closed_loop(loop, name, start, first, phase, offset, hold_cycles, cycles, vc
     ref0 = 0.4 * math.sin(math.radians(phase))
     slaves = {n: v - (drift or {}).get(n, 0.0)
               for n, v in slaves_at(start["levels"], offset).items()}
-    ic = loop.start_ic(start["vlock"], start["rbuf"], start["coupled"], ref0, slaves, vcap)
+    ic = loop.start_ic(vhold, start["rbuf"], start["coupled"], ref0, slaves, vcap)
     figs, d = loop.simulate(name, t_stop, band=start["band"], gcode=start["gcode"],
                             phase_deg=phase, t_rel=T_REL, t_hold=t_hold, ic=ic,
                             power_from=power_from, **deck)
@@ -1102,82 +1287,44 @@ def closed_loop(loop, name, start, first, phase, offset, hold_cycles, cycles, vc
 
 
 def loop_start(run, subs, loop, cells):
-    """Sub-runs at the corner that every loop run starts from: the lock point, Gm per code,
-    rbuf's settled state, the oscillator's fit, the first comparison on transistors, the
-    detector's zero, and the Gm code for a 10 MHz loop. The zero is an offset between the
-    sampling edge and V_R, set by rbuf, NOV and the detector alone, so it is found with the
-    oscillator and dividers fitted (no 19.2 GHz node, FIT_TMAX steps) while the transistor
-    pre-run goes on beside it."""
+    """Sub-runs at the corner that every loop run starts from: the lock point, the VCO's state
+    after power-up, Gm per code, rbuf's settled state, the oscillator's fit, the first
+    comparison on transistors, the detector's zero, and the Gm code for a 10 MHz loop. The zero
+    is an offset between the sampling edge and V_R, set by rbuf, NOV and the detector alone, so
+    it is found with the oscillator and dividers fitted (no 19.2 GHz node, FIT_TMAX steps) while
+    the VCO's power-up runs and the transistor pre-run go on beside it."""
     from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(1) as ex:
+    with ThreadPoolExecutor(3) as ex:
         settled = ex.submit(rbuf_state, run, subs)
         band, vlock, (f0, k1, k2) = find_lock(run, subs)
-        vco_nodes = vco_held_nodes(run, subs, band, vlock)
-        gm, _ = gm_per_code(run, subs, vlock)
+        codes = ex.submit(gm_per_code, run, subs, vlock)
         rbuf, coupled = settled.result()
-    kvco = k1
-    start = dict(band=band, vlock=vlock, kvco=kvco, gcode=0, rbuf=rbuf, coupled=coupled)
-    loop.vco_ic = vco_nodes
-    with open(os.path.join(run.dir, "cells_zero.spice"), "w") as f:
-        f.write(fitted_cells(cells, subs, f0, k1, k2, vlock, T_RISE_ZERO))
-    fit = dict(cells="cells_zero.spice", tmax=FIT_TMAX)
-    with ThreadPoolExecutor(2) as ex:
-        high = ex.submit(pre_run, loop, "pre", start)
-        low = ex.submit(pre_run, loop, "pre_low", start, vcap=round(vlock - PRE_SPAN, 5))
-        first_fit = pre_run(loop, "pre_zero", start, **fit)["first"]
-        kt, zero, levels = zero_runs(loop, start, first_fit, **fit)
-        pre = (high.result(), low.result())
-    d_pre = pre[0]["d"]
-    t_rise = rise_time(d_pre, run.vdd, T_REL)
+        start = dict(band=band, vlock=vlock, kvco=k1, gcode=0, rbuf=rbuf, coupled=coupled)
+        with open(os.path.join(run.dir, "cells_zero.spice"), "w") as f:
+            f.write(fitted_cells(cells, subs, f0, k1, k2, vlock, T_RISE_ZERO))
+        fit = dict(cells="cells_zero.spice", tmax=FIT_TMAX)
+
+        def detector_zero():
+            first_fit = pre_run(loop, "pre_zero", start, vlock, **fit)["first"]
+            return zero_runs(loop, start, first_fit, **fit)
+        zeros = ex.submit(detector_zero)
+        held = bias_start(run, subs, band, vlock, vco_held_nodes(run, subs, band, vlock))
+        loop.vco_ic, loop.vlock = held, vlock
+        vrun, f_ramp = ramp_lock(run, subs, band, vlock, (f0, k1, k2), held)
+        start.update(vrun=vrun, f_ramp=f_ramp)
+        pre = pre_run(loop, "pre", start, vrun, count=STEADY + 1)
+        kt, zero, levels = zeros.result()
+        gm, _ = codes.result()
+    t_rise = rise_time(pre["d"], run.vdd, T_REL)
     log(f"pre: d32 20-80 % rise time {t_rise * 1e12:.1f} ps")
-    vrun = run_for(pre, F_OUT)
-    first, _ = run_at(pre, vrun)
-    drift = {n: (pre[0]["drift"][n] + pre[1]["drift"][n]) / 2 for n in ("va", "vb")}
-    log(f"pre: after the ramp the VCO runs {(pre[0]['f'] / F_OUT - 1) * 1e6:.0f} ppm off its own "
-        f"lock point, so the loop runs start with the filter at {vrun:.5f} V")
-    for p in pre:
-        p.pop("d")
-    gcode, f_c = measure.gm_code_for(CROSSOVER, gm, abs(kt), kvco, R_LPF, C_LPF, C2_LPF,
+    gcode, f_c = measure.gm_code_for(CROSSOVER, gm, abs(kt), k1, R_LPF, C_LPF, C2_LPF,
                                      HOLD_DELAY)
-    pm, _ = measure.phase_margin(abs(kt), gm[gcode], kvco, R_LPF, C_LPF, C2_LPF, HOLD_DELAY)
+    pm, _ = measure.phase_margin(abs(kt), gm[gcode], k1, R_LPF, C_LPF, C2_LPF, HOLD_DELAY)
     log(f"Gm code {gcode}: {gm[gcode] * 1e3:.4f} mS, crossover {f_c / 1e6:.2f} MHz, "
         f"phase margin {pm:.1f} deg (continuous-time loop, {HOLD_DELAY * 1e9:.1f} ns hold delay)")
-    start.update(kt=kt, zero=zero, levels=levels, gcode=gcode, f_c=f_c, first=first,
-                 fit=(f0, k1, k2), t_rise=t_rise, pre=pre, vrun=vrun, drift=drift)
+    start.update(kt=kt, zero=zero, levels=levels, gcode=gcode, f_c=f_c, first=pre["first"],
+                 fit=(f0, k1, k2), t_rise=t_rise, drift=pre["drift"])
     return start
-
-
-def run_at(pre, v):
-    """The first steady comparison and the frequency of a run whose filter starts at v, by
-    linear interpolation between the two pre-runs. Both hold vctrl at the same voltage until
-    T_VCTRL, so they take the same divider edge and part only after it."""
-    a, b = pre
-    if a["first"].parity != b["first"].parity or \
-            abs(a["first"].time - b["first"].time) > T_VCO / 2:
-        raise BenchError("the two pre-runs took different divider edges: "
-                         f"{a['first'].time * 1e9:.4f} and {b['first'].time * 1e9:.4f} ns")
-    s = (v - a["vcap"]) / (b["vcap"] - a["vcap"])
-    if abs(s) > PRE_REACH:
-        raise BenchError(f"a loop run at {v:.4f} V lies too far outside the pre-runs' "
-                         f"{a['vcap']:.4f} and {b['vcap']:.4f} V")
-    t = a["first"].time + s * (b["first"].time - a["first"].time)
-    first = measure.Comparison(t, a["first"].parity, a["first"].offset + t - a["first"].time,
-                               a["first"].edge)
-    return first, a["f"] + s * (b["f"] - a["f"])
-
-
-def run_for(pre, f_target):
-    """The filter's starting voltage at which the loop deck's VCO runs at f_target over the
-    held comparisons, between (or near) the two pre-runs."""
-    a, b = pre
-    if b["f"] == a["f"]:
-        raise BenchError("the two pre-runs ran at the same frequency")
-    v = a["vcap"] + (f_target - a["f"]) * (b["vcap"] - a["vcap"]) / (b["f"] - a["f"])
-    return round(v, 5)
-
-
-PRE_SPAN = 0.1            # the second pre-run's filter below the lock point (typ needs ~0.09 V)
-PRE_REACH = 2.0
 
 
 def print_start(start):
@@ -1188,7 +1335,7 @@ def print_start(start):
     print(f"crossover_mhz = {start['f_c'] / 1e6:.3f}")
     print(f"vctrl_lock_v = {start['vlock']:.5f}")
     print(f"vctrl_run_v = {start['vrun']:.5f}")
-    print(f"pre_ppm = {(start['pre'][0]['f'] / F_OUT - 1) * 1e6:.1f}")
+    print(f"ramp_ppm = {(start['f_ramp'] / F_OUT - 1) * 1e6:.1f}")
 
 
 def cmd_loop(run):
@@ -1211,7 +1358,7 @@ def loop_typ(run, loop, start):
     with ThreadPoolExecutor(1) as ex:
         held = ex.submit(loop.standby, start["band"], start["gcode"], start["vlock"])
         r = closed_loop(loop, "loop", start, first, phase, START_ERR, HOLD_CYCLES, run.cycles,
-                        vcap=start["vrun"], drift=start["drift"], power=True)
+                        start["vrun"], drift=start["drift"], power=True)
         standby, how = held.result()
     lock = measure.lock_figures(r["comps"], start["zero"], START_ERR)
     power = measure.figure(r["figs"], "power_mw", "loop")
@@ -1314,9 +1461,10 @@ def loop_two_runs(run, subs, loop, cells, start):
         raise BenchError("the oscillator fit does not reach 19.2 GHz near the lock point")
     v_fit = start["vlock"] + min(roots, key=abs)
 
-    # the fitted lock point carried into the transistors' power-up state, as at typ
+    # the fitted lock point carried into the transistors' power-up state, as at typ; vctrl is
+    # held at the pre-run's level until T_VCTRL, so the run takes the pre-run's first edges
     v_ten = round(v_fit + start["vrun"] - start["vlock"], 5)
-    first_t, _ = run_at(start["pre"], v_ten)
+    first_t = start["first"]
     t_rise = start["t_rise"]
     phase_t = reference_phase(first_t, start["zero"], TEN_OFFSET)
 
@@ -1324,11 +1472,11 @@ def loop_two_runs(run, subs, loop, cells, start):
     with open(os.path.join(run.dir, "cells_fit.spice"), "w") as f:
         f.write(fitted_cells(cells, subs, f0, k1, k2, start["vlock"], t_rise))
     fit = dict(cells="cells_fit.spice", tmax=FIT_TMAX)
-    pre_fit = pre_run(loop, "pre_fit", start, **fit)
+    pre_fit = pre_run(loop, "pre_fit", start, start["vlock"], **fit)
     first_f = pre_fit["first"]
     phase_f = reference_phase(first_f, start["zero"], START_ERR)
     r = closed_loop(loop, "loop", start, first_f, phase_f, START_ERR, HOLD_CYCLES, run.cycles,
-                    drift=pre_fit["drift"], **fit)
+                    start["vlock"], drift=pre_fit["drift"], **fit)
     lock = measure.lock_figures(r["comps"], start["zero"], START_ERR)
     log(f"settling run (oscillator and dividers fitted, {run.cycles} cycles): freq_ppm "
         f"{lock['freq_ppm']:.2f}, settle_pct {lock['settle_pct']:.2f}, start_ppm "
@@ -1336,7 +1484,7 @@ def loop_two_runs(run, subs, loop, cells, start):
 
     # ten cycles on transistors
     ten = closed_loop(loop, "ten", start, first_t, phase_t, TEN_OFFSET, 0, TEN_CYCLES,
-                      vcap=v_ten, drift=start["drift"])
+                      start["vrun"], vcap=v_ten, drift=start["drift"])
     err = measure.phase_errors(ten["comps"], start["zero"])
     ten_ppm = measure.freq_error_ppm([c.time for c in ten["comps"]])
     corr = int(np.sign((err[STEADY] - np.mean(err[-2:])) * err[STEADY]))

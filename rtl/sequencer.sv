@@ -9,7 +9,9 @@ module sequencer #(
   parameter logic [7:0]  PRESET_CYCLES   = 8'd75,   // vctrl back to vmid before the other band
   parameter logic [7:0]  TRIM_SETTLE     = 8'd60,   // 0.8 us
   parameter logic [7:0]  WAKE_CYCLES     = 8'd12,   // 150 ns for the VCO
-  parameter logic [2:0]  ACQUIRE_WINDOWS = 3'd4,    // 4 us time-out
+  // The loop acquires within 0.57 us of the close, so the second window is the first to start
+  // after acquisition. A longer time-out would put the other band's lock past 30 us.
+  parameter logic [2:0]  ACQUIRE_WINDOWS = 3'd2,    // 2 us time-out
   parameter logic [3:0]  LOCK_WINDOWS    = 4'd8,
   parameter logic [3:0]  OOR_COUNTS      = 4'd5     // off frequency at band 0 or 31, fine window
 ) (

@@ -5,6 +5,7 @@ import subprocess
 import sys
 import types
 
+import numpy as np
 import pytest
 
 import run as script
@@ -327,42 +328,111 @@ def test_unsteady_train_is_refused():
         script.steady_comparison(train([1667.0, 1667.0]), "pre")
 
 
-def pre(vcap, time, f):
-    return dict(vcap=vcap, f=f,
-                first=script.measure.Comparison(time, "f", 120e-12, time - 120e-12))
+def test_lock_after_ramp_adds_the_power_up_offset_to_the_fit():
+    # fit: 19.2 GHz at 0.55 V, 400 MHz/V, no curvature; powered up the VCO runs 8 MHz high at
+    # 0.55 V and 6 MHz high at 0.49 V, so the offset is 8 + (v - 0.55) * 33.3 MHz/V
+    fit = (19.2e9, 400e6, 0.0)
+    pts = [(0.55, 19.208e9), (0.49, 19.2e9 + 400e6 * -0.06 + 6e6)]
+    v = script.lock_after_ramp(fit, 0.55, pts)
+    x = -8e6 / (400e6 + 2e6 / 0.06)
+    assert abs(v - (0.55 + x)) < 1e-5
+    # a VCO that runs low after power-up needs vctrl above the lock point
+    pts_low = [(0.55, 19.192e9), (0.49, 19.2e9 + 400e6 * -0.06 - 8e6)]
+    assert script.lock_after_ramp(fit, 0.55, pts_low) > 0.55
+    # the curvature of the fit is kept: with -600 MHz/V2 the root moves
+    curved = script.lock_after_ramp((19.2e9, 400e6, -600e6), 0.55,
+                                    [(0.55, 19.208e9), (0.49, 19.2e9 + 400e6 * -0.06
+                                                        - 600e6 * 0.0036 + 8e6)])
+    x = min((r.real for r in np.roots([-600e6, 400e6, 8e6])), key=abs)
+    assert abs(curved - (0.55 + x)) < 1e-5
+    with pytest.raises(script.BenchError, match="no vctrl within"):
+        script.lock_after_ramp(fit, 0.55, [(0.55, 19.4e9), (0.49, 19.376e9)])
 
 
-def test_loop_runs_start_between_the_two_pre_runs():
-    # 2000 ppm fast at the lock point, 100 ppm slow 0.1 V below: 19.2 GHz at 2/2.1 of the way
-    runs = (pre(0.55, 16.300e-9, 19.2e9 * 1.002), pre(0.45, 16.310e-9, 19.2e9 * 0.9999))
-    v = script.run_for(runs, 19.2e9)
-    assert abs(v - (0.55 - 0.1 * 2 / 2.1)) < 1e-5
-    first, f = script.run_at(runs, v)
-    assert abs(first.time - (16.300e-9 + 10e-12 * 2 / 2.1)) < 0.01e-12
-    assert abs(f - 19.2e9) < 19.2e9 * 1e-6
-    assert first.edge == runs[0]["first"].edge and first.parity == "f"
-    # a later comparison holds a larger offset from the same reference edge
-    assert first.offset > runs[0]["first"].offset
+def test_window_freq_counts_cycles_inside_the_window_only():
+    t = np.arange(0, 30e-9, 0.5e-12)
+    f = 19.2e9
+    vd = np.sin(2 * np.pi * f * t) + np.where(t < 10e-9, np.sin(2 * np.pi * 3 * f * t), 0)
+    got = script.window_freq(t, vd, 16e-9, 23e-9)
+    assert abs(got / f - 1) < 20e-6
+    assert abs(script.window_freq(t, np.sin(2 * np.pi * f / 2 * t), 16e-9, 23e-9) / f - 0.5) < 1e-4
+    with pytest.raises(script.BenchError, match="VCO cycles"):
+        script.window_freq(t, vd, 16e-9, 16.05e-9)
 
 
-def test_pre_runs_on_different_divider_edges_are_refused():
-    runs = (pre(0.55, 16.300e-9, 19.24e9), pre(0.45, 16.360e-9, 19.20e9))
-    with pytest.raises(script.BenchError, match="different divider edges"):
-        script.run_at(runs, 0.5)
-    runs = (pre(0.55, 16.300e-9, 19.24e9), pre(0.45, 16.301e-9, 19.23e9))
-    with pytest.raises(script.BenchError, match="too far outside"):
-        script.run_at(runs, script.run_for(runs, 19.2e9))
+LOADS = """
+.subckt obuf tp tn outp outn vbt vcc vss
+R1 outp vcc 1k
+.ends obuf
+.subckt div1 tp tn rst d2p d2n vbt vcc vss
+R1 d2p vcc 1k
+.ends div1
+.subckt bias pd vbt vbm vmid vdd vcc vss
+R1 vbt vss 1k
+.ends bias
+"""
+
+
+def test_ramp_deck_powers_up_as_the_loop_deck():
+    subs = script.subckts(TOP + LOADS)
+    text, t_stop = script.ramp_deck(subs, 1, 0.55, {"gb": 0.85}, "ramp_x")
+    assert script.held_at({"gb": (0.85, 0.0), "sp": (0.56, 1.0), "q": (0.3, -0.5)}, 0.56,
+                          0.50) == pytest.approx({"gb": 0.85, "sp": 0.50, "q": 0.33})
+    assert f"pwl(0 0 {script.T_RAMP:.6g} {{vcc}})" in text
+    assert f"{script.T_SEED:.10g}" in text.split("Iseed")[1].splitlines()[0]
+    rst = [ln for ln in text.splitlines() if ln.startswith("Vrst")][0]
+    assert f"{script.T_REL:.10g}" in rst
+    assert "v(xvco.gb)=0.85" in text and " uic" in text and "wrdata ramp_x.dat" in text
+    assert t_stop > script.ramp_window()[1]
 
 
 def test_loop_deck_keeps_its_name_and_starts_the_vco_bias_nodes():
     loop = script.Loop(types.SimpleNamespace(vdd=1.2, vcc=2.5), script.subckts(TOP))
-    loop.vco_ic = {"gb": 0.85}
+    loop.vco_ic, loop.vlock = {"gb": (0.85, 0.0), "sp": (0.56, 1.0)}, 0.56
     text, _ = loop.deck("pre", band=1, gcode=0, phase_deg=0.0, t_rel=13e-9, t_hold=1.0,
-                        t_stop=20e-9, ic={"vctrl": 0.55})
+                        t_stop=20e-9, ic={"vctrl": 0.52})
     assert "wrdata pre.dat " in text
     ic = [ln for ln in text.splitlines() if ln.startswith(".ic ")][0]
     assert "v(xdut.xv.gb)=0.85" in ic and "v(xdut.xv.xcg.1)=0.85" in ic
+    # a node that follows vctrl starts at the deck's own vctrl, not the lock point's
+    assert "v(xdut.xv.sp)=0.52 " in ic + " "
+    assert ".save " in text and "v(xdut.d32)" in text.split(".save ")[1].splitlines()[0]
     # the fitted decks have no VCO of their own, so its nodes are left out there
     text, _ = loop.deck("pre_zero", band=1, gcode=0, phase_deg=0.0, t_rel=13e-9, t_hold=1.0,
                         t_stop=20e-9, ic={"vctrl": 0.55}, cells="cells_zero.spice")
     assert "wrdata pre_zero.dat " in text and "xdut.xv.gb" not in text
+
+
+def test_ramp_lock_runs_a_third_point_where_the_two_point_level_lies_outside(monkeypatch):
+    vlock, fit = 0.53, (19.2e9, 700e6, 0.0)
+    powered = lambda v: 19.2e9 * 1.002 + 230e6 * (v - vlock) - 900e6 * (v - vlock) ** 2
+    asked = []
+
+    def freq(run, subs, band, v, vl, held):
+        asked.append(v)
+        return powered(v)
+    monkeypatch.setattr(script, "ramp_freq", freq)
+    monkeypatch.setattr(script, "pool", lambda jobs, fn: [fn(j) for j in jobs])
+    vrun, f_lock = script.ramp_lock(None, None, 6, vlock, fit, {})
+    assert len(asked) == 3 and f_lock == powered(vlock)
+    # within 100 ppm of 19.2 GHz on the powered-up curve, and below the lock point
+    assert vrun < vlock - script.RAMP_SPAN
+    assert abs(powered(vrun) / 19.2e9 - 1) < 100e-6
+    # a level between the two runs needs no third
+    asked.clear()
+    monkeypatch.setattr(script, "ramp_freq",
+                        lambda run, subs, band, v, vl, held: asked.append(v) or
+                        19.2e9 + 300e6 * (v - vlock + 0.03))
+    script.ramp_lock(None, None, 6, vlock, fit, {})
+    assert len(asked) == 2
+
+
+def test_start_for_undoes_the_power_up_kick():
+    kick = lambda ic: 0.9 * ic - 0.045
+    ic = script.start_for(0.85, kick(0.85), kick(0.95), 0.1)
+    assert abs(kick(ic) - 0.85) < 1e-9 and ic > 0.85
+    # a node pushed up instead is started below its level
+    push = lambda ic: 0.8 * ic + 0.3
+    assert abs(push(script.start_for(0.85, push(0.85), push(0.95), 0.1)) - 0.85) < 1e-9
+    with pytest.raises(script.BenchError, match="does not follow"):
+        script.start_for(0.85, 0.7, 0.7, 0.1)

@@ -315,6 +315,30 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
   a simulated ns), with two pre-runs and the zero readings at each of three corners and the vco
   bench filling every free core. Fix: the vco bench and the slow and fast loop benches run
   ngspice at a lower priority, so the typ loop's runs keep their cores.
+- **The fast loop bench stopped before its runs** (clean-clone CI run of 468d6e4): its two
+  pre-runs read 2055 and 1321 ppm with the filter at the lock point and 0.1 V below, because vctrl
+  was held at the lock point until 0.3 ns after the release and then took about 5 ns to reach
+  the filter's level, so the held comparisons saw a fifth of the tuning; the start they pointed
+  to (0.247 V) lay outside their reach. Fix: the pre-runs' frequency is replaced by runs of the
+  VCO with its loads powered up as in the loop deck (two levels, a third where they point
+  outside), and the loop runs hold vctrl and the filter at the same level from the start.
+- **The typ loop did not finish inside its 95-minute guard** in that run. At typ a whole-loop
+  time step costs about 32 ms (3.2 Newton iterations of about 10 ms, most of it in the PSP
+  model of 670 MOS devices), so the 155 ns run takes about 80 minutes alone, and every node's
+  waveform was kept in memory (690 MB at 16 ns). Fix, in part: the loop decks keep only the
+  waveforms the bench reads, converge device currents to 1 nA (2.89 iterations a step, edges
+  within 0.07 ps of the 1 pA run), and the start needs one short transistor pre-run (17 ns)
+  instead of two of 24 ns. The whole run still exceeds the 90-minute CI budget (see the design
+  review).
+- **After power-up the VCO tuned at 193 to 226 MHz/V against 418 to 713 MHz/V from its operating
+  point** (VCO with its loads from the ramp, 16 to 36 ns, typ and fast). Two causes. The nodes
+  that follow vctrl (the varactors' sp and sn) were started at the lock point's level whatever the
+  deck's vctrl. And under uic the varactors' internal charge starts at zero, so in the first
+  picoseconds it pulls the gate bias gb (0.6 pF behind about 150 kohm) from 0.85 to 0.73 V, from
+  where it recovers over hundreds of ns. Fix: the nodes that follow vctrl start at the deck's
+  vctrl, and two short power-up runs find the start for gb that leaves it at its operating level
+  over the held comparisons (1.015 V at typ); then the VCO tunes at about 516 MHz/V after power-up
+  and runs 142 ppm off its operating-point lock point (typ).
 
 ## Model
 - **The trim's strobe count started one update early after a pol step**, so the residual ratio was

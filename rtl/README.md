@@ -53,12 +53,23 @@ after the gate closes, when the counter is static.
 | power-up | 75 | pdc low, preset, hold and rst high, Gm code at mid scale |
 | band search | about 900 | rst low, so the dividers run. Each bit from 4 down sets a trial code, settles for 8 and counts (75 for bits 4 to 2, 188 for bits 1 and 0). The bit stays when the count is not above target. The neighbour (trial + 1 when bit 0 stayed, the code without bit 0 when it did not) is counted over 188 and the nearer band kept |
 | close | 5 | rst high for 4, then rst low and rel high on one clk_log edge, which ckdiv places after a V_R falling edge. Preset and hold fall on the next edge |
-| acquire | up to 4 windows of 75 | Acquired at a count within 1. After four misses the other bracketing band is tried once (vctrl back to vmid for 75, then close again). A second time-out is a loss of lock |
+| acquire | up to 2 windows of 75 | Acquired at a count within 1. After two misses the other bracketing band is tried once (vctrl back to vmid for 75, then close again). A second time-out is a loss of lock |
 | Gm trim | GM_BITS x 67 | Each bit from the MSB sets a trial code with hold_ref high and settles for 60. Then pol toggles and hold_ref falls half a cycle later. cmpo is read as it stands three cycles after pol, and the bit stays when it says the loop is still too slow. hold_ref rises once the bit is decided. trim_done is set when the LSB is decided |
 | lock | 3 windows of 150 | locked after three windows within 1 |
 
 With the planning fit this takes 25.9 us from reset (search 12.0 us, acquire 1.1 us, trim
 5.4 us, lock 6.3 us).
+
+The acquire time-out is two windows (2.2 us from the close) rather than the 4 us that the
+architecture's Sequence allows for the close. At code 32 the model's loop holds the VCO within
+1 MHz of 19.2 GHz at most 0.57 us after the close, from 50 to 125 MHz off either way and for
+release errors of -150 to +150 ps. This was run with the planning fit and with the fits of the
+block benches at typ, slow and fast (0.50, 0.33, 0.31 and 0.57 us). Every first window reads
+within 1 there, and the second window is the first to start after the slowest acquisition. A
+band that still reads more than 1 off is taken as one that cannot reach the target. A longer
+time-out would only delay the other band: with four windows the bench's time-out case locked at
+31.44 us, because the time-out and the 1 us return to vmid come on top of a normal cold start.
+With two it locks at 29.23 us.
 
 The residual must be taken two logic cycles after the step reaches the divider, not after pol
 leaves the logic. The delay from pol to the first d32 edge that carries the step (the crossing
@@ -159,7 +170,7 @@ trim made on the plant alone from a locked start at each trial code.
 | standby at each step | whole cold start when trim_done was clear, restart from held codes when set |
 | wake from 64 restart phases | within 2 ps of the locked error 1.5 us after the pin, no search, codes kept |
 
-With the planning fit 44 of the 45 cases pass, in about three minutes on one core. Every trim
+With the planning fit all 45 cases pass, in about three minutes on one core. Every trim
 ends at code 55, the code of a locked start, for pol path delays of 0, 1.67 and 3.33 ns and for
 the -52 ps step. The bench delays pol in whole comparisons, because the plant steps by
 comparisons, and delays between them are not run. The bench's comparator counts its residual
@@ -168,9 +179,5 @@ strobe while hold_ref is low, so on it the logic would take the residual three c
 less the pol path delay. The corner target on the planning fit prints lock_us = 25.919,
 wake_us = 0.533 (restart error -150 ps), gm_code = 55 and band = 15.
 
-The acquire time-out case is a listed miss. The other band locks at 31.44 us with the code of a
-locked start, because the 4 us time-out and the 1 us return to vmid come on top of the 25.9 us of a
-normal cold start.
-
 The planted fault `tests/faults/logic_sar_sign.patch` inverts the trim's decision. It raises the
-bench's failures from 1 to 32, with every trim at code 0.
+bench's failures from 0 to 32, with every trim at code 0.
