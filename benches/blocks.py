@@ -2,12 +2,13 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 import measure
 
@@ -20,18 +21,23 @@ from model.blocks import Vco  # noqa: E402
 
 T_VCO = 1 / measure.F_OUT
 T_REF = 1 / measure.F_REF
-DETCHAR_STOP = 220e-9
-RESTART_STOP = 14.2e-9
+DETCHAR_STOP = 200e-9
+RESTART_STOP = 14.7e-9    # the first sample at slow comes 0.55 ns before
 CODES = 64
-GM_VD = [round(-0.8 + 0.05 * j, 3) for j in range(33)]
+GM_VD = [round(-0.8 + 0.1 * j, 3) for j in range(17)]    # halving the step moves no slope
 GM_VO = [round(0.02 * j, 3) for j in range(61)]
 LEAK_VCTRL = [round(0.2 + 0.1 * j, 3) for j in range(9)]
 CMP_STEP = 0.4
 VCO_POINTS = (0.2, 0.4, 0.8, 1.0)
 VCO_SHAPE_BANDS = (0, 31)
+BANK_BANDS = (0, 1, 2, 4, 8, 15, 16, 28, 31)   # each bit alone, and where most bits are on
+BANK_BITS = 5
+BANK_TOL = 10e6            # largest residual of the bank's fit (Hz)
+VCO_SETTLE = 0.6e-9
+VCO_CYCLES = 12           # within 1 MHz of the VCO bench's 20 cycles at typ
 RANGE_SHARE = 0.5          # Gm's output range ends where its full-input current halves
 STANDBY_S = 100e-6
-STEP_TIMES = (8.1e-9, 32.1e-9)    # dspd_step's level steps (end of each edge)
+STEP_TIMES = (8.1e-9, 32.05e-9)    # dspd_step's level steps (end of each edge)
 STEP_STOP = 57e-9
 STEP_UPDATES = 5
 LOGIC = os.path.join(ROOT, "tests", "logic")
@@ -171,12 +177,10 @@ def detector_levels(t, vr, p1, p1b, va, vb, st, vdd, period=T_REF):
     return np.array(out)
 
 
-def detector_fit(levels, vdd, span=30e-12, read=12e-12, tol=0.1):
+def detector_fit(levels, vdd, span=30e-12, tol=0.1):
     """Each parity's slope (twice its master's slope, V/s), zero and linear range, and the
     common level, from the timing levels (x_rise, va, x_fall, vb). The common level is the
-    slaves' value where va = vb, so both zeros sit there on their own parity's time axis. The
-    linear range ends at the first level, beyond `read` of the zero, whose sample departs from
-    the line by more than `tol` of it."""
+    slaves' value where va = vb, so both zeros sit there on their own parity's time axis."""
     levels = np.asarray(levels, float)
     if levels.ndim != 2 or levels.shape[1] != 4 or levels.shape[0] < 7:
         raise measure.MeasureError("detector levels: need at least 7 rows of 4 values")
@@ -196,33 +200,22 @@ def detector_fit(levels, vdd, span=30e-12, read=12e-12, tol=0.1):
     vcm = va[i] + share * (va[i + 1] - va[i])
     sides = {}
     for p, x, y, sign in (("rise", xr, va, 1), ("fall", xf, vb, -1)):
-        zero = x[i] + share * (x[i + 1] - x[i])
-        near = np.abs(x - zero) <= span
-        if near.sum() < 3:
-            raise measure.MeasureError(f"fewer than 3 levels within {span * 1e12:.0f} ps of the "
-                                       f"{p} zero")
-        slope = sign * np.polyfit(x[near] - zero, y[near], 1)[0]
+        order = np.argsort(x)
+        x, sample = x[order], sign * (y[order] - vcm)
+        line = measure.detector_fit(x, sample, span, tol)
+        slope, zero, linear = line["slope"], line["zero"], line["range"]
         if slope <= 0:
             raise measure.MeasureError(f"the {p} sample does not follow its edge (slope "
                                        f"{slope:.3g} V/s)")
-        reach = []
-        for direction in (-1, 1):
-            idx = np.nonzero(direction * (x - zero) > read)[0]
-            idx = idx[np.argsort(np.abs(x[idx] - zero))]
-            good = read
-            for j in idx:
-                line = slope * (x[j] - zero)
-                if abs(sign * (y[j] - vcm) - line) > tol * abs(line):
-                    break
-                good = abs(x[j] - zero)
-            reach.append(good)
-        linear = min(reach)
+        if linear <= 0:
+            raise measure.MeasureError(f"the {p} sample leaves its line at the first level "
+                                       "beside the zero")
         limit = min(vcm, vdd - vcm)
         found = []
         for j in (0, len(x) - 1):
-            offset, sample = x[j] - zero, sign * (y[j] - vcm)
-            if abs(offset) > linear and np.sign(sample) == np.sign(offset):
-                found.append(saturation(2 * slope, linear, offset, sample, limit))
+            offset = x[j] - zero
+            if abs(offset) > linear and np.sign(sample[j]) == np.sign(offset):
+                found.append(saturation(2 * slope, linear, offset, sample[j], limit))
         sides[p] = {"kt_v_per_s": float(2 * slope), "zero_s": float(zero),
                     "linear_s": float(linear), "saturation_v": float(min(found) if found else limit)}
     return sides, float(vcm)
@@ -360,6 +353,44 @@ def vco_table(f_vmid, shape, vmid, points=VCO_POINTS):
     return axis, table, share
 
 
+def bank_fit(f_bands, bits=BANK_BITS, tol=BANK_TOL):
+    """Every band's frequency at one vctrl from the bands run ({band: f}), by the tank's own
+    equation with the coil's series loss: w^2 + (R/L)^2 = 1/(L C), where C is the fixed
+    capacitance plus that of each bank bit that is on. (R/L)^2 is searched, the rest is least
+    squares. The fit is refused where it misses a band run by more than tol."""
+    if not isinstance(f_bands, dict) or not f_bands:
+        raise measure.MeasureError("no band frequencies for the bank's fit")
+    if any(isinstance(b, bool) or not isinstance(b, int) for b in f_bands):
+        raise measure.MeasureError("a band of the bank's fit is not a band number")
+    bands = sorted(f_bands)
+    f = measure._array("band frequencies", [f_bands[b] for b in bands], bits + 2)
+    if np.any(f <= 0) or any(not 0 <= b < 2 ** bits for b in bands):
+        raise measure.MeasureError("a band of the bank's fit is outside the bank or not running")
+    on = lambda b: [1.0] + [float(b >> i & 1) for i in range(bits)]
+    a = np.array([on(b) for b in bands])
+    if np.linalg.matrix_rank(a) < bits + 1:
+        raise measure.MeasureError("the bands run do not set every bank bit apart")
+    w2 = (2 * math.pi * f) ** 2
+    scale = w2.min()
+
+    def solve(loss):
+        y = 1 / (w2 + loss * scale)
+        coef = np.linalg.lstsq(a, y, rcond=None)[0]
+        return coef, float(np.sum(((a @ coef - y) / y) ** 2))
+    loss = minimize_scalar(lambda s: solve(s)[1], bounds=(-0.5, 0.5), method="bounded",
+                           options={"xatol": 1e-12}).x
+    coef = solve(loss)[0]
+    inverse = np.array([on(b) for b in range(2 ** bits)]) @ coef
+    square = 1 / inverse - loss * scale
+    if np.any(inverse <= 0) or np.any(square <= 0):
+        raise measure.MeasureError("the bank's fit gives a band no frequency")
+    table = np.sqrt(square) / (2 * math.pi)
+    miss = max(abs(table[b] - f_bands[b]) for b in bands)
+    if miss > tol:
+        raise measure.MeasureError(f"the bank's fit misses a band run by {miss / 1e6:.1f} MHz")
+    return [float(x) for x in table], float(miss)
+
+
 # THE LOGIC AROUND THE MODEL
 
 def logic_corner(fit_file, rundir):
@@ -385,7 +416,7 @@ def logic_corner(fit_file, rundir):
 # BENCH
 
 class Jobs:
-    """Block decks at the corner, two ngspice runs at once unless THELVA_JOBS says otherwise."""
+    """Block decks at the corner, run through the bench's pool."""
 
     def __init__(self, run):
         self.run, self.bench = run, bench_module(run)
@@ -401,24 +432,11 @@ class Jobs:
 
 
 def restart_deck(pol):
-    """benches/restart.sp for one pol' state, printing the first sampling instant and the V_R
-    edge it meets. The stage-interval read-out, when the deck holds one, is left out with the
-    5 ns it needs."""
-    text = deck_text("restart")
-    if "* FIRST INTERVALS" in text:
-        begin = text.index("* FIRST INTERVALS")
-        end = text.index("    if lp lt const.lmin", begin)
-        text = text[:begin] + text[end:]
-        text = text.replace("tran 1.042p 19.2n 0 1.042p uic", "tran 1.042p 14.2n 0 1.042p uic")
-    for old, new in (("foreach pv 0 1", f"foreach pv {pol}"),
-                     ("    meas tran tp1 when v(p1)=v(vh) fall=1 from=tr\n",
-                      "    meas tran tp1 when v(p1)=v(vh) fall=1 from=tr\n"
-                      "    meas tran tvr when v(vr)=v(vh) rise=1 from=tr\n"
-                      "    echo t_p1_s = $&tp1\n    echo t_vr_s = $&tvr\n")):
-        if old not in text:
-            raise measure.MeasureError(f"benches/restart.sp no longer holds '{old.strip()}'")
-        text = text.replace(old, new)
-    return text
+    """benches/restart_first.sp with pol' held at `pol`."""
+    text = deck_text("restart_first")
+    if text.count(".param pol=0\n") != 1:
+        raise measure.MeasureError("benches/restart_first.sp no longer sets .param pol=0")
+    return text.replace(".param pol=0\n", f".param pol={pol}\n")
 
 
 def fit_corner(run):
@@ -427,39 +445,29 @@ def fit_corner(run):
     bench = jobs.bench
     subs = bench.subckts(open(os.path.join(run.dir, "cells.spice")).read())
     vdd = run.vdd
-    workers = max(1, int(os.environ.get("THELVA_JOBS") or 2))
 
     # the passives and the VCO's load first: vmid sets the VCO's points
-    with ThreadPoolExecutor(workers) as ex:
-        droop = ex.submit(jobs.deck, "droop")
-        lpf = ex.submit(jobs.deck, "lpf")
-        droop, lpf = droop.result(), lpf.result()
+    droop, lpf = bench.pool(["droop", "lpf"], jobs.deck)
     vmid = measure.figure(droop, "vmid_v", "droop")
     vmid_point = round(vmid, 5)
 
-    def vco(job):
-        band, v = job
+    def vco(band, v):
         jobs.count += 1
-        return bench.vco_freq(run, subs, band, v, settle=bench.BANK_SETTLE,
-                              cycles=bench.BANK_CYCLES)["f_ghz"] * 1e9
+        return bench.vco_freq(run, subs, band, v, settle=VCO_SETTLE,
+                              cycles=VCO_CYCLES)["f_ghz"] * 1e9
 
-    vco_jobs = [(b, vmid_point) for b in range(32)]
-    vco_jobs += [(b, v) for b in VCO_SHAPE_BANDS for v in VCO_POINTS if abs(v - vmid) > 0.02]
-    calls = [("detchar", lambda: jobs.deck("detchar")),
-             ("restart0", lambda: jobs.deck("restart_pol0", restart_deck(0))),
+    # longest runs first, so the pool does not end on one of them
+    calls = [("restart0", lambda: jobs.deck("restart_pol0", restart_deck(0))),
              ("restart1", lambda: jobs.deck("restart_pol1", restart_deck(1))),
              ("dspd_step", lambda: jobs.deck("dspd_step")),
-             ("cmp_fit", lambda: jobs.deck("cmp_fit")),
-             ("gm_fit", lambda: jobs.deck("gm_fit"))]
-    calls += [(job, (lambda j=job: vco(j))) for job in vco_jobs]
-    with ThreadPoolExecutor(workers) as ex:
-        futures = [(name, ex.submit(fn)) for name, fn in calls]
-        try:
-            done = {name: f.result() for name, f in futures}
-        except BaseException:
-            for _, f in futures:
-                f.cancel()
-            raise
+             ("detchar", lambda: jobs.deck("detchar")),
+             ("gm_fit", lambda: jobs.deck("gm_fit")),
+             ("cmp_fit", lambda: jobs.deck("cmp_fit"))]
+    vco_jobs = [(b, vmid_point) for b in BANK_BANDS]
+    vco_jobs += [(b, v) for b in VCO_SHAPE_BANDS for v in VCO_POINTS if abs(v - vmid) > 0.02]
+    calls += [(job, (lambda j=job: vco(*j))) for job in vco_jobs]
+    done = dict(zip([name for name, _ in calls], bench.pool([fn for _, fn in calls],
+                                                            lambda fn: fn())))
 
     # DETECTOR
     d = bench.read_dat(os.path.join(run.dir, "detchar.dat"))
@@ -504,7 +512,11 @@ def fit_corner(run):
     c_total = c + c2_lpf + c_vco + cout
 
     # VCO
-    f_vmid = [done[(b, vmid_point)] for b in range(32)]
+    run_vmid = {b: done[(b, vmid_point)] for b in BANK_BANDS}
+    fitted, bank_miss = bank_fit(run_vmid)
+    f_vmid = [run_vmid.get(b, f) for b, f in enumerate(fitted)]
+    bench.log(f"bank's fit at vmid: {len(run_vmid)} bands run, largest residual "
+              f"{bank_miss / 1e6:.2f} MHz")
     shape = {b: {v: done[(b, v)] for v in VCO_POINTS if (b, v) in done} for b in VCO_SHAPE_BANDS}
     for b in VCO_SHAPE_BANDS:
         shape[b][vmid_point] = f_vmid[b]
@@ -527,8 +539,7 @@ def fit_corner(run):
         f = done[f"restart{pol}"]
         t_p1 = measure.figure(f, "t_p1_s", f"restart pol {pol}")
         t_vr = measure.figure(f, "t_vr_s", f"restart pol {pol}")
-        bench.reached(f"restart_pol{pol}",
-                      measure.figure(f, f"t_end_ns_pol{pol}_ph0", f"restart pol {pol}") * 1e-9,
+        bench.reached(f"restart_pol{pol}", measure.figure(f, "t_end", f"restart pol {pol}"),
                       RESTART_STOP)
         offsets.append(t_p1 - t_vr)
     k = [sides[p]["kt_v_per_s"] for p in ("rise", "fall")]
@@ -564,14 +575,20 @@ def fit_corner(run):
     side_figures = {"retention_hold_ref_high": retention_high, "c2_lpf_f": c2_lpf,
                     "c_vco_f": c_vco, "standby_slope_corner_v_per_s": slope_corner,
                     "restart_offsets_s": offsets, "lock_place_s": place,
-                    "runs": jobs.count}
+                    "runs": jobs.count, "bank_miss_hz": bank_miss}
     model_fit.check_fit(fit)
     return fit, side_figures
 
 
+def core_minutes():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
+
+
 def cmd_blocks(run, save=False):
-    start = time.time()
+    start, cpu = time.time(), core_minutes()
     bench = bench_module(run)
+    run.nice = bench.NICE_SIDE
     try:
         fit, side = fit_corner(run)
     except measure.MeasureError as err:
@@ -580,7 +597,7 @@ def cmd_blocks(run, save=False):
     with open(fit_file, "w") as f:
         json.dump(fit, f, indent=1)
     bench.log(f"fit written to {fit_file}; {side['runs']} ngspice runs in "
-              f"{time.time() - start:.0f} s")
+              f"{time.time() - start:.0f} s, {core_minutes() - cpu:.1f} core-minutes")
     if save:
         command = f"python3 benches/blocks.py --corner {run.corner} --save"
         saved = dict(fit, generator=command)
@@ -626,6 +643,7 @@ def cmd_blocks(run, save=False):
     print(f"restart_max_ps = {fit['restart']['error_max_s'] * 1e12:.1f}")
     print(f"droop_mv_per_100us = {fit['standby']['vctrl_slope_v_per_s'] * STANDBY_S * 1e3:.4f}")
     print(f"runs = {side['runs']}")
+    bench.log(f"blocks at {run.corner}: {core_minutes() - cpu:.1f} core-minutes with the logic")
 
 
 def main(argv):

@@ -21,7 +21,8 @@ Xc va vb stb hold_ref out ref_sign vdd 0 cmp
 .control
 set num_threads=1
 set numdgt=8
-tran 10p 112n 0 10p uic
+* 20 ps steps: both decision points agree within 3 uV with 10 ps steps at typ
+tran 20p 112n 0 20p uic
 meas tran tx1 when v(out)=0.6 fall=last from=16n to=55n
 meas tran tx2 when v(out)=0.6 fall=last from=71n to=110n
 meas tran dx1 find v(dm) at=tx1

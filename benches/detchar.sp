@@ -14,13 +14,13 @@ Xrb ref_in pd vr vdd 0 rbuf
 Cck vr 0 5f                 ; ckdiv
 
 * PHASES, DELAYED BY c0 + v(st) (ps)
-* Thirteen timing levels about the aligned one. The first is held 18 reference periods while
+* Thirteen timing levels about the aligned one. The first is held 12 reference periods while
 * V_R settles, every other one four, each reached by a 0.3 ns ramp. p1b serves as p1x, p1 as
 * p1bx.
-Vst st 0 PWL(0 -150 60n -150 60.3n -100 73.333n -100 73.633n -70 86.667n -70 86.967n -45
-+ 100n -45 100.3n -25 113.333n -25 113.633n -12 126.667n -12 126.967n 0 140n 0 140.3n 12
-+ 153.333n 12 153.633n 25 166.667n 25 166.967n 45 180n 45 180.3n 70 193.333n 70 193.633n 100
-+ 206.667n 100 206.967n 150)
+Vst st 0 PWL(0 -150 40n -150 40.3n -100 53.333n -100 53.633n -70 66.667n -70 66.967n -45
++ 80n -45 80.3n -25 93.333n -25 93.633n -12 106.667n -12 106.967n 0 120n 0 120.3n 12
++ 133.333n 12 133.633n 25 146.667n 25 146.967n 45 160n 45 160.3n 70 173.333n 70 173.633n 100
++ 186.667n 100 186.967n 150)
 Bp1 p1 0 V={vdd}/2*(1+tanh({aa}*sin(6.283185307*fr*(time-1e-12*({c0}+v(st))))))
 Bp1b p1b 0 V={vdd}/2*(1-tanh({aa}*sin(6.283185307*fr*(time-1e-12*({c0}+v(st))))))
 Bp2a p2a 0 V={vdd}/2*(1+tanh({aa}*(-sin(6.283185307*fr*(time-1e-12*({c0}+v(st))))-{s0})))
@@ -57,7 +57,7 @@ alterparam c0 = $&shift
 reset
 
 * SWEEP
-tran 4p 220n 0 4p
+tran 4p 200n 0 4p
 wrdata detchar.dat v(vr) v(p1) v(p1b) v(va) v(vb) v(st)
 let t_end = time[length(time)-1]
 echo t_end = $&t_end

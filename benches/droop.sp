@@ -29,6 +29,9 @@ Xbias2 pd2 vbt2 vbm2 vmid2 vdd vcc 0 bias
 Vv2 vctrl2 0 0.6 ac 0
 XV2 vctrl2 0 0 0 0 vdd pd2 vbt2 tp2 tn2 ct2 vdd vcc 0 vco
 Xcoil2 tp2 tn2 ct2 0 coil
+* a starting guess for the sinks' bias node: without it the operating point at fast meets a
+* singular matrix there before gmin stepping finds it
+.nodeset v(xv2.bb)={vcc-0.6}
 
 .control
 set num_threads=1

@@ -17,8 +17,10 @@ Bp2a p2a 0 V={vdd}/2*(1+tanh({aa}*(-sin(6.283185307*{fr}*time)-{s0})))
 Bp2b p2b 0 V={vdd}/2*(1+tanh({aa}*(sin(6.283185307*{fr}*time)-{s0})))
 
 * SAMPLED LEVEL
-* vcm -50 mV, up 100 mV at 8 ns, back down at 32 ns, through rbuf's output resistance
-Vlev levs 0 PWL(0 {vdd/2-0.05} 8n {vdd/2-0.05} 8.1n {vdd/2+0.05} 32n {vdd/2+0.05} 32.1n {vdd/2-0.05})
+* vcm -50 mV, up 100 mV at 8 ns, back down at 31.95 ns, through rbuf's output resistance. The
+* step down starts off 32 ns: there the bias cell's HBTs met a NaN in self-heating at slow
+* and the run stopped.
+Vlev levs 0 PWL(0 {vdd/2-0.05} 8n {vdd/2-0.05} 8.1n {vdd/2+0.05} 31.95n {vdd/2+0.05} 32.05n {vdd/2-0.05})
 Rlev levs vr 300
 
 * hold_ref high for the second step

@@ -47,7 +47,7 @@ foreach kk 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 2
   alter vb3 dc = $&b3v
   alter vb4 dc = $&b4v
   alter vb5 dc = $&b5v
-  dc Vd -0.8 0.8 0.05
+  dc Vd -0.8 0.8 0.1
   let iu = i(vo) * 1e6
   echo row_current_c$kk $&iu
   destroy all

@@ -136,12 +136,15 @@ def lock_figures(comps, zero, imposed):
             "start_err_ps": err[0] * 1e12}
 
 
-def check_start(comps, zero, imposed, parity, t_first, tol_err=2e-12, tol_time=None):
-    """The first comparison must be the intended one, at its error within tol_err of imposed."""
+def check_start(comps, zero, imposed, parity, t_first, tol_err=2e-12, tol_time=None,
+                pair=False):
+    """The first comparison must be the intended one, at its error within tol_err of imposed.
+    With pair, the error is the mean of the first comparison and the next, of the other parity
+    (V_R's duty can part the two parities' errors after a start)."""
     if tol_time is None:
         tol_time = T_CMP / 4
-    if not comps:
-        raise MeasureError("no comparisons")
+    if not comps or (pair and len(comps) < 2):
+        raise MeasureError("no comparisons" if not comps else "no second comparison")
     c = comps[0]
     if c.parity != parity:
         raise MeasureError(f"the first comparison is of parity {c.parity}, not {parity}")
@@ -149,8 +152,15 @@ def check_start(comps, zero, imposed, parity, t_first, tol_err=2e-12, tol_time=N
         raise MeasureError(f"the first comparison is at {c.time * 1e9:.4f} ns, not near "
                            f"{t_first * 1e9:.4f} ns")
     err = c.offset - zero[c.parity]
+    what = "the first comparison's error"
+    if pair:
+        n = comps[1]
+        if n.parity == c.parity:
+            raise MeasureError("the second comparison has the first one's parity")
+        err = (err + n.offset - zero[n.parity]) / 2
+        what = "the first two comparisons' mean error"
     if abs(err - imposed) > tol_err:
-        raise MeasureError(f"the first comparison's error is {err * 1e12:.2f} ps, more than "
+        raise MeasureError(f"{what} is {err * 1e12:.2f} ps, more than "
                            f"{tol_err * 1e12:.1f} ps from the imposed {imposed * 1e12:.1f} ps")
     return err
 

@@ -130,8 +130,10 @@ class Run:
         self.env = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
         self.nice = 0
 
-    def ngspice(self, name, text):
-        """Runs one deck in the run folder; returns {figure: value} of its 'name = number' lines."""
+    def ngspice(self, name, text, watch=None):
+        """Runs one deck in the run folder; returns {figure: value} of its 'name = number' lines.
+        watch = (file, fn): once the deck has made the file, fn runs, and the deck is stopped if
+        fn raises."""
         deck = os.path.join(self.dir, name + ".sp")
         with open(deck, "w") as f:
             f.write(text)
@@ -149,7 +151,29 @@ class Run:
                 p = start()
         else:
             p = start()
-        stdout, stderr = p.communicate()
+        if watch:
+            outs = []
+            drain = threading.Thread(target=lambda: outs.append(p.communicate()))
+            drain.start()
+            while p.poll() is None and not os.path.exists(watch[0]):
+                time.sleep(1.0)
+            if os.path.exists(watch[0]):
+                try:
+                    watch[1]()
+                except Exception:
+                    p.kill()
+                    drain.join()
+                    with open(logf, "w") as f:
+                        f.write("".join(outs[0]) if outs else "")
+                    raise
+            drain.join()
+            stdout, stderr = outs[0]
+            # the deck's own stop at the check reads as an interruption once: only that one is
+            # let through
+            stdout = PAUSE.sub("", stdout, count=1)
+            stderr = PAUSE.sub("", stderr, count=1)
+        else:
+            stdout, stderr = p.communicate()
         out = stdout + stderr
         with open(logf, "w") as f:
             f.write(out)
@@ -161,6 +185,10 @@ BAD = [re.compile(r, re.I) for r in (
     r"^\s*error", r"measure.*failed", r"meas\w*\s+.*\bfailed", r"no such vector",
     r"timestep too small", r"singular matrix", r"could not find", r"unknown (sub)?circuit",
     r"simulation interrupted", r"aborted", r"fatal")]
+
+
+PAUSE = re.compile(r"doAnalyses: pause requested\s*\n(.*\n)??\s*\w* ?simulation interrupted\s*\n",
+                   re.I)
 
 
 def parse(name, out, rc, logf):
@@ -754,10 +782,8 @@ ZERO_TOL = 1e-12
 def held_reading(loop, name, start, phase, **deck):
     """A run with Gm held: each parity's offset and va, vb after ZERO_CYCLES reference cycles."""
     t_stop = T_REL + (ZERO_CYCLES + 0.3) * T_REF
-    ref0 = 0.4 * math.sin(math.radians(phase))
     mid = loop.run.vdd / 2
-    ic = loop.start_ic(start["vlock"], start["rbuf"], start["coupled"], ref0,
-                       {"va": mid, "vb": mid})
+    ic = loop.start_ic(start["vlock"], start["rbuf"], phase, {"va": mid, "vb": mid})
     _, d = loop.simulate(name, t_stop, band=start["band"], gcode=start["gcode"], phase_deg=phase,
                          t_rel=T_REL, t_hold=1.0, ic=ic, **deck)
     comps = loop_comparisons(d, loop.run.vdd, T_REL, max_offset=T_REF)
@@ -829,6 +855,17 @@ def slaves_at(levels, error):
     return {n: v + k * error for n, (v, k) in levels.items()}
 
 
+def run_slaves(start, offset, drift):
+    """The slaves' start in a loop run: their levels for `offset`, less their move while the
+    supplies ramp."""
+    return {n: v - (drift or {}).get(n, 0.0) for n, v in slaves_at(start["levels"], offset).items()}
+
+
+def pre_slaves(loop):
+    mid = PRE_SLAVES * loop.run.vdd
+    return {"va": mid, "vb": mid}
+
+
 VCTRL_STEP = 0.05
 
 
@@ -895,13 +932,21 @@ def gm_per_code(run, subs, vlock):
 
 
 def rbuf_state(run, subs):
-    """Settled values of rbuf's capacitor-held nodes, from rbuf with its loads (the detector's
-    masters and ckdiv) started at its operating point; a coupling node is kept as the voltage
-    across its capacitor from the input."""
+    """rbuf's settled cycle, from rbuf with its loads (the detector's masters and ckdiv) started
+    at its operating point: every node of rbuf over the last reference cycle, so that a loop deck
+    can start it at the point of its cycle that the deck's reference phase gives. Starting the
+    bias nodes at their cycle's mean instead leaves a transient that moved V_R's rising and
+    falling edges by -8 and +9 ps against a run at another phase."""
     held = capacitor_nodes(subs, "rbuf")
     if not held:
         return {}, []
     rp = ports_of(subs, "rbuf")
+    inner = []
+    for ln in subs["rbuf"][1]:
+        _, nodes, _ = element_nodes(ln)
+        inner += [n for n in nodes if n not in rp and n not in SUPPLIES and n not in inner]
+    waves = {n: f"v(xrbuf.{n})" for n in inner}
+    waves.update(ref_in="v(ref_in)", vr="v(vr)")
     rows = ["Thelva rbuf with its loads, settled", ".include header.spice", ".include cells.spice",
             opts(RBUF_STEP), "Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}",
             f"Vref ref_src 0 sin(0 0.4 {F_REF:.6g})", "Rref ref_src ref_in 50",
@@ -914,7 +959,7 @@ def rbuf_state(run, subs):
     t_stop = RBUF_CYCLES * T_REF
     rows += [".control", "set num_threads=1", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
              f"tran {RBUF_STEP:.4g} {t_stop:.10g} 0 {RBUF_STEP:.4g}",
-             "wrdata rbuf_state.dat v(ref_in) " + " ".join(f"v(xrbuf.{n})" for n in held),
+             "wrdata rbuf_state.dat " + " ".join(waves.values()),
              "let t_end = time[length(time)-1]", 'print t_end',
              "quit", ".endc", ".end", ""]
     figs = run.ngspice("rbuf_state", "\n".join(rows))
@@ -922,14 +967,14 @@ def rbuf_state(run, subs):
     reached("rbuf_state", figs["t_end"], t_stop)
     d = read_dat(os.path.join(run.dir, "rbuf_state.dat"))
     t = d["time"]
-    last = t >= t[-1] - T_REF
+    last = t >= t[-1] - T_REF - 2 * RBUF_STEP
     before = (t >= t[-1] - 6 * T_REF) & (t < t[-1] - 5 * T_REF)
     coupled = set()
     for ln in subs["rbuf"][1]:
         name, nodes, model = element_nodes(ln)
         if (model == "cap_cmim" or name.startswith("c")) and "ref_in" in nodes[:2]:
             coupled.update(n for n in nodes[:2] if n != "ref_in")
-    state = {}
+    means = {}
     for n in held:
         v = measure.column(d, f"v(xrbuf.{n})")
         if n in coupled:
@@ -940,10 +985,23 @@ def rbuf_state(run, subs):
         if abs(drift) > 2e-3:
             raise BenchError(f"rbuf_state: node {n} still moves {drift * 1e3:.1f} mV in five "
                              f"reference cycles after {RBUF_CYCLES} cycles")
-        state[n] = float(np.mean(v[last]))
-    log("rbuf settled: " + ", ".join(f"{n} {v:.4f} V" for n, v in state.items())
+        means[n] = float(np.mean(v[last]))
+    log("rbuf settled: " + ", ".join(f"{n} {v:.4f} V" for n, v in means.items())
         + (" (across the input coupling: " + ", ".join(sorted(coupled)) + ")" if coupled else ""))
-    return state, sorted(coupled)
+    cycle = {"t": t[last], "waves": {n: measure.column(d, w)[last] for n, w in waves.items()}}
+    return cycle, sorted(coupled)
+
+
+def rbuf_at(cycle, phase_deg):
+    """rbuf's nodes at the point of its settled cycle where the reference (a sine of phase 0 at
+    t = 0 in the settling run) has the phase that a deck's reference has at its t = 0."""
+    if not cycle:
+        return {}
+    t = cycle["t"]
+    if t[-1] - t[0] < T_REF:
+        raise BenchError("rbuf_state: less than one reference cycle kept")
+    t_k = t[0] + (math.radians(phase_deg) / (2 * math.pi * F_REF) - t[0]) % T_REF
+    return {n: float(np.interp(t_k, t, w)) for n, w in cycle["waves"].items()}
 
 
 # LOOP DECK
@@ -985,10 +1043,10 @@ class Loop:
             return bench_net(net) if net in self.ports else f"xdut.{net}"
         return f"xdut.{inst}.{node}"
 
-    def start_ic(self, vlock, rbuf, coupled, ref0, slaves=None, vcap=None):
+    def start_ic(self, vlock, rbuf, phase_deg, slaves=None, vcap=None):
         """Node voltages at t = 0: vctrl held at vlock by the bench until T_VCTRL, the filter's
-        capacitor at vcap (default vlock), rbuf at its settled state, the slaves and their
-        masters at the given levels."""
+        capacitor at vcap (default vlock), rbuf at the point of its settled cycle that the
+        reference's phase gives, the slaves and their masters at the given levels."""
         ic = {}
         masters = self.slave_masters()
         for n, v in (slaves or {}).items():
@@ -1001,10 +1059,8 @@ class Loop:
         ic[self.top("lpf", "vctrl")] = vlock
         for n in capacitor_nodes(self.subs, "lpf"):
             ic[self.top("lpf", n)] = vlock if vcap is None else vcap
-        for n, v in rbuf.items():
-            ic[self.top("rbuf", n)] = v + ref0 if n in coupled else v
-        if rbuf:
-            ic[self.top("rbuf", "ref_in")] = ref0
+        for n, v in rbuf_at(rbuf, phase_deg).items():
+            ic[self.top("rbuf", n)] = v
         # uic starts each cap_cmim from its inner node (behind 55 mohm), so that node is set too
         for cell in ("lpf", "rbuf", "dspd"):
             inst, _ = self.inst[cell]
@@ -1061,7 +1117,7 @@ class Loop:
         return xline("Xdut", "thelva", self.ports, bench_net)
 
     def deck(self, name, band, gcode, phase_deg, t_rel, t_hold, t_stop, ic, power_from=None,
-             cells="cells.spice", tmax=TMAX):
+             cells="cells.spice", tmax=TMAX, check_at=None):
         rows = [f"Thelva whole loop: {name}",
                 ".include header.spice", f".include {cells}", ".include thelva.spice",
                 opts(tmax, klu=True, abstol=LOOP_ABSTOL),
@@ -1096,8 +1152,16 @@ class Loop:
         rows.append(".ic " + " ".join(f"v({n})={v:.6g}" for n, v in ic.items()))
         # only what the bench reads is kept: every node of a 150 ns run would hold 6 GB
         rows.append(".save " + " ".join(LOOP_WAVES) + " vdd#branch vcc#branch")
-        rows += [".control", "set num_threads=1", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
-                 f"tran {tmax:.4g} {t_stop:.10g} 0 {tmax:.4g} uic"]
+        rows += [".control", "set num_threads=1", "set numdgt=12", "set wr_singlescale", "set wr_vecnames"]
+        if check_at is not None:
+            # the start's waveforms are written at check_at for the bench to judge while the run
+            # goes on
+            rows += [f"stop when time > {check_at:.10g}",
+                     f"tran {tmax:.4g} {t_stop:.10g} 0 {tmax:.4g} uic",
+                     f"wrdata {name}_start.dat " + " ".join(LOOP_WAVES),
+                     f"shell touch {name}_start.ok", "delete all", "resume"]
+        else:
+            rows.append(f"tran {tmax:.4g} {t_stop:.10g} 0 {tmax:.4g} uic")
         if power_from is not None:
             rows += [f"meas tran idd avg i(Vdd) from={power_from:.6g} to={t_stop:.6g}",
                      f"meas tran icc avg i(Vcc) from={power_from:.6g} to={t_stop:.6g}",
@@ -1109,12 +1173,21 @@ class Loop:
                  ".end", ""]
         return "\n".join(rows), open_ports
 
-    def simulate(self, name, t_stop, **kw):
-        text, open_ports = self.deck(name, t_stop=t_stop, **kw)
+    def simulate(self, name, t_stop, check=None, **kw):
+        """check = (t, fn): fn gets the waveforms up to t while the run goes on, and the run is
+        stopped when it raises."""
+        text, open_ports = self.deck(name, t_stop=t_stop, check_at=check and check[0], **kw)
         open_ports = [p for p in open_ports if p not in ("outp", "outn", "tp", "tn", "vctrl")]
         if open_ports:
             log(f"{name}: thelva ports left to their own nets: {' '.join(open_ports)}")
-        figs = self.run.ngspice(name, text)
+        watch = None
+        if check:
+            ok = os.path.join(self.run.dir, f"{name}_start.ok")
+            if os.path.exists(ok):
+                os.remove(ok)
+            watch = (ok, lambda: check[1](read_dat(os.path.join(self.run.dir,
+                                                                f"{name}_start.dat"))))
+        figs = self.run.ngspice(name, text, watch=watch)
         need(figs, ["t_end"], name)
         reached(name, figs["t_end"], t_stop)
         return figs, read_dat(os.path.join(self.run.dir, name + ".dat"))
@@ -1187,7 +1260,7 @@ def pre_run(loop, name, start, vhold, count=STEADY + 5, **deck):
     steadiness is checked too."""
     t_stop = T_REL + (count + 0.5) * T_CMP
     mid = PRE_SLAVES * loop.run.vdd
-    ic = loop.start_ic(vhold, start["rbuf"], start["coupled"], 0.0, {"va": mid, "vb": mid})
+    ic = loop.start_ic(vhold, start["rbuf"], 0.0, pre_slaves(loop))
     _, d = loop.simulate(name, t_stop, band=start["band"], gcode=start["gcode"], phase_deg=0.0,
                          t_rel=T_REL, t_hold=1.0, ic=ic, **deck)
     before = (d["time"] >= T_REL - 1e-9) & (d["time"] < T_REL)
@@ -1241,32 +1314,145 @@ def reference_phase(first, zero, offset):
     return -360 * F_REF * shift
 
 
+VR_STEP = 5e-12
+
+
+def vr_edges(loop, name, start, phase, slaves, t_stop):
+    """V_R's rising and falling edges in rbuf with its loads (the detector's masters and slaves
+    with NOV's outputs at their preset levels, ckdiv), started as a loop deck starts them."""
+    run, subs = loop.run, loop.subs
+    cells = {c: loop.inst[c] for c in ("rbuf", "dspd")}
+    cells["ckdiv"] = instances(subs, "thelva", "ckdiv")[0]
+    preset = {"p1": "hi", "p1x": "0", "p1b": "0", "p1bx": "hi", "p2a": "0", "p2b": "0",
+              "pd": "0", "pdr": "0", "requal": "0", "vss": "0"}
+    rows = [f"Thelva V_R from the loop's start: {name}", ".include header.spice",
+            ".include cells.spice", opts(VR_STEP, klu=True, abstol=LOOP_ABSTOL),
+            "Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}",
+            f"Vref ref_src 0 sin(0 0.4 {F_REF:.6g} 0 0 {phase:.6f})", "Rref ref_src ref_in 50"]
+    for cell, (inst, nets) in cells.items():
+        rows.append(xline(inst, cell, ports_of(subs, cell),
+                          lambda p, nets=nets: preset.get(p, preset.get(nets.get(p), nets.get(p, p)))))
+    names = {f"xdut.{inst}." for inst, _ in cells.values()}
+    ic = {k[5:] if k.startswith("xdut.") else k: v
+          for k, v in loop.start_ic(start["vlock"], start["rbuf"], phase, slaves).items()
+          if any(k.startswith(n) for n in names) or k in ("xdut.vr", "xdut.va", "xdut.vb", "ref_in")}
+    rows += [".ic " + " ".join(f"v({n})={v:.6g}" for n, v in ic.items()), ".save v(vr)",
+             ".control", "set num_threads=1", "set numdgt=12", "set wr_singlescale",
+             "set wr_vecnames", f"tran {VR_STEP:.4g} {t_stop:.10g} 0 {VR_STEP:.4g} uic",
+             f"wrdata {name}.dat v(vr)", "let t_end = time[length(time)-1]", "print t_end",
+             "quit", ".endc", ".end", ""]
+    figs = run.ngspice(name, "\n".join(rows))
+    need(figs, ["t_end"], name)
+    reached(name, figs["t_end"], t_stop)
+    d = read_dat(os.path.join(run.dir, name + ".dat"))
+    t, v = d["time"], d["v(vr)"]
+    return measure.crossings(t, v, run.vdd / 2, True), measure.crossings(t, v, run.vdd / 2, False)
+
+
+def nearest(edges, t):
+    if len(edges) == 0:
+        raise BenchError("no V_R edge to place the reference on")
+    return float(edges[np.argmin(np.abs(edges - t))])
+
+
+def placed_phase(loop, name, start, first, offset, pre_slaves, slaves):
+    """The reference's phase for a run placed on a pre-run's `first` comparison. rbuf's start
+    from its settled cycle leaves a transient that depends on the reference's phase (V_R's edges
+    moved -7 to +10 ps over the first 16 ns between two starts 634 ps apart, decaying over
+    about 6 ns), so the edge that the first comparison takes is found in rbuf decks started as
+    the pre-run and as the run, and the phase is moved by the difference."""
+    from concurrent.futures import ThreadPoolExecutor
+    phase = reference_phase(first, start["zero"], offset)
+    shift = -phase / (360 * F_REF)
+    t_stop = first.time + 1.5 * T_CMP
+    with ThreadPoolExecutor(2) as ex:
+        a = ex.submit(vr_edges, loop, f"vr_{name}_pre", start, 0.0, pre_slaves, t_stop)
+        b = ex.submit(vr_edges, loop, f"vr_{name}", start, phase, slaves, t_stop)
+        pre, run = a.result(), b.result()
+    # the first comparison's edge and the next one of the other parity, half a period on
+    pick = 0 if first.parity == "r" else 1
+    e_pre = nearest(pre[pick], first.edge)
+    moved = [nearest(run[k], nearest(pre[k], t) + shift) - (nearest(pre[k], t) + shift)
+             for k, t in ((pick, first.edge), (1 - pick, first.edge + T_REF / 2))]
+    delta = float(np.mean(moved))
+    if abs(delta) > T_REF / 8:
+        raise BenchError(f"{name}: V_R's edge moves {delta * 1e12:.1f} ps with the reference's "
+                         "phase in rbuf's own deck")
+    log(f"{name}: V_R's edge in rbuf's own deck {(e_pre - first.edge) * 1e12:+.2f} ps from the "
+        f"pre-run's; at the run's phase the two parities' edges sit "
+        + " and ".join(f"{x * 1e12:+.2f}" for x in moved) + " ps from a plain shift, so the "
+        f"reference is moved by their mean")
+    return phase + 360 * F_REF * delta
+
+
+def probed_phase(loop, name, start, first, phase, offset, vhold, vcap=None, drift=None, **deck):
+    """The phase moved by what a short run, started exactly as the loop run and held, shows on
+    its first two comparisons. In the fitted decks the sampling comes at another point of V_R's
+    cycle than on transistors, and the masters' load on V_R's edges then moves them by up to
+    59 ps (slow) between the pre-run's phase and the run's."""
+    t_stop = first.time + 1.6 * T_CMP
+    ic = loop.start_ic(vhold, start["rbuf"], phase, run_slaves(start, offset, drift), vcap)
+    _, d = loop.simulate(name, t_stop, band=start["band"], gcode=start["gcode"], phase_deg=phase,
+                         t_rel=T_REL, t_hold=1.0, ic=ic, **deck)
+    comps = loop_comparisons(d, loop.run.vdd, T_REL)
+    try:
+        err = measure.check_start(comps[STEADY:], start["zero"], offset, first.parity, first.time,
+                                  T_REF, pair=True)
+    except measure.MeasureError as e:
+        raise BenchError(f"{name}: {e}")
+    log(f"{name}: the first two comparisons show {err * 1e12:.2f} ps for {offset * 1e12:.0f} ps, "
+        "so the reference is moved by the difference")
+    return phase - 360 * F_REF * (err - offset)
+
+
 def closed_loop(loop, name, start, first, phase, offset, hold_cycles, cycles, vhold, vcap=None,
                 drift=None, power=False, **deck):
     """The loop from `first` with Gm held for `hold_cycles` reference cycles, then `cycles` more,
     vctrl held at vhold until T_VCTRL and the filter starting at vcap (default vhold); the
     slaves start `drift` apart from their levels for `offset`, so the ramp leaves them there.
-    Fails when the first comparison is not the intended one, when its error is more than
-    START_TOL from `offset`, or when the held loop runs off frequency."""
+    Fails when the first comparison is not the intended one, when the first two comparisons'
+    error is more than START_TOL from `offset`, or when the held loop runs off frequency. The
+    start is checked on the waveforms written at the end of the hold, so a run that fails it
+    stops there."""
     zero = start["zero"]
     t_hold = first.time + hold_cycles * T_REF - 0.2e-9
     t_stop = first.time + (hold_cycles + cycles) * T_REF - T_CMP / 2
     power_from = t_stop - measure.FREQ_COUNT * T_CMP if power else None
-    ref0 = 0.4 * math.sin(math.radians(phase))
-    slaves = {n: v - (drift or {}).get(n, 0.0)
-              for n, v in slaves_at(start["levels"], offset).items()}
-    ic = loop.start_ic(vhold, start["rbuf"], start["coupled"], ref0, slaves, vcap)
+    slaves = run_slaves(start, offset, drift)
+    ic = loop.start_ic(vhold, start["rbuf"], phase, slaves, vcap)
+    t_check = (t_hold if hold_cycles else first.time + T_CMP) + 0.1e-9
+
+    def check(d):
+        comps = loop_comparisons(d, loop.run.vdd, T_REL)
+        write_phase(loop, name, comps, zero)
+        return start_checks(name, comps, d, start, first, offset, hold_cycles, t_hold)
     figs, d = loop.simulate(name, t_stop, band=start["band"], gcode=start["gcode"],
                             phase_deg=phase, t_rel=T_REL, t_hold=t_hold, ic=ic,
-                            power_from=power_from, **deck)
+                            power_from=power_from, check=(t_check, check), **deck)
     comps = loop_comparisons(d, loop.run.vdd, T_REL)
+    write_phase(loop, name, comps, zero)
+    out = {"comps": comps, "d": d, "figs": figs, "t_hold": t_hold, "power_from": power_from}
+    out.update(start_checks(name, comps, d, start, first, offset, hold_cycles, t_hold))
+    count = 2 * (hold_cycles + cycles)
+    if len(comps) != count:
+        raise BenchError(f"{name}: {len(comps)} comparisons, not {count}")
+    return out
+
+
+def write_phase(loop, name, comps, zero):
     with open(os.path.join(loop.run.dir, f"{name}_phase.txt"), "w") as f:
         f.write("# comparison time_ns parity phase_error_ps (of its parity's zero)\n")
         for k, c in enumerate(comps):
             f.write(f"{k} {c.time * 1e9:.6f} {c.parity} {(c.offset - zero[c.parity]) * 1e12:.4f}\n")
-    out = {"comps": comps, "d": d, "figs": figs, "t_hold": t_hold, "power_from": power_from}
-    out["start_err"] = measure.check_start(comps[STEADY:], zero, offset, first.parity,
-                                           first.time, START_TOL)
+
+
+def start_checks(name, comps, d, start, first, offset, hold_cycles, t_hold):
+    out = {}
+    try:
+        out["start_err"] = measure.check_start(comps[STEADY:], start["zero"], offset,
+                                               first.parity, first.time, START_TOL, pair=True)
+    except measure.MeasureError as e:
+        raise BenchError(f"{name}: {e}")
     if hold_cycles:
         held = [c.time for c in comps[STEADY:] if c.time < t_hold]
         out["start_ppm"] = measure.mean_period_ppm(held)
@@ -1280,9 +1466,6 @@ def closed_loop(loop, name, start, first, phase, offset, hold_cycles, cycles, vh
             raise BenchError(f"{name}: va - vb = {dv * 1e3:.2f} mV at the end of the hold shows "
                              f"{out['det_err'] * 1e12:.2f} ps, more than {START_TOL * 1e12:.0f} ps "
                              f"from the imposed {offset * 1e12:.0f} ps")
-    count = 2 * (hold_cycles + cycles)
-    if len(comps) != count:
-        raise BenchError(f"{name}: {len(comps)} comparisons, not {count}")
     return out
 
 
@@ -1353,7 +1536,8 @@ def cmd_loop(run):
 def loop_typ(run, loop, start):
     """Every block on transistors: Gm held for two reference cycles, then 40."""
     first = start["first"]
-    phase = reference_phase(first, start["zero"], START_ERR)
+    phase = placed_phase(loop, "loop", start, first, START_ERR, pre_slaves(loop),
+                         run_slaves(start, START_ERR, start["drift"]))
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(1) as ex:
         held = ex.submit(loop.standby, start["band"], start["gcode"], start["vlock"])
@@ -1466,7 +1650,18 @@ def loop_two_runs(run, subs, loop, cells, start):
     v_ten = round(v_fit + start["vrun"] - start["vlock"], 5)
     first_t = start["first"]
     t_rise = start["t_rise"]
-    phase_t = reference_phase(first_t, start["zero"], TEN_OFFSET)
+    phase_t = placed_phase(loop, "ten", start, first_t, TEN_OFFSET, pre_slaves(loop),
+                           run_slaves(start, TEN_OFFSET, start["drift"]))
+
+    # ten cycles on transistors, beside the settling run
+    def ten_cycles():
+        phase = probed_phase(loop, "probe_ten", start, first_t, phase_t, TEN_OFFSET,
+                             start["vrun"], vcap=v_ten, drift=start["drift"])
+        return closed_loop(loop, "ten", start, first_t, phase, TEN_OFFSET, 0, TEN_CYCLES,
+                           start["vrun"], vcap=v_ten, drift=start["drift"])
+    from concurrent.futures import ThreadPoolExecutor
+    side = ThreadPoolExecutor(1)
+    transistors = side.submit(ten_cycles)
 
     # settling run
     with open(os.path.join(run.dir, "cells_fit.spice"), "w") as f:
@@ -1474,7 +1669,10 @@ def loop_two_runs(run, subs, loop, cells, start):
     fit = dict(cells="cells_fit.spice", tmax=FIT_TMAX)
     pre_fit = pre_run(loop, "pre_fit", start, start["vlock"], **fit)
     first_f = pre_fit["first"]
-    phase_f = reference_phase(first_f, start["zero"], START_ERR)
+    phase_f = placed_phase(loop, "loop", start, first_f, START_ERR, pre_slaves(loop),
+                           run_slaves(start, START_ERR, pre_fit["drift"]))
+    phase_f = probed_phase(loop, "probe_fit", start, first_f, phase_f, START_ERR, start["vlock"],
+                           drift=pre_fit["drift"], **fit)
     r = closed_loop(loop, "loop", start, first_f, phase_f, START_ERR, HOLD_CYCLES, run.cycles,
                     start["vlock"], drift=pre_fit["drift"], **fit)
     lock = measure.lock_figures(r["comps"], start["zero"], START_ERR)
@@ -1482,9 +1680,8 @@ def loop_two_runs(run, subs, loop, cells, start):
         f"{lock['freq_ppm']:.2f}, settle_pct {lock['settle_pct']:.2f}, start_ppm "
         f"{r['start_ppm']:.1f}, start_err_ps {r['start_err'] * 1e12:.3f}")
 
-    # ten cycles on transistors
-    ten = closed_loop(loop, "ten", start, first_t, phase_t, TEN_OFFSET, 0, TEN_CYCLES,
-                      start["vrun"], vcap=v_ten, drift=start["drift"])
+    ten = transistors.result()
+    side.shutdown()
     err = measure.phase_errors(ten["comps"], start["zero"])
     ten_ppm = measure.freq_error_ppm([c.time for c in ten["comps"]])
     corr = int(np.sign((err[STEADY] - np.mean(err[-2:])) * err[STEADY]))

@@ -159,21 +159,39 @@ def test_loop_instance_line_follows_the_port_list():
     assert open_ports == ["tp", "tn", "vctrl", "newpin"]
 
 
+def rbuf_cycle():
+    f = script.F_REF
+    t = np.linspace(40 / f, 41 / f, 2001)
+    ref = 0.4 * np.sin(2 * np.pi * f * t)
+    return {"t": t, "waves": {"ref_in": ref, "x": 0.55 + ref,
+                              "d": 0.5 + 0.01 * np.cos(2 * np.pi * f * t),
+                              "vr": np.where(ref > 0, 0.0, 1.14)}}
+
+
 def test_loop_start_state_names_follow_the_cells():
     loop = script.Loop(types.SimpleNamespace(vdd=1.14), script.subckts(TOP))
-    ic = loop.start_ic(0.61, {"x": 0.55, "d": 0.5}, ["x"], 0.1)
+    ic = loop.start_ic(0.61, rbuf_cycle(), 90.0)
     assert ic["vctrl"] == 0.61 and ic["xdut.xl.rc"] == 0.61 and ic["xdut.xl.xc.1"] == 0.61
-    assert ic["xdut.xr.x"] == pytest.approx(0.65) and ic["xdut.xr.d"] == 0.5
-    assert ic["ref_in"] == 0.1 and ic["xdut.xr.xcc.1"] == 0.1
-    ic = loop.start_ic(0.61, {}, [], 0.0, script.slaves_at({"va": (0.6, 5e9), "vb": (0.62, -5e9)},
-                                                          25e-12))
+    # a reference at +0.4 V at t = 0 finds rbuf where its settling run's reference peaked
+    assert ic["ref_in"] == pytest.approx(0.4, abs=1e-3) and ic["xdut.xr.xcc.1"] == ic["ref_in"]
+    assert ic["xdut.xr.x"] == pytest.approx(0.95, abs=1e-3)
+    assert ic["xdut.xr.d"] == pytest.approx(0.5, abs=1e-3) and ic["xdut.vr"] == pytest.approx(0.0)
+    ic = loop.start_ic(0.61, rbuf_cycle(), -90.0)
+    assert ic["ref_in"] == pytest.approx(-0.4, abs=1e-3) and ic["xdut.vr"] == pytest.approx(1.14)
+    assert ic["xdut.xr.d"] == pytest.approx(0.5, abs=1e-3)
+    ic = loop.start_ic(0.61, rbuf_cycle(), 0.0)
+    # rising through zero: d sits at its cycle's top (a cosine)
+    assert ic["ref_in"] == pytest.approx(0.0, abs=1e-3)
+    assert ic["xdut.xr.d"] == pytest.approx(0.51, abs=1e-4)
+    ic = loop.start_ic(0.61, {}, 0.0, script.slaves_at({"va": (0.6, 5e9), "vb": (0.62, -5e9)},
+                                                         25e-12))
     assert ic["xdut.va"] == pytest.approx(0.725) and ic["xdut.vb"] == pytest.approx(0.495)
     assert ic["xdut.xd.xc3.1"] == pytest.approx(0.725)
     # each master starts at its own slave's level, so a slave switch that is on for the first
     # few ps moves nothing
     assert ic["xdut.xd.c1"] == pytest.approx(0.725) and ic["xdut.xd.c2"] == pytest.approx(0.495)
     assert "xdut.xd.nota" not in ic
-    ic = loop.start_ic(0.61, {}, [], 0.0, None, vcap=0.58)
+    ic = loop.start_ic(0.61, {}, 0.0, None, vcap=0.58)
     assert ic["vctrl"] == 0.61 and ic["xdut.xl.rc"] == 0.58 and ic["xdut.xl.xc.1"] == 0.58
 
 
@@ -436,3 +454,46 @@ def test_start_for_undoes_the_power_up_kick():
     assert abs(push(script.start_for(0.85, push(0.85), push(0.95), 0.1)) - 0.85) < 1e-9
     with pytest.raises(script.BenchError, match="does not follow"):
         script.start_for(0.85, 0.7, 0.7, 0.1)
+
+
+WATCHED = """watched deck
+V1 a 0 sin(0 1 1e9)
+R1 a b 1k
+C1 b 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+stop when time > 5n
+tran 10p 2u 0 10p
+wrdata w_start.dat v(b)
+shell touch w_start.ok
+delete all
+resume
+let t_end = time[length(time)-1]
+print t_end
+quit
+.endc
+.end
+"""
+
+
+def test_a_watched_deck_is_stopped_when_its_start_fails(tmp_path):
+    run = script.Run("typ", str(tmp_path))
+    seen = []
+
+    def refuse():
+        seen.append(script.read_dat(str(tmp_path / "w_start.dat"))["time"][-1])
+        raise script.BenchError("start refused")
+    t0 = script.time.monotonic()
+    with pytest.raises(script.BenchError, match="start refused"):
+        run.ngspice("w", WATCHED, watch=(str(tmp_path / "w_start.ok"), refuse))
+    # the 2 us run was stopped soon after its start was written at 5 ns
+    assert seen and 5e-9 <= seen[0] < 5.1e-9
+    assert script.time.monotonic() - t0 < 20
+
+
+def test_a_watched_deck_runs_on_when_its_start_passes(tmp_path):
+    run = script.Run("typ", str(tmp_path))
+    short = WATCHED.replace("2u", "20n")
+    figs = run.ngspice("w", short, watch=(str(tmp_path / "w_start.ok"), lambda: None))
+    assert figs["t_end"] == pytest.approx(20e-9)

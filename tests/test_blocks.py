@@ -47,7 +47,7 @@ def gm_rows(scale=1.0):
 
 def test_gm_table_in_amperes_per_code():
     vd, current = blocks.gm_table(gm_rows())
-    assert vd[0] == -0.8 and vd[-1] == 0.8 and len(vd) == 33
+    assert vd[0] == -0.8 and vd[-1] == 0.8 and len(vd) == 17
     assert current[16][-1] == pytest.approx(2 * 20e-6 * 0.8)
     assert current[0][0] == pytest.approx(-20e-6 * 0.8)
 
@@ -297,3 +297,98 @@ def test_vco_table_refuses_a_missing_point():
         blocks.vco_table(f_vmid, shape, 0.6)
     with pytest.raises(MeasureError):
         blocks.vco_table(f_vmid, {0: shape[0]}, 0.6)
+
+
+# BANK
+BANK_CAPS = [3.1e-15, 5.9e-15, 12.2e-15, 23.8e-15, 48.3e-15]   # not quite binary
+
+
+def lossy_tank(band, r=5.0, inductance=200e-12, c0=250e-15):
+    c = c0 + sum(BANK_CAPS[i] for i in range(5) if band >> i & 1)
+    return math.sqrt(1 / (inductance * c) - (r / inductance) ** 2) / (2 * math.pi)
+
+
+@pytest.mark.parametrize("r", [0.0, 5.0, 8.0])
+def test_bank_fit_gives_every_band_of_a_lossy_tank(r):
+    table, miss = blocks.bank_fit({b: lossy_tank(b, r) for b in blocks.BANK_BANDS})
+    assert len(table) == 32
+    for b in range(32):
+        assert table[b] == pytest.approx(lossy_tank(b, r), abs=1e3)
+    assert miss < 1e3
+
+
+def test_bank_fit_is_not_the_lossless_sum_of_bits():
+    # the loss bends 1/f^2 away from a sum over bits by tens of MHz at band 31
+    table, _ = blocks.bank_fit({b: lossy_tank(b) for b in blocks.BANK_BANDS})
+    inverse = {b: 1 / lossy_tank(b) ** 2 for b in (0, 1, 2, 4, 8, 16)}
+    added = inverse[0] + sum(inverse[1 << i] - inverse[0] for i in range(5))
+    assert abs(1 / math.sqrt(added) - table[31]) > 20e6
+    assert table[31] == pytest.approx(lossy_tank(31), abs=1e3)
+
+
+@pytest.mark.parametrize("band,error", [(15, 40e6), (15, -40e6), (28, 40e6), (0, -40e6)])
+def test_bank_fit_refuses_a_band_off_the_tank(band, error):
+    f = {b: lossy_tank(b) for b in blocks.BANK_BANDS}
+    f[band] += error
+    with pytest.raises(MeasureError, match="misses a band"):
+        blocks.bank_fit(f)
+    with pytest.raises(MeasureError, match="misses a band"):
+        blocks.bank_fit(dict(reversed(list(f.items()))))
+
+
+def test_bank_fit_refuses_missing_or_garbled_bands():
+    f = {b: lossy_tank(b) for b in blocks.BANK_BANDS}
+    with pytest.raises(MeasureError):
+        blocks.bank_fit({b: f[b] for b in (0, 1, 2, 4, 8, 16)})
+    with pytest.raises(MeasureError, match="bit apart"):
+        blocks.bank_fit({b: lossy_tank(b) for b in (0, 1, 2, 4, 7, 24, 25, 31)})
+    with pytest.raises(MeasureError):
+        blocks.bank_fit(dict(f, **{"15": lossy_tank(15)}))
+    with pytest.raises(MeasureError):
+        blocks.bank_fit({**f, 15: float("nan")})
+    with pytest.raises(MeasureError):
+        blocks.bank_fit({**f, 32: lossy_tank(0)})
+    with pytest.raises(MeasureError):
+        blocks.bank_fit({})
+
+
+# DECKS AGAINST THE BENCH
+def deck_lines(name):
+    return blocks.deck_text(name).replace("\n+", " ").splitlines()
+
+
+def test_dspd_step_deck_steps_where_the_bench_reads():
+    lev = next(ln for ln in deck_lines("dspd_step") if ln.startswith("Vlev "))
+    times = [float(x.rstrip("n")) * 1e-9 for x in lev.split("PWL(")[1].split()[0::2]]
+    assert times[2] == pytest.approx(blocks.STEP_TIMES[0])
+    assert times[4] == pytest.approx(blocks.STEP_TIMES[1])
+    tran = next(ln for ln in deck_lines("dspd_step") if ln.startswith("tran "))
+    assert float(tran.split()[2].rstrip("n")) * 1e-9 == pytest.approx(blocks.STEP_STOP)
+
+
+def test_detchar_and_gm_decks_match_the_bench():
+    tran = [ln for ln in deck_lines("detchar") if ln.startswith("tran ")][-1]
+    assert float(tran.split()[2].rstrip("n")) * 1e-9 == pytest.approx(blocks.DETCHAR_STOP)
+    st = next(ln for ln in deck_lines("detchar") if ln.startswith("Vst "))
+    levels = [float(x) for x in st.split("PWL(")[1].rstrip(")").split()[1::2]]
+    assert sorted(set(levels)) == [-150, -100, -70, -45, -25, -12, 0, 12, 25, 45, 70, 100, 150]
+    sweep = next(ln for ln in deck_lines("gm_fit") if ln.strip().startswith("dc Vd "))
+    low, high, step = (float(x) for x in sweep.split()[2:5])
+    assert blocks.GM_VD == pytest.approx(list(np.arange(low, high + step / 2, step)))
+
+
+def test_restart_deck_holds_pol_and_stops_where_the_bench_reads():
+    for pol in (0, 1):
+        text = blocks.restart_deck(pol)
+        assert f".param pol={pol}\n" in text and f".param pol={1 - pol}\n" not in text
+        assert "echo t_p1_s" in text and "echo t_vr_s" in text and "echo t_end" in text
+    tran = next(ln for ln in deck_lines("restart_first") if ln.startswith("tran "))
+    assert float(tran.split()[2].rstrip("n")) * 1e-9 == pytest.approx(blocks.RESTART_STOP)
+
+
+def test_detector_fit_refuses_a_sample_off_its_line_beside_the_zero():
+    rows = detector_rows()
+    near = np.argmin(np.abs(rows[:, 0] - 52e-12))          # the level 12 ps after the zero
+    rows[near, 1] = 0.62 + 2 * 3e9 * 12e-12
+    with pytest.raises(MeasureError):
+        blocks.detector_fit(rows, 1.2)

@@ -242,6 +242,25 @@ def test_start_accepts_the_intended_first_comparison():
     assert err == pytest.approx(25e-12, abs=1e-16)
 
 
+def test_start_pair_takes_the_mean_of_both_parities():
+    zero = {"r": 3e-12, "f": -1e-12}
+    comps = [m.Comparison(10e-9, "r", 31e-12, 10e-9),
+             m.Comparison(10e-9 + m.T_CMP, "f", 20e-12, 10e-9 + m.T_CMP)]
+    # errors 28 and 21 ps: the pair shows 24.5 ps, the first alone 28 ps (refused)
+    assert m.check_start(comps, zero, 25e-12, "r", 10e-9, pair=True) == \
+        pytest.approx(24.5e-12, abs=1e-16)
+    with pytest.raises(MeasureError, match="first comparison's error"):
+        m.check_start(comps, zero, 25e-12, "r", 10e-9)
+    # a sign slip in the second term would read 31 - 3 - 21 = 7 ps
+    low = [comps[0], m.Comparison(10e-9 + m.T_CMP, "f", 10e-12, 10e-9 + m.T_CMP)]
+    with pytest.raises(MeasureError, match="mean error is 19.50"):
+        m.check_start(low, zero, 25e-12, "r", 10e-9, pair=True)
+    with pytest.raises(MeasureError, match="second comparison"):
+        m.check_start(comps[:1], zero, 25e-12, "r", 10e-9, pair=True)
+    with pytest.raises(MeasureError, match="parity"):
+        m.check_start([comps[0], comps[0]], zero, 25e-12, "r", 10e-9, pair=True)
+
+
 @pytest.mark.parametrize("case", ["parity", "time", "early", "late", "empty"])
 def test_start_refuses_another_first_comparison(case):
     zero = {"r": 3e-12, "f": -1e-12}

@@ -339,6 +339,22 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
   vctrl, and two short power-up runs find the start for gb that leaves it at its operating level
   over the held comparisons (1.015 V at typ); then the VCO tunes at about 516 MHz/V after power-up
   and runs 142 ppm off its operating-point lock point (typ).
+- **A start placed at 25 ps began at 14.8 ps** (typ, main run of the loop bench against its
+  pre-run, hand runs runs/lead/early and runs/lead/rbuf2). rbuf was started at its settled mean
+  levels and the masters at their slaves' levels, so at t = 0 the tracking master dumped its
+  charge onto V_R at a level that depends on the reference's phase. V_R's rising and falling
+  edges then sat -7 to +10 ps from a plain time shift of the pre-run's (run at phase 0), decaying
+  over about 6 ns, and still -1.5 and +3.6 ps at the first comparisons. Starting rbuf at the
+  point of its settled cycle that the reference's phase gives did not remove it, and neither did
+  starting the slaves alike. Fix: rbuf alone with its loads (the detector at NOV's preset levels,
+  ckdiv), started as the pre-run and as the main run, gives the two edges that the first two
+  comparisons take, and the reference is moved by their mean (rbuf's own deck agrees with the
+  whole loop within 0.24 ps on the edge and 0.15 ps on the move); the start check reads the mean
+  error of the first two comparisons, since the transient parts the two parities by about 4 ps.
+- **The fitted settling runs started 63 ps (slow) and 44 ps (fast) off** their imposed 25 ps in
+  the loop bench runs of this build (runs/lead/sim/out/spec/loop): V_R's edges in the run at
+  its phase sat 33 to 63 ps from a plain shift of the fitted pre-run's. The same start transient
+  of rbuf, larger at slow; the same fix.
 
 ## Model
 - **The trim's strobe count started one update early after a pol step**, so the residual ratio was
