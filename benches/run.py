@@ -1431,11 +1431,15 @@ def closed_loop(loop, name, start, first, phase, offset, hold_cycles, cycles, vh
                             power_from=power_from, check=(t_check, check), **deck)
     comps = loop_comparisons(d, loop.run.vdd, T_REL)
     write_phase(loop, name, comps, zero)
-    out = {"comps": comps, "d": d, "figs": figs, "t_hold": t_hold, "power_from": power_from}
-    out.update(start_checks(name, comps, d, start, first, offset, hold_cycles, t_hold))
+    checks = start_checks(name, comps, d, start, first, offset, hold_cycles, t_hold)
+    # the run's own comparisons are the steady train from `first`; those before it (STEADY of
+    # them) come before the placed start
+    train = comps[STEADY:]
     count = 2 * (hold_cycles + cycles)
-    if len(comps) != count:
-        raise BenchError(f"{name}: {len(comps)} comparisons, not {count}")
+    if len(train) != count:
+        raise BenchError(f"{name}: {len(train)} comparisons from the placed one, not {count}")
+    out = {"comps": train, "d": d, "figs": figs, "t_hold": t_hold, "power_from": power_from}
+    out.update(checks)
     return out
 
 
@@ -1684,9 +1688,9 @@ def loop_two_runs(run, subs, loop, cells, start):
     side.shutdown()
     err = measure.phase_errors(ten["comps"], start["zero"])
     ten_ppm = measure.freq_error_ppm([c.time for c in ten["comps"]])
-    corr = int(np.sign((err[STEADY] - np.mean(err[-2:])) * err[STEADY]))
+    corr = int(np.sign((err[0] - np.mean(err[-2:])) * err[0]))
     log(f"ten-cycle transistor run from the fitted vctrl {v_fit:.5f} V: {len(err)} comparisons, "
-        f"error {err[STEADY] * 1e12:.2f} -> {np.mean(err[-2:]) * 1e12:.2f} ps, {ten_ppm:.1f} ppm")
+        f"error {err[0] * 1e12:.2f} -> {np.mean(err[-2:]) * 1e12:.2f} ps, {ten_ppm:.1f} ppm")
 
     print_start(start)
     print(f"vctrl_fit_v = {v_fit:.5f}")

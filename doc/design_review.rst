@@ -235,12 +235,17 @@ Review of the plan
      - high
      - The full loop at typ, the two-run form at slow and fast, KLU, a pool from a core budget.
      - ``.ci/run`` prints its wall time.
-     - open: the typ loop bench took about 90 minutes in the CI run of 36277de (its main run 77
-       minutes), and the landing of 9446148 took 110 minutes in CI; a 95-minute guard on the loop
-       bench keeps CI within its 120. Since then the pool starts a run only on a free core (the
-       bank fault's three corners took 9 minutes in the CI run of f72ba64), the side benches run
-       at a lower priority, and ckdiv and tspc8 lost 90 MOS; the nov and comparator repairs added
-       68, so the whole loop's cost per simulated ns is about where it was.
+     - open: a whole-loop time step at typ costs about 32 ms alone (3.2 Newton iterations of
+       about 10 ms, most of it in the PSP model of 670 MOS devices; perf and ngspice's own
+       counts on a 16 ns run, runs/lead/speed), so the 155 ns main run takes about 80 minutes and
+       the typ bench with its start about 100. The typ run did not finish inside its 95-minute
+       guard in the clean-clone CI run of 468d6e4 (104 minutes in all). The loop decks now keep
+       only the waveforms the bench reads (690 MB at 16 ns before), converge device currents to
+       1 nA (2.89 iterations a step, edges within 0.07 ps), start with one 17 ns transistor
+       pre-run instead of two of 24 ns, and stop the run at the end of the hold when its start
+       fails. A typ run that gets through its start still needs about 100 minutes, over the 90
+       minute budget; halving the cost needs fewer devices in gm, nov, cmp, tspc8 and ckdiv
+       (118, 115, 109, 94 and 82 MOS).
 
    * - Finding
      - Failing case
@@ -305,9 +310,19 @@ build's findings were mended. They get the same treatment as the review's findin
      - high
      - The comparator's capacitor ratio set from the model's trim on the corner fits.
      - ``tests/test_model.py`` (the trim on the planning loop); the blocks bench.
-     - open: on the blocks bench's corner fits (by hand) the logic trims at alpha 0.236 to 0.238
-       to codes 24, 25 and 32, giving 16.7, 17.5 and 15.1 MHz (typ, slow, fast); the model's own
-       10 MHz code at typ is 14 (9.97 MHz), which needs alpha near 0.55.
+     - open: on the blocks bench's corner fits (under signoff from 5499d23; by hand
+       runs/lead/sim_blocks) the logic trims at alpha 0.237, 0.236 and 0.238 to codes 23, 25 and
+       32, giving 16.44, 17.92 and 15.17 MHz (typ, slow, fast); the model's own 10 MHz codes are
+       13, 14 and 22, which need alpha near 0.55.
+   * - Logic on the corner fits
+     - With the blocks bench's fits in tests/cases the logic's bench has 7 misses: cold starts at
+       typ, slow and fast lock at 25.92 us with the locked start's code but sit +71.5, +89.0 and
+       +59.3 ps off 4 us later; on the typ fit the out-of-range VCO does not flag band_oor, the
+       -52 ps trim step ends 2 codes low, and a -280 MHz drift while locked sets no loss of lock.
+     - high
+     - Not mended.
+     - The logic's bench (runs/lead/logic6).
+     - open
    * - Residual strobe against the pol path delay
      - The residual is read two clk_log cycles after pol toggles, so each 1.67 ns of pol path
        delay leaves the loop less time to pull back and moves the trimmed code by about 3 codes.
@@ -322,10 +337,13 @@ build's findings were mended. They get the same treatment as the review's findin
        below) times out after 4 us and returns to vmid in 1 us before the other band locks: the
        cold start takes 31.44 us on the planning fit, against 30 us.
      - medium
-     - Not mended yet. Counting the lock windows during the trim (a one-cycle step does not move
-       a count) would take the time-out off the path.
+     - The time-out is two 1 us windows, sized from the model's slowest acquisition at code 32
+       (0.57 us after the close at the fast block fit, 125 MHz off); the architecture's Sequence
+       allows 4 us.
      - The logic's bench (its acquire time-out case).
-     - open (a listed miss of the logic's bench)
+     - shown: 29.23 us on the planning fit and on each corner fit (hand runs runs/logic4 and
+       runs/lead/logic6). Not run: a cold start through a time-out from a railed vctrl with the
+       real preset (the filter settles to 10 mV in 1.30 to 2.08 us, the return to vmid is 1 us).
    * - Gm offset current
      - At zero input Gm sources -1.4 to -6.2 uA at vctrl 0.6 V (up to 17.7 uA over vctrl), about
        40 mV referred to its input at the low codes, a static phase offset of the locked loop.
@@ -394,10 +412,56 @@ build's findings were mended. They get the same treatment as the review's findin
      - medium
      - In the VCO, a 2.1 kohm bleed on the bank nodes and 0.6 pF on the gate bias, which the loop
        deck starts at its level (a run of the VCO with its loads from the ramp: within 470 ppm
-       from 16 ns, the rest self-heating). The loop bench makes two pre-runs, with the filter at
-       the lock point and 0.1 V below, and starts the loop runs between them where the VCO runs
-       at 19.2 GHz over the held comparisons.
-     - The loop bench's pre-runs (pre_ppm); the vco bench at three corners with the new bleed.
+       from 16 ns, the rest self-heating). The loop bench powers the VCO with its loads up as
+       the loop deck does, at the lock point and 0.06 V below (and once more where they point
+       outside), and holds vctrl and the filter where it runs at 19.2 GHz over the held
+       comparisons. The varactors' gate bias is started where the uic kick leaves it at its
+       operating level (below).
+     - The loop bench's power-up runs of the VCO with its loads (ramp_ppm); the vco bench at
+       three corners with the new bleed.
      - partly shown: the vco bench's rows hold at three corners with the new bleed (by hand:
        lowest band 17.577, 16.638 and 18.610 GHz, highest 21.088, 20.157 and 22.040 GHz at typ,
-       slow and fast); the loop's pre-runs with it wait for a CI run.
+       slow and fast); powered up, the VCO runs 142 ppm (typ), 283 ppm (slow) and 58 ppm (fast)
+       off its operating-point lock point at that point, and the loop holds vctrl 0.0057, 0.0073
+       and 0.0020 V below it (hand runs runs/lead/start2); the loop's start_ppm waits for a run
+       that gets through its start.
+   * - VCO gate bias kicked under uic
+     - Under uic the MOS varactors' internal charge starts at zero and pulls the gate bias gb
+       (0.6 pF behind about 150 kohm) from 0.85 to 0.73 V in the first picoseconds; it recovers
+       over hundreds of ns, so after power-up the VCO tuned at 193 to 226 MHz/V against 418 to
+       713 MHz/V from its operating point and ran 649 (typ) to 2215 ppm (fast) off.
+     - high
+     - The bench starts gb where two short power-up runs show it lands at its operating level
+       (1.015 V at typ, 0.946 V at slow, 1.097 V at fast), and the nodes that follow vctrl at the
+       deck's own vctrl.
+     - The loop bench's power-up runs (hand runs runs/lead/ramp_k and runs/lead/start2).
+     - shown: about 516 MHz/V after power-up at typ, offsets as above.
+   * - V_R drifts after the release
+     - rbuf's start state comes from a deck with the detector's masters static; once they switch
+       at the release rbuf re-settles, so V_R's edges move about -1.3 (rising) and -4.5 ps
+       (falling) a reference cycle while Gm holds, and a start placed at 25 ps shows 21.40 and
+       19.91 ps on its first two comparisons (hand run runs/lead/start2/full_typ); V_R's delay
+       from the reference grows from 393 to 410.6 ps (rising) and 389 to 405.7 ps (falling) over
+       the 40 ns after the release, then holds (runs/lead/sim_typ). Before it was
+       found, a phase-dependent start of rbuf moved the edges -7 to +10 ps (runs/lead/rbuf2),
+       and in the fitted runs the masters' load on V_R's edges moved them 33 to 63 ps (slow).
+     - high
+     - rbuf is started at the point of its settled cycle that the reference's phase gives, the
+       reference is moved by what rbuf's own decks show between the pre-run's phase and the
+       run's, the fitted and ten-cycle runs are placed by a probe started exactly as the run,
+       and the start is judged on the first two comparisons. Still to do: a start state from
+       rbuf loaded as in the running loop.
+     - The loop bench's start checks (typ, and the fitted and ten-cycle runs at slow and fast).
+     - open
+   * - Static phase offset at lock
+     - In a whole-loop run at typ (rbuf at its mean levels, start 14.8 ps) the loop locked at
+       23.6 ppm but settled at +10.5 (rising) and +7.1 ps (falling) from the held readings' zero,
+       43 % of the 25 ps start against 25 % (runs/lead/sim_typ). The fitted settling run at
+       slow (oscillator and dividers behavioural) did the same: 6.15 ppm, +12.6 and +10.5 ps,
+       50.5 % (clean-clone CI run of 5499d23), so the offset comes from the CMOS side.
+     - high
+     - Not mended. Gm's offset current at zero input and V_R's drift after the release both
+       move the balance point; the model's fits carry the offset current and show the same sign
+       in the logic's cold starts (+59 to +89 ps 4 us after lock on the corner fits).
+     - The loop bench at typ; the logic's bench on the corner fits.
+     - open

@@ -497,3 +497,24 @@ def test_a_watched_deck_runs_on_when_its_start_passes(tmp_path):
     short = WATCHED.replace("2u", "20n")
     figs = run.ngspice("w", short, watch=(str(tmp_path / "w_start.ok"), lambda: None))
     assert figs["t_end"] == pytest.approx(20e-9)
+
+
+def test_closed_loop_counts_its_comparisons_from_the_placed_one(monkeypatch, tmp_path):
+    zero = {"r": 0.0, "f": 0.0}
+    t1 = 16e-9
+    # one early comparison before the placed one, then exactly 2 x 10 from it
+    times = [t1 - script.T_CMP - 5e-12] + [t1 + k * script.T_CMP for k in range(20)]
+    comps = [script.measure.Comparison(t, "fr"[k % 2], 10e-12, t - 10e-12)
+             for k, t in enumerate(times)]
+    first = comps[script.STEADY]
+    loop = types.SimpleNamespace(run=types.SimpleNamespace(vdd=1.2, dir=str(tmp_path)),
+                                 start_ic=lambda *a, **k: {},
+                                 simulate=lambda *a, **k: ({}, {}))
+    start = {"zero": zero, "levels": {"va": (0.6, 5e9), "vb": (0.6, -5e9)}, "rbuf": {},
+             "band": 1, "gcode": 0}
+    monkeypatch.setattr(script, "loop_comparisons", lambda d, vdd, t: comps)
+    out = script.closed_loop(loop, "ten", start, first, 0.0, 10e-12, 0, 10, 0.55)
+    assert len(out["comps"]) == 20 and out["comps"][0] == first
+    monkeypatch.setattr(script, "loop_comparisons", lambda d, vdd, t: comps[:-1])
+    with pytest.raises(script.BenchError, match="19 comparisons from the placed one, not 20"):
+        script.closed_loop(loop, "ten", start, first, 0.0, 10e-12, 0, 10, 0.55)

@@ -28,8 +28,10 @@ detector, a comparator with a constant input load, start-ups for the reference b
 bias that need no edges, Gm on a 6-bit code, and leaner logic-side dividers. The loop bench
 starts the whole loop from zero with ramped supplies. The sampled loop model (`model/`), the
 logic (`rtl/`) with its cocotb bench around the model, and the blocks bench that fits the model
-at each corner (`benches/blocks.py`, run by hand so far) are built; the spur bench, the noise
-estimate, the logic's flow and the drawn div1 are not. What is not met stands in
+at each corner (`benches/blocks.py`, under signoff) are built; the spur bench, the noise
+estimate, the logic's flow and the drawn div1 are not. The whole transistor loop at typ does not
+get through its start check yet: V_R drifts once the detector's masters start switching at the
+release, and a run that did get past it settled to a static offset of about 9 ps. What is not met stands in
 `signoff/pending`, which CI prints.
 
 ## Results
@@ -44,18 +46,18 @@ Figures marked "pending" stand in `signoff/pending` with their reasons.
 | band_overlap | >= 20 % | 72.8 % typ, 71.6 slow, 73.3 fast | the same runs |
 | out_swing | >= 400 mVppd | 573 mVppd typ, 593 slow, 598 fast | the same runs |
 | band_reach (the project's own row) | >= 100 MHz | 140 MHz typ, 148 slow, 128 fast | the same runs |
-| lock_freq_typ, lock_phase_typ | <= 100 ppm, <= 25 % | pending: the loop locked in the CI run of 36277de (37.6 ppm, last 8 errors within 3.94 ps) but the bench stopped at its start check; the mended start is not yet seen through | whole transistor loop at typ |
-| lock_freq, lock_phase | the same at every corner | pending: the two-run form at slow and fast with the mended NOV is not yet seen through | two-run form at slow and fast |
-| power | <= 60 mW at typ | pending: 38.5 mW over the locked end of the typ run in the CI run of 36277de | the typ loop run |
-| standby | <= 200 uA at typ | pending: 319.9 uA in the CI run of 36277de; the divider chain's share is now 0.02 uA at most | the loop bench's standby deck, no shunt |
+| lock_freq_typ, lock_phase_typ | <= 100 ppm, <= 25 % | pending: the typ run stops at its start check (first two comparisons 21.40 and 19.91 ps for 25 ps, then V_R drifting); a run of this build whose start came out at 14.8 ps locked at 23.6 ppm but settled 10.8 ps from the zero (43 %) | whole transistor loop at typ, hand runs runs/lead/start2/full_typ and runs/lead/sim_typ |
+| lock_freq, lock_phase | the same at every corner | pending: at slow the fitted settling run, placed by its probe, locked at 6.15 ppm and settled 12.6 ps from the zero (50.5 %) in the clean-clone CI run of 5499d23; fast and the ten-cycle transistor runs are not yet seen through | two-run form at slow and fast |
+| power | <= 60 mW at typ | pending: 38.1 mW over the end of the typ run above | the typ loop run (runs/lead/sim_typ) |
+| standby | <= 200 uA at typ | pending: 125.9 uA, printed only once the typ run gets through its start | the loop bench's standby deck, no shunt (runs/lead/sim) |
 | model_match | <= 20 % | pending | the loop bench does not compare with the model yet |
-| bandwidth | 8 to 12 MHz | pending: 16.7 typ, 17.5 slow, 15.1 fast | model after the logic's trim, blocks bench by hand on an intermediate build before 1cc3a6e (run folders runs/blocks/typ_final, slow_final, fast_final) |
-| phase_margin | >= 55 deg | pending: 59.2 typ, 59.0 slow, 58.2 fast | the same runs |
-| cold_lock, wake | <= 30 us, <= 1.5 us | pending: 25.92 us at each corner; 0.533, 0.760, 0.453 us | the logic around the model on the same runs' fits |
+| bandwidth | 8 to 12 MHz | pending: 16.44 typ, 17.92 slow, 15.17 fast | model after the logic's trim, blocks bench (`signoff sim` by hand on 5499d23's cells, runs/lead/sim_blocks) |
+| phase_margin | >= 55 deg | 59.25 typ, 58.52 slow, 58.02 fast | the same runs |
+| cold_lock, wake | <= 30 us, <= 1.5 us | 25.92 us at each corner; 0.573, 0.760, 0.453 us | the logic around the model on the same runs' fits |
 | jitter, jitter_typ | <= 1.0 ps slow, <= 0.8 ps typ | pending | the noise estimate is not built |
 | spur_600m | <= -45 dBc at slow | pending | the spur bench is not built |
 | supply_spur, duty_spur, area | stretch and reported | pending | not estimated yet; the drawn div1 is not built |
-| logic_bench | 0 failures | 1 failure (planning fit): a cold start through an acquire time-out takes 31.44 us | the logic's cocotb bench (`benches/run.py logic`), by hand on 05f78e3's logic (run folder runs/lead/logic5); the same in the clean-clone CI run of f72ba64 |
+| logic_bench | 0 failures | pending: 7 listed misses on the corner fits (cold starts settle +59 to +89 ps off; on the typ fit the out-of-range VCO, the -52 ps trim step and a drift while locked); every case passes on the planning fit | the logic's cocotb bench (`benches/run.py logic`), by hand (runs/lead/logic6) |
 | flow_* | slack >= 0, 0 violations and errors | pending | the logic's OpenROAD flow is not built |
 
 Block figures behind these rows, from each block's own bench on this build, are in
@@ -72,8 +74,8 @@ Both install the Python packages they use (numpy, scipy, control, matplotlib, py
 `make vco` runs the VCO bench at typ and writes doc/plots/vco_bands_typ.png. `CORNER=slow` or
 `fast` picks another corner.
 `python3 benches/run.py blocks --corner typ` runs the blocks bench (block fits, the model and
-the logic around it) by hand; `python3 benches/blocks.py --corner typ --save` also writes the
-fit to tests/cases/fit_typ.json for the logic's bench.
+the logic around it, about 11 core-minutes a corner); `python3 benches/blocks.py --corner typ
+--save` also writes the fit to tests/cases/fit_typ.json for the logic's bench.
 
 ## Tools the project needs
 
@@ -101,12 +103,14 @@ fit to tests/cases/fit_typ.json for the logic's bench.
 
 ## Benchmark
 
-A measurement, not a test. The whole loop has 146 npn13G2 and about 690 MOS devices. At typ its
-main run is 2 held and 40 locked reference cycles after a 13 ns start (about 155 ns) at 50 steps
-a VCO cycle (trap, 1.04 ps maximum step), about 150,000 time points, and 80 % of ngspice's time
-goes into evaluating the device models (a 16 ns run at typ: 15,424 time points, 3.2 Newton
-iterations each, 11 ms of model evaluation an iteration, by hand on this machine with other runs
-beside it). ngspice takes 24 to 40 s of one core per simulated ns here, so the main run alone
-takes about an hour and the typ loop bench about 80 minutes with its lock point, zero and two
-pre-runs. The slow and fast loop benches run the two-run form beside it; they and the vco bench
-run ngspice at a lower priority, so the typ loop's runs keep their cores. CI prints its own wall time at the end of `.ci/run`.
+A measurement, not a test. The whole loop has 105 npn13G2 and 669 MOS instances (gm 118, nov 115,
+cmp 109, tspc8 94, ckdiv 82). At typ its main run is 2 held and 40 locked reference cycles after
+a 13 ns start (about 155 ns) at 50 steps a VCO cycle (trap, 1.04 ps maximum step), about 150,000
+time points. A 16 ns run at typ alone took 15,436 time points at 3.17 Newton iterations each
+(2.89 with device currents converged to 1 nA, as the loop decks now are) and about 32 ms a
+step; 60 % of the time goes into the PSP model (perf, runs/lead/speed). So the main run takes
+about 80 minutes of one core and the typ bench about 100 with its start, over the CI budget of
+90; the bench stops at the end of the hold when the start check fails. The slow and fast loop
+benches run the two-run form beside it; they, the blocks bench and the vco bench run ngspice at
+a lower priority, so the typ loop's runs keep their cores. CI prints its own wall time at the
+end of `.ci/run`.

@@ -355,6 +355,23 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
   the loop bench runs of this build (runs/lead/sim/out/spec/loop): V_R's edges in the run at
   its phase sat 33 to 63 ps from a plain shift of the fitted pre-run's. The same start transient
   of rbuf, larger at slow; the same fix.
+- **The typ loop settled to a static offset** (hand run of the whole loop bench at typ on this
+  build with rbuf started at its mean levels, runs/lead/sim_typ): from a start that came out at
+  14.8 ps, it undershot to -14.4 ps and settled at +10.5 (rising) and +7.1 ps (falling parity)
+  from the held readings' zero after 40 cycles, at 23.6 ppm and 38.1 mW, so the last 8 errors
+  stay within 10.8 ps (43 % of the 25 ps start, limit 25 %). Open: Gm's offset current at zero
+  input (a static phase offset of the locked loop) and V_R's drift after the release both move
+  the balance point from the zero read at the start; which one dominates is not found.
+- **The V_R drift after the release** (hand run runs/lead/start2/full_typ): with the reference
+  placed for 25 ps, the first two comparisons showed 21.40 and 19.91 ps, and the error then
+  moved by about -1.3 (rising) and -4.5 ps (falling parity) a reference cycle while Gm held,
+  with the comparisons at 19.2 GHz within 1 ppm. rbuf's start state comes from a deck with the
+  detector's masters static, and it re-settles once they start switching at the release. Open:
+  the start state must come from rbuf loaded as in the running loop.
+- **The slow bench stopped after a fitted settling run that had got through its start**
+  (clean-clone CI run of 5499d23): "85 comparisons, not 84". The count took in the comparison
+  before the placed start, which the placement on the steady train added. Fix: the run's
+  comparisons are counted from the placed one, with a test.
 
 ## Model
 - **The trim's strobe count started one update early after a pol step**, so the residual ratio was
@@ -387,9 +404,11 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
 - **The bench's comparator followed every strobe**, so the RTL's read time, not the step, decided
   which strobe was taken. Fix: the bench keeps the last strobe within 16 comparisons of the step
   and checks that hold_ref is low there.
-- **A cold start with an acquire time-out locks at 31.44 us** on the planning fit (the searched
-  band with no tuning): the 4 us time-out and the 1 us return to vmid come on top of the normal
-  25.9 us. Open (a listed miss of the logic's bench).
+- **A cold start with an acquire time-out locked at 31.44 us** on the planning fit (the searched
+  band with no tuning): the 4 us time-out and the 1 us return to vmid came on top of the normal
+  25.9 us. Fix: the time-out is two 1 us windows, sized from the model's slowest acquisition at
+  code 32 (0.57 us after the close, at the fast block fit, 125 MHz off); the case now locks at
+  29.23 us.
 
 ## Blocks bench
 - **The detector path deck stopped on a failed measure after 35 minutes at typ**, so its figures
@@ -414,12 +433,33 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
   36.1 ppm (CI run of 36277de). Cause, from the waveforms: p2a = d32 and not p1d is high twice in
   p1's low half; the second pulse ends only when the delayed p1d rises, so for a few tens of ps the
   master is tracking V_R while still joined to its slave, and va and vb dip each cycle (0.94 to
-  0.71 V at slow). The held readings, the hold's end and the loop's average then disagree. Open:
-  p2a and p2b must end before their master opens.
+  0.71 V at slow). The held readings, the hold's end and the loop's average then disagree. Fix: a
+  latch per slave phase, so p2a and p2b pulse once a period and end before their master opens
+  (benches/nov.sp at three corners).
 - **The typ loop started about 55 ps off instead of 25 ps** (CI run of 36277de): the first comparison
   after the release comes about 60 ps early of the steady train, and the reference was placed on
   it. The loop still locked (37.6 ppm, last 8 errors within 3.94 ps of the zero, 38.5 mW), but the
-  bench stopped at its start check. Open: place the reference on the steady comparisons.
+  bench stopped at its start check. Fix: the reference is placed on the steady comparisons (the
+  second one on).
 - **Standby drew 319.9 uA at typ** with no shunt: the dividers' preset level shifts draw about 50 uA
-  each while held. Open.
-
+  each while held. Fix: the level shifts take their current from vbt, which the bias turns off
+  in standby (the chain draws 0.02 uA at most at three corners, benches/divchain.sp).
+- **Summing each bank bit's 1/f^2 missed band 31 by 29 to 44 MHz**, because of the coil's series
+  loss. Fix: the bank's fit uses the tank's equation with (R/L)^2; on the vco bench's 32 bands
+  at 0.2, 0.6 and 1.0 V at three corners the 9-band fit is within 2.8 MHz of every band.
+- **A restart deck with a shorter start sampled one VCO cycle early** (at fast with a 2.5 ns ramp
+  released 6.2 ns later; at typ and slow when released 2.8 ns after it). Something in the chain
+  settles over about 10 ns after power-up. Fix: the 10 ns ramp with the release 2 ns after it.
+- **dspd_step moved two periods earlier read a 128 ps delay instead of 43 ps**, because the slaves
+  start at 1.08 V from an operating point where both phases sit at half supply. Fix: the first
+  step stays at 8 ns.
+- **dspd_step at an 8 ps step read retention 2.3 % high** (0.2818 against 0.2755 at 4 ps). Fix:
+  4 ps.
+- **dspd_step stopped at slow at 32 ns** ("temperature limiting function received NaN", then
+  timestep too small), with KLU and without. The bias cell holds the deck's only HBTs. Fix: the
+  step down starts at 31.95 ns; the cure may belong in the bias cell.
+- **KLU met a singular matrix** in dspd_step at slow and in gm_fit's DC sweeps at typ. Fix: KLU only
+  in restart_first, where the figures are identical at typ and slow.
+- **droop stopped at fast** on a singular matrix at the running VCO copy's node bb. Fix: a
+  .nodeset on it; the figures are identical at typ and slow.
+- **The 14.2 ns restart stop left only 49 ps after the first sample at slow.** Fix: 14.7 ns.
