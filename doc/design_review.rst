@@ -460,8 +460,10 @@ build's findings were mended. They get the same treatment as the review's findin
        slow (oscillator and dividers behavioural) did the same: 6.15 ppm, +12.6 and +10.5 ps,
        50.5 % (clean-clone CI run of 5499d23), so the offset comes from the CMOS side.
      - high
-     - Not mended. Gm's offset current at zero input and V_R's drift after the release both
-       move the balance point; the model's fits carry the offset current and show the same sign
-       in the logic's cold starts (+59 to +89 ps 4 us after lock on the corner fits).
+     - Not mended. At lock the detector holds va - vb = +53.9 mV (the last 25 ns of the typ
+       run), 4.9 ps at K_t: Gm's output is balanced there, so its offset current at zero input
+       (about -4.6 uA at code 24, 0.085 mS) sets about half of the offset, and the zero's shift
+       as V_R settles after the release about the rest. The model's fits carry the offset current
+       and show the same sign in the logic's cold starts (+59 to +89 ps 4 us after lock).
      - The loop bench at typ; the logic's bench on the corner fits.
      - open

@@ -359,9 +359,10 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
   build with rbuf started at its mean levels, runs/lead/sim_typ): from a start that came out at
   14.8 ps, it undershot to -14.4 ps and settled at +10.5 (rising) and +7.1 ps (falling parity)
   from the held readings' zero after 40 cycles, at 23.6 ppm and 38.1 mW, so the last 8 errors
-  stay within 10.8 ps (43 % of the 25 ps start, limit 25 %). Open: Gm's offset current at zero
-  input (a static phase offset of the locked loop) and V_R's drift after the release both move
-  the balance point from the zero read at the start; which one dominates is not found.
+  stay within 10.8 ps (43 % of the 25 ps start, limit 25 %). At lock the detector holds va - vb
+  = +53.9 mV, 4.9 ps at K_t, where Gm's output balances: its offset current at zero input
+  (about -4.6 uA at code 24) sets about half of the offset, and the zero's shift as V_R settles
+  after the release about the rest. Open.
 - **The V_R drift after the release** (hand run runs/lead/start2/full_typ): with the reference
   placed for 25 ps, the first two comparisons showed 21.40 and 19.91 ps, and the error then
   moved by about -1.3 (rising) and -4.5 ps (falling parity) a reference cycle while Gm held,

@@ -75,7 +75,7 @@ raises `FitError`.
 | lpf.r_ohm, lpf.c_f, lpf.c2_f | ohm, F | loop filter, C2 with the VCO's load on vctrl |
 | lpf.vmid_v | V | preset level |
 | vco.vctrl_v | V | vctrl points, rising (0.2, 0.6, 1.0 V or finer) |
-| vco.f_hz | Hz | one row per band from band 0: VCO frequency at each vctrl_v |
+| vco.f_hz | Hz | one row per band from band 0: VCO frequency at each vctrl_v (bands the blocks bench does not run come from its fit of the bank by the tank equation) |
 | restart.error_min_s, restart.error_max_s | s | first d32 edge after an aligned restart, against its locked place |
 | standby.vctrl_slope_v_per_s | V/s | vctrl slope in standby at 125 C (the wake row's standby), everything in pd, the worst within 0.1 V of the band search's lock point (negative for a droop) |
 | cmp.alpha | | reference capacitor ratio of the comparator |
