@@ -218,8 +218,10 @@ Review of the plan
      - high
      - Find the load that differs; start within 100 ppm.
      - The loop bench prints ``start_ppm`` and fails over 100.
-     - partly shown: the fitted settling runs at slow and fast passed their start_ppm check; the
-       ten-cycle transistor runs did not start (CI run of 36277de).
+     - partly shown: in the clean-clone CI run of 7409142 the fitted settling runs at slow and
+       fast started at -16.7 ppm and the ten-cycle transistor runs, started from the fitted
+       vctrl carried into the powered-up state, ran 20 comparisons at 77.6 ppm (slow) and 37.0
+       ppm (fast) over their last 16; the typ run's start_ppm waits for a run past its start.
    * - BR-11 comparator load moves with hold_ref
      - 175 fF with hold_ref high, 45 fF otherwise: retention 0.27 to 0.44.
      - medium
@@ -243,9 +245,10 @@ Review of the plan
        only the waveforms the bench reads (690 MB at 16 ns before), converge device currents to
        1 nA (2.89 iterations a step, edges within 0.07 ps), start with one 17 ns transistor
        pre-run instead of two of 24 ns, and stop the run at the end of the hold when its start
-       fails. A typ run that gets through its start still needs about 100 minutes, over the 90
-       minute budget; halving the cost needs fewer devices in gm, nov, cmp, tspc8 and ckdiv
-       (118, 115, 109, 94 and 82 MOS).
+       fails. The clean-clone CI run of 7409142 took 81 minutes, with the typ run stopped at its
+       start check; a typ run that gets through its start still needs about 100 minutes, over
+       the 90 minute budget, and halving the cost needs fewer devices in gm, nov, cmp, tspc8 and
+       ckdiv (118, 115, 109, 94 and 82 MOS).
 
    * - Finding
      - Failing case

@@ -47,13 +47,13 @@ Figures marked "pending" stand in `signoff/pending` with their reasons.
 | out_swing | >= 400 mVppd | 573 mVppd typ, 593 slow, 598 fast | the same runs |
 | band_reach (the project's own row) | >= 100 MHz | 140 MHz typ, 148 slow, 128 fast | the same runs |
 | lock_freq_typ, lock_phase_typ | <= 100 ppm, <= 25 % | pending: the typ run stops at its start check (first two comparisons 21.40 and 19.91 ps for 25 ps, then V_R drifting); a run of this build whose start came out at 14.8 ps locked at 23.6 ppm but settled 10.8 ps from the zero (43 %) | whole transistor loop at typ, hand runs runs/lead/start2/full_typ and runs/lead/sim_typ |
-| lock_freq, lock_phase | the same at every corner | pending: at slow the fitted settling run, placed by its probe, locked at 6.15 ppm and settled 12.6 ps from the zero (50.5 %) in the clean-clone CI run of 5499d23; fast and the ten-cycle transistor runs are not yet seen through | two-run form at slow and fast |
+| lock_freq, lock_phase | the same at every corner | pending: typ as above; the fitted settling runs locked at 6.15 ppm (slow) and 14.06 ppm (fast) but settled 50.5 % and 32.7 % of the start from the zero; the ten-cycle transistor runs counted 20 comparisons, corrected 10.71 to 0.70 ps (slow) and 9.44 to -16.49 ps (fast), at 77.6 and 37.0 ppm | two-run form at slow and fast, clean-clone CI run of 7409142 |
 | power | <= 60 mW at typ | pending: 38.1 mW over the end of the typ run above | the typ loop run (runs/lead/sim_typ) |
 | standby | <= 200 uA at typ | pending: 125.9 uA, printed only once the typ run gets through its start | the loop bench's standby deck, no shunt (runs/lead/sim) |
 | model_match | <= 20 % | pending | the loop bench does not compare with the model yet |
 | bandwidth | 8 to 12 MHz | pending: 16.44 typ, 17.92 slow, 15.17 fast | model after the logic's trim, blocks bench (`signoff sim` by hand on 5499d23's cells, runs/lead/sim_blocks) |
-| phase_margin | >= 55 deg | 59.25 typ, 58.52 slow, 58.02 fast | the same runs |
-| cold_lock, wake | <= 30 us, <= 1.5 us | 25.92 us at each corner; 0.573, 0.760, 0.453 us | the logic around the model on the same runs' fits |
+| phase_margin | >= 55 deg | 59.25 typ, 58.52 slow, 58.02 fast | the same runs; met in the clean-clone CI run of 7409142 |
+| cold_lock, wake | <= 30 us, <= 1.5 us | 25.92 us at each corner; 0.573, 0.760, 0.453 us | the logic around the model on the same runs' fits; met in the same CI run |
 | jitter, jitter_typ | <= 1.0 ps slow, <= 0.8 ps typ | pending | the noise estimate is not built |
 | spur_600m | <= -45 dBc at slow | pending | the spur bench is not built |
 | supply_spur, duty_spur, area | stretch and reported | pending | not estimated yet; the drawn div1 is not built |
@@ -113,4 +113,5 @@ about 80 minutes of one core and the typ bench about 100 with its start, over th
 90; the bench stops at the end of the hold when the start check fails. The slow and fast loop
 benches run the two-run form beside it; they, the blocks bench and the vco bench run ngspice at
 a lower priority, so the typ loop's runs keep their cores. CI prints its own wall time at the
-end of `.ci/run`.
+end of `.ci/run`: 81 minutes for the clean-clone run of 7409142, with the typ run stopped at
+its start check.
