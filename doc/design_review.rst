@@ -467,6 +467,8 @@ build's findings were mended. They get the same treatment as the review's findin
        run), 4.9 ps at K_t: Gm's output is balanced there, so its offset current at zero input
        (about -4.6 uA at code 24, 0.085 mS) sets about half of the offset, and the zero's shift
        as V_R settles after the release about the rest. The model's fits carry the offset current
-       and show the same sign in the logic's cold starts (+59 to +89 ps 4 us after lock).
+       and show the same sign in the logic's cold starts (+59 to +89 ps 4 us after lock). A
+       cascoded, regulated sink for Gm brings its offset to 0.0 to 1.9 mV at typ on a copy of
+       the cell (runs/gmoff), not yet in the cell.
      - The loop bench at typ; the logic's bench on the corner fits.
      - open

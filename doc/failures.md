@@ -74,6 +74,15 @@ block's list.
 - **Halving the Sooch mirror raised compression at code 63 from 2.15 % to 4.0 %** and barely moved
   the phase at code 0. Fix: the mirror kept at full size.
 - **192 DC sweeps held about 2 GB of memory in the gm bench.** Fix: `destroy all` after each code.
+- **Gm sourced -1.4 to -6.2 uA at zero input at vctrl 0.6 V, and up to 17.7 uA over vctrl**, a
+  static phase offset of the locked loop. Cause, found on the cell alone (hand runs runs/gmoff):
+  the self-biased sink mirror's bottom devices work at about 61 mV of drain, where a millivolt
+  moves their current 0.5 %, and the mirror's top holds its output against vctrl with a gain of
+  about 30, so the copy runs 0.975 to 1.104 of the input over vctrl 0.2 to 1.0 V; the b-side
+  cells' drains also follow vctrl while the a-side sit fixed (-1.1 % at 0.9 V). Open: cascodes
+  on both arms and both mirror tops regulated to one level by two equal amplifiers bring it to
+  0.0 to 1.9 mV at typ and 3.7 mV at slow on a copy of the cell, at more output capacitance at
+  the high codes and a four times slower Gm bench; not in the cell yet.
 
 ## cmp
 - **Source followers on vdd cannot pass 0.35 to 0.85 V** (+0.41 V for a PMOS, -0.40 V for an NMOS
