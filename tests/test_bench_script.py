@@ -221,6 +221,15 @@ def test_bring_up_options_are_refused_under_signoff(tmp_path):
 
 
 
+CML_LOADS = """
+.subckt obuf tp tn outp outn vbt vcc vss
+R1 outp vcc 1k
+.ends obuf
+.subckt div1 tp tn rst d2p d2n vbt vcc vss
+R1 d2p vcc 1k
+.ends div1
+"""
+
 FITTED_CELLS = """
 .subckt vco vctrl b0 pd vbt tp tn ct vdd vcc vss
 XQ1 tp tn e vss npn13G2
@@ -228,12 +237,7 @@ XQ1 tp tn e vss npn13G2
 .subckt coil tp tn ct vss
 L1 tp ct 100p
 .ends coil
-.subckt obuf tp tn outp outn vbt vcc vss
-R1 outp vcc 1k
-.ends obuf
-.subckt div1 tp tn rst d2p d2n vbt vcc vss
-R1 d2p vcc 1k
-.ends div1
+""" + CML_LOADS + """
 .subckt polsw d2p d2n pol rst d2sp d2sn vbt vdd vcc vss
 R1 d2sp vcc 1k
 .ends polsw
@@ -378,13 +382,7 @@ def test_window_freq_counts_cycles_inside_the_window_only():
         script.window_freq(t, vd, 16e-9, 16.05e-9)
 
 
-LOADS = """
-.subckt obuf tp tn outp outn vbt vcc vss
-R1 outp vcc 1k
-.ends obuf
-.subckt div1 tp tn rst d2p d2n vbt vcc vss
-R1 d2p vcc 1k
-.ends div1
+LOADS = CML_LOADS + """
 .subckt bias pd vbt vbm vmid vdd vcc vss
 R1 vbt vss 1k
 .ends bias
