@@ -139,8 +139,9 @@ def lock_figures(comps, zero, imposed):
 def check_start(comps, zero, imposed, parity, t_first, tol_err=2e-12, tol_time=None,
                 pair=False):
     """The first comparison must be the intended one, at its error within tol_err of imposed.
-    With pair, the error is the mean of the first comparison and the next, of the other parity
-    (V_R's duty can part the two parities' errors after a start)."""
+    With pair, the next comparison (of the other parity) must be within tol_err of imposed too,
+    and both errors are returned: V_R's duty can part the two parities after a start, and
+    their mean would hide it."""
     if tol_time is None:
         tol_time = T_CMP / 4
     if not comps or (pair and len(comps) < 2):
@@ -151,18 +152,36 @@ def check_start(comps, zero, imposed, parity, t_first, tol_err=2e-12, tol_time=N
     if abs(c.time - t_first) > tol_time:
         raise MeasureError(f"the first comparison is at {c.time * 1e9:.4f} ns, not near "
                            f"{t_first * 1e9:.4f} ns")
-    err = c.offset - zero[c.parity]
-    what = "the first comparison's error"
+    picked = [c]
     if pair:
-        n = comps[1]
-        if n.parity == c.parity:
+        if comps[1].parity == c.parity:
             raise MeasureError("the second comparison has the first one's parity")
-        err = (err + n.offset - zero[n.parity]) / 2
-        what = "the first two comparisons' mean error"
-    if abs(err - imposed) > tol_err:
-        raise MeasureError(f"{what} is {err * 1e12:.2f} ps, more than "
-                           f"{tol_err * 1e12:.1f} ps from the imposed {imposed * 1e12:.1f} ps")
-    return err
+        picked.append(comps[1])
+    errors = []
+    for k, n in enumerate(picked):
+        err = n.offset - zero[n.parity]
+        if abs(err - imposed) > tol_err:
+            what = "first" if k == 0 else "second"
+            raise MeasureError(f"the {what} comparison's error ({n.parity}) is "
+                               f"{err * 1e12:.2f} ps, more than {tol_err * 1e12:.1f} ps from the "
+                               f"imposed {imposed * 1e12:.1f} ps")
+        errors.append(err)
+    return tuple(errors) if pair else errors[0]
+
+
+def period_mean(t, v, t_a, t_b):
+    """Time average of v from t_a to t_b, trapezoidal on the simulator's own points."""
+    t = _array("time", t, 2)
+    v = _array("signal", v, 2)
+    if t.size != v.size:
+        raise MeasureError(f"time and signal differ in length ({t.size}, {v.size})")
+    if not t[0] <= t_a < t_b <= t[-1]:
+        raise MeasureError(f"the window {t_a * 1e9:.3f} to {t_b * 1e9:.3f} ns lies outside the "
+                           f"waveform ({t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns)")
+    inside = (t > t_a) & (t < t_b)
+    ts = np.concatenate([[t_a], t[inside], [t_b]])
+    vs = np.concatenate([[np.interp(t_a, t, v)], v[inside], [np.interp(t_b, t, v)]])
+    return float(np.sum((vs[1:] + vs[:-1]) / 2 * np.diff(ts)) / (t_b - t_a))
 
 
 def detector_error(va_minus_vb, kt):

@@ -226,12 +226,14 @@ BANK_CYCLES = 20
 # LOOP BENCH
 T_RAMP = 10e-9            # vcc and the control pins ramp from zero, as silicon powers up
 T_SEED = 7.5e-9           # before the tank can start from numerical noise, so the seed sets its phase
-T_REL = 13e-9             # dividers and NOV released from preset
+T_REL = 18e-9             # dividers and NOV released from preset, once the tank's bias has settled
 T_VCTRL = T_REL + 0.3e-9  # vctrl let go by the bench once the dividers have taken their first edge
+T_START_HOLD = 200e-12    # nodes on MOS gate capacitance held at their start this long
 START_ERR = 25e-12        # imposed against the detector's zero (DR-8)
 START_TOL = 2e-12
 START_PPM_MAX = 100.0
-HOLD_CYCLES = 2           # Gm held while the starting error is read
+HOLD_CYCLES = 3           # Gm held while the starting error is read
+HOLD_SETTLE = 2           # comparisons after the placed one that still carry the release step
 STEADY = 1                # the first sampling edge after the release comes early of the train
 STEADY_TOL = 2e-12
 LOOP_CYCLES = 40
@@ -654,6 +656,7 @@ def ramp_deck(subs, band, vctrl, vco_ic, name, probes=()):
             f"Vrst rst 0 pwl(0 0 {T_RAMP:.6g} {{vdd}} {T_REL:.10g} {{vdd}} "
             f"{T_REL + 10e-12:.10g} 0)",
             vco_loads(subs, rst="rst"), seed("tp", "tn", at=T_SEED)]
+    rows += start_holds({n: v for n, v in ic.items() if not n.endswith(".1")})
     if ic:
         rows.append(".ic " + " ".join(f"v({n})={v:.6g}" for n, v in ic.items()))
     waves = " ".join(["v(tp)", "v(tn)"] + [f"v(xvco.{n})" for n in probes])
@@ -672,52 +675,6 @@ def ramp_freq(run, subs, band, vctrl, vlock, vco_ic):
     reached(name, figs["t_end"], t_stop)
     d = read_dat(os.path.join(run.dir, name + ".dat"))
     return window_freq(d["time"], d["v(tp)"] - d["v(tn)"], *ramp_window())
-
-
-KICK_STEP = 0.1
-
-
-def bias_start(run, subs, band, vlock, held):
-    """The levels to start the VCO's vdd-held nodes at. Under uic the varactors' internal charge
-    starts at zero and pulls the gate bias (0.6 pF behind some 150 kohm) about 0.12 V off its
-    .ic in the first picoseconds, and it recovers over hundreds of ns, so the loop's VCO would
-    run with a lower gain and drift. Two power-up runs at the lock point, with the nodes started
-    at their levels and KICK_STEP above, give the start that leaves them at their operating
-    levels over the held comparisons."""
-    fixed = [n for n, (v, k) in held.items() if abs(k) < 0.01]
-    if not fixed:
-        return held
-    base = held_at(held, vlock, vlock)
-
-    def powered(shift):
-        name = f"kick_b{band}_{'up' if shift else 'op'}"
-        ic = dict(base)
-        ic.update({n: base[n] + shift for n in fixed})
-        text, t_stop = ramp_deck(subs, band, vlock, ic, name, probes=fixed)
-        figs = run.ngspice(name, text)
-        need(figs, ["t_end"], name)
-        reached(name, figs["t_end"], t_stop)
-        d = read_dat(os.path.join(run.dir, name + ".dat"))
-        t_a, t_b = ramp_window()
-        keep = (d["time"] >= t_a) & (d["time"] <= t_b)
-        return {n: float(np.mean(d[f"v(xvco.{n})"][keep])) for n in fixed}
-    low, high = pool([0.0, KICK_STEP], powered)
-    out = dict(held)
-    for n in fixed:
-        out[n] = (start_for(held[n][0], low[n], high[n], KICK_STEP, n), held[n][1])
-    log("VCO nodes after power-up from their levels: " + ", ".join(
-        f"{n} {low[n]:.4f} V (operating {held[n][0]:.4f} V), so started at {out[n][0]:.4f} V"
-        for n in fixed))
-    return out
-
-
-def start_for(target, low, high, step, name="node"):
-    """The start that leaves a node at target, from its levels `low` and `high` after starts at
-    target and target + step (a linear map)."""
-    gain = (high - low) / step
-    if gain < 0.1:
-        raise BenchError(f"the VCO's {name} does not follow its start ({gain:.3f} V/V)")
-    return target + (target - low) / gain
 
 
 def window_freq(t, vd, t_a, t_b):
@@ -794,7 +751,7 @@ def held_reading(loop, name, start, phase, **deck):
         if not mine:
             raise BenchError(f"{name}: no comparison of parity {parity} in the last cycle")
         tau[parity] = mine[-1]
-    va, vb = value_at(d, "v(xdut.va)", t_stop), value_at(d, "v(xdut.vb)", t_stop)
+    va, vb = held_level(d, "v(xdut.va)", t_stop), held_level(d, "v(xdut.vb)", t_stop)
     log(f"{name}: tau_r {tau['r'] * 1e12:.2f} ps, tau_f {tau['f'] * 1e12:.2f} ps, "
         f"va {va:.4f} V, vb {vb:.4f} V")
     return tau, va, vb
@@ -939,7 +896,7 @@ def rbuf_state(run, subs):
     falling edges by -8 and +9 ps against a run at another phase."""
     held = capacitor_nodes(subs, "rbuf")
     if not held:
-        return {}, []
+        return {}
     rp = ports_of(subs, "rbuf")
     inner = []
     for ln in subs["rbuf"][1]:
@@ -988,20 +945,52 @@ def rbuf_state(run, subs):
         means[n] = float(np.mean(v[last]))
     log("rbuf settled: " + ", ".join(f"{n} {v:.4f} V" for n, v in means.items())
         + (" (across the input coupling: " + ", ".join(sorted(coupled)) + ")" if coupled else ""))
-    cycle = {"t": t[last], "waves": {n: measure.column(d, w)[last] for n, w in waves.items()}}
-    return cycle, sorted(coupled)
+    return {"t": t[last], "waves": {n: measure.column(d, w)[last] for n, w in waves.items()}}
 
 
-def rbuf_at(cycle, phase_deg):
-    """rbuf's nodes at the point of its settled cycle where the reference (a sine of phase 0 at
-    t = 0 in the settling run) has the phase that a deck's reference has at its t = 0."""
+def rbuf_at(cycle, phase_deg, after=0.0):
+    """rbuf's nodes `after` past the point of its settled cycle where the reference (a sine of
+    phase 0 at t = 0 in the settling run) has the phase that a deck's reference has at its
+    t = 0."""
     if not cycle:
         return {}
     t = cycle["t"]
     if t[-1] - t[0] < T_REF:
         raise BenchError("rbuf_state: less than one reference cycle kept")
-    t_k = t[0] + (math.radians(phase_deg) / (2 * math.pi * F_REF) - t[0]) % T_REF
+    t_k = t[0] + (math.radians(phase_deg) / (2 * math.pi * F_REF) + after - t[0]) % T_REF
     return {n: float(np.interp(t_k, t, w)) for n, w in cycle["waves"].items()}
+
+
+HOLD_POINTS = 26
+
+
+def start_holds(levels, tracks=None):
+    """Deck lines that hold nodes at their start for T_START_HOLD through 1 ohm switches. Under
+    uic a node on MOS gate capacitance alone leaves its .ic at the first time point (rbuf's bias
+    nodes jumped by up to 0.7 V and took 7 to 12 ns to come back), so each is held: `levels`
+    {node: volts} at a level, `tracks` {node: [(t, volts)]} along its settled cycle."""
+    rows = [f"Vstarth starth 0 pwl(0 1 {T_START_HOLD:.6g} 1 {T_START_HOLD + 10e-12:.6g} 0)",
+            ".model startsw sw(vt=0.5 vh=0.1 ron=1 roff=1e15)"]
+    for k, (n, v) in enumerate(levels.items()):
+        rows += [f"Vsth{k} sth{k} 0 {v:.6g}", f"Ssth{k} {n} sth{k} starth 0 startsw"]
+    for k, (n, points) in enumerate((tracks or {}).items()):
+        wave = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+        rows += [f"Vstt{k} stt{k} 0 pwl({wave})", f"Sstt{k} {n} stt{k} starth 0 startsw"]
+    return rows
+
+
+def rbuf_tracks(cycle, phase_deg):
+    """Each inner node of rbuf along its settled cycle over the start hold, from the deck's
+    reference phase. Holding the input coupling's far side at a fixed level instead left it
+    off its cycle by the ripple across the coupling (+-34 mV a cycle at typ), which moves
+    V_R's two edges apart for the coupling's 15 ns."""
+    if not cycle:
+        return {}
+    span = T_START_HOLD + 50e-12
+    steps = [span * k / (HOLD_POINTS - 1) for k in range(HOLD_POINTS)]
+    points = [rbuf_at(cycle, phase_deg, s) for s in steps]
+    inner = [n for n in cycle["waves"] if n not in ("ref_in", "vr")]
+    return {n: [(s, p[n]) for s, p in zip(steps, points)] for n in inner}
 
 
 # LOOP DECK
@@ -1028,7 +1017,7 @@ class Loop:
                 raise BenchError(f"thelva: {name} has {len(nodes)} nodes, {model} has "
                                  f"{len(ports)} ports ({' '.join(ports)})")
         self.inst = {}
-        self.vco_ic, self.vlock = {}, 0.0
+        self.vco_ic, self.vlock, self.rbuf = {}, 0.0, {}
         for cell in ("rbuf", "lpf", "dspd", "vco"):
             found = instances(subs, "thelva", cell)
             if len(found) != 1:
@@ -1056,20 +1045,35 @@ class Loop:
             # at the slave's level
             for m in masters[n]:
                 ic[self.top("dspd", m)] = v
-        ic[self.top("lpf", "vctrl")] = vlock
-        for n in capacitor_nodes(self.subs, "lpf"):
-            ic[self.top("lpf", n)] = vlock if vcap is None else vcap
+        ic.update(self.filter_ic(vlock, vcap))
         for n, v in rbuf_at(rbuf, phase_deg).items():
             ic[self.top("rbuf", n)] = v
+        self.cmim_inner(ic, ("rbuf", "dspd"))
+        return ic
+
+    def filter_ic(self, vctrl, vcap=None):
+        ic = {self.top("lpf", "vctrl"): vctrl}
+        for n in capacitor_nodes(self.subs, "lpf"):
+            ic[self.top("lpf", n)] = vctrl if vcap is None else vcap
+        self.cmim_inner(ic, ("lpf",))
+        return ic
+
+    def cmim_inner(self, ic, cells):
         # uic starts each cap_cmim from its inner node (behind 55 mohm), so that node is set too
-        for cell in ("lpf", "rbuf", "dspd"):
+        for cell in cells:
             inst, _ = self.inst[cell]
             for ln in self.subs[cell][1]:
                 name, nodes, model = element_nodes(ln)
                 plus = self.top(cell, nodes[0]) if model == "cap_cmim" else None
                 if plus in ic:
                     ic[f"xdut.{inst}.{name}.1"] = ic[plus]
-        return ic
+
+    def dspd_held(self):
+        """The slaves and their masters, on MOS gate capacitance as well as their capacitors."""
+        out = []
+        for slave, masters in self.slave_masters().items():
+            out += [self.top("dspd", slave)] + [self.top("dspd", m) for m in masters]
+        return out
 
     def slave_masters(self):
         """dspd's master node behind each slave port (va, vb): the other side of the MOS
@@ -1140,15 +1144,20 @@ class Loop:
                        "* away while the supplies ramp, and a tank that starts from numerical noise",
                        "* takes a phase that any change elsewhere in the deck moves",
                        seed("tp", "tn", at=T_SEED)]
+        held = {n: ic[n] for n in self.dspd_held() if n in ic}
         if cells == "cells.spice":
             inst, _ = self.inst["vco"]
             levels = held_at(self.vco_ic, self.vlock, ic["vctrl"])
             for n, v in levels.items():
                 ic[f"xdut.{inst}.{n}"] = v
+                held[f"xdut.{inst}.{n}"] = v
             for ln in self.subs["vco"][1]:
                 element, nodes, model = element_nodes(ln)
                 if model == "cap_cmim" and nodes[0] in levels:
                     ic[f"xdut.{inst}.{element}.1"] = levels[nodes[0]]
+        tracks = {self.top("rbuf", n): points
+                  for n, points in rbuf_tracks(self.rbuf, phase_deg).items()}
+        rows += start_holds(held, tracks)
         rows.append(".ic " + " ".join(f"v({n})={v:.6g}" for n, v in ic.items()))
         # only what the bench reads is kept: every node of a 150 ns run would hold 6 GB
         rows.append(".save " + " ".join(LOOP_WAVES) + " vdd#branch vcc#branch")
@@ -1192,45 +1201,93 @@ class Loop:
         reached(name, figs["t_end"], t_stop)
         return figs, read_dat(os.path.join(self.run.dir, name + ".dat"))
 
+    def split_supplies(self):
+        """thelva with each instance's vdd and vcc on nets of their own, brought out as ports,
+        so that the deck reads every block's supply current: (subcircuit text, {instance:
+        [(supply, port)]})."""
+        lines, taps = [], {}
+        for ln in self.subs["thelva"][1]:
+            name, nodes, model = element_nodes(ln)
+            if model not in self.subs:
+                lines.append(ln)
+                continue
+            ports = ports_of(self.subs, model)
+            nets = list(nodes)
+            for k, p in enumerate(ports):
+                if p in ("vdd", "vcc") and nodes[k] == p:
+                    nets[k] = f"{p}_{name}"
+                    taps.setdefault(name, []).append((p, nets[k]))
+            params = [x for x in ln.split() if "=" in x]
+            lines.append(" ".join([name] + nets + [model] + params))
+        extra = [port for pairs in taps.values() for _, port in pairs]
+        text = "\n".join([f".subckt thelva_split {' '.join(self.ports + extra)}", *lines,
+                          ".ends thelva_split", ""])
+        return text, taps
+
+    STANDBY_STOP = 60e-9
+    STANDBY_WINDOW = 10e-9
+    STANDBY_AGREE = 0.02
+    STANDBY_TRIES = 3
+
     def standby(self, band, gcode, vlock):
-        """Every standby line set and no shunt on any node. The operating point first; where it
-        will not converge without shunts, a transient into standby from ramped supplies."""
+        """A transient into standby: vcc ramped from zero, every standby line set, the
+        reference running, vctrl and the filter started at vlock on C, no shunt on any node. A
+        charge-held vctrl has no operating point, so there is none. Each block's current is read
+        through its own supply nets over the last two windows, which must agree within
+        STANDBY_AGREE; the run is lengthened while they do not."""
+        text, taps = self.split_supplies()
+        with open(os.path.join(self.run.dir, "thelva_split.spice"), "w") as f:
+            f.write(text)
         src, _ = self.sources(band, gcode, 0, 0, standby=True)
-        base = ["Thelva standby", ".include header.spice", ".include cells.spice",
-                ".include thelva.spice", "Vdd vdd 0 {vdd}", "Vcc vcc 0 {vcc}", "Vref ref_in 0 0"]
-        src = [ln.split(" pwl(")[0] + " {vdd}" if " pwl(" in ln else ln for ln in src]
-        tail = [self.xdut(), "Cop outp 0 100f", "Con outn 0 100f"]
-        try:
-            st = self.run.ngspice("standby", "\n".join(
-                base + src + tail + [f".nodeset v(vctrl)={vlock:.6g}", ".control",
-                                     "set num_threads=1", "set numdgt=12", "op",
-                                     "let standby_ua = (abs(i(Vdd)) + abs(i(Vcc)))*1e6",
-                                     'print standby_ua', "quit", ".endc", ".end",
-                                     ""]))
-            need(st, ["standby_ua"], "standby")
-            return st["standby_ua"], "operating point"
-        except BenchError as e:
-            log(f"standby: the operating point failed ({e}); a transient into standby instead")
-        t_stop = 60e-9
-        src, _ = self.sources(band, gcode, 0, 0, standby=True)
-        rows = ["Thelva standby, a transient into it", ".include header.spice",
-                ".include cells.spice", ".include thelva.spice", opts(20e-12, klu=True),
-                "* vdd is up from the start, so rbuf starts at the state its .ic gives (a ramp",
-                "* would couple its bias capacitors away from it); vcc ramps, as the CML chain",
-                "* needs to reach a defined preset",
-                "Vdd vdd 0 {vdd}",
-                f"Vcc vcc 0 pwl(0 0 {T_RAMP:.6g} {{vcc}})", "Vref ref_in 0 0"] + src + tail
-        rows += [f".ic v(vctrl)={vlock:.6g}", ".control", "set num_threads=1", "set numdgt=12",
-                 f"tran 20p {t_stop:.10g} 0 20p uic",
-                 f"meas tran idd avg i(Vdd) from={t_stop - 5e-9:.6g} to={t_stop:.6g}",
-                 f"meas tran icc avg i(Vcc) from={t_stop - 5e-9:.6g} to={t_stop:.6g}",
-                 "let standby_ua = (abs(idd) + abs(icc))*1e6", 'print standby_ua',
-                 "let t_end = time[length(time)-1]", 'print t_end',
-                 "quit", ".endc", ".end", ""]
-        st = self.run.ngspice("standby_tran", "\n".join(rows))
-        need(st, ["standby_ua", "t_end"], "standby_tran")
-        reached("standby_tran", st["t_end"], t_stop)
-        return st["standby_ua"], f"transient, average of the last 5 ns of {t_stop * 1e9:.0f} ns"
+        ports = self.ports + [port for pairs in taps.values() for _, port in pairs]
+        meters = [f"Vm_{port} {supply} {port} 0" for pairs in taps.values()
+                  for supply, port in pairs]
+        ic = self.filter_ic(vlock, vlock)
+        t_stop = self.STANDBY_STOP
+        for attempt in range(self.STANDBY_TRIES):
+            windows = [(t_stop - 2 * self.STANDBY_WINDOW, t_stop - self.STANDBY_WINDOW),
+                       (t_stop - self.STANDBY_WINDOW, t_stop)]
+            rows = ["Thelva standby, a transient into it", ".include header.spice",
+                    ".include cells.spice", ".include thelva_split.spice",
+                    opts(20e-12, klu=True),
+                    "Vdd vdd 0 {vdd}", f"Vcc vcc 0 pwl(0 0 {T_RAMP:.6g} {{vcc}})",
+                    f"Vref ref_src 0 sin(0 0.4 {F_REF:.6g})", "Rref ref_src ref_in 50"]
+            rows += src + meters + [xline("Xdut", "thelva_split", ports, bench_net),
+                                    "Cop outp 0 100f", "Con outn 0 100f",
+                                    ".ic " + " ".join(f"v({n})={v:.6g}" for n, v in ic.items()),
+                                    ".control", "set num_threads=1", "set numdgt=12",
+                                    f"tran 20p {t_stop:.10g} 0 20p uic"]
+            for k, (a, b) in enumerate(windows):
+                for port in [p for pairs in taps.values() for _, p in pairs]:
+                    rows += [f"meas tran w{k}_{port} avg i(Vm_{port}) from={a:.6g} to={b:.6g}",
+                             f"print w{k}_{port}"]
+            rows += [f"meas tran vctrl_end find v(vctrl) at={t_stop:.6g}", "print vctrl_end",
+                     "let t_end = time[length(time)-1]", "print t_end",
+                     "quit", ".endc", ".end", ""]
+            name = f"standby{attempt + 1}"
+            st = self.run.ngspice(name, "\n".join(rows))
+            need(st, ["t_end", "vctrl_end"], name)
+            reached(name, st["t_end"], t_stop)
+            blocks, totals = {}, [0.0, 0.0]
+            for inst, pairs in taps.items():
+                ua = []
+                for k in range(2):
+                    ua.append(sum(measure.figure(st, f"w{k}_{port}", name) for _, port in pairs)
+                              * 1e6)
+                    totals[k] += ua[k]
+                blocks[inst[1:] if inst.startswith("x") else inst] = ua[1]
+            if abs(totals[1] - totals[0]) <= self.STANDBY_AGREE * abs(totals[1]):
+                break
+            log(f"{name}: standby {totals[0]:.2f} and {totals[1]:.2f} uA over the last two "
+                f"windows of {t_stop * 1e9:.0f} ns differ by more than "
+                f"{self.STANDBY_AGREE * 100:.0f} %; a longer run")
+            t_stop *= 2
+        else:
+            raise BenchError(f"standby: still {totals[0]:.2f} and {totals[1]:.2f} uA over the last "
+                             f"two windows of {t_stop / 2 * 1e9:.0f} ns")
+        log("standby by block (uA): " + ", ".join(f"{b} {ua:.3f}" for b, ua in blocks.items())
+            + f"; vctrl {st['vctrl_end']:.4f} V from {vlock:.4f} V")
+        return {"total": totals[1], "blocks": blocks, "vctrl": st["vctrl_end"]}
 
 
 def read_dat(path):
@@ -1251,6 +1308,14 @@ def loop_comparisons(d, vdd, t_from, max_offset=None):
 
 def value_at(d, name, t):
     return float(np.interp(t, d["time"], measure.column(d, name)))
+
+
+def held_level(d, name, t_end):
+    """A slave's level as its mean over the reference period before t_end. Between updates the
+    slaves move by up to 20 mV with the masters' switching (2 ps at K_t), so a reading at one
+    instant depends on where in the period it falls, and the zero runs and the loop run read at
+    different points of it."""
+    return measure.period_mean(d["time"], measure.column(d, name), t_end - T_REF, t_end)
 
 
 def pre_run(loop, name, start, vhold, count=STEADY + 5, **deck):
@@ -1314,106 +1379,15 @@ def reference_phase(first, zero, offset):
     return -360 * F_REF * shift
 
 
-VR_STEP = 5e-12
-
-
-def vr_edges(loop, name, start, phase, slaves, t_stop):
-    """V_R's rising and falling edges in rbuf with its loads (the detector's masters and slaves
-    with NOV's outputs at their preset levels, ckdiv), started as a loop deck starts them."""
-    run, subs = loop.run, loop.subs
-    cells = {c: loop.inst[c] for c in ("rbuf", "dspd")}
-    cells["ckdiv"] = instances(subs, "thelva", "ckdiv")[0]
-    preset = {"p1": "hi", "p1x": "0", "p1b": "0", "p1bx": "hi", "p2a": "0", "p2b": "0",
-              "pd": "0", "pdr": "0", "requal": "0", "vss": "0"}
-    rows = [f"Thelva V_R from the loop's start: {name}", ".include header.spice",
-            ".include cells.spice", opts(VR_STEP, klu=True, abstol=LOOP_ABSTOL),
-            "Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}",
-            f"Vref ref_src 0 sin(0 0.4 {F_REF:.6g} 0 0 {phase:.6f})", "Rref ref_src ref_in 50"]
-    for cell, (inst, nets) in cells.items():
-        rows.append(xline(inst, cell, ports_of(subs, cell),
-                          lambda p, nets=nets: preset.get(p, preset.get(nets.get(p), nets.get(p, p)))))
-    names = {f"xdut.{inst}." for inst, _ in cells.values()}
-    ic = {k[5:] if k.startswith("xdut.") else k: v
-          for k, v in loop.start_ic(start["vlock"], start["rbuf"], phase, slaves).items()
-          if any(k.startswith(n) for n in names) or k in ("xdut.vr", "xdut.va", "xdut.vb", "ref_in")}
-    rows += [".ic " + " ".join(f"v({n})={v:.6g}" for n, v in ic.items()), ".save v(vr)",
-             ".control", "set num_threads=1", "set numdgt=12", "set wr_singlescale",
-             "set wr_vecnames", f"tran {VR_STEP:.4g} {t_stop:.10g} 0 {VR_STEP:.4g} uic",
-             f"wrdata {name}.dat v(vr)", "let t_end = time[length(time)-1]", "print t_end",
-             "quit", ".endc", ".end", ""]
-    figs = run.ngspice(name, "\n".join(rows))
-    need(figs, ["t_end"], name)
-    reached(name, figs["t_end"], t_stop)
-    d = read_dat(os.path.join(run.dir, name + ".dat"))
-    t, v = d["time"], d["v(vr)"]
-    return measure.crossings(t, v, run.vdd / 2, True), measure.crossings(t, v, run.vdd / 2, False)
-
-
-def nearest(edges, t):
-    if len(edges) == 0:
-        raise BenchError("no V_R edge to place the reference on")
-    return float(edges[np.argmin(np.abs(edges - t))])
-
-
-def placed_phase(loop, name, start, first, offset, pre_slaves, slaves):
-    """The reference's phase for a run placed on a pre-run's `first` comparison. rbuf's start
-    from its settled cycle leaves a transient that depends on the reference's phase (V_R's edges
-    moved -7 to +10 ps over the first 16 ns between two starts 634 ps apart, decaying over
-    about 6 ns), so the edge that the first comparison takes is found in rbuf decks started as
-    the pre-run and as the run, and the phase is moved by the difference."""
-    from concurrent.futures import ThreadPoolExecutor
-    phase = reference_phase(first, start["zero"], offset)
-    shift = -phase / (360 * F_REF)
-    t_stop = first.time + 1.5 * T_CMP
-    with ThreadPoolExecutor(2) as ex:
-        a = ex.submit(vr_edges, loop, f"vr_{name}_pre", start, 0.0, pre_slaves, t_stop)
-        b = ex.submit(vr_edges, loop, f"vr_{name}", start, phase, slaves, t_stop)
-        pre, run = a.result(), b.result()
-    # the first comparison's edge and the next one of the other parity, half a period on
-    pick = 0 if first.parity == "r" else 1
-    e_pre = nearest(pre[pick], first.edge)
-    moved = [nearest(run[k], nearest(pre[k], t) + shift) - (nearest(pre[k], t) + shift)
-             for k, t in ((pick, first.edge), (1 - pick, first.edge + T_REF / 2))]
-    delta = float(np.mean(moved))
-    if abs(delta) > T_REF / 8:
-        raise BenchError(f"{name}: V_R's edge moves {delta * 1e12:.1f} ps with the reference's "
-                         "phase in rbuf's own deck")
-    log(f"{name}: V_R's edge in rbuf's own deck {(e_pre - first.edge) * 1e12:+.2f} ps from the "
-        f"pre-run's; at the run's phase the two parities' edges sit "
-        + " and ".join(f"{x * 1e12:+.2f}" for x in moved) + " ps from a plain shift, so the "
-        f"reference is moved by their mean")
-    return phase + 360 * F_REF * delta
-
-
-def probed_phase(loop, name, start, first, phase, offset, vhold, vcap=None, drift=None, **deck):
-    """The phase moved by what a short run, started exactly as the loop run and held, shows on
-    its first two comparisons. In the fitted decks the sampling comes at another point of V_R's
-    cycle than on transistors, and the masters' load on V_R's edges then moves them by up to
-    59 ps (slow) between the pre-run's phase and the run's."""
-    t_stop = first.time + 1.6 * T_CMP
-    ic = loop.start_ic(vhold, start["rbuf"], phase, run_slaves(start, offset, drift), vcap)
-    _, d = loop.simulate(name, t_stop, band=start["band"], gcode=start["gcode"], phase_deg=phase,
-                         t_rel=T_REL, t_hold=1.0, ic=ic, **deck)
-    comps = loop_comparisons(d, loop.run.vdd, T_REL)
-    try:
-        err = measure.check_start(comps[STEADY:], start["zero"], offset, first.parity, first.time,
-                                  T_REF, pair=True)
-    except measure.MeasureError as e:
-        raise BenchError(f"{name}: {e}")
-    log(f"{name}: the first two comparisons show {err * 1e12:.2f} ps for {offset * 1e12:.0f} ps, "
-        "so the reference is moved by the difference")
-    return phase - 360 * F_REF * (err - offset)
-
-
 def closed_loop(loop, name, start, first, phase, offset, hold_cycles, cycles, vhold, vcap=None,
                 drift=None, power=False, **deck):
     """The loop from `first` with Gm held for `hold_cycles` reference cycles, then `cycles` more,
     vctrl held at vhold until T_VCTRL and the filter starting at vcap (default vhold); the
     slaves start `drift` apart from their levels for `offset`, so the ramp leaves them there.
-    Fails when the first comparison is not the intended one, when the first two comparisons'
-    error is more than START_TOL from `offset`, or when the held loop runs off frequency. The
-    start is checked on the waveforms written at the end of the hold, so a run that fails it
-    stops there."""
+    Fails when the first comparison is not the intended one, when either parity's first error
+    is more than START_TOL from `offset`, or when the held loop runs off frequency. The start is
+    checked on the waveforms written at the end of the hold, so a run that fails it stops
+    there."""
     zero = start["zero"]
     t_hold = first.time + hold_cycles * T_REF - 0.2e-9
     t_stop = first.time + (hold_cycles + cycles) * T_REF - T_CMP / 2
@@ -1421,17 +1395,22 @@ def closed_loop(loop, name, start, first, phase, offset, hold_cycles, cycles, vh
     slaves = run_slaves(start, offset, drift)
     ic = loop.start_ic(vhold, start["rbuf"], phase, slaves, vcap)
     t_check = (t_hold if hold_cycles else first.time + T_CMP) + 0.1e-9
+    settled = settled_edges(start["rbuf"], phase, loop.run.vdd)
+    # a fitted oscillator has no tank to time
+    tank = deck.get("cells", "cells.spice") == "cells.spice"
 
     def check(d):
         comps = loop_comparisons(d, loop.run.vdd, T_REL)
         write_phase(loop, name, comps, zero)
-        return start_checks(name, comps, d, start, first, offset, hold_cycles, t_hold)
+        return start_checks(name, comps, d, start, first, offset, hold_cycles, t_hold, settled,
+                            tank)
     figs, d = loop.simulate(name, t_stop, band=start["band"], gcode=start["gcode"],
                             phase_deg=phase, t_rel=T_REL, t_hold=t_hold, ic=ic,
                             power_from=power_from, check=(t_check, check), **deck)
     comps = loop_comparisons(d, loop.run.vdd, T_REL)
     write_phase(loop, name, comps, zero)
-    checks = start_checks(name, comps, d, start, first, offset, hold_cycles, t_hold)
+    checks = start_checks(name, comps, d, start, first, offset, hold_cycles, t_hold, settled,
+                          tank)
     # the run's own comparisons are the steady train from `first`; those before it (STEADY of
     # them) come before the placed start
     train = comps[STEADY:]
@@ -1440,6 +1419,10 @@ def closed_loop(loop, name, start, first, phase, offset, hold_cycles, cycles, vh
         raise BenchError(f"{name}: {len(train)} comparisons from the placed one, not {count}")
     out = {"comps": train, "d": d, "figs": figs, "t_hold": t_hold, "power_from": power_from}
     out.update(checks)
+    if hold_cycles:
+        after = [c for c in train if c.time > t_hold]
+        err = measure.phase_errors(after, zero)
+        out["release_err"] = float(err[np.argmax(np.abs(err))])
     return out
 
 
@@ -1450,21 +1433,66 @@ def write_phase(loop, name, comps, zero):
             f.write(f"{k} {c.time * 1e9:.6f} {c.parity} {(c.offset - zero[c.parity]) * 1e12:.4f}\n")
 
 
-def start_checks(name, comps, d, start, first, offset, hold_cycles, t_hold):
+def settled_edges(cycle, phase_deg, vdd):
+    """V_R's rising and falling edges in rbuf's settled cycle, as times within a reference
+    period of a deck whose reference has phase_deg at t = 0."""
+    if not cycle:
+        return {}
+    t, v = cycle["t"], cycle["waves"]["vr"]
+    t_phase = math.radians(phase_deg) / (2 * math.pi * F_REF)
     out = {}
+    for parity, rising in (("r", True), ("f", False)):
+        edges = measure.crossings(t, v, vdd / 2, rising)
+        if len(edges) == 0:
+            raise BenchError(f"rbuf_state: V_R has no {'rising' if rising else 'falling'} edge")
+        out[parity] = (edges[0] - t_phase) % T_REF
+    return out
+
+
+def edge_shift(comp, settled):
+    """How far the V_R edge that a comparison took sits from V_R's settled edge."""
+    return (comp.edge - settled[comp.parity] + T_REF / 2) % T_REF - T_REF / 2
+
+
+def start_checks(name, comps, d, start, first, offset, hold_cycles, t_hold, settled, tank=True):
+    out = {}
+    train = comps[STEADY:]
     try:
-        out["start_err"] = measure.check_start(comps[STEADY:], start["zero"], offset,
-                                               first.parity, first.time, START_TOL, pair=True)
+        out["start_err"] = measure.check_start(train, start["zero"], offset, first.parity,
+                                               first.time, START_TOL, pair=True)
     except measure.MeasureError as e:
         raise BenchError(f"{name}: {e}")
+    out["vr_shift"] = {c.parity: edge_shift(c, settled) for c in train[:2]} if settled else {}
+    log(f"{name}: first errors " + ", ".join(f"{c.parity} {e * 1e12:.2f} ps"
+                                             for c, e in zip(train, out["start_err"]))
+        + f" for {offset * 1e12:.0f} ps; V_R's first edges from its settled cycle "
+        + ", ".join(f"{p} {v * 1e12:+.2f} ps" for p, v in out["vr_shift"].items()))
     if hold_cycles:
-        held = [c.time for c in comps[STEADY:] if c.time < t_hold]
-        out["start_ppm"] = measure.mean_period_ppm(held)
-        if abs(out["start_ppm"]) > START_PPM_MAX:
-            raise BenchError(f"{name}: the comparisons run {out['start_ppm']:.0f} ppm off while Gm "
-                             f"holds, more than {START_PPM_MAX:.0f} ppm (the locked vctrl does "
-                             "not hold the loop)")
-        dv = value_at(d, "v(xdut.va)", t_hold) - value_at(d, "v(xdut.vb)", t_hold)
+        held = [c for c in train if c.time < t_hold]
+        # the first intervals after the release carry the dividers' own start step
+        judged = held[HOLD_SETTLE:]
+        out["start_ppm"] = measure.mean_period_ppm([c.time for c in judged])
+        out["tank_ppm"] = math.nan
+        if tank:
+            vd = measure.column(d, "v(tp)") - measure.column(d, "v(tn)")
+            f_tank = window_freq(d["time"], vd, judged[0].time, t_hold)
+            out["tank_ppm"] = (f_tank / F_OUT - 1) * 1e6
+        err = measure.phase_errors(held, start["zero"])
+        out["hold_drift"] = {}
+        for parity in ("r", "f"):
+            mine = [(c.time, e) for c, e in zip(held, err) if c.parity == parity]
+            out["hold_drift"][parity] = (mine[-1][1] - mine[0][1]) / \
+                ((mine[-1][0] - mine[0][0]) / T_REF)
+        log(f"{name}: over the hold d32 runs {out['start_ppm']:.1f} ppm and the tank "
+            f"{out['tank_ppm']:.1f} ppm from comparison {HOLD_SETTLE}; the error drifts "
+            + ", ".join(f"{p} {v * 1e12:+.2f}" for p, v in out["hold_drift"].items())
+            + " ps a reference cycle")
+        for what, ppm in (("comparisons", out["start_ppm"]), ("tank", out["tank_ppm"])):
+            if not math.isnan(ppm) and abs(ppm) > START_PPM_MAX:
+                raise BenchError(f"{name}: the {what} run {ppm:.0f} ppm off while Gm holds, "
+                                 f"more than {START_PPM_MAX:.0f} ppm (the locked vctrl does not "
+                                 "hold the loop)")
+        dv = held_level(d, "v(xdut.va)", t_hold) - held_level(d, "v(xdut.vb)", t_hold)
         out["det_err"] = measure.detector_error(dv, start["kt"])
         if abs(out["det_err"] - offset) > START_TOL:
             raise BenchError(f"{name}: va - vb = {dv * 1e3:.2f} mV at the end of the hold shows "
@@ -1485,8 +1513,9 @@ def loop_start(run, subs, loop, cells):
         settled = ex.submit(rbuf_state, run, subs)
         band, vlock, (f0, k1, k2) = find_lock(run, subs)
         codes = ex.submit(gm_per_code, run, subs, vlock)
-        rbuf, coupled = settled.result()
-        start = dict(band=band, vlock=vlock, kvco=k1, gcode=0, rbuf=rbuf, coupled=coupled)
+        rbuf = settled.result()
+        loop.rbuf = rbuf
+        start = dict(band=band, vlock=vlock, kvco=k1, gcode=0, rbuf=rbuf)
         with open(os.path.join(run.dir, "cells_zero.spice"), "w") as f:
             f.write(fitted_cells(cells, subs, f0, k1, k2, vlock, T_RISE_ZERO))
         fit = dict(cells="cells_zero.spice", tmax=FIT_TMAX)
@@ -1495,7 +1524,7 @@ def loop_start(run, subs, loop, cells):
             first_fit = pre_run(loop, "pre_zero", start, vlock, **fit)["first"]
             return zero_runs(loop, start, first_fit, **fit)
         zeros = ex.submit(detector_zero)
-        held = bias_start(run, subs, band, vlock, vco_held_nodes(run, subs, band, vlock))
+        held = vco_held_nodes(run, subs, band, vlock)
         loop.vco_ic, loop.vlock = held, vlock
         vrun, f_ramp = ramp_lock(run, subs, band, vlock, (f0, k1, k2), held)
         start.update(vrun=vrun, f_ramp=f_ramp)
@@ -1538,30 +1567,44 @@ def cmd_loop(run):
 
 
 def loop_typ(run, loop, start):
-    """Every block on transistors: Gm held for two reference cycles, then 40."""
+    """Every block on transistors: Gm held for HOLD_CYCLES reference cycles, then 40."""
     first = start["first"]
-    phase = placed_phase(loop, "loop", start, first, START_ERR, pre_slaves(loop),
-                         run_slaves(start, START_ERR, start["drift"]))
+    phase = reference_phase(first, start["zero"], START_ERR)
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(1) as ex:
         held = ex.submit(loop.standby, start["band"], start["gcode"], start["vlock"])
         r = closed_loop(loop, "loop", start, first, phase, START_ERR, HOLD_CYCLES, run.cycles,
                         start["vrun"], drift=start["drift"], power=True)
-        standby, how = held.result()
+        standby = held.result()
     lock = measure.lock_figures(r["comps"], start["zero"], START_ERR)
     power = measure.figure(r["figs"], "power_mw", "loop")
     end = r["d"]["time"] >= r["power_from"]
     vctrl_end = float(np.mean(measure.column(r["d"], "v(vctrl)")[end]))
-    log(f"standby current from the {how}")
     print_start(start)
-    print(f"start_ppm = {r['start_ppm']:.1f}")
-    print(f"start_err_ps = {r['start_err'] * 1e12:.3f}")
-    print(f"start_det_err_ps = {r['det_err'] * 1e12:.3f}")
+    print_run_start(r)
+    print(f"release_err_ps = {r['release_err'] * 1e12:.3f}")
     print(f"freq_ppm = {lock['freq_ppm']:.2f}")
     print(f"settle_pct = {lock['settle_pct']:.2f}")
     print(f"vctrl_end_v = {vctrl_end:.5f}")
     print(f"power_mw = {power:.3f}")
-    print(f"standby_ua = {standby:.3f}")
+    for block, ua in standby["blocks"].items():
+        print(f"standby_{block}_ua = {ua:.3f}")
+    print(f"standby_vctrl_v = {standby['vctrl']:.5f}")
+    print(f"standby_ua = {standby['total']:.3f}")
+
+
+def print_run_start(r):
+    for parity, err in zip(("first", "second"), r["start_err"]):
+        print(f"start_err_{parity}_ps = {err * 1e12:.3f}")
+    for parity, shift in r["vr_shift"].items():
+        print(f"vr_start_{parity}_ps = {shift * 1e12:.3f}")
+    if "start_ppm" in r:
+        print(f"start_ppm = {r['start_ppm']:.1f}")
+        if not math.isnan(r["tank_ppm"]):
+            print(f"hold_tank_ppm = {r['tank_ppm']:.1f}")
+        for parity, drift in r["hold_drift"].items():
+            print(f"hold_drift_{parity}_ps = {drift * 1e12:.3f}")
+        print(f"start_det_err_ps = {r['det_err'] * 1e12:.3f}")
 
 
 # TWO-RUN FORM (SLOW AND FAST)
@@ -1654,14 +1697,11 @@ def loop_two_runs(run, subs, loop, cells, start):
     v_ten = round(v_fit + start["vrun"] - start["vlock"], 5)
     first_t = start["first"]
     t_rise = start["t_rise"]
-    phase_t = placed_phase(loop, "ten", start, first_t, TEN_OFFSET, pre_slaves(loop),
-                           run_slaves(start, TEN_OFFSET, start["drift"]))
+    phase_t = reference_phase(first_t, start["zero"], TEN_OFFSET)
 
     # ten cycles on transistors, beside the settling run
     def ten_cycles():
-        phase = probed_phase(loop, "probe_ten", start, first_t, phase_t, TEN_OFFSET,
-                             start["vrun"], vcap=v_ten, drift=start["drift"])
-        return closed_loop(loop, "ten", start, first_t, phase, TEN_OFFSET, 0, TEN_CYCLES,
+        return closed_loop(loop, "ten", start, first_t, phase_t, TEN_OFFSET, 0, TEN_CYCLES,
                            start["vrun"], vcap=v_ten, drift=start["drift"])
     from concurrent.futures import ThreadPoolExecutor
     side = ThreadPoolExecutor(1)
@@ -1673,16 +1713,13 @@ def loop_two_runs(run, subs, loop, cells, start):
     fit = dict(cells="cells_fit.spice", tmax=FIT_TMAX)
     pre_fit = pre_run(loop, "pre_fit", start, start["vlock"], **fit)
     first_f = pre_fit["first"]
-    phase_f = placed_phase(loop, "loop", start, first_f, START_ERR, pre_slaves(loop),
-                           run_slaves(start, START_ERR, pre_fit["drift"]))
-    phase_f = probed_phase(loop, "probe_fit", start, first_f, phase_f, START_ERR, start["vlock"],
-                           drift=pre_fit["drift"], **fit)
+    phase_f = reference_phase(first_f, start["zero"], START_ERR)
     r = closed_loop(loop, "loop", start, first_f, phase_f, START_ERR, HOLD_CYCLES, run.cycles,
                     start["vlock"], drift=pre_fit["drift"], **fit)
     lock = measure.lock_figures(r["comps"], start["zero"], START_ERR)
     log(f"settling run (oscillator and dividers fitted, {run.cycles} cycles): freq_ppm "
         f"{lock['freq_ppm']:.2f}, settle_pct {lock['settle_pct']:.2f}, start_ppm "
-        f"{r['start_ppm']:.1f}, start_err_ps {r['start_err'] * 1e12:.3f}")
+        f"{r['start_ppm']:.1f}")
 
     ten = transistors.result()
     side.shutdown()
@@ -1694,9 +1731,7 @@ def loop_two_runs(run, subs, loop, cells, start):
 
     print_start(start)
     print(f"vctrl_fit_v = {v_fit:.5f}")
-    print(f"start_ppm = {r['start_ppm']:.1f}")
-    print(f"start_err_ps = {r['start_err'] * 1e12:.3f}")
-    print(f"start_det_err_ps = {r['det_err'] * 1e12:.3f}")
+    print_run_start(r)
     print(f"freq_ppm = {lock['freq_ppm']:.2f}")
     print(f"settle_pct = {lock['settle_pct']:.2f}")
     print(f"cmp_count = {len(err)}")

@@ -443,15 +443,52 @@ def test_ramp_lock_runs_a_third_point_where_the_two_point_level_lies_outside(mon
     assert len(asked) == 2
 
 
-def test_start_for_undoes_the_power_up_kick():
-    kick = lambda ic: 0.9 * ic - 0.045
-    ic = script.start_for(0.85, kick(0.85), kick(0.95), 0.1)
-    assert abs(kick(ic) - 0.85) < 1e-9 and ic > 0.85
-    # a node pushed up instead is started below its level
-    push = lambda ic: 0.8 * ic + 0.3
-    assert abs(push(script.start_for(0.85, push(0.85), push(0.95), 0.1)) - 0.85) < 1e-9
-    with pytest.raises(script.BenchError, match="does not follow"):
-        script.start_for(0.85, 0.7, 0.7, 0.1)
+def test_start_holds_hold_each_node_for_the_start_only():
+    rows = script.start_holds({"xdut.xr.d": 0.46}, {"xdut.xr.x": [(0.0, 0.64), (250e-12, 0.6)]})
+    control = [r for r in rows if r.startswith("Vstarth")][0]
+    assert f"{script.T_START_HOLD:.6g} 1 " in control and control.rstrip(")").endswith(" 0")
+    assert "Vsth0 sth0 0 0.46" in rows and "Ssth0 xdut.xr.d sth0 starth 0 startsw" in rows
+    assert "Vstt0 stt0 0 pwl(0 0.64 2.5e-10 0.6)" in rows
+    assert any("ron=1 " in r for r in rows)
+
+
+def settled_cycle(delay=100e-12):
+    """A settled rbuf cycle whose V_R follows the sine reference's zero crossings `delay` late."""
+    t = np.linspace(0, script.T_REF, 2001)
+    ref = 0.4 * np.sin(2 * np.pi * script.F_REF * (t - delay))
+    vr = np.where(ref > 0, 1.2, 0.0)
+    return {"t": t, "waves": {"x": 0.6 + ref, "ref_in": ref + 0.0, "vr": vr}}
+
+
+def test_rbuf_tracks_follow_the_cycle_from_the_deck_phase():
+    cycle = settled_cycle()
+    tracks = script.rbuf_tracks(cycle, 90.0)
+    assert set(tracks) == {"x"}
+    # a quarter period on, the deck's t = 0 sits at the sine's peak less the V_R delay
+    t0, x0 = tracks["x"][0]
+    assert t0 == 0.0
+    assert x0 == pytest.approx(0.6 + 0.4 * np.sin(np.pi / 2 - 2 * np.pi * script.F_REF * 100e-12),
+                               abs=2e-3)
+    assert tracks["x"][-1][0] == pytest.approx(script.T_START_HOLD + 50e-12)
+    # the track moves with the sine, not held at its start
+    assert tracks["x"][-1][1] < x0
+
+
+def test_settled_edges_and_their_shift():
+    cycle = settled_cycle()
+    edges = script.settled_edges(cycle, 0.0, 1.2)
+    assert edges["r"] == pytest.approx(100e-12, abs=3e-12)
+    assert edges["f"] == pytest.approx(100e-12 + script.T_REF / 2, abs=3e-12)
+    # a reference 36 degrees on brings every edge a tenth of a period earlier
+    late = script.settled_edges(cycle, 36.0, 1.2)
+    assert late["r"] == pytest.approx((100e-12 - script.T_REF / 10) % script.T_REF, abs=3e-12)
+    c = script.measure.Comparison(5e-9, "f", 0.0, 2 * script.T_REF + edges["f"] + 0.8e-12)
+    assert script.edge_shift(c, edges) == pytest.approx(0.8e-12, abs=1e-15)
+    c = script.measure.Comparison(5e-9, "r", 0.0, 3 * script.T_REF + edges["r"] - 1.5e-12)
+    assert script.edge_shift(c, edges) == pytest.approx(-1.5e-12, abs=1e-15)
+    # the parity picks its own edge: taken as the other one it reads half a period off
+    c = script.measure.Comparison(5e-9, "r", 0.0, edges["f"])
+    assert abs(script.edge_shift(c, edges)) == pytest.approx(script.T_REF / 2, abs=3e-12)
 
 
 WATCHED = """watched deck

@@ -242,19 +242,26 @@ def test_start_accepts_the_intended_first_comparison():
     assert err == pytest.approx(25e-12, abs=1e-16)
 
 
-def test_start_pair_takes_the_mean_of_both_parities():
+def test_start_pair_judges_each_parity():
     zero = {"r": 3e-12, "f": -1e-12}
-    comps = [m.Comparison(10e-9, "r", 31e-12, 10e-9),
+    comps = [m.Comparison(10e-9, "r", 27e-12, 10e-9),
+             m.Comparison(10e-9 + m.T_CMP, "f", 23.5e-12, 10e-9 + m.T_CMP)]
+    # errors 24 and 24.5 ps
+    r, f = m.check_start(comps, zero, 25e-12, "r", 10e-9, pair=True)
+    assert r == pytest.approx(24e-12, abs=1e-16)
+    assert f == pytest.approx(24.5e-12, abs=1e-16)
+    # errors 28 and 21 ps average 24.5 ps, but each parity is 3 and 4 ps off: refused either way
+    split = [m.Comparison(10e-9, "r", 31e-12, 10e-9),
              m.Comparison(10e-9 + m.T_CMP, "f", 20e-12, 10e-9 + m.T_CMP)]
-    # errors 28 and 21 ps: the pair shows 24.5 ps, the first alone 28 ps (refused)
-    assert m.check_start(comps, zero, 25e-12, "r", 10e-9, pair=True) == \
-        pytest.approx(24.5e-12, abs=1e-16)
-    with pytest.raises(MeasureError, match="first comparison's error"):
-        m.check_start(comps, zero, 25e-12, "r", 10e-9)
-    # a sign slip in the second term would read 31 - 3 - 21 = 7 ps
-    low = [comps[0], m.Comparison(10e-9 + m.T_CMP, "f", 10e-12, 10e-9 + m.T_CMP)]
-    with pytest.raises(MeasureError, match="mean error is 19.50"):
-        m.check_start(low, zero, 25e-12, "r", 10e-9, pair=True)
+    with pytest.raises(MeasureError, match=r"first comparison's error \(r\) is 28.00"):
+        m.check_start(split, zero, 25e-12, "r", 10e-9, pair=True)
+    late = [comps[0], m.Comparison(10e-9 + m.T_CMP, "f", 20e-12, 10e-9 + m.T_CMP)]
+    with pytest.raises(MeasureError, match=r"second comparison's error \(f\) is 21.00"):
+        m.check_start(late, zero, 25e-12, "r", 10e-9, pair=True)
+    # a sign slip on the second parity's zero would read 23.5 - 1 = 22.5 ps
+    tight = [comps[0], m.Comparison(10e-9 + m.T_CMP, "f", 24.5e-12, 10e-9 + m.T_CMP)]
+    assert m.check_start(tight, zero, 25e-12, "r", 10e-9, pair=True, tol_err=1e-12)[1] == \
+        pytest.approx(25.5e-12, abs=1e-16)
     with pytest.raises(MeasureError, match="second comparison"):
         m.check_start(comps[:1], zero, 25e-12, "r", 10e-9, pair=True)
     with pytest.raises(MeasureError, match="parity"):
@@ -277,6 +284,24 @@ def test_start_refuses_another_first_comparison(case):
         comps = []
     with pytest.raises(MeasureError):
         m.check_start(comps, zero, 25e-12, parity, t_first)
+
+
+def test_period_mean_of_a_rippled_level():
+    # 0.7 V with a 20 mV sawtooth each 3.33 ns period, on uneven time points
+    t = np.sort(np.concatenate([np.linspace(0, 10e-9, 3001), [1.234e-9, 5.55e-9]]))
+    period = 1 / 300e6
+    v = 0.7 + 0.02 * ((t / period) % 1.0)
+    assert m.period_mean(t, v, 2e-9, 2e-9 + period) == pytest.approx(0.71, abs=1e-5)
+    # the window's own length, not a fixed one: half a period from a period's start reads 0.705
+    assert m.period_mean(t, v, period, 1.5 * period) == pytest.approx(0.705, abs=1e-5)
+    # an instant read would depend on the phase; the mean does not
+    assert abs(m.period_mean(t, v, 4e-9, 4e-9 + period) - m.period_mean(t, v, 2e-9, 2e-9 + period)) < 1e-5
+    with pytest.raises(MeasureError, match="outside"):
+        m.period_mean(t, v, 8e-9, 8e-9 + period)
+    with pytest.raises(MeasureError):
+        m.period_mean(t, v[:-1], 2e-9, 3e-9)
+    with pytest.raises(MeasureError):
+        m.period_mean(t, np.where(t > 5e-9, np.nan, v), 2e-9, 3e-9)
 
 
 def test_detector_error_from_held_output():
