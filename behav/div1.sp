@@ -1,5 +1,5 @@
 * div1 (behavioural): /2 on the tank's rising differential crossings; rst holds q low.
-.subckt div1 tp tn rst d2p d2n vbt vcc vss
+.subckt div1 tp tn rst d2p d2n vbt vbr vcc vss
 Bth th vss V = v(tp,tn)
 Brs rs vss V = v(rst,vss) > 0.6 ? 1 : -1
 Aa [th rs] [dck drst] bh_adc

@@ -1,5 +1,5 @@
 * div2 (behavioural): CML /2 with preset; k sets nothing here.
-.subckt div2 inp inn rst outp outn vbt vcc vss k=15
+.subckt div2 inp inn rst outp outn vbt vbr vcc vss k=15
 Bth th vss V = v(inp,inn)
 Brs rs vss V = v(rst,vss) > 0.6 ? 1 : -1
 Aa [th rs] [dck drst] bh_adc

@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 Vcc vcc 0 {vcc}
 Vpd pdn 0 dc 0 pwl(0 1 200n 1 200.1n 0)
 Epd pd 0 pdn 0 {vdd}
-XB pd vbt vbm vmid vdd vcc 0 bias
+XB pd vbt vbr vbm vmid vdd vcc 0 bias
 * LOAD OF VBT (300 UNIT TAILS)
 Vcl cl 0 {vcc-1}
 XQL cl vbt el 0 npn13G2 Nx=1 m=300
@@ -28,7 +28,7 @@ Ist vbt 0 dc 0 pwl(0 0 1.5u 0 1.501u 50u)
 * It carries the same loads as the loop: 300 unit tails on vbt and gm's eight NMOS units on vbm.
 Vdd2 vdd2 0 pwl(0 0 10n {vdd})
 Vcc2 vcc2 0 pwl(0 0 10n {vcc})
-XB2 0 vbt2 vbm2 vmid2 vdd2 vcc2 0 bias
+XB2 0 vbt2 vbr2 vbm2 vmid2 vdd2 vcc2 0 bias
 Vcl2 cl2 0 pwl(0 0 10n {vcc-1})
 XQL2 cl2 vbt2 el2 0 npn13G2 Nx=1 m=300
 XRL2 el2 0 0 rppd w=2u l=15.2u b=0 m=300
@@ -46,10 +46,12 @@ let im = -i(vmt) * 1e6
 let vceqf = v(xb.cf) - v(vbt)
 let vceqr = v(xb.cq) - v(xb.eq)
 let vceqd = v(xb.x) - v(xb.cq)
+let vceqfr = v(xb.cr) - v(xb.er)
 let idda = -i(vdd) * 1e6
 let icca = (-i(vcc) - abs(i(vtt))) * 1e6
 let iact = idda + icca
 echo "vbt_v = $&v(vbt)"
+echo "vbr_v = $&v(vbr)"
 echo "vbm_v = $&v(vbm)"
 echo "vmid_v = $&v(vmid)"
 echo "unit_tail_ua = $&iu"
@@ -58,6 +60,7 @@ echo "vbm_unit_ua = $&im"
 echo "vce_qf_v = $&vceqf"
 echo "vce_qref_v = $&vceqr"
 echo "vce_qd_v = $&vceqd"
+echo "vce_qfr_v = $&vceqfr"
 echo "bias_active_vdd_ua = $&idda"
 echo "bias_active_vcc_ua = $&icca"
 echo "bias_active_ua = $&iact"
@@ -70,10 +73,12 @@ op
 let isb = (-i(vdd) - i(vcc)) * 1e6
 let vbts = abs(v(vbt)) * 1000
 let vbms = abs(v(vbm)) * 1000
+let vbrs = abs(v(vbr)) * 1000
 let iload = -i(vcl) * 1e6
 echo "standby_ua = $&isb"
 echo "vbt_standby_mv = $&vbts"
 echo "vbm_standby_mv = $&vbms"
+echo "vbr_standby_mv = $&vbrs"
 echo "tails_standby_ua = $&iload"
 * WAKE AND START-UP
 * The transient starts from the standby operating point, because Vpd's dc value is 1.

@@ -11,6 +11,7 @@ Iref 0 vbtr pwl(0 0 10n 100u)
 XQref vbtr vbtr eref 0 npn13G2 Nx=1 selft=0
 XRref eref 0 0 rppd w=1u l=7.5u
 Ebt vbt 0 vbtr 0 1
+Ebr vbr 0 vbtr 0 1                               ; the preset level shifts' line
 Evh vh 0 vdd 0 0.5
 
 * TANK
@@ -35,11 +36,11 @@ XMp1 pol poli vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMp2 pol poli 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * CHAIN
-X1 tp tn rst d2p d2n vbt vcc 0 div1
-X2 d2p d2n pol rst d2sp d2sn vbt vdd vcc 0 polsw
-X3 d2sp d2sn rst d4p d4n vbt vcc 0 div2 k=15
-X4 d4p d4n rst d8p d8n vbt vcc 0 div2 k=10
-X5 d8p d8n rst d16p d16n vbt vcc 0 div2 k=7
+X1 tp tn rst d2p d2n vbt vbr vcc 0 div1
+X2 d2p d2n pol rst d2sp d2sn vbt vbr vdd vcc 0 polsw
+X3 d2sp d2sn rst d4p d4n vbt vbr vcc 0 div2 k=15
+X4 d4p d4n rst d8p d8n vbt vbr vcc 0 div2 k=10
+X5 d8p d8n rst d16p d16n vbt vbr vcc 0 div2 k=7
 X6 d16p d16n d16 vbt vdd vcc 0 c2c
 X7 d16 rst d32 vdd 0 tspc2
 Cd32 d32 0 25f                                   ; nov and tspc8

@@ -15,11 +15,11 @@ DECK = os.path.join(ROOT, "benches", "cml_vce.sp")
 
 # block instances of the deck: name, cell, ports in the deck, parameters
 CHAIN = [
-    ("x1", "div1", "tp tn rst d2p d2n vbt vcc 0", ""),
-    ("x2", "polsw", "d2p d2n pol rst d2sp d2sn vbt vdd vcc 0", ""),
-    ("x3", "div2", "d2sp d2sn rst d4p d4n vbt vcc 0", "k=15"),
-    ("x4", "div2", "d4p d4n rst d8p d8n vbt vcc 0", "k=10"),
-    ("x5", "div2", "d8p d8n rst d16p d16n vbt vcc 0", "k=7"),
+    ("x1", "div1", "tp tn rst d2p d2n vbt vbr vcc 0", ""),
+    ("x2", "polsw", "d2p d2n pol rst d2sp d2sn vbt vbr vdd vcc 0", ""),
+    ("x3", "div2", "d2sp d2sn rst d4p d4n vbt vbr vcc 0", "k=15"),
+    ("x4", "div2", "d4p d4n rst d8p d8n vbt vbr vcc 0", "k=10"),
+    ("x5", "div2", "d8p d8n rst d16p d16n vbt vbr vcc 0", "k=7"),
     ("x6", "c2c", "d16p d16n d16 vbt vdd vcc 0", ""),
 ]
 BLOCKS = ["div1", "polsw", "div2", "c2c"]
@@ -37,6 +37,7 @@ Iref 0 vbtr dc 100u pwl(0 0 10n 100u)
 XQref vbtr vbtr eref 0 npn13G2 Nx=1 selft=0
 XRref eref 0 0 rppd w=1u l=7.5u
 Ebt vbt 0 vbtr 0 1
+Ebr vbr 0 vbtr 0 1                               ; the preset level shifts' line
 
 * TANK
 * 0.7 V a side, the largest swing, through 50 ohm a side

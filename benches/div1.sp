@@ -11,6 +11,7 @@ Iref 0 vbtr pwl(0 0 0.2n 100u)
 XQref vbtr vbtr eref 0 npn13G2 Nx=1 selft=0
 XRref eref 0 0 rppd w=1u l=7.5u
 Ebt vbt 0 vbtr 0 1
+Ebr vbr 0 vbtr 0 1                               ; the preset level shifts' line
 
 * TANK
 * Through 50 ohm a side; its load is read from the current of Vtp against v(tp)
@@ -30,8 +31,8 @@ XMb1 rst rstb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XMb2 rst rstb 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 Vpol pol 0 0
 
-X1 tp tn rst d2p d2n vbt vcc 0 div1
-X2 d2p d2n pol rst d2sp d2sn vbt vdd vcp 0 polsw
+X1 tp tn rst d2p d2n vbt vbr vcc 0 div1
+X2 d2p d2n pol rst d2sp d2sn vbt vbr vdd vcp 0 polsw
 
 .control
 set num_threads=1

@@ -20,6 +20,7 @@ Iref 0 vbtr dc 0 pwl(0 0 3n 100u)
 XQref vbtr vbtr eref 0 npn13G2 Nx=1 selft=0
 XRref eref 0 0 rppd w=1u l=7.5u
 Ebt vbt 0 vbtr 0 1
+Ebr vbr 0 vbtr 0 1                               ; the preset level shifts' line
 Evh vh 0 vdt 0 0.5
 
 * TANK
@@ -41,11 +42,11 @@ XMb2 rst rstb 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 Vpol pol 0 0
 
 * CHAIN
-X1 tp tn rst d2p d2n vbt vc1 0 div1
-X2 d2p d2n pol rst d2sp d2sn vbt vdp vcp 0 polsw
-X3 d2sp d2sn rst d4p d4n vbt vc2 0 div2 k=15
-X4 d4p d4n rst d8p d8n vbt vc3 0 div2 k=10
-X5 d8p d8n rst d16p d16n vbt vc4 0 div2 k=7
+X1 tp tn rst d2p d2n vbt vbr vc1 0 div1
+X2 d2p d2n pol rst d2sp d2sn vbt vbr vdp vcp 0 polsw
+X3 d2sp d2sn rst d4p d4n vbt vbr vc2 0 div2 k=15
+X4 d4p d4n rst d8p d8n vbt vbr vc3 0 div2 k=10
+X5 d8p d8n rst d16p d16n vbt vbr vc4 0 div2 k=7
 X6 d16p d16n d16 vbt vdc vc5 0 c2c
 X7 d16 rst d32 vdt 0 tspc2
 Cd32 d32 0 25f                                   ; nov and tspc8

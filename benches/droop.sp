@@ -9,7 +9,7 @@ Vcc vcc 0 {vcc}
 * Every block on vctrl in its standby state: bias mirrors gated, Gm on hold at code 63, preset
 * off, the VCO in pd. The slaves hold near their common level.
 Vpd pd 0 {vdd}
-Xbias pd vbt vbm vmid vdd vcc 0 bias
+Xbias pd vbt vbr vbm vmid vdd vcc 0 bias
 Va va 0 {vdd/2}
 Vb vb 0 {vdd/2}
 Vhold hold 0 {vdd}
@@ -25,7 +25,7 @@ Xcoil tp tn ct 0 coil
 * RUNNING COPY
 * The VCO's own bias and vctrl source, for vmid and the VCO's capacitance on vctrl
 Vpd2 pd2 0 0
-Xbias2 pd2 vbt2 vbm2 vmid2 vdd vcc 0 bias
+Xbias2 pd2 vbt2 vbr2 vbm2 vmid2 vdd vcc 0 bias
 Vv2 vctrl2 0 0.6 ac 0
 XV2 vctrl2 0 0 0 0 vdd pd2 vbt2 tp2 tn2 ct2 vdd vcc 0 vco
 Xcoil2 tp2 tn2 ct2 0 coil

@@ -31,7 +31,7 @@ Vstb stb 0 0
 Xpd vr p1 p1b p1b p1 p2a p2b va vb vdd 0 dspd
 Xcmp va vb stb hold_ref cmpo ref_sign vdd 0 cmp
 Vpd pd 0 0
-Xbias pd vbt vbm vmid vdd vcc 0 bias
+Xbias pd vbt vbr vbm vmid vdd vcc 0 bias
 Vo vctrl 0 0.6
 XG va vb 0 0 0 0 0 vdd 0 vctrl vbm vdd vcc 0 gm
 

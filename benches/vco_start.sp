@@ -42,7 +42,7 @@ Xcoil tp tn ct 0 coil
 Xobuf tp tn outp outn vbt vcco 0 obuf
 Clp outp 0 100f
 Cln outn 0 100f
-Xd1 tp tn 0 d2p d2n vbt vccd 0 div1
+Xd1 tp tn 0 d2p d2n vbt vbt vccd 0 div1
 * 10 uA, 10 ps kicks every 100 ps stand for the noise that starts a real oscillator
 Ik tn tp pulse(0 10u 0.25n 2p 2p 10p 100p)
 

@@ -1,4 +1,4 @@
-.subckt bias pd vbt vbm vmid vdd vcc vss
+.subckt bias pd vbt vbr vbm vmid vdd vcc vss
 * PD INVERTER
 XIp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
 XIn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -47,6 +47,16 @@ XCv vcc x cap_cmim w=17u l=17u                            ; 0.43 pF
 XMs vbt vbm vss vss sg13_lv_nmos w=10u l=0.5u             ; follower pull-down, ~100 uA (off in standby); short to keep vbm light
 XPx x pd vss vss sg13_hv_nmos w=1u l=0.45u               ; x to 0 V in standby
 XPt vbt pd vss vss sg13_lv_nmos w=2u l=0.13u             ; vbt to 0 V in standby
+* VBR LINE
+* The dividers' preset level shifts draw a burst at the release (BR-25), so they have a
+* follower of their own on x, and that burst no longer moves the tails. The diode in its
+* collector keeps VCE near 0.8 V at any burst, where a resistor would let it saturate and
+* pull x. 0 V in standby.
+XQdr vcc vcc cr vss npn13G2 Nx=1                         ; collector diode
+XQfr cr x er vss npn13G2 Nx=1                            ; follower driving vbr
+XRr er vbr vss rppd w=1u l=11.4u b=0                      ; 3 kohm: 60 mV, the Vbe XQfr lacks at 20 uA against XQf
+XMsr vbr vbm vss vss sg13_lv_nmos w=2u l=0.5u            ; follower pull-down, ~20 uA (off in standby)
+XPtr vbr pd vss vss sg13_lv_nmos w=1u l=0.13u            ; vbr to 0 V in standby
 * VMID DIVIDER
 XVt t1 pd vdd vdd sg13_lv_pmos w=4u l=0.13u              ; top switch, open in standby
 XR1 t1 vmid vss rppd w=1u l=22.8u b=0                    ; 6 kohm
@@ -55,6 +65,7 @@ XVb t2 pdb vss vss sg13_lv_nmos w=2u l=0.13u             ; bottom switch, open i
 * WIRE LOADS (2 FF + 0.2 FF/UM)
 Cw_pd pd vss 42f         ; 200 um from the logic
 Cw_vbt vbt vss 302f      ; 1500 um to vco, obuf, dividers, polsw, c2c
+Cw_vbr vbr vss 162f      ; 800 um to div1, polsw and the three div2
 Cw_vbm vbm vss 102f      ; 500 um to the 1.2 V blocks
 Cw_vmid vmid vss 42f     ; 200 um to lpf
 .ends bias

@@ -1,4 +1,4 @@
-.subckt div1 tp tn rst d2p d2n vbt vcc vss
+.subckt div1 tp tn rst d2p d2n vbt vbr vcc vss
 * Every npn13G2 has selft=0: with self-heating on, the kit's thermal node went NaN and the
 * divider chain's operating point failed (about 0.5 mW a device).
 
@@ -76,18 +76,20 @@ XRens een vss vss rppd w=1u l=7.5u m=4
 * RST LEVEL SHIFT
 * pr sits about 0.3 V under vcc in preset, over the clock's high level by a Vbe less 0.3 V at
 * every corner, and at 0 V released. Thick-oxide devices, because rsb and pr swing in the vcc
-* domain. XMv cuts XRra's current while vbt is at 0 V, so in standby rsb rises, pr falls to
+* domain. XMv cuts XRra's current while vbr is at 0 V, so in standby rsb rises, pr falls to
 * 0 V and nothing flows; the preset returns with the tails at wake. The drop comes from XQk
-* on vbt, switched off through vk when released because its collector then falls to 0 V.
+* on vbr, switched off through vk when released because its collector then falls to 0 V.
+* XMk and XMz conduct together for a moment at the release; vbr, not the tails' vbt, takes
+* that burst (BR-25).
 * At release rst's fall pulls pr down through XCk at once, and XRra is strong enough that
 * XMrb takes over before XMpp can pull pr back over the clock.
 XMra rsb rst rsv vss sg13_hv_nmos w=8u l=0.45u ng=1 m=1
-XMv rsv vbt vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1      ; rsv stays under rst less a threshold
+XMv rsv vbr vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1      ; rsv stays under rst less a threshold
 XRra vcc rsb vss rhigh w=0.5u l=6u               ; 20 kohm, 120 uA in preset only
 XMpp prp rsb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
 XRp prp pr vss rhigh w=0.5u l=2u                 ; 6.6 kohm: 0.2 V of the drop, XMpp 0.1 V
 XMrb pr rsb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XMk vbt prp vk vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMk vbr prp vk vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMz vk rsb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XQk ck vk ek vss npn13G2 Nx=1 selft=0
 XRck pr ck vss rhigh w=0.5u l=10u                ; 33 kohm keeps VCE under 1.5 V

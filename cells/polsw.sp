@@ -1,4 +1,4 @@
-.subckt polsw d2p d2n pol rst d2sp d2sn vbt vdd vcc vss
+.subckt polsw d2p d2n pol rst d2sp d2sn vbt vbr vdd vcc vss
 * Every npn13G2 has selft=0: with self-heating on, the kit's thermal node went NaN and the
 * divider chain's operating point failed (about 0.5 mW a device).
 
@@ -80,14 +80,15 @@ XR3n vcc qln vss rppd w=1u l=11.4u m=2
 * rst makes L1 and L3 transparent, so the whole chain follows pol and pol' is defined at
 * release (d2 stands high in preset, which already opens L0 and L2). ps is made as div1's pr:
 * about 0.3 V under vcc in preset, over the clock's high level, and 0 V released and in
-* standby, drawing nothing then.
+* standby, drawing nothing then. XMk and XMv sit on vbr, so the release's burst leaves the
+* tails' vbt alone (BR-25).
 XMra rsb rst rsv vss sg13_hv_nmos w=8u l=0.45u ng=1 m=1
-XMv rsv vbt vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMv rsv vbr vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XRra vcc rsb vss rhigh w=0.5u l=6u               ; 20 kohm, 120 uA in preset only
 XMpp psp rsb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
 XRp psp ps vss rhigh w=0.5u l=2u                 ; 6.6 kohm
 XMrb ps rsb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XMk vbt psp vk vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMk vbr psp vk vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMz vk rsb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XQk ck vk ek vss npn13G2 Nx=1 selft=0
 XRck ps ck vss rhigh w=0.5u l=10u                ; 33 kohm keeps VCE under 1.5 V

@@ -19,15 +19,15 @@ Xobuf  tp tn outp outn vbt vcc vss obuf
 
 * DIVIDER CHAIN
 * Stages 2, 3 and 4 have tails of 1.5, 1.0 and 0.7 mA (k units of 100 uA).
-Xdiv1  tp tn rst d2p d2n vbt vcc vss div1
-Xpolsw d2p d2n pol rst d2sp d2sn vbt vdd vcc vss polsw
-Xdiv2  d2sp d2sn rst d4p d4n vbt vcc vss div2 k=15
-Xdiv3  d4p d4n rst d8p d8n vbt vcc vss div2 k=10
-Xdiv4  d8p d8n rst d16p d16n vbt vcc vss div2 k=7
+Xdiv1  tp tn rst d2p d2n vbt vbr vcc vss div1
+Xpolsw d2p d2n pol rst d2sp d2sn vbt vbr vdd vcc vss polsw
+Xdiv2  d2sp d2sn rst d4p d4n vbt vbr vcc vss div2 k=15
+Xdiv3  d4p d4n rst d8p d8n vbt vbr vcc vss div2 k=10
+Xdiv4  d8p d8n rst d16p d16n vbt vbr vcc vss div2 k=7
 Xc2c   d16p d16n d16 vbt vdd vcc vss c2c
 Xtspc2 d16 rst d32 vdd vss tspc2
 Xtspc8 d32 gate crst cclk q0 q1 q2 wclk vdd vss tspc8
 
 * BIAS
-Xbias  pdc vbt vbm vmid vdd vcc vss bias
+Xbias  pdc vbt vbr vbm vmid vdd vcc vss bias
 .ends thelva

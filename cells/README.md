@@ -19,6 +19,9 @@ subcircuit: a capacitor named `Cw_<port>` of 2 fF plus 0.2 fF per um of planned 
   carrying 100 uA over a 2 kohm rppd emitter resistor, so a tail of k x 100 uA is k such unit
   tails in parallel (m=k on the device and on its resistor). Low impedance; 0 V in standby,
   which turns every HBT block off.
+- `vbr`: a line of vbt's level (about 40 mV over it) from a follower of its own, for the
+  dividers' preset level shifts only, whose burst at the release would otherwise move every
+  tail (BR-25). 0 V in standby.
 - `vbm`: gate line of NMOS tail sources in 1.2 V blocks: the reference is an sg13_lv_nmos
   w=2u l=1u diode carrying 10 uA, so a tail of k x 10 uA is m=k of that device. 0 V in standby.
 - `vmid`: 0.6 V (the middle of vctrl's 0.2 to 1.0 V range), at most 5 kohm source impedance,
@@ -37,13 +40,13 @@ subcircuit: a capacitor named `Cw_<port>` of 2 fF plus 0.2 fF per um of planned 
 | vco | vctrl b0 b1 b2 b3 b4 pd vbt tp tn ct vdd vcc vss | frequency rises with vctrl and with the band code b4..b0; the coil joins tp, tn, ct outside |
 | coil | tp tn ct vss | pi model, about 200 pH differential, Q 10 at 19.2 GHz |
 | obuf | tp tn outp outn vbt vcc vss | CML buffer into 100 fF per side (the load is the bench's) |
-| div1 | tp tn rst d2p d2n vbt vcc vss | input buffer and first CML /2; rst high holds its preset |
-| polsw | d2p d2n pol rst d2sp d2sn vbt vdd vcc vss | crossing switch; pol retimed by a CML flop on d2; rst high makes the retiming latches follow pol |
-| div2 | inp inn rst outp outn vbt vcc vss | CML /2 with preset; parameter `k` = tail current in units of 100 uA |
+| div1 | tp tn rst d2p d2n vbt vbr vcc vss | input buffer and first CML /2; rst high holds its preset |
+| polsw | d2p d2n pol rst d2sp d2sn vbt vbr vdd vcc vss | crossing switch; pol retimed by a CML flop on d2; rst high makes the retiming latches follow pol |
+| div2 | inp inn rst outp outn vbt vbr vcc vss | CML /2 with preset; parameter `k` = tail current in units of 100 uA |
 | c2c | inp inn d16 vbt vdd vcc vss | CML to CMOS at 1.2 GHz |
 | tspc2 | d16 rst d32 vdd vss | TSPC /2 with preset (rst high) |
 | tspc8 | d32 gate rst cclk q0 q1 q2 wclk vdd vss | gated /8 with readable state, and an ungated /8 (wclk) |
-| bias | pd vbt vbm vmid vdd vcc vss | constant-gm core with start-up, kept on in standby; lines gated off in standby |
+| bias | pd vbt vbr vbm vmid vdd vcc vss | constant-gm core with start-up, kept on in standby; lines gated off in standby |
 
 Sign of the loop: when the divider's edge is late, va rises above vb; Gm then drives current
 into vctrl, and the VCO speeds up.
