@@ -58,6 +58,11 @@ echo "vbt_pre_v = $&vbt_pre"
 echo "vbt_min_v = $&vbt_min"
 echo "vbt_end_v = $&vbt_end"
 echo "vbt_dip_mv = $&vbt_dip_mv"
+meas tran vbr_pre avg v(vbr) from=15n to=15.95n
+meas tran vbr_min min v(vbr) from=16n to=19n
+let vbr_dip_mv = (vbr_pre - vbr_min)*1e3
+echo "vbr_pre_v = $&vbr_pre"
+echo "vbr_dip_mv = $&vbr_dip_mv"
 
 * D32 INTERVALS
 * The first four rise-to-rise intervals after the release, off 32 source periods
@@ -79,15 +84,15 @@ echo "d32_i4_off_ps = $&i4"
 
 * FIRST EDGES
 * How early each stage's first crossing after the release comes of its steady train, that
-* train taken about 2.5 ns on and extrapolated back by whole periods
+* train taken about 2.5 ns on over two whole periods (d16 and d32 alternate by a few ps with
+* d32's state) and extrapolated back
 let d2 = v(d2p)-v(d2n)
 let d2s = v(d2sp)-v(d2sn)
 let d4 = v(d4p)-v(d4n)
 let d8 = v(d8p)-v(d8n)
 let d16c = v(d16p)-v(d16n)
 let d16m = v(d16)-v(vh)
-let d32m = v(d32)-v(vh)
-foreach sig d2 d2s d4 d8 d16c d16m d32m
+foreach sig d2 d2s d4 d8 d16c d16m
   if $sig = d2
     let m = 97
   end
@@ -101,21 +106,38 @@ foreach sig d2 d2s d4 d8 d16c d16m d32m
     let m = 25
   end
   if $sig = d16c
-    let m = 13
+    let m = 9
   end
   if $sig = d16m
-    let m = 13
+    let m = 9
   end
-  if $sig = d32m
-    let m = 5
-  end
-  let m2 = m + 2
+  let m4 = m + 4
   meas tran ca when $sig=0 cross=1 from=tr
   meas tran cm when $sig=0 cross=$&m from=tr
-  meas tran cn when $sig=0 cross=$&m2 from=tr
-  let early = (cm - (m-1)/2*(cn-cm) - ca)*1e12
+  meas tran cn when $sig=0 cross=$&m4 from=tr
+  let early = (cm - (m-1)/4*(cn-cm) - ca)*1e12
   echo early_$sig{_ps} = $&early
 end
+
+* C2C
+* Its delay on the first rise and fall after the release against the fifth, of the same
+* parity of d32
+meas tran cr1 when d16c=0 rise=1 from=tr
+meas tran cr5 when d16c=0 rise=5 from=tr
+meas tran cf1 when d16c=0 fall=1 from=tr
+meas tran cf5 when d16c=0 fall=5 from=tr
+meas tran or1 when v(d16)=v(vh) rise=1 from=cr1
+meas tran or5 when v(d16)=v(vh) rise=1 from=cr5
+meas tran of1 when v(d16)=v(vh) fall=1 from=cf1
+meas tran of5 when v(d16)=v(vh) fall=1 from=cf5
+let c2c_rise1_ps = (or1-cr1)*1e12
+let c2c_rise5_ps = (or5-cr5)*1e12
+let c2c_fall1_ps = (of1-cf1)*1e12
+let c2c_fall5_ps = (of5-cf5)*1e12
+echo "c2c_rise1_ps = $&c2c_rise1_ps"
+echo "c2c_rise5_ps = $&c2c_rise5_ps"
+echo "c2c_fall1_ps = $&c2c_fall1_ps"
+echo "c2c_fall5_ps = $&c2c_fall5_ps"
 quit
 .endc
 .end

@@ -222,6 +222,27 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
 - **With 10 kohm, pr settled slowly after the supply ramp**, 50 to 75 mV over the clock at slow at
   11.9 ns, and stages 3 and 4 were not preset. The cause was not isolated (it goes away without
   XCk). Fix: 6.6 kohm and a smaller drop.
+- **BR-25: the release moved every tail.** Cause: at the release XMk and XMz of the five preset
+  level shifts conduct together for a moment, and XMk's drain sat on vbt, the tails' base line.
+  Fix: XMk's drain and XMv's gate on vbr, a follower of its own in the bias cell (a diode in its
+  collector, so a burst cannot saturate it and pull x; 0 V in standby). With the chain driven by
+  a 19.2 GHz CML source and the real bias cell (``benches/chain_release.sp``, typ), d32's second to
+  fourth intervals after the release went from +0.86, +0.19 and +0.04 ps off 1666.667 ps to
+  +0.26, +0.03 and +0.01 ps (hand runs runs/chain/release_before_typ and release_after2_typ).
+  vbt's dip only went from 46.7 to 41.2 mV: what is left is the tails' collectors falling about
+  0.5 V with pr at the release, through their base-collector capacitance, and it is over within
+  0.3 ns; the level shifts' burst now shows on vbr alone (266 mV, 0.5 ns later, back within
+  10 mV in about 3 ns, while nothing on vbr is in use).
+- **The first d16 edge after a static preset comes early** (d32's first interval +3.9 ps at typ,
+  same runs). Cause: c2c, not the CML stages (d16c's first rise is 0.6 ps early): its level
+  shift, 3 kohm bypassed by XClp, passes only about 80 % of each step at once and settles the
+  rest through 3 kohm in about 0.3 ns, so within a 416 ps half-period gp and gn stop 15 to 27 mV
+  short of the levels a static preset leaves. c2c's first fall then comes 7.7 ps late and its
+  first rise 3.3 ps early of the steady ones. On c2c alone from a static input (hand run
+  runs/chain/c2c_first, typ): first rise and fall 2.2 ps early and 7.5 ps late as drawn; without
+  XClp and XCln 0.3 ps and 1.7 ps early, but every edge 45 ps later through the gates' RC; with
+  an 8 times larger XClp 2.1 ps early and 0.6 ps late, drifting over nanoseconds. Not mended:
+  either change moves the chain's delay, which the loop's fits and lock place carry.
 
 ## ckdiv, tspc8
 - **The count bits settled at 1.04 V high and 0.14 V low**: falling-edge TSPC stages drove the
