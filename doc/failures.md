@@ -234,10 +234,10 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
   0.3 ns; the level shifts' burst now shows on vbr alone (266 mV, 0.5 ns later, back within
   10 mV in about 3 ns, while nothing on vbr is in use).
 - **The first d16 edge after a static preset comes early** (d32's first interval +3.9 ps at typ,
-  same runs). Cause: c2c, not the CML stages (d16c's first rise is 0.6 ps early): its level
+  same runs). Cause: c2c, not the CML stages (d16c's first interval is +0.7 ps): its level
   shift, 3 kohm bypassed by XClp, passes only about 80 % of each step at once and settles the
   rest through 3 kohm in about 0.3 ns, so within a 416 ps half-period gp and gn stop 15 to 27 mV
-  short of the levels a static preset leaves. c2c's first fall then comes 7.7 ps late and its
+  short of the levels a static preset leaves. c2c's first fall then comes 7.6 ps late and its
   first rise 3.3 ps early of the steady ones. On c2c alone from a static input (hand run
   runs/chain/c2c_first, typ): first rise and fall 2.2 ps early and 7.5 ps late as drawn; without
   XClp and XCln 0.3 ps and 1.7 ps early, but every edge 45 ps later through the gates' RC; with
