@@ -472,3 +472,33 @@ build's findings were mended. They get the same treatment as the review's findin
        the cell (runs/gmoff), not yet in the cell.
      - The loop bench at typ; the logic's bench on the corner fits.
      - open
+
+Review of the second build
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 6 22 20 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - BR-25 held-frequency check reads the dividers' settling
+     - d32's intervals just after the release run +1.63 and -0.54 ps off 1666.667 ps, and the
+       loop bench's hold check reads 324 ppm. In the chain: the five preset level shifts draw a
+       burst from vbt when rst falls, and the first d16 edge after a static preset comes early.
+     - high
+     - XMk's drain and XMv's gate on vbr, a follower of its own in the bias cell (0 V in
+       standby). The early first d16 edge is c2c's level shift (3 kohm and XClp) settling over
+       about 0.3 ns; not mended, since each cure tried moves the chain's delay. The later release
+       and the hold check from the third comparison are the loop bench's part.
+     - ``benches/chain_release.sp`` (19.2 GHz CML source, real bias cell) at typ; the chain's
+       benches at three corners; the vco bench at typ.
+     - partly shown: at typ d32's second to fourth intervals +0.86, +0.19, +0.04 ps before and
+       +0.26, +0.03, +0.01 ps after (hand runs runs/chain/release_before_typ and
+       release_after2_typ); vbt's dip 46.7 to 41.2 mV, the rest from the tails' collectors at
+       the release, over in 0.3 ns. The first interval stays +3.9 ps (c2c: first rise 3.3 ps
+       early, first fall 7.6 ps late). The loop bench's part is open.
