@@ -501,4 +501,8 @@ Review of the second build
        +0.26, +0.03, +0.01 ps after (hand runs runs/chain/release_before_typ and
        release_after2_typ); vbt's dip 46.7 to 41.2 mV, the rest from the tails' collectors at
        the release, over in 0.3 ns. The first interval stays +3.9 ps (c2c: first rise 3.3 ps
-       early, first fall 7.6 ps late). The loop bench's part is open.
+       early, first fall 7.6 ps late). After the change (runs/chain, hand runs by corner):
+       every latch preset after the ramp and re-entry with pol each way, release to the first
+       d32 rise 1339/1289 ps (pol 0/1) at typ, 1492/1445 at slow, 1245/1194 at fast, chain
+       standby 0.024 uA at most (slow), DC VCE 1.417 V at fast; the vco bench at typ 17.58 to
+       21.09 GHz, overlap 72.8 %, swing 573 mVppd, reach 140 MHz. The loop bench's part is open.
