@@ -19,9 +19,9 @@ subcircuit: a capacitor named `Cw_<port>` of 2 fF plus 0.2 fF per um of planned 
   carrying 100 uA over a 2 kohm rppd emitter resistor, so a tail of k x 100 uA is k such unit
   tails in parallel (m=k on the device and on its resistor). Low impedance; 0 V in standby,
   which turns every HBT block off.
-- `vbr`: a line of vbt's level (about 40 mV over it) from a follower of its own, for the
-  dividers' preset level shifts only, whose burst at the release would otherwise move every
-  tail (BR-25). 0 V in standby.
+- `vbr`: a line at vbt's level (0 to 40 mV over it, fast to slow) from a follower of its own,
+  for the dividers' preset level shifts only, whose burst at the release would otherwise move
+  every tail (BR-25). 0 V in standby.
 - `vbm`: gate line of NMOS tail sources in 1.2 V blocks: the reference is an sg13_lv_nmos
   w=2u l=1u diode carrying 10 uA, so a tail of k x 10 uA is m=k of that device. 0 V in standby.
 - `vmid`: 0.6 V (the middle of vctrl's 0.2 to 1.0 V range), at most 5 kohm source impedance,
