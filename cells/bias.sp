@@ -50,7 +50,7 @@ XPt vbt pd vss vss sg13_lv_nmos w=2u l=0.13u             ; vbt to 0 V in standby
 * VBR LINE
 * The dividers' preset level shifts draw a burst at the release (BR-25), so they have a
 * follower of their own on x, and that burst no longer moves the tails. The diode in its
-* collector keeps VCE near 0.8 V at any burst, where a resistor would let it saturate and
+* collector keeps VCE near 0.7 V at any burst, where a resistor would let it saturate and
 * pull x. 0 V in standby.
 XQdr vcc vcc cr vss npn13G2 Nx=1                         ; collector diode
 XQfr cr x er vss npn13G2 Nx=1                            ; follower driving vbr
