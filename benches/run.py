@@ -757,7 +757,7 @@ def held_reading(loop, name, start, phase, **deck):
     return tau, va, vb
 
 
-def zero_runs(loop, start, first, **deck):
+def zero_runs(loop, start, first, offset=START_ERR, **deck):
     """The detector's zero, Gm held. Two readings run side by side, the reference's edge
     ZERO_GUESS and ZERO_GUESS + ZERO_SPAN early of the first sampling instant, then secant steps
     until a reading falls within ZERO_TOL of va = vb. Both parities move together with the reference's delay, so each has its
@@ -801,10 +801,25 @@ def zero_runs(loop, start, first, **deck):
         readings.append(held_reading(loop, f"zero{len(readings) + 1}", start, phase(shift),
                                      **deck))
     zero = {p: tau[p] + to_zero for p in ("r", "f")}
-    levels = {"va": (va + ka * to_zero, ka), "vb": (vb + kb * to_zero, kb)}
+    v0 = {"va": va + ka * to_zero, "vb": vb + kb * to_zero}
+
+    # one more reading at the imposed start: the characteristic is not straight over 25 ps (at
+    # typ va - vb read 8 % over the zero's slope there), so the slaves' start levels and the
+    # held check take the secant from the zero to it
+    s1, s2 = shifts[order[0]], shifts[order[1]]
+    per_shift = (t1["r"] - t2["r"]) / (s1 - s2)
+    shift = s1 + (zero["r"] + offset - t1["r"]) / per_shift
+    tau_s, va_s, vb_s = held_reading(loop, "zero_start", start, phase(shift), **deck)
+    err_s = np.mean([tau_s[p] - zero[p] for p in ("r", "f")])
+    if abs(err_s - offset) > ZERO_SPAN / 4:
+        raise BenchError(f"zero runs: the start's reading came {err_s * 1e12:.2f} ps from the "
+                         f"zero, not {offset * 1e12:.0f} ps")
+    levels = {"va": (v0["va"], (va_s - v0["va"]) / err_s), "vb": (v0["vb"], (vb_s - v0["vb"]) / err_s)}
+    kt_start = levels["va"][1] - levels["vb"][1]
     log(f"detector zero on the loop: K_t {kt / 1e9:.3f} V/ns, tau_r {zero['r'] * 1e12:.2f} ps, "
-        f"tau_f {zero['f'] * 1e12:.2f} ps, va {levels['va'][0]:.4f} V, vb {levels['vb'][0]:.4f} V "
-        f"({len(readings)} readings)")
+        f"tau_f {zero['f'] * 1e12:.2f} ps, va {v0['va']:.4f} V, vb {v0['vb']:.4f} V "
+        f"({len(readings)} readings); at {err_s * 1e12:.2f} ps va - vb reads "
+        f"{(va_s - vb_s) * 1e3:.1f} mV, {kt_start / 1e9:.3f} V/ns from the zero")
     return kt, zero, levels
 
 
@@ -1492,12 +1507,18 @@ def start_checks(name, comps, d, start, first, offset, hold_cycles, t_hold, sett
                 raise BenchError(f"{name}: the {what} run {ppm:.0f} ppm off while Gm holds, "
                                  f"more than {START_PPM_MAX:.0f} ppm (the locked vctrl does not "
                                  "hold the loop)")
+        # the detector against the comparisons that it holds over the same reference period
         dv = held_level(d, "v(xdut.va)", t_hold) - held_level(d, "v(xdut.vb)", t_hold)
-        out["det_err"] = measure.detector_error(dv, start["kt"])
-        if abs(out["det_err"] - offset) > START_TOL:
-            raise BenchError(f"{name}: va - vb = {dv * 1e3:.2f} mV at the end of the hold shows "
-                             f"{out['det_err'] * 1e12:.2f} ps, more than {START_TOL * 1e12:.0f} ps "
-                             f"from the imposed {offset * 1e12:.0f} ps")
+        kt_start = start["levels"]["va"][1] - start["levels"]["vb"][1]
+        out["det_err"] = measure.detector_error(dv, kt_start)
+        seen = [e for c, e in zip(held, err) if c.time > t_hold - T_REF]
+        out["held_err"] = float(np.mean(seen))
+        if abs(out["det_err"] - out["held_err"]) > START_TOL:
+            raise BenchError(f"{name}: va - vb = {dv * 1e3:.2f} mV over the hold's last reference "
+                             f"period shows {out['det_err'] * 1e12:.2f} ps where its comparisons "
+                             f"show {out['held_err'] * 1e12:.2f} ps, more than "
+                             f"{START_TOL * 1e12:.0f} ps apart (the detector's zero does not hold "
+                             "on the transistors)")
     return out
 
 
@@ -1605,6 +1626,7 @@ def print_run_start(r):
         for parity, drift in r["hold_drift"].items():
             print(f"hold_drift_{parity}_ps = {drift * 1e12:.3f}")
         print(f"start_det_err_ps = {r['det_err'] * 1e12:.3f}")
+        print(f"start_held_err_ps = {r['held_err'] * 1e12:.3f}")
 
 
 # TWO-RUN FORM (SLOW AND FAST)
