@@ -237,10 +237,6 @@ HOLD_SETTLE = 2           # comparisons after the placed one that still carry th
 STEADY = 1                # the first sampling edge after the release comes early of the train
 STEADY_TOL = 2e-12
 LOOP_CYCLES = 40
-CROSSOVER = 6.6e6         # the planned loop's crossover once trimmed to a 10 MHz closed-loop bandwidth
-# the planned filter and the detector's two holds with the slave pole (DR-1)
-R_LPF, C_LPF, C2_LPF = 2e3, 45e-12, 0.5e-12
-HOLD_DELAY = 3e-9
 RBUF_CYCLES = 75          # the core settles in about 150 ns from its operating point
 RBUF_STEP = 10e-12
 
@@ -851,11 +847,13 @@ def vco_held_nodes(run, subs, band, vlock):
     nb = len([p for p in ports_of(subs, "vco") if re.fullmatch(r"b\d+", p)])
     rows = [f"Thelva VCO nodes held by vdd, band {band}", ".include header.spice",
             ".include cells.spice", "Vdd vdd 0 {vdd}", "Vcc vcc 0 {vcc}",
-            f"Vctl vctrl 0 {vlock:.6g}",
+            f"Vctl vctrl 0 dc {vlock:.6g} ac 1",
             *[f"Vb{i} b{i} 0 {{{v}*vdd}}" for i, v in enumerate(bits(band, nb))],
-            vco_loads(subs), ".control", "set num_threads=1", "set numdgt=12"]
+            vco_loads(subs), ".control", "set num_threads=1", "set numdgt=12",
+            f"ac lin 1 {AC_PROBE:.6g} {AC_PROBE:.6g}",
+            f"let c_vco = -imag(i(Vctl)) / {2 * math.pi * AC_PROBE:.10g}", "print c_vco"]
     steps = [("a", None), ("b", f"alter Vcc = {0.9 * run.vcc:.6g}"),
-             ("c", f"alter Vctl = {vlock - VCTRL_STEP:.6g}")]
+             ("c", f"alter Vctl dc = {vlock - VCTRL_STEP:.6g}")]
     for tag, change in steps:
         rows += ([change] if change else []) + ["op"]
         for k, n in enumerate(nodes):
@@ -867,9 +865,11 @@ def vco_held_nodes(run, subs, band, vlock):
         a, b, c = (measure.figure(figs, f"{t}{k}", "vco_nodes") for t in "abc")
         if abs(a - b) < 1e-3 and abs(a) > 10e-3:
             held[n] = (a, (a - c) / VCTRL_STEP)
+    c_vco = measure.figure(figs, "c_vco", "vco_nodes")
     log("VCO nodes held by vdd or vctrl: " + ", ".join(
-        f"{n} {v:.4f} V ({k:+.2f} V/V of vctrl)" for n, (v, k) in held.items()))
-    return held
+        f"{n} {v:.4f} V ({k:+.2f} V/V of vctrl)" for n, (v, k) in held.items())
+        + f"; {c_vco * 1e15:.0f} fF at vctrl")
+    return held, c_vco
 
 
 def held_at(held, vlock, vctrl):
@@ -877,30 +877,110 @@ def held_at(held, vlock, vctrl):
     return {n: v + k * (vctrl - vlock) for n, (v, k) in held.items()}
 
 
+AC_PROBE = 2e8            # Gm's output admittance and lag, the filter's R and the VCO's load
+
+
 def gm_per_code(run, subs, vlock):
-    """Gm of every code at the locked vctrl, input +-10 mV about vdd/2."""
+    """Gm of every code at the locked vctrl (input +-10 mV about vdd/2), with its output
+    conductance and capacitance and its lag at AC_PROBE; the filter's R and C from its own port;
+    all at the corner."""
     gp = ports_of(subs, "gm")
     nb = len([p for p in gp if re.fullmatch(r"c\d+", p)])
+    w = 2 * math.pi * AC_PROBE
     rows = ["Thelva Gm per code at the locked vctrl", ".include header.spice",
             ".include cells.spice", ".options reltol=1e-4",
             "Vdd vdd 0 {vdd}", "Vcc vcc 0 {vcc}", "Vcm cm 0 {vdd/2}",
-            "Vd d 0 0", "Ea va cm d 0 0.5", "Eb vb cm d 0 -0.5",
+            "Vd d 0 dc 0 ac 0", "Ea va cm d 0 0.5", "Eb vb cm d 0 -0.5",
             *[f"Vc{i} c{i} 0 0" for i in range(nb)],
             xline("Xbias", "bias", ports_of(subs, "bias"),
                   lambda p: {"pd": "0", "vss": "0"}.get(p, p)),
             xline("Xg", "gm", gp, lambda p: {"hold": "0", "vctrl": "o", "vss": "0"}.get(p, p)),
-            f"Vo o 0 {vlock:.6g}",
-            ".control", "set num_threads=1", "set numdgt=12"]
+            f"Vo o 0 dc {vlock:.6g} ac 0",
+            "* the filter alone, from its port",
+            f"Vf f 0 dc {vlock:.6g} ac 1",
+            xline("Xf", "lpf", ports_of(subs, "lpf"),
+                  lambda p: {"vctrl": "f", "preset": "0", "vmid": "fm", "vss": "0"}.get(p, p)),
+            "Vfm fm 0 0.6",
+            ".control", "set num_threads=1", "set numdgt=12",
+            "ac lin 1 1e3 1e3", "let c_lpf = -imag(i(Vf)) / (2 * pi * 1e3)", "print c_lpf",
+            f"ac lin 1 {AC_PROBE:.6g} {AC_PROBE:.6g}", "let r_lpf = -1 / real(i(Vf))",
+            "print r_lpf", f"let c2_lpf = (-imag(i(Vf)) + 1 / ({w:.10g} * r_lpf^2 * c_lpf)) / {w:.10g}",
+            "print c2_lpf", "alter Vf acmag = 0"]
     for k in range(2 ** nb):
         rows += [f"alter Vc{i} dc = {x * run.vdd:.4g}" for i, x in enumerate(bits(k, nb))]
         rows += ["dc Vd -0.01 0.01 0.01", f"let gm{k}_ms = (i(Vo)[2] - i(Vo)[0]) / 0.02 * 1000",
-                 f"print gm{k}_ms"]
+                 f"print gm{k}_ms",
+                 "alter Vd acmag = 1", "alter Vo acmag = 0",
+                 f"ac lin 1 {AC_PROBE:.6g} {AC_PROBE:.6g}",
+                 f"let re{k} = real(i(Vo))", f"let im{k} = imag(i(Vo))",
+                 f"print re{k}", f"print im{k}",
+                 "alter Vd acmag = 0", "alter Vo acmag = 1",
+                 f"ac lin 1 {AC_PROBE:.6g} {AC_PROBE:.6g}",
+                 f"let gout{k} = -real(i(Vo))", f"let cout{k} = -imag(i(Vo)) / {w:.10g}",
+                 f"print gout{k}", f"print cout{k}"]
     rows += ["quit", ".endc", ".end", ""]
     figs = run.ngspice("gm_codes", "\n".join(rows))
-    gm = {k: measure.figure(figs, f"gm{k}_ms", "gm_codes") * 1e-3 for k in range(2 ** nb)}
+    get = lambda name: measure.figure(figs, name, "gm_codes")
+    gm = {k: get(f"gm{k}_ms") * 1e-3 for k in range(2 ** nb)}
     if not all(g > 0 for g in gm.values()) and not all(g < 0 for g in gm.values()):
         raise BenchError("gm_codes: Gm changes sign between codes")
-    return {k: abs(g) for k, g in gm.items()}, nb
+    sign = 1 if gm[0] > 0 else -1
+    table = {"gm": {k: abs(g) for k, g in gm.items()}, "r": get("r_lpf"),
+             "c": get("c_lpf") - get("c2_lpf"), "c2": get("c2_lpf")}
+    table["gout"] = {k: get(f"gout{k}") for k in gm}
+    table["cout"] = {k: get(f"cout{k}") for k in gm}
+    table["lag"] = {k: gm_lag(sign * get(f"re{k}"), sign * get(f"im{k}"), AC_PROBE) for k in gm}
+    return table, nb
+
+
+def gm_lag(re, im, f):
+    """A single pole's time constant from Gm's transadmittance at f (its real part positive)."""
+    if re <= 0:
+        raise BenchError(f"gm_codes: Gm's transadmittance at {f / 1e6:.0f} MHz has turned over "
+                         f"({re * 1e3:.4f} + j{im * 1e3:.4f} mS)")
+    return max(0.0, -im / re) / (2 * math.pi * f)
+
+
+class GmTable:
+    """Gm per code as the model's trim reads it."""
+
+    def __init__(self, table):
+        self.table = table
+        self.codes = len(table["gm"])
+
+    def slope(self, code):
+        return self.table["gm"][code]
+
+    def lag(self, code):
+        return self.table["lag"][code]
+
+    def gout(self, code):
+        return self.table["gout"][code]
+
+
+def model_code(start, table, c_vco, retention, delay):
+    """The Gm code that the model's trim gives for a 10 MHz loop, the model fitted from this
+    bench's own measurements at the corner: K_t from the zero runs, K_VCO from the lock point's
+    fit, and Gm, the filter, C2, the slaves' retention and delay from the block decks."""
+    from model.loop import Loop, trim, figures
+    from dataclasses import replace
+    gm = GmTable(table)
+    code = table["gm"]
+    c_vco = c_vco + table["c2"]
+    base = Loop(kt=abs(start["kt"]), gm=0.0, kvco=start["kvco"], r=table["r"], c=table["c"],
+                c2=c_vco, retention=retention, delay=delay)
+    # C2 takes the code's own output capacitance
+    best, bw = None, None
+    for _ in range(3):
+        k = best if best is not None else len(code) // 2
+        loop = replace(base, c2=c_vco + table["cout"][k])
+        found, bw = trim(loop, gm)
+        if found == best:
+            break
+        best = found
+    fig = figures(replace(base, c2=c_vco + table["cout"][best], gm=gm.slope(best),
+                          lag=gm.lag(best), gout=gm.gout(best)))
+    return best, bw, fig["pm_deg"]
 
 
 def rbuf_state(run, subs):
@@ -1545,23 +1625,43 @@ def loop_start(run, subs, loop, cells):
             first_fit = pre_run(loop, "pre_zero", start, vlock, **fit)["first"]
             return zero_runs(loop, start, first_fit, **fit)
         zeros = ex.submit(detector_zero)
-        held = vco_held_nodes(run, subs, band, vlock)
+        slaves = ex.submit(slave_update, run)
+        held, c_vco = vco_held_nodes(run, subs, band, vlock)
         loop.vco_ic, loop.vlock = held, vlock
         vrun, f_ramp = ramp_lock(run, subs, band, vlock, (f0, k1, k2), held)
         start.update(vrun=vrun, f_ramp=f_ramp)
         pre = pre_run(loop, "pre", start, vrun, count=STEADY + 1)
         kt, zero, levels = zeros.result()
-        gm, _ = codes.result()
+        table, _ = codes.result()
+        retention, delay = slaves.result()
     t_rise = rise_time(pre["d"], run.vdd, T_REL)
     log(f"pre: d32 20-80 % rise time {t_rise * 1e12:.1f} ps")
-    gcode, f_c = measure.gm_code_for(CROSSOVER, gm, abs(kt), k1, R_LPF, C_LPF, C2_LPF,
-                                     HOLD_DELAY)
-    pm, _ = measure.phase_margin(abs(kt), gm[gcode], k1, R_LPF, C_LPF, C2_LPF, HOLD_DELAY)
-    log(f"Gm code {gcode}: {gm[gcode] * 1e3:.4f} mS, crossover {f_c / 1e6:.2f} MHz, "
-        f"phase margin {pm:.1f} deg (continuous-time loop, {HOLD_DELAY * 1e9:.1f} ns hold delay)")
-    start.update(kt=kt, zero=zero, levels=levels, gcode=gcode, f_c=f_c, first=pre["first"],
+    start.update(kt=kt)
+    gcode, bw, pm = model_code(start, table, c_vco, retention, delay)
+    log(f"Gm code {gcode}: {table['gm'][gcode] * 1e3:.4f} mS, the model's bandwidth "
+        f"{bw / 1e6:.2f} MHz, phase margin {pm:.1f} deg (K_t {abs(kt) / 1e9:.3f} V/ns, K_VCO "
+        f"{k1 / 1e6:.1f} MHz/V, R {table['r'] / 1e3:.3f} kohm, C {table['c'] * 1e12:.2f} pF, "
+        f"C2 {(c_vco + table['c2'] + table['cout'][gcode]) * 1e12:.3f} pF, Gm's lag "
+        f"{table['lag'][gcode] * 1e12:.0f} ps, retention {retention:.3f}, slave delay "
+        f"{delay * 1e12:.0f} ps)")
+    start.update(zero=zero, levels=levels, gcode=gcode, bw=bw, first=pre["first"],
                  fit=(f0, k1, k2), t_rise=t_rise, drift=pre["drift"])
     return start
+
+
+def slave_update(run):
+    """The slaves' retention and update delay from benches/dspd_step.sp at the corner."""
+    import blocks
+    with open(os.path.join(ROOT, "benches", "dspd_step.sp")) as f:
+        figs = run.ngspice("dspd_step", f.read())
+    need(figs, ["t_end"], "dspd_step")
+    reached("dspd_step", figs["t_end"], blocks.STEP_STOP)
+    d = read_dat(os.path.join(run.dir, "dspd_step.dat"))
+    t = measure.column(d, "time")
+    found = [blocks.retention_delay(t, measure.column(d, p1), measure.column(d, slave), run.vdd,
+                                    blocks.STEP_TIMES[0])
+             for p1, slave in (("v(p1)", "v(va)"), ("v(p1b)", "v(vb)"))]
+    return float(np.mean([r for r, _ in found])), float(np.mean([dl for _, dl in found]))
 
 
 def print_start(start):
@@ -1569,7 +1669,7 @@ def print_start(start):
     print(f"gm_code = {start['gcode']}")
     print(f"kt_v_per_ns = {start['kt'] / 1e9:.4f}")
     print(f"kvco_mhz_per_v = {start['kvco'] / 1e6:.1f}")
-    print(f"crossover_mhz = {start['f_c'] / 1e6:.3f}")
+    print(f"model_bw_mhz = {start['bw'] / 1e6:.3f}")
     print(f"vctrl_lock_v = {start['vlock']:.5f}")
     print(f"vctrl_run_v = {start['vrun']:.5f}")
     print(f"ramp_ppm = {(start['f_ramp'] / F_OUT - 1) * 1e6:.1f}")

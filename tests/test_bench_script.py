@@ -553,3 +553,17 @@ def test_closed_loop_counts_its_comparisons_from_the_placed_one(monkeypatch, tmp
     monkeypatch.setattr(script, "loop_comparisons", lambda d, vdd, t: comps[:-1])
     with pytest.raises(script.BenchError, match="19 comparisons from the placed one, not 20"):
         script.closed_loop(loop, "ten", start, first, 0.0, 10e-12, 0, 10, 0.55)
+
+
+def test_gm_lag_of_a_single_pole():
+    tau, g, f = 0.4e-9, 1e-4, 2e8
+    wt = 2 * np.pi * f * tau
+    y = g / (1 + 1j * wt)
+    assert script.gm_lag(y.real, y.imag, f) == pytest.approx(tau, rel=1e-9)
+    # twice the pole's time constant reads twice, not the same
+    y2 = g / (1 + 2j * wt)
+    assert script.gm_lag(y2.real, y2.imag, f) == pytest.approx(2 * tau, rel=1e-9)
+    # a lead is no lag, and a turned-over Gm is refused
+    assert script.gm_lag(y.real, -y.imag, f) == 0.0
+    with pytest.raises(script.BenchError, match="turned over"):
+        script.gm_lag(-y.real, y.imag, f)

@@ -444,44 +444,6 @@ def test_detector_fit_refuses_bad_input(x, y):
         m.detector_fit(x, y, span=1.5)
 
 
-# LOOP GAIN
-
-def test_crossover_of_a_plain_type_two_loop():
-    # with R = C2 = 0, |L| = K_t Gm K_VCO / (f_out w^2 C)
-    kt, gm, kvco, c = 1e10, 0.2e-3, 800e6, 45e-12
-    expect = math.sqrt(kt * gm * kvco / (m.F_OUT * c)) / (2 * math.pi)
-    assert m.crossover(kt, gm, kvco, 1e-9, c, 0.0) == pytest.approx(expect, rel=1e-6)
-
-
-def test_phase_margin_of_the_planned_filter():
-    # the zero at 1 / (2 pi R C) adds atan(fc / fz); a delay takes 360 fc T_d degrees
-    kt, gm, kvco, r, c = 1e10, 0.2e-3, 800e6, 2e3, 45e-12
-    pm, fc = m.phase_margin(kt, gm, kvco, r, c, 0.0)
-    assert pm == pytest.approx(math.degrees(math.atan(2 * math.pi * fc * r * c)), abs=1e-6)
-    pm_d, fc_d = m.phase_margin(kt, gm, kvco, r, c, 0.0, delay=3e-9)
-    assert fc_d == pytest.approx(fc, rel=1e-9)
-    assert pm - pm_d == pytest.approx(360 * fc * 3e-9, abs=1e-6)
-
-
-def test_gm_code_nearest_the_target_in_either_order():
-    kt, kvco, r, c, c2 = 1e10, 800e6, 2e3, 45e-12, 0.5e-12
-    codes = {k: 0.04e-3 + k * 0.01e-3 for k in range(32)}
-    code, fc = m.gm_code_for(10e6, codes, kt, kvco, r, c, c2)
-    neighbours = [m.crossover(kt, codes[k], kvco, r, c, c2) for k in (code - 1, code + 1)]
-    assert abs(math.log(fc / 10e6)) <= min(abs(math.log(f / 10e6)) for f in neighbours)
-    reverse = {k: codes[31 - k] for k in range(32)}
-    assert m.gm_code_for(10e6, reverse, kt, kvco, r, c, c2)[0] == 31 - code
-
-
-def test_loop_gain_refuses_missing_figures():
-    with pytest.raises(MeasureError):
-        m.crossover(math.nan, 1e-4, 8e8, 2e3, 45e-12, 0)
-    with pytest.raises(MeasureError):
-        m.crossover(1e10, 0.0, 8e8, 2e3, 45e-12, 0)
-    with pytest.raises(MeasureError):
-        m.gm_code_for(10e6, {}, 1e10, 8e8, 2e3, 45e-12, 0)
-
-
 # RUN FIGURES AND COLUMNS
 
 def test_figure_and_column_refuse_missing_values():
