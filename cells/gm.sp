@@ -1,6 +1,11 @@
 .subckt gm va vb c0 c1 c2 c3 c4 c5 hold vctrl vbm vdd vcc vss
 * ENABLE
 XNS ns vbm vss vss sg13_lv_nmos w=2u l=1u m=8                ; 80 uA capacity for up to 48 uA of pull-downs
+* In standby vbm is 0 V: XPs then lifts ns to vdd, so the level shifts let go and the rhigh
+* pull-ups open every switch; ns high also pulls the nodes below the switches to 0 V (BR-26).
+XPs ns vbm vdd vdd sg13_lv_pmos w=0.5u l=10u                 ; ~0.3 uA against XNS in use, ~1 uA in standby
+XPv vtb ns vss vss sg13_hv_nmos w=0.5u l=0.45u                ; the followers' and cells' top to 0 V in standby
+XPx x ns vss vss sg13_lv_nmos w=0.5u l=0.5u                   ; the mirror's input to 0 V in standby
 
 * EXPONENT DECODE
 * The code is a small float, Gm = Gu (16 + c[3:0]) 2^c[5:4], so a step is never more than 1/16 of
@@ -201,15 +206,36 @@ XMa33 x fa sa33 sa33 sg13_hv_pmos w=0.6u l=0.4u m=32
 XMb33 xb fb sb33 sb33 sg13_hv_pmos w=0.6u l=0.4u m=32
 
 * SINK
-* Self-biased cascode (Sooch) mirror of Ia. The tops are 10x the bottoms in W/L, so both bottoms
-* sit at Vgs(bottom) - 0.12 V at every current and the copy holds from vctrl 0.2 to 1.0 V.
-XM3 x x ya vss sg13_lv_nmos w=200u l=0.3u ng=20
+* Cascode mirror of Ia whose tops are held by two equal amplifiers: XM3's gate holds the diode
+* side's bottom drain ya, and XM4's the copy's yo, both at the level yr, so XM2 copies XM1 at
+* equal drains over vctrl 0.2 to 1.0 V (BR-15). At zero input XM3 and XM4 carry equal currents
+* from equal sources, so both amplifiers sit at one output level and their offsets cancel.
+XM3 x r1 ya vss sg13_lv_nmos w=100u l=0.3u ng=10             ; equal to XM4
 XM1 ya x vss vss sg13_lv_nmos w=30u l=0.4u ng=3
-XM4 m x yo vss sg13_lv_nmos w=200u l=0.3u ng=20
+XM4 m rg yo vss sg13_lv_nmos w=80u l=0.3u ng=8               ; in triode at 0.6 mA, vctrl 0.2 V (slow)
 XM2 yo x vss vss sg13_lv_nmos w=30u l=0.4u ng=3
-XK vctrl vk m vss sg13_hv_nmos w=60u l=0.45u ng=6           ; hold switch: ~30 mV at 0.4 mA (slow)
+XK vctrl vk m vss sg13_hv_nmos w=30u l=0.45u ng=3           ; hold switch: ~60 mV at 0.4 mA, vctrl 0.2 V (slow)
 XU vdd hold m vss sg13_lv_nmos w=8u l=0.13u ng=2            ; hold: lifts m to ~0.4 V so XK sits at Vgs <= -0.2 V
 XRk vg vk vss rppd w=0.5u l=40u                              ; ~20 kohm with XK's gate: XK ~1 ns behind XCL
+
+* SINK REGULATION
+* hv pairs on a vcc tail: Vsg ~0.8 V leaves room for the tops' gates up to ~0.65 V.
+XRb rb vbm vss vss sg13_lv_nmos w=2u l=1u m=8                ; 80 uA from the bias unit
+XRd rb rb vcc vcc sg13_hv_pmos w=4u l=1u m=8
+XRy yr rb vcc vcc sg13_hv_pmos w=4u l=1u                     ; 10 uA into XRr
+XRr yr vss vss rppd w=0.5u l=19u                             ; ~10 kohm: yr ~0.1 V
+XRt1 t1r rb vcc vcc sg13_hv_pmos w=4u l=1u m=8               ; tail 80 uA: loop ~0.4 GHz
+XRa1 a1r yr t1r t1r sg13_hv_pmos w=48u l=1.5u                ; gain ~25 is enough: the offsets cancel
+XRo1 r1 ya t1r t1r sg13_hv_pmos w=48u l=1.5u
+XRl1 a1r a1r vss vss sg13_lv_nmos w=40u l=8u                 ; long: little DIBL up to ~0.65 V
+XRm1 r1 a1r vss vss sg13_lv_nmos w=40u l=8u
+XRz1 r1 ns vss vss sg13_lv_nmos w=0.5u l=1u                  ; tops off in standby
+XRt2 t2r rb vcc vcc sg13_hv_pmos w=4u l=1u m=8
+XRa2 a2r yr t2r t2r sg13_hv_pmos w=48u l=1.5u
+XRo2 rg yo t2r t2r sg13_hv_pmos w=48u l=1.5u
+XRl2 a2r a2r vss vss sg13_lv_nmos w=40u l=8u
+XRm2 rg a2r vss vss sg13_lv_nmos w=40u l=8u
+XRz2 rg ns vss vss sg13_lv_nmos w=0.5u l=1u
 
 * SOURCE
 * Nothing but XCL sources into vctrl, so vctrl cannot rise above about vdd.
