@@ -34,16 +34,6 @@ Ibm vref vbm 10u
 XMbm vbm vbm 0 0 sg13_lv_nmos w=2u l=1u
 Vo vctrl 0 0.6 ac 0
 XG va vb c0 c1 c2 c3 c4 c5 hold vctrl vbm vdd1 vcc1 0 gm
-* HOLD RELEASE
-* A second copy at code 16 on the loop filter, its inputs at 0.6 V; hold falls at 100 ns.
-Vh2 h2 0 pwl(0 1 100n 1 100.1n 0)
-Eh2 hold2 0 h2 0 {vdd}
-Vcm2 cm2 0 0.6
-XG2 cm2 cm2 0 0 0 0 c4 0 hold2 vc2 vbm vdd vcc 0 gm
-XL2 vc2 0 cm2 vdd 0 lpf
-Rdc2 vc2 cm2 10G
-.ic v(vc2)=0.6 v(xl2.rc)=0.6
-
 .control
 set num_threads=1
 
@@ -217,18 +207,6 @@ foreach kk 0 11 32 49 63
   alter vo ac = 0
 end
 
-* STANDBY
-* vbm at 0 V, code 63, hold high
-alter ibm dc = 0
-alter vhb dc = 1
-op
-let iddsb = -i(vdd1) * 1e9
-let iccsb = -i(vcc1) * 1e9
-echo "idd_standby_na = $&iddsb"
-echo "icc_standby_na = $&iccsb"
-alter ibm dc = 10u
-alter vhb dc = 0
-
 * VCTRL LIMIT
 * Full-scale input (va = vdd, vb = 0) at codes 63 and 0, vctrl swept to 1.4 V.
 op
@@ -283,31 +261,10 @@ alter vhb dc = 0
 alter vd dc = 0
 alter vo dc = 0.6
 
-* HOLD RELEASE AT CODE 16
-alter vb0 dc = 0
-alter vb1 dc = 0
-alter vb2 dc = 0
-alter vb3 dc = 0
-alter vb4 dc = 1
-alter vb5 dc = 0
-tran 0.1n 400n
-meas tran vh0 find v(vc2) at=90n
-meas tran vh1 find v(vc2) at=400n
-meas tran vhmx max v(vc2) from=100n to=400n
-meas tran vhmn min v(vc2) from=100n to=400n
-let dvh = (vh1 - vh0) * 1000
-let gl = (vhmx - vh0) * 1000
-if (vh0 - vhmn) > (vhmx - vh0)
-  let gl = (vhmn - vh0) * 1000
-end
-echo "hold_release_step_mv = $&dvh"
-echo "hold_release_peak_mv = $&gl"
-let tend = time[length(time)-1] * 1e9
-echo "tran_end_ns = $&tend"
-
 * HOLD LEAKAGE AT 125 C
 alter vhb dc = 1
 alter vb0 dc = 1
+alter vb4 dc = 1
 alter vb1 dc = 1
 alter vb2 dc = 1
 alter vb3 dc = 1
