@@ -126,6 +126,15 @@ def output_range(vo, source, sink, v_ref):
     return float(low), float(high)
 
 
+def gm_offset(table, code, gm, kt):
+    """Gm's static phase offset (s) at `code`: its zero-input current into vctrl over
+    LEAK_VCTRL (row offset_cCODE, uA) over Gm and K_t, the value of largest magnitude."""
+    if not (gm > 0 and kt > 0):
+        raise measure.MeasureError(f"Gm's offset needs a positive Gm and K_t ({gm}, {kt})")
+    current = row(table, f"offset_c{code}", len(LEAK_VCTRL)) * 1e-6
+    return worst(current) / gm / kt
+
+
 def _cross(x, y, level, i):
     return float(x[i] + (level - y[i]) * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
 
@@ -617,7 +626,8 @@ def cmd_blocks(run, save=False):
             raise bench.BenchError(f"band {band} does not reach {measure.F_OUT / 1e9:.2f} GHz")
         loop = model_loop.loop_at(fit, band, code, vctrl)
         figures = model_loop.figures(loop)
-    except (model_fit.FitError, ValueError) as err:
+        offset = gm_offset(rows(Jobs(run).log_text("gm_fit"), "offset"), code, loop.gm, loop.kt)
+    except (model_fit.FitError, ValueError, measure.MeasureError) as err:
         raise bench.BenchError(f"blocks model: {err}") from None
 
     bench.log(f"model's own 10 MHz code in band {result['band']}: {result['gm_code']} "
@@ -635,6 +645,9 @@ def cmd_blocks(run, save=False):
     print(f"kvco_mhz_per_v = {loop.kvco / 1e6:.1f}")
     print(f"kt_v_per_ns = {loop.kt / 1e9:.4f}")
     print(f"gm_ms = {loop.gm * 1e3:.4f}")
+    bench.log(f"Gm's offset at code {code}: {offset * 1e12:+.3f} ps at its worst over vctrl "
+              f"{LEAK_VCTRL[0]} to {LEAK_VCTRL[-1]} V")
+    print(f"gm_offset_ps = {abs(offset) * 1e12:.3f}")
     print(f"retention = {fit['dspd']['retention']:.4f}")
     print(f"retention_hold_ref_high = {side['retention_hold_ref_high']:.4f}")
     print(f"slave_delay_ns = {fit['dspd']['slave_delay_s'] * 1e9:.4f}")

@@ -53,6 +53,27 @@ foreach kk 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 2
   destroy all
 end
 
+* CURRENT INTO VCTRL AT ZERO INPUT PER CODE (uA), vctrl 0.2 TO 1.0 V
+alter vd dc = 0
+foreach kk 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  let b0v = $kk - 2*floor($kk/2)
+  let b1v = floor($kk/2) - 2*floor($kk/4)
+  let b2v = floor($kk/4) - 2*floor($kk/8)
+  let b3v = floor($kk/8) - 2*floor($kk/16)
+  let b4v = floor($kk/16) - 2*floor($kk/32)
+  let b5v = floor($kk/32)
+  alter vb0 dc = $&b0v
+  alter vb1 dc = $&b1v
+  alter vb2 dc = $&b2v
+  alter vb3 dc = $&b3v
+  alter vb4 dc = $&b4v
+  alter vb5 dc = $&b5v
+  dc Vo 0.2 1.0 0.1
+  let iu = i(vo) * 1e6
+  echo row_offset_c$kk $&iu
+  destroy all
+end
+
 * OUTPUT RANGE AT CODES 0 AND 63, FULL INPUT EACH WAY, vctrl 0 TO vdd
 foreach kk 0 63
   let bb = floor($kk/63)

@@ -61,6 +61,43 @@ def test_gm_table_refuses_a_missing_code_or_a_reversed_sign():
         blocks.gm_table(gm_rows(scale=-1.0))
 
 
+def offset_rows(code, current_ua):
+    return {f"offset_c{code}": np.array(current_ua, float)}
+
+
+def test_gm_offset_is_the_current_over_gm_and_kt():
+    table = offset_rows(13, [0.2, 0.1, 0.0, -0.1, -0.2, -0.3, -0.4, -0.5, -0.55])
+    assert blocks.gm_offset(table, 13, 50e-6, 10e9) == pytest.approx(-1.1e-12)
+    assert blocks.gm_offset(table, 13, 100e-6, 10e9) == pytest.approx(-0.55e-12)
+    assert blocks.gm_offset(table, 13, 50e-6, 5e9) == pytest.approx(-2.2e-12)
+
+
+def test_gm_offset_keeps_the_worst_with_its_sign_in_either_order():
+    values = [0.9, 0.1, 0.0, -0.1, -0.2, -0.3, -0.4, -0.5, -0.6]
+    for row in (values, values[::-1]):
+        assert blocks.gm_offset(offset_rows(5, row), 5, 50e-6, 10e9) == pytest.approx(1.8e-12)
+    flipped = [-v for v in values]
+    assert blocks.gm_offset(offset_rows(5, flipped), 5, 50e-6, 10e9) == pytest.approx(-1.8e-12)
+
+
+def test_gm_offset_reads_the_trimmed_code_only():
+    table = {**offset_rows(12, [5.0] * 9), **offset_rows(13, [0.1] * 9)}
+    assert blocks.gm_offset(table, 13, 50e-6, 10e9) == pytest.approx(0.2e-12)
+
+
+def test_gm_offset_refuses_a_missing_short_or_garbled_row():
+    with pytest.raises(MeasureError):
+        blocks.gm_offset(offset_rows(12, [0.1] * 9), 13, 50e-6, 10e9)
+    with pytest.raises(MeasureError):
+        blocks.gm_offset(offset_rows(13, [0.1] * 8), 13, 50e-6, 10e9)
+    with pytest.raises(MeasureError):
+        blocks.gm_offset(offset_rows(13, [0.1] * 8 + [float("nan")]), 13, 50e-6, 10e9)
+    with pytest.raises(MeasureError):
+        blocks.gm_offset(offset_rows(13, [0.1] * 9), 13, 0.0, 10e9)
+    with pytest.raises(MeasureError):
+        blocks.gm_offset(offset_rows(13, [0.1] * 9), 13, 50e-6, -10e9)
+
+
 def edge_rows(low, high, current=30.0):
     vo = np.array(blocks.GM_VO)
     source = current * np.clip((high + 0.1 - vo) / 0.1, 0, 1)    # halves at high + 0.05
@@ -375,6 +412,11 @@ def test_detchar_and_gm_decks_match_the_bench():
     sweep = next(ln for ln in deck_lines("gm_fit") if ln.strip().startswith("dc Vd "))
     low, high, step = (float(x) for x in sweep.split()[2:5])
     assert blocks.GM_VD == pytest.approx(list(np.arange(low, high + step / 2, step)))
+    lines = deck_lines("gm_fit")
+    at = next(i for i, ln in enumerate(lines) if "echo row_offset_c" in ln)
+    sweep = next(ln for ln in reversed(lines[:at]) if ln.strip().startswith("dc Vo "))
+    low, high, step = (float(x) for x in sweep.split()[2:5])
+    assert blocks.LEAK_VCTRL == pytest.approx(list(np.arange(low, high + step / 2, step)))
 
 
 def test_restart_deck_holds_pol_and_stops_where_the_bench_reads():
