@@ -22,15 +22,15 @@ XL vctrl 0 vmid vdd 0 lpf
 
 .control
 set num_threads=1
-tran 0.5n 6000n
+tran 0.5n 10000n
 * Two windows late in standby; the figure stands only if they agree within 2 %.
 let ig = -i(vdd1) - i(vcc1)
-meas tran i1 avg ig from=4000n to=5000n
-meas tran i2 avg ig from=5000n to=6000n
-meas tran idd2 avg i(vdd1) from=5000n to=6000n
-meas tran icc2 avg i(vcc1) from=5000n to=6000n
-meas tran v1 find v(vctrl) at=4000n
-meas tran v2 find v(vctrl) at=6000n
+meas tran i1 avg ig from=8000n to=9000n
+meas tran i2 avg ig from=9000n to=10000n
+meas tran idd2 avg i(vdd1) from=9000n to=10000n
+meas tran icc2 avg i(vcc1) from=9000n to=10000n
+meas tran v1 find v(vctrl) at=8000n
+meas tran v2 find v(vctrl) at=10000n
 let w1 = i1 * 1e6
 let w2 = i2 * 1e6
 let dd = -idd2 * 1e6
