@@ -472,3 +472,44 @@ build's findings were mended. They get the same treatment as the review's findin
        the cell (runs/gmoff), not yet in the cell.
      - The loop bench at typ; the logic's bench on the corner fits.
      - open
+
+Review of the second build
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 6 22 20 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - BR-15 Gm's static offset
+     - At zero input Gm gave +1.18 to -3.70 uA at code 13 over vctrl 0.2 to 1.0 V, -2.2 to +6.6 ps
+       at typ (up to 17.7 uA at code 63): the self-biased mirror's copy followed vctrl.
+     - high
+     - The mirror's two tops are held by two equal amplifiers at one bottom-drain level, so the
+       copy is made at equal drains and the amplifiers' own errors cancel at zero input. At every
+       code: +0.17 to -0.91 ps at typ, +0.90 to -1.40 ps at slow, +0.55 to -0.95 ps at fast
+       (K_t of the corner fits 10.57, 8.91 and 10.34 V/ns; runs/gm/dev r17_typ, r17_slow,
+       r17_fast); compression 1.45, 2.86 and 0.98 % at code 63, output capacitance 576, 591 and
+       620 fF against 662, 651 and 678 fF before.
+     - The blocks bench's gm_offset_ps at the trimmed code, the row gm_offset (max 2 ps); by hand
+       on gm_fit's log at typ, code 13: -0.91 ps (runs/gm/fit_typ_r17). The blocks bench itself
+       has not run on this cell yet.
+     - partly shown
+   * - BR-16 Gm's release kick
+     - Into the loop filter held at 0.56 V with va = vb, the release moves vctrl by +5.3 mV and
+       peaks at 118 mV at code 13, +9.8 and 226 mV at code 63 (typ, runs/gm/release_typ_r17;
+       1.2 and 117 mV, -4.0 and 230 mV before). Two gaps cause it: as hold falls XU lets go of
+       the sink's drain m about 1.5 ns before XK reaches vctrl, so m discharges to 0.23 V; and
+       the hold path lets go of xb before XCL conducts, so xb charges to 1.7 V, and both dump on
+       vctrl.
+     - high
+     - Not mended. A hold path steered by an inverter on vg (xb held on a diode in hold, XU gated
+       the same way) keeps xb still but still peaks -135 mV at code 13 on a copy of the cell
+       (runs/gm/dev/rel16); the sink's drain has to be held at vctrl's level until XK conducts.
+     - ``benches/gm_release.sp`` (step 50 ns after the release and peak, codes 13 and 63).
+     - open

@@ -83,6 +83,36 @@ block's list.
   on both arms and both mirror tops regulated to one level by two equal amplifiers bring it to
   0.0 to 1.9 mV at typ and 3.7 mV at slow on a copy of the cell, at more output capacitance at
   the high codes and a four times slower Gm bench; not in the cell yet.
+- **One amplifier on the copy's top alone erred 2 to 10 mV** (0.5 to 3.8 ps at code 63, and 7 %
+  compression at slow, code 63): its mirror load sits at one level while XM4's gate moves 0.28 to
+  0.6 V with the code and corner, at an amplifier gain of only 15 to 25 (an hv pair did not raise
+  it). Fix: two equal amplifiers, one on each top, both holding the bottom drains at one level
+  yr; at zero input their outputs sit at one level and their errors cancel (hand runs
+  runs/gm/dev r4 to r12, offset.sp and quick.sp at each corner).
+- **The regulated top raised Gm's output capacitance to 1.05 to 1.94 pF at code 63** (typ): the
+  copy's bottom device works near triode, so its drain conductance shows through the
+  amplifier's finite loop gain at 10 MHz. Fix: 80 uA amplifier tails, an 80 um top and a 30 um
+  hold switch XK (575 fF at code 63, typ, against 662 fF before).
+- **PMOS cascodes on both arms, their gates on vctrl, leaked 3.6 nA into vctrl in hold at
+  125 C** through their thin gate oxide, and at vctrl 1.0 V pushed the cells into triode (4.6 to
+  7 % compression at slow, code 63); with their gates on the followers' diode instead the cells'
+  drains sat at 1.38 V and compressed 18 % at code 63. Fix: no arm cascodes; the b side's drains
+  still follow vctrl, a slope of about 1 to 1.5 ps over vctrl 0.2 to 1.0 V.
+- **The gm bench stopped on singular-matrix warnings** (sweep_typ_r15 and r16 under runs/gm): the
+  release copy's filter has no DC level in hold, and the operating point after the standby one
+  started from a Gm whose nodes below the switches float. Fix: the release and the standby
+  current in decks of their own, standby from a transient into standby, and those nodes pulled
+  to 0 V in standby.
+- **The gm bench still stops at typ and fast on one singular-matrix warning** during gmin
+  stepping at the first point of code 59's sweep at vctrl 1.0 V (va - vb = -0.8 V, after the
+  +0.8 V end of the previous sweep; runs/gm/sweep_typ_r17, sweep_fast_r17); every figure is in
+  the log. Open.
+- **The vctrl-limit sweep at fast ends at 1.4 V** before code 0's current falls to 1 uA
+  (1.399 V before the change, so only just inside): the measure fails (runs/gm/sweep_fast_r17).
+  Open: sweep to 1.5 V.
+- **vctrl dipped 135 to 195 mV at the release with the hold path steered by an inverter on vg**
+  (a copy of the cell, runs/gm/dev/rel16): XU lets go of the sink's drain at the hold edge, about
+  1.5 ns before XK reaches vctrl. Open (BR-16).
 
 ## cmp
 - **Source followers on vdd cannot pass 0.35 to 0.85 V** (+0.41 V for a PMOS, -0.40 V for an NMOS
