@@ -1351,12 +1351,13 @@ class Loop:
                                     "Cop outp 0 100f", "Con outn 0 100f",
                                     ".ic " + " ".join(f"v({n})={v:.6g}" for n, v in ic.items()),
                                     ".control", "set num_threads=1", "set numdgt=12",
-                                    f"tran 20p {t_stop:.10g} 0 20p uic"]
+                                    f"tran 1p {t_stop:.10g} 0 20p uic"]
             for k, (a, b) in enumerate(windows):
                 for port in [p for pairs in taps.values() for _, p in pairs]:
                     rows += [f"meas tran w{k}_{port} avg i(Vm_{port}) from={a:.6g} to={b:.6g}",
                              f"print w{k}_{port}"]
-            rows += [f"meas tran vctrl_end find v(vctrl) at={t_stop:.6g}", "print vctrl_end",
+            rows += [f"meas tran vctrl_end avg v(vctrl) from={windows[1][0]:.6g} to={t_stop:.6g}",
+                     "print vctrl_end",
                      "let t_end = time[length(time)-1]", "print t_end",
                      "quit", ".endc", ".end", ""]
             name = f"standby{attempt + 1}"

@@ -433,6 +433,26 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
   (clean-clone CI run of 5499d23): "85 comparisons, not 84". The count took in the comparison
   before the placed start, which the placement on the steady train added. Fix: the run's
   comparisons are counted from the placed one, with a test.
+- **The V_R drift above was a uic artefact, not rbuf re-settling** (BR-13). Under uic a node
+  held only by MOS gate capacitance leaves its .ic at the first time point, so rbuf's bias nodes
+  jumped (d from 0.46 to 1.0 V) and V_R's edges came back over 7 to 12 ns. Fix: every loop deck
+  holds rbuf's inner nodes along their settled cycle, and the slaves, their masters and the
+  VCO's bias nodes at their levels, through 1 ohm switches for the first 200 ps. The input
+  coupling's far side is held along its cycle too: held at a fixed offset from ref_in it left
+  the coupling off its cycle by the ripple across it (+-34 mV a cycle at typ), which parts
+  V_R's two edges for the coupling's 15 ns. In the typ bench (hand run runs/lead/t1) V_R's
+  first edges then sit +0.66 and +0.15 ps from its settled cycle, and the gate-bias power-up
+  runs, the placement's rbuf decks and the probes are gone: after power-up the VCO runs 91 ppm
+  off its lock point with the gate bias held, where the power-up runs' start left 142 ppm.
+- **The held check read 29.7 ps where the comparisons showed 26.3 to 26.7 ps** (hand run
+  runs/lead/t1). The slaves ripple by up to 20 mV within a reference period with the masters'
+  switching, so va - vb read at one instant depended on where in the period it fell, and the
+  zero runs and the loop run read at different points; and the characteristic is not straight,
+  so the zero's slope (9.7 V/ns) read 8 % low at 25 ps. Fix: the slaves are read as their mean
+  over the last reference period, the zero runs read once more at the imposed start and the
+  check takes the secant slope to it (10.1 V/ns at typ, runs/lead/t3), and the check compares
+  the detector with the comparisons of the same period, since the hold's own error moves by
+  the release step. The start itself is judged on each parity's first error.
 
 ## Model
 - **The trim's strobe count started one update early after a pol step**, so the residual ratio was
