@@ -28,6 +28,7 @@ GM_VD = [round(-0.8 + 0.1 * j, 3) for j in range(17)]    # halving the step move
 GM_VO = [round(0.02 * j, 3) for j in range(61)]
 LEAK_VCTRL = [round(0.2 + 0.1 * j, 3) for j in range(9)]
 CMP_STEP = 0.4
+CMP_STOP = 132e-9
 VCO_POINTS = (0.2, 0.4, 0.8, 1.0)
 VCO_SHAPE_BANDS = (0, 31)
 BANK_BANDS = (0, 1, 2, 4, 8, 15, 16, 28, 31)   # each bit alone, and where most bits are on
@@ -555,7 +556,7 @@ def fit_corner(run):
         if (v > vdd / 2) != high:
             raise measure.MeasureError(f"cmp_fit: {name} is {v:.3f} V, a wrong decision")
     measure.figure(cf, "t_end", "cmp_fit")
-    bench.reached("cmp_fit", cf["t_end"], 112e-9)
+    bench.reached("cmp_fit", cf["t_end"], CMP_STOP)
     alpha, offset = comparator_ratio(measure.figure(cf, "d_fall_pos_v", "cmp_fit"),
                                      measure.figure(cf, "d_fall_neg_v", "cmp_fit"))
     bench.reached("dspd_step", measure.figure(done["dspd_step"], "t_end", "dspd_step"), STEP_STOP)

@@ -18,18 +18,18 @@ Vstb stb0 0 PULSE(0 {vdd} 1n 30p 30p 0.8n {1/fr})
 
 * DECISIONS
 * Four cases: hold_ref high 7 ns after a step of D to D_s, then 13 ns after hold_ref falls D
-* ramps through about 0.25 D_s (2.2 mV a strobe at 0.4 V); out must fall where D = alpha D_s.
+* ramps from 0.62 to 0.52 D_s (4.4 mV a strobe at 0.4 V); out must fall where D = alpha D_s.
 * D_s = +0.4, -0.4, +0.15 V, then +0.3 V at vcm - 0.1 V.
-Vdm dm 0 PWL(0 0 5n 0 5.1n 0.4 25n 0.4 25.1n 0.11 55n 0.09 55.1n 0
-+ 60n 0 60.1n -0.4 80n -0.4 80.1n -0.11 110n -0.09 110.1n 0
-+ 115n 0 115.1n 0.15 135n 0.15 135.1n 0.045 165n 0.03 165.1n 0
-+ 170n 0 170.1n 0.3 190n 0.3 190.1n 0.0825 220n 0.0675 250n 0.0675)
+Vdm dm 0 PWL(0 0 5n 0 5.1n 0.4 25n 0.4 25.1n 0.248 55n 0.208 55.1n 0
++ 60n 0 60.1n -0.4 80n -0.4 80.1n -0.248 110n -0.208 110.1n 0
++ 115n 0 115.1n 0.15 135n 0.15 135.1n 0.093 165n 0.078 165.1n 0
++ 170n 0 170.1n 0.3 190n 0.3 190.1n 0.186 220n 0.156 250n 0.156)
 Vcs cs 0 PWL(0 0 170n 0 171n -0.1 250n -0.1)
 Bva va 0 V={vdd}/2+v(cs)+v(dm)/2
 Bvb vb 0 V={vdd}/2+v(cs)-v(dm)/2
 Vhr hold_ref 0 PWL(0 0 5n 0 5.05n {vdd} 12n {vdd} 12.05n 0 60n 0 60.05n {vdd} 67n {vdd} 67.05n 0
 + 115n 0 115.05n {vdd} 122n {vdd} 122.05n 0 170n 0 170.05n {vdd} 177n {vdd} 177.05n 0)
-Xc va vb stb hold_ref out ref_sign vdd 0 cmp
+Xc va vb stb hold_ref 0 out ref_sign vdd 0 cmp
 
 * OFFSET
 * D_s = 0 is taken at 15 ns, then D ramps from -15 to +15 mV: each sample's out toggles where D
@@ -41,22 +41,22 @@ Bvbm vbm 0 V={vdd}/2-v(dmm)/2
 Vhrm hrm 0 PWL(0 0 5n 0 5.05n {vdd} 15n {vdd} 15.05n 0 250n 0)
 .if (vdd == 1.2)
 Vmf mflag 0 1
-Xm1 vam vbm stb hrm om1 rm1 vdd 0 cmp
-Xm2 vam vbm stb hrm om2 rm2 vdd 0 cmp
-Xm3 vam vbm stb hrm om3 rm3 vdd 0 cmp
-Xm4 vam vbm stb hrm om4 rm4 vdd 0 cmp
-Xm5 vam vbm stb hrm om5 rm5 vdd 0 cmp
-Xm6 vam vbm stb hrm om6 rm6 vdd 0 cmp
-Xm7 vam vbm stb hrm om7 rm7 vdd 0 cmp
-Xm8 vam vbm stb hrm om8 rm8 vdd 0 cmp
-Xm9 vam vbm stb hrm om9 rm9 vdd 0 cmp
-Xm10 vam vbm stb hrm om10 rm10 vdd 0 cmp
-Xm11 vam vbm stb hrm om11 rm11 vdd 0 cmp
-Xm12 vam vbm stb hrm om12 rm12 vdd 0 cmp
-Xm13 vam vbm stb hrm om13 rm13 vdd 0 cmp
-Xm14 vam vbm stb hrm om14 rm14 vdd 0 cmp
-Xm15 vam vbm stb hrm om15 rm15 vdd 0 cmp
-Xm16 vam vbm stb hrm om16 rm16 vdd 0 cmp
+Xm1 vam vbm stb hrm 0 om1 rm1 vdd 0 cmp
+Xm2 vam vbm stb hrm 0 om2 rm2 vdd 0 cmp
+Xm3 vam vbm stb hrm 0 om3 rm3 vdd 0 cmp
+Xm4 vam vbm stb hrm 0 om4 rm4 vdd 0 cmp
+Xm5 vam vbm stb hrm 0 om5 rm5 vdd 0 cmp
+Xm6 vam vbm stb hrm 0 om6 rm6 vdd 0 cmp
+Xm7 vam vbm stb hrm 0 om7 rm7 vdd 0 cmp
+Xm8 vam vbm stb hrm 0 om8 rm8 vdd 0 cmp
+Xm9 vam vbm stb hrm 0 om9 rm9 vdd 0 cmp
+Xm10 vam vbm stb hrm 0 om10 rm10 vdd 0 cmp
+Xm11 vam vbm stb hrm 0 om11 rm11 vdd 0 cmp
+Xm12 vam vbm stb hrm 0 om12 rm12 vdd 0 cmp
+Xm13 vam vbm stb hrm 0 om13 rm13 vdd 0 cmp
+Xm14 vam vbm stb hrm 0 om14 rm14 vdd 0 cmp
+Xm15 vam vbm stb hrm 0 om15 rm15 vdd 0 cmp
+Xm16 vam vbm stb hrm 0 om16 rm16 vdd 0 cmp
 .else
 Vmf mflag 0 0
 Rom1 om1 0 1k
@@ -77,6 +77,14 @@ Rom15 om15 0 1k
 Rom16 om16 0 1k
 .endif
 
+* STANDBY
+* A copy in pd from the start on its own supply; its strobes stop at 22 ns, as the dividers stop
+* in standby. Its current is read over the last 50 ns, its out and ref_sign at the end.
+Vds vds 0 PWL(0 0 2n {vdd})
+Rsts sts0 sts 100
+Vsts sts0 0 PULSE(0 {vdd} 1n 30p 30p 0.8n {1/fr} 7)
+Xs va vb sts hold_ref vds os rss vds 0 cmp
+
 * INPUT CAPACITANCE
 * va of one copy and vb of another ramp 0.4 to 0.8 V and back at 40 mV/ns, the other input at
 * 0.6 V; hold_ref is high to 125 ns (taking D_s = 0 at 0.6 V), then low.
@@ -86,12 +94,12 @@ Vcvb cvb 0 PWL(0 0.6 20n 0.6 25n 0.4 35n 0.8 45n 0.4 55n 0.8 60n 0.6
 + 140n 0.6 145n 0.4 155n 0.8 165n 0.4 175n 0.8 180n 0.6)
 Vcmid cmid 0 0.6
 Vchr chr 0 PWL(0 0 2n 0 2.05n {vdd} 125n {vdd} 125.05n 0)
-Xcapa cva cmid stb chr coa crsa vdd 0 cmp
-Xcapb cmid cvb stb chr cob crsb vdd 0 cmp
+Xcapa cva cmid stb chr 0 coa crsa vdd 0 cmp
+Xcapb cmid cvb stb chr 0 cob crsb vdd 0 cmp
 
 .control
 set num_threads=1
-save v(mflag) v(xc.la) v(xc.lb) v(acap) v(out) v(ref_sign) v(dm) v(dmm) v(stb) i(vdd) i(vcva) i(vcvb) v(om1) v(om2) v(om3) v(om4) v(om5) v(om6) v(om7) v(om8) v(om9) v(om10) v(om11) v(om12) v(om13) v(om14) v(om15) v(om16)
+save i(vds) v(os) v(rss) v(mflag) v(xc.la) v(xc.lb) v(acap) v(out) v(ref_sign) v(dm) v(dmm) v(stb) i(vdd) i(vcva) i(vcvb) v(om1) v(om2) v(om3) v(om4) v(om5) v(om6) v(om7) v(om8) v(om9) v(om10) v(om11) v(om12) v(om13) v(om14) v(om15) v(om16)
 tran 20p 250n 0 20p uic
 meas tran tx1 when v(out)=0.6 fall=last from=26n to=55n
 meas tran tx2 when v(out)=0.6 fall=last from=81n to=110n
@@ -134,6 +142,13 @@ echo "alpha_pos_150mv = $&a3"
 echo "alpha_cm_minus100mv = $&a4"
 echo "sys_offset_mv = $&aoff"
 echo "decision_errors = $&nerr"
+meas tran isb avg i(Vds) from=200n to=250n
+meas tran osb find v(os) at=249n
+meas tran rsb find v(rss) at=249n
+let isbu = -isb * 1e6
+echo "standby_ua = $&isbu"
+echo "standby_out_v = $&osb"
+echo "standby_ref_sign_v = $&rsb"
 echo "i_ua_per_copy = $&iua"
 echo "t_end_ns = $&tend"
 
@@ -215,8 +230,8 @@ echo "cin_va_hold_ref_low_ff = $&cal"
 echo "cin_vb_hold_ref_high_ff = $&cbh"
 echo "cin_vb_hold_ref_low_ff = $&cbl"
 
-* decision time: strobe (0.6 V) to the latch outputs 0.6 V apart, at D - alpha D_s = +7.8 mV
-* (strobe at 27.7 ns) and -7.8 mV (51 ns)
+* decision time: strobe (0.6 V) to the latch outputs 0.6 V apart, at D - alpha D_s of about
+* +17 mV (strobe at 27.7 ns) and -15 mV (51 ns)
 let dl = abs(v(xc.la) - v(xc.lb))
 meas tran ts1 when v(stb)=0.6 rise=1 from=27n
 meas tran tl1 when dl=0.6 rise=1 from=27n

@@ -24,7 +24,7 @@ Cga va 0 6f                 ; gm input followers
 Cgb vb 0 6f
 Vstb stb 0 0
 Vhr hr 0 {hrv*vdd}
-Xcm va vb stb hr cout rsign vdd 0 cmp
+Xcm va vb stb hr 0 cout rsign vdd 0 cmp
 
 * LOCK INTEGRATOR (THIS BENCH ONLY), HELD FROM tl
 Ven en 0 PWL(0 0 150n 0 150.1n 1 {tl} 1 {tl+1n} 0)

@@ -29,7 +29,7 @@ Vhr hold_ref 0 PWL(0 0 30n 0 30.05n {vdd})
 * DETECTOR AND ITS LOADS
 Vstb stb 0 0
 Xpd vr p1 p1b p1b p1 p2a p2b va vb vdd 0 dspd
-Xcmp va vb stb hold_ref cmpo ref_sign vdd 0 cmp
+Xcmp va vb stb hold_ref 0 cmpo ref_sign vdd 0 cmp
 Vpd pd 0 0
 Xbias pd vbt vbm vmid vdd vcc 0 bias
 Vo vctrl 0 0.6

@@ -1,7 +1,17 @@
-.subckt cmp va vb stb hold_ref out ref_sign vdd vss
+.subckt cmp va vb stb hold_ref pd out ref_sign vdd vss
+* POWER-DOWN
+* In pd the amplifiers' supplies open, both auto-zeros close, no strobe passes and the latches
+* are preset (q low, ref_sign low), so every node has a level and the cell draws only leakage.
+XPn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XPp pdb pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+
 * HOLD_REF CONTROLS
-XIhn hrb hold_ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; hrb = not hold_ref (front auto-zero off)
-XIhp hrb hold_ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XIhn hrb hold_ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; hrb = nor(hold_ref, pd): front
+XIhq hrb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1       ; auto-zero off
+XIhp hrb hold_ref ih vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1    ; twice as wide: in series
+XIhr ih pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XIzn az hrb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1       ; az = hold_ref or pd
+XIzp az hrb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XIdn hd hrb vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 m=1       ; weak pull-down into 30 fF: the preamp
 XIdp hd hrb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1       ; auto-zero opens ~1.7 ns (typ) after the
 XCd hd vss cap_cmim w=4.4u l=4.4u                              ; front one, once the front has settled from
@@ -32,10 +42,10 @@ XCe6 ceb ce vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * Cm stays on each input and Cx is moved from the other input to its own one, both into a held
 * summing node: every input drives Cm + Cx into a virtual ground whether hold_ref is high or low.
 * The charge difference (Cm + Cx) D - (Cm - Cx) D_s is zero at D = alpha D_s.
-XCmp va xp cap_cmim w=2.1u l=2.1u                              ; Cm = 6.95 fF
-XCmn vb xn cap_cmim w=2.1u l=2.1u
-XCxp bxp xp cap_cmim w=1.61u l=1.61u                           ; Cx = 4.15 fF: alpha = 0.253
-XCxn bxn xn cap_cmim w=1.61u l=1.61u
+XCmp va xp cap_cmim w=2.37u l=2.37u                            ; Cm = 8.81 fF
+XCmn vb xn cap_cmim w=2.37u l=2.37u
+XCxp bxp xp cap_cmim w=1.19u l=1.19u                           ; Cx = 2.31 fF: alpha = 0.584 by ratio,
+XCxn bxn xn cap_cmim w=1.19u l=1.19u                           ; about 0.57 with the switches
 XTpn vb hc bxp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1        ; track: bxp := vb
 XTpp vb hcb bxp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XTnn va hc bxn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1        ; track: bxn := va
@@ -48,17 +58,21 @@ XKnp vb ceb bxn vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 * FRONT AMPLIFIER
 * One inverter a side with Cf from output to input holds xp and xn, so va and vb see Cm + Cx in
 * both states. Its offset and switch charge are stored by the preamp.
-XRFp vdd tp vdd rhigh w=0.5u l=6.5u b=0 m=1                    ; ~6 uA a side
+XHFp hfp pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1          ; supply switch: ~1 % of the 100 kohm
+XRFp hfp tp vdd rhigh w=0.5u l=6.5u b=0 m=1                     ; ~6 uA a side
 XFPp fp xp tp vdd sg13_lv_pmos w=1.2u l=0.4u ng=1 m=1
 XFPn fp xp vss vss sg13_lv_nmos w=0.6u l=0.4u ng=1 m=1
-XRFn vdd tn vdd rhigh w=0.5u l=6.5u b=0 m=1
+XHFn hfn pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XRFn hfn tn vdd rhigh w=0.5u l=6.5u b=0 m=1
 XFNp fn xn tn vdd sg13_lv_pmos w=1.2u l=0.4u ng=1 m=1
 XFNn fn xn vss vss sg13_lv_nmos w=0.6u l=0.4u ng=1 m=1
 XCfp fp xp cap_cmim w=2.2u l=2.2u                              ; Cf = 7.6 fF: gain (Cm + Cx)/Cf = 1.46
 XCfn fn xn cap_cmim w=2.2u l=2.2u
-XZpn xp hold_ref fp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1   ; front auto-zero
+XDFp fp pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1        ; pd: fp and xp to vss
+XDFn fn pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XZpn xp az fp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1         ; front auto-zero
 XZpp xp hrb fp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XZnn xn hold_ref fn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XZnn xn az fn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XZnp xn hrb fn vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 
 * PREAMP INPUT (CROSSED: THE FRONT INVERTS)
@@ -72,7 +86,8 @@ XA2n gn hb op vss sg13_lv_nmos w=0.6u l=0.26u ng=1 m=1
 XA2p gn hbb op vdd sg13_lv_pmos w=0.6u l=0.26u ng=1 m=1
 
 * PREAMP
-XRT vdd ps vdd rhigh w=0.5u l=6.5u b=0 m=1                     ; tail ~17 kohm: ~20 uA
+XHT ht pd vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1            ; supply switch: ~2 % of the tail
+XRT ht ps vdd rhigh w=0.5u l=6.5u b=0 m=1                      ; tail ~17 kohm: ~20 uA
 XMA1 on gp ps vdd sg13_lv_pmos w=4u l=0.26u ng=2 m=1           ; gp up: less current into on
 XMA2 op gn ps vdd sg13_lv_pmos w=4u l=0.26u ng=2 m=1
 XRL1 on vss vss rhigh w=0.5u l=13u b=0 m=1                     ; load ~35 kohm
@@ -103,10 +118,12 @@ XR3 ni scb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XR4 nj scb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * SR LATCH
-XS1a q la vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1         ; q = NOR(la, qb)
+XS1a q la vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1         ; q = NOR(la, qb, pd)
 XS1b q qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XS1c s1 la vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XS1d q qb s1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XS1e q pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XS1f s0 pd vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+XS1c s1 la s0 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+XS1d q qb s1 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 XS2a qb lb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1        ; qb = NOR(lb, q)
 XS2b qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XS2c s2 lb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
@@ -127,8 +144,10 @@ XG1a n1 cd u1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1         ; n1 := not cd wh
 XG1b u1 stb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XG1c n1 cd d1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XG1d d1 stbb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XG1n ces n1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XG1p ces n1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XG1n ces n1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1        ; ces = nor(n1, pd): no strobe in pd
+XG1q ces pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XG1p ces n1 g1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XG1r g1 pd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 XG2a n2 ces u2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1        ; n2 := not ces while stb is high
 XG2b u2 stbb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XG2c n2 ces d2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
@@ -151,8 +170,10 @@ XL1n q hw lm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XL1p q hwb lm vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XL2n ref_sign hwb lm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  ; keep while hw is low
 XL2p ref_sign hw lm vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XL3n rsb lm vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XL3n rsb lm l3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1         ; rsb = nand(lm, pdb): ref_sign
+XL3m l3 pdb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1        ; low in pd, held by XL2
 XL3p rsb lm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XL3q rsb pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XL4n ref_sign rsb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; drives the logic
 XL4p ref_sign rsb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 

@@ -6,7 +6,7 @@ Xrbuf  ref_in pdr vr vdd vss rbuf
 Xckdiv vr pdr requal clk_log vdd vss ckdiv
 Xnov   d32 rel p1 p1x p1b p1bx p2a p2b stb vdd vss nov
 Xdspd  vr p1 p1x p1b p1bx p2a p2b va vb vdd vss dspd
-Xcmp   va vb stb hold_ref cmpo ref_sign vdd vss cmp
+Xcmp   va vb stb hold_ref pdc cmpo ref_sign vdd vss cmp
 
 * GM AND FILTER
 Xgm    va vb g0 g1 g2 g3 g4 g5 hold vctrl vbm vdd vcc vss gm
