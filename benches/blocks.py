@@ -27,6 +27,7 @@ CODES = 64
 GM_VD = [round(-0.8 + 0.1 * j, 3) for j in range(17)]    # halving the step moves no slope
 GM_VO = [round(0.02 * j, 3) for j in range(61)]
 LEAK_VCTRL = [round(0.2 + 0.1 * j, 3) for j in range(9)]
+GM_POLE_HZ = 10e6
 CMP_STEP = 0.4
 CMP_STOP = 132e-9
 VCO_POINTS = (0.2, 0.4, 0.8, 1.0)
@@ -95,6 +96,17 @@ def gm_table(table):
         if not c[0] < 0 < c[-1]:
             raise measure.MeasureError(f"Gm code {k} does not source at +0.8 V and sink at -0.8 V")
     return GM_VD, [list(map(float, c)) for c in current]
+
+
+def gm_lag(y_re, y_im, f_hz=GM_POLE_HZ):
+    """Gm's own pole per code (s) from its transadmittance at f_hz, taken as g / (1 + j w tau):
+    tau = -Im / (w Re). A lead gives a negative tau."""
+    y_re, y_im = measure._array("Gm's Re y", y_re, 1), measure._array("Gm's Im y", y_im, 1)
+    if y_re.size != y_im.size:
+        raise measure.MeasureError(f"Gm's y: {y_re.size} real parts, {y_im.size} imaginary")
+    if np.any(y_re <= 0):
+        raise measure.MeasureError("Gm's transadmittance is not positive at some code")
+    return [float(t) for t in -y_im / (2 * math.pi * f_hz * y_re)]
 
 
 def output_range(vo, source, sink, v_ref):
@@ -463,6 +475,7 @@ def fit_corner(run):
              ("dspd_step", lambda: jobs.deck("dspd_step")),
              ("detchar", lambda: jobs.deck("detchar")),
              ("gm_fit", lambda: jobs.deck("gm_fit")),
+             ("gm_pole", lambda: jobs.deck("gm_pole")),
              ("cmp_fit", lambda: jobs.deck("cmp_fit"))]
     vco_jobs = [(b, vmid_point) for b in BANK_BANDS]
     vco_jobs += [(b, v) for b in VCO_SHAPE_BANDS for v in VCO_POINTS if abs(v - vmid) > 0.02]
@@ -500,6 +513,9 @@ def fit_corner(run):
     gm_figs = done["gm_fit"]
     cout = max(measure.figure(gm_figs, f"cout_ff_c{k}", "gm_fit") for k in (0, 32, 63)) * 1e-15
     hold = [row(gm_rows, f"hold_leak_{v}", len(LEAK_VCTRL)) for v in ("-0.8", "0", "0.8")]
+    pole_rows = rows(jobs.log_text("gm_pole"), "")
+    lag = gm_lag(row(pole_rows, "y_re_us", CODES), row(pole_rows, "y_im_us", CODES))
+    gout = [float(x) * 1e-6 for x in row(pole_rows, "gout_us", CODES)]
     hold_leak = worst(np.concatenate(hold)) * 1e-9
 
     # FILTER, VCO LOAD, STANDBY
@@ -566,7 +582,7 @@ def fit_corner(run):
         "dspd": {"vcm_v": vcm, "retention": retention, "slave_delay_s": delay,
                  "rise": sides["rise"], "fall": sides["fall"]},
         "gm": {"vd_v": vd, "current_a": current, "vctrl_min_v": vmin, "vctrl_max_v": vmax,
-               "cout_f": cout, "hold_leak_a": hold_leak},
+               "cout_f": cout, "hold_leak_a": hold_leak, "lag_s": lag, "gout_s": gout},
         "lpf": {"r_ohm": r, "c_f": c, "c2_f": c2_lpf + c_vco, "vmid_v": vmid},
         "vco": {"vctrl_v": axis, "f_hz": table},
         "restart": {"error_min_s": error_min, "error_max_s": error_max},
@@ -640,6 +656,12 @@ def cmd_blocks(run, save=False):
     print(f"retention_hold_ref_high = {side['retention_hold_ref_high']:.4f}")
     print(f"slave_delay_ns = {fit['dspd']['slave_delay_s'] * 1e9:.4f}")
     print(f"alpha = {fit['cmp']['alpha']:.4f}")
+    print(f"c2_pf = {loop.c2 * 1e12:.4f}")
+    print(f"c2_gm_pf = {fit['gm']['cout_f'] * 1e12:.4f}")
+    print(f"c2_vco_pf = {side['c_vco_f'] * 1e12:.4f}")
+    print(f"c2_lpf_pf = {side['c2_lpf_f'] * 1e12:.4f}")
+    print(f"gm_lag_ns = {loop.lag * 1e9:.4f}")
+    print(f"gm_rout_kohm = {1e-3 / loop.gout if loop.gout > 0 else math.inf:.1f}")
     print(f"restart_min_ps = {fit['restart']['error_min_s'] * 1e12:.1f}")
     print(f"restart_max_ps = {fit['restart']['error_max_s'] * 1e12:.1f}")
     print(f"droop_mv_per_100us = {fit['standby']['vctrl_slope_v_per_s'] * STANDBY_S * 1e3:.4f}")

@@ -2,7 +2,7 @@
 * FILTER
 XR vctrl rc vss rppd w=2u l=15.2u b=0                     ; 2.00 kohm at typ (260 ohm/sq + heads)
 XC rc vss cap_cmim w=75u l=66.6u m=6                     ; 6 x 7.5 pF = 45.0 pF at typ, top plate on rc
-XC2 vctrl vss cap_cmim w=14u l=14u                       ; 0.30 pF, since gm adds 0.13-0.41 pF towards 0.5 pF in all
+* No drawn C2: Gm's output and the VCO's varactor gates give about 1.2 pF at vctrl (BR-18).
 * PRESET SWITCH
 * The NMOS carries the 0.6 V level (Vgs 0.54 V even at 1.14 V) and the PMOS helps above it.
 * Ron ~0.5 kohm is small against the 2 kohm and vmid source, and the off-leakage stays well

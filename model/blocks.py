@@ -57,6 +57,15 @@ class Gm:
         self.vmin, self.vmax = gm["vctrl_min_v"], gm["vctrl_max_v"]
         self.cout = gm["cout_f"]
         self.leak = gm["hold_leak_a"]
+        self.lags = gm["lag_s"]
+        self.gouts = gm["gout_s"]
+
+    # a measured lead is taken as no lag, which only costs phase margin
+    def lag(self, code):
+        return max(self.lags[code], 0.0)
+
+    def gout(self, code):
+        return self.gouts[code]
 
     def current(self, code, vd):
         return float(np.interp(vd, self.vd, self.table[code]))

@@ -113,6 +113,13 @@ def check_fit(fit):
 
     # GM, VCO TABLES
     out["gm"]["vd_v"], out["gm"]["current_a"] = table(fit, "gm", "vd_v", "current_a")
+    codes = len(out["gm"]["current_a"])
+    for key in ("lag_s", "gout_s"):
+        out["gm"][key] = row(fit["gm"].get(key), f"gm.{key}", codes)
+    if any(g < 0 for g in out["gm"]["gout_s"]):
+        raise FitError("'gm.gout_s' must not be negative")
+    if any(abs(t) >= T_CMP for t in out["gm"]["lag_s"]):
+        raise FitError("'gm.lag_s' holds a lag of a comparison period or more")
     if not out["gm"]["vd_v"][0] < 0 < out["gm"]["vd_v"][-1]:
         raise FitError("'gm.vd_v' must span zero")
     if out["gm"]["vctrl_min_v"] >= out["gm"]["vctrl_max_v"]:

@@ -22,6 +22,8 @@ class Loop:
     c2: float          # F, with Gm's output capacitance
     retention: float
     delay: float       # s, sample to slave update
+    lag: float = 0.0   # s, Gm's own pole (1 / (2 pi f_p))
+    gout: float = 0.0  # S, Gm's output conductance at vctrl
 
 
 def loop_at(fit, band, code, vctrl=None, vco=None):
@@ -31,10 +33,12 @@ def loop_at(fit, band, code, vctrl=None, vco=None):
         vctrl = vco.lock_vctrl(band)
         if vctrl is None:
             raise ValueError(f"band {band} does not reach {F_OUT / 1e9:.2f} GHz")
-    return Loop(kt=Detector(fit).kt, gm=Gm(fit).slope(code), kvco=vco.kvco(band, vctrl),
+    gm = Gm(fit)
+    return Loop(kt=Detector(fit).kt, gm=gm.slope(code), kvco=vco.kvco(band, vctrl),
                 r=fit["lpf"]["r_ohm"], c=fit["lpf"]["c_f"],
                 c2=fit["lpf"]["c2_f"] + fit["gm"]["cout_f"],
-                retention=fit["dspd"]["retention"], delay=fit["dspd"]["slave_delay_s"])
+                retention=fit["dspd"]["retention"], delay=fit["dspd"]["slave_delay_s"],
+                lag=gm.lag(code), gout=gm.gout(code))
 
 
 # One hold per parity at f_ref with its slave pole and update delay, normalised to 1 at DC.
@@ -47,14 +51,21 @@ def detector_response(f_hz, retention, f_ref_hz=F_REF, delay_s=0.0):
     return hold * slave * np.exp(-s * delay_s)
 
 
-# Filter and VCO from Gm's current to the divider's timing: x = (vctrl, v_C, VCO cycles).
+# Filter and VCO from Gm's current to the divider's timing: x = (vctrl, v_C, VCO cycles), with
+# Gm's output conductance across C2. With a lag, Gm's current is a state ahead of them, driven
+# through its pole: x = (i, vctrl, v_C, VCO cycles).
 def plant_matrices(loop):
-    a = np.array([[-1 / (loop.r * loop.c2), 1 / (loop.r * loop.c2), 0],
+    a = np.array([[-(1 / loop.r + loop.gout) / loop.c2, 1 / (loop.r * loop.c2), 0],
                   [1 / (loop.r * loop.c), -1 / (loop.r * loop.c), 0],
                   [loop.kvco, 0, 0]])
     b = np.array([1 / loop.c2, 0, 0])
     c = np.array([0, 0, -1 / F_OUT])
-    return a, b, c
+    if loop.lag <= 0:
+        return a, b, c
+    pole = 1 / loop.lag
+    a4 = np.zeros((4, 4))
+    a4[0, 0], a4[1:, 0], a4[1:, 1:] = -pole, b, a
+    return a4, np.array([pole, 0, 0, 0]), np.append(0.0, c)
 
 
 def hold_integrals(a, b, h):
@@ -135,13 +146,20 @@ def trim_code(fit, band, vctrl=None, bw_hz=BW_TARGET):
 
 
 def trim(base, gm, bw_hz=BW_TARGET):
-    system = open_loop(replace(base, gm=1.0))
-    unit_grid = gain(system, GRID)
-    bw = {}
+    systems, bw = {}, {}
+
+    # one response at 1 S for each of Gm's own pole and conductance met
+    def unit(k):
+        key = (gm.lag(k), gm.gout(k))
+        if key not in systems:
+            system = open_loop(replace(base, gm=1.0, lag=key[0], gout=key[1]))
+            systems[key] = system, gain(system, GRID)
+        return systems[key]
 
     # a code whose loop gain stays under 1 from the grid's start counts as no bandwidth
     def bandwidth(k):
         if k not in bw:
+            system, unit_grid = unit(k)
             slope = gm.slope(k)
             weak = slope * abs(unit_grid[0]) < 1
             bw[k] = 0.0 if weak else scaled_figures(system, unit_grid, slope)["bw_hz"]

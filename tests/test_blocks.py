@@ -236,6 +236,23 @@ def test_retention_refuses_a_still_slave():
         blocks.retention_delay(t, p1, np.full(t.shape, 0.6), 1.2, 55e-9)
 
 
+# GM'S POLE
+def test_gm_lag_of_one_pole_by_hand():
+    # 0.1 mS behind one pole at 1 ns, at 10 MHz: w tau = 0.06283, so
+    # y = 0.1 mS / (1 + 0.003948) - j 0.1 mS x 0.06283 / 1.003948 = 99.607 - j 6.2584 uS
+    lag = blocks.gm_lag([99.607, 99.607], [-6.2584, 6.2584])
+    assert lag[0] == pytest.approx(1.0e-9, rel=1e-4)
+    assert lag[1] == pytest.approx(-1.0e-9, rel=1e-4)
+    assert blocks.gm_lag([99.607], [-6.2584], f_hz=20e6)[0] == pytest.approx(0.5e-9, rel=1e-4)
+
+
+@pytest.mark.parametrize("y_re, y_im", [(None, [-1.0]), ([1.0, float("nan")], [-1.0, -1.0]),
+                                        ([1.0, 2.0], [-1.0]), ([-99.6], [6.26]), ([0.0], [-1.0])])
+def test_gm_lag_refuses_a_missing_or_wrong_reading(y_re, y_im):
+    with pytest.raises(MeasureError):
+        blocks.gm_lag(y_re, y_im)
+
+
 # COMPARATOR
 def test_comparator_ratio_and_offset_signs():
     alpha, offset = blocks.comparator_ratio(0.4 * 0.25 + 0.005, -0.4 * 0.25 + 0.005)

@@ -47,7 +47,8 @@ def make_fit(kt=KT, kvco=KVCO, retention=RETENTION, delay=DELAY, bands=32, kvco_
             "dspd": {"vcm_v": 0.6, "retention": retention, "slave_delay_s": delay,
                      "rise": dict(side), "fall": dict(side)},
             "gm": {"vd_v": vd, "current_a": current, "vctrl_min_v": 0.2, "vctrl_max_v": 1.0,
-                   "cout_f": 0.0, "hold_leak_a": 0.75e-9},
+                   "cout_f": 0.0, "hold_leak_a": 0.75e-9, "lag_s": [0.0] * 32,
+                   "gout_s": [0.0] * 32},
             "lpf": {"r_ohm": R, "c_f": C, "c2_f": C2, "vmid_v": 0.6},
             "vco": {"vctrl_v": vctrl, "f_hz": f},
             "restart": {"error_min_s": -100e-12, "error_max_s": 100e-12},
@@ -143,6 +144,49 @@ def test_trim_picks_the_code_nearest_10mhz():
     above = model.figures(model.loop_at(fit, 16, code + 1))["bw_hz"]
     assert below < bw < above and below < 10e6 < above
     assert abs(math.log(bw / 10e6)) <= min(abs(math.log(below / 10e6)), abs(math.log(above / 10e6)))
+
+
+# GM'S POLE AND OUTPUT CONDUCTANCE
+@pytest.mark.parametrize("lag", [1e-9, 2e-9])
+def test_gm_pole_takes_its_phase_at_the_crossover(lag):
+    # one pole at 1 / (2 pi 1 ns) takes atan(2 pi 6.6 MHz x 1 ns) = 2.375 deg and 0.09 % of the
+    # gain at 6.6 MHz; at 2 ns 4.741 deg and 0.34 %
+    by_hand = {1e-9: (-2.375, 0.99914), 2e-9: (-4.741, 0.99658)}
+    base = model.loop_at(make_fit(), 16, 16)
+    ratio = (model.loop.gain(model.open_loop(replace(base, lag=lag)), 6.6e6)
+             / model.loop.gain(model.open_loop(base), 6.6e6))
+    assert math.degrees(np.angle(ratio)) == pytest.approx(by_hand[lag][0], abs=0.005)
+    assert abs(ratio) == pytest.approx(by_hand[lag][1], abs=1e-4)
+
+
+def test_gm_output_conductance_sits_across_c2():
+    # 10 uS beside C2 0.5 pF and 2 kohm + 45 pF, at 1 kHz: Y = 10 uS + j 0.2859 uS, so
+    # |Z| = 99.96 kohm at -1.6375 deg, where the filter alone is 3.54 Mohm at -90 deg
+    from model.loop import plant_matrices
+    a, b, c = plant_matrices(replace(model.loop_at(make_fit(), 16, 16), gout=10e-6))
+    z = np.linalg.solve(2j * math.pi * 1e3 * np.eye(len(b)) - a, b)[0]
+    assert abs(z) == pytest.approx(99.96e3, rel=2e-4)
+    assert math.degrees(np.angle(z)) == pytest.approx(-1.6375, abs=0.001)
+
+
+def test_gm_pole_and_conductance_are_the_codes_own():
+    fit = make_fit()
+    fit["gm"]["lag_s"][16] = 0.8e-9
+    fit["gm"]["gout_s"][16] = 5e-6
+    fit["gm"]["lag_s"][17] = -0.3e-9
+    loops = [model.loop_at(fit, 16, k) for k in (15, 16, 17)]
+    assert [(x.lag, x.gout) for x in loops] == [(0.0, 0.0), (0.8e-9, 5e-6), (0.0, 0.0)]
+    pm = [model.figures(x)["pm_deg"] for x in (replace(loops[1], lag=0.0), loops[1])]
+    assert pm[1] == pytest.approx(pm[0] - 1.9, abs=0.1)
+
+
+@pytest.mark.parametrize("key, value", [("lag_s", [0.0] * 31), ("gout_s", [-1e-6] + [0.0] * 31),
+                                        ("lag_s", [2e-9] * 31 + [2e-6]), ("gout_s", None)])
+def test_gm_pole_rows_are_checked(key, value):
+    fit = make_fit()
+    fit["gm"][key] = value
+    with pytest.raises(model.FitError):
+        model.check_fit(fit)
 
 
 @pytest.mark.parametrize("kvco_of_band", [[780e6, 600e6, 500e6, 369e6], [369e6, 500e6, 600e6, 780e6]])
@@ -305,6 +349,7 @@ def put(fit, path, value):
 @pytest.mark.parametrize("path", [
     ("dspd", "retention"), ("dspd", "slave_delay_s"), ("dspd", "rise", "kt_v_per_s"),
     ("dspd", "fall", "zero_s"), ("gm", "current_a"), ("gm", "cout_f"), ("gm", "hold_leak_a"),
+    ("gm", "lag_s"), ("gm", "gout_s"),
     ("lpf", "r_ohm"), ("lpf", "c2_f"), ("vco", "f_hz"), ("restart", "error_max_s"),
     ("standby", "vctrl_slope_v_per_s"), ("cmp", "alpha"), ("vco",)])
 def test_missing_fit_key_raises(path):
