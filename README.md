@@ -12,7 +12,7 @@ feedback divider of 32 is four npn13G2 CML divide-by-two stages and one TSPC sta
 
 ```
  ref 300 MHz --||--[rbuf]--vr--+--[dspd C1..C4]--va,vb--[gm, 6-bit tail code]--vctrl--+--[vco 5-bit bank + varactor]--+--[obuf]--> 19.2 GHz
-                               |        ^ p1,p1x,p1b,p1bx,p2a,p2b [cmp]               [lpf R, C, C2]    | coil (pi, Q 10)   |
+                               |        ^ p1,p1x,p1b,p1bx,p2a,p2b [cmp]               [lpf R, C]        | coil (pi, Q 10)   |
                             [ckdiv /4]  [nov]<------- d32 600 MHz -----+                               |                   |
                                |                               [tspc2]<-[c2c]<-[div2 x3]<-[polsw]<-[div1: buffer + CML /2]<-+
                             clk_log 75 MHz    [tspc8: band-search counter, watchdog clock] <- d32        [bias: constant-gm]

@@ -31,9 +31,9 @@ subcircuit: a capacitor named `Cw_<port>` of 2 fF plus 0.2 fF per um of planned 
 | ckdiv | vr pd requal clk_log vdd vss | clk_log = vr/4, released after 16 clean vr edges after pd or requal |
 | nov | d32 rel p1 p1x p1b p1bx p2a p2b stb vdd vss | p1/p1b toggle on each d32 rising edge and drive the masters' NMOS gates, p1x/p1bx (their complements) the PMOS gates; rel low holds p1=1, p1b=0, p2a=p2b=stb=0 |
 | dspd | vr p1 p1x p1b p1bx p2a p2b va vb vdd vss | C1 tracks vr while p1 is high (p1x low), samples at its fall; p2a moves C1 to the slave on va; p1b, p1bx, C2, p2b and vb likewise |
-| cmp | va vb stb hold_ref pd out ref_sign vdd vss | clocked comparator with a switched-capacitor reference of alpha x the held sample |
+| cmp | va vb stb hold_ref pd out ref_sign vdd vss | clocked comparator with a switched-capacitor reference of alpha x the held sample; pd opens its supplies and presets its latches |
 | gm | va vb c0 c1 c2 c3 c4 c5 hold vctrl vbm vdd vcc vss | current into vctrl is +Gm (va - vb), Gm = Gu (16 + c3..c0) 2^(c5 c4); hold high: output high-Z |
-| lpf | vctrl preset vmid vdd vss | series R and C from vctrl to vss, C2 from vctrl to vss; preset high ties vctrl to vmid |
+| lpf | vctrl preset vmid vdd vss | series R and C from vctrl to vss (C2 is Gm's and the VCO's own capacitance at vctrl); preset high ties vctrl to vmid |
 | vco | vctrl b0 b1 b2 b3 b4 pd vbt tp tn ct vdd vcc vss | frequency rises with vctrl and with the band code b4..b0; the coil joins tp, tn, ct outside |
 | coil | tp tn ct vss | pi model, about 200 pH differential, Q 10 at 19.2 GHz |
 | obuf | tp tn outp outn vbt vcc vss | CML buffer into 100 fF per side (the load is the bench's) |

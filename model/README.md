@@ -25,10 +25,16 @@ sample is (K_t / 2)(e - zero) on each parity, so va - vb = K_t e. Seen from the 
 
 with T = 3.33 ns, d the slave delay and sinc(x) = sin(pi x) / (pi x).
 
-Gm's current charges vctrl, where C2 (with Gm's output capacitance) sits across R in series with
-C. The VCO integrates vctrl into phase and the divider turns 32 VCO cycles into one comparison:
+Gm's current reaches vctrl through Gm's own pole, and charges C2 and Gm's output conductance
+in parallel with R in series with C. C2 is what the blocks bench measures at vctrl: Gm's output
+capacitance, the VCO's varactor gates and the filter's wire and switch; the filter has no drawn
+C2 (BR-18). The VCO integrates vctrl into phase and the divider turns 32 VCO cycles into one
+comparison:
 
-    L(s) = PD(s) Gm Z(s) K_VCO / (s f_out),    Z = (1 + s R C) / (s (C + C2) (1 + s R C C2 / (C + C2)))
+    L(s) = PD(s) Gm / (1 + s tau_gm) Z(s) K_VCO / (s f_out),    1 / Z = g_out + s C2 + 1 / (R + 1 / (s C))
+
+tau_gm and g_out are the trimmed code's own. A code whose current leads its input is taken with
+no pole, which only costs phase margin.
 
 At lock both parities sit at one error, the place where va - vb gives Gm no current, which is
 the slope-weighted mean of the two zeros (plus Gm's offset). The step responses give each
@@ -36,10 +42,11 @@ comparison's error less this place, which is each parity's error against its own
 as the transistor loop is read.
 
 The frequency-domain figures use the exact discrete form of this loop (`loop.open_loop`). The
-slave recursion is taken in z, and the filter and VCO are driven by a hold that starts
-`slave_delay_s` after each comparison. The bandwidth is the closed-loop -3 dB frequency of the reference-to-output
+slave recursion is taken in z, and Gm's pole, the filter and the VCO are driven by a hold that
+starts `slave_delay_s` after each comparison. The bandwidth is the closed-loop -3 dB frequency of the reference-to-output
 transfer L / (1 + L). The time-domain plant runs the same equations event by event with the
-large-signal curves. On a 5 ps phase step the two agree to 0.01 % of the step with equal
+large-signal curves, with Gm as a current into C2 without its pole or output conductance (at
+the fitted corners the pole takes about 2 deg at the crossover). On a 5 ps phase step the two agree to 0.01 % of the step with equal
 parities and to 0.6 % with slopes of 0.6 and 0.9e10 V/s, where the z-domain loop takes their mean.
 
 The Gm trim aims at 10 MHz. K_t is the mean of the two parities' slopes, Gm the slope of the
@@ -71,8 +78,10 @@ raises `FitError`.
 | gm.current_a | A | one row per code from code 0: current into vctrl at each vd_v (positive raises vctrl) |
 | gm.vctrl_min_v, gm.vctrl_max_v | V | output range, past which Gm cannot push vctrl |
 | gm.cout_f | F | Gm's output capacitance, added to C2 |
+| gm.lag_s | s | one entry per code: Gm's own pole, tau = -Im y / (w Re y) of its current per volt of va - vb at 10 MHz, zero input, vctrl at 0.6 V (negative for a lead) |
+| gm.gout_s | S | one entry per code: Gm's output conductance at zero input (Re of the output admittance at 10 kHz) |
 | gm.hold_leak_a | A | output current on hold at the corner's temperature, into vctrl |
-| lpf.r_ohm, lpf.c_f, lpf.c2_f | ohm, F | loop filter, C2 with the VCO's load on vctrl |
+| lpf.r_ohm, lpf.c_f, lpf.c2_f | ohm, F | loop filter; c2_f is the filter's own wire and switch with the VCO's load on vctrl (the loop's C2 less Gm's output capacitance) |
 | lpf.vmid_v | V | preset level |
 | vco.vctrl_v | V | vctrl points, rising (0.2, 0.6, 1.0 V or finer) |
 | vco.f_hz | Hz | one row per band from band 0: VCO frequency at each vctrl_v (bands the blocks bench does not run come from its fit of the bank by the tank equation) |
