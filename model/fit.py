@@ -8,6 +8,7 @@ F_OUT = DIVIDE * 2 * F_REF
 T_REF = 1.0 / F_REF
 T_CMP = T_REF / 2
 T_VCO = 1.0 / F_OUT
+LAG_MAX = 10e-9        # s: Gm's own pole above 16 MHz
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIT_DIR = os.path.join(ROOT, "tests", "cases")
@@ -118,8 +119,9 @@ def check_fit(fit):
         out["gm"][key] = row(fit["gm"].get(key), f"gm.{key}", codes)
     if any(g < 0 for g in out["gm"]["gout_s"]):
         raise FitError("'gm.gout_s' must not be negative")
-    if any(abs(t) >= T_CMP for t in out["gm"]["lag_s"]):
-        raise FitError("'gm.lag_s' holds a lag of a comparison period or more")
+    if any(abs(t) >= LAG_MAX for t in out["gm"]["lag_s"]):
+        raise FitError(f"'gm.lag_s' holds a pole at or under {1e-6 / (2 * math.pi * LAG_MAX):.0f} "
+                       "MHz, near the crossover, where it is no longer a small lag")
     if not out["gm"]["vd_v"][0] < 0 < out["gm"]["vd_v"][-1]:
         raise FitError("'gm.vd_v' must span zero")
     if out["gm"]["vctrl_min_v"] >= out["gm"]["vctrl_max_v"]:

@@ -78,7 +78,7 @@ raises `FitError`.
 | gm.current_a | A | one row per code from code 0: current into vctrl at each vd_v (positive raises vctrl) |
 | gm.vctrl_min_v, gm.vctrl_max_v | V | output range, past which Gm cannot push vctrl |
 | gm.cout_f | F | Gm's output capacitance, added to C2 |
-| gm.lag_s | s | one entry per code: Gm's own pole, tau = -Im y / (w Re y) of its current per volt of va - vb at 10 MHz, zero input, vctrl at 0.6 V (negative for a lead) |
+| gm.lag_s | s | one entry per code: Gm's own pole, tau = -Im y / (w Re y) of its current per volt of va - vb at 10 MHz, zero input, vctrl at 0.6 V (negative for a lead; under 10 ns each way) |
 | gm.gout_s | S | one entry per code: Gm's output conductance at zero input (Re of the output admittance at 10 kHz) |
 | gm.hold_leak_a | A | output current on hold at the corner's temperature, into vctrl |
 | lpf.r_ohm, lpf.c_f, lpf.c2_f | ohm, F | loop filter; c2_f is the filter's own wire and switch with the VCO's load on vctrl (the loop's C2 less Gm's output capacitance) |
