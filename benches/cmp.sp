@@ -8,8 +8,8 @@ cmp: decisions, reference ratio, offset over 16 mismatch samples, input capacita
 .include cells.spice
 .options method=trap
 .param fr=300e6
-.param cx={2.5921*cap_carea+6.44*40e-18}
-.param cm={4.41*cap_carea+8.4*40e-18}
+.param cx={1.4161*cap_carea+4.76*40e-18}
+.param cm={5.6169*cap_carea+9.48*40e-18}
 Vac acap 0 {(cm-cx)/(cm+cx)}
 * Supplies ramp from zero in 2 ns: the operating point of 19 latched copies does not converge.
 Vdd vdd 0 PWL(0 0 2n {vdd})
