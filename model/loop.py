@@ -1,5 +1,6 @@
 import math
 from dataclasses import dataclass, replace
+from functools import lru_cache
 
 import control
 import numpy as np
@@ -111,12 +112,19 @@ def gain(system, f_hz):
 GRID = np.logspace(4, math.log10(0.45 / T_CMP / 2), 600)
 
 
+# The loop gain is linear in Gm and in K_VCO (the VCO's phase feeds nothing back), so one response
+# at 1 S and 1 Hz/V serves every code and band that share Gm's pole and conductance.
+@lru_cache(maxsize=512)
+def unit_response(loop):
+    system = open_loop(replace(loop, gm=1.0, kvco=1.0))
+    return system, gain(system, GRID)
+
+
 def figures(loop):
-    system = open_loop(replace(loop, gm=1.0))
-    return scaled_figures(system, gain(system, GRID), loop.gm)
+    system, unit_grid = unit_response(replace(loop, gm=1.0, kvco=1.0))
+    return scaled_figures(system, unit_grid, loop.gm * loop.kvco)
 
 
-# The loop gain is linear in Gm, so one response at 1 S serves every code.
 def scaled_figures(system, unit_grid, gm):
     mag = gm * np.abs(unit_grid)
     above = np.nonzero(mag >= 1)[0]
@@ -146,23 +154,16 @@ def trim_code(fit, band, vctrl=None, bw_hz=BW_TARGET):
 
 
 def trim(base, gm, bw_hz=BW_TARGET):
-    systems, bw = {}, {}
-
-    # one response at 1 S for each of Gm's own pole and conductance met
-    def unit(k):
-        key = (gm.lag(k), gm.gout(k))
-        if key not in systems:
-            system = open_loop(replace(base, gm=1.0, lag=key[0], gout=key[1]))
-            systems[key] = system, gain(system, GRID)
-        return systems[key]
+    bw = {}
 
     # a code whose loop gain stays under 1 from the grid's start counts as no bandwidth
     def bandwidth(k):
         if k not in bw:
-            system, unit_grid = unit(k)
-            slope = gm.slope(k)
-            weak = slope * abs(unit_grid[0]) < 1
-            bw[k] = 0.0 if weak else scaled_figures(system, unit_grid, slope)["bw_hz"]
+            system, unit_grid = unit_response(replace(base, gm=1.0, kvco=1.0, lag=gm.lag(k),
+                                                      gout=gm.gout(k)))
+            scale = gm.slope(k) * base.kvco
+            weak = scale * abs(unit_grid[0]) < 1
+            bw[k] = 0.0 if weak else scaled_figures(system, unit_grid, scale)["bw_hz"]
         return bw[k]
 
     # the bandwidth rises with the code, so bisect, then take the nearer neighbour

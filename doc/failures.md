@@ -389,6 +389,12 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
   compared with the step's.
 - **The code margin over every band took 21 s.** Fix: the loop gain is linear in Gm, so one
   response per band and voltage serves every code (3.4 s).
+- **With Gm's own pole and output conductance per code the code margin took 45 s** on the typ
+  fit, one response per code, band and voltage. Fix: the loop gain is also linear in K_VCO, so
+  one response per code serves every band and voltage (9.3 s).
+- **The typ fit with Gm's pole was refused** ("a lag of a comparison period or more"): the bound
+  was set at 1.67 ns, and Gm's pole is 2.0 ns at code 0 (runs/cmp/save_typ). Fix: a pole is
+  refused only under 16 MHz (10 ns), where it is no longer a small lag at the crossover.
 
 ## Logic
 - **The trim cleared the Gm code and set the MSB a cycle later**, so the Gm pins saw code 0 for one
