@@ -472,3 +472,47 @@ build's findings were mended. They get the same treatment as the review's findin
        the cell (runs/gmoff), not yet in the cell.
      - The loop bench at typ; the logic's bench on the corner fits.
      - open
+
+Review of the second build
+--------------------------
+
+The build of 3d0032b was reviewed by reading and short block runs (BR-13 to BR-26). The rows
+below are the findings mended so far. The blocks bench figures are hand runs of the bench's own
+command (``python3 benches/blocks.py --corner CORNER --save``, which also wrote the corner fits),
+in runs/cmp/save_typ2, save_slow and save_fast; the same bench under signoff was not run, because
+its pool waits for fewer simulators on the whole machine than its core count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 6 22 20 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - BR-17 trim comparator's fraction
+     - alpha 0.237 (Cm 6.95 fF, Cx 4.15 fF): at strobe 16 a 10 MHz loop still holds 0.58 of its
+       strobe-2 reading, so the trim lands at 16.44, 17.92 and 15.17 MHz (typ, slow, fast).
+     - high
+     - Cm 8.81 fF and Cx 2.31 fF, the same 11.1 fF load; cmp_fit's ramp from 0.70 to 0.45 of
+       the step.
+     - The blocks bench's alpha and bandwidth at three corners; ``benches/cmp.sp`` at typ.
+     - shown: alpha 0.570, 0.577 and 0.563; bandwidth after the logic's trim 9.958 (code
+       13), 10.372 (code 14) and 9.904 MHz (code 21) at typ, slow and fast. cmp.sp at typ:
+       0.572, no decision error, load 12.8 and 13.5 fF with hold_ref low and high
+       (runs/cmp/cmp_typ).
+   * - BR-18 C2 and Gm's lag
+     - 1.54 pF at vctrl (lpf 0.33, VCO 0.55, Gm 0.66) against the plan's 0.5 pF; Gm's own lag
+       (-1.8 deg at 6.6 MHz at typ) not in the model.
+     - medium
+     - No drawn C2 in the filter. The model's C2 is what the blocks bench measures at vctrl
+       (Gm's output capacitance, the VCO's varactor gates, the filter's wire and switch). Gm's
+       own pole and output conductance per code come from ``benches/gm_pole.sp`` and enter the
+       open loop at the trimmed code.
+     - Known-answer tests of the pole (2.375 deg at 6.6 MHz for 1 ns) and of the conductance
+       across C2; the blocks bench's phase margin at three corners.
+     - shown: C2 1.245, 1.231 and 1.270 pF; Gm's pole at the trimmed code 0.77, 1.38 and
+       0.15 ns, its output resistance 188, 216 and 102 kohm; phase margin 60.59, 61.01 and
+       57.04 deg at typ, slow and fast.

@@ -104,6 +104,24 @@ block's list.
   redirections. Fix: `lt` and `gt`.
 - **The offset is 8.1 mV at 3 sigma (16 samples, typ)**, set by the preamp pair and the latch:
   with mismatch off on those eight devices it was 1.9 mV. Open (attempt 2 of BR-11).
+- **alpha 0.237 trimmed a 16 MHz loop** (BR-17). Fix: Cm 8.81 fF and Cx 2.31 fF, the same
+  11.1 fF load; alpha 0.570, 0.577 and 0.563 at typ, slow and fast (cmp_fit in the blocks
+  bench, runs/cmp/save_typ2, save_slow, save_fast); cmp.sp at typ: 0.572 from its four cases,
+  no decision error, input load still 12.8 and 13.5 fF with hold_ref low and high, offset 6.6 mV
+  at 3 sigma on this draw (runs/cmp/cmp_typ).
+- **The comparator drew 16 to 27 uA in standby and its latches had no preset** (BR-26). Fix: a pd
+  port (pdc in the loop) opens the front's and the preamp's supplies, closes both auto-zeros,
+  pulls the front's outputs to vss, stops the strobes and presets q and ref_sign low. Standby
+  0.010, 0.026 and 0.009 uA at typ, slow and fast with the strobes stopped (hand decks,
+  runs/cmp/hand_CORNER/pd_check), 0.004 uA in cmp.sp at typ; 41 uA when running at typ.
+- **hold_ref's rise kicks the slaves.** In dspd_step at typ, 0.85 ns after hold_ref rises va
+  dips to 0.582 V from 0.684 V and reads 72 mV low at its next sample, and vb reads 27 mV high,
+  with the old cell and the new one alike (runs/cmp/oldcmp_typ, save_typ2); the comparator had
+  not been auto-zeroed before in that deck. With hold_ref low throughout the second step's
+  retention is 0.275 (runs/cmp/hrlow_typ), so the bench's "retention with hold_ref high"
+  (0.370 to 0.381 at typ, 0.447 at slow) reads the kick's recovery, not a settled load; with
+  hold_ref raised 12 ns before the step va still moved 2 to 3 mV a sample at the step
+  (runs/cmp/hrearly_typ). Open: the cause within the cell is not traced.
 
 ## vco, coil, obuf
 - **The first tank ran at 23.1 GHz at band 16.** Fix: bank and tank capacitance resized.
