@@ -51,9 +51,9 @@ Figures marked "pending" stand in `signoff/pending` with their reasons.
 | power | <= 60 mW at typ | pending: 38.1 mW over the end of the typ run above | the typ loop run (runs/lead/sim_typ) |
 | standby | <= 200 uA at typ | pending: 125.9 uA, printed only once the typ run gets through its start | the loop bench's standby deck, no shunt (runs/lead/sim) |
 | model_match | <= 20 % | pending | the loop bench does not compare with the model yet |
-| bandwidth | 8 to 12 MHz | pending: 16.44 typ, 17.92 slow, 15.17 fast | model after the logic's trim, blocks bench (`signoff sim` by hand on 5499d23's cells, runs/lead/sim_blocks) |
-| phase_margin | >= 55 deg | 59.25 typ, 58.52 slow, 58.02 fast | the same runs; met in the clean-clone CI run of 7409142 |
-| cold_lock, wake | <= 30 us, <= 1.5 us | 25.92 us at each corner; 0.573, 0.760, 0.453 us | the logic around the model on the same runs' fits; met in the same CI run |
+| bandwidth | 8 to 12 MHz | 9.958 typ, 10.372 slow, 9.904 fast | model after the logic's trim, the blocks bench's own command by hand (`python3 benches/blocks.py --corner CORNER --save`, runs/cmp/save_typ2, save_slow, save_fast) |
+| phase_margin | >= 55 deg | 60.59 typ, 61.01 slow, 57.04 fast | the same runs, with Gm's own pole and no drawn C2 (BR-18) |
+| cold_lock, wake | <= 30 us, <= 1.5 us | 25.92 us at each corner; 0.613, 0.787, 0.493 us | the logic around the model on the same runs' fits |
 | jitter, jitter_typ | <= 1.0 ps slow, <= 0.8 ps typ | pending | the noise estimate is not built |
 | spur_600m | <= -45 dBc at slow | pending | the spur bench is not built |
 | supply_spur, duty_spur, area | stretch and reported | pending | not estimated yet; the drawn div1 is not built |
