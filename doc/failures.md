@@ -121,7 +121,11 @@ block's list.
   retention is 0.275 (runs/cmp/hrlow_typ), so the bench's "retention with hold_ref high"
   (0.370 to 0.381 at typ, 0.447 at slow) reads the kick's recovery, not a settled load; with
   hold_ref raised 12 ns before the step va still moved 2 to 3 mV a sample at the step
-  (runs/cmp/hrearly_typ). Open: the cause within the cell is not traced.
+  (runs/cmp/hrearly_typ). Part of the cause, from a deck with held 40 fF slaves and no strobe
+  (runs/cmp/kick_typ): the front's summing nodes, never auto-zeroed since power-up, sit 60 mV
+  off its trip point; the auto-zero steps them there and pulls va and vb about 11 mV through
+  Cm, and the self-biased front then drifts 40 mV over about 20 ns, dragging va and vb with it.
+  Why the kick is six times larger and differential inside dspd_step is not traced. Open.
 
 ## vco, coil, obuf
 - **The first tank ran at 23.1 GHz at band 16.** Fix: bank and tank capacitance resized.
