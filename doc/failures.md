@@ -125,7 +125,11 @@ block's list.
   (runs/cmp/kick_typ): the front's summing nodes, never auto-zeroed since power-up, sit 60 mV
   off its trip point; the auto-zero steps them there and pulls va and vb about 11 mV through
   Cm, and the self-biased front then drifts 40 mV over about 20 ns, dragging va and vb with it.
-  Why the kick is six times larger and differential inside dspd_step is not traced. Open.
+  With one auto-zero at 1 to 4 ns and hold_ref raised again 12 ns before the second step,
+  that step's retention is 0.278 and 0.281 against 0.275 with hold_ref low, so the load holds
+  (BR-11); the rise still moves va 16 mV down and vb 12 mV up for a few samples
+  (runs/cmp/hraz_typ). Open: dspd_step's timing (its first step then starts unsettled) and the
+  kick itself.
 
 ## vco, coil, obuf
 - **The first tank ran at 23.1 GHz at band 16.** Fix: bank and tank capacitance resized.
