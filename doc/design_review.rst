@@ -479,8 +479,8 @@ Review of the second build
 The build of 3d0032b was reviewed by reading and short block runs (BR-13 to BR-26). The rows
 below are the findings mended so far. The blocks bench figures are hand runs of the bench's own
 command (``python3 benches/blocks.py --corner CORNER --save``, which also wrote the corner fits),
-in runs/cmp/save_typ2, save_slow and save_fast; under ``signoff sim`` the typ run gave the same
-figures and met both rows (runs/cmp/signoff_typ).
+in runs/cmp/save_typ2, save_slow and save_fast; under ``signoff sim`` the three corners gave the same
+figures and met both rows (runs/cmp/signoff_typ, signoff_slow, signoff_fast).
 
 .. list-table::
    :header-rows: 1

@@ -51,7 +51,7 @@ Figures marked "pending" stand in `signoff/pending` with their reasons.
 | power | <= 60 mW at typ | pending: 38.1 mW over the end of the typ run above | the typ loop run (runs/lead/sim_typ) |
 | standby | <= 200 uA at typ | pending: 125.9 uA, printed only once the typ run gets through its start | the loop bench's standby deck, no shunt (runs/lead/sim) |
 | model_match | <= 20 % | pending | the loop bench does not compare with the model yet |
-| bandwidth | 8 to 12 MHz | 9.958 typ, 10.372 slow, 9.904 fast | model after the logic's trim, the blocks bench's own command by hand (`python3 benches/blocks.py --corner CORNER --save`, runs/cmp/save_typ2, save_slow, save_fast) |
+| bandwidth | 8 to 12 MHz | 9.958 typ, 10.372 slow, 9.904 fast | model after the logic's trim, the blocks bench's own command by hand (`python3 benches/blocks.py --corner CORNER --save`, runs/cmp/save_typ2, save_slow, save_fast), and the same figures under `signoff sim` (runs/cmp/signoff_CORNER) |
 | phase_margin | >= 55 deg | 60.59 typ, 61.01 slow, 57.04 fast | the same runs, with Gm's own pole and no drawn C2 (BR-18) |
 | cold_lock, wake | <= 30 us, <= 1.5 us | 25.92 us at each corner; 0.613, 0.787, 0.493 us | the logic around the model on the same runs' fits |
 | jitter, jitter_typ | <= 1.0 ps slow, <= 0.8 ps typ | pending | the noise estimate is not built |
