@@ -1,5 +1,6 @@
 import math
 from dataclasses import dataclass, replace
+from functools import lru_cache
 
 import control
 import numpy as np
@@ -22,6 +23,8 @@ class Loop:
     c2: float          # F, with Gm's output capacitance
     retention: float
     delay: float       # s, sample to slave update
+    lag: float = 0.0   # s, Gm's own pole (1 / (2 pi f_p))
+    gout: float = 0.0  # S, Gm's output conductance at vctrl
 
 
 def loop_at(fit, band, code, vctrl=None, vco=None):
@@ -31,10 +34,12 @@ def loop_at(fit, band, code, vctrl=None, vco=None):
         vctrl = vco.lock_vctrl(band)
         if vctrl is None:
             raise ValueError(f"band {band} does not reach {F_OUT / 1e9:.2f} GHz")
-    return Loop(kt=Detector(fit).kt, gm=Gm(fit).slope(code), kvco=vco.kvco(band, vctrl),
+    gm = Gm(fit)
+    return Loop(kt=Detector(fit).kt, gm=gm.slope(code), kvco=vco.kvco(band, vctrl),
                 r=fit["lpf"]["r_ohm"], c=fit["lpf"]["c_f"],
                 c2=fit["lpf"]["c2_f"] + fit["gm"]["cout_f"],
-                retention=fit["dspd"]["retention"], delay=fit["dspd"]["slave_delay_s"])
+                retention=fit["dspd"]["retention"], delay=fit["dspd"]["slave_delay_s"],
+                lag=gm.lag(code), gout=gm.gout(code))
 
 
 # One hold per parity at f_ref with its slave pole and update delay, normalised to 1 at DC.
@@ -47,14 +52,21 @@ def detector_response(f_hz, retention, f_ref_hz=F_REF, delay_s=0.0):
     return hold * slave * np.exp(-s * delay_s)
 
 
-# Filter and VCO from Gm's current to the divider's timing: x = (vctrl, v_C, VCO cycles).
+# Filter and VCO from Gm's current to the divider's timing: x = (vctrl, v_C, VCO cycles), with
+# Gm's output conductance across C2. With a lag, Gm's current is a state ahead of them, driven
+# through its pole: x = (i, vctrl, v_C, VCO cycles).
 def plant_matrices(loop):
-    a = np.array([[-1 / (loop.r * loop.c2), 1 / (loop.r * loop.c2), 0],
+    a = np.array([[-(1 / loop.r + loop.gout) / loop.c2, 1 / (loop.r * loop.c2), 0],
                   [1 / (loop.r * loop.c), -1 / (loop.r * loop.c), 0],
                   [loop.kvco, 0, 0]])
     b = np.array([1 / loop.c2, 0, 0])
     c = np.array([0, 0, -1 / F_OUT])
-    return a, b, c
+    if loop.lag <= 0:
+        return a, b, c
+    pole = 1 / loop.lag
+    a4 = np.zeros((4, 4))
+    a4[0, 0], a4[1:, 0], a4[1:, 1:] = -pole, b, a
+    return a4, np.array([pole, 0, 0, 0]), np.append(0.0, c)
 
 
 def hold_integrals(a, b, h):
@@ -100,12 +112,19 @@ def gain(system, f_hz):
 GRID = np.logspace(4, math.log10(0.45 / T_CMP / 2), 600)
 
 
+# The loop gain is linear in Gm and in K_VCO (the VCO's phase feeds nothing back), so one response
+# at 1 S and 1 Hz/V serves every code and band that share Gm's pole and conductance.
+@lru_cache(maxsize=512)
+def unit_response(loop):
+    system = open_loop(replace(loop, gm=1.0, kvco=1.0))
+    return system, gain(system, GRID)
+
+
 def figures(loop):
-    system = open_loop(replace(loop, gm=1.0))
-    return scaled_figures(system, gain(system, GRID), loop.gm)
+    system, unit_grid = unit_response(replace(loop, gm=1.0, kvco=1.0))
+    return scaled_figures(system, unit_grid, loop.gm * loop.kvco)
 
 
-# The loop gain is linear in Gm, so one response at 1 S serves every code.
 def scaled_figures(system, unit_grid, gm):
     mag = gm * np.abs(unit_grid)
     above = np.nonzero(mag >= 1)[0]
@@ -135,16 +154,16 @@ def trim_code(fit, band, vctrl=None, bw_hz=BW_TARGET):
 
 
 def trim(base, gm, bw_hz=BW_TARGET):
-    system = open_loop(replace(base, gm=1.0))
-    unit_grid = gain(system, GRID)
     bw = {}
 
     # a code whose loop gain stays under 1 from the grid's start counts as no bandwidth
     def bandwidth(k):
         if k not in bw:
-            slope = gm.slope(k)
-            weak = slope * abs(unit_grid[0]) < 1
-            bw[k] = 0.0 if weak else scaled_figures(system, unit_grid, slope)["bw_hz"]
+            system, unit_grid = unit_response(replace(base, gm=1.0, kvco=1.0, lag=gm.lag(k),
+                                                      gout=gm.gout(k)))
+            scale = gm.slope(k) * base.kvco
+            weak = scale * abs(unit_grid[0]) < 1
+            bw[k] = 0.0 if weak else scaled_figures(system, unit_grid, scale)["bw_hz"]
         return bw[k]
 
     # the bandwidth rises with the code, so bisect, then take the nearer neighbour

@@ -134,6 +134,32 @@ block's list.
   redirections. Fix: `lt` and `gt`.
 - **The offset is 8.1 mV at 3 sigma (16 samples, typ)**, set by the preamp pair and the latch:
   with mismatch off on those eight devices it was 1.9 mV. Open (attempt 2 of BR-11).
+- **alpha 0.237 trimmed a 16 MHz loop** (BR-17). Fix: Cm 8.81 fF and Cx 2.31 fF, the same
+  11.1 fF load; alpha 0.570, 0.577 and 0.563 at typ, slow and fast (cmp_fit in the blocks
+  bench, runs/cmp/save_typ2, save_slow, save_fast); cmp.sp at typ: 0.572 from its four cases,
+  no decision error, input load still 12.8 and 13.5 fF with hold_ref low and high, offset 6.6 mV
+  at 3 sigma on this draw (runs/cmp/cmp_typ).
+- **The comparator drew 16 to 27 uA in standby and its latches had no preset** (BR-26). Fix: a pd
+  port (pdc in the loop) opens the front's and the preamp's supplies, closes both auto-zeros,
+  pulls the front's outputs to vss, stops the strobes and presets q and ref_sign low. Standby
+  0.010, 0.026 and 0.009 uA at typ, slow and fast with the strobes stopped (hand decks,
+  runs/cmp/hand_CORNER/pd_check), 0.004 uA in cmp.sp at typ; 41 uA when running at typ.
+- **hold_ref's rise kicks the slaves.** In dspd_step at typ, 0.85 ns after hold_ref rises va
+  dips to 0.582 V from 0.684 V and reads 72 mV low at its next sample, and vb reads 27 mV high,
+  with the old cell and the new one alike (runs/cmp/oldcmp_typ, save_typ2); the comparator had
+  not been auto-zeroed before in that deck. With hold_ref low throughout the second step's
+  retention is 0.275 (runs/cmp/hrlow_typ), so the bench's "retention with hold_ref high"
+  (0.370 to 0.381 at typ, 0.447 at slow) reads the kick's recovery, not a settled load; with
+  hold_ref raised 12 ns before the step va still moved 2 to 3 mV a sample at the step
+  (runs/cmp/hrearly_typ). Part of the cause, from a deck with held 40 fF slaves and no strobe
+  (runs/cmp/kick_typ): the front's summing nodes, never auto-zeroed since power-up, sit 60 mV
+  off its trip point; the auto-zero steps them there and pulls va and vb about 11 mV through
+  Cm, and the self-biased front then drifts 40 mV over about 20 ns, dragging va and vb with it.
+  With one auto-zero at 1 to 4 ns and hold_ref raised again 12 ns before the second step,
+  that step's retention is 0.278 and 0.281 against 0.275 with hold_ref low, so the load holds
+  (BR-11); the rise still moves va 16 mV down and vb 12 mV up for a few samples
+  (runs/cmp/hraz_typ). Open: dspd_step's timing (its first step then starts unsettled) and the
+  kick itself.
 
 ## vco, coil, obuf
 - **The first tank ran at 23.1 GHz at band 16.** Fix: bank and tank capacitance resized.
@@ -460,6 +486,12 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
   compared with the step's.
 - **The code margin over every band took 21 s.** Fix: the loop gain is linear in Gm, so one
   response per band and voltage serves every code (3.4 s).
+- **With Gm's own pole and output conductance per code the code margin took 45 s** on the typ
+  fit, one response per code, band and voltage. Fix: the loop gain is also linear in K_VCO, so
+  one response per code serves every band and voltage (9.3 s).
+- **The typ fit with Gm's pole was refused** ("a lag of a comparison period or more"): the bound
+  was set at 1.67 ns, and Gm's pole is 2.0 ns at code 0 (runs/cmp/save_typ). Fix: a pole is
+  refused only under 16 MHz (10 ns), where it is no longer a small lag at the crossover.
 
 ## Logic
 - **The trim cleared the Gm code and set the MSB a cycle later**, so the Gm pins saw code 0 for one
