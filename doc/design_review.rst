@@ -492,6 +492,35 @@ figures and met both rows (runs/cmp/signoff_typ, signoff_slow, signoff_fast).
      - Fix
      - Test or run
      - State
+   * - BR-13 loop decks lose their start state under uic
+     - A node held only by MOS gate capacitance leaves its .ic at the first time point: rbuf's d
+       went from 0.46 to 1.0 V, x from 0.64 to 0.35 V, and V_R's edges came back over 7 to
+       12 ns (17.3 and 25.3 ps early at 13.5 ns, drifting 2.6 to 7.5 ps a cycle).
+     - high
+     - Every loop deck holds rbuf's inner nodes along their settled cycle (the input coupling's
+       far side too, since its ripple is +-34 mV a cycle), and the slaves, their masters and
+       the VCO's bias nodes at their levels, through 1 ohm switches for the first 200 ps. The
+       placement's rbuf decks and probes and the gate-bias power-up runs are removed.
+     - The loop bench prints V_R's first two edges against its settled cycle and the error's
+       drift over the hold.
+     - shown at typ (hand run runs/lead/t3, cells of e566420 with the chain of BR-25): V_R's
+       first edges +0.69 ps (rising) and +0.15 ps (falling) from the settled cycle, drift over
+       the hold +0.07 and +0.17 ps a reference cycle; after power-up the VCO runs 86 ppm off
+       its lock point with the gate bias held (142 ppm with the power-up runs' start before)
+   * - BR-14 zero read on a moving V_R, start check on the parities' mean
+     - The zero was read at about 24 ns with V_R still 7.8 and 4.6 ps from settled, and a
+       split of +-4 ps between the parities passed the mean.
+     - high
+     - The zero runs start rbuf held as above, read the slaves as their mean over a reference
+       period, and read once more at the imposed start, so the held check takes the
+       characteristic's secant (the zero's slope read 8 % low at 25 ps). Each parity's first
+       error must be within 2 ps of 25 ps, and the detector must agree within 2 ps with the
+       comparisons of the same period at the end of the hold.
+     - The loop bench prints each parity's first error, the detector's reading and the
+       comparisons' mean; known-answer tests of the parity check and the period mean.
+     - shown at typ (runs/lead/t3): first errors 25.05 ps (falling) and 25.30 ps (rising),
+       zero 71.29 and 75.90 ps at K_t 9.68 V/ns (10.09 V/ns secant to 25 ps); at the end of
+       the hold the detector reads 26.54 ps and the comparisons 25.42 ps
    * - BR-15 Gm's static offset
      - At zero input Gm gave +1.18 to -3.70 uA at code 13 over vctrl 0.2 to 1.0 V, -2.2 to +6.6 ps
        at typ (up to 17.7 uA at code 63): the self-biased mirror's copy followed vctrl.
@@ -519,26 +548,6 @@ figures and met both rows (runs/cmp/signoff_typ, signoff_slow, signoff_fast).
        (runs/gm/dev/rel16); the sink's drain has to be held at vctrl's level until XK conducts.
      - ``benches/gm_release.sp`` (step 50 ns after the release and peak, codes 13 and 63).
      - open
-   * - BR-25 held-frequency check reads the dividers' settling
-     - d32's intervals just after the release run +1.63 and -0.54 ps off 1666.667 ps, and the
-       loop bench's hold check reads 324 ppm. In the chain: the five preset level shifts draw a
-       burst from vbt when rst falls, and the first d16 edge after a static preset comes early.
-     - high
-     - XMk's drain and XMv's gate on vbr, a follower of its own in the bias cell (0 V in
-       standby). The early first d16 edge is c2c's level shift (3 kohm and XClp) settling over
-       about 0.3 ns; not mended, since each cure tried moves the chain's delay. The later release
-       and the hold check from the third comparison are the loop bench's part.
-     - ``benches/chain_release.sp`` (19.2 GHz CML source, real bias cell) at typ; the chain's
-       benches at three corners; the vco bench at typ.
-     - partly shown: at typ d32's second to fourth intervals +0.86, +0.19, +0.04 ps before and
-       +0.26, +0.03, +0.01 ps after (hand runs runs/chain/release_before_typ and
-       release_after2_typ); vbt's dip 46.7 to 41.2 mV, the rest from the tails' collectors at
-       the release, over in 0.3 ns. The first interval stays +3.9 ps (c2c: first rise 3.3 ps
-       early, first fall 7.6 ps late). After the change (runs/chain, hand runs by corner):
-       every latch preset after the ramp and re-entry with pol each way, release to the first
-       d32 rise 1339/1289 ps (pol 0/1) at typ, 1492/1445 at slow, 1245/1194 at fast, chain
-       standby 0.024 uA at most (slow), DC VCE 1.417 V at fast; the vco bench at typ 17.58 to
-       21.09 GHz, overlap 72.8 %, swing 573 mVppd, reach 140 MHz. The loop bench's part is open.
    * - BR-17 trim comparator's fraction
      - alpha 0.237 (Cm 6.95 fF, Cx 4.15 fF): at strobe 16 a 10 MHz loop still holds 0.58 of its
        strobe-2 reading, so the trim lands at 16.44, 17.92 and 15.17 MHz (typ, slow, fast).
@@ -563,3 +572,39 @@ figures and met both rows (runs/cmp/signoff_typ, signoff_slow, signoff_fast).
      - shown: C2 1.245, 1.231 and 1.270 pF; Gm's pole at the trimmed code 0.77, 1.38 and
        0.15 ns, its output resistance 188, 216 and 102 kohm; phase margin 60.59, 61.01 and
        57.04 deg at typ, slow and fast.
+   * - BR-25 held-frequency check reads the dividers' settling
+     - d32's intervals just after the release run +1.63 and -0.54 ps off 1666.667 ps, and the
+       loop bench's hold check reads 324 ppm. In the chain: the five preset level shifts draw a
+       burst from vbt when rst falls, and the first d16 edge after a static preset comes early.
+     - high
+     - XMk's drain and XMv's gate on vbr, a follower of its own in the bias cell (0 V in
+       standby). The early first d16 edge is c2c's level shift (3 kohm and XClp) settling over
+       about 0.3 ns; not mended, since each cure tried moves the chain's delay. The later release
+       and the hold check from the third comparison are the loop bench's part.
+     - ``benches/chain_release.sp`` (19.2 GHz CML source, real bias cell) at typ; the chain's
+       benches at three corners; the vco bench at typ.
+     - partly shown: at typ d32's second to fourth intervals +0.86, +0.19, +0.04 ps before and
+       +0.26, +0.03, +0.01 ps after (hand runs runs/chain/release_before_typ and
+       release_after2_typ); vbt's dip 46.7 to 41.2 mV, the rest from the tails' collectors at
+       the release, over in 0.3 ns. The first interval stays +3.9 ps (c2c: first rise 3.3 ps
+       early, first fall 7.6 ps late). After the change (runs/chain, hand runs by corner):
+       every latch preset after the ramp and re-entry with pol each way, release to the first
+       d32 rise 1339/1289 ps (pol 0/1) at typ, 1492/1445 at slow, 1245/1194 at fast, chain
+       standby 0.024 uA at most (slow), DC VCE 1.417 V at fast; the vco bench at typ 17.58 to
+       21.09 GHz, overlap 72.8 %, swing 573 mVppd, reach 140 MHz. The loop bench now
+       releases at 18 ns, holds three reference cycles and judges the hold's frequency from
+       the third comparison on and from the tank's own period: 10.8 and -3.8 ppm at typ
+       (hand run runs/lead/t3, this chain), where the 13 ns release read 324 ppm.
+   * - BR-26 standby not settled, two blocks draw in standby
+     - The standby deck's operating point failed (vctrl has no DC level in standby); the
+       fallback transient read 122.0 uA while Gm's switch node floated, the comparator drew
+       16 to 27 uA with no power-down, and vctrl fell to 0.018 V.
+     - high
+     - Gm's ns lifted to vdd and the nodes below its switches pulled to 0 V in standby
+       (BR-15's cell); the comparator gated by pdc, its latches preset; the standby figure
+       from a transient into standby with the filter started at vctrl, read over two windows
+       that must agree within 2 %, each block on its own supply nets.
+     - The loop bench prints standby_ua, each block's share and vctrl at the end; Gm's and
+       the comparator's own standby decks.
+     - partly shown: Gm 35.5 nA (runs/gm/standby_typ_r17b), comparator 0.010 uA (runs/cmp),
+       the loop's standby in the CI run
