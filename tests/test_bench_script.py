@@ -567,3 +567,24 @@ def test_gm_lag_of_a_single_pole():
     assert script.gm_lag(y.real, -y.imag, f) == 0.0
     with pytest.raises(script.BenchError, match="turned over"):
         script.gm_lag(-y.real, y.imag, f)
+
+
+def test_model_code_trims_around_the_measured_loop():
+    from model.loop import Loop, trim, figures
+    codes = 64
+    table = {"gm": {k: 40e-6 * 1.045 ** k for k in range(codes)}, "r": 2.1e3, "c": 44e-12,
+             "c2": 0.03e-12, "gout": {k: 2e-6 for k in range(codes)},
+             "cout": {k: 0.6e-12 for k in range(codes)}, "lag": {k: 0.5e-9 for k in range(codes)}}
+    start = {"kt": -10e9, "kvco": 420e6}
+    code, bw, pm = script.model_code(start, table, 0.55e-12, 0.28, 0.4e-9)
+    base = Loop(kt=10e9, gm=0.0, kvco=420e6, r=2.1e3, c=44e-12, c2=1.18e-12, retention=0.28,
+                delay=0.4e-9)
+    expect, bw_expect = trim(base, script.GmTable(table))
+    assert code == expect and bw == pytest.approx(bw_expect, rel=1e-9)
+    assert 9e6 < bw < 11e6 and pm > 45
+    # twice K_VCO needs a code of half the Gm: about 16 codes of 4.5 % lower
+    lower, _, _ = script.model_code(dict(start, kvco=840e6), table, 0.55e-12, 0.28, 0.4e-9)
+    assert 14 <= code - lower <= 18
+    # the filter's R read from the run, not a constant: half the R takes a higher code
+    higher, _, _ = script.model_code(start, dict(table, r=1.05e3), 0.55e-12, 0.28, 0.4e-9)
+    assert higher > code
