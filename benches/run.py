@@ -1356,13 +1356,15 @@ class Loop:
                 for port in [p for pairs in taps.values() for _, p in pairs]:
                     rows += [f"meas tran w{k}_{port} avg i(Vm_{port}) from={a:.6g} to={b:.6g}",
                              f"print w{k}_{port}"]
-            rows += [f"meas tran vctrl_end avg v(vctrl) from={windows[1][0]:.6g} to={t_stop:.6g}",
+            rows += [f"meas tran vctrl_early avg v(vctrl) from={windows[0][0]:.6g} "
+                     f"to={windows[0][1]:.6g}", "print vctrl_early",
+                     f"meas tran vctrl_end avg v(vctrl) from={windows[1][0]:.6g} to={t_stop:.6g}",
                      "print vctrl_end",
                      "let t_end = time[length(time)-1]", "print t_end",
                      "quit", ".endc", ".end", ""]
             name = f"standby{attempt + 1}"
             st = self.run.ngspice(name, "\n".join(rows))
-            need(st, ["t_end", "vctrl_end"], name)
+            need(st, ["t_end", "vctrl_early", "vctrl_end"], name)
             reached(name, st["t_end"], t_stop)
             blocks, totals = {}, [0.0, 0.0]
             for inst, pairs in taps.items():
@@ -1382,8 +1384,11 @@ class Loop:
             raise BenchError(f"standby: still {totals[0]:.2f} and {totals[1]:.2f} uA over the last "
                              f"two windows of {t_stop / 2 * 1e9:.0f} ns")
         log("standby by block (uA): " + ", ".join(f"{b} {ua:.3f}" for b, ua in blocks.items())
-            + f"; vctrl {st['vctrl_end']:.4f} V from {vlock:.4f} V")
-        return {"total": totals[1], "blocks": blocks, "vctrl": st["vctrl_end"]}
+            + f"; vctrl {st['vctrl_end']:.4f} V from {vlock:.4f} V at the start (the supplies' "
+            "ramp couples onto it)")
+        # held on C: its move from one window to the next
+        drift = (st["vctrl_end"] - st["vctrl_early"]) / self.STANDBY_WINDOW
+        return {"total": totals[1], "blocks": blocks, "vctrl": st["vctrl_end"], "drift": drift}
 
 
 def read_dat(path):
@@ -1712,6 +1717,7 @@ def loop_typ(run, loop, start):
     for block, ua in standby["blocks"].items():
         print(f"standby_{block}_ua = {ua:.3f}")
     print(f"standby_vctrl_v = {standby['vctrl']:.5f}")
+    print(f"standby_vctrl_mv_per_us = {standby['drift'] * 1e-3:.4f}")
     print(f"standby_ua = {standby['total']:.3f}")
 
 
