@@ -461,13 +461,16 @@ def busy_cores():
 
 POOLED = threading.local()
 POOL_START = threading.Lock()
+# The typ loop bench is the longest path of a signoff run, so its pooled runs start at once
+# (at full priority) instead of waiting for a core that the side benches hold.
+LEAD = False
 
 
 def pool(jobs, fn):
     from concurrent.futures import ThreadPoolExecutor
 
     def one(job):
-        POOLED.wait = bool(os.environ.get("SIGNOFF_HEADER"))
+        POOLED.wait = bool(os.environ.get("SIGNOFF_HEADER")) and not LEAD
         try:
             return fn(job)
         finally:
@@ -1682,7 +1685,9 @@ def print_start(start):
 
 
 def cmd_loop(run):
-    run.nice = 0 if run.corner == "typ" else NICE_SIDE
+    global LEAD
+    LEAD = run.corner == "typ"
+    run.nice = 0 if LEAD else NICE_SIDE
     cells = open(os.path.join(run.dir, "cells.spice")).read()
     subs = subckts(cells + "\n" + open(os.path.join(run.dir, "thelva.spice")).read())
     loop = Loop(run, subs)
