@@ -7,7 +7,7 @@ Vcc vcc 0 {vcc}
 
 * BIAS CELL AND INPUTS
 Vpd pd 0 0
-Xbias pd vbt vbm vmid vdd vcc 0 bias
+Xbias pd vbt vbr vbm vmid vdd vcc 0 bias
 Vcm cm 0 {vdd/2}
 Vd d 0 0 ac 0
 Ea va cm d 0 0.5

@@ -13,7 +13,7 @@ Vh h 0 pwl(0 0 20n 0 20.1n 1)
 Eh hold 0 h 0 {vdd}
 Vp p 0 pwl(0 0 40n 0 40.1n 1)
 Epd pd 0 p 0 {vdd}
-Xbias pd vbt vbm vmid vdd vcc 0 bias
+Xbias pd vbt vbr vbm vmid vdd vcc 0 bias
 * code 63, va = vb at 0.6 V, vctrl on the loop filter at 0.56 V
 Vcm cm 0 0.6
 XG cm cm vdd vdd vdd vdd vdd vdd hold vctrl vbm vdd1 vcc1 0 gm
