@@ -880,13 +880,15 @@ def held_at(held, vlock, vctrl):
     return {n: v + k * (vctrl - vlock) for n, (v, k) in held.items()}
 
 
-AC_PROBE = 2e8            # Gm's output admittance and lag, the filter's R and the VCO's load
+AC_LAG = 1e7              # Gm's lag from its transadmittance's phase here (its pole is 0.1 to 2 ns)
+AC_GOUT = 1e4             # Gm's output conductance here, where its capacitance adds only Im
+AC_PROBE = 2e8            # Gm's output capacitance, the filter's R and the VCO's load here
 
 
 def gm_per_code(run, subs, vlock):
-    """Gm of every code at the locked vctrl (input +-10 mV about vdd/2), with its output
-    conductance and capacitance and its lag at AC_PROBE; the filter's R and C from its own port;
-    all at the corner."""
+    """Gm of every code at the locked vctrl (input +-10 mV about vdd/2), with its lag, output
+    conductance and capacitance; the filter's R, C and its own C2 from its port; all at the
+    corner."""
     gp = ports_of(subs, "gm")
     nb = len([p for p in gp if re.fullmatch(r"c\d+", p)])
     w = 2 * math.pi * AC_PROBE
@@ -906,21 +908,23 @@ def gm_per_code(run, subs, vlock):
             "Vfm fm 0 0.6",
             ".control", "set num_threads=1", "set numdgt=12",
             "ac lin 1 1e3 1e3", "let c_lpf = -imag(i(Vf)) / (2 * pi * 1e3)", "print c_lpf",
+            "destroy all",
             f"ac lin 1 {AC_PROBE:.6g} {AC_PROBE:.6g}", "let r_lpf = -1 / real(i(Vf))",
-            "print r_lpf", f"let c2_lpf = (-imag(i(Vf)) + 1 / ({w:.10g} * r_lpf^2 * c_lpf)) / {w:.10g}",
-            "print c2_lpf", "alter Vf acmag = 0"]
+            "let yim_lpf = -imag(i(Vf))", "print r_lpf", "print yim_lpf", "destroy all",
+            "alter Vf acmag = 0"]
     for k in range(2 ** nb):
         rows += [f"alter Vc{i} dc = {x * run.vdd:.4g}" for i, x in enumerate(bits(k, nb))]
         rows += ["dc Vd -0.01 0.01 0.01", f"let gm{k}_ms = (i(Vo)[2] - i(Vo)[0]) / 0.02 * 1000",
-                 f"print gm{k}_ms",
+                 f"print gm{k}_ms", "destroy all",
                  "alter Vd acmag = 1", "alter Vo acmag = 0",
-                 f"ac lin 1 {AC_PROBE:.6g} {AC_PROBE:.6g}",
+                 f"ac lin 1 {AC_LAG:.6g} {AC_LAG:.6g}",
                  f"let re{k} = real(i(Vo))", f"let im{k} = imag(i(Vo))",
-                 f"print re{k}", f"print im{k}",
+                 f"print re{k}", f"print im{k}", "destroy all",
                  "alter Vd acmag = 0", "alter Vo acmag = 1",
-                 f"ac lin 1 {AC_PROBE:.6g} {AC_PROBE:.6g}",
-                 f"let gout{k} = -real(i(Vo))", f"let cout{k} = -imag(i(Vo)) / {w:.10g}",
-                 f"print gout{k}", f"print cout{k}"]
+                 f"ac lin 1 {AC_GOUT:.6g} {AC_GOUT:.6g}", f"let gout{k} = -real(i(Vo))",
+                 f"print gout{k}", "destroy all",
+                 f"ac lin 1 {AC_PROBE:.6g} {AC_PROBE:.6g}", f"let cout{k} = -imag(i(Vo)) / {w:.10g}",
+                 f"print cout{k}", "destroy all", "alter Vo acmag = 0"]
     rows += ["quit", ".endc", ".end", ""]
     figs = run.ngspice("gm_codes", "\n".join(rows))
     get = lambda name: measure.figure(figs, name, "gm_codes")
@@ -928,11 +932,12 @@ def gm_per_code(run, subs, vlock):
     if not all(g > 0 for g in gm.values()) and not all(g < 0 for g in gm.values()):
         raise BenchError("gm_codes: Gm changes sign between codes")
     sign = 1 if gm[0] > 0 else -1
-    table = {"gm": {k: abs(g) for k, g in gm.items()}, "r": get("r_lpf"),
-             "c": get("c_lpf") - get("c2_lpf"), "c2": get("c2_lpf")}
+    r, c_total, y_im = get("r_lpf"), get("c_lpf"), get("yim_lpf")
+    c2 = (y_im + 1 / (w * r * r * c_total)) / w
+    table = {"gm": {k: abs(g) for k, g in gm.items()}, "r": r, "c": c_total - c2, "c2": c2}
     table["gout"] = {k: get(f"gout{k}") for k in gm}
     table["cout"] = {k: get(f"cout{k}") for k in gm}
-    table["lag"] = {k: gm_lag(sign * get(f"re{k}"), sign * get(f"im{k}"), AC_PROBE) for k in gm}
+    table["lag"] = {k: gm_lag(sign * get(f"re{k}"), sign * get(f"im{k}"), AC_LAG) for k in gm}
     return table, nb
 
 
