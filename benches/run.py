@@ -838,6 +838,9 @@ def pre_slaves(loop):
 
 
 VCTRL_STEP = 0.05
+AC_LAG = 1e7              # Gm's lag and the capacitance at vctrl, near the loop's own band
+AC_GOUT = 1e4             # Gm's output conductance, where its capacitance adds only Im
+AC_PROBE = 2e8            # the filter's R and its own C2, where wRC is over 100
 
 
 def vco_held_nodes(run, subs, band, vlock):
@@ -853,8 +856,8 @@ def vco_held_nodes(run, subs, band, vlock):
             f"Vctl vctrl 0 dc {vlock:.6g} ac 1",
             *[f"Vb{i} b{i} 0 {{{v}*vdd}}" for i, v in enumerate(bits(band, nb))],
             vco_loads(subs), ".control", "set num_threads=1", "set numdgt=12",
-            f"ac lin 1 {AC_PROBE:.6g} {AC_PROBE:.6g}",
-            f"let c_vco = -imag(i(Vctl)) / {2 * math.pi * AC_PROBE:.10g}", "print c_vco"]
+            f"ac lin 1 {AC_LAG:.6g} {AC_LAG:.6g}",
+            f"let c_vco = -imag(i(Vctl)) / {2 * math.pi * AC_LAG:.10g}", "print c_vco"]
     steps = [("a", None), ("b", f"alter Vcc = {0.9 * run.vcc:.6g}"),
              ("c", f"alter Vctl dc = {vlock - VCTRL_STEP:.6g}")]
     for tag, change in steps:
@@ -880,9 +883,6 @@ def held_at(held, vlock, vctrl):
     return {n: v + k * (vctrl - vlock) for n, (v, k) in held.items()}
 
 
-AC_LAG = 1e7              # Gm's lag from its transadmittance's phase here (its pole is 0.1 to 2 ns)
-AC_GOUT = 1e4             # Gm's output conductance here, where its capacitance adds only Im
-AC_PROBE = 2e8            # Gm's output capacitance, the filter's R and the VCO's load here
 
 
 def gm_per_code(run, subs, vlock):
@@ -923,7 +923,8 @@ def gm_per_code(run, subs, vlock):
                  "alter Vd acmag = 0", "alter Vo acmag = 1",
                  f"ac lin 1 {AC_GOUT:.6g} {AC_GOUT:.6g}", f"let gout{k} = -real(i(Vo))",
                  f"print gout{k}", "destroy all",
-                 f"ac lin 1 {AC_PROBE:.6g} {AC_PROBE:.6g}", f"let cout{k} = -imag(i(Vo)) / {w:.10g}",
+                 f"ac lin 1 {AC_LAG:.6g} {AC_LAG:.6g}",
+                 f"let cout{k} = -imag(i(Vo)) / {2 * math.pi * AC_LAG:.10g}",
                  f"print cout{k}", "destroy all", "alter Vo acmag = 0"]
     rows += ["quit", ".endc", ".end", ""]
     figs = run.ngspice("gm_codes", "\n".join(rows))
