@@ -21,18 +21,14 @@ feedback divider of 32 is four npn13G2 CML divide-by-two stages and one TSPC sta
 ## Status
 
 Every analog block is a transistor netlist (`cells/`, one block a file, ports in
-`cells/README.md`) with its own bench (`benches/*.sp`). The repairs from the review of the first
-build are in (doc/design_review.rst): the VCO out of saturation, a divider chain with a defined
-preset and no current in standby, a NOV driver per master with single slave phases and a smaller
-detector, a comparator with a constant input load, start-ups for the reference buffer and the
-bias that need no edges, Gm on a 6-bit code, and leaner logic-side dividers. The loop bench
-starts the whole loop from zero with ramped supplies. The sampled loop model (`model/`), the
-logic (`rtl/`) with its cocotb bench around the model, and the blocks bench that fits the model
-at each corner (`benches/blocks.py`, under signoff) are built; the spur bench, the noise
-estimate, the logic's flow and the drawn div1 are not. The whole transistor loop at typ does not
-get through its start check yet: V_R drifts once the detector's masters start switching at the
-release, and a run that did get past it settled to a static offset of about 9 ps. What is not met stands in
-`signoff/pending`, which CI prints.
+`cells/README.md`) with its own bench (`benches/*.sp`). The repairs from the reviews of the first
+and second builds are in (doc/design_review.rst). The loop bench starts the whole loop from zero
+with ramped supplies, the reference buffer, the detector's slaves and the VCO's bias held at
+their settled state for the first 200 ps, and Gm's code from the model's trim around the
+bench's own measured gains at that corner. The sampled loop model (`model/`), the logic (`rtl/`)
+with its cocotb bench around the model, and the blocks bench that fits the model at each corner
+(`benches/blocks.py`) are built; the spur bench, the noise estimate, the logic's flow and the
+drawn div1 are not. What is not met stands in `signoff/pending`, which CI prints.
 
 ## Results
 
