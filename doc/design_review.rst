@@ -532,9 +532,10 @@ figures and met both rows (runs/cmp/signoff_typ, signoff_slow, signoff_fast).
        r17_fast); compression 1.45, 2.86 and 0.98 % at code 63, output capacitance 576, 591 and
        620 fF against 662, 651 and 678 fF before.
      - The blocks bench's gm_offset_ps at the trimmed code, the row gm_offset (max 2 ps); by hand
-       on gm_fit's log at typ, code 13: -0.91 ps (runs/gm/fit_typ_r17). The blocks bench itself
-       has not run on this cell yet.
-     - partly shown
+       on gm_fit's log at typ, code 13: -0.91 ps (runs/gm/fit_typ_r17).
+     - shown: the blocks bench on this build gives 0.912, 1.278 and 0.877 ps at the trimmed
+       codes 12, 12 and 20 at typ, slow and fast (hand runs runs/lead/blocks_typ, blocks_slow,
+       blocks_fast)
    * - BR-16 Gm's release kick
      - Into the loop filter held at 0.56 V with va = vb, the release moves vctrl by +5.3 mV and
        peaks at 118 mV at code 13, +9.8 and 226 mV at code 63 (typ, runs/gm/release_typ_r17;

@@ -37,7 +37,7 @@ Figures marked "pending" stand in `signoff/pending` with their reasons.
 
 | row | limit | value | source and run |
 |---|---|---|---|
-| band_low | <= 18.72 GHz | 17.577 GHz typ, 16.638 slow, 18.610 fast | transistors, vco bench (`benches/run.py vco`, 96 points a corner), by hand on the cells of 1cc3a6e (run folders runs/lead/vco_typ, vco_slow, vco_fast); all five rows met at every corner in the clean-clone CI run of f72ba64 |
+| band_low | <= 18.72 GHz | 17.577 GHz typ, 16.638 slow, 18.610 fast | transistors, vco bench (`benches/run.py vco`, 96 points a corner), by hand on this build's cells (runs/chain/vco_typ, runs/lead/vco_slow, runs/lead/vco_fast) |
 | band_high | >= 19.68 GHz | 21.088 GHz typ, 20.157 slow, 22.040 fast | the same runs |
 | band_overlap | >= 20 % | 72.8 % typ, 71.6 slow, 73.3 fast | the same runs |
 | out_swing | >= 400 mVppd | 573 mVppd typ, 593 slow, 598 fast | the same runs |
@@ -47,9 +47,10 @@ Figures marked "pending" stand in `signoff/pending` with their reasons.
 | power | <= 60 mW at typ | pending: 38.1 mW over the end of the typ run above | the typ loop run (runs/lead/sim_typ) |
 | standby | <= 200 uA at typ | pending: 125.9 uA, printed only once the typ run gets through its start | the loop bench's standby deck, no shunt (runs/lead/sim) |
 | model_match | <= 20 % | pending | the loop bench does not compare with the model yet |
-| bandwidth | 8 to 12 MHz | 9.958 typ, 10.372 slow, 9.904 fast | model after the logic's trim, the blocks bench's own command by hand (`python3 benches/blocks.py --corner CORNER --save`, runs/cmp/save_typ2, save_slow, save_fast), and the same figures under `signoff sim` (runs/cmp/signoff_CORNER) |
-| phase_margin | >= 55 deg | 60.59 typ, 61.01 slow, 57.04 fast | the same runs, with Gm's own pole and no drawn C2 (BR-18) |
+| bandwidth | 8 to 12 MHz | 9.532 typ, 9.349 slow, 9.589 fast | model after the logic's trim (codes 12, 12 and 20), the blocks bench's own command by hand on this build (`python3 benches/blocks.py --corner CORNER --save`, runs/lead/blocks_typ, blocks_slow, blocks_fast) |
+| phase_margin | >= 55 deg | 60.25 typ, 61.55 slow, 55.76 fast | the same runs, with Gm's own pole and no drawn C2 (BR-18) |
 | cold_lock, wake | <= 30 us, <= 1.5 us | 25.92 us at each corner; 0.613, 0.787, 0.493 us | the logic around the model on the same runs' fits |
+| gm_offset (the project's own row) | <= 2 ps | 0.912 typ, 1.278 slow, 0.877 fast | Gm's zero-input current over its slope and K_t at the trimmed code, worst over vctrl 0.2 to 1.0 V, the same runs |
 | jitter, jitter_typ | <= 1.0 ps slow, <= 0.8 ps typ | pending | the noise estimate is not built |
 | spur_600m | <= -45 dBc at slow | pending | the spur bench is not built |
 | supply_spur, duty_spur, area | stretch and reported | pending | not estimated yet; the drawn div1 is not built |
