@@ -557,7 +557,9 @@ figures and met both rows (runs/cmp/signoff_typ, signoff_slow, signoff_fast).
        the step.
      - The blocks bench's alpha and bandwidth at three corners; ``benches/cmp.sp`` at typ.
      - shown: alpha 0.570, 0.577 and 0.563; bandwidth after the logic's trim 9.958 (code
-       13), 10.372 (code 14) and 9.904 MHz (code 21) at typ, slow and fast. cmp.sp at typ:
+       13), 10.372 (code 14) and 9.904 MHz (code 21) at typ, slow and fast, and on this
+       build with BR-15's Gm 9.532, 9.349 and 9.589 MHz (codes 12, 12, 20; hand runs
+       runs/lead/blocks_typ, blocks_slow, blocks_fast). cmp.sp at typ:
        0.572, no decision error, load 12.8 and 13.5 fF with hold_ref low and high
        (runs/cmp/cmp_typ).
    * - BR-18 C2 and Gm's lag
@@ -572,7 +574,10 @@ figures and met both rows (runs/cmp/signoff_typ, signoff_slow, signoff_fast).
        across C2; the blocks bench's phase margin at three corners.
      - shown: C2 1.245, 1.231 and 1.270 pF; Gm's pole at the trimmed code 0.77, 1.38 and
        0.15 ns, its output resistance 188, 216 and 102 kohm; phase margin 60.59, 61.01 and
-       57.04 deg at typ, slow and fast.
+       57.04 deg at typ, slow and fast. On this build with BR-15's Gm: C2 1.186, 1.171 and
+       1.214 pF, Gm's pole 0.92, 1.25 and 0.57 ns, its output resistance 1.45, 1.55 and
+       0.89 Mohm, phase margin 60.25, 61.55 and 55.76 deg (runs/lead/blocks_typ, blocks_slow,
+       blocks_fast).
    * - BR-25 held-frequency check reads the dividers' settling
      - d32's intervals just after the release run +1.63 and -0.54 ps off 1666.667 ps, and the
        loop bench's hold check reads 324 ppm. In the chain: the five preset level shifts draw a
