@@ -479,6 +479,19 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
   check takes the secant slope to it (10.1 V/ns at typ, runs/lead/t3), and the check compares
   the detector with the comparisons of the same period, since the hold's own error moves by
   the release step. The start itself is judged on each parity's first error.
+- **The standby transient stopped at 0.2 ps** on 'timestep too small' in the bias cell's HBTs
+  (hand run runs/lead/t3), once the bias cell had its vbr follower: from a 20 ps first step under
+  uic with everything at 0 V. Fix: the standby run starts at a 1 ps step (20 ps maximum after).
+- **The standby figure read 235 and 142 uA over its two windows at 60 ns, 52.5 and 50.8 uA at
+  120 ns** (hand run runs/lead/standby, cells before BR-15 and BR-26's comparator): Gm's switch
+  node and gates settled through 1 Mohm pull-ups for hundreds of ns, and the comparator drew
+  21.8 uA. The bench lengthens the run until the windows agree within 2 % (46.6 uA at 240 ns);
+  with Gm's standby pull-downs and the gated comparator the blocks draw their leakage at once.
+- **The Gm code from the model picked a lag of 'turned over' sign at 200 MHz** (a first version
+  of the loop bench's Gm table, runs/lead/t4): at 200 MHz Gm's transadmittance has more than
+  90 degrees of phase at code 0, and the output's real part there was 138 uS, series losses and
+  not the output conductance. Fix: the lag from the phase at 10 MHz and the conductance at
+  10 kHz, as the blocks bench's pole deck reads them, and the capacitance at vctrl at 10 MHz.
 
 ## Model
 - **The trim's strobe count started one update early after a pol step**, so the residual ratio was
