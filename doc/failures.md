@@ -487,10 +487,11 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
   node and gates settled through 1 Mohm pull-ups for hundreds of ns, and the comparator drew
   21.8 uA. The bench lengthens the run until the windows agree within 2 % (46.6 uA at 240 ns);
   with Gm's standby pull-downs and the gated comparator the blocks draw their leakage at once.
-- **The Gm code from the model picked a lag of 'turned over' sign at 200 MHz** (a first version
-  of the loop bench's Gm table, runs/lead/t4): at 200 MHz Gm's transadmittance has more than
-  90 degrees of phase at code 0, and the output's real part there was 138 uS, series losses and
-  not the output conductance. Fix: the lag from the phase at 10 MHz and the conductance at
+- **A first version of the loop bench's Gm table read Gm at 200 MHz** (its deck from
+  runs/lead/t4, rerun by hand): there code 0's transadmittance has more than 90 degrees of phase
+  (a negative real part, which the lag reads as turned over), and the output's real part was
+  138 uS, series losses and not the output conductance. The same deck also lost its filter C
+  to a second AC's plot. Fix: the lag from the phase at 10 MHz and the conductance at
   10 kHz, as the blocks bench's pole deck reads them, and the capacitance at vctrl at 10 MHz.
 
 ## Model
