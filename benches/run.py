@@ -633,7 +633,7 @@ def ramp_window():
     return t_a, t_a + 2 * HOLD_CYCLES * T_CMP
 
 
-def ramp_deck(subs, band, vctrl, vco_ic, name, probes=()):
+def ramp_deck(subs, band, vctrl, vco_ic, name):
     """The VCO with its loads powered up as in the loop deck: vcc and the band pins ramped from
     zero, the tank seeded at T_SEED, div1 preset until T_REL, vctrl held, the VCO's capacitor
     nodes started where the loop deck starts them."""
@@ -658,7 +658,7 @@ def ramp_deck(subs, band, vctrl, vco_ic, name, probes=()):
     rows += start_holds({n: v for n, v in ic.items() if not n.endswith(".1")})
     if ic:
         rows.append(".ic " + " ".join(f"v({n})={v:.6g}" for n, v in ic.items()))
-    waves = " ".join(["v(tp)", "v(tn)"] + [f"v(xvco.{n})" for n in probes])
+    waves = "v(tp) v(tn)"
     rows += [f".save {waves}", ".control", "set num_threads=1", "set numdgt=12",
              "set wr_singlescale", "set wr_vecnames",
              f"tran {TMAX:.4g} {t_stop:.10g} 0 {TMAX:.4g} uic", f"wrdata {name}.dat {waves}",
