@@ -100,15 +100,11 @@ the logic around it, about 11 core-minutes a corner); `python3 benches/blocks.py
 
 ## Benchmark
 
-A measurement, not a test. The whole loop has 105 npn13G2 and 669 MOS instances (gm 118, nov 115,
-cmp 109, tspc8 94, ckdiv 82). At typ its main run is 2 held and 40 locked reference cycles after
-a 13 ns start (about 155 ns) at 50 steps a VCO cycle (trap, 1.04 ps maximum step), about 150,000
-time points. A 16 ns run at typ alone took 15,436 time points at 3.17 Newton iterations each
-(2.89 with device currents converged to 1 nA, as the loop decks now are) and about 32 ms a
-step; 60 % of the time goes into the PSP model (perf, runs/lead/speed). So the main run takes
-about 80 minutes of one core and the typ bench about 100 with its start, over the CI budget of
-90; the bench stops at the end of the hold when the start check fails. The slow and fast loop
-benches run the two-run form beside it; they, the blocks bench and the vco bench run ngspice at
-a lower priority, so the typ loop's runs keep their cores. CI prints its own wall time at the
-end of `.ci/run`: 81 minutes for the clean-clone run of 7409142, with the typ run stopped at
-its start check.
+A measurement, not a test. The whole loop has 153 npn13G2 and 718 MOS instances. At typ
+the loop bench releases the dividers at 18 ns, holds Gm for 3 reference cycles and then runs 40
+(about 164 ns) at 50 steps a VCO cycle (trap, 1.04 ps maximum step). A whole-loop time step
+costs about 32 ms of one core, 60 % of it in the PSP model (perf, runs/lead/speed), so the main
+run takes about 76 minutes and the start (lock point, power-up runs, the transistor pre-run and
+the detector's zero in fitted decks beside it) about 16 more. The slow and fast loop benches run
+the two-run form beside it; they, the blocks bench and the vco bench run ngspice at a lower
+priority, and the typ loop's pooled runs start at once, so the typ loop keeps its cores.
