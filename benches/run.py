@@ -1479,10 +1479,18 @@ def steady_comparison(comps, name):
     return comps[STEADY]
 
 
-def reference_phase(first, zero, offset):
+def reference_phase(first, zero, offset, settled=None):
     """The reference's phase that puts its edge of the first comparison's parity `offset`
-    early of that parity's zero."""
-    shift = (first.time - zero[first.parity] - offset - first.edge) % T_REF
+    early of that parity's zero. With `settled` (V_R's settled edges at the pre-run's phase),
+    the edge is taken from rbuf's settled cycle, where the placed run finds it: in a pre-run
+    at an arbitrary phase the masters can switch across V_R's edges and move them (-38 to
+    -68 ps in the fitted pre-run at slow in the clean-clone CI run of 87a5e6d)."""
+    edge = first.edge
+    if settled:
+        edge = first.edge - edge_shift(first, settled)
+        log(f"the pre-run's V_R edge sits {(first.edge - edge) * 1e12:+.2f} ps from its settled "
+            "cycle")
+    shift = (first.time - zero[first.parity] - offset - edge) % T_REF
     if shift > T_REF / 2:
         shift -= T_REF
     log(f"reference delayed by {shift * 1e12:.1f} ps for a {offset * 1e12:.0f} ps start")
@@ -1660,6 +1668,7 @@ def loop_start(run, subs, loop, cells):
         f"{table['lag'][gcode] * 1e12:.0f} ps, retention {retention:.3f}, slave delay "
         f"{delay * 1e12:.0f} ps)")
     start.update(zero=zero, levels=levels, gcode=gcode, bw=bw, first=pre["first"],
+                 settled=settled_edges(rbuf, 0.0, run.vdd),
                  fit=(f0, k1, k2), t_rise=t_rise, drift=pre["drift"])
     return start
 
@@ -1707,7 +1716,7 @@ def cmd_loop(run):
 def loop_typ(run, loop, start):
     """Every block on transistors: Gm held for HOLD_CYCLES reference cycles, then 40."""
     first = start["first"]
-    phase = reference_phase(first, start["zero"], START_ERR)
+    phase = reference_phase(first, start["zero"], START_ERR, start["settled"])
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(1) as ex:
         held = ex.submit(loop.standby, start["band"], start["gcode"], start["vlock"])
@@ -1837,7 +1846,7 @@ def loop_two_runs(run, subs, loop, cells, start):
     v_ten = round(v_fit + start["vrun"] - start["vlock"], 5)
     first_t = start["first"]
     t_rise = start["t_rise"]
-    phase_t = reference_phase(first_t, start["zero"], TEN_OFFSET)
+    phase_t = reference_phase(first_t, start["zero"], TEN_OFFSET, start["settled"])
 
     # ten cycles on transistors, beside the settling run
     def ten_cycles():
@@ -1853,7 +1862,7 @@ def loop_two_runs(run, subs, loop, cells, start):
     fit = dict(cells="cells_fit.spice", tmax=FIT_TMAX)
     pre_fit = pre_run(loop, "pre_fit", start, start["vlock"], **fit)
     first_f = pre_fit["first"]
-    phase_f = reference_phase(first_f, start["zero"], START_ERR)
+    phase_f = reference_phase(first_f, start["zero"], START_ERR, start["settled"])
     r = closed_loop(loop, "loop", start, first_f, phase_f, START_ERR, HOLD_CYCLES, run.cycles,
                     start["vlock"], drift=pre_fit["drift"], **fit)
     lock = measure.lock_figures(r["comps"], start["zero"], START_ERR)

@@ -327,6 +327,14 @@ def test_reference_is_placed_on_the_comparison_given():
     assert abs(phase - 360 * 300e6 * 85e-12) < 1e-9
     other = script.measure.Comparison(20e-9, "r", 100e-12, 20e-9 - 100e-12)
     assert abs(script.reference_phase(other, zero, 25e-12) - 360 * 300e6 * 75e-12) < 1e-9
+    # a pre-run whose V_R edge sat 40 ps early of its settled cycle: the settled edge counts
+    settled = {"f": (first.edge + 40e-12) % script.T_REF, "r": 0.0}
+    phase = script.reference_phase(first, zero, 25e-12, settled)
+    # the edge sits 40 ps later, so the reference moves 40 ps further: 125 ps
+    assert abs(phase - 360 * 300e6 * 125e-12) < 1e-9
+    # the edge taken from the other parity would read half a period away
+    swapped = {"r": settled["f"], "f": (settled["f"] + script.T_REF / 2) % script.T_REF}
+    assert abs(script.reference_phase(first, zero, 25e-12, swapped) - phase) > 100
 
 
 def train(intervals_ps, parity="r"):
