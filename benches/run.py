@@ -892,8 +892,11 @@ def gm_per_code(run, subs, vlock):
     gp = ports_of(subs, "gm")
     nb = len([p for p in gp if re.fullmatch(r"c\d+", p)])
     w = 2 * math.pi * AC_PROBE
+    # A picoamp shunt on each node: without it Gm's operating point at fast needed source
+    # stepping, met a singular matrix, and landed on other states at some codes (9.9 uS at
+    # code 0 against 33.0 uS, 49.9 at code 1); every figure read here is microamps or more.
     rows = ["Thelva Gm per code at the locked vctrl", ".include header.spice",
-            ".include cells.spice", ".options reltol=1e-4",
+            ".include cells.spice", ".options reltol=1e-4 rshunt=1e12",
             "Vdd vdd 0 {vdd}", "Vcc vcc 0 {vcc}", "Vcm cm 0 {vdd/2}",
             "Vd d 0 dc 0 ac 0", "Ea va cm d 0 0.5", "Eb vb cm d 0 -0.5",
             *[f"Vc{i} c{i} 0 0" for i in range(nb)],
