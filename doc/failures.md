@@ -493,6 +493,12 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
   138 uS, series losses and not the output conductance. The same deck also lost its filter C
   to a second AC's plot. Fix: the lag from the phase at 10 MHz and the conductance at
   10 kHz, as the blocks bench's pole deck reads them, and the capacitance at vctrl at 10 MHz.
+- **The fast loop bench stopped in its Gm table** (clean-clone CI run of 87a5e6d): each code's
+  AC operating point at fast needed source stepping, met a singular matrix at xg.vk, and
+  without a node shunt some codes landed on another state (9.9 uS at code 0 against 33.0 uS,
+  49.9 uS at code 1, rerun by hand in runs/lead/gmfast). Fix in the bench: a 1e12 ohm shunt on
+  every node (a picoamp, against microamps read), with which every code converges at once. The
+  cell's own operating point stays open.
 
 ## Model
 - **The trim's strobe count started one update early after a pol step**, so the residual ratio was
