@@ -113,6 +113,43 @@ block's list.
 - **vctrl dipped 135 to 195 mV at the release with the hold path steered by an inverter on vg**
   (a copy of the cell, runs/gm/dev/rel16): XU lets go of the sink's drain at the hold edge, about
   1.5 ns before XK reaches vctrl. Open (BR-16).
+- **Without the filter's drawn C2 the release peaks higher**: +5.4 mV step and 157 mV peak at code
+  13, +9.2 and 256 mV at code 63 (typ, runs/gm2/rel_typ_base), against 118 and 226 mV with the
+  0.30 pF C2. The same charge lands on Gm's own capacitance and the wires alone.
+- **Followers holding the sink's drain and xb at vctrl through the hold still peaked 78 mV at code
+  13 and 225 mV at code 63** (steps +5.1 and +11.8 mV; typ, a copy of the cell in
+  runs/gm2/dev/gm_attempt2.sp, runs/gm2/rel_typ_a2c). In hold an hv NMOS follower sources Ia into m
+  and an lv PMOS follower sinks Ib from xb, each driven by a small hv amplifier whose input is
+  vctrl, and both let go one RC behind XK; m then sits within 2 mV of vctrl and xb within 17 to
+  30 mV. Two causes remain: vg's rise couples about 45 mV onto vctrl through XCL's and XK's gates
+  before either conducts, and the two followers let go at different moments (the switch on xb's
+  follower conducts from its gate's level, about 0.35 V below m's), so Ib reaches vctrl before Ia
+  leaves it. Slow: +3.5 and 54 mV, +8.7 and 180 mV (rel_slow_a2); fast: +6.5 and 99, +15.7 and
+  270 mV (rel_fast_a2); standby 0.033 uA at typ (standby_typ_a2). Undersized followers had left m
+  184 and 62 mV low and xb 188 and 111 mV high at code 63 (rel_typ_a2, rel_typ_a2b). Slowing vg
+  (45 kohm) and the followers' release (0.5 Mohm) cut the first peak to 50 mV at code 13 but let
+  vctrl drift +0.29 V at code 63 while switches and followers were both on, as xb's follower could
+  not hold xb there (rel_typ_a2slow).
+- **The followers with matched release and a gate-charge dummy on vctrl still peaked 21 and 49 mV
+  at typ** (steps -2.8 and -3.6 mV at codes 13 and 63; a copy of the cell in
+  runs/gm2/dev/gm_attempt3.sp, runs/gm2/rel_typ_a3f). A third hv NMOS, source and drain on vctrl,
+  takes back the charge that XCL's and XK's gates couple in: its gate falls from vcc through an RC
+  like vg's, pulled down straight from the inverted hold and held up in hold by a level shifter
+  with no static current. Both followers are let go by one switch type from their own sources, and
+  xb's amplifier has longer loads. Slow: -4.5 and -19.0 mV, -6.4 and -34.4 mV (rel_slow_a3f); fast:
+  -2.5 and 32.4 mV, -2.7 and 58.7 mV (rel_fast_a3f). Two causes remain at typ: about 20 mV as vg
+  first rises, since the dummy's channel charge comes off at the start of its ramp and XCL's near
+  the end of vg's; and xb's amplifier holds xb 6 mV (code 13) to 15 mV (code 63) above vctrl, which
+  XCL passes on while the followers are still on (+43 mV at code 63, 4 ns after the release). The
+  rest is kept: offset at the trimmed codes -0.92 to +0.17 ps at typ (code 13, K_t 10.57 V/ns),
+  -1.51 to +0.10 ps at slow (code 12, 8.91) and -0.88 to +0.20 ps at fast (code 20, 10.34), at most
+  1.81 ps at any code (slow, code 0; fit_typ_a3f, fit_slow_a3f, fit_fast_a3f); compression 1.45,
+  2.86 and 0.98 % at typ, slow and fast (sweep_typ_a3f, sweep_slow_a3f, sweep_fast_a3f, the last
+  stopped by the known singular-matrix warning, its figures in the log); standby 0.033 uA at typ
+  (standby_typ_a3f); hold leak 0.003 nA at 125 C (fit_slow_a3f). But the followers behind the
+  switches add about 290 fF at vctrl (896, 892 and 911 fF at code 63, 10 MHz, at typ, slow and
+  fast, against 603 fF at typ before, runs/gm/fit_typ_r17), and xb is held at vctrl only above
+  about 0.45 V. Open (BR-16).
 
 ## cmp
 - **Source followers on vdd cannot pass 0.35 to 0.85 V** (+0.41 V for a PMOS, -0.40 V for an NMOS
