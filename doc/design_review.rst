@@ -548,7 +548,11 @@ figures and met both rows (runs/cmp/signoff_typ, signoff_slow, signoff_fast).
        the same way) keeps xb still but still peaks -135 mV at code 13 on a copy of the cell
        (runs/gm/dev/rel16); the sink's drain has to be held at vctrl's level until XK conducts.
      - ``benches/gm_release.sp`` (step 50 ns after the release and peak, codes 13 and 63).
-     - open
+     - open: on this build without the filter's drawn C2 the release reads +5.4 mV and
+       157 mV at code 13, +9.2 mV and 256 mV at code 63 at typ (runs/gm2/rel_typ_base); two
+       more attempts are recorded (followers holding the internal nodes at vctrl's level,
+       78 and 225 mV; with a gate-charge dummy and a matched release, 21 and 49 mV at typ but
+       about 290 fF more at vctrl, runs/gm2/rel_typ_a3f), neither in the cell
    * - BR-17 trim comparator's fraction
      - alpha 0.237 (Cm 6.95 fF, Cx 4.15 fF): at strobe 16 a 10 MHz loop still holds 0.58 of its
        strobe-2 reading, so the trim lands at 16.44, 17.92 and 15.17 MHz (typ, slow, fast).
