@@ -54,7 +54,7 @@ Figures marked "pending" stand in `signoff/pending` with their reasons.
 | jitter, jitter_typ | <= 1.0 ps slow, <= 0.8 ps typ | pending | the noise estimate is not built |
 | spur_600m | <= -45 dBc at slow | pending | the spur bench is not built |
 | supply_spur, duty_spur, area | stretch and reported | pending | not estimated yet; the drawn div1 is not built |
-| logic_bench | 0 failures | pending: 7 listed misses on the corner fits (cold starts settle +59 to +89 ps off; on the typ fit the out-of-range VCO, the -52 ps trim step and a drift while locked); every case passes on the planning fit | the logic's cocotb bench (`benches/run.py logic`), by hand (runs/lead/logic6) |
+| logic_bench | 0 failures | pending: 4 listed misses in 47 cases on this build's corner fits (cold starts settle +68.5, +85.2 and +56.4 ps off, judged against 0 ps rather than the plant's lock place; the -1.6 GHz out-of-range VCO does not flag band_oor on the typ fit) | the logic's cocotb bench (`benches/run.py logic`), by hand (runs/lead/logic) |
 | flow_* | slack >= 0, 0 violations and errors | pending | the logic's OpenROAD flow is not built |
 
 Block figures behind these rows, from each block's own bench on this build, are in
@@ -108,3 +108,6 @@ run takes about 76 minutes and the start (lock point, power-up runs, the transis
 the detector's zero in fitted decks beside it) about 16 more. The slow and fast loop benches run
 the two-run form beside it; they, the blocks bench and the vco bench run ngspice at a lower
 priority, and the typ loop's pooled runs start at once, so the typ loop keeps its cores.
+The clean-clone CI run of 87a5e6d, made beside hand runs that held 6 to 10 more simulators,
+stopped the typ loop bench at its 100-minute guard and the typ vco bench at its 40-minute
+guard; the guards are now 110 and 60 minutes. A quiet CI run was not made this session.
