@@ -616,5 +616,8 @@ figures and met both rows (runs/cmp/signoff_typ, signoff_slow, signoff_fast).
        that must agree within 2 %, each block on its own supply nets.
      - The loop bench prints standby_ua, each block's share and vctrl at the end; Gm's and
        the comparator's own standby decks.
-     - partly shown: Gm 35.5 nA (runs/gm/standby_typ_r17b), comparator 0.010 uA (runs/cmp),
-       the loop's standby in the CI run
+     - shown at typ: the loop's standby 33.9 uA (bias 21.2, comparator 7.8, VCO 2.7, rbuf 1.3,
+       Gm 0.7 uA, the rest under 0.1 uA each) over two windows within 2 % at 120 ns, vctrl held
+       on C (hand run runs/lead/t5; the same in the clean-clone CI run of 87a5e6d); Gm alone
+       35.5 nA (runs/gm/standby_typ_r17b), the comparator alone 0.010 uA with its strobes
+       stopped (runs/cmp), and 7.8 uA in the loop, not traced yet (cmp-standby)
