@@ -248,7 +248,12 @@ Review of the plan
        fails. The clean-clone CI run of 7409142 took 81 minutes, with the typ run stopped at its
        start check; a typ run that gets through its start still needs about 100 minutes, over
        the 90 minute budget, and halving the cost needs fewer devices in gm, nov, cmp, tspc8 and
-       ckdiv (118, 115, 109, 94 and 82 MOS).
+       ckdiv (118, 115, 109, 94 and 82 MOS). On the build of the second review's repairs the
+       typ bench's start takes 16 minutes (the typ loop's pooled runs no longer wait for a
+       free core) and its main run about 76 (27 s a simulated ns, hand run runs/lead/t1), so
+       with the faults a quiet CI run needs about 100 to 105 minutes against the budget of 105;
+       the clean-clone CI run of 87a5e6d, beside hand runs, stopped the typ bench at its
+       100-minute guard, now 110.
 
    * - Finding
      - Failing case
