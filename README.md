@@ -43,7 +43,7 @@ Figures marked "pending" stand in `signoff/pending` with their reasons.
 | out_swing | >= 400 mVppd | 573 mVppd typ, 593 slow, 598 fast | the same runs |
 | band_reach (the project's own row) | >= 100 MHz | 140 MHz typ, 148 slow, 128 fast | the same runs |
 | lock_freq_typ, lock_phase_typ | <= 100 ppm, <= 25 % | start checks pass: first errors 25.03 and 25.28 ps for 25 ps, V_R's first edges +0.16 and +0.70 ps from its settled cycle, the hold at 10.5 ppm (d32) and -4.0 ppm (tank), Gm code 28 from the model's trim (10.31 MHz, 61.8 deg); the end figures were not read this session | whole transistor loop at typ: the clean-clone CI run of 87a5e6d, whose typ bench was stopped at its 100-minute guard on a machine loaded with hand runs (main run from 16 minutes on); the same start in hand run runs/lead/t5 |
-| lock_freq, lock_phase | the same at every corner | pending: at slow the fitted settling run starts 2.13 ps off its 25 ps and stops at its start check; at fast it locks at 65.15 ppm and 15.30 %; the ten-cycle transistor runs start at 9.86/9.60 ps (slow) and 9.89/9.84 ps (fast) for 10 ps | two-run form, hand runs runs/lead/loop_slow and loop_fast on this tip |
+| lock_freq, lock_phase | the same at every corner | pending: at slow the fitted settling run starts 2.13 ps off its 25 ps and stops at its start check; at fast it locks at 65.15 ppm and 15.30 %; the ten-cycle transistor runs start at 9.86/9.60 ps (slow) and 9.89/9.84 ps (fast) for 10 ps | two-run form, hand runs runs/lead/loop_slow and loop_fast on ecc94cc, whose cells and benches the tip keeps |
 | power | <= 60 mW at typ | not read this session (38.2 mW on the earlier build) | the typ loop run |
 | standby | <= 200 uA at typ | 33.9 uA: bias 21.2, comparator 7.8, VCO 2.7, rbuf 1.3, Gm 0.7, the rest under 0.1 each; vctrl held on C | the loop bench's transient into standby, two 10 ns windows within 2 % at 120 ns (hand run runs/lead/t5; the same in the CI run of 87a5e6d) |
 | model_match | <= 20 % | pending | the loop bench does not compare with the model yet |
