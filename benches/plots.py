@@ -13,10 +13,15 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
-def lock(rundir, out, title=None):
+def phase_file(rundir):
+    """Comparison times (ns) and phase errors (ps, positive when the sampling edge comes late of
+    its zero) from the loop bench's loop_phase.txt."""
     rows = [ln.split() for ln in open(os.path.join(rundir, "loop_phase.txt")) if not ln.startswith("#")]
-    t = np.array([float(r[1]) for r in rows])
-    e = np.array([float(r[3]) for r in rows])
+    return np.array([float(r[1]) for r in rows]), np.array([float(r[3]) for r in rows])
+
+
+def lock(rundir, out, title=None):
+    t, e = phase_file(rundir)
     with open(os.path.join(rundir, "loop.dat")) as f:
         head = f.readline().split()
     d = np.loadtxt(os.path.join(rundir, "loop.dat"), skiprows=1, usecols=(0, head.index("v(vctrl)")))

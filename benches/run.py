@@ -130,17 +130,20 @@ class Run:
         self.env = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
         self.nice = 0
 
-    def ngspice(self, name, text, watch=None):
+    def ngspice(self, name, text, watch=None, talk=None):
         """Runs one deck in the run folder; returns {figure: value} of its 'name = number' lines.
         watch = (file, fn): once the deck has made the file, fn runs, and the deck is stopped if
-        fn raises."""
+        fn raises. talk = [(file, fn), ...]: the deck runs in pipe mode, and each time it has
+        made the next file, fn's commands go to it (the deck is stopped if fn raises)."""
         deck = os.path.join(self.dir, name + ".sp")
         with open(deck, "w") as f:
             f.write(text)
         logf = os.path.join(self.dir, name + ".log")
-        command = ["ngspice", "-b", name + ".sp"]
+        command = ["ngspice", "-p" if talk else "-b", name + ".sp"]
         if self.nice:
             command = ["nice", "-n", str(self.nice)] + command
+        if talk:
+            return self.converse(name, command, talk, logf)
         start = lambda: subprocess.Popen(command, cwd=self.dir, env=self.env,
                                          stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                                          text=True)
@@ -177,6 +180,47 @@ class Run:
         out = stdout + stderr
         with open(logf, "w") as f:
             f.write(out)
+        return parse(name, out, p.returncode, logf)
+
+    def converse(self, name, command, talk, logf):
+        for f, _ in talk:
+            if os.path.exists(os.path.join(self.dir, f)):
+                os.remove(os.path.join(self.dir, f))
+        p = subprocess.Popen(command, cwd=self.dir, env=self.env, stdin=subprocess.PIPE,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        outs = []
+        drain = threading.Thread(target=lambda: outs.append(p.stdout.read()))
+        drain.start()
+
+        def log_and_close():
+            drain.join()
+            with open(logf, "w") as f:
+                f.write(outs[0] if outs else "")
+        pauses = 1     # the deck's own first stop
+        for f, fn in talk:
+            path = os.path.join(self.dir, f)
+            while p.poll() is None and not os.path.exists(path):
+                time.sleep(1.0)
+            if not os.path.exists(path):
+                break
+            try:
+                commands = fn()
+            except BaseException:
+                p.kill()
+                log_and_close()
+                raise
+            pauses += sum(c.startswith("stop when") for c in commands)
+            p.stdin.write("\n".join(commands) + "\n")
+            p.stdin.flush()
+        if p.poll() is None:
+            try:
+                p.stdin.close()
+            except OSError:
+                pass
+        p.wait()
+        log_and_close()
+        # each of the deck's own stops reads as an interruption once
+        out = PAUSE.sub("", outs[0] if outs else "", count=pauses)
         return parse(name, out, p.returncode, logf)
 
 
@@ -236,7 +280,7 @@ HOLD_CYCLES = 3           # Gm held while the starting error is read
 HOLD_SETTLE = 2           # comparisons after the placed one that still carry the release step
 STEADY = 1                # the first sampling edge after the release comes early of the train
 STEADY_TOL = 2e-12
-LOOP_CYCLES = 40
+LOOP_CYCLES = 37          # with the HOLD_CYCLES held ones, the specification's 40 reference cycles
 RBUF_CYCLES = 75          # the core settles in about 150 ns from its operating point
 RBUF_STEP = 10e-12
 
@@ -1086,7 +1130,29 @@ def start_holds(levels, tracks=None):
     return rows
 
 
-def rbuf_tracks(cycle, phase_deg):
+def rehold_rows(t_on, levels, tracks):
+    """Deck lines for holding nodes again from t_on for T_START_HOLD, as start_holds does at
+    t = 0: level sources Vrhl<k> (dc) for `levels`, track sources Vrht<k> (pwl) for `tracks`,
+    all at 0 until the bench alters them at a pause before t_on."""
+    rows = [f"Vreh reh 0 pwl(0 0 {t_on:.10g} 0 {t_on + 1e-12:.10g} 1 "
+            f"{t_on + T_START_HOLD:.10g} 1 {t_on + T_START_HOLD + 10e-12:.10g} 0)"]
+    for k, n in enumerate(levels):
+        rows += [f"Vrhl{k} rhl{k} 0 dc 0", f"Srhl{k} {n} rhl{k} reh 0 startsw"]
+    for k, n in enumerate(tracks):
+        rows += [f"Vrht{k} rht{k} 0 pwl(0 0 1 0)", f"Srht{k} {n} rht{k} reh 0 startsw"]
+    return rows
+
+
+def rehold_commands(levels, tracks):
+    """alter commands that set rehold_rows' sources: levels [volts], tracks [[(t, volts)]], in
+    the order the rows were written."""
+    out = [f"alter vrhl{k} dc = {v:.6g}" for k, v in enumerate(levels)]
+    out += ["alter @vrht{}[pwl] = [ {} ]".format(k, " ".join(f"{t:.10g} {v:.6g}" for t, v in pts))
+            for k, pts in enumerate(tracks)]
+    return out
+
+
+def rbuf_tracks(cycle, phase_deg, t0=0.0):
     """Each inner node of rbuf along its settled cycle over the start hold, from the deck's
     reference phase. Holding the input coupling's far side at a fixed level instead left it
     off its cycle by the ripple across the coupling (+-34 mV a cycle at typ), which moves
@@ -1094,7 +1160,7 @@ def rbuf_tracks(cycle, phase_deg):
     if not cycle:
         return {}
     span = T_START_HOLD + 50e-12
-    steps = [span * k / (HOLD_POINTS - 1) for k in range(HOLD_POINTS)]
+    steps = [t0 + span * k / (HOLD_POINTS - 1) for k in range(HOLD_POINTS)]
     points = [rbuf_at(cycle, phase_deg, s) for s in steps]
     inner = [n for n in cycle["waves"] if n not in ("ref_in", "vr")]
     return {n: [(s, p[n]) for s, p in zip(steps, points)] for n in inner}
@@ -1199,7 +1265,7 @@ class Loop:
             raise BenchError("dspd: no switch found between a master and va or vb")
         return out
 
-    def sources(self, band, gcode, t_rel, t_hold, standby=False):
+    def sources(self, band, gcode, t_rel, t_hold, standby=False, alterable=False):
         hi = lambda: f"pwl(0 0 {T_RAMP:.6g} {{vdd}})"
         step = lambda t, up: (f"pwl(0 0 {T_RAMP:.6g} {{vdd}} {t:.10g} {{vdd}} {t + 10e-12:.10g} 0)"
                               if not up else
@@ -1207,7 +1273,10 @@ class Loop:
         level = lambda on: hi() if on else "0"
         bb, gb = bits(band, self.band_bits), bits(gcode, self.gm_bits)
         drive = {f"b{i}": level(x) for i, x in enumerate(bb)}
-        drive.update({f"g{i}": level(x) for i, x in enumerate(gb)})
+        # a code that the bench sets at a pause is a pwl from the start (alter takes its points)
+        glevel = (lambda on: f"pwl(0 0 {T_RAMP:.6g} {self.run.vdd * on:.6g})") if alterable \
+            else level
+        drive.update({f"g{i}": glevel(x) for i, x in enumerate(gb)})
         if standby:
             drive.update(pdc=hi(), pdr=hi(), rst=hi(), rel="0", hold=hi(), requal=hi())
         else:
@@ -1228,7 +1297,10 @@ class Loop:
         return xline("Xdut", "thelva", self.ports, bench_net)
 
     def deck(self, name, band, gcode, phase_deg, t_rel, t_hold, t_stop, ic, power_from=None,
-             cells="cells.spice", tmax=TMAX, check_at=None):
+             cells="cells.spice", tmax=TMAX, check_at=None, pause_at=None, rehold_at=None):
+        """pause_at: the deck stops there, makes {name}_pause.ok and takes the bench's commands
+        (pipe mode). rehold_at: the slaves, their masters and rbuf's inner nodes are held again
+        from then for T_START_HOLD, at levels and along tracks that the bench sets by alter."""
         rows = [f"Thelva whole loop: {name}",
                 ".include header.spice", f".include {cells}", ".include thelva.spice",
                 opts(tmax, klu=True, abstol=LOOP_ABSTOL),
@@ -1239,7 +1311,7 @@ class Loop:
                 f"Vcc vcc 0 pwl(0 0 {T_RAMP:.6g} {{vcc}})",
                 f"Vref ref_src 0 sin(0 0.4 {F_REF:.6g} 0 0 {phase_deg:.6f})",
                 "Rref ref_src ref_in 50"]
-        src, open_ports = self.sources(band, gcode, t_rel, t_hold)
+        src, open_ports = self.sources(band, gcode, t_rel, t_hold, alterable=pause_at is not None)
         rows += src + [self.xdut(), "* the converter's clock load", "Cop outp 0 100f",
                        "Con outn 0 100f",
                        "* vctrl held at its locked value until the control lines have settled: at",
@@ -1265,10 +1337,17 @@ class Loop:
         tracks = {self.top("rbuf", n): points
                   for n, points in rbuf_tracks(self.rbuf, phase_deg).items()}
         rows += start_holds(held, tracks)
+        if rehold_at is not None:
+            rows += rehold_rows(rehold_at, self.dspd_held(), list(tracks))
         rows.append(".ic " + " ".join(f"v({n})={v:.6g}" for n, v in ic.items()))
         # only what the bench reads is kept: every node of a 150 ns run would hold 6 GB
         rows.append(".save " + " ".join(LOOP_WAVES) + " vdd#branch vcc#branch")
         rows += [".control", "set num_threads=1", "set numdgt=12", "set wr_singlescale", "set wr_vecnames"]
+        if pause_at is not None:
+            rows += [f"stop when time > {pause_at:.10g}",
+                     f"tran {tmax:.4g} {t_stop:.10g} 0 {tmax:.4g} uic",
+                     f"shell touch {name}_pause.ok", ".endc", ".end", ""]
+            return "\n".join(rows), open_ports
         if check_at is not None:
             # the start's waveforms are written at check_at for the bench to judge while the run
             # goes on
@@ -1547,6 +1626,128 @@ def closed_loop(loop, name, start, first, phase, offset, hold_cycles, cycles, vh
     return out
 
 
+# THE PLACED RUN (TYP)
+# The whole loop starts as soon as vctrl's level is known, with the reference at phase 0, Gm's
+# code at 0 and Gm held. At T_CODE, before the release, it takes the trimmed code (as the
+# sequencer sets it while Gm holds). At T_PLACE it has run a few comparisons on its own dividers:
+# the reference is moved so that the next comparison of the steady train starts START_ERR from
+# the detector's zero, and rbuf, the slaves and their masters are held again for T_START_HOLD at
+# their states for that phase and error, as a deck started at that phase holds them at t = 0.
+# The run's own edges place it, and no separate transistor pre-run is needed.
+T_CODE = T_REL - 2e-9
+T_PLACE = T_REL + 5e-9
+T_REHOLD = T_PLACE + 5e-12  # after the pause's own time point, which falls within TMAX of T_PLACE
+T_MARGIN = 0.8e-9           # the placed comparison comes this long after the re-hold at least
+
+
+def next_comparison(comps, t_from):
+    """The first comparison of the steady train due at t_from or later, from the last two
+    steady comparisons seen (each parity repeats every reference period): (time, parity)."""
+    steady = comps[STEADY:]
+    if len(steady) < 2:
+        raise BenchError(f"{len(steady)} steady comparisons before the placement, not 2: the "
+                         "dividers or NOV did not run")
+    due = sorted((c.time + k * T_REF, c.parity) for c in steady[-2:] for k in (1, 2, 3))
+    return next(x for x in due if x[0] >= t_from)
+
+
+def placed_loop(loop, name, start, ready, offset, hold_cycles, cycles, vhold):
+    """The typ loop run in one deck (see THE PLACED RUN). `ready` gives the start (zero, slave
+    levels, Gm code) once loop_start has it; the checks are closed_loop's."""
+    run, vdd = loop.run, loop.run.vdd
+    ic = loop.start_ic(vhold, start["rbuf"], 0.0, pre_slaves(loop))
+    t_upper = T_PLACE + T_MARGIN + 2 * T_CMP + (hold_cycles + cycles) * T_REF
+    text, open_ports = loop.deck(name, band=start["band"], gcode=0, phase_deg=0.0, t_rel=T_REL,
+                                 t_hold=1.0, t_stop=t_upper, ic=ic, pause_at=T_CODE,
+                                 rehold_at=T_REHOLD)
+    open_ports = [p for p in open_ports if p not in ("outp", "outn", "tp", "tn", "vctrl")]
+    if open_ports:
+        log(f"{name}: thelva ports left to their own nets: {' '.join(open_ports)}")
+    waves = " ".join(LOOP_WAVES)
+    tank = True
+    state = {}
+
+    def set_code():
+        st = ready.result()
+        t1 = T_CODE + 5e-12
+        cmds = ["delete all"]
+        for i, b in enumerate(bits(st["gcode"], loop.gm_bits)):
+            cmds.append(f"alter @vg{i}[pwl] = [ 0 0 {T_RAMP:.6g} 0 {t1:.10g} 0 "
+                        f"{t1 + 50e-12:.10g} {vdd * b:.6g} ]")
+        log(f"{name}: Gm code {st['gcode']} set at {T_CODE * 1e9:.1f} ns")
+        return cmds + [f"stop when time > {T_PLACE:.10g}", "resume",
+                       f"wrdata {name}_place.dat {waves}", f"shell touch {name}_place.ok"]
+
+    def place():
+        st = ready.result()
+        d = read_dat(os.path.join(run.dir, f"{name}_place.dat"))
+        # before the placement the sampling instants fall anywhere in V_R's period
+        comps = loop_comparisons(d, vdd, T_REL, max_offset=T_REF)
+        t_first, parity = next_comparison(comps, T_REHOLD + T_MARGIN)
+        settled0 = settled_edges(st["rbuf"], 0.0, vdd)
+        first = measure.Comparison(t_first, parity, math.nan, settled0[parity])
+        phase = reference_phase(first, st["zero"], offset)
+        t_hold = t_first + hold_cycles * T_REF - 0.2e-9
+        t_stop = t_first + (hold_cycles + cycles) * T_REF - T_CMP / 2
+        t_check = (t_hold if hold_cycles else t_first + T_CMP) + 0.1e-9
+        power_from = t_stop - measure.FREQ_COUNT * T_CMP
+        slaves = slaves_at(st["levels"], offset)
+        masters = loop.slave_masters()
+        level = {loop.top("dspd", n): v for n, v in slaves.items()}
+        level.update({loop.top("dspd", m): slaves[n] for n in slaves for m in masters[n]})
+        tracks = rbuf_tracks(st["rbuf"], phase, T_REHOLD)
+        log(f"{name}: comparisons from {comps[0].time * 1e9:.4f} ns before the placement; "
+            f"comparison at {t_first * 1e9:.4f} ns ({parity}) placed, reference phase "
+            f"{phase:.3f} deg from {T_PLACE * 1e9:.1f} ns")
+        state.update(first=first, phase=phase, t_hold=t_hold, t_stop=t_stop,
+                     power_from=power_from, settled=settled_edges(st["rbuf"], phase, vdd))
+        cmds = ["delete all", f"alter @vref[sin] = [ 0 0.4 {F_REF:.6g} 0 0 {phase:.6f} ]"]
+        cmds += rehold_commands([level[n] for n in loop.dspd_held()], list(tracks.values()))
+        cmds += [f"alter @vhold[pwl] = [ 0 {vdd:.6g} {t_hold:.10g} {vdd:.6g} "
+                 f"{t_hold + 10e-12:.10g} 0 ]",
+                 f"stop when time > {t_check:.10g}", "resume",
+                 f"wrdata {name}_start.dat {waves}", f"shell touch {name}_start.ok",
+                 "delete all", f"stop when time > {t_stop:.10g}", "resume",
+                 f"meas tran idd avg i(Vdd) from={power_from:.6g} to={t_stop:.6g}",
+                 f"meas tran icc avg i(Vcc) from={power_from:.6g} to={t_stop:.6g}",
+                 f"let power_mw = -(idd*{vdd} + icc*{run.vcc})*1000", "print power_mw",
+                 f"wrdata {name}.dat {waves}", "let t_end = time[length(time)-1]",
+                 "print t_end", "quit"]
+        return cmds
+
+    def placed(d):
+        comps = loop_comparisons(d, vdd, T_REL, max_offset=T_REF)
+        write_phase(loop, name, comps, start["zero"])
+        return [c for c in comps if c.time > state["first"].time - T_CMP / 2]
+
+    def check():
+        d = read_dat(os.path.join(run.dir, f"{name}_start.dat"))
+        start_checks(name, placed(d), d, start, state["first"], offset, hold_cycles,
+                     state["t_hold"], state["settled"], tank, skip=0)
+        return []
+
+    figs = run.ngspice(name, text, talk=[(f"{name}_pause.ok", set_code),
+                                         (f"{name}_place.ok", place),
+                                         (f"{name}_start.ok", check)])
+    need(figs, ["t_end"], name)
+    reached(name, figs["t_end"], state["t_stop"])
+    d = read_dat(os.path.join(run.dir, name + ".dat"))
+    train = placed(d)
+    checks = start_checks(name, train, d, start, state["first"], offset, hold_cycles,
+                          state["t_hold"], state["settled"], tank, skip=0)
+    count = 2 * (hold_cycles + cycles)
+    if len(train) != count:
+        raise BenchError(f"{name}: {len(train)} comparisons from the placed one, not {count}")
+    out = {"comps": train, "d": d, "figs": figs, "t_hold": state["t_hold"],
+           "power_from": state["power_from"]}
+    out.update(checks)
+    if hold_cycles:
+        after = [c for c in train if c.time > state["t_hold"]]
+        err = measure.phase_errors(after, start["zero"])
+        out["release_err"] = float(err[np.argmax(np.abs(err))])
+    return out
+
+
 def write_phase(loop, name, comps, zero):
     with open(os.path.join(loop.run.dir, f"{name}_phase.txt"), "w") as f:
         f.write("# comparison time_ns parity phase_error_ps (of its parity's zero)\n")
@@ -1575,9 +1776,10 @@ def edge_shift(comp, settled):
     return (comp.edge - settled[comp.parity] + T_REF / 2) % T_REF - T_REF / 2
 
 
-def start_checks(name, comps, d, start, first, offset, hold_cycles, t_hold, settled, tank=True):
+def start_checks(name, comps, d, start, first, offset, hold_cycles, t_hold, settled, tank=True,
+                 skip=STEADY):
     out = {}
-    train = comps[STEADY:]
+    train = comps[skip:]
     try:
         out["start_err"] = measure.check_start(train, start["zero"], offset, first.parity,
                                                first.time, START_TOL, pair=True)
@@ -1628,13 +1830,15 @@ def start_checks(name, comps, d, start, first, offset, hold_cycles, t_hold, sett
     return out
 
 
-def loop_start(run, subs, loop, cells):
+def loop_start(run, subs, loop, cells, launch=None):
     """Sub-runs at the corner that every loop run starts from: the lock point, the VCO's state
     after power-up, Gm per code, rbuf's settled state, the oscillator's fit, the first
     comparison on transistors, the detector's zero, and the Gm code for a 10 MHz loop. The zero
     is an offset between the sampling edge and V_R, set by rbuf, NOV and the detector alone, so
     it is found with the oscillator and dividers fitted (no 19.2 GHz node, FIT_TMAX steps) while
-    the VCO's power-up runs and the transistor pre-run go on beside it."""
+    the VCO's power-up runs and the transistor pre-run go on beside it. With launch (typ), there
+    is no pre-run: launch(start) starts the whole run as soon as vctrl's level is known, and the
+    run takes the Gm code and the zero at its pauses."""
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(3) as ex:
         settled = ex.submit(rbuf_state, run, subs)
@@ -1656,12 +1860,14 @@ def loop_start(run, subs, loop, cells):
         loop.vco_ic, loop.vlock = held, vlock
         vrun, f_ramp = ramp_lock(run, subs, band, vlock, (f0, k1, k2), held)
         start.update(vrun=vrun, f_ramp=f_ramp)
-        pre = pre_run(loop, "pre", start, vrun, count=STEADY + 1)
+        if launch:
+            launch(start)
+            pre = None
+        else:
+            pre = pre_run(loop, "pre", start, vrun, count=STEADY + 1)
         kt, zero, levels = zeros.result()
         table, _ = codes.result()
         retention, delay = slaves.result()
-    t_rise = rise_time(pre["d"], run.vdd, T_REL)
-    log(f"pre: d32 20-80 % rise time {t_rise * 1e12:.1f} ps")
     start.update(kt=kt)
     gcode, bw, pm = model_code(start, table, c_vco, retention, delay)
     log(f"Gm code {gcode}: {table['gm'][gcode] * 1e3:.4f} mS, the model's bandwidth "
@@ -1670,9 +1876,12 @@ def loop_start(run, subs, loop, cells):
         f"C2 {(c_vco + table['c2'] + table['cout'][gcode]) * 1e12:.3f} pF, Gm's lag "
         f"{table['lag'][gcode] * 1e12:.0f} ps, retention {retention:.3f}, slave delay "
         f"{delay * 1e12:.0f} ps)")
-    start.update(zero=zero, levels=levels, gcode=gcode, bw=bw, first=pre["first"],
-                 settled=settled_edges(rbuf, 0.0, run.vdd),
-                 fit=(f0, k1, k2), t_rise=t_rise, drift=pre["drift"])
+    start.update(zero=zero, levels=levels, gcode=gcode, bw=bw,
+                 settled=settled_edges(rbuf, 0.0, run.vdd), fit=(f0, k1, k2))
+    if pre:
+        t_rise = rise_time(pre["d"], run.vdd, T_REL)
+        log(f"pre: d32 20-80 % rise time {t_rise * 1e12:.1f} ps")
+        start.update(first=pre["first"], t_rise=t_rise, drift=pre["drift"])
     return start
 
 
@@ -1709,22 +1918,29 @@ def cmd_loop(run):
     cells = open(os.path.join(run.dir, "cells.spice")).read()
     subs = subckts(cells + "\n" + open(os.path.join(run.dir, "thelva.spice")).read())
     loop = Loop(run, subs)
-    start = loop_start(run, subs, loop, cells)
     if run.corner == "typ":
-        loop_typ(run, loop, start)
+        loop_typ(run, subs, loop, cells)
     else:
-        loop_two_runs(run, subs, loop, cells, start)
+        loop_two_runs(run, subs, loop, cells, loop_start(run, subs, loop, cells))
 
 
-def loop_typ(run, loop, start):
-    """Every block on transistors: Gm held for HOLD_CYCLES reference cycles, then 40."""
-    first = start["first"]
-    phase = reference_phase(first, start["zero"], START_ERR, start["settled"])
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(1) as ex:
+def loop_typ(run, subs, loop, cells):
+    """Every block on transistors: Gm held for HOLD_CYCLES reference cycles, then run.cycles.
+    The run starts once vctrl's level is known and is placed at its own pauses."""
+    from concurrent.futures import Future, ThreadPoolExecutor
+    ready, box = Future(), {}
+    with ThreadPoolExecutor(2) as ex:
+        def launch(start):
+            box["run"] = ex.submit(placed_loop, loop, "loop", start, ready, START_ERR,
+                                   HOLD_CYCLES, run.cycles, start["vrun"])
+        try:
+            start = loop_start(run, subs, loop, cells, launch=launch)
+        except BaseException as e:
+            ready.set_exception(e)
+            raise
+        ready.set_result(start)
         held = ex.submit(loop.standby, start["band"], start["gcode"], start["vlock"])
-        r = closed_loop(loop, "loop", start, first, phase, START_ERR, HOLD_CYCLES, run.cycles,
-                        start["vrun"], drift=start["drift"], power=True)
+        r = box["run"].result()
         standby = held.result()
     lock = measure.lock_figures(r["comps"], start["zero"], START_ERR)
     power = measure.figure(r["figs"], "power_mw", "loop")

@@ -596,3 +596,103 @@ def test_model_code_trims_around_the_measured_loop():
     # the filter's R read from the run, not a constant: half the R takes a higher code
     higher, _, _ = script.model_code(start, dict(table, r=1.05e3), 0.55e-12, 0.28, 0.4e-9)
     assert higher > code
+
+
+def test_rbuf_tracks_from_a_later_time_are_the_cycle_there():
+    cycle = settled_cycle()
+    t0 = 23.005e-9
+    later = script.rbuf_tracks(cycle, 90.0, t0)["x"]
+    assert later[0][0] == pytest.approx(t0) and later[-1][0] == pytest.approx(
+        t0 + script.T_START_HOLD + 50e-12)
+    # the sine at the deck's time t0, not at its t = 0
+    want = 0.6 + 0.4 * np.sin(np.pi / 2 + 2 * np.pi * script.F_REF * (t0 - 100e-12))
+    assert later[0][1] == pytest.approx(want, abs=2e-3)
+    assert abs(later[0][1] - script.rbuf_tracks(cycle, 90.0)["x"][0][1]) > 0.1
+
+
+def comparison(t, parity):
+    return script.measure.Comparison(t, parity, 0.0, t)
+
+
+def test_next_comparison_takes_the_steady_train_one_period_on():
+    T = script.T_REF
+    comps = [comparison(19.49e-9, "r"), comparison(21.16e-9, "f"), comparison(22.83e-9, "r")]
+    # the next one is the falling parity's, a reference period after 21.16 ns
+    t, p = script.next_comparison(comps, 23.8e-9)
+    assert p == "f" and t == pytest.approx(21.16e-9 + T)
+    # too close: the one after, of the other parity
+    t, p = script.next_comparison(comps, 24.6e-9)
+    assert p == "r" and t == pytest.approx(22.83e-9 + T)
+    # the first comparison after the release is not of the steady train
+    with pytest.raises(script.BenchError):
+        script.next_comparison(comps[:2], 23.8e-9)
+
+
+def test_rehold_rows_and_commands_set_the_same_sources_in_order():
+    rows = script.rehold_rows(23e-9, ["xdut.va", "xdut.xd.m1"], ["xdut.xr.x"])
+    control = [r for r in rows if r.startswith("Vreh")][0]
+    assert "2.3e-08 0 " in control and control.rstrip(")").endswith(" 0")
+    assert "Srhl1 xdut.xd.m1 rhl1 reh 0 startsw" in rows
+    assert "Srht0 xdut.xr.x rht0 reh 0 startsw" in rows
+    cmds = script.rehold_commands([0.7, 0.5], [[(23e-9, 0.61), (23.1e-9, 0.62)]])
+    assert cmds[:2] == ["alter vrhl0 dc = 0.7", "alter vrhl1 dc = 0.5"]
+    assert cmds[2] == "alter @vrht0[pwl] = [ 2.3e-08 0.61 2.31e-08 0.62 ]"
+
+
+def test_a_paused_loop_deck_takes_its_code_by_alter():
+    loop = script.Loop(types.SimpleNamespace(vdd=1.2, vcc=2.5), script.subckts(TOP))
+    loop.vco_ic, loop.vlock = {"gb": (0.85, 0.0)}, 0.56
+    text, _ = loop.deck("loop", band=1, gcode=0, phase_deg=0.0, t_rel=18e-9, t_hold=1.0,
+                        t_stop=60e-9, ic={"vctrl": 0.55}, pause_at=16e-9, rehold_at=23e-9)
+    control = text.split(".control")[1]
+    assert "stop when time > 1.6e-08" in control and "shell touch loop_pause.ok" in control
+    assert "quit" not in control and "wrdata" not in control
+    # every code pin is a pwl that alter can set, off at the start
+    g = [ln for ln in text.splitlines() if ln.startswith("Vg")]
+    assert g and all("pwl(" in ln and ln.endswith(" 0)") for ln in g)
+    assert any(ln.startswith("Vreh reh 0 pwl(0 0 2.3e-08 0") for ln in text.splitlines())
+
+
+def test_a_paused_deck_takes_the_benchs_commands(tmp_path):
+    run = script.Run("typ", str(tmp_path / "talk"))
+    deck = "\n".join([
+        "pipe", "Vs a 0 dc 0.2", "R1 a b 1k", "C1 b 0 1f", ".control", "set wr_singlescale",
+        "stop when time > 1e-9", "tran 1e-11 4e-9 0 1e-11", "shell touch t_pause.ok", ".endc",
+        ".end", ""])
+
+    def commands():
+        return ["delete all", "alter vs dc = 0.9", "stop when time > 2e-9", "resume",
+                "let v_end = v(b)[length(time)-1]", "print v_end", "quit"]
+    figs = run.ngspice("t", deck, talk=[("t_pause.ok", commands)])
+    assert figs["v_end"] == pytest.approx(0.9, abs=1e-3)
+
+    def refuse():
+        raise script.BenchError("refused")
+    with pytest.raises(script.BenchError, match="refused"):
+        run.ngspice("t", deck, talk=[("t_pause.ok", refuse)])
+
+
+def test_rise_time_reads_the_rising_edges_only():
+    # d32 rises in 50 ps (0 to 100 %) and falls in 150 ps, so 20-80 % of a rise is 30 ps
+    t = np.arange(0, 10e-9, 0.5e-12)
+    period, vdd = script.T_CMP * 2, 1.2
+    x = (t % period) / period
+    rise, fall = 50e-12 / period, 150e-12 / period
+    v = np.where(x < rise, x / rise, np.where(x < 0.5, 1.0,
+                 np.where(x < 0.5 + fall, 1 - (x - 0.5) / fall, 0.0))) * vdd
+    d = {"time": t, "v(xdut.d32)": v}
+    assert script.rise_time(d, vdd, 0.0) == pytest.approx(30e-12, rel=0.02)
+    # from a later time only the edges after it count
+    assert script.rise_time(d, vdd, 5e-9) == pytest.approx(30e-12, rel=0.02)
+
+
+def test_the_phase_file_gives_a_late_sampling_edge_a_positive_error(tmp_path):
+    zero = {"r": 70e-12, "f": 75e-12}
+    comps = [script.measure.Comparison(20e-9, "r", 95e-12, 20e-9 - 95e-12),
+             script.measure.Comparison(21.667e-9, "f", 60e-12, 21.667e-9 - 60e-12)]
+    loop = types.SimpleNamespace(run=types.SimpleNamespace(dir=str(tmp_path)))
+    script.write_phase(loop, "loop", comps, zero)
+    import plots
+    t, err = plots.phase_file(str(tmp_path))
+    assert list(t) == pytest.approx([20.0, 21.667])
+    assert list(err) == pytest.approx([25.0, -15.0])

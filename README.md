@@ -88,7 +88,8 @@ the logic around it, about 11 core-minutes a corner); `python3 benches/blocks.py
 - `benches/`: block decks (plain ngspice), `run.py` (the command benches `vco`, `loop`, `logic`
   and `blocks`, and `deck` to run one block deck at a corner), `blocks.py` (the blocks bench's
   fits and model figures), `measure.py` (every measurement the benches make), `cml_vce.py`
-  (generates `cml_vce.sp`), `plots.py` (datasheet plots).
+  (writes the divider chain's VCE deck from the cells into a run folder and runs it), `plots.py`
+  (datasheet plots).
 - `model/`: the sampled loop model (`python3 -m model CORNER` prints the loop from a saved fit).
 - `rtl/`: the logic, synthesisable SystemVerilog, described in `rtl/README.md`.
 - `signoff/`: the configuration, the locked limits (an equal copy), the pending list.

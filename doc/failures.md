@@ -536,6 +536,20 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
   49.9 uS at code 1, rerun by hand in runs/lead/gmfast). Fix in the bench: a 1e12 ohm shunt on
   every node (a picoamp, against microamps read), with which every code converges at once. The
   cell's own operating point stays open.
+- **The CI run of 255bd27 stopped the typ loop bench at its 110-minute guard** (CI 7200 s
+  time-out). Its start took 17 minutes, 13 of them in a 22 ns transistor pre-run that only
+  placed the reference on the dividers' edges, and the 164 ns main run then repeated the same
+  power-up; the whole loop ran at about 35 s a simulated ns beside the other benches (pre-run
+  of the clean-clone run of the same commit). Fix: one placed run. It starts as soon as
+  vctrl's level is known, takes Gm's code at 16 ns (before the release) and, at 23 ns, moves
+  the reference so that its next steady comparison starts 25 ps from the zero, holding rbuf,
+  the slaves and their masters again for 200 ps at their states for that phase, as at t = 0.
+  The run counts 40 reference cycles from the placed comparison with the hold (3 + 37) instead
+  of 3 + 40. ngspice takes the bench's commands at the pauses in pipe mode (-p).
+- **The placed run stopped at its placement** (hand run runs/lead/p1): before the placement
+  the sampling instants fall anywhere in V_R's period, and the comparisons were read with the
+  quarter-period bound of a placed run. Fix: up to a reference period there, as the pre-run
+  read them.
 
 ## Model
 - **The trim's strobe count started one update early after a pol step**, so the residual ratio was
