@@ -13,11 +13,11 @@ module regs #(
   input  logic [GM_BITS-1:0] gm_code,    // clk_log
   input  logic [4:0]         status,     // clk_log: trim_done, band_oor, ref_lost, lol, locked
   input  logic [3:0]         step,       // clk_log
-  input  logic               lost,       // wclk
+  input  logic               lost,       // pclk, from the watchdog
 
   output logic               no_rerun,
-  output logic               restart_toggle,
-  output logic               clear_toggle
+  output logic               restart_set,
+  output logic               clear_set
 );
 
   localparam int WIDTH = 5 + GM_BITS + 5 + 4;
@@ -26,7 +26,6 @@ module regs #(
   logic [WIDTH-1:0] synced;
   logic [WIDTH-1:0] previous;
   logic [WIDTH-1:0] shadow;
-  logic             lost_s;
   logic [7:0]       status_read;
 
   logic [4:0]         band_r;
@@ -43,8 +42,6 @@ module regs #(
     sync_bit u_sync (.clk(pclk), .rst_n(rst_n), .d(raw[i]), .q(synced[i]));
   end
 
-  sync_bit u_lost (.clk(pclk), .rst_n(rst_n), .d(lost), .q(lost_s));
-
   always_ff @(posedge pclk or negedge rst_n)
     if (!rst_n) begin
       previous <= '0;
@@ -58,21 +55,17 @@ module regs #(
 
   // CONTROL
   always_ff @(posedge pclk or negedge rst_n)
-    if (!rst_n) begin
-      no_rerun       <= 1'b0;
-      restart_toggle <= 1'b0;
-      clear_toggle   <= 1'b0;
-    end else if (we && addr == 4'h3) begin
-      no_rerun <= wdata[0];
-      if (wdata[1]) restart_toggle <= ~restart_toggle;
-      if (wdata[2]) clear_toggle   <= ~clear_toggle;
-    end
+    if (!rst_n)                     no_rerun <= 1'b0;
+    else if (we && addr == 4'h3)    no_rerun <= wdata[0];
+
+  assign restart_set = we && addr == 4'h3 && wdata[1];
+  assign clear_set   = we && addr == 4'h3 && wdata[2];
 
   // READ
   // With the reference lost, clk_log stops, so ref_lost and lol also come straight from the
   // watchdog.
-  assign status_read = {3'b000, status_r[4:3], status_r[2] | lost_s, status_r[1] | lost_s,
-                        status_r[0] & ~lost_s};
+  assign status_read = {3'b000, status_r[4:3], status_r[2] | lost, status_r[1] | lost,
+                        status_r[0] & ~lost};
 
   always_comb begin
     rdata = 8'h00;

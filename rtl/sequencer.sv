@@ -3,8 +3,8 @@ module sequencer #(
   parameter int          GM_BITS         = 6,
   parameter logic [7:0]  POWERUP_CYCLES  = 8'd75,   // 1 us
   parameter logic [7:0]  BAND_SETTLE     = 8'd8,    // 100 ns
-  parameter logic [7:0]  COARSE_CYCLES   = 8'd75,   // 1 us, band bits 4 to 2 and acquire
-  parameter logic [7:0]  FINE_CYCLES     = 8'd188,  // 2.5 us, band bits 1 and 0
+  parameter logic [7:0]  COARSE_CYCLES   = 8'd75,   // 1 us, band bits and acquire
+  parameter logic [7:0]  FINE_CYCLES     = 8'd188,  // 2.5 us, the result and its neighbour
   parameter logic [7:0]  LOCK_CYCLES     = 8'd150,  // 2 us
   parameter logic [7:0]  PRESET_CYCLES   = 8'd75,   // vctrl back to vmid before the other band
   parameter logic [7:0]  TRIM_SETTLE     = 8'd60,   // 0.8 us
@@ -12,8 +12,7 @@ module sequencer #(
   // The loop acquires within 0.57 us of the close, so the second window is the first to start
   // after acquisition. A longer time-out would put the other band's lock past 30 us.
   parameter logic [2:0]  ACQUIRE_WINDOWS = 3'd2,    // 2 us time-out
-  parameter logic [3:0]  LOCK_WINDOWS    = 4'd8,
-  parameter logic [3:0]  OOR_COUNTS      = 4'd5     // off frequency at band 0 or 31, fine window
+  parameter logic [3:0]  LOCK_WINDOWS    = 4'd8
 ) (
   input  logic               clk_log,
   input  logic               rst_n,
@@ -23,8 +22,8 @@ module sequencer #(
   input  logic               ref_sign,       // synchronised
   input  logic               ref_event,      // one cycle, watchdog saw clk_log stop
   input  logic               no_rerun,       // synchronised
-  input  logic               restart,        // one cycle
-  input  logic               clear,          // one cycle
+  input  logic               restart,        // host request, taken in this cycle
+  input  logic               clear,          // host request, taken in this cycle
 
   output logic               count_start,
   output logic               count_abort,
@@ -56,7 +55,7 @@ module sequencer #(
   typedef enum logic [4:0] {
     S_POWERUP,
     S_SEARCH_SET, S_SEARCH_SETTLE, S_SEARCH_COUNT,
-    S_NEIGHBOUR_SETTLE, S_NEIGHBOUR_COUNT,
+    S_RESULT_SETTLE, S_RESULT_COUNT, S_NEIGHBOUR_SETTLE, S_NEIGHBOUR_COUNT,
     S_OOR,
     S_CLOSE_PRESET, S_CLOSE_ON, S_ACQUIRE, S_REPRESET,
     S_TRIM_SET, S_TRIM_SETTLE, S_TRIM_WAIT, S_TRIM_DECIDE,
@@ -77,11 +76,13 @@ module sequencer #(
   logic [4:0]         other_band;
   logic [4:0]         alt_band;
   logic               alt_used;
+  logic               end_outside;
   logic               rerun_used;
   logic [2:0]         acquire_windows;
   logic [3:0]         windows;
   logic [1:0]         good;
   logic               bad;
+  logic signed [14:0] drift;
   logic [2:0]         trim_bit;
   logic               sign_known;
   logic               expected_sign;
@@ -90,12 +91,20 @@ module sequencer #(
   logic signed [13:0] error;
   logic [12:0]        error_size;
   logic [12:0]        measured_size;
+  logic signed [14:0] drift_next;
+  logic               drift_off;
   logic               in_standby;
 
   // WINDOW ERROR
   assign error         = $signed({2'b00, count}) - $signed({3'b000, count_cycles, 3'b000});
   assign error_size    = error[13] ? 13'(-error) : 13'(error);
   assign measured_size = measured_error[13] ? 13'(-measured_error) : 13'(measured_error);
+
+  // The windows of the lock step abut in d32 periods, because each gap is a whole number of
+  // clk_log cycles. Their summed error therefore stays within 1 in lock however long it runs,
+  // while a loop that slips cycles walks away from 0.
+  assign drift_next = drift + $signed({error[13], error});
+  assign drift_off  = drift_next > 15'sd1 || drift_next < -15'sd1;
 
   assign in_standby = state == S_STANDBY_PRESET || state == S_STANDBY_PD ||
                       state == S_STANDBY_RBUF || state == S_STANDBY_WAIT;
@@ -113,11 +122,13 @@ module sequencer #(
       other_band      <= '0;
       alt_band        <= '0;
       alt_used        <= 1'b0;
+      end_outside     <= 1'b0;
       rerun_used      <= 1'b0;
       acquire_windows <= '0;
       windows         <= '0;
       good            <= '0;
       bad             <= 1'b0;
+      drift           <= '0;
       trim_bit        <= '0;
       sign_known      <= 1'b0;
       expected_sign   <= 1'b0;
@@ -145,7 +156,10 @@ module sequencer #(
       count_abort <= 1'b0;
       if (timer != 8'd0) timer <= timer - 1'b1;
 
-      if (clear) begin
+      // FLAGS
+      // A flag that is set and cleared in the same cycle stays set: the clears come first, and
+      // every set below them (a reference loss here, a loss of lock in the steps) wins.
+      if (clear || restart) begin
         lol      <= 1'b0;
         ref_lost <= 1'b0;
       end
@@ -156,7 +170,9 @@ module sequencer #(
         locked   <= 1'b0;
       end
 
-      // Standby first, then a host restart, then a reference loss; each leaves any step.
+      // STEP REQUESTS
+      // Standby first, then a host restart, then a reference loss; each leaves any step. A
+      // restart is not taken while the standby pin is high, so it waits for the wake.
       if (standby && !in_standby) begin
         count_abort <= 1'b1;
         hold        <= 1'b1;
@@ -164,8 +180,6 @@ module sequencer #(
         locked      <= 1'b0;
         state       <= S_STANDBY_PRESET;
       end else if (restart) begin
-        lol        <= 1'b0;
-        ref_lost   <= 1'b0;
         rerun_used <= 1'b0;
         cold_start();
       end else if (ref_event && !in_standby) begin
@@ -200,10 +214,12 @@ module sequencer #(
 
           S_SEARCH_SETTLE:
             if (timer == 8'd0) begin
-              window(search_bit >= 3'd2 ? COARSE_CYCLES : FINE_CYCLES);
+              window(COARSE_CYCLES);
               state <= S_SEARCH_COUNT;
             end
 
+          // A bit stays when the count is not above target. A band can therefore be kept when it
+          // runs up to one coarse count fast, and the result is checked in the fine window.
           S_SEARCH_COUNT:
             if (count_done) begin
               if (error <= 0) code <= trial;
@@ -212,18 +228,40 @@ module sequencer #(
                 search_bit <= search_bit - 1'b1;
                 state      <= S_SEARCH_SET;
               end else begin
-                measured_band  <= trial;
-                measured_error <= error;
-                if (error <= 0 && trial == 5'd31) begin
-                  // No band above the top one: keep it, flag it if it stays slow.
-                  alt_band <= 5'd30;
-                  finish_search(5'd31, error_size);
-                end else begin
-                  other_band <= (error > 0) ? code : trial + 1'b1;
-                  band       <= (error > 0) ? code : trial + 1'b1;
-                  timer      <= BAND_SETTLE;
-                  state      <= S_NEIGHBOUR_SETTLE;
-                end
+                measured_band <= (error <= 0) ? trial : code;
+                band          <= (error <= 0) ? trial : code;
+                timer         <= BAND_SETTLE;
+                state         <= S_RESULT_SETTLE;
+              end
+            end
+
+          S_RESULT_SETTLE:
+            if (timer == 8'd0) begin
+              window(FINE_CYCLES);
+              state <= S_RESULT_COUNT;
+            end
+
+          // NEIGHBOUR CHECK
+          // The result's own count tells on which side of the target it lies. The neighbour on
+          // that side is counted too; the one on the other side runs farther from the target,
+          // since the frequency rises with the code.
+          S_RESULT_COUNT:
+            if (count_done) begin
+              measured_error <= error;
+              if (error == 0) begin
+                alt_band <= (measured_band == 5'd31) ? 5'd30 : measured_band + 1'b1;
+                finish_search(measured_band, 1'b0);
+              end else if (error > 0 && measured_band == 5'd0) begin
+                alt_band <= 5'd1;
+                finish_search(5'd0, 1'b1);
+              end else if (error < 0 && measured_band == 5'd31) begin
+                alt_band <= 5'd30;
+                finish_search(5'd31, 1'b1);
+              end else begin
+                other_band <= (error > 0) ? measured_band - 1'b1 : measured_band + 1'b1;
+                band       <= (error > 0) ? measured_band - 1'b1 : measured_band + 1'b1;
+                timer      <= BAND_SETTLE;
+                state      <= S_NEIGHBOUR_SETTLE;
               end
             end
 
@@ -237,10 +275,11 @@ module sequencer #(
             if (count_done) begin
               if (error_size < measured_size) begin
                 alt_band <= measured_band;
-                finish_search(other_band, error_size);
+                finish_search(other_band, (other_band == 5'd0 && error > 0) ||
+                                          (other_band == 5'd31 && error < 0));
               end else begin
                 alt_band <= other_band;
-                finish_search(measured_band, measured_size);
+                finish_search(measured_band, 1'b0);
               end
             end
 
@@ -267,13 +306,23 @@ module sequencer #(
               if (error_size <= 13'd1) begin
                 trim_bit   <= 3'(GM_BITS - 1);
                 gm_code    <= GM_ACQUIRE;
+                trim_done  <= 1'b0;
                 sign_known <= 1'b0;
                 repeated   <= 1'b0;
                 state      <= S_TRIM_SET;
               end else if (acquire_windows == ACQUIRE_WINDOWS - 1'b1) begin
-                if (!alt_used) begin
-                  alt_used <= 1'b1;
-                  band     <= alt_band;
+                if (end_outside) begin
+                  // An end band on the far side of the target that cannot pull in: no band can.
+                  band_oor <= 1'b1;
+                  preset   <= 1'b1;
+                  hold     <= 1'b1;
+                  div_rst  <= 1'b1;
+                  rel      <= 1'b0;
+                  state    <= S_OOR;
+                end else if (!alt_used) begin
+                  alt_used    <= 1'b1;
+                  end_outside <= 1'b0;
+                  band        <= alt_band;
                   preset   <= 1'b1;
                   hold     <= 1'b1;
                   div_rst  <= 1'b1;
@@ -344,8 +393,9 @@ module sequencer #(
           S_LOCK:
             if (count_done) begin
               windows <= windows + 1'b1;
-              if (error_size <= 13'd1) begin
-                bad <= 1'b0;
+              if (!drift_off) begin
+                drift <= drift_next;
+                bad   <= 1'b0;
                 if (good == 2'd2) begin
                   locked <= 1'b1;
                   state  <= S_TRACK;
@@ -353,25 +403,21 @@ module sequencer #(
                   good <= good + 1'b1;
                 end
                 window(LOCK_CYCLES);
-              end else if (error_size > 13'd2 && bad) begin
-                loss_of_lock();
-              end else if (windows == LOCK_WINDOWS - 1'b1) begin
+              end else if (bad || windows == LOCK_WINDOWS - 1'b1) begin
                 loss_of_lock();
               end else begin
-                good <= '0;
-                bad  <= error_size > 13'd2;
+                drift <= '0;
+                good  <= '0;
+                bad   <= 1'b1;
                 window(LOCK_CYCLES);
               end
             end
 
           S_TRACK:
             if (count_done) begin
-              if (error_size > 13'd2 && bad) begin
-                loss_of_lock();
-              end else begin
-                bad <= error_size > 13'd2;
-                window(LOCK_CYCLES);
-              end
+              drift <= drift_next;
+              if (drift_off) loss_of_lock();
+              else           window(LOCK_CYCLES);
             end
 
           S_LOL_WAIT:
@@ -451,27 +497,24 @@ module sequencer #(
     hold_ref    <= 1'b1;
     locked      <= 1'b0;
     gm_code     <= GM_ACQUIRE;
+    trim_done   <= 1'b0;
     timer       <= POWERUP_CYCLES;
     state       <= S_POWERUP;
   endtask
 
-  task automatic finish_search(input logic [4:0] chosen, input logic [12:0] chosen_size);
-    band <= chosen;
-    if ((chosen == 5'd0 || chosen == 5'd31) && chosen_size > 13'(OOR_COUNTS)) begin
-      band_oor <= 1'b1;
-      div_rst  <= 1'b1;
-      state    <= S_OOR;
-    end else begin
-      div_rst <= 1'b1;
-      rel     <= 1'b0;
-      timer   <= 8'd4;
-      state   <= S_CLOSE_PRESET;
-    end
+  task automatic finish_search(input logic [4:0] chosen, input logic outside);
+    band        <= chosen;
+    end_outside <= outside;
+    div_rst     <= 1'b1;
+    rel         <= 1'b0;
+    timer       <= 8'd4;
+    state       <= S_CLOSE_PRESET;
   endtask
 
   task automatic lock_start();
     good    <= '0;
     bad     <= 1'b0;
+    drift   <= '0;
     windows <= '0;
     window(LOCK_CYCLES);
     state   <= S_LOCK;
@@ -487,8 +530,9 @@ module sequencer #(
   always_comb
     case (state)
       S_POWERUP:                                  step = 4'd1;
-      S_SEARCH_SET, S_SEARCH_SETTLE, S_SEARCH_COUNT,
-      S_NEIGHBOUR_SETTLE, S_NEIGHBOUR_COUNT:      step = 4'd2;
+      S_SEARCH_SET, S_SEARCH_SETTLE, S_SEARCH_COUNT, S_RESULT_SETTLE,
+      S_RESULT_COUNT, S_NEIGHBOUR_SETTLE,
+      S_NEIGHBOUR_COUNT:                          step = 4'd2;
       S_CLOSE_PRESET, S_CLOSE_ON, S_REPRESET:     step = 4'd3;
       S_ACQUIRE:                                  step = 4'd4;
       S_TRIM_SET, S_TRIM_SETTLE, S_TRIM_WAIT,

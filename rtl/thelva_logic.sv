@@ -9,7 +9,6 @@ module thelva_logic #(
   // pins of the loop
   input  logic               cclk,
   input  logic [2:0]         q,
-  input  logic               wclk,
   input  logic               cmpo,
   input  logic               ref_sign,
   output logic [4:0]         band,
@@ -34,10 +33,11 @@ module thelva_logic #(
   output logic [7:0]         rdata
 );
 
-  logic rst_log_n, rst_w_n, rst_p_n;
+  logic rst_log_n, rst_p_n;
 
   logic standby_s, cmpo_s, ref_sign_s, no_rerun_s;
-  logic restart_s, restart_last, clear_s, clear_last, lost_s, lost_last;
+  logic lost_s, lost_last;
+  logic restart_request, clear_request, restart_take;
 
   logic        count_start, count_abort, count_done;
   logic [7:0]  count_cycles;
@@ -48,11 +48,10 @@ module thelva_logic #(
   logic [3:0] step;
 
   logic lost, lost_toggle;
-  logic no_rerun, restart_toggle, clear_toggle;
+  logic no_rerun, restart_set, clear_set;
 
   // RESETS
   reset_sync u_rst_log (.clk(clk_log), .por_n(por_n), .rst_n(rst_log_n));
-  reset_sync u_rst_w   (.clk(wclk),    .por_n(por_n), .rst_n(rst_w_n));
   reset_sync u_rst_p   (.clk(pclk),    .por_n(por_n), .rst_n(rst_p_n));
 
   // INTO CLK_LOG
@@ -60,27 +59,33 @@ module thelva_logic #(
   sync_bit u_cmpo     (.clk(clk_log), .rst_n(rst_log_n), .d(cmpo),           .q(cmpo_s));
   sync_bit u_ref_sign (.clk(clk_log), .rst_n(rst_log_n), .d(ref_sign),       .q(ref_sign_s));
   sync_bit u_no_rerun (.clk(clk_log), .rst_n(rst_log_n), .d(no_rerun),       .q(no_rerun_s));
-  sync_bit u_restart  (.clk(clk_log), .rst_n(rst_log_n), .d(restart_toggle), .q(restart_s));
-  sync_bit u_clear    (.clk(clk_log), .rst_n(rst_log_n), .d(clear_toggle),   .q(clear_s));
   sync_bit u_lost     (.clk(clk_log), .rst_n(rst_log_n), .d(lost_toggle),    .q(lost_s));
 
   always_ff @(posedge clk_log or negedge rst_log_n)
-    if (!rst_log_n) begin
-      restart_last <= 1'b0;
-      clear_last   <= 1'b0;
-      lost_last    <= 1'b0;
-    end else begin
-      restart_last <= restart_s;
-      clear_last   <= clear_s;
-      lost_last    <= lost_s;
-    end
+    if (!rst_log_n) lost_last <= 1'b0;
+    else            lost_last <= lost_s;
+
+  // HOST REQUESTS
+  // A restart waits while the standby pin is high and is taken at the wake; a clear is taken at
+  // once.
+  assign restart_take = restart_request & ~standby_s;
+
+  request_sync u_restart (
+    .pclk(pclk), .rst_p_n(rst_p_n), .set(restart_set),
+    .clk_log(clk_log), .rst_log_n(rst_log_n), .take(restart_take), .request(restart_request)
+  );
+
+  request_sync u_clear (
+    .pclk(pclk), .rst_p_n(rst_p_n), .set(clear_set),
+    .clk_log(clk_log), .rst_log_n(rst_log_n), .take(clear_request), .request(clear_request)
+  );
 
   // BLOCKS
   sequencer #(.GM_BITS(GM_BITS)) u_sequencer (
     .clk_log(clk_log), .rst_n(rst_log_n),
     .standby(standby_s), .cmpo(cmpo_s), .ref_sign(ref_sign_s),
     .ref_event(lost_s ^ lost_last), .no_rerun(no_rerun_s),
-    .restart(restart_s ^ restart_last), .clear(clear_s ^ clear_last),
+    .restart(restart_take), .clear(clear_request),
     .count_start(count_start), .count_abort(count_abort), .count_cycles(count_cycles),
     .count_done(count_done), .count(count),
     .band(band), .gm_code(gm_code), .pdc(pdc), .pdr_request(pdr_request), .div_rst(div_rst),
@@ -96,7 +101,7 @@ module thelva_logic #(
   );
 
   watchdog u_watchdog (
-    .clk_log(clk_log), .rst_log_n(rst_log_n), .wclk(wclk), .rst_w_n(rst_w_n),
+    .clk_log(clk_log), .rst_log_n(rst_log_n), .pclk(pclk), .rst_p_n(rst_p_n), .pause(pdr),
     .lost(lost), .lost_toggle(lost_toggle), .requal(requal)
   );
 
@@ -104,7 +109,7 @@ module thelva_logic #(
     .pclk(pclk), .rst_n(rst_p_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
     .band(band), .gm_code(gm_code),
     .status({trim_done, band_oor, ref_lost, lol, locked}), .step(step), .lost(lost),
-    .no_rerun(no_rerun), .restart_toggle(restart_toggle), .clear_toggle(clear_toggle)
+    .no_rerun(no_rerun), .restart_set(restart_set), .clear_set(clear_set)
   );
 
   // PINS

@@ -1,29 +1,35 @@
-// Reference watchdog: wclk checks that clk_log still runs.
-module watchdog (
+// Reference watchdog: the host clock checks that clk_log runs whenever it should.
+module watchdog #(
+  parameter logic [6:0] MISS_LIMIT  = 7'd4,    // pclk periods with no clk_log edge, running
+  parameter logic [6:0] START_LIMIT = 7'd64,   // the same while clk_log is due to start
+  parameter logic [3:0] SEEN_LIMIT  = 4'd8,    // clk_log edges that clear a loss
+  parameter logic [2:0] REQUAL_CYCLES = 3'd4
+) (
   input  logic clk_log,
   input  logic rst_log_n,
-  input  logic wclk,
-  input  logic rst_w_n,
+  input  logic pclk,
+  input  logic rst_p_n,
+  input  logic pause,        // pdr: clk_log stopped on purpose
   output logic lost,
   output logic lost_toggle,
   output logic requal
 );
 
-  localparam logic [2:0] MISS_LIMIT = 3'd4;
-  localparam logic [3:0] SEEN_LIMIT = 4'd8;
-  localparam logic [2:0] REQUAL_CYCLES = 3'd4;
-
   logic [2:0] binary;
   logic [2:0] gray;
   logic [2:0] gray_s;
   logic [2:0] gray_last;
-  logic [2:0] miss;
+  logic       pause_s;
+  logic       changed;
+  logic       starting;
+  logic [6:0] quiet;
+  logic [6:0] limit;
   logic [3:0] seen;
   logic [2:0] requal_left;
 
   // GRAY COUNT ON CLK_LOG
-  // wclk and clk_log both run near 75 MHz, so a single toggle could read as no edge; one Gray
-  // step a cycle keeps every sample a valid count.
+  // One bit moves per clk_log cycle, so every pclk sample is a valid count whatever the ratio of
+  // the two clocks.
   always_ff @(posedge clk_log or negedge rst_log_n)
     if (!rst_log_n) begin
       binary <= '0;
@@ -34,14 +40,22 @@ module watchdog (
     end
 
   for (genvar i = 0; i < 3; i++) begin : g_gray
-    sync_bit u_sync (.clk(wclk), .rst_n(rst_w_n), .d(gray[i]), .q(gray_s[i]));
+    sync_bit u_sync (.clk(pclk), .rst_n(rst_p_n), .d(gray[i]), .q(gray_s[i]));
   end
 
+  sync_bit u_pause (.clk(pclk), .rst_n(rst_p_n), .d(pause), .q(pause_s));
+
   // MISSING EDGES
-  always_ff @(posedge wclk or negedge rst_w_n)
-    if (!rst_w_n) begin
+  // After reset, standby or a loss, clk_log only returns once rbuf has started and ckdiv has
+  // passed its 16 clean edges, so the first edge is given the longer limit.
+  assign changed = gray_s != gray_last;
+  assign limit   = starting ? START_LIMIT : MISS_LIMIT;
+
+  always_ff @(posedge pclk or negedge rst_p_n)
+    if (!rst_p_n) begin
       gray_last   <= '0;
-      miss        <= '0;
+      starting    <= 1'b1;
+      quiet       <= '0;
       seen        <= '0;
       lost        <= 1'b0;
       lost_toggle <= 1'b0;
@@ -50,19 +64,26 @@ module watchdog (
     end else begin
       gray_last <= gray_s;
 
-      if (gray_s != gray_last) begin
-        miss <= '0;
-        if (seen != SEEN_LIMIT) seen <= seen + 1'b1;
-      end else begin
-        seen <= '0;
-        if (miss != MISS_LIMIT) miss <= miss + 1'b1;
+      if (pause_s) begin
+        quiet    <= '0;
+        starting <= 1'b1;
+      end else if (changed) begin
+        quiet    <= '0;
+        starting <= 1'b0;
+        if (lost && seen != SEEN_LIMIT) seen <= seen + 1'b1;
+      end else if (quiet != limit) begin
+        quiet <= quiet + 1'b1;
       end
 
-      if (!lost && gray_s == gray_last && miss == MISS_LIMIT - 1'b1) begin
+      if (!lost && !pause_s && !changed && quiet == limit - 1'b1) begin
         lost        <= 1'b1;
         lost_toggle <= ~lost_toggle;
+        starting    <= 1'b1;
+        seen        <= '0;
         requal      <= 1'b1;
         requal_left <= REQUAL_CYCLES;
+      end else if (lost && !changed && quiet == MISS_LIMIT - 1'b1) begin
+        seen <= '0;
       end else if (lost && seen == SEEN_LIMIT) begin
         lost <= 1'b0;
       end

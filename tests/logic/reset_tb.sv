@@ -5,7 +5,6 @@ module reset_tb;
   logic       por_n;
   logic       clk_log = 1'b0;
   logic       pclk = 1'b0;
-  logic       wclk = 1'b0;
   logic       cclk = 1'b0;
   logic [2:0] q = 3'b000;
   logic       cmpo = 1'b0;
@@ -25,7 +24,7 @@ module reset_tb;
 
   thelva_logic dut (
     .por_n(por_n), .clk_log(clk_log), .pclk(pclk),
-    .cclk(cclk), .q(q), .wclk(wclk), .cmpo(cmpo), .ref_sign(ref_sign),
+    .cclk(cclk), .q(q), .cmpo(cmpo), .ref_sign(ref_sign),
     .band(band), .gm_code(gm_code), .pdc(pdc), .pdr(pdr), .rst(rst), .rel(rel), .hold(hold),
     .preset(preset), .pol(pol), .gate(gate), .crst(crst), .requal(requal),
     .hold_ref(hold_ref), .standby(standby), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata)
@@ -54,7 +53,6 @@ module reset_tb;
     fork
       forever #6.667 clk_log = ~clk_log;
       forever #5.0 pclk = ~pclk;
-      forever #6.6 wclk = ~wclk;
     join
   end
 
