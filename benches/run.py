@@ -1930,7 +1930,8 @@ def cmd_logic(args):
     cases = [ln for ln in out.splitlines() if ln.startswith(("ok  ", "MISS "))]
     found = [m.group(1) for m in (re.match(r"^failures = (\d+)$", ln) for ln in out.splitlines())
              if m]
-    if p.returncode != 0 or len(found) != 1 or not cases:
+    # a miss also fails the cocotb test, so make exits non-zero after a bench that did run
+    if len(found) != 1 or not cases or (p.returncode != 0 and int(found[0]) == 0):
         raise BenchError(f"the logic's bench did not run through (exit {p.returncode}, "
                          f"{len(cases)} cases) [{rundir}/logic.log]")
     misses = [ln for ln in cases if ln.startswith("MISS ")]

@@ -148,6 +148,11 @@ def scaled_figures(system, unit_grid, gm):
     return {"bw_hz": bw, "pm_deg": pm, "crossover_hz": fc, "stable": bool(np.all(abs(poles) < 1))}
 
 
+# The loop as the logic left it: a band locked at 19.2 GHz with the code its trim chose.
+def trimmed_figures(fit, band, code):
+    return figures(loop_at(fit, band, code))
+
+
 def trim_code(fit, band, vctrl=None, bw_hz=BW_TARGET):
     fit = check_fit(fit)
     return trim(loop_at(fit, band, 0, vctrl), Gm(fit), bw_hz)

@@ -64,6 +64,10 @@ module watchdog #(
     end else begin
       gray_last <= gray_s;
 
+      // The requal countdown comes ahead of the loss below, so a new loss wins and starts it.
+      if (requal_left != '0) requal_left <= requal_left - 1'b1;
+      else                   requal      <= 1'b0;
+
       if (pause_s) begin
         quiet    <= '0;
         starting <= 1'b1;
@@ -87,9 +91,6 @@ module watchdog #(
       end else if (lost && seen == SEEN_LIMIT) begin
         lost <= 1'b0;
       end
-
-      if (requal_left != '0) requal_left <= requal_left - 1'b1;
-      else                   requal      <= 1'b0;
     end
 
 endmodule

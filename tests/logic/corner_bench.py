@@ -4,8 +4,8 @@ import cocotb
 import numpy as np
 
 from harness import CYCLE_PS
-from logic_bench import (COLD_LOCK_US, WAKE_ERROR_PS, WAKE_US, cold_start, cycles, locked_trim,
-                         nearest_bands)
+from logic_bench import (COLD_LOCK_US, WAKE_ERROR_PS, WAKE_US, cold_start, cycles, near_enough,
+                         nearest_bands, trim_judged)
 from model import load_fit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -76,11 +76,11 @@ async def corner_bench(dut):
         raise RuntimeError(f"the cold start did not lock (step {loop.pins['step']}, "
                            f"band {loop.pins['band']}, band_oor {loop.pins['band_oor']})")
     band, code = loop.pins["band"], loop.pins["gm_code"]
-    expected = locked_trim(fit, band)
-    cases.add("cold start", loop.lock_us <= COLD_LOCK_US and band in nearest_bands(fit)
-              and abs(code - expected) <= 1 and not loop.faults,
+    trim_ok, trim_text = trim_judged(fit, band, code)
+    cases.add("cold start", loop.lock_us <= COLD_LOCK_US and near_enough(fit, band) and trim_ok
+              and not loop.faults,
               f"locked at {loop.lock_us:.2f} us, band {band} (nearest at vmid "
-              f"{nearest_bands(fit)[0]}), Gm code {code} (locked start {expected})"
+              f"{nearest_bands(fit)[0]}), {trim_text}"
               + "".join(f"; {f}" for f in loop.faults[:3]))
     await loop.run(cycles(4.0))
 

@@ -1,5 +1,6 @@
 import math
 
+import cocotb
 from cocotb.triggers import FallingEdge, Timer
 
 from model import Plant
@@ -55,7 +56,6 @@ class Loop:
         self.ready = False
         self.edges_seen = 0
         self.gated = 0
-        self.ungated = 0
         self.pins = {}
         self.out = None
         self.faults = []
@@ -208,16 +208,12 @@ class Loop:
         if runs:
             schedule.append((CYCLE_PS // 2, d.clk_log, 0))
         if new["crst"]:
-            self.gated = self.ungated = 0
+            self.gated = 0
             d.cclk.value = 0
-            d.wclk.value = 0
-        else:
+        elif new["gate"]:
             edges = out["d32_edges"]
-            if new["gate"]:
-                schedule += [(t, d.cclk, v) for t, v in self.transitions(self.gated, edges)]
-                self.gated += edges
-            schedule += [(t, d.wclk, v) for t, v in self.transitions(self.ungated, edges)]
-            self.ungated += edges
+            schedule += [(t, d.cclk, v) for t, v in self.transitions(self.gated, edges)]
+            self.gated += edges
 
         schedule.append((PINS_PS, d.cmpo, self.cmpo_pin))
         schedule.append((PINS_PS, d.ref_sign, self.ref_sign_pin))
@@ -254,7 +250,7 @@ class Loop:
     # RESET AND HOST
     async def reset(self):
         d = self.dut
-        for name, v in (("clk_log", 0), ("cclk", 0), ("q", 0), ("wclk", 0), ("cmpo", 0),
+        for name, v in (("clk_log", 0), ("cclk", 0), ("q", 0), ("cmpo", 0),
                         ("ref_sign", 0), ("standby", 0), ("addr", 0), ("wdata", 0), ("we", 0)):
             getattr(d, name).value = v
         d.por_n.value = 0
@@ -262,20 +258,29 @@ class Loop:
         d.por_n.value = 1
         await self.step()
 
+    # The host port is driven while the loop keeps stepping, because the watchdog sees clk_log
+    # stop within a few pclk periods.
     async def read_register(self, address):
         d = self.dut
         d.addr.value = address
-        await Timer(40, unit="ns")
+        for _ in range(3):
+            await self.step()
         return value(d.rdata)
 
-    # we is high over exactly one pclk rising edge
-    async def write_register(self, address, data):
+    async def write_register(self, address, data, writes=1):
+        task = cocotb.start_soon(self.host_write(address, data, writes))
+        while not task.done():
+            await self.step()
+
+    # we is high over exactly `writes` pclk rising edges
+    async def host_write(self, address, data, writes):
         d = self.dut
         await FallingEdge(d.pclk)
         d.addr.value = address
         d.wdata.value = data
         d.we.value = 1
-        await FallingEdge(d.pclk)
+        for _ in range(writes):
+            await FallingEdge(d.pclk)
         d.we.value = 0
 
     def time_us(self):

@@ -3,15 +3,23 @@ import os
 
 import cocotb
 from cocotb.clock import Clock
+from cocotb.triggers import RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from harness import CYCLE_PS, Loop
-from model import Plant, Vco, check_fit, load_fit
+from model import Gm, Vco, check_fit, load_fit, trimmed_figures
 from model.fit import F_OUT, fit_path
 from planning import planning_fit
 
 COLD_LOCK_US = 30.0
 WAKE_US = 1.5
 WAKE_ERROR_PS = 2.0
+LOCK_ERROR_PS = 2.0
+BW_MIN_HZ, BW_MAX_HZ = 8e6, 12e6
+PM_MIN_DEG = 55.0
+FINE_COUNT_HZ = F_OUT / (8 * 188)     # one count of the 2.5 us window
+SLIP_HZ = 14e6                        # a drift just past the band's reach
+PCLK_PS = 10000
 STEP_NAMES = {1: "power-up", 2: "search", 3: "close", 4: "acquire", 5: "trim", 6: "lock",
               7: "locked"}
 
@@ -69,26 +77,56 @@ def nearest_bands(fit):
     return order[:2]
 
 
-# TRIM FROM A LOCKED START
-# The plant alone, locked at each trial code, stepped by pol and read two logic cycles later,
-# decided bit by bit as the trim does.
-def too_slow(fit, band, code):
-    plant = Plant(fit)
-    plant.start_locked(band, code)
-    plant.advance(160)
-    plant.set(pol=1)
-    plant.advance(8)
-    _, q, sign = plant.advance(8)["cmp"][-1]
-    return q if sign else 1 - q
+# The search is judged within one count of its fine window: a band is near enough when it lies
+# no more than that farther from the target at vmid than the nearest band.
+def near_enough(fit, band):
+    f = vmid_frequencies(fit)
+    return abs(f[band] - F_OUT) <= min(abs(x - F_OUT) for x in f) + FINE_COUNT_HZ
 
 
-def locked_trim(fit, band):
-    codes = len(fit["gm"]["current_a"])
-    code = 0
-    for bit in reversed(range(codes.bit_length() - 1)):
-        if too_slow(fit, band, code | 1 << bit):
-            code |= 1 << bit
-    return code
+# BANKS SCALED TO THE FIT
+# Shifts that put the whole bank just out of Gm's reach of vctrl, either way.
+def out_of_range_shift(fit, sign, margin_hz=50e6):
+    vco, gm = Vco(fit), Gm(fit)
+    if sign > 0:
+        return F_OUT - vco.f(0, gm.vmin) + margin_hz
+    return F_OUT - vco.f(vco.bands - 1, gm.vmax) - margin_hz
+
+
+# shift that makes an end band reach the target at this vctrl
+def end_band_shift(fit, band, vctrl):
+    return F_OUT - Vco(fit).f(band, vctrl)
+
+
+# Bands 30 MHz apart at vmid, each tuning as the fit's search band does; the target lies
+# offset_hz below band 16.
+def close_bank(fit, offset_hz, step_hz=30e6):
+    out = copy.deepcopy(fit)
+    vco = Vco(fit)
+    vmid = fit["lpf"]["vmid_v"]
+    model_band = vco.search_band(vmid)
+    shape = [vco.f(model_band, v) - vco.f(model_band, vmid) for v in out["vco"]["vctrl_v"]]
+    out["vco"]["f_hz"] = [[F_OUT + offset_hz + (b - 16) * step_hz + d for d in shape]
+                          for b in range(vco.bands)]
+    return out
+
+
+# drift that leaves the band just short of the target with vctrl at Gm's top
+def drift_past_reach(fit, band):
+    return F_OUT - Vco(fit).f(band, Gm(fit).vmax) - SLIP_HZ
+
+
+# TRIM
+# Bandwidth and phase margin of the loop as the trim left it, from the model.
+def trim_judged(fit, band, code):
+    try:
+        result = trimmed_figures(fit, band, code)
+    except ValueError as err:
+        return False, f"Gm code {code}: {err}"
+    ok = (BW_MIN_HZ <= result["bw_hz"] <= BW_MAX_HZ and result["pm_deg"] >= PM_MIN_DEG
+          and result["stable"])
+    return ok, (f"Gm code {code}: {result['bw_hz'] / 1e6:.2f} MHz, "
+                f"{result['pm_deg']:.1f} deg")
 
 
 # RESULTS
@@ -103,10 +141,13 @@ class Results:
         self.rows.append((name, ok, detail))
         cocotb.log.info("%s %s: %s", "ok  " if ok else "MISS", name, detail)
 
+    def failures(self):
+        return sum(1 for _, ok, _ in self.rows if not ok)
+
     def print(self):
         for name, ok, detail in self.rows:
             print(f"{'ok  ' if ok else 'MISS'} {name}: {detail}", flush=True)
-        print(f"failures = {sum(1 for _, ok, _ in self.rows if not ok)}", flush=True)
+        print(f"failures = {self.failures()}", flush=True)
 
 
 # COLD START
@@ -115,10 +156,12 @@ def settled(loop):
     return p["locked"] or p["band_oor"] or p["step"] == 8
 
 
-async def cold_start(dut, fit, limit_us=36.0, **options):
+async def cold_start(dut, fit, limit_us=36.0, reference=True, **options):
     loop = Loop(dut, fit, **options)
+    loop.reference = reference
     await loop.reset()
-    await loop.run(cycles(limit_us), until=settled)
+    if reference:
+        await loop.run(cycles(limit_us), until=settled)
     loop.lock_us = loop.time_us() if loop.pins["locked"] else None
     return loop
 
@@ -136,41 +179,53 @@ async def registers_agree(loop):
 def lock_text(loop):
     if loop.lock_us is None:
         return f"no lock (step {loop.pins['step']}, band {loop.pins['band']})"
-    return (f"locked at {loop.lock_us:.2f} us, band {loop.pins['band']}, "
-            f"Gm code {loop.pins['gm_code']}")
+    return f"locked at {loop.lock_us:.2f} us in band {loop.pins['band']}"
+
+
+# lock within the limit, near enough the nearest band, and the trim's loop inside the rows
+def locked_well(fit, loop):
+    p = loop.pins
+    trim_ok, trim_text = trim_judged(fit, p["band"], p["gm_code"])
+    ok = (loop.lock_us is not None and loop.lock_us <= COLD_LOCK_US and p["locked"]
+          and near_enough(fit, p["band"]) and trim_ok)
+    return ok, f"{lock_text(loop)}, {trim_text}"
 
 
 async def case_cold_start(dut, fit, results, name):
-    expected_code = locked_trim(fit, nearest_bands(fit)[0])
     loop = await cold_start(dut, fit)
     await loop.run(cycles(4.0))
+    ok, text = locked_well(fit, loop)
+    place = loop.plant.lock_place(loop.pins["gm_code"]) * 1e12
     error = loop.phase_error_ps()
     regs = await registers_agree(loop)
-    ok = (loop.lock_us is not None and loop.lock_us <= COLD_LOCK_US and loop.pins["locked"]
-          and loop.pins["band"] == nearest_bands(fit)[0] and abs(error) < 5 and regs
-          and abs(loop.pins["gm_code"] - expected_code) <= 1)
-    results.add(name, ok, f"{lock_text(loop)} (locked start {expected_code}), error "
-                f"{error:+.2f} ps 4 us later, registers {'agree' if regs else 'DISAGREE'}", loop)
+    ok = ok and abs(error - place) <= LOCK_ERROR_PS and regs
+    results.add(name, ok, f"{text}, error {error:+.2f} ps 4 us later against the lock place "
+                f"{place:+.2f} ps, registers {'agree' if regs else 'DISAGREE'}", loop)
 
 
 async def case_shifted(dut, fit, results, fraction):
     shifted_fit = shifted(fit, fraction * band_step(fit))
     loop = await cold_start(dut, shifted_fit)
-    expected = locked_trim(shifted_fit, loop.pins["band"])
-    ok = (loop.lock_us is not None and loop.lock_us <= COLD_LOCK_US
-          and loop.pins["band"] in nearest_bands(shifted_fit)
-          and abs(loop.pins["gm_code"] - expected) <= 1)
-    results.add(f"VCO shifted by {fraction:+.2f} band step", ok,
-                f"{lock_text(loop)} (locked start {expected})", loop)
+    ok, text = locked_well(shifted_fit, loop)
+    results.add(f"VCO shifted by {fraction:+.2f} band step", ok, text, loop)
 
 
-async def case_release_phase(dut, fit, results, error_s, expected_code):
-    loop = await cold_start(dut, restart_at(fit, error_s))
-    code = loop.pins["gm_code"]
-    ok = (loop.lock_us is not None and loop.lock_us <= COLD_LOCK_US
-          and abs(code - expected_code) <= 1)
-    results.add(f"release phase {error_s * 1e12:+.0f} ps", ok,
-                f"{lock_text(loop)} (locked start {expected_code})", loop)
+async def case_release_phase(dut, fit, results, error_s):
+    released_fit = restart_at(fit, error_s)
+    loop = await cold_start(dut, released_fit)
+    ok, text = locked_well(released_fit, loop)
+    results.add(f"release phase {error_s * 1e12:+.0f} ps", ok, text, loop)
+
+
+# BAND SEARCH ON A CLOSE BANK
+# With bands 30 MHz apart a trial up to one coarse count fast is kept, so the band below the
+# search's result can be the nearest.
+async def case_close_bank(dut, fit, results, corner, offset_hz):
+    bank = close_bank(fit, offset_hz)
+    loop = await cold_start(dut, bank)
+    ok, text = locked_well(bank, loop)
+    results.add(f"bank with 30 MHz steps at {corner}, target {offset_hz / 1e6:.0f} MHz below "
+                f"band 16 (nearest {nearest_bands(bank)[0]})", ok, text, loop)
 
 
 # ACQUIRE TIME-OUT
@@ -199,41 +254,53 @@ async def case_acquire_timeout(dut, fit, results):
         if settled(loop):
             break
     loop.lock_us = loop.time_us() if loop.pins["locked"] else None
-    expected = locked_trim(stuck_fit, band - 1)
     other_band = steps[:6] == [1, 2, 3, 4, 3, 4]
+    trim_ok, trim_text = trim_judged(stuck_fit, loop.pins["band"], loop.pins["gm_code"])
     ok = (other_band and loop.lock_us is not None and loop.lock_us <= COLD_LOCK_US
-          and loop.pins["band"] == band - 1 and abs(loop.pins["gm_code"] - expected) <= 1)
+          and loop.pins["band"] == band - 1 and trim_ok)
     results.add(f"acquire time-out in band {band} (no tuning), band {band - 1} next", ok,
                 f"{'other band tried' if other_band else 'steps ' + str(steps)}, "
-                f"{lock_text(loop)} (locked start {expected})", loop)
+                f"{lock_text(loop)}, {trim_text}", loop)
 
 
-async def case_out_of_range(dut, fit, results, shift_hz):
-    loop = await cold_start(dut, shifted(fit, shift_hz))
+# OUT OF RANGE
+async def case_out_of_range(dut, fit, results, corner, sign):
+    shift = out_of_range_shift(fit, sign)
+    loop = await cold_start(dut, shifted(fit, shift))
     status = await loop.read_register(2)
-    end = 0 if shift_hz > 0 else 31
+    end = 0 if sign > 0 else 31
     ok = (loop.pins["band_oor"] and loop.pins["step"] == 9 and not loop.pins["locked"]
           and loop.pins["band"] == end and status is not None and status & 0x08)
     await loop.run(cycles(2.0))
-    ok = ok and loop.pins["step"] == 9 and loop.pins["hold"]
-    results.add(f"VCO out of range by {shift_hz / 1e9:+.1f} GHz", ok,
-                f"band_oor {loop.pins['band_oor']} at {loop.time_us():.2f} us, band "
+    ok = ok and loop.pins["step"] == 9 and loop.pins["hold"] and loop.pins["rst"]
+    results.add(f"bank at {corner} shifted {shift / 1e9:+.3f} GHz, past Gm's reach of vctrl",
+                ok, f"band_oor {loop.pins['band_oor']} at {loop.time_us():.2f} us, band "
                 f"{loop.pins['band']}, step {loop.pins['step']}", loop)
 
 
-async def case_trim_path(dut, fit, results, name, expected_code, **options):
+# An end band that reaches the target inside vctrl 0.2 to 1.0 V must lock, not flag.
+async def case_end_band_reaches(dut, fit, results, corner, band, vctrl):
+    shift = end_band_shift(fit, band, vctrl)
+    shifted_fit = shifted(fit, shift)
+    loop = await cold_start(dut, shifted_fit)
+    ok, text = locked_well(shifted_fit, loop)
+    ok = ok and not loop.pins["band_oor"] and loop.pins["band"] == band
+    results.add(f"bank at {corner} shifted {shift / 1e9:+.3f} GHz, band {band} reaching at "
+                f"{vctrl:.2f} V", ok, f"{text}, band_oor {loop.pins['band_oor']}", loop)
+
+
+async def case_trim_path(dut, fit, results, name, **options):
     loop = await cold_start(dut, fit, **options)
-    code = loop.pins["gm_code"]
-    ok = loop.lock_us is not None and abs(code - expected_code) <= 1
-    results.add(name, ok, f"{lock_text(loop)} (locked start {expected_code})", loop)
+    ok, text = locked_well(fit, loop)
+    results.add(name, ok, text, loop)
 
 
 # DRIFT AT A FIXED BAND
-# The VCO moves while locked by more than a band reaches, as over temperature.
-async def case_drift(dut, fit, results, drift_hz, no_rerun):
-    name = (f"VCO drift {drift_hz / 1e6:+.0f} MHz while locked"
-            + (", re-run forbidden" if no_rerun else ""))
+# The VCO moves while locked until the band falls just short of the target with vctrl at Gm's
+# top, as over temperature. The loop then slips a few cycles a window.
+async def case_drift(dut, fit, results, corner, no_rerun):
     loop = await cold_start(dut, fit)
+    name = f"drift past the band's reach at {corner}" + (", re-run forbidden" if no_rerun else "")
     if loop.lock_us is None:
         results.add(name, False, lock_text(loop), loop)
         return
@@ -241,9 +308,13 @@ async def case_drift(dut, fit, results, drift_hz, no_rerun):
         await loop.write_register(3, 0x01)
     await loop.run(cycles(1.0))
     band = loop.pins["band"]
+    drift = drift_past_reach(fit, band)
+    drifted = shifted(fit, drift)
+    name += f" ({drift / 1e6:+.0f} MHz)"
 
-    loop.plant.vco = Vco(shifted(fit, drift_hz))
-    lost = await loop.run(cycles(8.0), until=lambda l: l.pins["lol"])
+    loop.plant.vco = Vco(drifted)
+    lost = await loop.run(cycles(16.0), until=lambda l: l.pins["lol"])
+    lost_us = loop.time_us()
     searched = False
     for _ in range(cycles(36.0)):
         await loop.step()
@@ -256,11 +327,15 @@ async def case_drift(dut, fit, results, drift_hz, no_rerun):
     if no_rerun:
         ok = lost and not searched and p["step"] == 8 and not p["locked"]
     else:
-        ok = lost and searched and p["locked"] and p["band"] != band
+        trim_ok, trim_text = trim_judged(drifted, p["band"], p["gm_code"])
+        ok = lost and searched and p["locked"] and p["band"] != band and trim_ok
     ok = ok and status is not None and status & 0x02
-    text = (f"lol {'set' if lost else 'NOT SET'}, {'searched again' if searched else 'no search'}"
-            f", band {band} to {p['band']}, step {p['step']}, locked {p['locked']}, "
-            f"status 0x{status or 0:02x}")
+    text = (f"lol {'set' if lost else 'NOT SET'}"
+            + (f" at {lost_us:.2f} us" if lost else "")
+            + f", {'searched again' if searched else 'no search'}, band {band} to {p['band']}, "
+            f"step {p['step']}, locked {p['locked']}, status 0x{status or 0:02x}")
+    if not no_rerun:
+        text += f", {trim_text}"
 
     # a host restart from the halt clears lol and runs the cold start
     if no_rerun:
@@ -273,6 +348,7 @@ async def case_drift(dut, fit, results, drift_hz, no_rerun):
     results.add(name, ok, text, loop)
 
 
+# REFERENCE LOSS
 async def case_reference_loss(dut, fit, results):
     loop = await cold_start(dut, fit)
     if loop.lock_us is None:
@@ -290,16 +366,7 @@ async def case_reference_loss(dut, fit, results):
 
     # locked stays as it was while clk_log is stopped; it must fall before it counts again
     loop.reference = True
-    searched = False
-    unlocked = False
-    relocked = None
-    for i in range(cycles(12.0)):
-        await loop.step()
-        searched = searched or loop.pins["step"] == 2
-        unlocked = unlocked or not loop.pins["locked"]
-        if unlocked and loop.pins["locked"]:
-            relocked = (i + 1) * CYCLE_PS * 1e-6
-            break
+    searched, relocked = await relock(loop, 12.0)
     status_after = await loop.read_register(2)
     intact = loop.pins["band"] == band and loop.pins["gm_code"] == code
 
@@ -312,6 +379,188 @@ async def case_reference_loss(dut, fit, results):
                 f"{'searched again' if searched else 'no search'}, "
                 f"relocked {relocked if relocked is None else f'{relocked:.2f} us'} after return",
                 loop)
+
+
+async def relock(loop, limit_us):
+    searched = unlocked = False
+    for i in range(cycles(limit_us)):
+        await loop.step()
+        searched = searched or loop.pins["step"] == 2
+        unlocked = unlocked or not loop.pins["locked"]
+        if unlocked and loop.pins["locked"]:
+            return searched, (i + 1) * CYCLE_PS * 1e-6
+    return searched, None
+
+
+# The reference stops in standby and the pin falls: clk_log never returns, and the watchdog
+# must see it with the VCO and dividers stopped.
+async def case_reference_lost_in_standby(dut, fit, results):
+    name = "reference stopped in standby, pin released"
+    loop = await cold_start(dut, fit)
+    if loop.lock_us is None:
+        results.add(name, False, lock_text(loop), loop)
+        return
+    await loop.run(cycles(2.0))
+    band, code = loop.pins["band"], loop.pins["gm_code"]
+
+    dut.standby.value = 1
+    await loop.run(cycles(1.0), until=lambda l: l.pins["pdr"] == 1)
+    loop.reference = False
+    await loop.run(cycles(1.0))
+    dut.standby.value = 0
+    await loop.run(cycles(3.0))
+    status_lost = await loop.read_register(2)
+    held = loop.pins["hold"] == 1
+
+    loop.reference = True
+    searched, relocked = await relock(loop, 12.0)
+    status_after = await loop.read_register(2)
+    intact = loop.pins["band"] == band and loop.pins["gm_code"] == code
+    flagged = status_lost is not None and status_lost & 0x06 == 0x06
+    ok = (flagged and held and intact and not searched and relocked is not None
+          and status_after is not None and status_after & 0x04)
+    results.add(name, ok, f"status 3 us after the pin 0x{status_lost or 0:02x}, hold "
+                f"{'kept' if held else 'LOST'}, codes {'intact' if intact else 'CHANGED'}, "
+                f"{'searched again' if searched else 'no search'}, relocked "
+                f"{relocked if relocked is None else f'{relocked:.2f} us'} after return", loop)
+
+
+async def case_reference_absent_at_power_up(dut, fit, results):
+    loop = await cold_start(dut, fit, reference=False)
+    await loop.run(cycles(3.0))
+    status_lost = await loop.read_register(2)
+    held = loop.pins["hold"] == 1
+
+    loop.reference = True
+    start = loop.cycle
+    await loop.run(cycles(36.0), until=settled)
+    loop.lock_us = (loop.cycle - start) * CYCLE_PS * 1e-6 if loop.pins["locked"] else None
+    ok, text = locked_well(fit, loop)
+    status_after = await loop.read_register(2)
+    flagged = status_lost is not None and status_lost & 0x06 == 0x06
+    ok = ok and flagged and held and status_after is not None and status_after & 0x04
+    results.add("reference absent at power-up for 3 us", ok,
+                f"status 0x{status_lost or 0:02x}, hold {'kept' if held else 'LOST'}; after "
+                f"its return {text}, status 0x{status_after or 0:02x}", loop)
+
+
+async def case_reference_lost_out_of_range(dut, fit, results):
+    name = "reference stopped in the out-of-range stop"
+    loop = await cold_start(dut, shifted(fit, out_of_range_shift(fit, +1)))
+    if not loop.pins["band_oor"]:
+        results.add(name, False, f"no band_oor (step {loop.pins['step']})", loop)
+        return
+    loop.reference = False
+    await loop.run(cycles(3.0))
+    status_lost = await loop.read_register(2)
+    held = loop.pins["hold"] == 1
+
+    loop.reference = True
+    await loop.run(cycles(2.0), until=lambda l: l.pins["step"] != 9)
+    await loop.run(cycles(36.0), until=lambda l: l.pins["step"] == 9)
+    status_after = await loop.read_register(2)
+    flagged = status_lost is not None and status_lost & 0x0e == 0x0e
+    ok = (flagged and held and loop.pins["step"] == 9 and status_after is not None
+          and status_after & 0x0c == 0x0c)
+    results.add(name, ok, f"status while stopped 0x{status_lost or 0:02x}, hold "
+                f"{'kept' if held else 'LOST'}; after its return step {loop.pins['step']}, "
+                f"status 0x{status_after or 0:02x}", loop)
+
+
+# RESTART
+# A restart loads the Gm start code, so a wake or a reference recovery soon after it must run
+# the whole cold start rather than restart from that code.
+async def case_restart_then(dut, fit, results, interruption):
+    name = f"host restart while locked, then {interruption} within 1 us"
+    loop = await cold_start(dut, fit)
+    if loop.lock_us is None:
+        results.add(name, False, lock_text(loop), loop)
+        return
+    await loop.run(cycles(1.0))
+    await loop.write_register(3, 0x02)
+    await loop.run(cycles(0.5))
+    cleared = loop.pins["trim_done"] == 0
+
+    if interruption == "standby":
+        dut.standby.value = 1
+        await loop.run(cycles(1.0), until=lambda l: l.pins["pdr"] == 1)
+        await loop.run(cycles(1.0))
+        dut.standby.value = 0
+    else:
+        loop.reference = False
+        await loop.run(cycles(10.0))
+        loop.reference = True
+
+    start = loop.cycle
+    searched = False
+    for _ in range(cycles(36.0)):
+        await loop.step()
+        searched = searched or loop.pins["step"] == 2
+        if settled(loop):
+            break
+    loop.lock_us = (loop.cycle - start) * CYCLE_PS * 1e-6 if loop.pins["locked"] else None
+    ok, text = locked_well(fit, loop)
+    ok = ok and cleared and searched
+    results.add(name, ok, f"trim_done {'cleared' if cleared else 'STILL SET'} by the restart, "
+                f"{'searched' if searched else 'NO SEARCH'}, {text}", loop)
+
+
+# HOST REQUESTS
+async def case_double_restart(dut, fit, results):
+    name = "two restart writes within one clk_log cycle"
+    loop = await cold_start(dut, fit)
+    if loop.lock_us is None:
+        results.add(name, False, lock_text(loop), loop)
+        return
+
+    # Both pclk rising edges must fall between two clk_log rising edges, so the first must come
+    # within 3.3 ns of a step's start. The phase walks by 3.3 ns a cycle.
+    await RisingEdge(dut.pclk)
+    origin = get_sim_time(unit="ps")
+    ahead = None
+    for _ in range(6):
+        ahead = (origin - get_sim_time(unit="ps")) % PCLK_PS
+        if 500 <= ahead <= CYCLE_PS - PCLK_PS - 500:
+            break
+        await loop.step()
+
+    async def burst():
+        dut.addr.value = 3
+        dut.wdata.value = 0x02
+        dut.we.value = 1
+        await Timer(ahead + PCLK_PS + PCLK_PS // 2, unit="ps")
+        dut.we.value = 0
+
+    task = cocotb.start_soon(burst())
+    while not task.done():
+        await loop.step()
+    searched = await loop.run(cycles(2.0), until=lambda l: l.pins["step"] == 2)
+    relocked = await loop.run(cycles(36.0), until=lambda l: l.pins["locked"])
+    results.add(name, searched and relocked,
+                f"writes {ahead / 1e3:.1f} and {(ahead + PCLK_PS) / 1e3:.1f} ns after a clk_log "
+                f"edge, {'searched' if searched else 'NO RESTART'}, relocked {relocked}", loop)
+
+
+# The restart is written while the reference is away, so it reaches clk_log in the cycle of the
+# loss; ref_lost and lol must stay set.
+async def case_restart_with_loss(dut, fit, results):
+    name = "restart in the cycle of a reference loss"
+    loop = await cold_start(dut, fit)
+    if loop.lock_us is None:
+        results.add(name, False, lock_text(loop), loop)
+        return
+    loop.reference = False
+    await loop.run(cycles(2.0))
+    await loop.write_register(3, 0x02)
+    await loop.run(cycles(1.0))
+    loop.reference = True
+
+    searched, relocked = await relock(loop, 36.0)
+    status = await loop.read_register(2)
+    flagged = status is not None and status & 0x06 == 0x06
+    ok = flagged and searched and relocked is not None
+    results.add(name, ok, f"{'searched' if searched else 'NO SEARCH'}, locked "
+                f"{loop.pins['locked']}, status 0x{status or 0:02x}", loop)
 
 
 # STANDBY
@@ -389,14 +638,15 @@ async def case_wake_phases(dut, fit, results, wakes):
 
     await loop.run(cycles(8.0), until=lambda l: l.pins["locked"])
     kept = loop.pins["band"] == band and loop.pins["gm_code"] == code
-    ok = worst <= WAKE_ERROR_PS and kept and not searched and loop.pins["locked"]
+    ok = (worst <= WAKE_ERROR_PS and kept and not searched and loop.pins["locked"]
+          and not loop.pins["lol"])
     spread = f"{min(starts):+.0f} to {max(starts):+.0f} ps" if starts else "none"
     latency = f"{min(latencies):.2f} to {max(latencies):.2f} us" if latencies else "none"
     results.add(f"wake from {wakes} restart phases", ok,
                 f"worst error {worst:.2f} ps at {WAKE_US} us after wake, first errors {spread}, "
                 f"Gm released {latency} after the pin, codes {'kept' if kept else 'CHANGED'}, "
-                f"{'searched' if searched else 'no search'}, relocked {loop.pins['locked']}",
-                loop)
+                f"{'searched' if searched else 'no search'}, relocked {loop.pins['locked']}, "
+                f"lol {loop.pins['lol']}", loop)
 
 
 # BENCH
@@ -410,29 +660,43 @@ async def logic_bench(dut):
             raise RuntimeError(f"{name}: the fit has {codes} Gm codes and the logic "
                                f"{2 ** len(dut.gm_code)}: build it with GM_BITS to match")
     print(f"logic bench around the model, fit: {source}", flush=True)
-    Clock(dut.pclk, 10, unit="ns").start()
+    Clock(dut.pclk, PCLK_PS, unit="ps").start()
     results = Results()
 
+    # EACH CORNER'S BANK
     for name, each in starts:
+        corner = each["corner"]
         await case_cold_start(dut, each, results, name)
-    expected_code = locked_trim(fit, nearest_bands(fit)[0])
+        for sign in (+1, -1):
+            await case_out_of_range(dut, each, results, corner, sign)
+        await case_end_band_reaches(dut, each, results, corner, 0, 0.3)
+        await case_end_band_reaches(dut, each, results, corner, Vco(each).bands - 1, 0.9)
+        for offset in (5e6, 25e6):
+            await case_close_bank(dut, each, results, corner, offset)
+        await case_drift(dut, each, results, corner, no_rerun=False)
+
+    # THE BENCH'S FIT
     for fraction in (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95):
         await case_shifted(dut, fit, results, fraction)
     for i in range(16):
-        await case_release_phase(dut, fit, results, (-150 + 20 * i) * 1e-12, expected_code)
+        await case_release_phase(dut, fit, results, (-150 + 20 * i) * 1e-12)
     await case_acquire_timeout(dut, fit, results)
-    for shift in (1.6e9, -1.6e9):
-        await case_out_of_range(dut, fit, results, shift)
-    await case_trim_path(dut, fit, results, "trim step -52 ps", expected_code,
-                         reversed_step=True)
+    await case_trim_path(dut, fit, results, "trim step -52 ps", reversed_step=True)
     for delay in (0, 1, 2):
         await case_trim_path(dut, fit, results, f"pol path delay {delay * 1.667:.2f} ns",
-                             expected_code, pol_delay=delay)
-    for no_rerun in (False, True):
-        await case_drift(dut, fit, results, -280e6, no_rerun)
+                             pol_delay=delay)
+    await case_drift(dut, fit, results, fit["corner"], no_rerun=True)
     await case_reference_loss(dut, fit, results)
+    await case_reference_lost_in_standby(dut, fit, results)
+    await case_reference_absent_at_power_up(dut, fit, results)
+    await case_reference_lost_out_of_range(dut, fit, results)
+    for interruption in ("standby", "a 10 us reference loss"):
+        await case_restart_then(dut, fit, results, interruption)
+    await case_double_restart(dut, fit, results)
+    await case_restart_with_loss(dut, fit, results)
     for step in STEP_NAMES:
         await case_standby_at(dut, fit, results, step)
     await case_wake_phases(dut, fit, results, 64)
 
     results.print()
+    assert results.failures() == 0, f"{results.failures()} of {len(results.rows)} cases missed"

@@ -1,8 +1,10 @@
 # Thelva logic
 
 The logic is synthesisable SystemVerilog on clk_log (75 MHz, the reference divided by four by
-ckdiv). Three other clocks reach it: cclk and the /8 state q[2:0] from the gated TSPC /8 of d32,
-wclk from the ungated /8, and the host's pclk. Every crossing passes a synchroniser. The sequence
+ckdiv). Two other clocks reach it: cclk with the /8 state q[2:0] from the gated TSPC /8 of d32,
+and the host's pclk, which must run whenever the logic is powered (20 to 200 MHz). Every
+crossing passes a synchroniser. The ungated /8 (wclk) is no longer used, because it stops with
+the VCO and the dividers. The sequence
 and its budgets are the architecture's (Sequence); this note gives what the RTL adds to them.
 
 | file | block |
@@ -10,8 +12,9 @@ and its budgets are the architecture's (Sequence); this note gives what the RTL 
 | thelva_logic.sv | top: synchronisers into clk_log, the pins that more than one domain drives |
 | sequencer.sv | power-up, band search, close, acquire, Gm trim, lock, loss of lock, standby, wake |
 | window_count.sv | gate and crst of the /8, the cclk edge counter, the count in d32 periods |
-| watchdog.sv | reference watchdog on wclk |
+| watchdog.sv | reference watchdog on pclk |
 | regs.sv | host registers on pclk |
+| request_sync.sv | host request (restart, clear) into clk_log, held until taken |
 | sync_bit.sv, reset_sync.sv | two-flop synchroniser, per-domain reset |
 
 The Gm code width is the parameter GM_BITS (default 6) of thelva_logic, sequencer and regs.
@@ -22,7 +25,7 @@ The Gm code width is the parameter GM_BITS (default 6) of thelva_logic, sequence
 |---|---|---|
 | por_n | in | power-on reset, low active, asynchronous |
 | clk_log, pclk | in | logic clock, host clock |
-| cclk, q[2:0], wclk | in | tspc8: gated count clock (q2), its state, ungated /8 |
+| cclk, q[2:0] | in | tspc8: gated count clock (q2) and its state |
 | cmpo, ref_sign | in | cmp: residual beyond alpha of the reference (held from one residual strobe to the next), sign of the reference |
 | standby | in | host standby request |
 | addr[3:0], wdata[7:0], we | in | host register port on pclk |
@@ -35,8 +38,8 @@ The Gm code width is the parameter GM_BITS (default 6) of thelva_logic, sequence
 | hold | out | Gm output high-Z; also forced by the watchdog |
 | preset | out | vctrl tied to vmid |
 | pol | out | trim step, each change adds one VCO cycle |
-| gate, crst | out | tspc8 count gate and clear (crst also clears wclk for one cycle) |
-| requal | out | ckdiv requalify, a pulse of five wclk periods after a reference loss |
+| gate, crst | out | tspc8 count gate and clear |
+| requal | out | ckdiv requalify, a pulse of five pclk periods after a reference loss |
 | hold_ref | out | cmp tracks while high, takes the reference as it falls |
 | rdata[7:0] | out | register read data, combinational from addr |
 
@@ -51,14 +54,21 @@ after the gate closes, when the counter is static.
 | step | cycles | what the logic does |
 |---|---|---|
 | power-up | 75 | pdc low, preset, hold and rst high, Gm code at mid scale |
-| band search | about 900 | rst low, so the dividers run. Each bit from 4 down sets a trial code, settles for 8 and counts (75 for bits 4 to 2, 188 for bits 1 and 0). The bit stays when the count is not above target. The neighbour (trial + 1 when bit 0 stayed, the code without bit 0 when it did not) is counted over 188 and the nearer band kept |
+| band search | about 870 | rst low, so the dividers run. Each bit from 4 down sets a trial code, settles for 8 and counts over 75. The bit stays when the count is not above target. The result is then counted over 188, and so is its neighbour on the target's side (below when the result reads high, above when it reads low). The nearer of the two is kept |
 | close | 5 | rst high for 4, then rst low and rel high on one clk_log edge, which ckdiv places after a V_R falling edge. Preset and hold fall on the next edge |
 | acquire | up to 2 windows of 75 | Acquired at a count within 1. After two misses the other bracketing band is tried once (vctrl back to vmid for 75, then close again). A second time-out is a loss of lock |
 | Gm trim | GM_BITS x 67 | Each bit from the MSB sets a trial code with hold_ref high and settles for 60. Then pol toggles and hold_ref falls half a cycle later. cmpo is read as it stands three cycles after pol, and the bit stays when it says the loop is still too slow. hold_ref rises once the bit is decided. trim_done is set when the LSB is decided |
 | lock | 3 windows of 150 | locked after three windows within 1 |
 
-With the planning fit this takes 25.9 us from reset (search 12.0 us, acquire 1.1 us, trim
-5.4 us, lock 6.3 us).
+With the corner fits this takes 25.64 us from reset, or 22.91 us when the result's count is
+exactly on target and no neighbour is counted.
+
+The search only needs the result and one neighbour. A bit that stays runs at most one coarse
+count (32 MHz) fast, and a bit that goes runs fast for certain, so the nearest band is the
+result, the band above it or the band below it. The count of the result in the 2.5 us window
+tells which side of the target it lies on, and the neighbour on the other side is farther still,
+because the frequency rises with the code. Counting both neighbours would cost another 2.7 us of
+the 30 us budget and pick the same band to within one fine count (12.8 MHz).
 
 The acquire time-out is two windows (2.2 us from the close) rather than the 4 us that the
 architecture's Sequence allows for the close. At code 32 the model's loop holds the VCO within
@@ -88,25 +98,41 @@ on the reference cannot be checked by the logic.
 
 ## Special cases
 
-- Out of range: a search ending at band 0 or 31 more than 5 counts off in the 188-cycle window
-  sets band_oor and stops with hold, preset and rst high.
-- Loss of lock: in lock, two successive 2 us windows off by more than 2 set lol (sticky) and
-  clear locked. Eight cycles later the whole cold start runs again, once per host restart,
-  unless control bit 0 forbids it. Otherwise the sequencer halts with the loop as it is. The
-  wait lets a reference loss, which stops the windows too, take its own path first.
+- Out of range: a search that ends at band 0 reading fast or at band 31 reading slow still
+  closes the loop there, since that band may reach the target anywhere in vctrl's range. Only
+  when its acquire times out is band_oor set, and the sequencer stops with hold, preset and rst
+  high. The other bracketing band is not tried, because it lies farther out.
+- Loss of lock: the lock windows abut in d32 periods (each gap is a whole number of clk_log
+  cycles), so their errors are summed. In lock the sum stays within 1 however long the loop
+  runs. A sum of 2 or more sets lol (sticky) and clears locked, so a loop that slips one cycle
+  in many windows is caught. Before locked, such a window restarts the count of good windows,
+  and a second one in a row, or eight windows in all, is a loss of lock. Eight cycles later the
+  whole cold start runs again, once per host restart, unless control bit 0 forbids it.
+  Otherwise the sequencer halts with the loop as it is. The wait lets a reference loss, which
+  stops the windows too, take its own path first.
 - Standby (pin synchronised into clk_log) can come at any step. Hold rises, then rst (and rel
   falls), then pdc, then the pdr request, one cycle apart. clk_log stops when rbuf does. The pin
   clears pdr at once. When clk_log returns and the synchronised pin is low, pdc falls, 12 cycles
   pass for the VCO, and the dividers and NOV are released on one edge, hold a cycle later. Then
   the lock step runs again. With trim_done clear the wake runs the whole cold start instead.
-- Codes are finished only when the whole cold start has ended. trim_done and band_oor are
-  cleared when a search starts, and trim_done is set when the trim's last bit is decided.
-- Reference loss: the watchdog counts a three-bit Gray count of clk_log through a synchroniser
-  on wclk. Four wclk periods with no change set lost, which forces hold, pulses requal and
-  toggles a flag into clk_log. Lost clears after eight periods with changes. When clk_log
-  returns, the toggle sets ref_lost and lol (sticky) and the sequencer presets the dividers and
-  NOV for four cycles, then releases them as at wake (or runs the cold start when trim_done is
-  clear).
+- Codes are finished only when the whole cold start has ended. trim_done is cleared wherever
+  the Gm code is loaded with its start value (a restart, a re-run after lol, the start of the
+  trim), and set only when the trim's last bit is decided. band_oor is cleared when a search
+  starts.
+- Reference loss: the watchdog samples a three-bit Gray count of clk_log on pclk. Four pclk
+  periods with no change set lost. While clk_log is due to start (after reset, after the
+  standby pin falls and after a loss) the limit is 64 periods, which covers rbuf's start and
+  ckdiv's 16 edges. The watchdog rests while pdr is high, since clk_log then stops on purpose.
+  Lost forces hold, pulses requal and toggles a flag into clk_log, and it clears after eight
+  changes with no gap. When clk_log returns, the toggle sets ref_lost and lol (sticky) and the
+  sequencer presets the dividers and NOV for four cycles, then releases them as at wake (or
+  runs the cold start when trim_done is clear). Because pclk runs whatever the loop does, a
+  reference that fails at power-up, in standby, during the close preset or in the out-of-range
+  stop is seen as well.
+- Priorities in clk_log: standby (the pin) first, then a host restart, then a reference loss,
+  then the step in hand. A restart is held while the standby pin is high and taken at the
+  wake. A status flag that is set and cleared in the same cycle stays set, so a restart or a
+  clear in the cycle of a reference loss leaves ref_lost and lol set.
 
 ## Registers
 
@@ -115,13 +141,16 @@ on the reference cannot be checked by the logic.
 | 0 | band | [4:0] band code |
 | 1 | gm | [GM_BITS-1:0] Gm code |
 | 2 | status | 0 locked, 1 lol, 2 ref_lost, 3 band_oor, 4 trim_done |
-| 3 | control | 0 no re-run after lol (read and write), 1 restart and 2 clear lol and ref_lost (write 1, read 0) |
+| 3 | control | 0 no re-run after lol (read and write), 1 restart and 2 clear lol and ref_lost (write 1, read 0; each write is one request) |
 | 4 | step | 1 power-up, 2 search, 3 close, 4 acquire, 5 trim, 6 lock, 7 locked, 8 halted, 9 band_oor, 10 standby, 11 wake, 12 reference recovery |
 
 Codes and status are synchronised into pclk bit by bit and taken only when two successive
 samples agree, because they are several bits wide and move only at sequence steps. The
-watchdog's lost reaches status directly (lol and ref_lost set, locked clear), so the host sees a
-reference loss while clk_log is stopped. Restart and clear cross into clk_log as toggles.
+watchdog's lost is already on pclk and reaches status directly (lol and ref_lost set, locked
+clear), so the host sees a reference loss while clk_log is stopped. Restart and clear cross
+into clk_log through request_sync: a write sets a pending request, which is sent as a toggle
+when the previous one has been acknowledged. The request stays high in clk_log until the
+sequencer takes it, so writes that come closer together than a clk_log cycle are never lost.
 
 ## Timing exceptions
 
@@ -133,6 +162,8 @@ reference loss while clk_log is stopped. Restart and clear cross into clk_log as
 - cmpo is read through its synchroniser three cycles after pol, when the comparator holds it.
 - hold (watchdog), pdr (standby pin) and requal are combinations of flops of different domains
   driving analog pins.
+- pdr reaches the watchdog through a synchroniser on pclk. clk_log stops after pdr rises, and
+  the watchdog rests two pclk periods later, inside its four-period limit.
 
 ## Verification
 
