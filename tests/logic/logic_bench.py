@@ -297,7 +297,20 @@ async def case_trim_path(dut, fit, results, name, **options):
 
 # DRIFT AT A FIXED BAND
 # The VCO moves while locked until the band falls just short of the target with vctrl at Gm's
-# top, as over temperature. The loop then slips a few cycles a window.
+# top, as over temperature. The ramp is slow enough for the loop to follow until vctrl pins, so
+# that only then does it slip, by about one cycle a window.
+DRIFT_STEPS = 40
+DRIFT_STEP_US = 0.25
+
+
+async def drift_slowly(loop, fit, drift_hz):
+    for k in range(1, DRIFT_STEPS + 1):
+        loop.plant.vco = Vco(shifted(fit, drift_hz * k / DRIFT_STEPS))
+        if await loop.run(cycles(DRIFT_STEP_US), until=lambda l: l.pins["lol"]):
+            return True
+    return await loop.run(cycles(16.0), until=lambda l: l.pins["lol"])
+
+
 async def case_drift(dut, fit, results, corner, no_rerun):
     loop = await cold_start(dut, fit)
     name = f"drift past the band's reach at {corner}" + (", re-run forbidden" if no_rerun else "")
@@ -312,9 +325,9 @@ async def case_drift(dut, fit, results, corner, no_rerun):
     drifted = shifted(fit, drift)
     name += f" ({drift / 1e6:+.0f} MHz)"
 
-    loop.plant.vco = Vco(drifted)
-    lost = await loop.run(cycles(16.0), until=lambda l: l.pins["lol"])
-    lost_us = loop.time_us()
+    drift_start = loop.time_us()
+    lost = await drift_slowly(loop, fit, drift)
+    lost_us = loop.time_us() - drift_start
     searched = False
     for _ in range(cycles(36.0)):
         await loop.step()
@@ -331,7 +344,7 @@ async def case_drift(dut, fit, results, corner, no_rerun):
         ok = lost and searched and p["locked"] and p["band"] != band and trim_ok
     ok = ok and status is not None and status & 0x02
     text = (f"lol {'set' if lost else 'NOT SET'}"
-            + (f" at {lost_us:.2f} us" if lost else "")
+            + (f" {lost_us:.2f} us after the ramp's start" if lost else "")
             + f", {'searched again' if searched else 'no search'}, band {band} to {p['band']}, "
             f"step {p['step']}, locked {p['locked']}, status 0x{status or 0:02x}")
     if not no_rerun:

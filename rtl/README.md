@@ -56,9 +56,9 @@ after the gate closes, when the counter is static.
 | power-up | 75 | pdc low, preset, hold and rst high, Gm code at mid scale |
 | band search | about 870 | rst low, so the dividers run. Each bit from 4 down sets a trial code, settles for 8 and counts over 75. The bit stays when the count is not above target. The result is then counted over 188, and so is its neighbour on the target's side (below when the result reads high, above when it reads low). The nearer of the two is kept |
 | close | 5 | rst high for 4, then rst low and rel high on one clk_log edge, which ckdiv places after a V_R falling edge. Preset and hold fall on the next edge |
-| acquire | up to 2 windows of 75 | Acquired at a count within 1. After two misses the other bracketing band is tried once (vctrl back to vmid for 75, then close again). A second time-out is a loss of lock |
-| Gm trim | GM_BITS x 67 | Each bit from the MSB sets a trial code with hold_ref high and settles for 60. Then pol toggles and hold_ref falls half a cycle later. cmpo is read as it stands three cycles after pol, and the bit stays when it says the loop is still too slow. hold_ref rises once the bit is decided. trim_done is set when the LSB is decided |
-| lock | 3 windows of 150 | locked after three windows within 1 |
+| acquire | up to 2 windows of 75 | Acquired at a count within 1. After two misses the other bracketing band is tried once (vctrl back to vmid for 75, then close again). A second time-out is a loss of lock. An end band on the far side of the target sets band_oor instead (Special cases) |
+| Gm trim | GM_BITS x 67 | trim_done is cleared with the start code. Each bit from the MSB sets a trial code with hold_ref high and settles for 60. Then pol toggles and hold_ref falls half a cycle later. cmpo is read as it stands three cycles after pol, and the bit stays when it says the loop is still too slow. hold_ref rises once the bit is decided. trim_done is set when the LSB is decided |
+| lock | 3 windows of 150 | locked after three windows whose summed error stays within 1 |
 
 With the corner fits this takes 25.64 us from reset, or 22.91 us when the result's count is
 exactly on target and no neighbour is counted.
@@ -79,7 +79,7 @@ within 1 there, and the second window is the first to start after the slowest ac
 band that still reads more than 1 off is taken as one that cannot reach the target. A longer
 time-out would only delay the other band: with four windows the bench's time-out case locked at
 31.44 us, because the time-out and the 1 us return to vmid come on top of a normal cold start.
-With two it locks at 29.23 us.
+With two it locks at 28.95 us (29.23 us with the search of the previous build).
 
 The residual must be taken two logic cycles after the step reaches the divider, not after pol
 leaves the logic. The delay from pol to the first d32 edge that carries the step (the crossing
@@ -169,10 +169,11 @@ sequencer takes it, so writes that come closer together than a clk_log cycle are
 
 - `make -C tests/logic reset` (and `python3 -m pytest tests/test_logic.py`): Icarus reset test,
   which fails on any unknown output, in reset with no clock and for 400 cycles after it.
-- `make -C tests/logic` runs the cocotb bench (Icarus) around the model's plant (`model.Plant`)
-  with the fit at typ when the blocks bench has written one, otherwise the planning figures in
-  `tests/logic/planning.py`. It prints a line per case and `failures = N`, and exits non-zero
-  only when it cannot run. RUN=dir puts its build and results elsewhere than runs/logic.
+- `make -C tests/logic` runs the cocotb bench (Icarus) around the model's plant (`model.Plant`).
+  The cases of the first table below run on each corner fit under tests/cases (the planning
+  figures in `tests/logic/planning.py` stand in while a corner has none), the others on the fit
+  at typ. It prints a line per case and `failures = N`, and any miss also fails the cocotb test,
+  so make then exits non-zero. RUN=dir puts its build and results elsewhere than runs/logic.
 - `make -C tests/logic corner FIT=fit.json` runs one cold start and 64 wakes after 100 us of
   standby around the model at that fit (a path absolute or from the repository). The restart
   errors are spread evenly over the fit's restart spread, and the standby droop is the fit's. It
@@ -185,30 +186,65 @@ sequencer takes it, so writes that come closer together than a clk_log cycle are
 The bench models ckdiv (clk_log after 18 V_R edges, cleared by pdr or requal), the tspc8 counts
 and the comparator's output stage: the plant's last strobe within 16 comparisons of the step,
 taken in the direction of its reference and held. It checks the release order at every release
-and standby entry, that hold_ref is low at every residual strobe, and the trimmed code against a
-trim made on the plant alone from a locked start at each trial code.
+and standby entry, and that hold_ref is low at every residual strobe. The host port is driven
+while the loop keeps stepping, since a stopped clk_log is a reference loss to the watchdog.
 
-| case | checks |
+A lock is judged as the specification asks of the loop, never against the trim's own code:
+
+- lock within 30 us of reset;
+- a band no more than one fine count (12.8 MHz) farther from the target at vmid than the
+  nearest band;
+- bandwidth 8 to 12 MHz and phase margin of at least 55 deg for the band and Gm code that the
+  logic left, from the model (`model.trimmed_figures`);
+- for the cold starts, the phase error 4 us after lock within 2 ps of the plant's lock place at
+  that code (the detector's zero with Gm's offset), and the registers equal to the pins.
+
+| case, on each corner's fit | checks |
 |---|---|
-| cold start at each corner whose fit is under tests/cases, and on the planning fit while a corner has none | lock within 30 us, the band nearest at vmid, code within 1 of the locked-start trim, registers |
-| VCO shifted by 0.1 to 0.9 and 0.95 band step | lock within 30 us in a bracketing band, code within 1 |
-| 16 release phases, -150 to +150 ps | lock within 30 us, code within 1 |
-| acquire time-out: the searched band flat 70 MHz above the target, its lower neighbour 100 MHz below | the other band tried once, lock within 30 us in it, code within 1 |
-| VCO out of range by +-1.6 GHz | band_oor at band 0 or 31, stopped with Gm on hold |
-| trim step of -52 ps; pol path delay 0, 1.67 and 3.33 ns | code within 1 |
-| VCO drift of -280 MHz while locked | lol, one cold start, lock in another band. With control bit 0 set, lol and a halt, then a host restart clears lol and locks |
+| cold start | a lock as above |
+| bank shifted so that band 0 stays 50 MHz above the target at Gm's lowest vctrl, and band 31 50 MHz below at its highest | band_oor at the end band, stopped with hold and rst high |
+| bank shifted so that band 0 reaches the target at 0.3 V, and band 31 at 0.9 V | a lock as above in that band, no band_oor |
+| bands 30 MHz apart, the target 5 and 25 MHz below band 16 | a lock as above |
+| drift while locked until the band falls 14 MHz short of the target with vctrl at Gm's top | lol, one cold start, a lock as above in another band |
+
+| case, on the fit at typ | checks |
+|---|---|
+| VCO shifted by 0.1 to 0.9 and 0.95 band step | a lock as above |
+| 16 release phases, -150 to +150 ps | a lock as above |
+| acquire time-out: the searched band flat 70 MHz above the target, its lower neighbour 100 MHz below | the other band tried once, a lock as above in it |
+| trim step of -52 ps; pol path delay 0, 1.67 and 3.33 ns | a lock as above |
+| drift past the band's reach with control bit 0 set | lol and a halt, then a host restart clears lol and locks |
 | reference stopped 10 us while locked | hold kept, lol and ref_lost readable while stopped, codes intact, relock without a search |
+| reference stopped in standby, then the pin released | lol and ref_lost readable 3 us after the pin with hold kept, relock without a search once it returns |
+| reference absent for 3 us from reset | lol and ref_lost readable, then a lock as above with ref_lost kept |
+| reference stopped in the out-of-range stop | lol, ref_lost and band_oor readable, hold kept, band_oor again after its return |
+| host restart while locked, then standby, or a 10 us reference loss, within 1 us | trim_done cleared by the restart, a search, a lock as above |
+| two restart writes on successive pclk edges inside one clk_log cycle | a restart |
+| restart written while the reference is away, so it arrives in the cycle of the loss | ref_lost and lol still set, a search and a relock |
 | standby at each step | whole cold start when trim_done was clear, restart from held codes when set |
-| wake from 64 restart phases | within 2 ps of the locked error 1.5 us after the pin, no search, codes kept |
+| wake from 64 restart phases | within 2 ps of the locked error 1.5 us after the pin, no search, codes kept, no lol |
 
-With the planning fit all 45 cases pass, in about three minutes on one core. Every trim
-ends at code 55, the code of a locked start, for pol path delays of 0, 1.67 and 3.33 ns and for
-the -52 ps step. The bench delays pol in whole comparisons, because the plant steps by
-comparisons, and delays between them are not run. The bench's comparator counts its residual
-strobe from the step, which the cmp cell does not do yet. That cell's decision follows every
-strobe while hold_ref is low, so on it the logic would take the residual three cycles after pol,
-less the pol path delay. The corner target on the planning fit prints lock_us = 25.919,
-wake_us = 0.533 (restart error -150 ps), gm_code = 55 and band = 15.
+On the corner fits the bench runs 72 cases in about five minutes on one core, with 4 misses.
+Every cold start locks at 25.64 us in the band nearest at vmid, at 9.53, 9.35 and 9.59 MHz
+(typ, slow, fast), with the phase error on the plant's lock place (68.51, 85.24 and 56.40 ps).
+The misses are the end bands locked away from vmid:
 
-The planted fault `tests/faults/logic_sar_sign.patch` inverts the trim's decision. It raises the
-bench's failures from 0 to 32, with every trim at code 0.
+| case | result | cause |
+|---|---|---|
+| typ, band 0 reaching at 0.3 V | Gm code 34, 7.42 MHz | the trim's residual |
+| slow, band 0 reaching at 0.3 V | Gm code 35, 7.76 MHz | the trim's residual |
+| slow, band 31 reaching at 0.9 V | Gm code 63, 33.07 MHz, 49.1 deg | the trim's residual |
+| fast, band 0 reaching at 0.3 V | Gm code 39, 5.46 MHz, 50.8 deg | the trim's residual |
+
+In each of them the logic locks in the right band and sets no band_oor, so the search and the
+out-of-range check are sound there. The trim is not. The plant's own successive approximation
+(`model.plant.sar_trim`) ends on the same codes, so the logic decides as the comparator tells
+it. At those points the residual at the 10 MHz code is 0.31, 0.40, 0.80 and -0.26 of the
+reference, against an alpha of 0.56 to 0.58, with K_VCO at 216, 280, 319 and 107 MHz/V where
+the corner's own band has 450 to 860 MHz/V. A fixed alpha trims to 10 MHz only near the K_VCO
+and vctrl that it was chosen at, which is a matter for the comparator's fraction and the
+model, not for the logic.
+
+The planted fault `tests/faults/logic_sar_sign.patch` inverts the trim's decision. On a copy it
+raises the bench's failures from 4 to 52 of 72, with the trims at code 63 or 0 (62.45 MHz and
+20.3 deg on the typ cold start).
