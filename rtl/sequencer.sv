@@ -323,12 +323,12 @@ module sequencer #(
                   alt_used    <= 1'b1;
                   end_outside <= 1'b0;
                   band        <= alt_band;
-                  preset   <= 1'b1;
-                  hold     <= 1'b1;
-                  div_rst  <= 1'b1;
-                  rel      <= 1'b0;
-                  timer    <= PRESET_CYCLES;
-                  state    <= S_REPRESET;
+                  preset      <= 1'b1;
+                  hold        <= 1'b1;
+                  div_rst     <= 1'b1;
+                  rel         <= 1'b0;
+                  timer       <= PRESET_CYCLES;
+                  state       <= S_REPRESET;
                 end else begin
                   loss_of_lock();
                 end
