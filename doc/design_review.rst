@@ -82,7 +82,7 @@ Review of the plan
    * - DR-7 reference loss stops the logic clock
      - No reference, no clk_log: lol is never set and Gm's offset walks vctrl.
      - high
-     - A watchdog on wclk sets ref_lost and lol and holds Gm; registers on pclk; ckdiv
+     - A watchdog (on pclk since BR-21, on wclk before) sets ref_lost and lol and holds Gm; ckdiv
        requalifies 16 clean edges.
      - ``benches/ckdiv_fade.sp`` (shortest clk_log pulse); the logic's bench stops the reference
        for 10 us.
@@ -253,7 +253,12 @@ Review of the plan
        free core) and its main run about 76 (27 s a simulated ns, hand run runs/lead/t1), so
        with the faults a quiet CI run needs about 100 to 105 minutes against the budget of 105;
        the clean-clone CI run of 87a5e6d, beside hand runs, stopped the typ bench at its
-       100-minute guard, now 110.
+       100-minute guard, now 110. The CI run of 255bd27 stopped it at 110 minutes (the start
+       17 minutes, 13 of them in a 22 ns transistor pre-run that the main run repeated, and
+       about 35 s a simulated ns beside the other benches). The typ run is now one placed deck:
+       it starts once vctrl's level is known (about 4 minutes in), takes Gm's code at 16 ns and
+       places the reference on its own comparisons at 23 ns, and runs 3 held and 37 more
+       reference cycles (about 157 ns).
 
    * - Finding
      - Failing case
@@ -511,7 +516,11 @@ figures and met both rows (runs/cmp/signoff_typ, signoff_slow, signoff_fast).
      - shown at typ (hand run runs/lead/t3, cells of e566420 with the chain of BR-25): V_R's
        first edges +0.69 ps (rising) and +0.15 ps (falling) from the settled cycle, drift over
        the hold +0.07 and +0.17 ps a reference cycle; after power-up the VCO runs 86 ppm off
-       its lock point with the gate bias held (142 ppm with the power-up runs' start before)
+       its lock point with the gate bias held (142 ppm with the power-up runs' start before).
+       The placed run holds rbuf, the slaves and their masters again for 200 ps at 23 ns, when
+       it moves the reference: V_R's first placed edges +0.10 ps (falling) and +0.76 ps (rising)
+       from the settled cycle, drift over the hold -0.03 and +0.03 ps a cycle (hand run
+       runs/lead/p2 on 34789b7)
    * - BR-14 zero read on a moving V_R, start check on the parities' mean
      - The zero was read at about 24 ns with V_R still 7.8 and 4.6 ps from settled, and a
        split of +-4 ps between the parities passed the mean.
@@ -525,7 +534,9 @@ figures and met both rows (runs/cmp/signoff_typ, signoff_slow, signoff_fast).
        comparisons' mean; known-answer tests of the parity check and the period mean.
      - shown at typ (runs/lead/t3): first errors 25.05 ps (falling) and 25.30 ps (rising),
        zero 71.29 and 75.90 ps at K_t 9.68 V/ns (10.09 V/ns secant to 25 ps); at the end of
-       the hold the detector reads 26.54 ps and the comparisons 25.42 ps
+       the hold the detector reads 26.54 ps and the comparisons 25.42 ps. Placed run on
+       34789b7 (runs/lead/p2): first errors 25.52 ps (falling) and 25.40 ps (rising), and the
+       detector within 2 ps of the comparisons at the end of the hold
    * - BR-15 Gm's static offset
      - At zero input Gm gave +1.18 to -3.70 uA at code 13 over vctrl 0.2 to 1.0 V, -2.2 to +6.6 ps
        at typ (up to 17.7 uA at code 63): the self-biased mirror's copy followed vctrl.
@@ -587,6 +598,76 @@ figures and met both rows (runs/cmp/signoff_typ, signoff_slow, signoff_fast).
        1.214 pF, Gm's pole 0.92, 1.25 and 0.57 ns, its output resistance 1.45, 1.55 and
        0.89 Mohm, phase margin 60.25, 61.55 and 55.76 deg (runs/lead/blocks_typ, blocks_slow,
        blocks_fast).
+   * - BR-19 loss of lock misses a loop that slips cycles
+     - At typ, band 17, code 23, the VCO shifted -280 MHz: vctrl pins at 1.156 V, every 2 us
+       window reads 1198 of 1200 and locked stays 1 while the loop slips.
+     - high
+     - The count errors of abutting lock windows are summed; a sum of 2 sets lol.
+     - The logic bench's drift case at each corner (a 10 us ramp past the band's reach: -281,
+       -201 and -308 MHz), and at typ with the re-run forbidden.
+     - shown: lol 13.75 us after the ramp starts, then a re-run and lock in another band, at
+       each corner (runs/logic_lane/final_ba83a49); the earlier RTL leaves locked at 1
+   * - BR-20 trim_done survives a restart
+     - Locked at typ, a host restart then standby within 1 us leaves trim_done set with Gm at
+       its start code and no search.
+     - medium
+     - trim_done is cleared wherever the Gm start code is loaded (restart, re-run, the start of
+       the trim).
+     - The logic bench: a host restart while locked, then standby or a 10 us reference loss
+       within 1 us.
+     - shown: trim_done cleared, a search and lock at 9.53 MHz (runs/logic_lane/final_ba83a49)
+   * - BR-21 watchdog stops with the VCO
+     - wclk comes from d32, so a reference lost in standby, at power-up, in the close preset or
+       in the out-of-range stop is never flagged.
+     - high
+     - The watchdog samples a Gray count of clk_log on the host clock pclk, which must run
+       whenever the logic is powered (20 to 200 MHz). It fires after 4 silent periods, 64
+       while clk_log is due to start, and rests in standby. wclk is no longer used by the
+       logic.
+     - The logic bench: the reference stopped in standby, absent at power-up, stopped in the
+       out-of-range stop, and stopped 10 us while locked.
+     - shown (runs/logic_lane/final_ba83a49); the logic's flow will constrain three clocks
+       (clk_log, cclk, pclk)
+   * - BR-22 register requests race
+     - Two writes of 0x02 to control within one clk_log cycle, or a restart in the cycle of a
+       reference loss, can be lost.
+     - medium
+     - Each host write sets a request held until the logic takes it, with the priority
+       standby, restart (waiting during standby), reference loss; a flag set and cleared in
+       the same cycle stays set.
+     - The logic bench: two restart writes 3.3 and 13.3 ns after a clk_log edge; a restart in
+       the cycle of a reference loss.
+     - shown (runs/logic_lane/final_ba83a49)
+   * - BR-23 the logic's bench does not judge the specification
+     - The trim was judged by the SAR's own code, cold starts against 0 ps, and the cases were
+       fixed to the planning fit's bank.
+     - high
+     - Every lock is judged on the model's bandwidth (8 to 12 MHz) and phase margin (55 deg)
+       at the trimmed code, cold starts within 2 ps of the plant's lock place, and the
+       out-of-range, end-band, 30 MHz bank and drift cases are scaled to each corner fit's
+       bank; a miss fails the cocotb test.
+     - ``benches/run.py logic`` (72 cases on the three corner fits).
+     - partly shown: cold starts lock at 25.64 us at 9.53, 9.35 and 9.59 MHz and sit at the
+       plant's lock place (68.51, 85.24, 56.40 ps); open: 4 misses, the trim in an end band
+       reached at vctrl 0.3 or 0.9 V lands at 7.42 MHz (typ, band 0), 7.76 and 33.07 MHz (slow,
+       bands 0 and 31) and 5.46 MHz (fast, band 0), where K_VCO is 107 to 319 MHz/V; the
+       plant's own trim gives the same codes, since a fixed alpha trims to 10 MHz only near
+       the K_VCO it was chosen at (runs/logic_lane/final_ba83a49)
+   * - BR-24 band search ends off the nearest band, band_oor inside the bank
+     - Bands 30 MHz apart are 0.94 counts apart in the 1 us window, so a trial 1 count high
+       is kept; band_oor trips on the typ fit shifted +1.6 GHz although band 0 reaches.
+     - medium
+     - Every search bit counts over 1 us, then the fine window counts the result and its
+       neighbour on the target's side of the result's own fine count (frequency rises with the
+       code, so the other neighbour is always farther, and counting both would add 2.7 us and
+       take the acquire time-out case to about 31.7 us). band_oor is set only after an
+       acquire attempt fails in an end band on the far side of the target.
+     - The logic bench at each corner: bands 30 MHz apart with the target 5 and 25 MHz below
+       band 16; band 0 reaching at 0.3 V and band 31 at 0.9 V; the bank 50 MHz past Gm's
+       reach.
+     - shown: the nearest band each time, no band_oor where an end band reaches, band_oor
+       past the reach; cold lock 25.64 us (was 25.92), the acquire time-out case 28.95 us
+       (runs/logic_lane/final_ba83a49)
    * - BR-25 held-frequency check reads the dividers' settling
      - d32's intervals just after the release run +1.63 and -0.54 ps off 1666.667 ps, and the
        loop bench's hold check reads 324 ppm. In the chain: the five preset level shifts draw a
@@ -609,7 +690,9 @@ figures and met both rows (runs/cmp/signoff_typ, signoff_slow, signoff_fast).
        21.09 GHz, overlap 72.8 %, swing 573 mVppd, reach 140 MHz. The loop bench now
        releases at 18 ns, holds three reference cycles and judges the hold's frequency from
        the third comparison on and from the tank's own period: 10.8 and -3.8 ppm at typ
-       (hand run runs/lead/t3, this chain), where the 13 ns release read 324 ppm.
+       (hand run runs/lead/t3, this chain), where the 13 ns release read 324 ppm; 5.5 and
+       -10.3 ppm in the placed run, whose dividers have run 6 ns before its first held
+       comparison (runs/lead/p2).
    * - BR-26 standby not settled, two blocks draw in standby
      - The standby deck's operating point failed (vctrl has no DC level in standby); the
        fallback transient read 122.0 uA while Gm's switch node floated, the comparator drew

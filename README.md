@@ -102,13 +102,17 @@ the logic around it, about 11 core-minutes a corner); `python3 benches/blocks.py
 ## Benchmark
 
 A measurement, not a test. The whole loop has 153 npn13G2 and 718 MOS instances. At typ
-the loop bench releases the dividers at 18 ns, holds Gm for 3 reference cycles and then runs 40
-(about 164 ns) at 50 steps a VCO cycle (trap, 1.04 ps maximum step). A whole-loop time step
-costs about 32 ms of one core, 60 % of it in the PSP model (perf, runs/lead/speed), so the main
-run takes about 76 minutes and the start (lock point, power-up runs, the transistor pre-run and
-the detector's zero in fitted decks beside it) about 16 more. The slow and fast loop benches run
-the two-run form beside it; they, the blocks bench and the vco bench run ngspice at a lower
-priority, and the typ loop's pooled runs start at once, so the typ loop keeps its cores.
-The clean-clone CI run of 87a5e6d, made beside hand runs that held 6 to 10 more simulators,
-stopped the typ loop bench at its 100-minute guard and the typ vco bench at its 40-minute
-guard; the guards are now 110 and 60 minutes. A quiet CI run was not made this session.
+the loop bench runs one deck at 50 steps a VCO cycle (trap, 1.04 ps maximum step). It starts as
+soon as vctrl's level after power-up is known (lock point and power-up runs, about 4 minutes),
+takes Gm's code at 16 ns, releases the dividers at 18 ns and, at 23 ns, moves the reference so
+that its next steady comparison starts 25 ps from the detector's zero, holding rbuf, the slaves
+and their masters again for 200 ps at their states for that phase. Gm is then held for 3
+reference cycles and the loop runs 37 more, 40 in all (about 157 ns). A whole-loop time step
+costs about 32 ms of one core, 60 % of it in the PSP model (perf, runs/lead/speed), so the run
+takes 70 to 90 minutes of one core (27 s a simulated ns alone, about 35 s beside the other
+benches). The detector's zero and the Gm code come from fitted decks and small-signal runs
+beside it. The slow and fast loop benches run the two-run form; they, the blocks bench and the
+vco bench run ngspice at a lower priority, and the typ loop's pooled runs start at once.
+The CI run of 255bd27 stopped the typ loop bench at its 110-minute guard: that build placed the
+reference by a separate 22 ns transistor pre-run, so its start took 17 minutes and its main
+run repeated the power-up.

@@ -594,6 +594,23 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
   code 32 (0.57 us after the close, at the fast block fit, 125 MHz off); the case now locks at
   29.23 us.
 
+- **requal never pulsed** (the build before too): in the watchdog the countdown's clear came after
+  the loss had set it in the same block, so the later assignment won. Fix: the countdown sits
+  ahead of the loss check.
+- **Band 31 exactly on target would have counted band 0 as its neighbour** (the 5-bit index
+  wrapped), found by reading before any run. Fix: a result exactly on target is kept without a
+  neighbour count.
+- **The bench froze clk_log during register access** (40 ns a read), which the pclk watchdog
+  rightly took for a reference loss: false lol, registers that disagreed, and out-of-range runs
+  stopped at step 2. Fix: the host port is driven while the loop keeps stepping.
+- **The bench waited on stale pins**: with clk_log stopped the pins keep their last values, so two
+  waits ended at once. Fix: wait for the step to leave, or for locked to fall, first.
+- **The drift case did not test BR-19**: applied as a step it tripped the old two-bad-windows rule
+  as well. Fix: a 10 us ramp, so the loop slips only once vctrl pins.
+- **A fixed alpha trims end bands off 10 MHz** (open): where an end band reaches the target at
+  vctrl 0.3 or 0.9 V, K_VCO is 107 to 319 MHz/V, and the residual at the 10 MHz code is 0.31 to
+  0.80 (or -0.26) of the reference against alpha 0.56 to 0.58 (logic_bench in signoff/pending).
+
 ## Blocks bench
 - **The detector path deck stopped on a failed measure after 35 minutes at typ**, so its figures
   could not feed the fit. Fix: the blocks bench takes the detector from a shorter deck
