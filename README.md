@@ -54,7 +54,7 @@ Figures marked "pending" stand in `signoff/pending` with their reasons.
 | jitter, jitter_typ | <= 1.0 ps slow, <= 0.8 ps typ | pending | the noise estimate is not built |
 | spur_600m | <= -45 dBc at slow | pending | the spur bench is not built |
 | supply_spur, duty_spur, area | stretch and reported | pending | not estimated yet; the drawn div1 is not built |
-| logic_bench | 0 failures | pending: 4 listed misses in 47 cases on this build's corner fits (cold starts settle +68.5, +85.2 and +56.4 ps off, judged against 0 ps rather than the plant's lock place; the -1.6 GHz out-of-range VCO does not flag band_oor on the typ fit) | the logic's cocotb bench (`benches/run.py logic`), by hand (runs/lead/logic) |
+| logic_bench | 0 failures | pending: 4 listed misses in 72 cases on this build's corner fits, each an end band reached at vctrl 0.3 or 0.9 V where the fixed alpha trims to 7.42 MHz (typ), 7.76 and 33.07 MHz (slow) and 5.46 MHz (fast); every cold start locks at 25.64 us at the plant's lock place with 9.53, 9.35 and 9.59 MHz | the logic's cocotb bench (`benches/run.py logic`), by hand (runs/logic_lane/final_ba83a49) |
 | flow_* | slack >= 0, 0 violations and errors | pending | the logic's OpenROAD flow is not built |
 
 Block figures behind these rows, from each block's own bench on this build, are in
