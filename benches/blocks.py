@@ -11,6 +11,7 @@ import numpy as np
 from scipy.optimize import minimize_scalar
 
 import measure
+import spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -39,15 +40,7 @@ VCO_SETTLE = 0.6e-9
 VCO_CYCLES = 12           # within 1 MHz of the VCO bench's 20 cycles at typ
 RANGE_SHARE = 0.5          # Gm's output range ends where its full-input current halves
 STANDBY_S = 100e-6
-STEP_TIMES = (8.1e-9, 32.05e-9)    # dspd_step's level steps (end of each edge)
-STEP_STOP = 57e-9
-STEP_UPDATES = 5
 LOGIC = os.path.join(ROOT, "tests", "logic")
-
-
-def bench_module(run):
-    # the Run's own module: benches/run.py is __main__ under the bench command
-    return sys.modules[type(run).__module__]
 
 
 def deck_text(name):
@@ -276,48 +269,6 @@ def droop_near(rows_na, v_lock, span=0.1):
     return worst([np.interp(v, LEAK_VCTRL, r) for r in rows_na for v in points])
 
 
-# DETECTOR SLAVES
-
-def step_samples(t, p1, slave, vdd, t_step, count):
-    """The slave just before each sampling instant (p1 fall) after a level step, and those
-    instants."""
-    falls = measure.crossings(t, p1, vdd / 2, rising=False)
-    falls = falls[falls > t_step]
-    if falls.size < count + 1:
-        raise measure.MeasureError(f"{falls.size} sampling instants after the step, not "
-                                   f"{count + 1}")
-    falls = falls[:count + 1]
-    return falls, np.interp(falls - 5e-12, t, slave)
-
-
-def retention_delay(t, p1, slave, vdd, t_step, count=STEP_UPDATES):
-    """Charge-sharing retention and the update delay of one slave after a level step.
-
-    v[k] is the slave before the (k+1)th sample after the step; the first sample may have
-    tracked only part of the step, so the ratio is taken over the later updates, where
-    v[k+1] - v[k] falls by the retention each time. The delay runs from the second sample to
-    the slave's crossing halfway through its update."""
-    t = measure._array("time", t, 10)
-    keep = np.concatenate([[True], np.diff(t) > 0])   # ngspice repeats a breakpoint's time
-    t, p1, slave = t[keep], np.asarray(p1)[keep], np.asarray(slave)[keep]
-    falls, v = step_samples(t, p1, slave, vdd, t_step, count + 1)
-    d = np.diff(v)[1:]
-    if np.any(d == 0) or np.any(np.sign(d) != np.sign(d[0])):
-        raise measure.MeasureError("the slave does not move one way after the step")
-    if abs(d[0]) < 1e-4:
-        raise measure.MeasureError(f"the slave moves only {abs(d[0]) * 1e3:.3f} mV on an update")
-    ratios = d[1:] / d[:-1]
-    retention = float(np.exp(np.mean(np.log(ratios))))
-    if not 0 < retention < 1:
-        raise measure.MeasureError(f"retention {retention:.3f} is outside 0 to 1")
-    half = (v[1] + v[2]) / 2
-    window = (t > falls[1]) & (t < falls[2])
-    cross = measure.crossings(t[window], slave[window], half, rising=bool(v[2] > v[1]))
-    if cross.size == 0:
-        raise measure.MeasureError("the slave never crosses half its update")
-    return retention, float(cross[0] - falls[1])
-
-
 # COMPARATOR
 
 def comparator_ratio(d_pos, d_neg, step=CMP_STEP):
@@ -441,7 +392,7 @@ class Jobs:
     """Block decks at the corner, run through the bench's pool."""
 
     def __init__(self, run):
-        self.run, self.bench = run, bench_module(run)
+        self.run = run
         self.count = 0
 
     def deck(self, name, text=None):
@@ -464,18 +415,17 @@ def restart_deck(pol):
 def fit_corner(run):
     """Runs the block decks at the run's corner and returns the fit and its side figures."""
     jobs = Jobs(run)
-    bench = jobs.bench
-    subs = bench.subckts(open(os.path.join(run.dir, "cells.spice")).read())
+    subs = spice.subckts(open(os.path.join(run.dir, "cells.spice")).read())
     vdd = run.vdd
 
     # the passives and the VCO's load first: vmid sets the VCO's points
-    droop, lpf = bench.pool(["droop", "lpf"], jobs.deck)
+    droop, lpf = spice.pool(["droop", "lpf"], jobs.deck)
     vmid = measure.figure(droop, "vmid_v", "droop")
     vmid_point = round(vmid, 5)
 
     def vco(band, v):
         jobs.count += 1
-        return bench.vco_freq(run, subs, band, v, settle=VCO_SETTLE,
+        return spice.vco_freq(run, subs, band, v, settle=VCO_SETTLE,
                               cycles=VCO_CYCLES)["f_ghz"] * 1e9
 
     # longest runs first, so the pool does not end on one of them
@@ -489,26 +439,26 @@ def fit_corner(run):
     vco_jobs = [(b, vmid_point) for b in BANK_BANDS]
     vco_jobs += [(b, v) for b in VCO_SHAPE_BANDS for v in VCO_POINTS if abs(v - vmid) > 0.02]
     calls += [(job, (lambda j=job: vco(*j))) for job in vco_jobs]
-    done = dict(zip([name for name, _ in calls], bench.pool([fn for _, fn in calls],
+    done = dict(zip([name for name, _ in calls], spice.pool([fn for _, fn in calls],
                                                             lambda fn: fn())))
 
     # DETECTOR
-    d = bench.read_dat(os.path.join(run.dir, "detchar.dat"))
-    bench.reached("detchar", measure.figure(done["detchar"], "t_end", "detchar"), DETCHAR_STOP)
+    d = spice.read_dat(os.path.join(run.dir, "detchar.dat"))
+    spice.reached("detchar", measure.figure(done["detchar"], "t_end", "detchar"), DETCHAR_STOP)
     columns = [measure.column(d, n) for n in ("time", "v(vr)", "v(p1)", "v(p1b)", "v(va)", "v(vb)",
                                               "v(st)")]
     levels = detector_levels(*columns, vdd)
     sides, vcm = detector_fit(levels, vdd)
 
     # SLAVES
-    d = bench.read_dat(os.path.join(run.dir, "dspd_step.dat"))
+    d = spice.read_dat(os.path.join(run.dir, "dspd_step.dat"))
     t = measure.column(d, "time")
-    bench.reached("dspd_step", t[-1], STEP_STOP)
+    spice.reached("dspd_step", t[-1], measure.STEP_STOP)
     slaves = {}
     for name, p1, slave in (("va", "v(p1)", "v(va)"), ("vb", "v(p1b)", "v(vb)")):
-        for when, t_step in zip(("low", "high"), STEP_TIMES):
-            slaves[(name, when)] = retention_delay(t, measure.column(d, p1),
-                                                   measure.column(d, slave), vdd, t_step)
+        for when, t_step in zip(("low", "high"), measure.STEP_TIMES):
+            slaves[(name, when)] = measure.retention_delay(t, measure.column(d, p1),
+                                                           measure.column(d, slave), vdd, t_step)
     retention = float(np.mean([slaves[(n, "low")][0] for n in ("va", "vb")]))
     retention_high = float(np.mean([slaves[(n, "high")][0] for n in ("va", "vb")]))
     delay = float(np.mean([slaves[(n, "low")][1] for n in ("va", "vb")]))
@@ -541,14 +491,14 @@ def fit_corner(run):
     run_vmid = {b: done[(b, vmid_point)] for b in BANK_BANDS}
     fitted, bank_miss = bank_fit(run_vmid)
     f_vmid = [run_vmid.get(b, f) for b, f in enumerate(fitted)]
-    bench.log(f"bank's fit at vmid: {len(run_vmid)} bands run, largest residual "
+    spice.log(f"bank's fit at vmid: {len(run_vmid)} bands run, largest residual "
               f"{bank_miss / 1e6:.2f} MHz")
     shape = {b: {v: done[(b, v)] for v in VCO_POINTS if (b, v) in done} for b in VCO_SHAPE_BANDS}
     for b in VCO_SHAPE_BANDS:
         shape[b][vmid_point] = f_vmid[b]
     axis, table, share = vco_table(f_vmid, shape, vmid)
     spread = np.ptp(share, axis=0) / np.maximum(np.max(np.abs(share), axis=0), 1e-30)
-    bench.log("varactor share of 1/f^2 across bands " + ", ".join(map(str, VCO_SHAPE_BANDS)) + ": "
+    spice.log("varactor share of 1/f^2 across bands " + ", ".join(map(str, VCO_SHAPE_BANDS)) + ": "
               + ", ".join(f"{v:.2f} V {s * 100:.1f} %" for v, s in zip(axis, spread)))
 
     # standby droop near the lock point of the band search's band
@@ -565,7 +515,7 @@ def fit_corner(run):
         f = done[f"restart{pol}"]
         t_p1 = measure.figure(f, "t_p1_s", f"restart pol {pol}")
         t_vr = measure.figure(f, "t_vr_s", f"restart pol {pol}")
-        bench.reached(f"restart_pol{pol}", measure.figure(f, "t_end", f"restart pol {pol}"),
+        spice.reached(f"restart_pol{pol}", measure.figure(f, "t_end", f"restart pol {pol}"),
                       RESTART_STOP)
         offsets.append(t_p1 - t_vr)
     k = [sides[p]["kt_v_per_s"] for p in ("rise", "fall")]
@@ -581,10 +531,11 @@ def fit_corner(run):
         if (v > vdd / 2) != high:
             raise measure.MeasureError(f"cmp_fit: {name} is {v:.3f} V, a wrong decision")
     measure.figure(cf, "t_end", "cmp_fit")
-    bench.reached("cmp_fit", cf["t_end"], CMP_STOP)
+    spice.reached("cmp_fit", cf["t_end"], CMP_STOP)
     alpha, offset = comparator_ratio(measure.figure(cf, "d_fall_pos_v", "cmp_fit"),
                                      measure.figure(cf, "d_fall_neg_v", "cmp_fit"))
-    bench.reached("dspd_step", measure.figure(done["dspd_step"], "t_end", "dspd_step"), STEP_STOP)
+    spice.reached("dspd_step", measure.figure(done["dspd_step"], "t_end", "dspd_step"),
+                  measure.STEP_STOP)
 
     fit = {
         "corner": run.corner,
@@ -613,16 +564,15 @@ def core_minutes():
 
 def cmd_blocks(run, save=False):
     start, cpu = time.time(), core_minutes()
-    bench = bench_module(run)
-    run.nice = bench.NICE_SIDE
+    run.nice = spice.NICE_SIDE
     try:
         fit, side = fit_corner(run)
     except measure.MeasureError as err:
-        raise bench.BenchError(f"blocks: {err}") from None
+        raise spice.BenchError(f"blocks: {err}") from None
     fit_file = os.path.join(run.dir, "fit.json")
     with open(fit_file, "w") as f:
         json.dump(fit, f, indent=1)
-    bench.log(f"fit written to {fit_file}; {side['runs']} ngspice runs in "
+    spice.log(f"fit written to {fit_file}; {side['runs']} ngspice runs in "
               f"{time.time() - start:.0f} s, {core_minutes() - cpu:.1f} core-minutes")
     if save:
         command = f"python3 benches/blocks.py --corner {run.corner} --save"
@@ -630,7 +580,7 @@ def cmd_blocks(run, save=False):
         path = model_fit.fit_path(run.corner)
         with open(path, "w") as f:
             json.dump(saved, f, indent=1)
-        bench.log(f"fit saved to {path}")
+        spice.log(f"fit saved to {path}")
 
     # MODEL AROUND THE LOGIC'S TRIM
     try:
@@ -640,14 +590,14 @@ def cmd_blocks(run, save=False):
         band, code = int(logic["band"]), int(logic["gm_code"])
         vctrl = vco.lock_vctrl(band)
         if vctrl is None:
-            raise bench.BenchError(f"band {band} does not reach {measure.F_OUT / 1e9:.2f} GHz")
+            raise spice.BenchError(f"band {band} does not reach {measure.F_OUT / 1e9:.2f} GHz")
         loop = model_loop.loop_at(fit, band, code, vctrl)
         figures = model_loop.figures(loop)
         offset = gm_offset(rows(Jobs(run).log_text("gm_fit"), "offset"), code, loop.gm, loop.kt)
     except (model_fit.FitError, ValueError, measure.MeasureError) as err:
-        raise bench.BenchError(f"blocks model: {err}") from None
+        raise spice.BenchError(f"blocks model: {err}") from None
 
-    bench.log(f"model's own 10 MHz code in band {result['band']}: {result['gm_code']} "
+    spice.log(f"model's own 10 MHz code in band {result['band']}: {result['gm_code']} "
               f"({result['bw_hz'] / 1e6:.3f} MHz); code margin least at band "
               f"{result['margin_band']}, vctrl {result['margin_vctrl_v']:.3f} V, code "
               f"{result['margin_code']}")
@@ -662,7 +612,7 @@ def cmd_blocks(run, save=False):
     print(f"kvco_mhz_per_v = {loop.kvco / 1e6:.1f}")
     print(f"kt_v_per_ns = {loop.kt / 1e9:.4f}")
     print(f"gm_ms = {loop.gm * 1e3:.4f}")
-    bench.log(f"Gm's offset at code {code}: {offset * 1e12:+.3f} ps at its worst over vctrl "
+    spice.log(f"Gm's offset at code {code}: {offset * 1e12:+.3f} ps at its worst over vctrl "
               f"{LEAK_VCTRL[0]} to {LEAK_VCTRL[-1]} V")
     print(f"gm_offset_ps = {abs(offset) * 1e12:.3f}")
     print(f"retention = {fit['dspd']['retention']:.4f}")
@@ -679,18 +629,16 @@ def cmd_blocks(run, save=False):
     print(f"restart_max_ps = {fit['restart']['error_max_s'] * 1e12:.1f}")
     print(f"droop_mv_per_100us = {fit['standby']['vctrl_slope_v_per_s'] * STANDBY_S * 1e3:.4f}")
     print(f"runs = {side['runs']}")
-    bench.log(f"blocks at {run.corner}: {core_minutes() - cpu:.1f} core-minutes with the logic")
+    spice.log(f"blocks at {run.corner}: {core_minutes() - cpu:.1f} core-minutes with the logic")
 
 
 def main(argv):
     save = "--save" in argv
     args = [a for a in argv if a != "--save"]
-    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-    import run as bench
     try:
-        cmd_blocks(bench.bench_run(args), save=save)
-    except (bench.BenchError, measure.MeasureError) as err:
-        bench.log(f"bench error: {err}")
+        cmd_blocks(spice.bench_run(args), save=save)
+    except (spice.BenchError, measure.MeasureError) as err:
+        spice.log(f"bench error: {err}")
         return 1
     return 0
 

@@ -196,11 +196,11 @@ def main(argv):
             print(__doc__, file=sys.stderr)
             return 2
     sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-    import run
+    import spice
     try:
-        r = run.Run(corner, rundir or os.path.join(ROOT, "runs", f"cml_vce_{corner}"))
+        r = spice.Run(corner, rundir or os.path.join(ROOT, "runs", f"cml_vce_{corner}"))
         figs = r.ngspice("cml_vce", deck())
-    except run.BenchError as e:
+    except spice.BenchError as e:
         print(f"bench error: {e}", file=sys.stderr)
         return 1
     for k, v in figs.items():

@@ -9,6 +9,9 @@ T_CMP = 1 / (2 * F_REF)
 VCTRL_POINTS = (0.2, 0.6, 1.0)
 FREQ_COUNT = 16
 SETTLE_COUNT = 8
+STEP_TIMES = (8.1e-9, 32.05e-9)    # dspd_step's level steps (end of each edge)
+STEP_STOP = 57e-9
+STEP_UPDATES = 5
 
 Comparison = namedtuple("Comparison", "time parity offset edge")
 
@@ -283,3 +286,44 @@ def detector_fit(offsets, volts, span=5e-12, tol=0.1):
     below, above = extent(-1), extent(+1)
     return {"slope": float(slope), "zero": float(zero), "range_below": below,
             "range_above": above, "range": min(below, above)}
+
+
+# DETECTOR SLAVES
+
+def step_samples(t, p1, slave, vdd, t_step, count):
+    """The slave just before each sampling instant (p1 fall) after a level step, and those
+    instants."""
+    falls = crossings(t, p1, vdd / 2, rising=False)
+    falls = falls[falls > t_step]
+    if falls.size < count + 1:
+        raise MeasureError(f"{falls.size} sampling instants after the step, not {count + 1}")
+    falls = falls[:count + 1]
+    return falls, np.interp(falls - 5e-12, t, slave)
+
+
+def retention_delay(t, p1, slave, vdd, t_step, count=STEP_UPDATES):
+    """Charge-sharing retention and the update delay of one slave after a level step.
+
+    v[k] is the slave before the (k+1)th sample after the step; the first sample may have
+    tracked only part of the step, so the ratio is taken over the later updates, where
+    v[k+1] - v[k] falls by the retention each time. The delay runs from the second sample to
+    the slave's crossing halfway through its update."""
+    t = _array("time", t, 10)
+    keep = np.concatenate([[True], np.diff(t) > 0])   # ngspice repeats a breakpoint's time
+    t, p1, slave = t[keep], np.asarray(p1)[keep], np.asarray(slave)[keep]
+    falls, v = step_samples(t, p1, slave, vdd, t_step, count + 1)
+    d = np.diff(v)[1:]
+    if np.any(d == 0) or np.any(np.sign(d) != np.sign(d[0])):
+        raise MeasureError("the slave does not move one way after the step")
+    if abs(d[0]) < 1e-4:
+        raise MeasureError(f"the slave moves only {abs(d[0]) * 1e3:.3f} mV on an update")
+    ratios = d[1:] / d[:-1]
+    retention = float(np.exp(np.mean(np.log(ratios))))
+    if not 0 < retention < 1:
+        raise MeasureError(f"retention {retention:.3f} is outside 0 to 1")
+    half = (v[1] + v[2]) / 2
+    window = (t > falls[1]) & (t < falls[2])
+    cross = crossings(t[window], slave[window], half, rising=bool(v[2] > v[1]))
+    if cross.size == 0:
+        raise MeasureError("the slave never crosses half its update")
+    return retention, float(cross[0] - falls[1])

@@ -3,12 +3,15 @@ kit each give a clear message and a non-zero exit, and overwrite nothing."""
 import os
 import subprocess
 import sys
+import time
 import types
 
 import numpy as np
 import pytest
 
-import run as script
+import loop as loop_bench
+import measure
+import spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUN = [sys.executable, os.path.join(ROOT, "benches", "run.py")]
@@ -147,7 +150,7 @@ Xd vr p1 p1b p2a p2b va vb vdd vss dspd
 
 
 def test_loop_instance_line_follows_the_port_list():
-    loop = script.Loop(None, script.subckts(TOP))
+    loop = loop_bench.Loop(None, spice.subckts(TOP))
     assert loop.xdut() == ("Xdut 0 g2 ref_in tp tn vctrl b1 b0 g0 g1 newpin rst rel hold pdc pdr "
                            "vdd vcc thelva")
     rows, open_ports = loop.sources(band=2, gcode=5, t_rel=13e-9, t_hold=20e-9)
@@ -160,7 +163,7 @@ def test_loop_instance_line_follows_the_port_list():
 
 
 def rbuf_cycle():
-    f = script.F_REF
+    f = loop_bench.F_REF
     t = np.linspace(40 / f, 41 / f, 2001)
     ref = 0.4 * np.sin(2 * np.pi * f * t)
     return {"t": t, "waves": {"ref_in": ref, "x": 0.55 + ref,
@@ -169,7 +172,7 @@ def rbuf_cycle():
 
 
 def test_loop_start_state_names_follow_the_cells():
-    loop = script.Loop(types.SimpleNamespace(vdd=1.14), script.subckts(TOP))
+    loop = loop_bench.Loop(types.SimpleNamespace(vdd=1.14), spice.subckts(TOP))
     ic = loop.start_ic(0.61, rbuf_cycle(), 90.0)
     assert ic["vctrl"] == 0.61 and ic["xdut.xl.rc"] == 0.61 and ic["xdut.xl.xc.1"] == 0.61
     # a reference at +0.4 V at t = 0 finds rbuf where its settling run's reference peaked
@@ -183,8 +186,8 @@ def test_loop_start_state_names_follow_the_cells():
     # rising through zero: d sits at its cycle's top (a cosine)
     assert ic["ref_in"] == pytest.approx(0.0, abs=1e-3)
     assert ic["xdut.xr.d"] == pytest.approx(0.51, abs=1e-4)
-    ic = loop.start_ic(0.61, {}, 0.0, script.slaves_at({"va": (0.6, 5e9), "vb": (0.62, -5e9)},
-                                                         25e-12))
+    ic = loop.start_ic(0.61, {}, 0.0, loop_bench.slaves_at({"va": (0.6, 5e9), "vb": (0.62, -5e9)},
+                                                           25e-12))
     assert ic["xdut.va"] == pytest.approx(0.725) and ic["xdut.vb"] == pytest.approx(0.495)
     assert ic["xdut.xd.xc3.1"] == pytest.approx(0.725)
     # each master starts at its own slave's level, so a slave switch that is on for the first
@@ -197,15 +200,15 @@ def test_loop_start_state_names_follow_the_cells():
 
 def test_loop_refuses_a_netlist_out_of_step_with_its_cells():
     text = TOP.replace("Xg va vb g0 g1 g2 hold", "Xg va vb g0 g1 hold")
-    with pytest.raises(script.BenchError, match="xg has 10 nodes, gm has 11 ports"):
-        script.Loop(None, script.subckts(text))
+    with pytest.raises(spice.BenchError, match="xg has 10 nodes, gm has 11 ports"):
+        loop_bench.Loop(None, spice.subckts(text))
 
 
 def test_behavioural_blocks_keep_the_cells_ports():
-    cells = script.subckts(script.cells_text())
-    for name in script.CELLS:
+    cells = spice.subckts(spice.cells_text())
+    for name in spice.CELLS:
         path = os.path.join(ROOT, "behav", name + ".sp")
-        behav = script.subckts(open(path).read())
+        behav = spice.subckts(open(path).read())
         assert behav[name][0] == cells[name][0], f"behav/{name}.sp ports differ from cells/{name}.sp"
 
 
@@ -257,11 +260,11 @@ R1 p1 vdd 1k
 
 
 def test_fitted_cells_replace_the_oscillator_and_dividers_only():
-    subs = script.subckts(FITTED_CELLS)
-    text = script.fitted_cells(FITTED_CELLS, subs, 19.2e9, 7e8, -1e8, 0.55, 20e-12)
-    fit = script.subckts(text)
+    subs = spice.subckts(FITTED_CELLS)
+    text = loop_bench.fitted_cells(FITTED_CELLS, subs, 19.2e9, 7e8, -1e8, 0.55, 20e-12)
+    fit = spice.subckts(text)
     assert sorted(fit) == sorted(subs)
-    for cell in script.FITTED:
+    for cell in loop_bench.FITTED:
         assert fit[cell][0] == subs[cell][0]
         assert not any("npn13g2" in ln for ln in fit[cell][1])
     assert fit["nov"] == subs["nov"] and fit["tspc2"] == subs["tspc2"]
@@ -273,8 +276,8 @@ def test_fitted_cells_replace_the_oscillator_and_dividers_only():
 def test_fitted_cells_refuse_a_cell_without_its_ports():
     text = FITTED_CELLS.replace(".subckt c2c inp inn d16 vbt vdd vcc vss",
                                 ".subckt c2c inp inn d16 vbt vcc vss")
-    with pytest.raises(script.BenchError, match="c2c needs port"):
-        script.fitted_cells(text, script.subckts(text), 19.2e9, 7e8, 0, 0.55, 20e-12)
+    with pytest.raises(spice.BenchError, match="c2c needs port"):
+        loop_bench.fitted_cells(text, spice.subckts(text), 19.2e9, 7e8, 0, 0.55, 20e-12)
 
 
 # LOCK POINT AND REFERENCE PLACEMENT
@@ -289,13 +292,13 @@ def tuning(offset_ghz):
 
 @pytest.fixture
 def fake_vco(monkeypatch):
-    monkeypatch.setattr(script, "pool", lambda jobs, fn: [fn(j) for j in jobs])
-    return lambda offset: monkeypatch.setattr(script, "vco_freq", tuning(offset))
+    monkeypatch.setattr(loop_bench, "pool", lambda jobs, fn: [fn(j) for j in jobs])
+    return lambda offset: monkeypatch.setattr(loop_bench, "vco_freq", tuning(offset))
 
 
 def test_lock_point_is_the_nearest_band_and_its_vctrl(fake_vco):
     fake_vco(0.0)
-    band, vlock, (f0, k1, k2) = script.find_lock(None, None)
+    band, vlock, (f0, k1, k2) = loop_bench.find_lock(None, None)
     # band 15 reads 19.23 GHz at vmid, band 14 19.13: 15 is nearer
     assert band == 15
     x = vlock - 0.6
@@ -308,33 +311,33 @@ def test_lock_point_is_the_nearest_band_and_its_vctrl(fake_vco):
 
 def test_lock_point_takes_the_band_above_when_it_is_nearer(fake_vco):
     fake_vco(-0.06)
-    band, vlock, _ = script.find_lock(None, None)
+    band, vlock, _ = loop_bench.find_lock(None, None)
     # band 15 reads 19.17 GHz at vmid, band 14 19.07: 15 sits above the band search's pick, 14
     assert band == 15 and vlock > 0.6
 
 
 def test_lock_point_refuses_a_curve_that_cannot_reach(fake_vco):
     fake_vco(5.0)
-    with pytest.raises(script.BenchError, match="outside|does not reach"):
-        script.find_lock(None, None)
+    with pytest.raises(spice.BenchError, match="outside|does not reach"):
+        loop_bench.find_lock(None, None)
 
 
 def test_reference_is_placed_on_the_comparison_given():
     zero = {"r": 150e-12, "f": 160e-12}
-    first = script.measure.Comparison(20e-9, "f", 100e-12, 20e-9 - 100e-12)
-    phase = script.reference_phase(first, zero, 25e-12)
+    first = measure.Comparison(20e-9, "f", 100e-12, 20e-9 - 100e-12)
+    phase = loop_bench.reference_phase(first, zero, 25e-12)
     # the sampling instant must sit 160 + 25 ps after the edge, so the edge moves 85 ps earlier
     assert abs(phase - 360 * 300e6 * 85e-12) < 1e-9
-    other = script.measure.Comparison(20e-9, "r", 100e-12, 20e-9 - 100e-12)
-    assert abs(script.reference_phase(other, zero, 25e-12) - 360 * 300e6 * 75e-12) < 1e-9
+    other = measure.Comparison(20e-9, "r", 100e-12, 20e-9 - 100e-12)
+    assert abs(loop_bench.reference_phase(other, zero, 25e-12) - 360 * 300e6 * 75e-12) < 1e-9
     # a pre-run whose V_R edge sat 40 ps early of its settled cycle: the settled edge counts
-    settled = {"f": (first.edge + 40e-12) % script.T_REF, "r": 0.0}
-    phase = script.reference_phase(first, zero, 25e-12, settled)
+    settled = {"f": (first.edge + 40e-12) % loop_bench.T_REF, "r": 0.0}
+    phase = loop_bench.reference_phase(first, zero, 25e-12, settled)
     # the edge sits 40 ps later, so the reference moves 40 ps further: 125 ps
     assert abs(phase - 360 * 300e6 * 125e-12) < 1e-9
     # the edge taken from the other parity would read half a period away
-    swapped = {"r": settled["f"], "f": (settled["f"] + script.T_REF / 2) % script.T_REF}
-    assert abs(script.reference_phase(first, zero, 25e-12, swapped) - phase) > 100
+    swapped = {"r": settled["f"], "f": (settled["f"] + loop_bench.T_REF / 2) % loop_bench.T_REF}
+    assert abs(loop_bench.reference_phase(first, zero, 25e-12, swapped) - phase) > 100
 
 
 def train(intervals_ps, parity="r"):
@@ -342,20 +345,20 @@ def train(intervals_ps, parity="r"):
     for k, dt in enumerate([0.0] + list(intervals_ps)):
         t += dt * 1e-12
         p = parity if k % 2 == 0 else ("f" if parity == "r" else "r")
-        out.append(script.measure.Comparison(t, p, 100e-12, t - 100e-12))
+        out.append(measure.Comparison(t, p, 100e-12, t - 100e-12))
     return out
 
 
 def test_steady_train_starts_after_an_early_first_comparison():
     comps = train([1727.0, 1667.0, 1665.5, 1667.5, 1665.4])
-    assert script.steady_comparison(comps, "pre") == comps[script.STEADY]
+    assert loop_bench.steady_comparison(comps, "pre") == comps[loop_bench.STEADY]
 
 
 def test_unsteady_train_is_refused():
-    with pytest.raises(script.BenchError, match="not steady"):
-        script.steady_comparison(train([1667.0, 1700.0, 1667.0, 1640.0, 1667.0]), "pre")
-    with pytest.raises(script.BenchError, match="comparisons after the release"):
-        script.steady_comparison(train([1667.0, 1667.0]), "pre")
+    with pytest.raises(spice.BenchError, match="not steady"):
+        loop_bench.steady_comparison(train([1667.0, 1700.0, 1667.0, 1640.0, 1667.0]), "pre")
+    with pytest.raises(spice.BenchError, match="comparisons after the release"):
+        loop_bench.steady_comparison(train([1667.0, 1667.0]), "pre")
 
 
 def test_lock_after_ramp_adds_the_power_up_offset_to_the_fit():
@@ -363,31 +366,32 @@ def test_lock_after_ramp_adds_the_power_up_offset_to_the_fit():
     # 0.55 V and 6 MHz high at 0.49 V, so the offset is 8 + (v - 0.55) * 33.3 MHz/V
     fit = (19.2e9, 400e6, 0.0)
     pts = [(0.55, 19.208e9), (0.49, 19.2e9 + 400e6 * -0.06 + 6e6)]
-    v = script.lock_after_ramp(fit, 0.55, pts)
+    v = loop_bench.lock_after_ramp(fit, 0.55, pts)
     x = -8e6 / (400e6 + 2e6 / 0.06)
     assert abs(v - (0.55 + x)) < 1e-5
     # a VCO that runs low after power-up needs vctrl above the lock point
     pts_low = [(0.55, 19.192e9), (0.49, 19.2e9 + 400e6 * -0.06 - 8e6)]
-    assert script.lock_after_ramp(fit, 0.55, pts_low) > 0.55
+    assert loop_bench.lock_after_ramp(fit, 0.55, pts_low) > 0.55
     # the curvature of the fit is kept: with -600 MHz/V2 the root moves
-    curved = script.lock_after_ramp((19.2e9, 400e6, -600e6), 0.55,
-                                    [(0.55, 19.208e9), (0.49, 19.2e9 + 400e6 * -0.06
-                                                        - 600e6 * 0.0036 + 8e6)])
+    curved = loop_bench.lock_after_ramp((19.2e9, 400e6, -600e6), 0.55,
+                                        [(0.55, 19.208e9), (0.49, 19.2e9 + 400e6 * -0.06
+                                                            - 600e6 * 0.0036 + 8e6)])
     x = min((r.real for r in np.roots([-600e6, 400e6, 8e6])), key=abs)
     assert abs(curved - (0.55 + x)) < 1e-5
-    with pytest.raises(script.BenchError, match="no vctrl within"):
-        script.lock_after_ramp(fit, 0.55, [(0.55, 19.4e9), (0.49, 19.376e9)])
+    with pytest.raises(spice.BenchError, match="no vctrl within"):
+        loop_bench.lock_after_ramp(fit, 0.55, [(0.55, 19.4e9), (0.49, 19.376e9)])
 
 
 def test_window_freq_counts_cycles_inside_the_window_only():
     t = np.arange(0, 30e-9, 0.5e-12)
     f = 19.2e9
     vd = np.sin(2 * np.pi * f * t) + np.where(t < 10e-9, np.sin(2 * np.pi * 3 * f * t), 0)
-    got = script.window_freq(t, vd, 16e-9, 23e-9)
+    got = loop_bench.window_freq(t, vd, 16e-9, 23e-9)
     assert abs(got / f - 1) < 20e-6
-    assert abs(script.window_freq(t, np.sin(2 * np.pi * f / 2 * t), 16e-9, 23e-9) / f - 0.5) < 1e-4
-    with pytest.raises(script.BenchError, match="VCO cycles"):
-        script.window_freq(t, vd, 16e-9, 16.05e-9)
+    assert abs(loop_bench.window_freq(t, np.sin(2 * np.pi * f / 2 * t), 16e-9, 23e-9) / f
+               - 0.5) < 1e-4
+    with pytest.raises(spice.BenchError, match="VCO cycles"):
+        loop_bench.window_freq(t, vd, 16e-9, 16.05e-9)
 
 
 LOADS = CML_LOADS + """
@@ -398,20 +402,20 @@ R1 vbt vss 1k
 
 
 def test_ramp_deck_powers_up_as_the_loop_deck():
-    subs = script.subckts(TOP + LOADS)
-    text, t_stop = script.ramp_deck(subs, 1, 0.55, {"gb": 0.85}, "ramp_x")
-    assert script.held_at({"gb": (0.85, 0.0), "sp": (0.56, 1.0), "q": (0.3, -0.5)}, 0.56,
-                          0.50) == pytest.approx({"gb": 0.85, "sp": 0.50, "q": 0.33})
-    assert f"pwl(0 0 {script.T_RAMP:.6g} {{vcc}})" in text
-    assert f"{script.T_SEED:.10g}" in text.split("Iseed")[1].splitlines()[0]
+    subs = spice.subckts(TOP + LOADS)
+    text, t_stop = loop_bench.ramp_deck(subs, 1, 0.55, {"gb": 0.85}, "ramp_x")
+    assert loop_bench.held_at({"gb": (0.85, 0.0), "sp": (0.56, 1.0), "q": (0.3, -0.5)}, 0.56,
+                              0.50) == pytest.approx({"gb": 0.85, "sp": 0.50, "q": 0.33})
+    assert f"pwl(0 0 {loop_bench.T_RAMP:.6g} {{vcc}})" in text
+    assert f"{loop_bench.T_SEED:.10g}" in text.split("Iseed")[1].splitlines()[0]
     rst = [ln for ln in text.splitlines() if ln.startswith("Vrst")][0]
-    assert f"{script.T_REL:.10g}" in rst
+    assert f"{loop_bench.T_REL:.10g}" in rst
     assert "v(xvco.gb)=0.85" in text and " uic" in text and "wrdata ramp_x.dat" in text
-    assert t_stop > script.ramp_window()[1]
+    assert t_stop > loop_bench.ramp_window()[1]
 
 
 def test_loop_deck_keeps_its_name_and_starts_the_vco_bias_nodes():
-    loop = script.Loop(types.SimpleNamespace(vdd=1.2, vcc=2.5), script.subckts(TOP))
+    loop = loop_bench.Loop(types.SimpleNamespace(vdd=1.2, vcc=2.5), spice.subckts(TOP))
     loop.vco_ic, loop.vlock = {"gb": (0.85, 0.0), "sp": (0.56, 1.0)}, 0.56
     text, _ = loop.deck("pre", band=1, gcode=0, phase_deg=0.0, t_rel=13e-9, t_hold=1.0,
                         t_stop=20e-9, ic={"vctrl": 0.52})
@@ -435,26 +439,26 @@ def test_ramp_lock_runs_a_third_point_where_the_two_point_level_lies_outside(mon
     def freq(run, subs, band, v, vl, held):
         asked.append(v)
         return powered(v)
-    monkeypatch.setattr(script, "ramp_freq", freq)
-    monkeypatch.setattr(script, "pool", lambda jobs, fn: [fn(j) for j in jobs])
-    vrun, f_lock = script.ramp_lock(None, None, 6, vlock, fit, {})
+    monkeypatch.setattr(loop_bench, "ramp_freq", freq)
+    monkeypatch.setattr(loop_bench, "pool", lambda jobs, fn: [fn(j) for j in jobs])
+    vrun, f_lock = loop_bench.ramp_lock(None, None, 6, vlock, fit, {})
     assert len(asked) == 3 and f_lock == powered(vlock)
     # within 100 ppm of 19.2 GHz on the powered-up curve, and below the lock point
-    assert vrun < vlock - script.RAMP_SPAN
+    assert vrun < vlock - loop_bench.RAMP_SPAN
     assert abs(powered(vrun) / 19.2e9 - 1) < 100e-6
     # a level between the two runs needs no third
     asked.clear()
-    monkeypatch.setattr(script, "ramp_freq",
+    monkeypatch.setattr(loop_bench, "ramp_freq",
                         lambda run, subs, band, v, vl, held: asked.append(v) or
                         19.2e9 + 300e6 * (v - vlock + 0.03))
-    script.ramp_lock(None, None, 6, vlock, fit, {})
+    loop_bench.ramp_lock(None, None, 6, vlock, fit, {})
     assert len(asked) == 2
 
 
 def test_start_holds_hold_each_node_for_the_start_only():
-    rows = script.start_holds({"xdut.xr.d": 0.46}, {"xdut.xr.x": [(0.0, 0.64), (250e-12, 0.6)]})
+    rows = loop_bench.start_holds({"xdut.xr.d": 0.46}, {"xdut.xr.x": [(0.0, 0.64), (250e-12, 0.6)]})
     control = [r for r in rows if r.startswith("Vstarth")][0]
-    assert f"{script.T_START_HOLD:.6g} 1 " in control and control.rstrip(")").endswith(" 0")
+    assert f"{loop_bench.T_START_HOLD:.6g} 1 " in control and control.rstrip(")").endswith(" 0")
     assert "Vsth0 sth0 0 0.46" in rows and "Ssth0 xdut.xr.d sth0 starth 0 startsw" in rows
     assert "Vstt0 stt0 0 pwl(0 0.64 2.5e-10 0.6)" in rows
     assert any("ron=1 " in r for r in rows)
@@ -462,41 +466,42 @@ def test_start_holds_hold_each_node_for_the_start_only():
 
 def settled_cycle(delay=100e-12):
     """A settled rbuf cycle whose V_R follows the sine reference's zero crossings `delay` late."""
-    t = np.linspace(0, script.T_REF, 2001)
-    ref = 0.4 * np.sin(2 * np.pi * script.F_REF * (t - delay))
+    t = np.linspace(0, loop_bench.T_REF, 2001)
+    ref = 0.4 * np.sin(2 * np.pi * loop_bench.F_REF * (t - delay))
     vr = np.where(ref > 0, 1.2, 0.0)
     return {"t": t, "waves": {"x": 0.6 + ref, "ref_in": ref + 0.0, "vr": vr}}
 
 
 def test_rbuf_tracks_follow_the_cycle_from_the_deck_phase():
     cycle = settled_cycle()
-    tracks = script.rbuf_tracks(cycle, 90.0)
+    tracks = loop_bench.rbuf_tracks(cycle, 90.0)
     assert set(tracks) == {"x"}
     # a quarter period on, the deck's t = 0 sits at the sine's peak less the V_R delay
     t0, x0 = tracks["x"][0]
     assert t0 == 0.0
-    assert x0 == pytest.approx(0.6 + 0.4 * np.sin(np.pi / 2 - 2 * np.pi * script.F_REF * 100e-12),
-                               abs=2e-3)
-    assert tracks["x"][-1][0] == pytest.approx(script.T_START_HOLD + 50e-12)
+    assert x0 == pytest.approx(
+        0.6 + 0.4 * np.sin(np.pi / 2 - 2 * np.pi * loop_bench.F_REF * 100e-12), abs=2e-3)
+    assert tracks["x"][-1][0] == pytest.approx(loop_bench.T_START_HOLD + 50e-12)
     # the track moves with the sine, not held at its start
     assert tracks["x"][-1][1] < x0
 
 
 def test_settled_edges_and_their_shift():
     cycle = settled_cycle()
-    edges = script.settled_edges(cycle, 0.0, 1.2)
+    edges = loop_bench.settled_edges(cycle, 0.0, 1.2)
     assert edges["r"] == pytest.approx(100e-12, abs=3e-12)
-    assert edges["f"] == pytest.approx(100e-12 + script.T_REF / 2, abs=3e-12)
+    assert edges["f"] == pytest.approx(100e-12 + loop_bench.T_REF / 2, abs=3e-12)
     # a reference 36 degrees on brings every edge a tenth of a period earlier
-    late = script.settled_edges(cycle, 36.0, 1.2)
-    assert late["r"] == pytest.approx((100e-12 - script.T_REF / 10) % script.T_REF, abs=3e-12)
-    c = script.measure.Comparison(5e-9, "f", 0.0, 2 * script.T_REF + edges["f"] + 0.8e-12)
-    assert script.edge_shift(c, edges) == pytest.approx(0.8e-12, abs=1e-15)
-    c = script.measure.Comparison(5e-9, "r", 0.0, 3 * script.T_REF + edges["r"] - 1.5e-12)
-    assert script.edge_shift(c, edges) == pytest.approx(-1.5e-12, abs=1e-15)
+    late = loop_bench.settled_edges(cycle, 36.0, 1.2)
+    assert late["r"] == pytest.approx((100e-12 - loop_bench.T_REF / 10) % loop_bench.T_REF,
+                                      abs=3e-12)
+    c = measure.Comparison(5e-9, "f", 0.0, 2 * loop_bench.T_REF + edges["f"] + 0.8e-12)
+    assert loop_bench.edge_shift(c, edges) == pytest.approx(0.8e-12, abs=1e-15)
+    c = measure.Comparison(5e-9, "r", 0.0, 3 * loop_bench.T_REF + edges["r"] - 1.5e-12)
+    assert loop_bench.edge_shift(c, edges) == pytest.approx(-1.5e-12, abs=1e-15)
     # the parity picks its own edge: taken as the other one it reads half a period off
-    c = script.measure.Comparison(5e-9, "r", 0.0, edges["f"])
-    assert abs(script.edge_shift(c, edges)) == pytest.approx(script.T_REF / 2, abs=3e-12)
+    c = measure.Comparison(5e-9, "r", 0.0, edges["f"])
+    assert abs(loop_bench.edge_shift(c, edges)) == pytest.approx(loop_bench.T_REF / 2, abs=3e-12)
 
 
 WATCHED = """watched deck
@@ -521,22 +526,22 @@ quit
 
 
 def test_a_watched_deck_is_stopped_when_its_start_fails(tmp_path):
-    run = script.Run("typ", str(tmp_path))
+    run = spice.Run("typ", str(tmp_path))
     seen = []
 
     def refuse():
-        seen.append(script.read_dat(str(tmp_path / "w_start.dat"))["time"][-1])
-        raise script.BenchError("start refused")
-    t0 = script.time.monotonic()
-    with pytest.raises(script.BenchError, match="start refused"):
+        seen.append(spice.read_dat(str(tmp_path / "w_start.dat"))["time"][-1])
+        raise spice.BenchError("start refused")
+    t0 = time.monotonic()
+    with pytest.raises(spice.BenchError, match="start refused"):
         run.ngspice("w", WATCHED, watch=(str(tmp_path / "w_start.ok"), refuse))
     # the 2 us run was stopped soon after its start was written at 5 ns
     assert seen and 5e-9 <= seen[0] < 5.1e-9
-    assert script.time.monotonic() - t0 < 20
+    assert time.monotonic() - t0 < 20
 
 
 def test_a_watched_deck_runs_on_when_its_start_passes(tmp_path):
-    run = script.Run("typ", str(tmp_path))
+    run = spice.Run("typ", str(tmp_path))
     short = WATCHED.replace("2u", "20n")
     figs = run.ngspice("w", short, watch=(str(tmp_path / "w_start.ok"), lambda: None))
     assert figs["t_end"] == pytest.approx(20e-9)
@@ -546,35 +551,35 @@ def test_closed_loop_counts_its_comparisons_from_the_placed_one(monkeypatch, tmp
     zero = {"r": 0.0, "f": 0.0}
     t1 = 16e-9
     # one early comparison before the placed one, then exactly 2 x 10 from it
-    times = [t1 - script.T_CMP - 5e-12] + [t1 + k * script.T_CMP for k in range(20)]
-    comps = [script.measure.Comparison(t, "fr"[k % 2], 10e-12, t - 10e-12)
+    times = [t1 - loop_bench.T_CMP - 5e-12] + [t1 + k * loop_bench.T_CMP for k in range(20)]
+    comps = [measure.Comparison(t, "fr"[k % 2], 10e-12, t - 10e-12)
              for k, t in enumerate(times)]
-    first = comps[script.STEADY]
+    first = comps[loop_bench.STEADY]
     loop = types.SimpleNamespace(run=types.SimpleNamespace(vdd=1.2, dir=str(tmp_path)),
                                  start_ic=lambda *a, **k: {},
                                  simulate=lambda *a, **k: ({}, {}))
     start = {"zero": zero, "levels": {"va": (0.6, 5e9), "vb": (0.6, -5e9)}, "rbuf": {},
              "band": 1, "gcode": 0}
-    monkeypatch.setattr(script, "loop_comparisons", lambda d, vdd, t: comps)
-    out = script.closed_loop(loop, "ten", start, first, 0.0, 10e-12, 0, 10, 0.55)
+    monkeypatch.setattr(loop_bench, "loop_comparisons", lambda d, vdd, t: comps)
+    out = loop_bench.closed_loop(loop, "ten", start, first, 0.0, 10e-12, 0, 10, 0.55)
     assert len(out["comps"]) == 20 and out["comps"][0] == first
-    monkeypatch.setattr(script, "loop_comparisons", lambda d, vdd, t: comps[:-1])
-    with pytest.raises(script.BenchError, match="19 comparisons from the placed one, not 20"):
-        script.closed_loop(loop, "ten", start, first, 0.0, 10e-12, 0, 10, 0.55)
+    monkeypatch.setattr(loop_bench, "loop_comparisons", lambda d, vdd, t: comps[:-1])
+    with pytest.raises(spice.BenchError, match="19 comparisons from the placed one, not 20"):
+        loop_bench.closed_loop(loop, "ten", start, first, 0.0, 10e-12, 0, 10, 0.55)
 
 
 def test_gm_lag_of_a_single_pole():
     tau, g, f = 0.4e-9, 1e-4, 2e8
     wt = 2 * np.pi * f * tau
     y = g / (1 + 1j * wt)
-    assert script.gm_lag(y.real, y.imag, f) == pytest.approx(tau, rel=1e-9)
+    assert loop_bench.gm_lag(y.real, y.imag, f) == pytest.approx(tau, rel=1e-9)
     # twice the pole's time constant reads twice, not the same
     y2 = g / (1 + 2j * wt)
-    assert script.gm_lag(y2.real, y2.imag, f) == pytest.approx(2 * tau, rel=1e-9)
+    assert loop_bench.gm_lag(y2.real, y2.imag, f) == pytest.approx(2 * tau, rel=1e-9)
     # a lead is no lag, and a turned-over Gm is refused
-    assert script.gm_lag(y.real, -y.imag, f) == 0.0
-    with pytest.raises(script.BenchError, match="turned over"):
-        script.gm_lag(-y.real, y.imag, f)
+    assert loop_bench.gm_lag(y.real, -y.imag, f) == 0.0
+    with pytest.raises(spice.BenchError, match="turned over"):
+        loop_bench.gm_lag(-y.real, y.imag, f)
 
 
 def test_model_code_trims_around_the_measured_loop():
@@ -584,63 +589,63 @@ def test_model_code_trims_around_the_measured_loop():
              "c2": 0.03e-12, "gout": {k: 2e-6 for k in range(codes)},
              "cout": {k: 0.6e-12 for k in range(codes)}, "lag": {k: 0.5e-9 for k in range(codes)}}
     start = {"kt": -10e9, "kvco": 420e6}
-    code, bw, pm = script.model_code(start, table, 0.55e-12, 0.28, 0.4e-9)
+    code, bw, pm = loop_bench.model_code(start, table, 0.55e-12, 0.28, 0.4e-9)
     base = Loop(kt=10e9, gm=0.0, kvco=420e6, r=2.1e3, c=44e-12, c2=1.18e-12, retention=0.28,
                 delay=0.4e-9)
-    expect, bw_expect = trim(base, script.GmTable(table))
+    expect, bw_expect = trim(base, loop_bench.GmTable(table))
     assert code == expect and bw == pytest.approx(bw_expect, rel=1e-9)
     assert 9e6 < bw < 11e6 and pm > 45
     # twice K_VCO needs a code of half the Gm: about 16 codes of 4.5 % lower
-    lower, _, _ = script.model_code(dict(start, kvco=840e6), table, 0.55e-12, 0.28, 0.4e-9)
+    lower, _, _ = loop_bench.model_code(dict(start, kvco=840e6), table, 0.55e-12, 0.28, 0.4e-9)
     assert 14 <= code - lower <= 18
     # the filter's R read from the run, not a constant: half the R takes a higher code
-    higher, _, _ = script.model_code(start, dict(table, r=1.05e3), 0.55e-12, 0.28, 0.4e-9)
+    higher, _, _ = loop_bench.model_code(start, dict(table, r=1.05e3), 0.55e-12, 0.28, 0.4e-9)
     assert higher > code
 
 
 def test_rbuf_tracks_from_a_later_time_are_the_cycle_there():
     cycle = settled_cycle()
     t0 = 23.005e-9
-    later = script.rbuf_tracks(cycle, 90.0, t0)["x"]
+    later = loop_bench.rbuf_tracks(cycle, 90.0, t0)["x"]
     assert later[0][0] == pytest.approx(t0) and later[-1][0] == pytest.approx(
-        t0 + script.T_START_HOLD + 50e-12)
+        t0 + loop_bench.T_START_HOLD + 50e-12)
     # the sine at the deck's time t0, not at its t = 0
-    want = 0.6 + 0.4 * np.sin(np.pi / 2 + 2 * np.pi * script.F_REF * (t0 - 100e-12))
+    want = 0.6 + 0.4 * np.sin(np.pi / 2 + 2 * np.pi * loop_bench.F_REF * (t0 - 100e-12))
     assert later[0][1] == pytest.approx(want, abs=2e-3)
-    assert abs(later[0][1] - script.rbuf_tracks(cycle, 90.0)["x"][0][1]) > 0.1
+    assert abs(later[0][1] - loop_bench.rbuf_tracks(cycle, 90.0)["x"][0][1]) > 0.1
 
 
 def comparison(t, parity):
-    return script.measure.Comparison(t, parity, 0.0, t)
+    return measure.Comparison(t, parity, 0.0, t)
 
 
 def test_next_comparison_takes_the_steady_train_one_period_on():
-    T = script.T_REF
+    T = loop_bench.T_REF
     comps = [comparison(19.49e-9, "r"), comparison(21.16e-9, "f"), comparison(22.83e-9, "r")]
     # the next one is the falling parity's, a reference period after 21.16 ns
-    t, p = script.next_comparison(comps, 23.8e-9)
+    t, p = loop_bench.next_comparison(comps, 23.8e-9)
     assert p == "f" and t == pytest.approx(21.16e-9 + T)
     # too close: the one after, of the other parity
-    t, p = script.next_comparison(comps, 24.6e-9)
+    t, p = loop_bench.next_comparison(comps, 24.6e-9)
     assert p == "r" and t == pytest.approx(22.83e-9 + T)
     # the first comparison after the release is not of the steady train
-    with pytest.raises(script.BenchError):
-        script.next_comparison(comps[:2], 23.8e-9)
+    with pytest.raises(spice.BenchError):
+        loop_bench.next_comparison(comps[:2], 23.8e-9)
 
 
 def test_rehold_rows_and_commands_set_the_same_sources_in_order():
-    rows = script.rehold_rows(23e-9, ["xdut.va", "xdut.xd.m1"], ["xdut.xr.x"])
+    rows = loop_bench.rehold_rows(23e-9, ["xdut.va", "xdut.xd.m1"], ["xdut.xr.x"])
     control = [r for r in rows if r.startswith("Vreh")][0]
     assert "2.3e-08 0 " in control and control.rstrip(")").endswith(" 0")
     assert "Srhl1 xdut.xd.m1 rhl1 reh 0 startsw" in rows
     assert "Srht0 xdut.xr.x rht0 reh 0 startsw" in rows
-    cmds = script.rehold_commands([0.7, 0.5], [[(23e-9, 0.61), (23.1e-9, 0.62)]])
+    cmds = loop_bench.rehold_commands([0.7, 0.5], [[(23e-9, 0.61), (23.1e-9, 0.62)]])
     assert cmds[:2] == ["alter vrhl0 dc = 0.7", "alter vrhl1 dc = 0.5"]
     assert cmds[2] == "alter @vrht0[pwl] = [ 2.3e-08 0.61 2.31e-08 0.62 ]"
 
 
 def test_a_paused_loop_deck_takes_its_code_by_alter():
-    loop = script.Loop(types.SimpleNamespace(vdd=1.2, vcc=2.5), script.subckts(TOP))
+    loop = loop_bench.Loop(types.SimpleNamespace(vdd=1.2, vcc=2.5), spice.subckts(TOP))
     loop.vco_ic, loop.vlock = {"gb": (0.85, 0.0)}, 0.56
     text, _ = loop.deck("loop", band=1, gcode=0, phase_deg=0.0, t_rel=18e-9, t_hold=1.0,
                         t_stop=60e-9, ic={"vctrl": 0.55}, pause_at=16e-9, rehold_at=23e-9)
@@ -654,7 +659,7 @@ def test_a_paused_loop_deck_takes_its_code_by_alter():
 
 
 def test_a_paused_deck_takes_the_benchs_commands(tmp_path):
-    run = script.Run("typ", str(tmp_path / "talk"))
+    run = spice.Run("typ", str(tmp_path / "talk"))
     deck = "\n".join([
         "pipe", "Vs a 0 dc 0.2", "R1 a b 1k", "C1 b 0 1f", ".control", "set wr_singlescale",
         "stop when time > 1e-9", "tran 1e-11 4e-9 0 1e-11", "shell touch t_pause.ok", ".endc",
@@ -667,31 +672,31 @@ def test_a_paused_deck_takes_the_benchs_commands(tmp_path):
     assert figs["v_end"] == pytest.approx(0.9, abs=1e-3)
 
     def refuse():
-        raise script.BenchError("refused")
-    with pytest.raises(script.BenchError, match="refused"):
+        raise spice.BenchError("refused")
+    with pytest.raises(spice.BenchError, match="refused"):
         run.ngspice("t", deck, talk=[("t_pause.ok", refuse)])
 
 
 def test_rise_time_reads_the_rising_edges_only():
     # d32 rises in 50 ps (0 to 100 %) and falls in 150 ps, so 20-80 % of a rise is 30 ps
     t = np.arange(0, 10e-9, 0.5e-12)
-    period, vdd = script.T_CMP * 2, 1.2
+    period, vdd = loop_bench.T_CMP * 2, 1.2
     x = (t % period) / period
     rise, fall = 50e-12 / period, 150e-12 / period
     v = np.where(x < rise, x / rise, np.where(x < 0.5, 1.0,
                  np.where(x < 0.5 + fall, 1 - (x - 0.5) / fall, 0.0))) * vdd
     d = {"time": t, "v(xdut.d32)": v}
-    assert script.rise_time(d, vdd, 0.0) == pytest.approx(30e-12, rel=0.02)
+    assert loop_bench.rise_time(d, vdd, 0.0) == pytest.approx(30e-12, rel=0.02)
     # from a later time only the edges after it count
-    assert script.rise_time(d, vdd, 5e-9) == pytest.approx(30e-12, rel=0.02)
+    assert loop_bench.rise_time(d, vdd, 5e-9) == pytest.approx(30e-12, rel=0.02)
 
 
 def test_the_phase_file_gives_a_late_sampling_edge_a_positive_error(tmp_path):
     zero = {"r": 70e-12, "f": 75e-12}
-    comps = [script.measure.Comparison(20e-9, "r", 95e-12, 20e-9 - 95e-12),
-             script.measure.Comparison(21.667e-9, "f", 60e-12, 21.667e-9 - 60e-12)]
+    comps = [measure.Comparison(20e-9, "r", 95e-12, 20e-9 - 95e-12),
+             measure.Comparison(21.667e-9, "f", 60e-12, 21.667e-9 - 60e-12)]
     loop = types.SimpleNamespace(run=types.SimpleNamespace(dir=str(tmp_path)))
-    script.write_phase(loop, "loop", comps, zero)
+    loop_bench.write_phase(loop, "loop", comps, zero)
     import plots
     t, err = plots.phase_file(str(tmp_path))
     assert list(t) == pytest.approx([20.0, 21.667])

@@ -9,6 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import blocks  # noqa: E402
+import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
@@ -234,45 +235,6 @@ def test_droop_near_the_lock_point_keeps_the_worst_with_its_sign():
     assert blocks.droop_near([-rising], 0.3) == pytest.approx(-4.0)
 
 
-# SLAVES
-def slave_wave(retention, delay, step, partial=0.5, period=1 / 300e6, t_step=15.1e-9):
-    t = np.arange(0, 60e-9, 2e-12)
-    p1 = np.where((t % period) < period / 2, 1.2, 0.0)
-    falls = np.arange(period / 2, 60e-9, period)
-    slave = np.full(t.shape, 0.55)
-    value = 0.55
-    for k, tf in enumerate(falls[falls > t_step]):
-        master = 0.55 + step * (partial if k == 0 else 1.0)
-        new = retention * value + (1 - retention) * master
-        ramp = np.clip((t - (tf + delay)) / 40e-12 + 0.5, 0, 1)
-        slave = np.where(t >= tf + delay - 20e-12, value + (new - value) * ramp, slave)
-        value = new
-    return t, p1, slave
-
-
-@pytest.mark.parametrize("retention,delay,step", [(0.3, 0.5e-9, 0.1), (0.45, 0.25e-9, -0.1)])
-def test_retention_and_delay_of_a_slave(retention, delay, step):
-    t, p1, slave = slave_wave(retention, delay, step)
-    r, d = blocks.retention_delay(t, p1, slave, 1.2, 15.1e-9)
-    assert r == pytest.approx(retention, abs=1e-3)
-    assert d == pytest.approx(delay, abs=3e-12)
-
-
-def test_retention_takes_a_repeated_time_point():
-    t, p1, slave = slave_wave(0.3, 0.5e-9, 0.1)
-    t, p1, slave = (np.insert(x, 5000, x[5000]) for x in (t, p1, slave))
-    r, _ = blocks.retention_delay(t, p1, slave, 1.2, 15.1e-9)
-    assert r == pytest.approx(0.3, abs=1e-3)
-
-
-def test_retention_refuses_a_still_slave():
-    t, p1, _ = slave_wave(0.3, 0.5e-9, 0.1)
-    with pytest.raises(MeasureError):
-        blocks.retention_delay(t, p1, np.full(t.shape, 0.6), 1.2, 15.1e-9)
-    with pytest.raises(MeasureError):
-        blocks.retention_delay(t, p1, np.full(t.shape, 0.6), 1.2, 55e-9)
-
-
 # GM'S POLE
 def test_gm_lag_of_one_pole_by_hand():
     # 0.1 mS behind one pole at 1 ns, at 10 MHz: w tau = 0.06283, so
@@ -414,10 +376,10 @@ def deck_lines(name):
 def test_dspd_step_deck_steps_where_the_bench_reads():
     lev = next(ln for ln in deck_lines("dspd_step") if ln.startswith("Vlev "))
     times = [float(x.rstrip("n")) * 1e-9 for x in lev.split("PWL(")[1].split()[0::2]]
-    assert times[2] == pytest.approx(blocks.STEP_TIMES[0])
-    assert times[4] == pytest.approx(blocks.STEP_TIMES[1])
+    assert times[2] == pytest.approx(measure.STEP_TIMES[0])
+    assert times[4] == pytest.approx(measure.STEP_TIMES[1])
     tran = next(ln for ln in deck_lines("dspd_step") if ln.startswith("tran "))
-    assert float(tran.split()[2].rstrip("n")) * 1e-9 == pytest.approx(blocks.STEP_STOP)
+    assert float(tran.split()[2].rstrip("n")) * 1e-9 == pytest.approx(measure.STEP_STOP)
 
 
 def test_detchar_and_gm_decks_match_the_bench():

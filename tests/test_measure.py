@@ -454,3 +454,43 @@ def test_figure_and_column_refuse_missing_values():
     with pytest.raises(MeasureError, match="v\\(xdut.vr\\)"):
         m.column({"time": np.zeros(3)}, "v(xdut.vr)")
     assert m.figure({"K_t": 2.5}, "K_t") == 2.5
+
+
+# DETECTOR SLAVES
+
+def slave_wave(retention, delay, step, partial=0.5, period=1 / 300e6, t_step=15.1e-9):
+    t = np.arange(0, 60e-9, 2e-12)
+    p1 = np.where((t % period) < period / 2, 1.2, 0.0)
+    falls = np.arange(period / 2, 60e-9, period)
+    slave = np.full(t.shape, 0.55)
+    value = 0.55
+    for k, tf in enumerate(falls[falls > t_step]):
+        master = 0.55 + step * (partial if k == 0 else 1.0)
+        new = retention * value + (1 - retention) * master
+        ramp = np.clip((t - (tf + delay)) / 40e-12 + 0.5, 0, 1)
+        slave = np.where(t >= tf + delay - 20e-12, value + (new - value) * ramp, slave)
+        value = new
+    return t, p1, slave
+
+
+@pytest.mark.parametrize("retention,delay,step", [(0.3, 0.5e-9, 0.1), (0.45, 0.25e-9, -0.1)])
+def test_retention_and_delay_of_a_slave(retention, delay, step):
+    t, p1, slave = slave_wave(retention, delay, step)
+    r, d = m.retention_delay(t, p1, slave, 1.2, 15.1e-9)
+    assert r == pytest.approx(retention, abs=1e-3)
+    assert d == pytest.approx(delay, abs=3e-12)
+
+
+def test_retention_takes_a_repeated_time_point():
+    t, p1, slave = slave_wave(0.3, 0.5e-9, 0.1)
+    t, p1, slave = (np.insert(x, 5000, x[5000]) for x in (t, p1, slave))
+    r, _ = m.retention_delay(t, p1, slave, 1.2, 15.1e-9)
+    assert r == pytest.approx(0.3, abs=1e-3)
+
+
+def test_retention_refuses_a_still_slave():
+    t, p1, _ = slave_wave(0.3, 0.5e-9, 0.1)
+    with pytest.raises(MeasureError):
+        m.retention_delay(t, p1, np.full(t.shape, 0.6), 1.2, 15.1e-9)
+    with pytest.raises(MeasureError):
+        m.retention_delay(t, p1, np.full(t.shape, 0.6), 1.2, 55e-9)

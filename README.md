@@ -85,11 +85,13 @@ the logic around it, about 11 core-minutes a corner); `python3 benches/blocks.py
 
 - `cells/`: the leaf blocks, one subcircuit a file; `cells/thelva.sp` joins them into the loop.
 - `behav/`: behavioural stand-ins with the same ports, for bring-up only.
-- `benches/`: block decks (plain ngspice), `run.py` (the command benches `vco`, `loop`, `logic`
-  and `blocks`, and `deck` to run one block deck at a corner), `blocks.py` (the blocks bench's
-  fits and model figures), `measure.py` (every measurement the benches make), `cml_vce.py`
-  (writes the divider chain's VCE deck from the cells into a run folder and runs it), `plots.py`
-  (datasheet plots).
+- `benches/`: block decks (plain ngspice), `run.py` (the command script: the `vco` and `logic`
+  benches, `deck` to run one block deck at a corner, and the dispatch to `loop` and `blocks`),
+  `spice.py` (what every bench shares: the run folder and its ngspice runner, the pool, the
+  corners and the kit, netlist reading, the VCO with its loads), `loop.py` (the loop bench),
+  `blocks.py` (the blocks bench's fits and model figures), `measure.py` (every measurement the
+  benches make), `cml_vce.py` (writes the divider chain's VCE deck from the cells into a run
+  folder and runs it), `plots.py` (datasheet plots).
 - `model/`: the sampled loop model (`python3 -m model CORNER` prints the loop from a saved fit).
 - `rtl/`: the logic, synthesisable SystemVerilog, described in `rtl/README.md`.
 - `signoff/`: the configuration, the locked limits (an equal copy), the pending list.
