@@ -1163,8 +1163,9 @@ def placed_loop(loop, name, start, ready, offset, hold_cycles, cycles, vhold):
 
     def placed(d):
         comps = loop_comparisons(d, vdd, T_REL, max_offset=T_REF)
-        write_phase(loop, name, comps, start["zero"])
-        return [c for c in comps if c.time > state["first"].time - T_CMP / 2]
+        train = [c for c in comps if c.time > state["first"].time - T_CMP / 2]
+        write_phase(loop, name, train, start["zero"])
+        return train
 
     def check():
         d = read_dat(os.path.join(run.dir, f"{name}_start.dat"))
@@ -1387,22 +1388,21 @@ def loop_typ(run, subs, loop, cells):
         held = ex.submit(loop.standby, start["band"], start["gcode"], start["vlock"])
         r = box["run"].result()
         standby = held.result()
-    lock = measure.lock_figures(r["comps"], start["zero"], START_ERR)
-    power = measure.figure(r["figs"], "power_mw", "loop")
-    end = r["d"]["time"] >= r["power_from"]
-    vctrl_end = float(np.mean(measure.column(r["d"], "v(vctrl)")[end]))
+    # the start's figures first, so that a short run by hand (--cycles) shows them
     print_start(start)
     print_run_start(r)
     print(f"release_err_ps = {r['release_err'] * 1e12:.3f}")
-    print(f"freq_ppm = {lock['freq_ppm']:.2f}")
-    print(f"settle_pct = {lock['settle_pct']:.2f}")
-    print(f"vctrl_end_v = {vctrl_end:.5f}")
-    print(f"power_mw = {power:.3f}")
     for block, ua in standby["blocks"].items():
         print(f"standby_{block}_ua = {ua:.3f}")
     print(f"standby_vctrl_v = {standby['vctrl']:.5f}")
     print(f"standby_vctrl_mv_per_us = {standby['drift'] * 1e-3:.4f}")
     print(f"standby_ua = {standby['total']:.3f}")
+    print(f"power_mw = {measure.figure(r['figs'], 'power_mw', 'loop'):.3f}")
+    end = r["d"]["time"] >= r["power_from"]
+    print(f"vctrl_end_v = {float(np.mean(measure.column(r['d'], 'v(vctrl)')[end])):.5f}")
+    lock = measure.lock_figures(r["comps"], start["zero"], START_ERR)
+    print(f"freq_ppm = {lock['freq_ppm']:.2f}")
+    print(f"settle_pct = {lock['settle_pct']:.2f}")
 
 
 def print_run_start(r):
