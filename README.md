@@ -15,7 +15,7 @@ feedback divider of 32 is four npn13G2 CML divide-by-two stages and one TSPC sta
                                |        ^ p1,p1x,p1b,p1bx,p2a,p2b [cmp]               [lpf R, C]        | coil (pi, Q 10)   |
                             [ckdiv /4]  [nov]<------- d32 600 MHz -----+                               |                   |
                                |                               [tspc2]<-[c2c]<-[div2 x3]<-[polsw]<-[div1: buffer + CML /2]<-+
-                            clk_log 75 MHz    [tspc8: band-search counter, watchdog clock] <- d32        [bias: constant-gm]
+                            clk_log 75 MHz    [tspc8: band-search counter] <- d32                      [bias: constant-gm]
 ```
 
 ## Status
@@ -25,7 +25,9 @@ Every analog block is a transistor netlist (`cells/`, one block a file, ports in
 and second builds are in (doc/design_review.rst). The loop bench starts the whole loop from zero
 with ramped supplies, the reference buffer, the detector's slaves and the VCO's bias held at
 their settled state for the first 200 ps, and Gm's code from the model's trim around the
-bench's own measured gains at that corner. The sampled loop model (`model/`), the logic (`rtl/`)
+bench's own measured gains at that corner. At typ it places its 25 ps start on its own
+dividers' edges at 23 ns and locks on transistors within every lock row (hand run
+runs/lead/full). The sampled loop model (`model/`), the logic (`rtl/`)
 with its cocotb bench around the model, and the blocks bench that fits the model at each corner
 (`benches/blocks.py`) are built; the spur bench, the noise estimate, the logic's flow and the
 drawn div1 are not. What is not met stands in `signoff/pending`, which CI prints.
@@ -42,10 +44,10 @@ Figures marked "pending" stand in `signoff/pending` with their reasons.
 | band_overlap | >= 20 % | 72.8 % typ, 71.6 slow, 73.3 fast | the same runs |
 | out_swing | >= 400 mVppd | 573 mVppd typ, 593 slow, 598 fast | the same runs |
 | band_reach (the project's own row) | >= 100 MHz | 140 MHz typ, 148 slow, 128 fast | the same runs |
-| lock_freq_typ, lock_phase_typ | <= 100 ppm, <= 25 % | start checks pass: first errors 25.03 and 25.28 ps for 25 ps, V_R's first edges +0.16 and +0.70 ps from its settled cycle, the hold at 10.5 ppm (d32) and -4.0 ppm (tank), Gm code 28 from the model's trim (10.31 MHz, 61.8 deg); the end figures were not read this session | whole transistor loop at typ: the clean-clone CI run of 87a5e6d, whose typ bench was stopped at its 100-minute guard on a machine loaded with hand runs (main run from 16 minutes on); the same start in hand run runs/lead/t5 |
+| lock_freq_typ, lock_phase_typ | <= 100 ppm, <= 25 % | 49.44 ppm over the last 16 comparisons; the last 8 errors within 8.31 % of the start; the start 25.52 and 25.40 ps for 25 ps, V_R's first placed edges +0.10 and +0.76 ps from its settled cycle, the hold at 5.5 ppm (d32) and -10.3 ppm (tank), Gm code 27 from the model's trim (9.73 MHz, 62.6 deg); the error undershoots to -8.3 ps after the release (BR-16) | whole transistor loop at typ, 3 held and 37 more reference cycles: hand run runs/lead/full on 34789b7, whose cells and benches the tip keeps (the tip moved the loop bench into benches/loop.py, with every figure of the typ start the same, runs/shape/loop_typ); doc/plots/lock_typ.png |
 | lock_freq, lock_phase | the same at every corner | pending: at slow the fitted settling run starts 2.13 ps off its 25 ps and stops at its start check; at fast it locks at 65.15 ppm and 15.30 %; the ten-cycle transistor runs start at 9.86/9.60 ps (slow) and 9.89/9.84 ps (fast) for 10 ps | two-run form, hand runs runs/lead/loop_slow and loop_fast on ecc94cc, whose cells and benches the tip keeps |
-| power | <= 60 mW at typ | not read this session (38.2 mW on the earlier build) | the typ loop run |
-| standby | <= 200 uA at typ | 33.9 uA: bias 21.2, comparator 7.8, VCO 2.7, rbuf 1.3, Gm 0.7, the rest under 0.1 each; vctrl held on C | the loop bench's transient into standby, two 10 ns windows within 2 % at 120 ns (hand run runs/lead/t5; the same in the CI run of 87a5e6d) |
+| power | <= 60 mW at typ | 38.99 mW over the last 16 comparisons | the same typ run |
+| standby | <= 200 uA at typ | 33.85 uA: bias 21.2, comparator 7.8, VCO 2.7, rbuf 1.3, Gm 0.7, the rest under 0.1 each; vctrl held on C | the loop bench's transient into standby, two 10 ns windows within 2 % at 120 ns, beside the same typ run |
 | model_match | <= 20 % | pending | the loop bench does not compare with the model yet |
 | bandwidth | 8 to 12 MHz | 9.532 typ, 9.349 slow, 9.589 fast | model after the logic's trim (codes 12, 12 and 20), the blocks bench's own command by hand on this build (`python3 benches/blocks.py --corner CORNER --save`, runs/lead/blocks_typ, blocks_slow, blocks_fast) |
 | phase_margin | >= 55 deg | 60.25 typ, 61.55 slow, 55.76 fast | the same runs, with Gm's own pole and no drawn C2 (BR-18) |
