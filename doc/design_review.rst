@@ -258,7 +258,11 @@ Review of the plan
        about 35 s a simulated ns beside the other benches). The typ run is now one placed deck:
        it starts once vctrl's level is known (about 4 minutes in), takes Gm's code at 16 ns and
        places the reference on its own comparisons at 23 ns, and runs 3 held and 37 more
-       reference cycles (about 157 ns).
+       reference cycles (about 157 ns). The clean-clone CI run of f738e1e took 101 min 19 s
+       (spec 92 minutes, faults 8.5), with a hand typ run beside it for its first 50 minutes;
+       its typ bench gave the hand run's figures exactly (49.44 ppm, 8.31 %, 38.99 mW,
+       33.85 uA), and it stopped the blocks bench at typ and slow at their 30-minute guard,
+       now 50, whose runs wait for free cores beside the typ loop.
 
    * - Finding
      - Failing case

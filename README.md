@@ -119,4 +119,6 @@ beside it. The slow and fast loop benches run the two-run form; they, the blocks
 vco bench run ngspice at a lower priority, and the typ loop's pooled runs start at once.
 The CI run of 255bd27 stopped the typ loop bench at its 110-minute guard: that build placed the
 reference by a separate 22 ns transistor pre-run, so its start took 17 minutes and its main
-run repeated the power-up.
+run repeated the power-up. The clean-clone CI run of f738e1e took 101 min 19 s on 8 cores
+(signoff's spec stage 92 minutes, its faults 8.5), with a hand typ loop run beside it for its
+first 50 minutes; the typ bench there gave the same figures as the hand run runs/lead/full.
