@@ -51,7 +51,7 @@ Figures marked "pending" stand in `signoff/pending` with their reasons.
 | model_match | <= 20 % | pending | the loop bench does not compare with the model yet |
 | bandwidth | 8 to 12 MHz | 9.532 typ, 9.349 slow, 9.589 fast | model after the logic's trim (codes 12, 12 and 20), the blocks bench's own command by hand on this build (`python3 benches/blocks.py --corner CORNER --save`, runs/lead/blocks_typ, blocks_slow, blocks_fast) |
 | phase_margin | >= 55 deg | 60.25 typ, 61.55 slow, 55.76 fast | the same runs, with Gm's own pole and no drawn C2 (BR-18) |
-| cold_lock, wake | <= 30 us, <= 1.5 us | 25.92 us at each corner; 0.613, 0.787, 0.493 us | the logic around the model on the same runs' fits |
+| cold_lock, wake | <= 30 us, <= 1.5 us | 25.64 us at each corner; 0.613, 0.787, 0.493 us | the logic around the model on the blocks bench's fits, the clean-clone CI run of 9a31a22 (the same bandwidth, phase margin and gm_offset as the hand runs above) |
 | gm_offset (the project's own row) | <= 2 ps | 0.912 typ, 1.278 slow, 0.877 fast | Gm's zero-input current over its slope and K_t at the trimmed code, worst over vctrl 0.2 to 1.0 V, the same runs |
 | jitter, jitter_typ | <= 1.0 ps slow, <= 0.8 ps typ | pending | the noise estimate is not built |
 | spur_600m | <= -45 dBc at slow | pending | the spur bench is not built |
