@@ -45,7 +45,7 @@ Figures marked "pending" stand in `signoff/pending` with their reasons.
 | out_swing | >= 400 mVppd | 573 mVppd typ, 593 slow, 598 fast | the same runs |
 | band_reach (the project's own row) | >= 100 MHz | 140 MHz typ, 148 slow, 128 fast | the same runs |
 | lock_freq_typ, lock_phase_typ | <= 100 ppm, <= 25 % | 49.44 ppm over the last 16 comparisons; the last 8 errors within 8.31 % of the start; the start 25.52 and 25.40 ps for 25 ps, V_R's first placed edges +0.10 and +0.76 ps from its settled cycle, the hold at 5.5 ppm (d32) and -10.3 ppm (tank), Gm code 27 from the model's trim (9.73 MHz, 62.6 deg); the error undershoots to -8.3 ps after the release (BR-16) | whole transistor loop at typ, 3 held and 37 more reference cycles: hand run runs/lead/full on 34789b7, whose cells and benches the tip keeps (the tip moved the loop bench into benches/loop.py, with every figure of the typ start the same, runs/shape/loop_typ); doc/plots/lock_typ.png |
-| lock_freq, lock_phase | the same at every corner | pending: at slow the fitted settling run starts 2.13 ps off its 25 ps and stops at its start check; at fast it locks at 65.15 ppm and 15.30 %; the ten-cycle transistor runs start at 9.86/9.60 ps (slow) and 9.89/9.84 ps (fast) for 10 ps | two-run form, hand runs runs/lead/loop_slow and loop_fast on ecc94cc, whose cells and benches the tip keeps |
+| lock_freq, lock_phase | the same at every corner | pending: at slow the fitted settling run starts 22.87 ps for 25 ps (2.13 ps off) and stops at its start check; at fast it starts at 23.95 and 24.14 ps and locks at 74.15 ppm and 18.16 % over 3 + 37 cycles; the ten-cycle transistor runs start at 9.86/9.60 ps (slow, CI run of 87a5e6d) and 9.89/9.84 ps (fast) for 10 ps | two-run form, the clean-clone CI run of 9a31a22 (slow and fast settling runs, fast ten-cycle run) |
 | power | <= 60 mW at typ | 38.99 mW over the last 16 comparisons | the same typ run |
 | standby | <= 200 uA at typ | 33.85 uA: bias 21.2, comparator 7.8, VCO 2.7, rbuf 1.3, Gm 0.7, the rest under 0.1 each; vctrl held on C | the loop bench's transient into standby, two 10 ns windows within 2 % at 120 ns, beside the same typ run |
 | model_match | <= 20 % | pending | the loop bench does not compare with the model yet |
