@@ -664,15 +664,10 @@ class Loop:
         """Node voltages at t = 0: vctrl held at vlock by the bench until T_VCTRL, the filter's
         capacitor at vcap (default vlock), rbuf at the point of its settled cycle that the
         reference's phase gives, the slaves and their masters at the given levels."""
-        ic = {}
-        masters = self.slave_masters()
-        for n, v in (slaves or {}).items():
-            ic[self.top("dspd", n)] = v
-            # uic leaves a node without a capacitor at 0 V (the slave switches' PMOS gates among
-            # them), so for the first few ps a slave shares with its master: the master starts
-            # at the slave's level
-            for m in masters[n]:
-                ic[self.top("dspd", m)] = v
+        # uic leaves a node without a capacitor at 0 V (the slave switches' PMOS gates among
+        # them), so for the first few ps a slave shares with its master: the master starts at
+        # the slave's level
+        ic = self.detector_levels(slaves or {})
         ic.update(self.filter_ic(vlock, vcap))
         for n, v in rbuf_at(rbuf, phase_deg).items():
             ic[self.top("rbuf", n)] = v
@@ -812,16 +807,31 @@ class Loop:
                      f"shell touch {name}_start.ok", "delete all", "resume"]
         else:
             rows.append(f"tran {tmax:.4g} {t_stop:.10g} 0 {tmax:.4g} uic")
+        rows += self.closing(name, t_stop, power_from) + [".endc",
+                 ".end", ""]
+        return "\n".join(rows), open_ports
+
+    def closing(self, name, t_stop, power_from=None):
+        """Control lines that end a loop run: the supply power over its last comparisons, the
+        waveforms the bench reads and the time reached."""
+        rows = []
         if power_from is not None:
             rows += [f"meas tran idd avg i(Vdd) from={power_from:.6g} to={t_stop:.6g}",
                      f"meas tran icc avg i(Vcc) from={power_from:.6g} to={t_stop:.6g}",
-                     "let power_mw = -(idd*{vdd} + icc*{vcc})*1000".format(
-                         vdd=self.run.vdd, vcc=self.run.vcc),
-                     'print power_mw']
-        rows += [f"wrdata {name}.dat " + " ".join(LOOP_WAVES),
-                 "let t_end = time[length(time)-1]", 'print t_end', "quit", ".endc",
-                 ".end", ""]
-        return "\n".join(rows), open_ports
+                     f"let power_mw = -(idd*{self.run.vdd} + icc*{self.run.vcc})*1000",
+                     "print power_mw"]
+        return rows + [f"wrdata {name}.dat " + " ".join(LOOP_WAVES),
+                       "let t_end = time[length(time)-1]", "print t_end", "quit"]
+
+    def detector_levels(self, slaves):
+        """{deck node: volts} for the slaves and, at each slave's level, its masters."""
+        masters = self.slave_masters()
+        out = {}
+        for n, v in slaves.items():
+            out[self.top("dspd", n)] = v
+            for m in masters[n]:
+                out[self.top("dspd", m)] = v
+        return out
 
     def simulate(self, name, t_stop, check=None, **kw):
         """check = (t, fn): fn gets the waveforms up to t while the run goes on, and the run is
@@ -1059,7 +1069,13 @@ def closed_loop(loop, name, start, first, phase, offset, hold_cycles, cycles, vh
                           tank)
     # the run's own comparisons are the steady train from `first`; those before it (STEADY of
     # them) come before the placed start
-    train = comps[STEADY:]
+    return run_result(name, comps[STEADY:], d, figs, checks, zero, hold_cycles, cycles, t_hold,
+                      power_from)
+
+
+def run_result(name, train, d, figs, checks, zero, hold_cycles, cycles, t_hold, power_from):
+    """A loop run's comparisons from the placed one (exactly two a reference cycle), its
+    waveforms and start checks, and with a hold the largest error after the release."""
     count = 2 * (hold_cycles + cycles)
     if len(train) != count:
         raise BenchError(f"{name}: {len(train)} comparisons from the placed one, not {count}")
@@ -1110,7 +1126,6 @@ def placed_loop(loop, name, start, ready, offset, hold_cycles, cycles, vhold):
     if open_ports:
         log(f"{name}: thelva ports left to their own nets: {' '.join(open_ports)}")
     waves = " ".join(LOOP_WAVES)
-    tank = True
     state = {}
 
     def set_code():
@@ -1137,10 +1152,7 @@ def placed_loop(loop, name, start, ready, offset, hold_cycles, cycles, vhold):
         t_stop = t_first + (hold_cycles + cycles) * T_REF - T_CMP / 2
         t_check = (t_hold if hold_cycles else t_first + T_CMP) + 0.1e-9
         power_from = t_stop - measure.FREQ_COUNT * T_CMP
-        slaves = slaves_at(st["levels"], offset)
-        masters = loop.slave_masters()
-        level = {loop.top("dspd", n): v for n, v in slaves.items()}
-        level.update({loop.top("dspd", m): slaves[n] for n in slaves for m in masters[n]})
+        level = loop.detector_levels(slaves_at(st["levels"], offset))
         tracks = rbuf_tracks(st["rbuf"], phase, T_REHOLD)
         log(f"{name}: comparisons from {comps[0].time * 1e9:.4f} ns before the placement; "
             f"comparison at {t_first * 1e9:.4f} ns ({parity}) placed, reference phase "
@@ -1153,13 +1165,8 @@ def placed_loop(loop, name, start, ready, offset, hold_cycles, cycles, vhold):
                  f"{t_hold + 10e-12:.10g} 0 ]",
                  f"stop when time > {t_check:.10g}", "resume",
                  f"wrdata {name}_start.dat {waves}", f"shell touch {name}_start.ok",
-                 "delete all", f"stop when time > {t_stop:.10g}", "resume",
-                 f"meas tran idd avg i(Vdd) from={power_from:.6g} to={t_stop:.6g}",
-                 f"meas tran icc avg i(Vcc) from={power_from:.6g} to={t_stop:.6g}",
-                 f"let power_mw = -(idd*{vdd} + icc*{run.vcc})*1000", "print power_mw",
-                 f"wrdata {name}.dat {waves}", "let t_end = time[length(time)-1]",
-                 "print t_end", "quit"]
-        return cmds
+                 "delete all", f"stop when time > {t_stop:.10g}", "resume"]
+        return cmds + loop.closing(name, t_stop, power_from)
 
     def placed(d):
         comps = loop_comparisons(d, vdd, T_REL, max_offset=T_REF)
@@ -1170,7 +1177,7 @@ def placed_loop(loop, name, start, ready, offset, hold_cycles, cycles, vhold):
     def check():
         d = read_dat(os.path.join(run.dir, f"{name}_start.dat"))
         start_checks(name, placed(d), d, start, state["first"], offset, hold_cycles,
-                     state["t_hold"], state["settled"], tank, skip=0)
+                     state["t_hold"], state["settled"], skip=0)
         return []
 
     figs = run.ngspice(name, text, talk=[(f"{name}_pause.ok", set_code),
@@ -1181,18 +1188,9 @@ def placed_loop(loop, name, start, ready, offset, hold_cycles, cycles, vhold):
     d = read_dat(os.path.join(run.dir, name + ".dat"))
     train = placed(d)
     checks = start_checks(name, train, d, start, state["first"], offset, hold_cycles,
-                          state["t_hold"], state["settled"], tank, skip=0)
-    count = 2 * (hold_cycles + cycles)
-    if len(train) != count:
-        raise BenchError(f"{name}: {len(train)} comparisons from the placed one, not {count}")
-    out = {"comps": train, "d": d, "figs": figs, "t_hold": state["t_hold"],
-           "power_from": state["power_from"]}
-    out.update(checks)
-    if hold_cycles:
-        after = [c for c in train if c.time > state["t_hold"]]
-        err = measure.phase_errors(after, start["zero"])
-        out["release_err"] = float(err[np.argmax(np.abs(err))])
-    return out
+                          state["t_hold"], state["settled"], skip=0)
+    return run_result(name, train, d, figs, checks, start["zero"], hold_cycles, cycles,
+                      state["t_hold"], state["power_from"])
 
 
 def write_phase(loop, name, comps, zero):

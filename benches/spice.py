@@ -124,16 +124,7 @@ class Run:
             command = ["nice", "-n", str(self.nice)] + command
         if talk:
             return self.converse(name, command, talk, logf)
-        start = lambda: subprocess.Popen(command, cwd=self.dir, env=self.env,
-                                         stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                                         text=True)
-        if getattr(POOLED, "wait", False):
-            with POOL_START:
-                while busy_cores() >= cores():
-                    time.sleep(0.5)
-                p = start()
-        else:
-            p = start()
+        p = self.launch(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE)
         if watch:
             outs = []
             drain = threading.Thread(target=lambda: outs.append(p.communicate()))
@@ -162,12 +153,23 @@ class Run:
             f.write(out)
         return parse(name, out, p.returncode, logf)
 
+    def launch(self, command, **streams):
+        """Starts ngspice; a pooled run first waits for a free core (see pool_size)."""
+        start = lambda: subprocess.Popen(command, cwd=self.dir, env=self.env, text=True,
+                                         **streams)
+        if not getattr(POOLED, "wait", False):
+            return start()
+        with POOL_START:
+            while busy_cores() >= cores():
+                time.sleep(0.5)
+            return start()
+
     def converse(self, name, command, talk, logf):
         for f, _ in talk:
             if os.path.exists(os.path.join(self.dir, f)):
                 os.remove(os.path.join(self.dir, f))
-        p = subprocess.Popen(command, cwd=self.dir, env=self.env, stdin=subprocess.PIPE,
-                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        p = self.launch(command, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                        stderr=subprocess.STDOUT)
         outs = []
         drain = threading.Thread(target=lambda: outs.append(p.stdout.read()))
         drain.start()
