@@ -107,14 +107,16 @@ the logic around it, about 11 core-minutes a corner); `python3 benches/blocks.py
 
 A measurement, not a test. The whole loop has 153 npn13G2 and 718 MOS instances. At typ
 the loop bench runs one deck at 50 steps a VCO cycle (trap, 1.04 ps maximum step). It starts as
-soon as vctrl's level after power-up is known (lock point and power-up runs, about 4 minutes),
+soon as vctrl's level after power-up is known (lock point and power-up runs, 5 minutes in the
+clean-clone CI run of f738e1e),
 takes Gm's code at 16 ns, releases the dividers at 18 ns and, at 23 ns, moves the reference so
 that its next steady comparison starts 25 ps from the detector's zero, holding rbuf, the slaves
 and their masters again for 200 ps at their states for that phase. Gm is then held for 3
 reference cycles and the loop runs 37 more, 40 in all (about 157 ns). A whole-loop time step
 costs about 32 ms of one core, 60 % of it in the PSP model (perf, runs/lead/speed), so the run
-takes 70 to 90 minutes of one core (27 s a simulated ns alone, about 35 s beside the other
-benches). The detector's zero and the Gm code come from fitted decks and small-signal runs
+takes 70 to 90 minutes of one core (27 s a simulated ns alone in hand run runs/lead/t1, about
+35 s beside the other benches in the 255bd27 CI run's pre-run, 97 minutes in all for the typ
+loop of hand run runs/lead/full beside a CI run). The detector's zero and the Gm code come from fitted decks and small-signal runs
 beside it. The slow and fast loop benches run the two-run form; they, the blocks bench and the
 vco bench run ngspice at a lower priority, and the typ loop's pooled runs start at once.
 The CI run of 255bd27 stopped the typ loop bench at its 110-minute guard: that build placed the
