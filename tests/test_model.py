@@ -261,6 +261,28 @@ def test_sar_on_the_plant_lands_within_one_code():
         assert abs(code - target) <= 1, (kt, kvco, code, target)
 
 
+# The residual depends on the loop gain alone while K_VCO is constant. On a band whose K_VCO
+# rises above its lock point, the step's vctrl excursion reaches the steeper part of the curve,
+# so the same code reads a faster loop than its small-signal bandwidth.
+def test_residual_follows_k_vco_along_the_step():
+    lower = KVCO / GM_STEP ** 12
+    assert plant.residual_ratio(make_fit(kvco=lower), 16, 28) == pytest.approx(
+        plant.residual_ratio(make_fit(), 16, 16), abs=0.002)
+
+    convex = make_fit()
+    convex["vco"]["vctrl_v"] = [0.2, 0.4, 0.6, 0.8, 1.0]
+    convex["vco"]["f_hz"] = [[19.2e9 + 75e6 * (b - 16) + KVCO * (v - 0.6) for v in
+                              convex["vco"]["vctrl_v"]] for b in range(32)]
+    convex["vco"]["f_hz"][16] = [19.2e9 + KVCO * (v - 0.4) + 1.5e9 * (v - 0.4) ** 2
+                                 for v in convex["vco"]["vctrl_v"]]
+    vco = model.Vco(convex)
+    tangent = vco.kvco(16, vco.lock_vctrl(16))
+    code, _ = model.trim_code(convex, 16)
+    assert model.trim_code(make_fit(kvco=tangent), 16)[0] == code
+    straight = plant.residual_ratio(make_fit(kvco=tangent), 16, code)
+    assert plant.residual_ratio(convex, 16, code) < straight - 0.2
+
+
 def test_plant_outputs_and_inputs():
     sim = model.Plant(make_fit())
     out = sim.advance(8)
