@@ -108,8 +108,10 @@ Review of the plan
      - medium
      - Every band reaches at least 100 MHz each way from vmid (the project's row
        ``band_reach``); the model's Gm output limit.
-     - The vco bench; the model's trim at both extreme locked voltages.
-     - partly shown
+     - The vco bench; the logic's bench with band 0 locked at 0.3 V and band 31 at 0.9 V on
+       each corner fit.
+     - open: vctrl stays inside Gm's output range after the trim step (peaks 0.43 to 1.015 V),
+       but 4 of the 6 trims miss 8 to 12 MHz (BR-23; runs/logic2/base_51b982c)
    * - Second review, case 2
      - The VCO drifts -280 MHz from -40 to 125 C at a fixed band, more than a band's reach.
      - high
@@ -654,9 +656,10 @@ figures and met both rows (runs/cmp/signoff_typ, signoff_slow, signoff_fast).
      - partly shown: cold starts lock at 25.64 us at 9.53, 9.35 and 9.59 MHz and sit at the
        plant's lock place (68.51, 85.24, 56.40 ps); open: 4 misses, the trim in an end band
        reached at vctrl 0.3 or 0.9 V lands at 7.42 MHz (typ, band 0), 7.76 and 33.07 MHz (slow,
-       bands 0 and 31) and 5.46 MHz (fast, band 0), where K_VCO is 107 to 319 MHz/V; the
-       plant's own trim gives the same codes, since a fixed alpha trims to 10 MHz only near
-       the K_VCO it was chosen at (runs/logic_lane/final_ba83a49)
+       bands 0 and 31) and 5.46 MHz (fast, band 0); the plant's own trim gives the same codes,
+       because the step lifts vctrl 0.12 to 0.30 V there and the residual reads the VCO
+       curve's chord over that lift (178 to 388 MHz/V) instead of its slope at lock (107 to
+       319 MHz/V) (runs/logic2/base_51b982c)
    * - BR-24 band search ends off the nearest band, band_oor inside the bank
      - Bands 30 MHz apart are 0.94 counts apart in the 1 us window, so a trial 1 count high
        is kept; band_oor trips on the typ fit shifted +1.6 GHz although band 0 reaches.

@@ -607,9 +607,44 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
   waits ended at once. Fix: wait for the step to leave, or for locked to fall, first.
 - **The drift case did not test BR-19**: applied as a step it tripped the old two-bad-windows rule
   as well. Fix: a 10 us ramp, so the loop slips only once vctrl pins.
-- **A fixed alpha trims end bands off 10 MHz** (open): where an end band reaches the target at
-  vctrl 0.3 or 0.9 V, K_VCO is 107 to 319 MHz/V, and the residual at the 10 MHz code is 0.31 to
-  0.80 (or -0.26) of the reference against alpha 0.56 to 0.58 (logic_bench in signoff/pending).
+- **The trim misses 8 to 12 MHz in an end band locked far from vmid** (open). On the corner
+  fits (runs/logic2/base_51b982c) band 0 locked at 0.30 V trims to 7.42 MHz at typ (code 34),
+  7.76 MHz at slow (code 35) and 5.46 MHz at fast (code 39), and band 31 at 0.90 V to 33.07 MHz
+  at slow (code 63). The model's own trim gives codes 40, 40, 55 and 37 there (9.8 to 10.2 MHz),
+  so Gm has the range. The cause is the VCO's curve along the step's excursion, not how Gm and
+  K_VCO share the loop gain. After the 52 ps step Gm's current through R lifts vctrl within five
+  comparisons, and at equal loop gain Gm scales as 1 / K_VCO, so the lift grows where K_VCO is
+  low. It is 0.16 V above 0.30 V in typ band 0 (code 40, 216 MHz/V) against 0.05 V in band 17
+  (code 14, 693 MHz/V). Over that lift the loop runs on the curve's chord, 311 MHz/V (the fit's own
+  secants are 198 MHz/V from 0.2 to 0.4 V and 514 MHz/V from 0.4 to 0.59 V), so the residual at
+  the 10 MHz code reads 0.31 of the reference instead of 0.51 and the trim stops low. The chords
+  at the other misses are 337 MHz/V (slow band 0, 280 at lock), 178 MHz/V (slow band 31, 319 at
+  lock, the lift reaching 1.015 V past the table's last point) and 388 MHz/V (fast band 0, 107
+  at lock), and the residuals read 0.40, 0.80 and -0.26. With each band's curve made straight at
+  its lock slope the four residuals read 0.51, 0.51, 0.51 and 0.53, as the corner bands do
+  (0.51 to 0.52). Gm's output range (vctrl peaks 0.43 to 1.015 V), the plant's clamp, the
+  detector (0.35 to 0.40 V at the reference strobe) and Gm's compression play no part (model
+  probes on the corner fits, runs/logic2). `tests/test_model.py` holds the mechanism on the
+  test loop.
+
+  Nothing the logic drives moves the excursion off the curve. The step is one VCO cycle and is
+  always late, so vctrl always rises, and the code, hold and hold_ref act through the loop gain
+  or through what alpha is compared with. Three changes of the trim's sequence were tried on the
+  model's plant (not in the RTL) at the four misses and the corners' own bands:
+
+  1. Reference taken at strobe 4 (hold_ref later): 6.28, 6.68, 31.31 and 4.93 MHz, with the
+     corner bands down to 7.40 to 7.75 MHz.
+  2. Gm held for the first 8 comparisons after pol: 13.64, 17.20, 33.07 and 7.62 MHz, with the
+     corner bands at 21.4 to 25.4 MHz.
+  3. Two pol changes one comparison apart (104 ps): 6.69, 7.46, 33.07 and 4.35 MHz.
+
+  No fixed alpha serves either. The codes that meet 8 to 12 MHz and 55 deg read residuals of 0.13
+  to 0.48 (typ band 0), 0.30 to 0.54 (slow band 0), 0.78 to 0.83 (slow band 31) and -0.37 to
+  0.00 (fast band 0), against 0.44 to 0.63 in all three corner bands. A smaller step would shrink
+  the lift, but the specification fixes one VCO cycle, and even a quarter cycle leaves slow band
+  31 at 12.23 MHz in the model. What remains is K_VCO along the curve near the ends of vctrl, a
+  matter for the VCO and its fit, so the four misses stay listed (logic_bench in
+  signoff/pending).
 
 ## Blocks bench
 - **The detector path deck stopped on a failed measure after 35 minutes at typ**, so its figures
