@@ -627,6 +627,14 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
   probes on the corner fits, runs/logic2). `tests/test_model.py` holds the mechanism on the
   test loop.
 
+  The bend is the circuit's own. The VCO with its loads, run at 0.05 V steps
+  (runs/logic2/vco_typ_b0, vco_slow_b0, vco_fast_b0, vco_slow_b31), rises 161 MHz/V from 0.25 to 0.35 V and 633 MHz/V
+  from 0.40 to 0.45 V in typ band 0, and in slow band 31 it falls from 267 MHz/V (0.85 to
+  0.95 V) to 77 MHz/V (1.00 to 1.05 V). The chords over the lifts are 424, 434, 146 and
+  407 MHz/V at the four misses, so silicon would trim further off than the plant. The fit's
+  five vctrl points also put the slope at these lock points 17 to 34 % above the runs (216
+  against 161 MHz/V at typ band 0), which moves the bench's own bandwidth figures there.
+
   Nothing the logic drives moves the excursion off the curve. The step is one VCO cycle and is
   always late, so vctrl always rises, and the code, hold and hold_ref act through the loop gain
   or through what alpha is compared with. Three changes of the trim's sequence were tried on the
