@@ -223,3 +223,35 @@ def linear_phase_step(loop, step_s, comparisons):
     sensitivity = control.feedback(control.ss([], [], [], [[1.0]], T_CMP), open_loop(loop))
     times = np.arange(comparisons) * T_CMP
     return step_s * control.step_response(sensitivity, times).outputs
+
+
+# The loop bench's start: both slaves already hold the step's level (the bench starts them
+# there), and Gm drives vctrl only from release_s, counted from comparison 0 (negative when it
+# runs before it). Comparison k at k T_CMP has the error e_k = step - (VCO cycles) / f_out;
+# its slave takes r s + (1 - r) kt/2 e_k at k T_CMP + delay, and Gm's current is gm (va - vb)
+# between updates. Exact for the linear loop between events.
+def held_phase_step(loop, step_s, comparisons, release_s=0.0):
+    a, b, c = plant_matrices(loop)
+    x = np.zeros(len(b))
+    half = loop.kt / 2
+    slave = [half * step_s, half * step_s]
+    r = loop.retention
+    events = [(k * T_CMP, 0, k) for k in range(comparisons)]
+    events += [(k * T_CMP + loop.delay, 1, k) for k in range(comparisons)]
+    events.append((release_s, 2, -1))
+    t = min(0.0, release_s)
+    on, errors, taken = False, [], {}
+    for t_event, kind, k in sorted(events):
+        u = loop.gm * (slave[0] + slave[1]) if on else 0.0
+        if t_event > t:
+            phi, gamma = hold_integrals(a, b, t_event - t)
+            x = phi @ x + gamma * u
+            t = t_event
+        if kind == 0:
+            taken[k] = step_s + c @ x
+            errors.append(taken[k])
+        elif kind == 1:
+            slave[k % 2] = r * slave[k % 2] + (1 - r) * half * taken[k]
+        else:
+            on = True
+    return np.array(errors)

@@ -209,6 +209,40 @@ def test_plant_small_step_matches_the_z_domain_loop():
     assert errors[25] < 0.5e-12 and errors[40] < 0
 
 
+# the loop bench's start: slaves at the step's level, Gm held until `held` comparison times
+def held_plant_step(fit, step, held, comparisons):
+    sim = model.Plant(fit)
+    place = sim.start_locked(16, 16, phase_s=step)
+    sim.slave = [sim.detector.edge(0, place + step), -sim.detector.edge(1, place + step)]
+    sim.set(hold=True)
+    errors = [e for _, e in sim.advance(held)["errors"]]
+    sim.set(hold=False)
+    while len(errors) < comparisons:
+        errors += [e for _, e in sim.advance(1)["errors"]]
+    # the plant's first edge comes two comparisons in
+    release = (held - 2) * model.T_CMP - place - step
+    return np.array(errors[:comparisons]) - place, release
+
+
+@pytest.mark.parametrize("held", [8, 1])
+def test_held_step_matches_the_plant(held):
+    fit = make_fit()
+    errors, release = held_plant_step(fit, 5e-12, held, 60)
+    step = model.held_phase_step(model.loop_at(fit, 16, 16), 5e-12, 60, release)
+    assert np.max(np.abs(errors - step)) < 1e-3 * 5e-12
+    # a release before the first comparison has already moved it
+    assert step[0] == pytest.approx(5e-12, abs=1e-18) if release > 0 else step[0] < 4.9e-12
+    assert step[20] < 0.6 * 5e-12
+
+
+def test_held_step_stays_while_gm_holds():
+    loop = model.loop_at(make_fit(), 16, 16)
+    assert np.all(model.held_phase_step(loop, 5e-12, 12, 1.0) == pytest.approx(5e-12, abs=1e-18))
+    # twice the detector's slope is a faster loop
+    fast = model.held_phase_step(replace(loop, kt=2 * loop.kt), 5e-12, 20, 0.0)
+    assert fast[10] < model.held_phase_step(loop, 5e-12, 20, 0.0)[10] - 0.5e-12
+
+
 def test_unequal_parities_and_a_long_slave_delay():
     # rise 0.6e10 V/s with its zero at +6 ps, fall 0.9e10 V/s at -2 ps: both settle at the
     # slope-weighted place (0.6 x 6 - 0.9 x 2) / 1.5 = 1.2 ps, and the z-domain loop takes the

@@ -108,6 +108,7 @@ The Gm and detector curves are taken as given, so a table that reaches past the 
 | `corner_figures(fit)` | band search's band, locked vctrl, K_VCO, trimmed code, bw, PM, crossover, margin |
 | `phase_step(fit, band, code, step_s, n)`, `frequency_step(fit, band, code, step_hz, n)` | phase error of n comparisons from a locked start, less the locked place |
 | `linear_phase_step(loop, step_s, n)` | the same from the z-domain loop |
+| `held_phase_step(loop, step_s, n, release_s)` | the loop bench's start: both slaves already at the step, Gm released at release_s from the first comparison (exact for the linear loop between events) |
 | `plant.trim_alpha(fit, band, bw_hz)` | alpha that puts the trim's boundary at bw_hz |
 | `plant.sar_trim(fit, band)` | code from the successive approximation run on the plant, and its decisions |
 | `plant.wake_time(fit, band, code, standby_s, restart_error_s)` | time from the reference's return until the error stays within 2 ps |
