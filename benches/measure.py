@@ -139,6 +139,18 @@ def lock_figures(comps, zero, imposed):
             "start_err_ps": err[0] * 1e12}
 
 
+def step_match_pct(measured, modelled, step):
+    """Largest gap between a run's errors and the model's, comparison by comparison, as a share
+    of the step (%)."""
+    m = _array("measured errors", measured)
+    x = _array("model errors", modelled)
+    if m.size != x.size:
+        raise MeasureError(f"{m.size} measured errors against {x.size} from the model")
+    if not step or not math.isfinite(step):
+        raise MeasureError("no step")
+    return float(np.max(np.abs(m - x)) / abs(step) * 100)
+
+
 def check_start(comps, zero, imposed, parity, t_first, tol_err=2e-12, tol_time=None,
                 pair=False):
     """The first comparison must be the intended one, at its error within tol_err of imposed.

@@ -210,6 +210,45 @@ def test_settle_refuses_short_or_bad_input():
         m.settle_pct([1e-12] * 8, 0.0)
 
 
+# STEP MATCH
+
+def test_step_match_is_the_largest_gap_over_the_step():
+    model = np.array([25.0, 20.0, 12.0, 5.0, 1.0, 0.0]) * 1e-12
+    run = model + np.array([0.5, -1.0, 2.5, 0.0, -0.5, 0.0]) * 1e-12
+    assert m.step_match_pct(run, model, 25e-12) == pytest.approx(10.0, abs=1e-9)
+    assert m.step_match_pct(run, model, 12.5e-12) == pytest.approx(20.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("gaps", [
+    [3.0, 0, 0, 0, 0, -1.0],
+    [-1.0, 0, 0, 0, 0, 3.0],
+    [-3.0, 0, 0, 0, 0, 1.0],
+    [1.0, 0, 0, 0, 0, -3.0],
+])
+def test_step_match_takes_the_largest_gap_in_either_order(gaps):
+    model = np.linspace(25, 0, 6) * 1e-12
+    assert m.step_match_pct(model + np.array(gaps) * 1e-12, model, 25e-12) == \
+        pytest.approx(12.0, abs=1e-9)
+
+
+def test_step_match_sees_a_model_of_the_wrong_sign():
+    model = np.array([25.0, 15.0, 5.0, -2.0]) * 1e-12
+    assert m.step_match_pct(-model, model, 25e-12) == pytest.approx(200.0, abs=1e-9)
+    assert m.step_match_pct(model, model, -25e-12) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_step_match_refuses_short_or_bad_input():
+    model = [25e-12, 10e-12, 0.0]
+    with pytest.raises(MeasureError):
+        m.step_match_pct([25e-12, 10e-12], model, 25e-12)
+    with pytest.raises(MeasureError):
+        m.step_match_pct([25e-12, math.nan, 0.0], model, 25e-12)
+    with pytest.raises(MeasureError):
+        m.step_match_pct(model, model, 0.0)
+    with pytest.raises(MeasureError):
+        m.step_match_pct(None, model, 25e-12)
+
+
 # LOCK FIGURES FROM WAVEFORMS
 
 def test_lock_figures_from_waveforms():
