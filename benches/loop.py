@@ -227,7 +227,10 @@ def ramp_lock(run, subs, band, vlock, fit, vco_ic):
     return vrun, points[vlock]
 
 
-ZERO_CYCLES = 3           # slaves started at mid-rail are within a few mV after three updates
+# The first update after the release brings the masters' power-up samples (va at 0.84 V at
+# slow), and with r about 0.3 three updates left vb 35 mV short of its level at 25 ps there,
+# so K_t read 11 % low and the held loop's detector 2.8 ps over its comparisons.
+ZERO_CYCLES = 5
 ZERO_GUESS = 100e-12      # the masters lag V_R's fast edges, so the zero sits late of the edge
 ZERO_SPAN = 100e-12       # (about 150 ps at typ, 200 ps at slow)
 ZERO_RUNS = 6
@@ -473,25 +476,33 @@ def model_code(start, table, c_vco, retention, delay):
     """The Gm code that the model's trim gives for a 10 MHz loop, the model fitted from this
     bench's own measurements at the corner: K_t from the zero runs, K_VCO from the lock point's
     fit, and Gm, the filter, C2, the slaves' retention and delay from the block decks."""
-    from model.loop import Loop, trim, figures
+    from model.loop import trim, figures
     from dataclasses import replace
     gm = GmTable(table)
-    code = table["gm"]
-    c_vco = c_vco + table["c2"]
-    base = Loop(kt=abs(start["kt"]), gm=0.0, kvco=start["kvco"], r=table["r"], c=table["c"],
-                c2=c_vco, retention=retention, delay=delay)
+    base = model_loop(start, table, c_vco, retention, delay, None)
     # C2 takes the code's own output capacitance
     best, bw = None, None
     for _ in range(3):
-        k = best if best is not None else len(code) // 2
-        loop = replace(base, c2=c_vco + table["cout"][k])
-        found, bw = trim(loop, gm)
+        k = best if best is not None else gm.codes // 2
+        found, bw = trim(replace(base, c2=base.c2 + table["cout"][k]), gm)
         if found == best:
             break
         best = found
-    fig = figures(replace(base, c2=c_vco + table["cout"][best], gm=gm.slope(best),
-                          lag=gm.lag(best), gout=gm.gout(best)))
+    fig = figures(model_loop(start, table, c_vco, retention, delay, best))
     return best, bw, fig["pm_deg"]
+
+
+def model_loop(start, table, c_vco, retention, delay, code):
+    """The model's linear loop at a Gm code (None: Gm and its own C2, pole and conductance left
+    out, for the trim)."""
+    from model.loop import Loop
+    base = Loop(kt=abs(start["kt"]), gm=0.0, kvco=start["kvco"], r=table["r"], c=table["c"],
+                c2=c_vco + table["c2"], retention=retention, delay=delay)
+    if code is None:
+        return base
+    from dataclasses import replace
+    return replace(base, c2=base.c2 + table["cout"][code], gm=table["gm"][code],
+                   lag=table["lag"][code], gout=table["gout"][code])
 
 
 def rbuf_state(run, subs):
@@ -588,9 +599,8 @@ def start_holds(levels, tracks=None):
 def rehold_rows(t_on, levels, tracks):
     """Deck lines for holding nodes again from t_on for T_START_HOLD, as start_holds does at
     t = 0: level sources Vrhl<k> (dc) for `levels`, track sources Vrht<k> (pwl) for `tracks`,
-    all at 0 until the bench alters them at a pause before t_on."""
-    rows = [f"Vreh reh 0 pwl(0 0 {t_on:.10g} 0 {t_on + 1e-12:.10g} 1 "
-            f"{t_on + T_START_HOLD:.10g} 1 {t_on + T_START_HOLD + 10e-12:.10g} 0)"]
+    all at 0 until the bench alters them (and Vreh's timing) at a pause before t_on."""
+    rows = [f"Vreh reh 0 pwl({rehold_wave(t_on)})"]
     for k, n in enumerate(levels):
         rows += [f"Vrhl{k} rhl{k} 0 dc 0", f"Srhl{k} {n} rhl{k} reh 0 startsw"]
     for k, n in enumerate(tracks):
@@ -598,10 +608,16 @@ def rehold_rows(t_on, levels, tracks):
     return rows
 
 
-def rehold_commands(levels, tracks):
-    """alter commands that set rehold_rows' sources: levels [volts], tracks [[(t, volts)]], in
-    the order the rows were written."""
-    out = [f"alter vrhl{k} dc = {v:.6g}" for k, v in enumerate(levels)]
+def rehold_wave(t_on):
+    return (f"0 0 {t_on:.10g} 0 {t_on + 1e-12:.10g} 1 {t_on + T_START_HOLD:.10g} 1 "
+            f"{t_on + T_START_HOLD + 10e-12:.10g} 0")
+
+
+def rehold_commands(t_on, levels, tracks):
+    """alter commands that set rehold_rows' sources: the hold from t_on, levels [volts], tracks
+    [[(t, volts)]], in the order the rows were written."""
+    out = [f"alter @vreh[pwl] = [ {rehold_wave(t_on)} ]"]
+    out += [f"alter vrhl{k} dc = {v:.6g}" for k, v in enumerate(levels)]
     out += ["alter @vrht{}[pwl] = [ {} ]".format(k, " ".join(f"{t:.10g} {v:.6g}" for t, v in pts))
             for k, pts in enumerate(tracks)]
     return out
@@ -1098,8 +1114,9 @@ def run_result(name, train, d, figs, checks, zero, hold_cycles, cycles, t_hold, 
 # The run's own edges place it, and no separate transistor pre-run is needed.
 T_CODE = T_REL - 2e-9
 T_PLACE = T_REL + 5e-9
-T_REHOLD = T_PLACE + 5e-12  # after the pause's own time point, which falls within TMAX of T_PLACE
-T_MARGIN = 0.8e-9           # the placed comparison comes this long after the re-hold at least
+T_REHOLD = T_PLACE + 5e-12  # the deck's re-hold, moved at the pause to T_MARGIN before the placed one
+T_PAUSED = T_PLACE + 20e-12 # the pause's own time point falls within TMAX of T_PLACE
+T_MARGIN = 1.25e-9          # from the re-hold's end to the placed comparison
 
 
 def next_comparison(comps, t_from):
@@ -1113,15 +1130,17 @@ def next_comparison(comps, t_from):
     return next(x for x in due if x[0] >= t_from)
 
 
-def placed_loop(loop, name, start, ready, offset, hold_cycles, cycles, vhold):
-    """The typ loop run in one deck (see THE PLACED RUN). `ready` gives the start (zero, slave
-    levels, Gm code) once loop_start has it; the checks are closed_loop's."""
+def placed_loop(loop, name, start, ready, offset, hold_cycles, cycles, vhold, **deck):
+    """A loop run in one deck (see THE PLACED RUN). `ready` gives the start (zero, slave levels,
+    Gm code) once loop_start has it; the checks are closed_loop's. deck: cells and tmax of a
+    fitted run."""
     run, vdd = loop.run, loop.run.vdd
+    tank = deck.get("cells", "cells.spice") == "cells.spice"
     ic = loop.start_ic(vhold, start["rbuf"], 0.0, pre_slaves(loop))
-    t_upper = T_PLACE + T_MARGIN + 2 * T_CMP + (hold_cycles + cycles) * T_REF
+    t_upper = T_PAUSED + T_START_HOLD + T_MARGIN + T_CMP + (hold_cycles + cycles) * T_REF
     text, open_ports = loop.deck(name, band=start["band"], gcode=0, phase_deg=0.0, t_rel=T_REL,
                                  t_hold=1.0, t_stop=t_upper, ic=ic, pause_at=T_CODE,
-                                 rehold_at=T_REHOLD)
+                                 rehold_at=T_REHOLD, **deck)
     open_ports = [p for p in open_ports if p not in ("outp", "outn", "tp", "tn", "vctrl")]
     if open_ports:
         log(f"{name}: thelva ports left to their own nets: {' '.join(open_ports)}")
@@ -1144,7 +1163,11 @@ def placed_loop(loop, name, start, ready, offset, hold_cycles, cycles, vhold):
         d = read_dat(os.path.join(run.dir, f"{name}_place.dat"))
         # before the placement the sampling instants fall anywhere in V_R's period
         comps = loop_comparisons(d, vdd, T_REL, max_offset=T_REF)
-        t_first, parity = next_comparison(comps, T_REHOLD + T_MARGIN)
+        # the re-hold ends T_MARGIN before the placed comparison, so that V_R's edge has settled
+        # and no comparison falls between them (at slow one that came 0.4 ns after the re-hold
+        # took a V_R edge 27 ps off and left vb 25 mV off three reference cycles later)
+        t_first, parity = next_comparison(comps, T_PAUSED + T_START_HOLD + T_MARGIN)
+        t_on = t_first - T_MARGIN - T_START_HOLD
         settled0 = settled_edges(st["rbuf"], 0.0, vdd)
         first = measure.Comparison(t_first, parity, math.nan, settled0[parity])
         phase = reference_phase(first, st["zero"], offset)
@@ -1153,14 +1176,15 @@ def placed_loop(loop, name, start, ready, offset, hold_cycles, cycles, vhold):
         t_check = (t_hold if hold_cycles else t_first + T_CMP) + 0.1e-9
         power_from = t_stop - measure.FREQ_COUNT * T_CMP
         level = loop.detector_levels(slaves_at(st["levels"], offset))
-        tracks = rbuf_tracks(st["rbuf"], phase, T_REHOLD)
+        tracks = rbuf_tracks(st["rbuf"], phase, t_on)
         log(f"{name}: comparisons from {comps[0].time * 1e9:.4f} ns before the placement; "
             f"comparison at {t_first * 1e9:.4f} ns ({parity}) placed, reference phase "
             f"{phase:.3f} deg from {T_PLACE * 1e9:.1f} ns")
         state.update(first=first, phase=phase, t_hold=t_hold, t_stop=t_stop,
                      power_from=power_from, settled=settled_edges(st["rbuf"], phase, vdd))
         cmds = ["delete all", f"alter @vref[sin] = [ 0 0.4 {F_REF:.6g} 0 0 {phase:.6f} ]"]
-        cmds += rehold_commands([level[n] for n in loop.dspd_held()], list(tracks.values()))
+        cmds += rehold_commands(t_on, [level[n] for n in loop.dspd_held()],
+                                list(tracks.values()))
         cmds += [f"alter @vhold[pwl] = [ 0 {vdd:.6g} {t_hold:.10g} {vdd:.6g} "
                  f"{t_hold + 10e-12:.10g} 0 ]",
                  f"stop when time > {t_check:.10g}", "resume",
@@ -1177,7 +1201,7 @@ def placed_loop(loop, name, start, ready, offset, hold_cycles, cycles, vhold):
     def check():
         d = read_dat(os.path.join(run.dir, f"{name}_start.dat"))
         start_checks(name, placed(d), d, start, state["first"], offset, hold_cycles,
-                     state["t_hold"], state["settled"], skip=0)
+                     state["t_hold"], state["settled"], tank, skip=0)
         return []
 
     figs = run.ngspice(name, text, talk=[(f"{name}_pause.ok", set_code),
@@ -1188,7 +1212,7 @@ def placed_loop(loop, name, start, ready, offset, hold_cycles, cycles, vhold):
     d = read_dat(os.path.join(run.dir, name + ".dat"))
     train = placed(d)
     checks = start_checks(name, train, d, start, state["first"], offset, hold_cycles,
-                          state["t_hold"], state["settled"], skip=0)
+                          state["t_hold"], state["settled"], tank, skip=0)
     return run_result(name, train, d, figs, checks, start["zero"], hold_cycles, cycles,
                       state["t_hold"], state["power_from"])
 
@@ -1315,6 +1339,7 @@ def loop_start(run, subs, loop, cells, launch=None):
         retention, delay = slaves.result()
     start.update(kt=kt)
     gcode, bw, pm = model_code(start, table, c_vco, retention, delay)
+    start["model"] = model_loop(start, table, c_vco, retention, delay, gcode)
     log(f"Gm code {gcode}: {table['gm'][gcode] * 1e3:.4f} mS, the model's bandwidth "
         f"{bw / 1e6:.2f} MHz, phase margin {pm:.1f} deg (K_t {abs(kt) / 1e9:.3f} V/ns, K_VCO "
         f"{k1 / 1e6:.1f} MHz/V, R {table['r'] / 1e3:.3f} kohm, C {table['c'] * 1e12:.2f} pF, "
@@ -1401,6 +1426,7 @@ def loop_typ(run, subs, loop, cells):
     lock = measure.lock_figures(r["comps"], start["zero"], START_ERR)
     print(f"freq_ppm = {lock['freq_ppm']:.2f}")
     print(f"settle_pct = {lock['settle_pct']:.2f}")
+    print(f"step_match_pct = {step_match(loop, 'loop', r, start, START_ERR):.2f}")
 
 
 def print_run_start(r):
@@ -1416,6 +1442,24 @@ def print_run_start(r):
             print(f"hold_drift_{parity}_ps = {drift * 1e12:.3f}")
         print(f"start_det_err_ps = {r['det_err'] * 1e12:.3f}")
         print(f"start_held_err_ps = {r['held_err'] * 1e12:.3f}")
+
+
+def step_match(loop, name, r, start, step):
+    """A run's errors against the model's from the same start (the slaves at the step, Gm
+    released when the run releases it), written to NAME_model.txt; the largest gap in % of the
+    step."""
+    from model.loop import held_phase_step
+    err = measure.phase_errors(r["comps"], start["zero"])
+    modelled = held_phase_step(start["model"], step, len(err), r["t_hold"] - r["comps"][0].time)
+    with open(os.path.join(loop.run.dir, f"{name}_model.txt"), "w") as f:
+        f.write("# comparison time_ns run_ps model_ps\n")
+        for k, (c, e, x) in enumerate(zip(r["comps"], err, modelled)):
+            f.write(f"{k} {c.time * 1e9:.6f} {e * 1e12:.4f} {x * 1e12:.4f}\n")
+    pct = measure.step_match_pct(err, modelled, step)
+    worst = int(np.argmax(np.abs(err - modelled)))
+    log(f"{name} against the model: largest gap {pct:.1f} % of {step * 1e12:.0f} ps at comparison "
+        f"{worst} ({err[worst] * 1e12:.2f} against {modelled[worst] * 1e12:.2f} ps)")
+    return pct
 
 
 # TWO-RUN FORM (SLOW AND FAST)
@@ -1507,26 +1551,24 @@ def loop_two_runs(run, subs, loop, cells, start):
     # held at the pre-run's level until T_VCTRL, so the run takes the pre-run's first edges
     v_ten = round(v_fit + start["vrun"] - start["vlock"], 5)
     first_t = start["first"]
-    t_rise = start["t_rise"]
     phase_t = reference_phase(first_t, start["zero"], TEN_OFFSET, start["settled"])
 
     # ten cycles on transistors, beside the settling run
     def ten_cycles():
         return closed_loop(loop, "ten", start, first_t, phase_t, TEN_OFFSET, 0, TEN_CYCLES,
                            start["vrun"], vcap=v_ten, drift=start["drift"])
-    from concurrent.futures import ThreadPoolExecutor
+    from concurrent.futures import Future, ThreadPoolExecutor
     side = ThreadPoolExecutor(1)
     transistors = side.submit(ten_cycles)
 
-    # settling run
+    # settling run, placed at its own pause as the typ run is: a fitted pre-run's masters switch
+    # across V_R's edges and move them, so an edge read there misplaced the start
     with open(os.path.join(run.dir, "cells_fit.spice"), "w") as f:
-        f.write(fitted_cells(cells, subs, f0, k1, k2, start["vlock"], t_rise))
-    fit = dict(cells="cells_fit.spice", tmax=FIT_TMAX)
-    pre_fit = pre_run(loop, "pre_fit", start, start["vlock"], **fit)
-    first_f = pre_fit["first"]
-    phase_f = reference_phase(first_f, start["zero"], START_ERR, start["settled"])
-    r = closed_loop(loop, "loop", start, first_f, phase_f, START_ERR, HOLD_CYCLES, run.cycles,
-                    start["vlock"], drift=pre_fit["drift"], **fit)
+        f.write(fitted_cells(cells, subs, f0, k1, k2, start["vlock"], start["t_rise"]))
+    ready = Future()
+    ready.set_result(start)
+    r = placed_loop(loop, "loop", start, ready, START_ERR, HOLD_CYCLES, run.cycles,
+                    start["vlock"], cells="cells_fit.spice", tmax=FIT_TMAX)
     lock = measure.lock_figures(r["comps"], start["zero"], START_ERR)
     log(f"settling run (oscillator and dividers fitted, {run.cycles} cycles): freq_ppm "
         f"{lock['freq_ppm']:.2f}, settle_pct {lock['settle_pct']:.2f}, start_ppm "
@@ -1545,6 +1587,11 @@ def loop_two_runs(run, subs, loop, cells, start):
     print_run_start(r)
     print(f"freq_ppm = {lock['freq_ppm']:.2f}")
     print(f"settle_pct = {lock['settle_pct']:.2f}")
+    settle_match = step_match(loop, "loop", r, start, START_ERR)
+    ten_match = step_match(loop, "ten", ten, start, TEN_OFFSET)
+    print(f"step_match_settle_pct = {settle_match:.2f}")
+    print(f"step_match_ten_pct = {ten_match:.2f}")
+    print(f"step_match_pct = {max(settle_match, ten_match):.2f}")
     print(f"cmp_count = {len(err)}")
     print(f"corr_sign = {corr}")
     print(f"ten_ppm = {abs(ten_ppm):.2f}")

@@ -26,7 +26,12 @@ def lock(rundir, out, title=None):
         head = f.readline().split()
     d = np.loadtxt(os.path.join(rundir, "loop.dat"), skiprows=1, usecols=(0, head.index("v(vctrl)")))
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True, dpi=100)
-    a1.plot(t, e, "o-", ms=2.5, lw=0.8)
+    a1.plot(t, e, "o-", ms=2.5, lw=0.8, label="transistors")
+    modelled = os.path.join(rundir, "loop_model.txt")
+    if os.path.exists(modelled):
+        m = np.loadtxt(modelled)
+        a1.plot(m[:, 1], m[:, 3], "--", lw=0.9, color="C3", label="model, same start")
+        a1.legend(fontsize=7)
     a1.axhline(0, color="k", lw=0.5)
     a1.set_ylabel("phase error (ps)")
     a1.set_title(title or f"Thelva whole loop: lock from a 25 ps error ({os.path.basename(rundir)})",

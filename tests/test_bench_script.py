@@ -639,9 +639,11 @@ def test_rehold_rows_and_commands_set_the_same_sources_in_order():
     assert "2.3e-08 0 " in control and control.rstrip(")").endswith(" 0")
     assert "Srhl1 xdut.xd.m1 rhl1 reh 0 startsw" in rows
     assert "Srht0 xdut.xr.x rht0 reh 0 startsw" in rows
-    cmds = loop_bench.rehold_commands([0.7, 0.5], [[(23e-9, 0.61), (23.1e-9, 0.62)]])
-    assert cmds[:2] == ["alter vrhl0 dc = 0.7", "alter vrhl1 dc = 0.5"]
-    assert cmds[2] == "alter @vrht0[pwl] = [ 2.3e-08 0.61 2.31e-08 0.62 ]"
+    cmds = loop_bench.rehold_commands(24e-9, [0.7, 0.5], [[(24e-9, 0.61), (24.1e-9, 0.62)]])
+    assert cmds[0] == ("alter @vreh[pwl] = [ 0 0 2.4e-08 0 2.4001e-08 1 2.42e-08 1 "
+                       "2.421e-08 0 ]")
+    assert cmds[1:3] == ["alter vrhl0 dc = 0.7", "alter vrhl1 dc = 0.5"]
+    assert cmds[3] == "alter @vrht0[pwl] = [ 2.4e-08 0.61 2.41e-08 0.62 ]"
 
 
 def test_a_paused_loop_deck_takes_its_code_by_alter():
@@ -701,3 +703,29 @@ def test_the_phase_file_gives_a_late_sampling_edge_a_positive_error(tmp_path):
     t, err = plots.phase_file(str(tmp_path))
     assert list(t) == pytest.approx([20.0, 21.667])
     assert list(err) == pytest.approx([25.0, -15.0])
+
+
+# STEP MATCH
+def test_step_match_releases_the_model_with_the_run(tmp_path):
+    from model.loop import Loop, held_phase_step
+    model = Loop(kt=1e10, gm=0.1e-3, kvco=420e6, r=2e3, c=45e-12, c2=1.1e-12, retention=0.27,
+                 delay=43e-12)
+    zero = {"r": 60e-12, "f": 70e-12}
+    t0, t_hold = 24.5e-9, 24.5e-9 + 6 * measure.T_CMP - 0.2e-9
+    ideal = held_phase_step(model, 25e-12, 40, t_hold - t0)
+    errors = ideal.copy()
+    errors[17] += 2e-12
+    comps = [measure.Comparison(t0 + k * measure.T_CMP, "fr"[k % 2],
+                                e + zero["fr"[k % 2]], 0.0) for k, e in enumerate(errors)]
+    run = types.SimpleNamespace(run=types.SimpleNamespace(dir=str(tmp_path)))
+    r = {"comps": comps, "t_hold": t_hold}
+    pct = loop_bench.step_match(run, "loop", r, {"zero": zero, "model": model}, 25e-12)
+    assert pct == pytest.approx(8.0, abs=1e-6)
+    rows = np.loadtxt(tmp_path / "loop_model.txt")
+    assert rows.shape == (40, 4)
+    assert rows[17, 2] - rows[17, 3] == pytest.approx(2.0, abs=1e-3)
+
+    # the model released at the run's start instead reads a large gap
+    r_early = {"comps": comps, "t_hold": t0 - 0.2e-9}
+    assert loop_bench.step_match(run, "ten", r_early, {"zero": zero, "model": model},
+                                 25e-12) > 20
