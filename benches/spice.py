@@ -23,6 +23,16 @@ CORNERS = {
                  temp=-40, vdd=1.26, vcc=2.625),
 }
 
+# Crossings of the corners' ranges, for hand runs of the block benches only (never under signoff).
+# slow_bcs and fast_wcs take temperature and both supplies from the MOS corner, so only the
+# resistors, capacitors and HBTs move against slow and fast.
+CROSSINGS = {
+    "slow_cold": dict(CORNERS["slow"], temp=-40),
+    "fast_hot": dict(CORNERS["fast"], temp=125, vdd=1.14, vcc=2.375),
+    "slow_bcs": dict(CORNERS["slow"], res="res_bcs", cap="cap_bcs", hbt="hbt_bcs"),
+    "fast_wcs": dict(CORNERS["fast"], res="res_wcs", cap="cap_wcs", hbt="hbt_wcs"),
+}
+
 # Leaf blocks in loop order; cells/thelva.sp (the loop) is a level above and never listed.
 CELLS = ["rbuf", "ckdiv", "nov", "dspd", "cmp", "gm", "lpf", "vco", "coil", "obuf", "div1",
          "polsw", "div2", "c2c", "tspc2", "tspc8", "bias"]
@@ -46,10 +56,18 @@ def pdk_models():
     return pdk_root, models
 
 
+def corner_values(corner):
+    """A corner's or a crossing's devices, temperature and supplies."""
+    if corner in CORNERS:
+        return CORNERS[corner]
+    if corner in CROSSINGS:
+        return CROSSINGS[corner]
+    raise BenchError(f"unknown corner '{corner}': the corners are {', '.join(CORNERS)} and the "
+                     f"crossings {', '.join(CROSSINGS)}")
+
+
 def header_text(corner):
-    if corner not in CORNERS:
-        raise BenchError(f"unknown corner '{corner}': the corners are {', '.join(CORNERS)}")
-    c = CORNERS[corner]
+    c = corner_values(corner)
     _, m = pdk_models()
     return "\n".join([
         f"* {corner}",
@@ -97,7 +115,7 @@ class Run:
             hdr = header_text(self.corner)  # raises on an unknown corner before touching files
             self.dir = rundir or os.path.join(ROOT, "runs", self.corner)
             cells = cells_text()
-            c = CORNERS[self.corner]
+            c = corner_values(self.corner)
             self.vdd, self.vcc, self.temp = c["vdd"], c["vcc"], c["temp"]
         pdk_root, _ = pdk_models()
         os.makedirs(self.dir, exist_ok=True)

@@ -73,6 +73,30 @@ def test_unknown_corner_is_refused(tmp_path):
     assert untouched(d)
 
 
+def test_unknown_crossing_is_refused(tmp_path):
+    d = sentinel_dir(tmp_path)
+    p = bench(["deck", os.path.join(CASES, "good_deck.sp"), "--corner", "slow_hot", "--dir", str(d)],
+              tmp_path)
+    assert p.returncode != 0
+    assert "unknown corner 'slow_hot'" in p.stderr
+    assert untouched(d)
+
+
+def test_crossing_header_takes_its_own_devices_and_supplies():
+    text = spice.header_text("fast_hot")
+    assert "cornerMOSlv.lib mos_ff" in text and "cornerRES.lib res_bcs" in text
+    assert ".temp 125" in text and ".param vdd=1.14" in text and ".param vcc=2.375" in text
+    text = spice.header_text("slow_bcs")
+    assert "cornerMOSlv.lib mos_ss" in text and "cornerHBT.lib hbt_bcs" in text
+    assert "cornerCAP.lib cap_bcs" in text and ".temp 125" in text
+    assert ".temp -40" in spice.header_text("slow_cold")
+
+
+def test_crossings_stay_out_of_the_signoff_corners():
+    assert list(spice.CORNERS) == ["typ", "slow", "fast"]
+    assert not set(spice.CROSSINGS) & set(spice.CORNERS)
+
+
 def test_unknown_corner_is_refused_by_the_loop_bench(tmp_path):
     d = sentinel_dir(tmp_path)
     p = bench(["loop", "--corner", "nocorner", "--dir", str(d)], tmp_path)
