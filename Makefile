@@ -2,6 +2,7 @@
 #   make loop   the whole transistor loop at typ; writes doc/plots/lock_typ.png
 #   make test   the project's tests (pytest), then signoff run signoff/thelva.toml
 #   make vco    the VCO bench at typ; writes doc/plots/vco_bands_typ.png
+#   make -j3 crossings   each block's shortest bench at the corner crossings, runs/crossings/
 PYTHON ?= python3
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -9,7 +10,7 @@ export PDK_ROOT
 CORNER ?= typ
 PYDEPS = numpy scipy control matplotlib pytest cocotb
 
-.PHONY: deps loop vco test pytest signoff clean
+.PHONY: deps loop vco crossings test pytest signoff clean FORCE
 
 deps: build/deps.stamp
 build/deps.stamp:
@@ -28,6 +29,27 @@ vco: deps
 	mkdir -p runs doc/plots
 	set -o pipefail; $(PYTHON) benches/run.py vco --corner $(CORNER) --dir runs/vco_$(CORNER) | tee runs/vco_$(CORNER).txt
 	$(PYTHON) benches/plots.py bands runs/vco_$(CORNER) doc/plots/vco_bands_$(CORNER).png
+
+# CORNER CROSSINGS
+# Every run is recorded with its exit status, so a block that fails at a crossing leaves its log
+# and the other runs go on. The vco bench runs one ngspice at a time, so -jN bounds the total.
+CROSSINGS = slow_cold fast_hot slow_bcs fast_wcs
+CROSS_DECKS = rbuf ckdiv_fade nov dspd cmp_fit gm_sweep lpf divchain tspc bias
+CROSS_DIR = runs/crossings
+CROSS_RUNS = $(foreach x,$(CROSSINGS),$(foreach d,vco $(CROSS_DECKS),$(CROSS_DIR)/$(x)/$(d).txt))
+
+crossings: $(CROSS_RUNS)
+	@grep -H "^exit = " $(CROSS_RUNS)
+
+$(CROSS_DIR)/%/vco.txt: FORCE
+	rm -rf $(CROSS_DIR)/$*/vco && mkdir -p $(CROSS_DIR)/$*
+	THELVA_JOBS=1 $(PYTHON) benches/run.py vco --corner $* --dir $(CROSS_DIR)/$*/vco \
+		> $@ 2> $(CROSS_DIR)/$*/vco.err; echo "exit = $$?" >> $@
+
+$(CROSS_DIR)/%.txt: FORCE
+	rm -rf $(CROSS_DIR)/$* && mkdir -p $(dir $@)
+	$(PYTHON) benches/run.py deck benches/$(notdir $*).sp --corner $(patsubst %/,%,$(dir $*)) \
+		--dir $(CROSS_DIR)/$* > $@ 2> $(CROSS_DIR)/$*.err; echo "exit = $$?" >> $@
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
