@@ -664,3 +664,37 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
 - **droop stopped at fast** on a singular matrix at the running VCO copy's node bb. Fix: a
   .nodeset on it; the figures are identical at typ and slow.
 - **The 14.2 ns restart stop left only 49 ps after the first sample at slow.** Fix: 14.7 ns.
+
+## Corner crossings
+- **The bias cell's unit tail fell to 57.0 uA at slow_cold and rose to 152.6 uA at fast_hot**
+  (99.6 uA at typ). Cause: the constant-gm core's current goes as 1/(mu Rs^2), and the signoff
+  corners pair the effects so that they cancel (ss and wcs with heat, ff and bcs with cold). The
+  crossings add them. Every HBT tail, the VCO's, obuf's and the dividers', is a copy of it. Open
+  (crossing-bias): a reference that holds the tails needs a new bias core.
+- **obuf gave 332.5 mVppd at slow_cold** against 400. Cause: the 57 uA unit tail, so obuf's 36
+  units carry about 2.1 mA. Open (crossing-swing), with crossing-bias.
+- **The vco bench stopped at its first time step at fast_hot** ("temperature limiting function
+  received NaN", then timestep too small at the VCO's base-bias sink XQS). Cause: with the
+  152.6 uA unit tail and vcc at 2.375 V, XQS sits at VCE 0.12 V at the operating point (its
+  4 kohm collector resistor drops 1.1 V), and div1's tails at 0.02 to 0.04 V (its bias string's
+  drops grow with the current). With XRSC at 2 kohm one point ran (band 0, 0.6 V: 18.67 GHz,
+  834 mVppd), but div1's tails stayed saturated, so the cell was not changed. Open
+  (crossing-vco-hot), with crossing-bias.
+- **nov.sp, tspc.sp and dspd.sp failed at their operating point at slow_cold** (gmin and source
+  stepping failed, every node NaN). Cause: the detector's sampled nodes are held only by switches
+  that are off, and at ss and -40 C their leakage is too small for the solver. The same op
+  converges at -20 C, with tt devices, or with `.options rshunt=1e12`. The three decks ran
+  through with that shunt by hand. Open (crossing-op): the benches are not changed.
+- **nov's master 1 sampling-edge gate skew is -6.32 ps at slow_cold** (limit 5 ps), from the
+  hand run with the shunt. Open (crossing-nov-skew).
+- **divchain.sp stopped at 4.03 ns at 17 GHz at slow_cold** (timestep too small at div1's clock
+  pair XQc2). Cause: the deck releases rst at 4 ns, 1 ns after its supply ramp, when the preset
+  level shift's pr has reached only 1.01 V of its level about 0.3 V under vcc. With the release
+  at 8 ns the chain divides 17 GHz. Open (crossing-divchain): the deck is not changed.
+- **gm_sweep.sp at slow_cold reads compression of 8 to 532 % at six codes** and a 9.99 % step at
+  code 58, and its hold sweep aborts on node vbm. Cause: 152 of its DC points need gmin and source
+  stepping and several land on another state, as in gm-op. Open (crossing-gm).
+- **lpf's preset did not settle within 1 mV by 6 us at slow_cold** (10 mV at 4.05 us, against 1.62
+  us at typ). Likely cause, not traced to the device: the preset switch passes 0.6 V with 0.54 V of gate
+  drive on its NMOS and 0.6 V on its PMOS, both near threshold at ss, -40 C and 1.14 V. Open
+  (crossing-lpf).
