@@ -38,15 +38,15 @@ CROSS_DECKS = rbuf ckdiv_fade nov dspd cmp_fit gm_sweep lpf divchain tspc bias
 CROSS_DIR = runs/crossings
 CROSS_RUNS = $(foreach x,$(CROSSINGS),$(foreach d,vco $(CROSS_DECKS),$(CROSS_DIR)/$(x)/$(d).txt))
 
-crossings: $(CROSS_RUNS)
+crossings: deps $(CROSS_RUNS)
 	@grep -H "^exit = " $(CROSS_RUNS)
 
-$(CROSS_DIR)/%/vco.txt: FORCE
+$(CROSS_DIR)/%/vco.txt: FORCE | deps
 	rm -rf $(CROSS_DIR)/$*/vco && mkdir -p $(CROSS_DIR)/$*
 	THELVA_JOBS=1 $(PYTHON) benches/run.py vco --corner $* --dir $(CROSS_DIR)/$*/vco \
 		> $@ 2> $(CROSS_DIR)/$*/vco.err; echo "exit = $$?" >> $@
 
-$(CROSS_DIR)/%.txt: FORCE
+$(CROSS_DIR)/%.txt: FORCE | deps
 	rm -rf $(CROSS_DIR)/$* && mkdir -p $(dir $@)
 	$(PYTHON) benches/run.py deck benches/$(notdir $*).sp --corner $(patsubst %/,%,$(dir $*)) \
 		--dir $(CROSS_DIR)/$* > $@ 2> $(CROSS_DIR)/$*.err; echo "exit = $$?" >> $@
