@@ -60,7 +60,11 @@ Figures marked "pending" stand in `signoff/pending` with their reasons.
 | flow_* | slack >= 0, 0 violations and errors | pending | the logic's OpenROAD flow is not built |
 
 Block figures behind these rows, from each block's own bench on this build, are in
-doc/design_review.rst with the bench that made each.
+doc/design_review.rst with the bench that made each. Each block's shortest bench was also run
+by hand at four crossings of the corners (slow devices cold, fast devices hot at low supply, and
+the passives and HBTs against the MOS corner). The bias cell's tail current moves from 57 to
+153 uA over them, which costs the output swing at slow_cold (332.5 mVppd) and stops the VCO
+bench at fast_hot. The table, the misses and their causes are in doc/crossings.md.
 
 ## Two commands
 
@@ -71,7 +75,9 @@ On a fresh machine with the tools named below:
 
 Both install the Python packages they use (numpy, scipy, control, matplotlib, pytest, cocotb).
 `make vco` runs the VCO bench at typ and writes doc/plots/vco_bands_typ.png. `CORNER=slow` or
-`fast` picks another corner.
+`fast` picks another corner. `make -j3 crossings` runs each block's shortest bench at the four
+corner crossings (doc/crossings.md) and records every run's figures and exit status under
+runs/crossings.
 `python3 benches/run.py blocks --corner typ` runs the blocks bench (block fits, the model and
 the logic around it, about 11 core-minutes a corner); `python3 benches/blocks.py --corner typ
 --save` also writes the fit to tests/cases/fit_typ.json for the logic's bench.
@@ -101,7 +107,8 @@ the logic around it, about 11 core-minutes a corner); `python3 benches/blocks.py
   reset test); `tests/logic/` the logic's cocotb bench; `tests/cases/` inputs the project wrote;
   `tests/faults/` the planted faults.
 - `doc/`: `design_review.rst` (the design review's findings, their tests and state),
-  `failures.md` (each design failure, cause and fix), `plots/`.
+  `failures.md` (each design failure, cause and fix), `crossings.md` (the blocks at the corner
+  crossings), `plots/`.
 
 ## Benchmark
 
