@@ -82,9 +82,10 @@ Limits are the specification's rows or the architecture's block budgets. Gm's co
 ## Misses
 
 The bias cell sets most of what moves. Its constant-gm core gives a current that goes as
-1/(mu Rs^2), and the signoff corners pair the terms so that they cancel: the unit tail is 99.6,
-100.9 and 108.1 uA at typ, slow and fast. The crossings add them instead, 57.0 uA at slow_cold
-and 152.6 uA at fast_hot. Every HBT tail copies that line, so:
+1/(mu Rs^2), and the signoff corners pair the terms so that they cancel: the unit tail is 99.6 uA
+at typ here, and it was 100.9 and 108.1 uA at slow and fast in runs/chain/bias_slow and bias_fast
+on an earlier revision of the cell. The crossings add them instead: 57.0 uA at slow_cold,
+152.6 uA at fast_hot, 122.6 uA at slow_bcs and 86.5 uA at fast_wcs. Every HBT tail copies that line, so:
 
 - At slow_cold obuf's 36 units carry about 2.1 mA and its swing is 332.5 mVppd, under the
   out_swing limit of 400 mVppd (crossing-swing). The tank still covers the band.
@@ -108,8 +109,8 @@ The other misses:
   with `.options rshunt=1e12`. The three decks were run by hand with that shunt (marked s in the
   table, runs/cross/hand/nov_rshunt, tspc_rshunt, dspd_rshunt). The benches are unchanged
   (crossing-op).
-- In that hand run nov's master 1 sampling-edge gate skew is -6.32 ps, over the 5 ps of BR-2
-  (crossing-nov-skew).
+- In that hand run nov's master 1 sampling-edge gate skew is -6.32 ps, over the 5 ps of BR-2. At
+  slow_bcs nov's slowest edge takes 55.85 ps against 50 ps, as at slow (crossing-nov).
 - divchain.sp stops at 4.03 ns at 17 GHz at slow_cold (timestep too small at div1's clock pair
   XQc2). The deck releases rst at 4 ns, 1 ns after its supply ramp, when the preset level
   shift's pr has reached only 1.01 V of its level about 0.3 V under vcc. With the release moved
@@ -119,6 +120,8 @@ The other misses:
 - gm_sweep.sp at slow_cold needs gmin and source stepping at 152 DC points. Six codes read 8 to
   532 % compression and the worst step is 9.99 % at code 58, so some points land on another
   solution, and the hold sweep aborts on node vbm (crossing-gm, likely the second state of gm-op).
+- gm_sweep.sp at fast_wcs stops on one 'singular matrix' warning at node xg.vk, as it does at typ
+  and fast (gm-sweep). Its figures, marked f, are from its log and meet the block's budgets.
 - lpf's preset does not come within 1 mV of 0.6 V by the deck's 6 us end at slow_cold (0.598 V).
   It is within 10 mV at 4.05 us, against 1.62 us at typ (crossing-lpf).
 

@@ -686,7 +686,8 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
   converges at -20 C, with tt devices, or with `.options rshunt=1e12`. The three decks ran
   through with that shunt by hand. Open (crossing-op): the benches are not changed.
 - **nov's master 1 sampling-edge gate skew is -6.32 ps at slow_cold** (limit 5 ps), from the
-  hand run with the shunt. Open (crossing-nov-skew).
+  hand run with the shunt, and at slow_bcs its slowest edge takes 55.85 ps against 50 ps, as at
+  slow (BR-2). Open (crossing-nov).
 - **divchain.sp stopped at 4.03 ns at 17 GHz at slow_cold** (timestep too small at div1's clock
   pair XQc2). Cause: the deck releases rst at 4 ns, 1 ns after its supply ramp, when the preset
   level shift's pr has reached only 1.01 V of its level about 0.3 V under vcc. With the release
