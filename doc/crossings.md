@@ -35,49 +35,49 @@ Limits are the specification's rows or the architecture's block budgets. Gm's co
 
 | block | bench | figure | limit | typ | slow_cold | fast_hot | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|---|---|---|
-| rbuf | rbuf | sr_mid_rise_v_per_ns | 3.5 to 5 V/ns (typ budget) | 4.406 | 4.156 | 3.342 | 3.856 | not run |
-| rbuf | rbuf | sr_mid_fall_v_per_ns | 3.5 to 5 V/ns (typ budget) | 4.45 | 4.4 | 3.209 | 3.912 | not run |
-| rbuf | rbuf | duty_error_vr_pct | <= 1 % | -0.129 | -0.2475 | -0.111 | -0.2475 | not run |
-| rbuf | rbuf | t_powerup_ns | <= 100 ns | 47.14 | 47.36 | 60.37 | 57.21 | not run |
-| rbuf | rbuf | t_wake_drooped_ns | <= 50 ns | 33.69 | 37.26 | 40.27 | 37.12 | not run |
-| rbuf | rbuf | i_ma | <= 0.8 mA | 0.2464 | 0.2268 | 0.2283 | 0.2202 | not run |
-| ckdiv | ckdiv_fade | edges_pd_to_first_clk | >= 16 | 18 | 18 | 18 | 18 | not run |
-| ckdiv | ckdiv_fade | clk_log_runts | 0 | 0 | 0 | 0 | 0 | not run |
-| ckdiv | ckdiv_fade | i_ckdiv_ua | <= 50 uA | 17.95 | 16.84 | 20.59 | 15.86 | not run |
-| nov | nov | edge_max_ps | <= 50 ps | 41.02 | 46.21 s | 43.66 | 55.85 | not run |
-| nov | nov | skew_m1_sampling_ps | +-5 ps | -3.79 | -6.32 s | -0.55 | -2.46 | not run |
-| nov | nov | skew_m2_sampling_ps | +-5 ps | 1.28 | -2.46 s | 4.65 | 1.8 | not run |
-| nov | nov | pulses_ok | 1 | 1 | 1 s | 1 | 1 | not run |
-| nov | nov | i_nov_ua | <= 300 uA | 267.7 | 240.5 s | 276.6 | 245.5 | not run |
+| rbuf | rbuf | sr_mid_rise_v_per_ns | 3.5 to 5 V/ns (typ budget) | 4.406 | 4.156 | 3.342 | 3.856 | 4.681 |
+| rbuf | rbuf | sr_mid_fall_v_per_ns | 3.5 to 5 V/ns (typ budget) | 4.45 | 4.4 | 3.209 | 3.912 | 4.492 |
+| rbuf | rbuf | duty_error_vr_pct | <= 1 % | -0.129 | -0.2475 | -0.111 | -0.2475 | -0.138 |
+| rbuf | rbuf | t_powerup_ns | <= 100 ns | 47.14 | 47.36 | 60.37 | 57.21 | 40.43 |
+| rbuf | rbuf | t_wake_drooped_ns | <= 50 ns | 33.69 | 37.26 | 40.27 | 37.12 | 30.26 |
+| rbuf | rbuf | i_ma | <= 0.8 mA | 0.2464 | 0.2268 | 0.2283 | 0.2202 | 0.2755 |
+| ckdiv | ckdiv_fade | edges_pd_to_first_clk | >= 16 | 18 | 18 | 18 | 18 | 18 |
+| ckdiv | ckdiv_fade | clk_log_runts | 0 | 0 | 0 | 0 | 0 | 0 |
+| ckdiv | ckdiv_fade | i_ckdiv_ua | <= 50 uA | 17.95 | 16.84 | 20.59 | 15.86 | 21.38 |
+| nov | nov | edge_max_ps | <= 50 ps | 41.02 | 46.21 s | 43.66 | 55.85 | 31.3 |
+| nov | nov | skew_m1_sampling_ps | +-5 ps | -3.79 | -6.32 s | -0.55 | -2.46 | -1.88 |
+| nov | nov | skew_m2_sampling_ps | +-5 ps | 1.28 | -2.46 s | 4.65 | 1.8 | 1.49 |
+| nov | nov | pulses_ok | 1 | 1 | 1 s | 1 | 1 | 1 |
+| nov | nov | i_nov_ua | <= 300 uA | 267.7 | 240.5 s | 276.6 | 245.5 | 293.8 |
 | dspd | dspd | kt_mv_per_ps | works | 10.84 | 9.557 s | 8.12 | 9.199 | 11.6 |
 | dspd | dspd | linear_range_ps | works | 20 | 40 s | 80 | 40 | 20 |
 | cmp | cmp_fit | alpha | about 0.57 (BR-17) | 0.5703 | 0.5941 | 0.5701 | 0.5684 | 0.5716 |
 | cmp | cmp_fit | decisions | 4 right | 4 | 4 | 4 | 4 | 4 |
-| gm | gm_sweep | gm_ms_c0 | <= 0.04 mS | not run | 0.02483 f | 0.02941 | none | not run |
-| gm | gm_sweep | gm_ms_c63 | >= 0.26 mS | not run | 0.3825 f | 0.4483 | none | not run |
-| gm | gm_sweep | step_worst_pct | <= 6.5 % | not run | 9.994 f | 6.356 | none | not run |
-| gm | gm_sweep | compr_worst_pct | <= 5 % | not run | 531.8 f | 3.418 | none | not run |
+| gm | gm_sweep | gm_ms_c0 | <= 0.04 mS | 0.02811 f | 0.02483 f | 0.02941 | 0.02723 | 0.02784 f |
+| gm | gm_sweep | gm_ms_c63 | >= 0.26 mS | 0.4317 f | 0.3825 f | 0.4483 | 0.4118 | 0.4295 f |
+| gm | gm_sweep | step_worst_pct | <= 6.5 % | 6.345 f | 9.994 f | 6.356 | 6.408 | 6.311 f |
+| gm | gm_sweep | compr_worst_pct | <= 5 % | 1.447 f | 531.8 f | 3.418 | 3.753 | 0.8108 f |
 | lpf | lpf | r_kohm | 2 kohm | 1.999 | 2.177 f | 1.836 | 1.836 | 2.177 |
 | lpf | lpf | c_pf | 45 pF | 45.02 | 49.5 f | 40.54 | 40.54 | 49.5 |
 | lpf | lpf | switch_leak_125c_na | <= 1 nA | 0.4289 | 0.361 f | 0.8419 | 0.361 | 0.5503 |
 | lpf | lpf | preset_settle_10mv_us | reported | 1.62 | 4.053 f | 1.319 | 1.62 | 1.661 |
 | lpf | lpf | preset_settle_us | reported | 2.592 | stops | 2.072 | 2.597 | 2.626 |
-| vco, coil, obuf, div1 | vco | fmin_ghz | <= 18.72 GHz | none | 16.71 | stops | 18.53 | 16.74 |
-| vco, coil, obuf, div1 | vco | fmax_ghz | >= 19.68 GHz | none | 20.29 | stops | 21.83 | 20.36 |
-| vco, coil, obuf, div1 | vco | overlap_pct | >= 20 % | none | 71.35 | stops | 72.08 | 72.11 |
-| vco, coil, obuf, div1 | vco | swing_mvpp | >= 400 mVppd | none | 332.5 | stops | 670.6 | 518.4 |
-| vco, coil, obuf, div1 | vco | reach_min_mhz | >= 100 MHz | none | 121.4 | stops | 152.6 | 127.2 |
+| vco, coil, obuf, div1 | vco | fmin_ghz | <= 18.72 GHz | 17.58 | 16.71 | stops | 18.53 | 16.74 |
+| vco, coil, obuf, div1 | vco | fmax_ghz | >= 19.68 GHz | 21.09 | 20.29 | stops | 21.83 | 20.36 |
+| vco, coil, obuf, div1 | vco | overlap_pct | >= 20 % | 72.83 | 71.35 | stops | 72.08 | 72.11 |
+| vco, coil, obuf, div1 | vco | swing_mvpp | >= 400 mVppd | 572.9 | 332.5 | stops | 670.6 | 518.4 |
+| vco, coil, obuf, div1 | vco | reach_min_mhz | >= 100 MHz | 140.1 | 121.4 | stops | 152.6 | 127.2 |
 | div1, polsw, div2, c2c | divchain | divides_all | 1 | 1 | 0 f | 1 | 1 | 1 |
 | div1, polsw, div2, c2c | divchain | i_div1_ua | <= 3500 uA | 2396 | 2394 f | 2397 | 2397 | 2395 |
 | div1, polsw, div2, c2c | divchain | i_polsw_ua | <= 1000 uA | 945.3 | 934.1 f | 967.5 | 967.4 | 934.2 |
 | div1, polsw, div2, c2c | divchain | i_div2_k15_ua | 1500 uA | 1398 | 1398 f | 1398 | 1398 | 1398 |
 | div1, polsw, div2, c2c | divchain | i_c2c_ua | <= 400 uA | 328.9 | 278.7 f | 346.9 | 313.2 | 348.2 |
-| tspc2, tspc8 | tspc | tspc2_fmax_ghz | >= 1.8 GHz | 4.25 | 3.25 s | 4.25 | 3 | none |
-| tspc2, tspc8 | tspc | tspc8_count_ok | 1 | 1 | 1 s | 1 | 1 | none |
-| tspc2, tspc8 | tspc | i_tspc8_ua | <= 100 uA | 45.22 | 43.05 s | 42.82 | 40.46 | none |
-| bias | bias | unit_tail_ua | 100 uA | 99.6 | 57.02 | 152.6 | 122.6 | not run |
-| bias | bias | standby_ua | <= 40 uA | 21.13 | 13.49 | 32.85 | 29.27 | not run |
-| bias | bias | startup_vbt_settle_ns | reported | 1.103 | 7.97 | 2.949 | 6.497 | not run |
+| tspc2, tspc8 | tspc | tspc2_fmax_ghz | >= 1.8 GHz | 4.25 | 3.25 s | 4.25 | 3 | 5.5 |
+| tspc2, tspc8 | tspc | tspc8_count_ok | 1 | 1 | 1 s | 1 | 1 | 1 |
+| tspc2, tspc8 | tspc | i_tspc8_ua | <= 100 uA | 45.22 | 43.05 s | 42.82 | 40.46 | 50.75 |
+| bias | bias | unit_tail_ua | 100 uA | 99.6 | 57.02 | 152.6 | 122.6 | 86.48 |
+| bias | bias | standby_ua | <= 40 uA | 21.13 | 13.49 | 32.85 | 29.27 | 17.2 |
+| bias | bias | startup_vbt_settle_ns | reported | 1.103 | 7.97 | 2.949 | 6.497 | 6.857 |
 
 ## Misses
 
@@ -121,7 +121,7 @@ The other misses:
   532 % compression and the worst step is 9.99 % at code 58, so some points land on another
   solution, and the hold sweep aborts on node vbm (crossing-gm, likely the second state of gm-op).
 - gm_sweep.sp at fast_wcs stops on one 'singular matrix' warning at node xg.vk, as it does at typ
-  and fast (gm-sweep). Its figures, marked f, are from its log and meet the block's budgets.
+  here and at fast (gm-sweep). Its figures, marked f, are from its log and meet the block's budgets.
 - lpf's preset does not come within 1 mV of 0.6 V by the deck's 6 us end at slow_cold (0.598 V).
   It is within 10 mV at 4.05 us, against 1.62 us at typ (crossing-lpf).
 
@@ -136,8 +136,8 @@ div2), not traced further. The logic's rst driver in the loop has to hold it wit
 
 ## Not run
 
-Cells reading "not run" had not finished when this table was written. The slow_cold vco and
-gm_sweep runs lost their exit line when the first make was stopped. The vco run printed all its
+Every bench of the set ran at typ and at the four crossings. The slow_cold vco and gm_sweep runs
+lost their exit line when the first make was stopped. The vco run printed all its
 figures, and gm_sweep's error is in runs/cross/crossings/slow_cold/gm_sweep.err. No cell was
 changed, so no block was re-run at typ, slow and fast for a mend. The loop itself and the blocks
 bench were not run at any crossing.
