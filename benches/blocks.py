@@ -31,7 +31,10 @@ LEAK_VCTRL = [round(0.2 + 0.1 * j, 3) for j in range(9)]
 GM_POLE_HZ = 10e6
 CMP_STEP = 0.4
 CMP_STOP = 132e-9
-VCO_POINTS = (0.2, 0.4, 0.8, 1.0)
+# The varactor's slope has a flat step near vmid (about 400 MHz/V at 0.55 to 0.6 V at typ,
+# 640 MHz/V either side), which a 0.2 V axis smoothed over: the model then took 693 MHz/V at the
+# typ lock point against 417 MHz/V in the loop bench's own runs there.
+VCO_POINTS = tuple(round(0.2 + 0.05 * k, 2) for k in range(17))
 VCO_SHAPE_BANDS = (0, 31)
 BANK_BANDS = (0, 1, 2, 4, 8, 15, 16, 28, 31)   # each bit alone, and where most bits are on
 BANK_BITS = 5

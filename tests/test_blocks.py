@@ -287,7 +287,7 @@ def test_vco_table_follows_the_tank_equation():
     vmid = 0.6
     f_vmid = [tank(b, vmid) for b in range(32)]
     shape = {b: {v: tank(b, v) for v in (0.2, 0.4, 0.6, 0.8, 1.0)} for b in (0, 16, 31)}
-    axis, table, _ = blocks.vco_table(f_vmid, shape, vmid)
+    axis, table, _ = blocks.vco_table(f_vmid, shape, vmid, points=(0.2, 0.4, 0.8, 1.0))
     assert axis == [0.2, 0.4, 0.6, 0.8, 1.0]
     for b in (0, 7, 23, 31):
         for v, f in zip(axis, table[b]):
@@ -300,7 +300,7 @@ def test_vco_table_interpolates_a_band_dependent_varactor():
     shape = {b: {v: tank(b, v, 0.2) for v in (0.2, 0.4, 0.8, 1.0)} for b in (0, 31)}
     for b in shape:
         shape[b][vmid] = f_vmid[b]
-    axis, table, _ = blocks.vco_table(f_vmid, shape, vmid)
+    axis, table, _ = blocks.vco_table(f_vmid, shape, vmid, points=(0.2, 0.4, 0.8, 1.0))
     assert axis == [0.2, 0.4, 0.57, 0.8, 1.0]
     assert table[16][0] == pytest.approx(tank(16, 0.2, 0.2), rel=2e-4)
     assert table[16][0] != pytest.approx(tank(16, 0.2), rel=2e-4)
@@ -310,7 +310,7 @@ def test_vco_table_refuses_a_missing_point():
     f_vmid = [tank(b, 0.6) for b in range(32)]
     shape = {b: {v: tank(b, v) for v in (0.2, 0.4, 0.6, 0.8)} for b in (0, 31)}
     with pytest.raises(MeasureError):
-        blocks.vco_table(f_vmid, shape, 0.6)
+        blocks.vco_table(f_vmid, shape, 0.6, points=(0.2, 0.4, 0.8, 1.0))
     with pytest.raises(MeasureError):
         blocks.vco_table(f_vmid, {0: shape[0]}, 0.6)
 
