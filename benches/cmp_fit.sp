@@ -9,10 +9,10 @@ Rstb stb0 stb 100
 Vstb stb0 0 PULSE(0 {vdd} 1n 30p 30p 0.8n {1/fr})
 
 * STEPS
-* hold_ref high 7 ns after a step of D to D_s = +0.4 V, then D ramps from 0.70 D_s to 0.45 D_s
+* hold_ref high 7 ns after a step of D to D_s = +0.4 V, then D ramps from 0.58 D_s to 0.33 D_s
 * at 6.7 mV a strobe, so out falls where D = alpha D_s plus the offset; then the same from -0.4 V.
-Vdm dm 0 PWL(0 0 5n 0 5.1n 0.4 15n 0.4 15.1n 0.28 65n 0.18 65.1n 0
-+ 70n 0 70.1n -0.4 80n -0.4 80.1n -0.28 130n -0.18 135n -0.18)
+Vdm dm 0 PWL(0 0 5n 0 5.1n 0.4 15n 0.4 15.1n 0.232 65n 0.132 65.1n 0
++ 70n 0 70.1n -0.4 80n -0.4 80.1n -0.232 130n -0.132 135n -0.132)
 Bva va 0 V={vdd}/2+v(dm)/2
 Bvb vb 0 V={vdd}/2-v(dm)/2
 Vhr hold_ref 0 PWL(0 0 5n 0 5.05n {vdd} 12n {vdd} 12.05n 0 70n 0 70.05n {vdd} 77n {vdd} 77.05n 0)

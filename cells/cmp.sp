@@ -42,10 +42,10 @@ XCe6 ceb ce vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 * Cm stays on each input and Cx is moved from the other input to its own one, both into a held
 * summing node: every input drives Cm + Cx into a virtual ground whether hold_ref is high or low.
 * The charge difference (Cm + Cx) D - (Cm - Cx) D_s is zero at D = alpha D_s.
-XCmp va xp cap_cmim w=2.37u l=2.37u                            ; Cm = 8.81 fF
-XCmn vb xn cap_cmim w=2.37u l=2.37u
-XCxp bxp xp cap_cmim w=1.19u l=1.19u                           ; Cx = 2.31 fF: alpha = 0.584 by ratio,
-XCxn bxn xn cap_cmim w=1.19u l=1.19u                           ; about 0.57 with the switches
+XCmp va xp cap_cmim w=2.28u l=2.28u                            ; Cm = 8.17 fF
+XCmn vb xn cap_cmim w=2.28u l=2.28u
+XCxp bxp xp cap_cmim w=1.36u l=1.36u                           ; Cx = 2.99 fF: alpha = 0.464 by ratio,
+XCxn bxn xn cap_cmim w=1.36u l=1.36u                           ; about 0.45 with the switches
 XTpn vb hc bxp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1        ; track: bxp := vb
 XTpp vb hcb bxp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XTnn va hc bxn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1        ; track: bxn := va
