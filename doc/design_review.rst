@@ -381,9 +381,10 @@ build's findings were mended. They get the same treatment as the review's findin
      - A latch per slave phase: p2a and p2b high for the first d32 pulse after their master's
        sampling edge only.
      - ``benches/nov.sp`` at three corners; the loop bench's start checks at slow and fast.
-     - partly shown: one pulse of p2a, p2b and stb per reference period at typ, slow and fast,
-       low 673 to 759 ps before their master opens; the loop's start checks at slow and fast
-       wait for a CI run.
+     - shown: one pulse of p2a, p2b and stb per reference period at typ, slow and fast,
+       low 673 to 759 ps before their master opens; the fitted settling runs' held detector
+       reads 24.96 ps against its comparisons' 24.97 ps at slow (hand run runs/lead2/loop_slow)
+       and within the start check's 2 ps at fast (hand run runs/lead2/loop_fast).
    * - First d32 edge after the release
      - In the whole transistor loop at typ the first comparison after the release comes 60 to
        73 ps early of the steady train (1.727 and 1.740 ns to the second instead of 1.663 ns);
@@ -574,20 +575,26 @@ figures and met both rows (runs/cmp/signoff_typ, signoff_slow, signoff_fast).
        157 mV at code 13, +9.2 mV and 256 mV at code 63 at typ (runs/gm2/rel_typ_base); two
        more attempts are recorded (followers holding the internal nodes at vctrl's level,
        78 and 225 mV; with a gate-charge dummy and a matched release, 21 and 49 mV at typ but
-       about 290 fF more at vctrl, runs/gm2/rel_typ_a3f), neither in the cell
+       about 290 fF more at vctrl, runs/gm2/rel_typ_a3f), neither in the cell. In the loop
+       the kick sets model_match: 2.2 ns after the release vctrl rises 160 mV at typ (hand run
+       runs/lead/full), and the slow runs move 102 % (settling) and 334 % (ten cycles) of
+       their step away from the model (hand run runs/lead2/loop_slow)
    * - BR-17 trim comparator's fraction
      - alpha 0.237 (Cm 6.95 fF, Cx 4.15 fF): at strobe 16 a 10 MHz loop still holds 0.58 of its
        strobe-2 reading, so the trim lands at 16.44, 17.92 and 15.17 MHz (typ, slow, fast).
      - high
-     - Cm 8.81 fF and Cx 2.31 fF, the same 11.1 fF load; cmp_fit's ramp from 0.70 to 0.45 of
-       the step.
+     - Cm 8.81 fF and Cx 2.31 fF, the same 11.1 fF load. Once the model's VCO table took the
+       varactor's flat step near vmid (0.05 V axis), the trim at fast landed at 7.83 MHz and
+       54.7 deg (runs/lead2/blocks_fast), and the alpha that trims to 10 MHz was 0.53, 0.47 and
+       0.37 at typ, slow and fast on those fits: Cm 8.17 fF and Cx 2.99 fF (the same load), alpha
+       about 0.45, and cmp_fit's ramp from 0.58 to 0.33 of the step.
      - The blocks bench's alpha and bandwidth at three corners; ``benches/cmp.sp`` at typ.
-     - shown: alpha 0.570, 0.577 and 0.563; bandwidth after the logic's trim 9.958 (code
-       13), 10.372 (code 14) and 9.904 MHz (code 21) at typ, slow and fast, and on this
-       build with BR-15's Gm 9.532, 9.349 and 9.589 MHz (codes 12, 12, 20; hand runs
-       runs/lead/blocks_typ, blocks_slow, blocks_fast). cmp.sp at typ:
-       0.572, no decision error, load 12.8 and 13.5 fF with hold_ref low and high
-       (runs/cmp/cmp_typ).
+     - shown: alpha 0.450, 0.449 and 0.443; bandwidth after the logic's trim 11.225 (code
+       27), 10.373 (code 18) and 9.002 MHz (code 13), phase margin 62.57, 62.21 and 55.99 deg
+       at typ, slow and fast (hand runs runs/lead2/blocks2_typ, blocks2_slow, blocks2_fast).
+       With alpha 0.570 (cmp.sp at typ: no decision error, load 12.8 and 13.5 fF with hold_ref
+       low and high, runs/cmp/cmp_typ) the bandwidths had been 9.489, 8.677 and 7.826 MHz on
+       the same fits (runs/lead2/blocks_typ, blocks_slow, blocks_fast).
    * - BR-18 C2 and Gm's lag
      - 1.54 pF at vctrl (lpf 0.33, VCO 0.55, Gm 0.66) against the plan's 0.5 pF; Gm's own lag
        (-1.8 deg at 6.6 MHz at typ) not in the model.

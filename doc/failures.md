@@ -197,6 +197,14 @@ block's list.
   (BR-11); the rise still moves va 16 mV down and vb 12 mV up for a few samples
   (runs/cmp/hraz_typ). Open: dspd_step's timing (its first step then starts unsettled) and the
   kick itself.
+- **With the model's VCO on a 0.05 V axis the logic's trim landed at 9.49, 8.68 and 7.83 MHz,
+  with 54.7 deg at fast** (hand runs runs/lead2/blocks_typ, blocks_slow, blocks_fast): near the
+  lock points the varactor's slope changes over the vctrl lift that follows the trim step, and
+  the residual read against alpha 0.57 judged the loop fast enough at too low a code. On those
+  fits the alpha that trims to 10 MHz is 0.53, 0.47 and 0.37. Fix: Cm 8.17 fF and Cx 2.99 fF
+  (the same 11.2 fF load), alpha 0.450, 0.449 and 0.443, which trims to 11.23, 10.37 and
+  9.00 MHz with 62.6, 62.2 and 56.0 deg (runs/lead2/blocks2_typ, blocks2_slow, blocks2_fast).
+  cmp_fit's ramp moved to 0.58 to 0.33 of the step, since the old one ended at 0.45.
 
 ## vco, coil, obuf
 - **The first tank ran at 23.1 GHz at band 16.** Fix: bank and tank capacitance resized.
@@ -550,6 +558,25 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
   the sampling instants fall anywhere in V_R's period, and the comparisons were read with the
   quarter-period bound of a placed run. Fix: up to a reference period there, as the pre-run
   read them.
+- **The slow settling run started 22.87 ps for 25 ps** (clean-clone CI runs of f738e1e and
+  9a31a22): it was placed on a fitted pre-run's comparison, whose V_R edges the masters move.
+  Fix: the settling run is placed at its own pause, as the typ run is.
+- **A comparison 0.4 ns after the re-hold took a V_R edge 27 ps off** (slow, hand run
+  runs/lead2/loop_slow_a): the re-hold ended at 23.2 ns and the placed comparison came at
+  25.26 ns, with one at 23.60 ns between them. vb took that sample and still sat 25 mV low three
+  reference cycles later. Fix: at the pause the re-hold is moved so that it ends 1.25 ns before
+  the placed comparison, and no comparison falls between them (the comparison period is
+  1.67 ns).
+- **The held detector then read 2.2 and 2.8 ps over the comparisons at slow** (va - vb 220 and
+  218 mV at the end of the hold against the zero runs' 204 mV at 25.3 ps; runs/lead2/loop_slow_c
+  and loop_slow_d). The zero runs held three reference cycles. The first update after the
+  release brings the masters' power-up samples (va 0.84 V), and with r about 0.3 vb was still
+  35 mV short of its level. Over five cycles the same deck reads 225.7 mV at 25.2 ps
+  (runs/lead2/loop_slow_d/zero_s5), so K_t had been read as 8.09 V/ns where it is 8.95 V/ns.
+  Fix: five cycles. Gm's code in hold (0 or 20 give the same 204.4 mV, zero_g20) and d16's rise
+  in the fitted cells (40 or 67 ps move the zero by 0.2 ps at most, runs/lead2/loop_slow_a/zero4f)
+  were ruled out first, and starting the settling run near its place, so that the slaves stayed
+  off the rails before the placement, left the gap at 2.8 ps (loop_slow_d).
 
 ## Model
 - **The trim's strobe count started one update early after a pol step**, so the residual ratio was
@@ -694,6 +721,13 @@ transistors and the rest behavioural (`benches/run.py loop --behav ...`):
 - **A restart deck with a shorter start sampled one VCO cycle early** (at fast with a 2.5 ns ramp
   released 6.2 ns later; at typ and slow when released 2.8 ns after it). Something in the chain
   settles over about 10 ns after power-up. Fix: the 10 ns ramp with the release 2 ns after it.
+- **The model took 693 MHz/V at the typ lock point, where the loop bench's own VCO runs give
+  417 MHz/V** (the committed typ fit of 9a31a22 against hand run runs/lead/full). The varactor's
+  slope has a flat step near vmid (band 0 at typ: about 640 MHz/V from 0.40 to 0.50 V, 440 and
+  290 MHz/V over the next two 50 mV steps; runs/logic2/vco_typ_b0), which the 0.2 V axis of
+  the shape bands smoothed over, so the logic's trim around the model chose code 12 for a loop
+  whose K_VCO is 0.6 of the model's. Fix: the shape bands on a 0.05 V axis (17 points), which
+  gives 438 MHz/V and code 23 at typ (runs/lead2/blocks_typ).
 - **dspd_step moved two periods earlier read a 128 ps delay instead of 43 ps**, because the slaves
   start at 1.08 V from an operating point where both phases sit at half supply. Fix: the first
   step stays at 8 ns.

@@ -224,30 +224,38 @@ A lock is judged as the specification asks of the loop, never against the trim's
 | standby at each step | whole cold start when trim_done was clear, restart from held codes when set |
 | wake from 64 restart phases | within 2 ps of the locked error 1.5 us after the pin, no search, codes kept, no lol |
 
-On the corner fits the bench runs 72 cases in about three minutes on one core, with 4 misses
-(runs/logic2/base_51b982c). Every cold start locks at 25.64 us in the band nearest at vmid, at
-9.53, 9.35 and 9.59 MHz (typ, slow, fast), with the phase error on the plant's lock place (68.51,
-85.24 and 56.40 ps). The misses are end bands locked far from vmid:
+On the corner fits the bench runs 72 cases in about three minutes on one core, with 10 misses
+(runs/lead2/logic_run, fits of this build with the VCO's shape bands on a 0.05 V axis and
+alpha about 0.45). Every cold start locks at 25.64 us in the band nearest at vmid, at 11.23,
+10.37 and 9.00 MHz (typ, slow, fast), with the phase error on the plant's lock place (68.46,
+85.21 and 56.42 ps). Every miss is a trim whose lock point sits away from the corner's own
+band near vmid:
 
-| case | result | model's trim there |
-|---|---|---|
-| typ, band 0 reaching at 0.3 V | Gm code 34, 7.42 MHz | code 40, 9.93 MHz |
-| slow, band 0 reaching at 0.3 V | Gm code 35, 7.76 MHz | code 40, 10.20 MHz |
-| slow, band 31 reaching at 0.9 V | Gm code 63, 33.07 MHz, 49.1 deg | code 37, 9.98 MHz |
-| fast, band 0 reaching at 0.3 V | Gm code 39, 5.46 MHz, 50.8 deg | code 55, 10.17 MHz |
+| case | result |
+|---|---|
+| typ, band 0 reaching at 0.3 V | Gm code 34, 5.35 MHz |
+| typ, band 31 reaching at 0.9 V | Gm code 43, 24.43 MHz |
+| slow, band 0 reaching at 0.3 V | Gm code 36, 6.66 MHz |
+| slow, band 31 reaching at 0.9 V | Gm code 63, 26.44 MHz, 54.7 deg |
+| fast, band 0 reaching at 0.3 V | Gm code 39, 4.32 MHz, 46.1 deg |
+| fast, band 31 reaching at 0.9 V | Gm code 17, 13.46 MHz |
+| typ, VCO shifted by +0.10 band step | band 17, Gm code 26, 13.19 MHz |
+| typ, VCO shifted by +0.20 band step | band 17, Gm code 24, 13.84 MHz |
+| fast, 30 MHz steps, target 5 MHz below band 16 | Gm code 34, 12.03 MHz |
+| fast, drift past the band's reach, searched again | band 8, Gm code 33, 17.03 MHz |
 
 In each of them the logic locks in the right band and sets no band_oor, so the search and the
-out-of-range check are sound there. The plant's own successive approximation
-(`model.plant.sar_trim`) ends on the same codes, so the logic decides as the comparator tells
-it. The residual is biased by the VCO's curve. The step lifts vctrl by Gm's current through R,
-and at a 10 MHz loop gain that lift is 0.12 to 0.30 V where K_VCO is 107 to 319 MHz/V, against
-0.04 to 0.08 V in the corners' own bands. Near the ends of vctrl K_VCO changes steeply over
-such a lift, so the loop pulls back at the chord's gain (311, 337, 178 and 388 MHz/V) rather
-than at the slope where it locks (216, 280, 319 and 107 MHz/V), and the residual at the 10 MHz
-code reads 0.31, 0.40, 0.80 and -0.26 of the reference instead of about 0.51. The step is one
-VCO cycle and always late, and no change of the trim's timing, hold or alpha serves all four
-points and the corners' own bands at once (Design failures, Logic).
+out-of-range check are sound there, and the plant's own successive approximation
+(`model.plant.sar_trim`) ends on the same codes. The residual is biased by the VCO's curve. The
+step lifts vctrl by Gm's current through R, and the loop pulls back at the curve's chord over
+that lift rather than at the slope where it locks. Near the ends of vctrl the slope changes
+steeply (on the fits before the finer axis the chord read 311, 337, 178 and 388 MHz/V where the
+slope at lock is 216, 280, 319 and 107 MHz/V), and near vmid the varactor's slope steps between
+about 290 and 640 MHz/V within 0.1 V, so a lock point moved by a tenth of a band step lands on
+another slope. The step is one VCO cycle and always late, and no change of the trim's timing,
+hold or alpha serves every point (Design failures, Logic); the remedy is a VCO whose slope
+stays even over vctrl.
 
 The planted fault `tests/faults/logic_sar_sign.patch` inverts the trim's decision. On a copy it
-raises the bench's failures from 4 to 52 of 72, with the trims at code 63 or 0 (62.45 MHz and
-20.3 deg on the typ cold start, runs/logic2/fault_sar_sign).
+raises the bench's failures from 4 to 52 of 72 on the fits before the finer VCO axis, with the
+trims at code 63 or 0 (62.45 MHz and 20.3 deg on the typ cold start, runs/logic2/fault_sar_sign).
