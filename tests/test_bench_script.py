@@ -64,21 +64,13 @@ def untouched(d):
         and sorted(os.listdir(d)) == ["cells.spice", "header.spice"]
 
 
-def test_unknown_corner_is_refused(tmp_path):
+@pytest.mark.parametrize("name", ["nocorner", "slow_hot"])
+def test_unknown_corner_is_refused(tmp_path, name):
     d = sentinel_dir(tmp_path)
-    p = bench(["deck", os.path.join(CASES, "good_deck.sp"), "--corner", "nocorner", "--dir", str(d)],
+    p = bench(["deck", os.path.join(CASES, "good_deck.sp"), "--corner", name, "--dir", str(d)],
               tmp_path)
     assert p.returncode != 0
-    assert "unknown corner 'nocorner'" in p.stderr
-    assert untouched(d)
-
-
-def test_unknown_crossing_is_refused(tmp_path):
-    d = sentinel_dir(tmp_path)
-    p = bench(["deck", os.path.join(CASES, "good_deck.sp"), "--corner", "slow_hot", "--dir", str(d)],
-              tmp_path)
-    assert p.returncode != 0
-    assert "unknown corner 'slow_hot'" in p.stderr
+    assert f"unknown corner '{name}'" in p.stderr
     assert untouched(d)
 
 
