@@ -48,18 +48,18 @@ Figures marked "pending" stand in `signoff/pending` with their reasons.
 | band_overlap | >= 20 % | 72.8 % typ, 71.6 slow, 73.3 fast | the same runs |
 | out_swing | >= 400 mVppd | 573 mVppd typ, 593 slow, 598 fast | the same runs |
 | band_reach (the project's own row) | >= 100 MHz | 140 MHz typ, 148 slow, 128 fast | the same runs |
-| lock_freq_typ, lock_phase_typ | <= 100 ppm, <= 25 % | 49.44 ppm over the last 16 comparisons; the last 8 errors within 8.31 % of the start; the start 25.52 and 25.40 ps for 25 ps, V_R's first placed edges +0.10 and +0.76 ps from its settled cycle, the hold at 5.5 ppm (d32) and -10.3 ppm (tank), Gm code 27 from the model's trim (9.73 MHz, 62.6 deg); the error undershoots to -8.3 ps after the release (BR-16) | whole transistor loop at typ, 3 held and 37 more reference cycles: hand run runs/lead/full on 34789b7, whose cells and benches the tip keeps (the tip moved the loop bench into benches/loop.py, with every figure of the typ start the same, runs/shape/loop_typ); doc/plots/lock_typ.png |
-| lock_freq, lock_phase | the same at every corner | slow: 22.61 ppm, 5.33 %, the start 24.95 and 24.98 ps for 25 ps, the held detector at 24.96 ps against its comparisons' 24.97 ps, Gm code 18; fast: 74.16 ppm, 14.24 %, the start 25.35 and 24.80 ps; the ten-cycle transistor runs start at 9.56/9.34 ps (slow) and 9.89/9.87 ps (fast) for 10 ps and correct with the right sign (20 comparisons each) | two-run form (settling run with the oscillator and dividers fitted, placed at its own pause; ten reference cycles on transistors), hand runs runs/lead2/loop_slow and runs/lead2/loop_fast |
+| lock_freq_typ, lock_phase_typ | <= 100 ppm, <= 25 % | 49.40 ppm over the last 16 comparisons; the last 8 errors within 8.22 % of the start; the start 25.53 and 25.43 ps for 25 ps, V_R's first placed edges +0.09 and +0.76 ps from its settled cycle, the hold at 5.6 ppm (d32) and -10.3 ppm (tank), the held detector at 25.33 ps against its comparisons' 25.49 ps, Gm code 27 from the model's trim; the error undershoots after the release (BR-16) | whole transistor loop at typ, 3 held and 37 more reference cycles: the clean-clone CI run of d6113de (its typ loop bench); doc/plots/lock_typ.png from hand run runs/lead/full on 34789b7 |
+| lock_freq, lock_phase | the same at every corner | slow: 21.75 ppm, 5.30 %, the start 24.95 and 24.98 ps for 25 ps, the held detector at 24.97 ps against its comparisons' 24.97 ps; fast: 71.58 ppm, 14.18 %, the start 25.35 and 24.80 ps; the ten-cycle transistor runs start at 9.56/9.34 ps (slow) and 9.89/9.87 ps (fast) for 10 ps and correct with the right sign (20 comparisons each) | two-run form (settling run with the oscillator and dividers fitted, placed at its own pause; ten reference cycles on transistors), the clean-clone CI run of d6113de; by hand the same to within 0.9 ppm (runs/lead2/loop_slow, loop_fast) |
 | power | <= 60 mW at typ | 38.99 mW over the last 16 comparisons | the same typ run |
 | standby | <= 200 uA at typ | 33.85 uA: bias 21.2, comparator 7.8, VCO 2.7, rbuf 1.3, Gm 0.7, the rest under 0.1 each; vctrl held on C | the loop bench's transient into standby, two 10 ns windows within 2 % at 120 ns, beside the same typ run |
-| model_match | <= 20 % | pending: 102.3 % (slow settling run) and 334.2 % (slow ten-cycle run), 71.0 % and 358.7 % at fast; the transistor runs move well ahead of the model after Gm's release, which kicks vctrl (BR-16, three recorded attempts) | each run against the model fitted from the loop bench's own block runs, started as the run starts (`model.held_phase_step`), hand runs runs/lead2/loop_slow and runs/lead2/loop_fast_b1 (fast before the zero runs' five cycles) |
+| model_match | <= 20 % | pending: 66.70 % at typ; 102.37 % (settling run) and 333.53 % (ten-cycle run) at slow; 64.79 % and 336.94 % at fast; the transistor runs move well ahead of the model after Gm's release, which kicks vctrl (BR-16, three recorded attempts) | each run against the model fitted from the loop bench's own block runs, started as the run starts (`model.held_phase_step`), the clean-clone CI run of d6113de |
 | bandwidth | 8 to 12 MHz | 11.225 typ, 10.373 slow, 9.002 fast | model after the logic's trim (codes 27, 18 and 13, alpha 0.450, 0.449 and 0.443), the blocks bench's own command by hand on this build (`python3 benches/blocks.py --corner CORNER --save`, runs/lead2/blocks2_typ, blocks2_slow, blocks2_fast) |
 | phase_margin | >= 55 deg | 62.57 typ, 62.21 slow, 55.99 fast | the same runs, with Gm's own pole and no drawn C2 (BR-18) |
 | cold_lock, wake | <= 30 us, <= 1.5 us | 25.64 us at each corner; 0.587, 0.760, 0.520 us | the logic around the model on each run's own fit, the same runs |
 | gm_offset (the project's own row) | <= 2 ps | 0.871 typ, 1.237 slow, 0.894 fast | Gm's zero-input current over its slope and K_t at the trimmed code, worst over vctrl 0.2 to 1.0 V, the same runs |
-| jitter, jitter_typ | <= 1.0 ps slow, <= 0.8 ps typ | pending | the noise estimate is not built |
+| jitter, jitter_typ | <= 1.0 ps slow, <= 0.8 ps typ | jitter pending; jitter_typ (stretch) not estimated | the noise estimate is not built |
 | spur_600m | <= -45 dBc at slow | pending | the spur bench is not built |
-| supply_spur, duty_spur, area | stretch and reported | pending | not estimated yet; the drawn div1 is not built |
+| supply_spur, duty_spur, area | stretch and reported | not estimated (signoff prints them as not measured and gates nothing, so they stand outside signoff/pending) | the blocks bench does not estimate them yet; the drawn div1 is not built |
 | logic_bench | 0 failures | pending: 10 listed misses in 72 cases on this build's corner fits, each a trim whose lock point sits away from the corner's own band near vmid (end bands at vctrl 0.3 or 0.9 V, the VCO shifted by a tenth of a band step, two fast cases off vmid), from 4.32 to 26.44 MHz; the varactor's slope steps between about 290 and 640 MHz/V near vmid and the trim follows the chord; every cold start locks at 25.64 us at the plant's lock place with 11.23, 10.37 and 9.00 MHz | the logic's cocotb bench (`benches/run.py logic`), by hand (runs/lead2/logic_run) |
 | flow_* | slack >= 0, 0 violations and errors | pending | the logic's OpenROAD flow is not built |
 
