@@ -48,7 +48,7 @@ Figures marked "pending" stand in `signoff/pending` with their reasons.
 | band_overlap | >= 20 % | 72.8 % typ, 71.6 slow, 73.3 fast | the same runs |
 | out_swing | >= 400 mVppd | 573 mVppd typ, 593 slow, 598 fast | the same runs |
 | band_reach (the project's own row) | >= 100 MHz | 140 MHz typ, 148 slow, 128 fast | the same runs |
-| lock_freq_typ, lock_phase_typ | <= 100 ppm, <= 25 % | 49.40 ppm over the last 16 comparisons; the last 8 errors within 8.22 % of the start; the start 25.53 and 25.43 ps for 25 ps, V_R's first placed edges +0.09 and +0.76 ps from its settled cycle, the hold at 5.6 ppm (d32) and -10.3 ppm (tank), the held detector at 25.33 ps against its comparisons' 25.49 ps, Gm code 27 from the model's trim; the error undershoots after the release (BR-16) | whole transistor loop at typ, 3 held and 37 more reference cycles: the clean-clone CI run of d6113de (its typ loop bench); doc/plots/lock_typ.png from hand run runs/lead/full on 34789b7 |
+| lock_freq_typ, lock_phase_typ | <= 100 ppm, <= 25 % | 49.40 ppm over the last 16 comparisons; the last 8 errors within 8.22 % of the start; the start 25.53 and 25.43 ps for 25 ps, V_R's first placed edges +0.09 and +0.76 ps from its settled cycle, the hold at 5.6 ppm (d32) and -10.3 ppm (tank), the held detector at 25.33 ps against its comparisons' 25.49 ps, Gm code 27 from the model's trim; the error undershoots after the release (BR-16) | whole transistor loop at typ, 3 held and 37 more reference cycles: the clean-clone CI run of d6113de (its typ loop bench); doc/plots/lock_typ.png from the same run, with the model from the same start |
 | lock_freq, lock_phase | the same at every corner | slow: 21.75 ppm, 5.30 %, the start 24.95 and 24.98 ps for 25 ps, the held detector at 24.97 ps against its comparisons' 24.97 ps; fast: 71.58 ppm, 14.18 %, the start 25.35 and 24.80 ps; the ten-cycle transistor runs start at 9.56/9.34 ps (slow) and 9.89/9.87 ps (fast) for 10 ps and correct with the right sign (20 comparisons each) | two-run form (settling run with the oscillator and dividers fitted, placed at its own pause; ten reference cycles on transistors), the clean-clone CI run of d6113de; by hand the same to within 0.9 ppm (runs/lead2/loop_slow, loop_fast) |
 | power | <= 60 mW at typ | 38.99 mW over the last 16 comparisons | the same typ run |
 | standby | <= 200 uA at typ | 33.85 uA: bias 21.2, comparator 7.8, VCO 2.7, rbuf 1.3, Gm 0.7, the rest under 0.1 each; vctrl held on C | the loop bench's transient into standby, two 10 ns windows within 2 % at 120 ns, beside the same typ run |
