@@ -134,4 +134,6 @@ The CI run of 255bd27 stopped the typ loop bench at its 110-minute guard: that b
 reference by a separate 22 ns transistor pre-run, so its start took 17 minutes and its main
 run repeated the power-up. The clean-clone CI run of f738e1e took 101 min 19 s on 8 cores
 (signoff's spec stage 92 minutes, its faults 8.5), with a hand typ loop run beside it for its
-first 50 minutes; the typ bench there gave the same figures as the hand run runs/lead/full.
+first 50 minutes; the typ bench there gave the same figures as the hand run runs/lead/full. The clean-clone CI run of d6113de took 107 min 53 s on 8 cores with nothing beside it
+(spec stage 91 minutes, faults 16.5 with the filter fault's blocks bench at three corners), over
+the 105-minute budget.
