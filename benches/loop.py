@@ -1052,7 +1052,7 @@ def reference_phase(first, zero, offset, settled=None):
 
 
 def closed_loop(loop, name, start, first, phase, offset, hold_cycles, cycles, vhold, vcap=None,
-                drift=None, power=False, **deck):
+                drift=None):
     """The loop from `first` with Gm held for `hold_cycles` reference cycles, then `cycles` more,
     vctrl held at vhold until T_VCTRL and the filter starting at vcap (default vhold); the
     slaves start `drift` apart from their levels for `offset`, so the ramp leaves them there.
@@ -1063,30 +1063,25 @@ def closed_loop(loop, name, start, first, phase, offset, hold_cycles, cycles, vh
     zero = start["zero"]
     t_hold = first.time + hold_cycles * T_REF - 0.2e-9
     t_stop = first.time + (hold_cycles + cycles) * T_REF - T_CMP / 2
-    power_from = t_stop - measure.FREQ_COUNT * T_CMP if power else None
     slaves = run_slaves(start, offset, drift)
     ic = loop.start_ic(vhold, start["rbuf"], phase, slaves, vcap)
     t_check = (t_hold if hold_cycles else first.time + T_CMP) + 0.1e-9
     settled = settled_edges(start["rbuf"], phase, loop.run.vdd)
-    # a fitted oscillator has no tank to time
-    tank = deck.get("cells", "cells.spice") == "cells.spice"
 
     def check(d):
         comps = loop_comparisons(d, loop.run.vdd, T_REL)
         write_phase(loop, name, comps, zero)
-        return start_checks(name, comps, d, start, first, offset, hold_cycles, t_hold, settled,
-                            tank)
+        return start_checks(name, comps, d, start, first, offset, hold_cycles, t_hold, settled)
     figs, d = loop.simulate(name, t_stop, band=start["band"], gcode=start["gcode"],
                             phase_deg=phase, t_rel=T_REL, t_hold=t_hold, ic=ic,
-                            power_from=power_from, check=(t_check, check), **deck)
+                            check=(t_check, check))
     comps = loop_comparisons(d, loop.run.vdd, T_REL)
     write_phase(loop, name, comps, zero)
-    checks = start_checks(name, comps, d, start, first, offset, hold_cycles, t_hold, settled,
-                          tank)
+    checks = start_checks(name, comps, d, start, first, offset, hold_cycles, t_hold, settled)
     # the run's own comparisons are the steady train from `first`; those before it (STEADY of
     # them) come before the placed start
     return run_result(name, comps[STEADY:], d, figs, checks, zero, hold_cycles, cycles, t_hold,
-                      power_from)
+                      None)
 
 
 def run_result(name, train, d, figs, checks, zero, hold_cycles, cycles, t_hold, power_from):
