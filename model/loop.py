@@ -240,7 +240,7 @@ def held_phase_step(loop, step_s, comparisons, release_s=0.0):
     events += [(k * T_CMP + loop.delay, 1, k) for k in range(comparisons)]
     events.append((release_s, 2, -1))
     t = min(0.0, release_s)
-    on, errors, taken = False, [], {}
+    on, errors = False, []
     for t_event, kind, k in sorted(events):
         u = loop.gm * (slave[0] + slave[1]) if on else 0.0
         if t_event > t:
@@ -248,10 +248,9 @@ def held_phase_step(loop, step_s, comparisons, release_s=0.0):
             x = phi @ x + gamma * u
             t = t_event
         if kind == 0:
-            taken[k] = step_s + c @ x
-            errors.append(taken[k])
+            errors.append(step_s + c @ x)
         elif kind == 1:
-            slave[k % 2] = r * slave[k % 2] + (1 - r) * half * taken[k]
+            slave[k % 2] = r * slave[k % 2] + (1 - r) * half * errors[k]
         else:
             on = True
     return np.array(errors)
