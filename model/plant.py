@@ -190,6 +190,7 @@ class Plant:
             if index == REFERENCE_STROBE:
                 self.ref_v, self.ref_sign = self.alpha * vd, int(vd > 0)
         record["cmp"].append((index, int(vd > self.ref_v + self.cmp_offset), self.ref_sign))
+        record["slaves"].append((parity, vd))
 
     # next d32 edge before t_stop, by Newton on the VCO phase
     def edge_time(self, i, t_stop):
@@ -211,7 +212,7 @@ class Plant:
         if int(n) != n or n < 0:
             raise ValueError(f"advance takes a whole number of comparisons, not {n!r}")
         n = int(n)
-        record = {"errors": [], "cmp": [], "d32_edges": 0}
+        record = {"errors": [], "cmp": [], "slaves": [], "d32_edges": 0}
         t_end = (self.k + n) * T_CMP
         while True:
             t_stop, event = t_end, None
@@ -252,7 +253,8 @@ class Plant:
         return {"t_s": self.t, "vctrl": self.vctrl, "f_vco_hz": self.frequency(self.vctrl),
                 "phase_err_s": self.error, "d32_edges": record["d32_edges"],
                 "va": self.detector.vcm + self.slave[0], "vb": self.detector.vcm + self.slave[1],
-                "cmp": record["cmp"], "comparisons": comparisons, "clk_log_edges": clk_log,
+                "cmp": record["cmp"], "slaves": record["slaves"], "comparisons": comparisons,
+                "clk_log_edges": clk_log,
                 "errors": record["errors"]}
 
 

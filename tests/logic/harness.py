@@ -11,7 +11,7 @@ READ_PS = 10                     # outputs are read this long after the clk_log 
 PINS_PS = 12333                  # comparator and /8 state pins move 1 ns before the next edge
 QUALIFY_CYCLES = 5               # ckdiv: clk_log rises on the 18th V_R edge, four to a cycle
 WAKE_CYCLES = 12                 # 150 ns from pdc low to the release
-RESIDUAL_COMPARISONS = 16        # two logic cycles from the step to the residual strobe
+HOLD_REF_COMPARISONS = 4        # hold_ref leaves on clk_log's falling edge
 
 
 class ReversedStep(Plant):
@@ -63,8 +63,8 @@ class Loop:
         self.pol_cycle = None
         self.cmpo_pin = 0
         self.ref_sign_pin = 0
-        self.strobe = None
-        self.residual_at = None
+        self.held = None               # the comparator's held reference and its sign
+        self.held_at = None
 
     # PINS
     def read(self):
@@ -131,8 +131,8 @@ class Loop:
         return True
 
     # PLANT
-    # The interval is cut where pol reaches the divider and where the comparator takes its
-    # residual, so each lands on its own comparison.
+    # The interval is cut where pol reaches the divider and where hold_ref falls, so each lands
+    # on its own comparison.
     def drive_plant(self, pins):
         ref_on = self.reference and not pins["pdr"]
         common = dict(band=pins["band"], gm_code=pins["gm_code"], hold=bool(pins["hold"]),
@@ -141,42 +141,46 @@ class Loop:
         self.plant.set(**common)
         start = self.plant.k
         stepped = pins["pol"] != self.plant.inputs["pol"]
-        if stepped:
-            self.residual_at = start + self.pol_delay + RESIDUAL_COMPARISONS
+        if pins["hold_ref"]:
+            self.held = None
+        if pins["hold_ref"] and not value(self.dut.hold_ref_request):
+            self.held_at = start + HOLD_REF_COMPARISONS
 
-        total = {"d32_edges": 0, "cmp": [], "errors": []}
+        total = {"d32_edges": 0, "cmp": [], "errors": [], "slaves": []}
         done = 0
         while done < COMPARISONS:
             stop = COMPARISONS
             if stepped and done < self.pol_delay:
                 stop = self.pol_delay
-            if self.residual_at is not None and done < self.residual_at - start < stop:
-                stop = self.residual_at - start
+            if self.held_at is not None and done < self.held_at - start < stop:
+                stop = self.held_at - start
             if stepped and done == self.pol_delay:
                 self.plant.set(pol=pins["pol"])
             out = self.plant.advance(stop - done)
-            total["d32_edges"] += out["d32_edges"]
-            total["cmp"] += out["cmp"]
-            total["errors"] += out["errors"]
-            if out["cmp"]:
-                self.strobe = out["cmp"][-1]
+            for key in total:
+                total[key] += out[key]
+            if self.held is not None:
+                self.compare(out["slaves"])
             done = stop
-            if self.residual_at == self.plant.k:
-                self.take_residual(pins)
+            if self.held_at == self.plant.k:
+                self.take_reference()
         out.update(total)
         return out
 
     # CMP
-    # The comparator counts d32 periods from the step and keeps the decision of its last strobe
-    # within two logic cycles of it, taken in the direction of the reference, until the next
-    # step.
-    def take_residual(self, pins):
-        self.residual_at = None
-        if pins["hold_ref"]:
-            self.fault("residual strobe with the comparator in auto-zero")
-        if self.strobe is not None:
-            _, q, sign = self.strobe
-            self.cmpo_pin, self.ref_sign_pin = (q if sign else 1 - q), sign
+    # The comparator holds its reference as hold_ref falls and then decides at every strobe,
+    # after each update of vb's slave, holding each decision on cmpo until the next strobe.
+    def take_reference(self):
+        self.held_at = None
+        vd = self.plant.slave[0] - self.plant.slave[1]
+        self.held = (self.plant.alpha * vd, int(vd > 0))
+
+    def compare(self, slaves):
+        ref_v, sign = self.held
+        for parity, vd in slaves:
+            if parity == 1:
+                q = int(vd > ref_v + self.plant.cmp_offset)
+                self.cmpo_pin, self.ref_sign_pin = (q if sign else 1 - q), sign
 
     # /8 OF D32
     # Transitions of a /8 state bit over the interval's d32 edges, spread evenly.

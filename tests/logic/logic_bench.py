@@ -680,6 +680,9 @@ async def logic_bench(dut):
     for name, each in starts:
         corner = each["corner"]
         await case_cold_start(dut, each, results, name)
+        for delay in (0, 2):
+            await case_trim_path(dut, each, results, f"trim at {corner}, pol path delay "
+                                 f"{delay * 1.667:.2f} ns", pol_delay=delay)
         for sign in (+1, -1):
             await case_out_of_range(dut, each, results, corner, sign)
         await case_end_band_reaches(dut, each, results, corner, 0, 0.3)
