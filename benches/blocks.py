@@ -30,7 +30,7 @@ GM_VO = [round(0.02 * j, 3) for j in range(61)]
 LEAK_VCTRL = [round(0.2 + 0.1 * j, 3) for j in range(9)]
 GM_POLE_HZ = 10e6
 CMP_STEP = 0.4
-CMP_STOP = 132e-9
+CMP_STOP = 164e-9
 # The varactor's slope has a flat step near vmid (about 400 MHz/V at 0.55 to 0.6 V at typ,
 # 640 MHz/V either side), which a 0.2 V axis smoothed over: the model then took 693 MHz/V at the
 # typ lock point against 417 MHz/V in the loop bench's own runs there.

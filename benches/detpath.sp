@@ -62,7 +62,9 @@ Xt2 d16 rst d32 vdd 0 tspc2
 Xt8 d32 gate crst cclk q0 q1 q2 wclk vdd 0 tspc8
 Xnov d32 rel p1 p1x p1b p1bx p2a p2b stb vdd 0 nov
 Xpd vr p1 p1x p1b p1bx p2a p2b va vb vdd 0 dspd
-Xcmp va vb stb hold_ref 0 cmpo ref_sign vdd 0 cmp
+Vpol pol 0 0
+Xcmp va vb stb pol hold_ref 0 cmpo ref_sign polr vdd 0 cmp
+Cpolr polr 0 10f
 Xgm va vb c0 c1 c2 c3 c4 c5 hold vctrl vbm vdd vcc 0 gm
 Xlpf vctrl preset vmid vdd 0 lpf
 

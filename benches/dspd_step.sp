@@ -17,19 +17,27 @@ Bp2a p2a 0 V={vdd}/2*(1+tanh({aa}*(-sin(6.283185307*{fr}*time)-{s0})))
 Bp2b p2b 0 V={vdd}/2*(1+tanh({aa}*(sin(6.283185307*{fr}*time)-{s0})))
 
 * SAMPLED LEVEL
-* vcm -50 mV, up 100 mV at 8 ns, back down at 31.95 ns, through rbuf's output resistance. The
-* step down starts off 32 ns: there the bias cell's HBTs met a NaN in self-heating at slow
-* and the run stopped.
-Vlev levs 0 PWL(0 {vdd/2-0.05} 8n {vdd/2-0.05} 8.1n {vdd/2+0.05} 31.95n {vdd/2+0.05} 32.05n {vdd/2-0.05})
+* vcm -50 mV, up 100 mV at 8 ns, back down at 45.28 ns, through rbuf's output resistance. The
+* step down starts off 45.33 ns, a whole number of reference periods from 32 ns, where it started
+* before: a step at 32 ns met a NaN in the bias cell's HBTs' self-heating at slow.
+Vlev levs 0 PWL(0 {vdd/2-0.05} 8n {vdd/2-0.05} 8.1n {vdd/2+0.05} 45.283n {vdd/2+0.05} 45.383n {vdd/2-0.05})
 Rlev levs vr 300
 
-* hold_ref high for the second step
+* STROBES AND HOLD_REF
+* hold_ref reaches the comparator only through its strobe, so a 0.37 ns strobe runs after each
+* p2b, as nov gives (these ideal phases leave it overlapping p2a's first 0.3 ns). hold_ref rises
+* at 30 ns, after the first step's last sample; the comparator takes it on the strobe's fall at
+* 32.0 ns and is back in auto-zero from 38.7 ns, before the second step.
+Vstb stb 0 PULSE(0 {vdd} 1.625n 30p 30p 0.37n {1/fr})
 Vhr hold_ref 0 PWL(0 0 30n 0 30.05n {vdd})
 
 * DETECTOR AND ITS LOADS
-Vstb stb 0 0
+Vpol pol 0 0
 Xpd vr p1 p1b p1b p1 p2a p2b va vb vdd 0 dspd
-Xcmp va vb stb hold_ref 0 cmpo ref_sign vdd 0 cmp
+Xcmp va vb stb pol hold_ref 0 cmpo ref_sign polr vdd 0 cmp
+* the comparator's latches at their states for pol and hold_ref low: without it the operating
+* point at slow went to NaN in the bias cell's HBTs
+.nodeset v(xcmp.rm)=0 v(xcmp.hm)=0 v(xcmp.jm)=0 v(xcmp.hl)=0 v(xcmp.hk)=1.1 v(xcmp.lk)=0 v(xcmp.lkb)=1.1 v(xcmp.xo)=0
 Vpd pd 0 0
 Xbias pd vbt vbr vbm vmid vdd vcc 0 bias
 Vo vctrl 0 0.6
@@ -40,7 +48,7 @@ set num_threads=1
 set numdgt=10
 set wr_singlescale
 set wr_vecnames
-tran 4p 57n 0 4p
+tran 4p 70.33n 0 4p
 wrdata dspd_step.dat v(p1) v(p1b) v(va) v(vb)
 let t_end = time[length(time)-1]
 echo t_end = $&t_end

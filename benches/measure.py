@@ -9,8 +9,8 @@ T_CMP = 1 / (2 * F_REF)
 VCTRL_POINTS = (0.2, 0.6, 1.0)
 FREQ_COUNT = 16
 SETTLE_COUNT = 8
-STEP_TIMES = (8.1e-9, 32.05e-9)    # dspd_step's level steps (end of each edge)
-STEP_STOP = 57e-9
+STEP_TIMES = (8.1e-9, 45.383e-9)   # dspd_step's level steps (end of each edge)
+STEP_STOP = 70.33e-9
 STEP_UPDATES = 5
 
 Comparison = namedtuple("Comparison", "time parity offset edge")

@@ -346,11 +346,11 @@ build's findings were mended. They get the same treatment as the review's findin
      - The residual is read two clk_log cycles after pol toggles, so each 1.67 ns of pol path
        delay leaves the loop less time to pull back and moves the trimmed code by about 3 codes.
      - medium
-     - The logic reads cmpo three clk_log cycles after pol, with hold_ref low until then; the
-       comparator counts 16 d32 periods from the step and holds its decision.
-     - The logic's bench, pol path delays of 0, 1.67 and 3.33 ns.
-     - partly shown: the whole sweep trims to code 55 as from a locked start, with the bench's
-       comparator counting from the step; the comparator cell does not count yet (open).
+     - The comparator takes pol and hold_ref on its strobe and gives polsw polr; hold_ref stays
+       low two cycles, and the comparator keeps its last decision before hold_ref rises.
+     - The logic's bench, pol and hold_ref reaching the comparator 0, 1.67 and 3.33 ns after
+       their edge; ``benches/pol_retime.sp``.
+     - shown: every such trim ends on the same code (27 on the typ fit, runs/logic_final2).
    * - Acquire time-out in a cold start
      - A searched band that cannot tune to 19.2 GHz (70 MHz above it, its lower neighbour 100 MHz
        below) times out after 4 us and returns to vmid in 1 us before the other band locks: the
@@ -589,9 +589,10 @@ figures and met both rows (runs/cmp/signoff_typ, signoff_slow, signoff_fast).
        0.37 at typ, slow and fast on those fits: Cm 8.17 fF and Cx 2.99 fF (the same load), alpha
        about 0.45, and cmp_fit's ramp from 0.58 to 0.33 of the step.
      - The blocks bench's alpha and bandwidth at three corners; ``benches/cmp.sp`` at typ.
-     - shown: alpha 0.450, 0.449 and 0.443; bandwidth after the logic's trim 11.225 (code
-       27), 10.373 (code 18) and 9.002 MHz (code 13), phase margin 62.57, 62.21 and 55.99 deg
-       at typ, slow and fast (hand runs runs/lead2/blocks2_typ, blocks2_slow, blocks2_fast).
+     - shown: alpha 0.436, 0.440 and 0.438 with the comparator as built; bandwidth after the
+       logic's trim 11.793 (code 27), 10.614 (code 19) and 9.084 MHz (code 14), phase margin
+       60.45, 63.79 and 57.37 deg at typ, slow and fast (hand runs runs/blocks2_typ,
+       blocks2_slow, blocks2_fast).
        With alpha 0.570 (cmp.sp at typ: no decision error, load 12.8 and 13.5 fF with hold_ref
        low and high, runs/cmp/cmp_typ) the bandwidths had been 9.489, 8.677 and 7.826 MHz on
        the same fits (runs/lead2/blocks_typ, blocks_slow, blocks_fast).
@@ -723,3 +724,9 @@ figures and met both rows (runs/cmp/signoff_typ, signoff_slow, signoff_fast).
        on C (hand run runs/lead/t5; the same in the clean-clone CI run of 87a5e6d); Gm alone
        35.5 nA (runs/gm/standby_typ_r17b), the comparator alone 0.010 uA with its strobes
        stopped (runs/cmp), and 7.8 uA in the loop, not traced yet (cmp-standby)
+   * - Trim read off the step
+     - The cell decided every strobe; the logic read strobes 22 to 24: 5.4 to 7.1 MHz.
+     - high
+     - Strobe-timed window (above).
+     - The logic's bench, every corner fit.
+     - shown: 11.79, 10.61, 9.08 MHz (runs/logic_final2).

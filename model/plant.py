@@ -9,8 +9,8 @@ from .loop import figures, loop_at
 
 QUALIFY_EDGES = 16       # V_R falling edges ckdiv waits for before clk_log runs
 LOGIC_DIVIDE = 8         # comparisons per clk_log cycle
-REFERENCE_STROBE = 2     # the first strobe after both slaves have taken the step
-RESIDUAL_STROBE = 16     # two clk_log cycles after the step
+REFERENCE_STROBE = 3     # the first strobe after both slaves have taken the step
+RESIDUAL_STROBE = 15     # the last strobe two clk_log cycles after the comparator takes pol
 SETTLE = 480             # comparisons (0.8 us) before each trim step
 INPUTS = ("band", "gm_code", "hold", "preset", "pol", "pd", "release", "ref_on")
 
@@ -177,7 +177,7 @@ class Plant:
         self.next_edge += DIVIDE
         self.parity ^= 1
 
-    # charge sharing into the slave, then the comparator's strobe
+    # charge sharing into the slave, then the comparator's strobe (after vb's update only)
     def update(self, record):
         _, parity, master, number = self.pending.popleft()
         r = self.detector.retention
@@ -189,8 +189,9 @@ class Plant:
             index = self.step_updates
             if index == REFERENCE_STROBE:
                 self.ref_v, self.ref_sign = self.alpha * vd, int(vd > 0)
-        record["cmp"].append((index, int(vd > self.ref_v + self.cmp_offset), self.ref_sign))
-        record["slaves"].append((parity, vd))
+        if parity == 1:
+            record["cmp"].append((index, int(vd > self.ref_v + self.cmp_offset), self.ref_sign))
+            record["strobes"].append(vd)
 
     # next d32 edge before t_stop, by Newton on the VCO phase
     def edge_time(self, i, t_stop):
@@ -212,7 +213,7 @@ class Plant:
         if int(n) != n or n < 0:
             raise ValueError(f"advance takes a whole number of comparisons, not {n!r}")
         n = int(n)
-        record = {"errors": [], "cmp": [], "slaves": [], "d32_edges": 0}
+        record = {"errors": [], "cmp": [], "strobes": [], "d32_edges": 0}
         t_end = (self.k + n) * T_CMP
         while True:
             t_stop, event = t_end, None
@@ -253,7 +254,7 @@ class Plant:
         return {"t_s": self.t, "vctrl": self.vctrl, "f_vco_hz": self.frequency(self.vctrl),
                 "phase_err_s": self.error, "d32_edges": record["d32_edges"],
                 "va": self.detector.vcm + self.slave[0], "vb": self.detector.vcm + self.slave[1],
-                "cmp": record["cmp"], "slaves": record["slaves"], "comparisons": comparisons,
+                "cmp": record["cmp"], "strobes": record["strobes"], "comparisons": comparisons,
                 "clk_log_edges": clk_log,
                 "errors": record["errors"]}
 
@@ -282,12 +283,21 @@ def frequency_step(fit, band, gm_code, step_hz, comparisons):
 
 
 # GM TRIM
+# The comparator takes pol on the fall of the strobe that follows a C1 sample, so the swap
+# reaches the divider for the next C2 sample.
+def step_pol(plant):
+    plant.advance(2 if plant.parity else 1)
+    if plant.parity != 1:
+        raise ValueError("the plant is not in lock: a C2 sample did not follow the C1 sample")
+    plant.set(pol=plant.inputs["pol"] ^ 1)
+
+
 # residual over reference after one pol step
 def residual_ratio(fit, band, gm_code):
     plant = Plant(fit)
     plant.start_locked(band, gm_code)
     plant.advance(SETTLE)
-    plant.set(pol=plant.inputs["pol"] ^ 1)
+    step_pol(plant)
     seen = {}
     while RESIDUAL_STROBE not in seen:
         for index, _, _ in plant.advance(1)["cmp"]:
@@ -322,7 +332,7 @@ def sar_trim(fit, band, seed=1):
             continue
         plant.set(gm_code=trial)
         plant.advance(SETTLE)
-        plant.set(pol=plant.inputs["pol"] ^ 1)
+        step_pol(plant)
         decision = None
         while decision is None:
             for index, out, sign in plant.advance(1)["cmp"]:

@@ -352,8 +352,8 @@ module sequencer #(
             state    <= S_TRIM_SETTLE;
           end
 
-          // The reference is taken half a cycle after the step (hold_ref leaves on the falling
-          // edge), once both slaves hold it and before the loop has pulled it back.
+          // pol and hold_ref leave on the same edge: the comparator takes both on the same strobe,
+          // so its reference and residual strobes are counted from the step.
           S_TRIM_SETTLE:
             if (timer == 8'd0) begin
               pol      <= ~pol;
@@ -362,11 +362,12 @@ module sequencer #(
               state    <= S_TRIM_WAIT;
             end
 
-          // The comparator times its residual strobe from the step as it reaches the divider,
-          // up to 3.3 ns after pol leaves, and holds the decision. cmpo is therefore taken as it
-          // stands three cycles after pol, and hold_ref stays low until then.
-          S_TRIM_WAIT:
+          // hold_ref rises exactly two cycles after pol: the comparator keeps the decision of its
+          // last strobe before it on cmpo. cmpo is taken as it stands three cycles after pol.
+          S_TRIM_WAIT: begin
+            if (timer == 8'd2) hold_ref <= 1'b1;
             if (timer == 8'd0) state <= S_TRIM_DECIDE;
+          end
 
           S_TRIM_DECIDE: begin
             hold_ref <= 1'b1;

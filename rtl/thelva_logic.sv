@@ -43,7 +43,7 @@ module thelva_logic #(
   logic [7:0]  count_cycles;
   logic [11:0] count;
 
-  logic hold_request, hold_ref_request, div_rst, pdr_request;
+  logic hold_request, div_rst, pdr_request;
   logic locked, lol, ref_lost, band_oor, trim_done;
   logic [3:0] step;
 
@@ -89,7 +89,7 @@ module thelva_logic #(
     .count_start(count_start), .count_abort(count_abort), .count_cycles(count_cycles),
     .count_done(count_done), .count(count),
     .band(band), .gm_code(gm_code), .pdc(pdc), .pdr_request(pdr_request), .div_rst(div_rst),
-    .rel(rel), .hold(hold_request), .preset(preset), .pol(pol), .hold_ref(hold_ref_request),
+    .rel(rel), .hold(hold_request), .preset(preset), .pol(pol), .hold_ref(hold_ref),
     .locked(locked), .lol(lol), .ref_lost(ref_lost), .band_oor(band_oor),
     .trim_done(trim_done), .step(step)
   );
@@ -113,11 +113,6 @@ module thelva_logic #(
   );
 
   // PINS
-  // hold_ref moves on the falling edge of clk_log: a half-cycle path.
-  always_ff @(negedge clk_log or negedge rst_log_n)
-    if (!rst_log_n) hold_ref <= 1'b1;
-    else            hold_ref <= hold_ref_request;
-
   // The watchdog holds Gm by itself, because clk_log has stopped when it fires. The standby pin
   // clears pdr at once on wake, because clk_log only returns once rbuf runs again.
   assign hold = hold_request | lost;

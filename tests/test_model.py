@@ -266,13 +266,15 @@ def test_trim_step_is_one_vco_cycle_late_and_corrected():
     sim = model.Plant(make_fit())
     sim.start_locked(16, 16)
     sim.advance(100)
-    sim.set(pol=1)
+    plant.step_pol(sim)
+    assert sim.parity == 1
     out = sim.advance(400)
     errors = [e for _, e in out["errors"]]
     assert errors[0] == pytest.approx(model.T_VCO, abs=0.05e-12)
     assert errors[20] < 20e-12
     assert abs(errors[-1]) < 1e-12
     strobes = dict((index, (bit, sign)) for index, bit, sign in out["cmp"])
+    assert sorted(strobes)[:3] == [1, 3, 5]
     assert strobes[plant.REFERENCE_STROBE][1] == 1
 
 

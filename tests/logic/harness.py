@@ -11,13 +11,15 @@ READ_PS = 10                     # outputs are read this long after the clk_log 
 PINS_PS = 12333                  # comparator and /8 state pins move 1 ns before the next edge
 QUALIFY_CYCLES = 5               # ckdiv: clk_log rises on the 18th V_R edge, four to a cycle
 WAKE_CYCLES = 12                 # 150 ns from pdc low to the release
-HOLD_REF_COMPARISONS = 4        # hold_ref leaves on clk_log's falling edge
+REFERENCE_STROBE = 2             # strobes after the comparator takes pol and hold_ref
+RESIDUAL_STROBE = 8
+WINDOW_CYCLES = 2                # hold_ref low from pol's toggle to the residual
 
 
 class ReversedStep(Plant):
     # A pol swap that takes a VCO cycle away instead of adding one (the runt of DR-6). A d32
     # edge that is already due cannot come earlier, so the cycle is taken from the edge after
-    # it, and the comparator counts its strobes from there.
+    # it.
     reverse = False
 
     def set(self, **inputs):
@@ -63,8 +65,12 @@ class Loop:
         self.pol_cycle = None
         self.cmpo_pin = 0
         self.ref_sign_pin = 0
-        self.held = None               # the comparator's held reference and its sign
-        self.held_at = None
+        self.sent = (0, 1)             # pol and hold_ref as the comparator last got them
+        self.arrival = None            # comparison at which a change reaches the comparator
+        self.cell_pol, self.cell_hold = 0, 1
+        self.strobes = 0               # strobes since the comparator took its hold_ref
+        self.held = None               # its reference and ref_sign
+        self.last_strobe = None
 
     # PINS
     def read(self):
@@ -111,10 +117,11 @@ class Loop:
             self.fault("pdr raised before pdc")
         if old["pol"] != new["pol"]:
             self.pol_cycle = self.cycle
-            if not new["hold_ref"]:
-                self.fault("pol stepped with the comparator not tracking")
-        if self.pol_cycle == self.cycle - 1 and new["hold_ref"]:
-            self.fault("reference not taken in the cycle after the pol step")
+            if not (old["hold_ref"] and not new["hold_ref"]):
+                self.fault("pol stepped without hold_ref falling on the same edge")
+        if not old["hold_ref"] and new["hold_ref"] and self.pol_cycle is not None:
+            if self.cycle - self.pol_cycle != WINDOW_CYCLES:
+                self.fault(f"hold_ref rose {self.cycle - self.pol_cycle} cycles after pol")
 
     # CKDIV
     # It clears on pdr or requal, and lets clk_log run once 18 V_R edges have passed.
@@ -131,56 +138,73 @@ class Loop:
         return True
 
     # PLANT
-    # The interval is cut where pol reaches the divider and where hold_ref falls, so each lands
-    # on its own comparison.
+    # pol and hold_ref reach the comparator pol_delay comparisons after the edge that sent them.
+    # While a change is on its way the plant is stepped a comparison at a time, so that the
+    # comparator takes it on the strobe's fall after the next C1 sample.
     def drive_plant(self, pins):
         ref_on = self.reference and not pins["pdr"]
         common = dict(band=pins["band"], gm_code=pins["gm_code"], hold=bool(pins["hold"]),
                       preset=bool(pins["preset"]), pd=bool(pins["pdc"]),
                       release=not pins["rst"], ref_on=ref_on)
         self.plant.set(**common)
-        start = self.plant.k
-        stepped = pins["pol"] != self.plant.inputs["pol"]
-        if pins["hold_ref"]:
-            self.held = None
-        if pins["hold_ref"] and not value(self.dut.hold_ref_request):
-            self.held_at = start + HOLD_REF_COMPARISONS
+        if (pins["pol"], pins["hold_ref"]) != self.sent:
+            self.sent = (pins["pol"], pins["hold_ref"])
+            self.arrival = self.plant.k + self.pol_delay
 
-        total = {"d32_edges": 0, "cmp": [], "errors": [], "slaves": []}
+        total = {"d32_edges": 0, "cmp": [], "strobes": [], "errors": []}
         done = 0
         while done < COMPARISONS:
-            stop = COMPARISONS
-            if stepped and done < self.pol_delay:
-                stop = self.pol_delay
-            if self.held_at is not None and done < self.held_at - start < stop:
-                stop = self.held_at - start
-            if stepped and done == self.pol_delay:
-                self.plant.set(pol=pins["pol"])
-            out = self.plant.advance(stop - done)
+            retime = self.retimes()
+            n = 1 if self.arrival is not None else COMPARISONS - done
+            out = self.plant.advance(n)
             for key in total:
                 total[key] += out[key]
-            if self.held is not None:
-                self.compare(out["slaves"])
-            done = stop
-            if self.held_at == self.plant.k:
-                self.take_reference()
+            self.compare(out["strobes"])
+            done += n
+            if retime:
+                self.take()
         out.update(total)
         return out
 
     # CMP
-    # The comparator holds its reference as hold_ref falls and then decides at every strobe,
-    # after each update of vb's slave, holding each decision on cmpo until the next strobe.
-    def take_reference(self):
-        self.held_at = None
-        vd = self.plant.slave[0] - self.plant.slave[1]
-        self.held = (self.plant.alpha * vd, int(vd > 0))
+    # It takes pol and hold_ref on the fall of the strobe after a C1 sample, so its polr reaches
+    # the divider for the next C2 sample. Once its hold_ref is low it takes its reference from
+    # the second strobe (vb's slave has then taken the step twice and va's once), decides from the
+    # third on, and out follows; ref_sign is the third strobe's decision. The decision of the last
+    # strobe before hold_ref rises, the eighth, is kept until the next window.
+    def retimes(self):
+        p = self.plant
+        return (self.arrival is not None and p.k >= self.arrival and p.running
+                and not p.inputs["pd"] and p.parity == 0)
 
-    def compare(self, slaves):
-        ref_v, sign = self.held
-        for parity, vd in slaves:
-            if parity == 1:
+    def take(self):
+        self.arrival = None
+        pol, hold = self.sent
+        if pol != self.cell_pol:
+            self.cell_pol = pol
+            self.plant.set(pol=pol)
+        if hold and not self.cell_hold and self.last_strobe != RESIDUAL_STROBE:
+            self.fault(f"residual kept from strobe {self.last_strobe} of the window, "
+                       f"not {RESIDUAL_STROBE}")
+        if not hold and self.cell_hold:
+            self.strobes, self.held, self.last_strobe = 0, None, None
+        self.cell_hold = hold
+
+    def compare(self, strobes):
+        for vd in strobes:
+            if self.cell_hold:
+                continue
+            self.strobes += 1
+            if self.strobes == REFERENCE_STROBE:
+                self.held = (self.plant.alpha * vd, None)
+            elif self.strobes > REFERENCE_STROBE:
+                ref_v, sign = self.held
                 q = int(vd > ref_v + self.plant.cmp_offset)
+                if sign is None:
+                    sign = q
+                    self.held = (ref_v, sign)
                 self.cmpo_pin, self.ref_sign_pin = (q if sign else 1 - q), sign
+                self.last_strobe = self.strobes
 
     # /8 OF D32
     # Transitions of a /8 state bit over the interval's d32 edges, spread evenly.

@@ -53,14 +53,14 @@ Figures marked "pending" stand in `signoff/pending` with their reasons.
 | power | <= 60 mW at typ | 38.99 mW over the last 16 comparisons | the same typ run |
 | standby | <= 200 uA at typ | 33.85 uA: bias 21.2, comparator 7.8, VCO 2.7, rbuf 1.3, Gm 0.7, the rest under 0.1 each; vctrl held on C | the loop bench's transient into standby, two 10 ns windows within 2 % at 120 ns, beside the same typ run |
 | model_match | <= 20 % | pending: 66.70 % at typ; 102.37 % (settling run) and 333.53 % (ten-cycle run) at slow; 64.79 % and 336.94 % at fast; the transistor runs move well ahead of the model after Gm's release, which kicks vctrl (BR-16, three recorded attempts) | each run against the model fitted from the loop bench's own block runs, started as the run starts (`model.held_phase_step`), the clean-clone CI run of d6113de |
-| bandwidth | 8 to 12 MHz | 11.225 typ, 10.373 slow, 9.002 fast | model after the logic's trim (codes 27, 18 and 13, alpha 0.450, 0.449 and 0.443), the blocks bench's own command by hand on this build (`python3 benches/blocks.py --corner CORNER --save`, runs/lead2/blocks2_typ, blocks2_slow, blocks2_fast) |
-| phase_margin | >= 55 deg | 62.57 typ, 62.21 slow, 55.99 fast | the same runs, with Gm's own pole and no drawn C2 (BR-18) |
-| cold_lock, wake | <= 30 us, <= 1.5 us | 25.64 us at each corner; 0.587, 0.760, 0.520 us | the logic around the model on each run's own fit, the same runs |
-| gm_offset (the project's own row) | <= 2 ps | 0.871 typ, 1.237 slow, 0.894 fast | Gm's zero-input current over its slope and K_t at the trimmed code, worst over vctrl 0.2 to 1.0 V, the same runs |
+| bandwidth | 8 to 12 MHz | 11.793 typ, 10.614 slow, 9.084 fast | model after the logic's trim with the comparator as built (codes 27, 19 and 14, alpha 0.436, 0.440 and 0.438), the blocks bench's own command by hand on this build (`python3 benches/blocks.py --corner CORNER --save`, runs/blocks2_typ, blocks2_slow, blocks2_fast) |
+| phase_margin | >= 55 deg | 60.45 typ, 63.79 slow, 57.37 fast | the same runs, with Gm's own pole and no drawn C2 (BR-18) |
+| cold_lock, wake | <= 30 us, <= 1.5 us | 25.64 us at each corner; 0.573, 0.760, 0.520 us | the logic around the model on each run's own fit, the same runs |
+| gm_offset (the project's own row) | <= 2 ps | 0.871 typ, 1.230 slow, 0.892 fast | Gm's zero-input current over its slope and K_t at the trimmed code, worst over vctrl 0.2 to 1.0 V, the same runs |
 | jitter, jitter_typ | <= 1.0 ps slow, <= 0.8 ps typ | jitter pending; jitter_typ (stretch) not estimated | the noise estimate is not built |
 | spur_600m | <= -45 dBc at slow | pending | the spur bench is not built |
 | supply_spur, duty_spur, area | stretch and reported | not estimated (signoff prints them as not measured and gates nothing, so they stand outside signoff/pending) | the blocks bench does not estimate them yet; the drawn div1 is not built |
-| logic_bench | 0 failures | pending: 10 listed misses in 72 cases on this build's corner fits, each a trim whose lock point sits away from the corner's own band near vmid (end bands at vctrl 0.3 or 0.9 V, the VCO shifted by a tenth of a band step, two fast cases off vmid), from 4.32 to 26.44 MHz; the varactor's slope steps between about 290 and 640 MHz/V near vmid and the trim follows the chord; every cold start locks at 25.64 us at the plant's lock place with 11.23, 10.37 and 9.00 MHz | the logic's cocotb bench (`benches/run.py logic`), by hand (runs/lead2/logic_run) |
+| logic_bench | 0 failures | pending: 11 listed misses in 78 cases on this build's corner fits, each a trim whose lock point sits away from the corner's own band near vmid (end bands at vctrl 0.3 or 0.9 V, the VCO shifted by a tenth of a band step, two fast cases off vmid, the typ acquire time-out's other band), from 4.42 to 29.14 MHz; the varactor's slope steps between about 290 and 640 MHz/V near vmid and the trim follows the chord, and the typ fit's slave delay (0.85 ns, slave-delay) lifts the typ bandwidths; every cold start locks at 25.64 us at the plant's lock place with 11.79, 10.61 and 9.08 MHz, with the comparator as built and pol and hold_ref reaching it 0 or 3.33 ns after their edge | the logic's cocotb bench (`benches/run.py logic`), by hand (runs/logic_final2) |
 | flow_* | slack >= 0, 0 violations and errors | pending | the logic's OpenROAD flow is not built |
 
 Block figures behind these rows, from each block's own bench on this build, are in
@@ -116,7 +116,7 @@ the logic around it, about 11 core-minutes a corner); `python3 benches/blocks.py
 
 ## Benchmark
 
-A measurement, not a test. The whole loop has 153 npn13G2 and 718 MOS instances. At typ
+A measurement, not a test. The whole loop has 153 npn13G2 and 804 MOS instances. At typ
 the loop bench runs one deck at 50 steps a VCO cycle (trap, 1.04 ps maximum step). It starts as
 soon as vctrl's level after power-up is known (lock point and power-up runs, 5 minutes in the
 clean-clone CI run of f738e1e),

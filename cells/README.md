@@ -34,14 +34,14 @@ subcircuit: a capacitor named `Cw_<port>` of 2 fF plus 0.2 fF per um of planned 
 | ckdiv | vr pd requal clk_log vdd vss | clk_log = vr/4, released after 16 clean vr edges after pd or requal |
 | nov | d32 rel p1 p1x p1b p1bx p2a p2b stb vdd vss | p1/p1b toggle on each d32 rising edge and drive the masters' NMOS gates, p1x/p1bx (their complements) the PMOS gates; rel low holds p1=1, p1b=0, p2a=p2b=stb=0 |
 | dspd | vr p1 p1x p1b p1bx p2a p2b va vb vdd vss | C1 tracks vr while p1 is high (p1x low), samples at its fall; p2a moves C1 to the slave on va; p1b, p1bx, C2, p2b and vb likewise |
-| cmp | va vb stb hold_ref pd out ref_sign vdd vss | clocked comparator with a switched-capacitor reference of alpha x the held sample; pd opens its supplies and presets its latches |
+| cmp | va vb stb pol hold_ref pd out ref_sign polr vdd vss | clocked comparator with a switched-capacitor reference of alpha x the held sample; takes pol and hold_ref on its strobe's fall and gives polsw polr; its reference comes from the second strobe after hold_ref falls, and out keeps the decision of the last strobe before hold_ref rises; pd opens its supplies and presets its latches |
 | gm | va vb c0 c1 c2 c3 c4 c5 hold vctrl vbm vdd vcc vss | current into vctrl is +Gm (va - vb), Gm = Gu (16 + c3..c0) 2^(c5 c4); hold high: output high-Z |
 | lpf | vctrl preset vmid vdd vss | series R and C from vctrl to vss (C2 is Gm's and the VCO's own capacitance at vctrl); preset high ties vctrl to vmid |
 | vco | vctrl b0 b1 b2 b3 b4 pd vbt tp tn ct vdd vcc vss | frequency rises with vctrl and with the band code b4..b0; the coil joins tp, tn, ct outside |
 | coil | tp tn ct vss | pi model, about 200 pH differential, Q 10 at 19.2 GHz |
 | obuf | tp tn outp outn vbt vcc vss | CML buffer into 100 fF per side (the load is the bench's) |
 | div1 | tp tn rst d2p d2n vbt vbr vcc vss | input buffer and first CML /2; rst high holds its preset |
-| polsw | d2p d2n pol rst d2sp d2sn vbt vbr vdd vcc vss | crossing switch; pol retimed by a CML flop on d2; rst high makes the retiming latches follow pol |
+| polsw | d2p d2n pol rst d2sp d2sn vbt vbr vdd vcc vss | crossing switch; pol (cmp's polr) retimed by a CML flop on d2; rst high makes the retiming latches follow pol |
 | div2 | inp inn rst outp outn vbt vbr vcc vss | CML /2 with preset; parameter `k` = tail current in units of 100 uA |
 | c2c | inp inn d16 vbt vdd vcc vss | CML to CMOS at 1.2 GHz |
 | tspc2 | d16 rst d32 vdd vss | TSPC /2 with preset (rst high) |

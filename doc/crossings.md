@@ -30,8 +30,8 @@ each figure of a column comes from the run folder runs/cross/crossings/COLUMN/BE
 column is the same benches at typ, run beside them on the same cells). A figure marked s comes
 from a hand copy of the deck with `.options rshunt=1e12` (runs/cross/hand/BENCH_rshunt), and one
 marked f from the log of a run that failed. "stops" means the bench gave no such figure. The
-comparator's alpha was run again after its capacitors changed (BR-17), in
-runs/lead2/cmpfit/COLUMN.
+comparator's cmp_fit was run again on the cell as it now stands, with its strobe from nov, in
+runs/crosscmp/COLUMN (typ in runs/blocks2_typ).
 Limits are the specification's rows or the architecture's block budgets. Gm's code must span
 0.04 to 0.26 mS, and lpf's R and C are their nominal values.
 
@@ -53,7 +53,7 @@ Limits are the specification's rows or the architecture's block budgets. Gm's co
 | nov | nov | i_nov_ua | <= 300 uA | 267.7 | 240.5 s | 276.6 | 245.5 | 293.8 |
 | dspd | dspd | kt_mv_per_ps | works | 10.84 | 9.557 s | 8.12 | 9.199 | 11.6 |
 | dspd | dspd | linear_range_ps | works | 20 | 40 s | 80 | 40 | 20 |
-| cmp | cmp_fit | alpha | about 0.45 (BR-17) | 0.4501 | 0.4659 | 0.4499 | 0.4481 | 0.4515 |
+| cmp | cmp_fit | alpha | about 0.44 (BR-17) | 0.4355 | 0.4325 | 0.4442 | 0.4402 | 0.4378 |
 | cmp | cmp_fit | decisions | 4 right | 4 | 4 | 4 | 4 | 4 |
 | gm | gm_sweep | gm_ms_c0 | <= 0.04 mS | 0.02811 f | 0.02483 f | 0.02941 | 0.02723 | 0.02784 f |
 | gm | gm_sweep | gm_ms_c63 | >= 0.26 mS | 0.4317 f | 0.3825 f | 0.4483 | 0.4118 | 0.4295 f |

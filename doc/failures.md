@@ -205,6 +205,48 @@ block's list.
   (the same 11.2 fF load), alpha 0.450, 0.449 and 0.443, which trims to 11.23, 10.37 and
   9.00 MHz with 62.6, 62.2 and 56.0 deg (runs/lead2/blocks2_typ, blocks2_slow, blocks2_fast).
   cmp_fit's ramp moved to 0.58 to 0.33 of the step, since the old one ended at 0.45.
+- **The cell decided at every strobe and held each decision only to the next.** The logic reads
+  cmpo three clk_log cycles after pol, so it took the strobe 22 to 24 comparisons after the step,
+  against a reference held as hold_ref fell 2 to 4 comparisons after it; the logic's bench, whose
+  comparator counted 16 d32 periods from the step, did not show it. With the cell's behaviour in
+  the bench the cold starts trimmed to codes 10 to 17 at typ (5.70 to 7.12 MHz), 3 to 9 at slow
+  (5.40 to 7.03 MHz) and 0 to 3 at fast (48.5 to 52.1 deg) for pol path delays of 0 to 3.33 ns
+  (hand run runs/logic_step1). Fix: the cell takes pol and hold_ref on its strobe's fall and
+  gives polsw the retimed pol, so the step lands on the next C2 sample; its reference comes from
+  the second strobe after that and its residual from the last before hold_ref rises, which the
+  logic now raises exactly two cycles after pol.
+- **The front's auto-zero opened with the step**, so the front (6 uA a side) was still following
+  it when the preamp stored its output, and the reference read low. Fix: the front's auto-zero
+  opens as the reference strobe rises and the preamp's as it falls, between vb's and va's
+  updates.
+- **nov's strobe is a runt at slow** (0.35 ns wide at half supply, peaking at 0.96 to 0.98 V of
+  1.14 V). The StrongARM's tail, clocked by stb itself, never fired there, the old cell's latch
+  clock alike, and the new flops' masters did not flip through two small inverters; the cell's
+  own benches had used a 0.8 ns full-swing strobe. Fix: stb drives one inverter and skb and stbb
+  are rebuilt from it; the latch runs from a one-shot fired by the gated strobe (0.4 to 1 ns);
+  cmp_fit takes its strobe from nov on a tspc2.
+- **The latch settles up to 0.2 ns after nov's strobe falls**, so ref_sign, latched to the end of
+  the first whole strobe, missed it (ref_sign 0 in cmp_fit at typ). Fix: ref_sign follows q until
+  the second strobe rises.
+- **The window's clocked inverters on stb raced skb and stbb**, three stages later: n4 fell with
+  the first strobe. Fix: every clocked stage takes skb and stbb.
+- **The delayed compare enable landed on the next strobe's rise at typ** and cut it short. Fix: no
+  delay; ces rises in the gap after the reference strobe, 2.5 ns before the first decision.
+- **Four inverters on stb lowered its peak at slow from 0.96 to 0.84 V.** Fix: one, 0.6/1.2 um.
+- **polr came 0.34 ns after the strobe's fall at slow**, where the swap and the dividers need
+  0.5 to 1 ns before the C2 edge that is to carry the step (a direct sweep of pol's arrival).
+  Fix: polr's slave opens on the first inverter after stb, and its driver is 4 and 2 um.
+- **dspd_step needs a running strobe**, since hold_ref reaches the cell only through it. Raised
+  2 ns before the second step, hold_ref put the cell back into auto-zero during that step, and
+  raised at 26.3 ns it moved vb's last samples of the first. Fix: hold_ref rises at 30 ns as
+  before and the second step comes two reference periods later (45.28 ns). The operating point
+  then went to NaN in the bias cell's HBTs at slow. Fix: a .nodeset on the comparator's latches.
+- **The typ fit's slave delay moved from 0.04 to 0.85 ns** with this cell (runs/blocks_typ,
+  blocks2_typ). The bench takes the slave's first crossing of half its update: a 13 mV switching
+  spike 45 ps after the sample crossed it before, and now stops 0.9 mV short, so va's crossing is
+  its 12 mV jump when p1 rises, 40 ps after p2a falls in dspd_step's ideal phases. Neither is the
+  slave's settling. The typ bandwidth went from 11.23 to 11.79 MHz, and the logic's acquire
+  time-out case to 12.70 MHz. Open (slave-delay).
 
 ## vco, coil, obuf
 - **The first tank ran at 23.1 GHz at band 16.** Fix: bank and tank capacitance resized.

@@ -148,14 +148,18 @@ starts or returns, and clk_log then rises every eighth comparison.
 | comparisons | | V_R edges in the interval (0 while ref_on is False) |
 | clk_log_edges | | clk_log rising edges in the interval |
 | cmp | | (strobe index, out, ref_sign) of every strobe in the interval |
+| strobes | | va - vb at every strobe in the interval |
 
-The comparator is strobed after each slave update and compares va - vb with its held reference.
-Its out is 1 when va - vb is above the reference plus the offset. The strobe index counts slave
-updates from samples taken after the last pol change (0 for a sample taken before it). Strobe 2,
-the first after both slaves have taken the step, holds alpha times va - vb as the reference and
-sets ref_sign to that sample's sign. The residual is read at strobe 16, two clk_log cycles after
-the step. When out equals ref_sign the residual is still larger than alpha times the reference,
-so the loop is slower than the target and the bit is kept.
+The comparator is strobed after each update of vb's slave (a C2 sample) and compares va - vb
+with its held reference. Its out is 1 when va - vb is above the reference plus the offset. The
+strobe index counts slave updates from samples taken after the last pol change (0 for a sample
+taken before it). The comparator takes pol on the strobe's fall after a C1 sample, so the step
+lands on a C2 sample (`plant.step_pol` steps the plant so), and the strobes carry odd indices.
+Strobe 3, the first after both slaves have taken the step, holds alpha times va - vb as the
+reference and sets ref_sign to that sample's sign. The residual is read at strobe 15, the last
+before hold_ref rises two clk_log cycles after the comparator took pol. When out equals
+ref_sign the residual is still larger than alpha times the reference, so the loop is slower than
+the target and the bit is kept.
 
 ## Figures of the test loop
 
@@ -164,5 +168,5 @@ linear range 40 ps, r 0.29, slave delay 0.3 ns, K_VCO 500 MHz/V, geometric Gm co
 0.04 mS in 6.2 % steps, R 2 kohm, C 45 pF, C2 0.5 pF). Band 16 trims to code 16: 9.76 MHz, PM
 64.8 deg, crossover 6.62 MHz. With the slave delay at 0.6 ns and Gm set for exactly 10 MHz, PM is
 64.1 deg (60.5 deg with R and C 10 % low) and the crossover 6.66 MHz. The residual ratio at
-10 MHz, and so alpha, is about 0.47 with the reference taken at strobe 2, where each slave holds
-only 1 - r of the step.
+10 MHz, and so alpha, is about 0.47 with the reference taken at strobe 3 and the residual at
+strobe 15.

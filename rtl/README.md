@@ -26,7 +26,7 @@ The Gm code width is the parameter GM_BITS (default 6) of thelva_logic, sequence
 | por_n | in | power-on reset, low active, asynchronous |
 | clk_log, pclk | in | logic clock, host clock |
 | cclk, q[2:0] | in | tspc8: gated count clock (q2) and its state |
-| cmpo, ref_sign | in | cmp: residual beyond alpha of the reference (held from one residual strobe to the next), sign of the reference |
+| cmpo, ref_sign | in | cmp: residual beyond alpha of the reference, kept from the last strobe before hold_ref rises until the next trim step; sign of the reference |
 | standby | in | host standby request |
 | addr[3:0], wdata[7:0], we | in | host register port on pclk |
 | band[4:0] | out | VCO bank code b4..b0 (frequency rises with the code) |
@@ -37,10 +37,10 @@ The Gm code width is the parameter GM_BITS (default 6) of thelva_logic, sequence
 | rel | out | NOV release, high to run |
 | hold | out | Gm output high-Z; also forced by the watchdog |
 | preset | out | vctrl tied to vmid |
-| pol | out | trim step, each change adds one VCO cycle |
+| pol | out | trim step, taken by cmp on its strobe and passed to polsw; each change adds one VCO cycle |
 | gate, crst | out | tspc8 count gate and clear |
 | requal | out | ckdiv requalify, a pulse of five pclk periods after a reference loss |
-| hold_ref | out | cmp tracks while high, takes the reference as it falls |
+| hold_ref | out | cmp auto-zeroes while high; it falls with pol and rises two cycles later, the window in which cmp takes its reference and residual |
 | rdata[7:0] | out | register read data, combinational from addr |
 
 Every output has a defined value from the moment por_n is low, with no clock running.
@@ -57,7 +57,7 @@ after the gate closes, when the counter is static.
 | band search | about 870 | rst low, so the dividers run. Each bit from 4 down sets a trial code, settles for 8 and counts over 75. The bit stays when the count is not above target. The result is then counted over 188, and so is its neighbour on the target's side (below when the result reads high, above when it reads low). The nearer of the two is kept |
 | close | 5 | rst high for 4, then rst low and rel high on one clk_log edge, which ckdiv places after a V_R falling edge. Preset and hold fall on the next edge |
 | acquire | up to 2 windows of 75 | Acquired at a count within 1. After two misses the other bracketing band is tried once (vctrl back to vmid for 75, then close again). A second time-out is a loss of lock. An end band on the far side of the target sets band_oor instead (Special cases) |
-| Gm trim | GM_BITS x 67 | trim_done is cleared with the start code. Each bit from the MSB sets a trial code with hold_ref high and settles for 60. Then pol toggles and hold_ref falls half a cycle later. cmpo is read as it stands three cycles after pol, and the bit stays when it says the loop is still too slow. hold_ref rises once the bit is decided. trim_done is set when the LSB is decided |
+| Gm trim | GM_BITS x 67 | trim_done is cleared with the start code. Each bit from the MSB sets a trial code with hold_ref high and settles for 60. Then pol toggles and hold_ref falls on the same edge, and hold_ref rises two cycles later. cmpo is read as it stands three cycles after pol, and the bit stays when it says the loop is still too slow. trim_done is set when the LSB is decided |
 | lock | 3 windows of 150 | locked after three windows whose summed error stays within 1 |
 
 With the corner fits this takes 25.64 us from reset, or 22.91 us when the result's count is
@@ -81,14 +81,15 @@ time-out would only delay the other band: with four windows the bench's time-out
 31.44 us, because the time-out and the 1 us return to vmid come on top of a normal cold start.
 With two it locks at 28.95 us (29.23 us with the search of the previous build).
 
-The residual must be taken two logic cycles after the step reaches the divider, not after pol
-leaves the logic. The delay from pol to the first d32 edge that carries the step (the crossing
-switch, its retiming on d2 and the dividers) is not fixed, and each comparison the loop loses
-moves the trimmed code by about three codes. The comparator therefore counts 16 d32 periods from
-that edge, strobes its residual there and holds the decision on cmpo until the next step. The
-logic reads cmpo three cycles after pol, after the latest such strobe for a delay of up to
-3.3 ns, and keeps hold_ref low until then, because the comparator takes no decision while it
-auto-zeroes.
+The residual must be taken two logic cycles after the step reaches the divider, whatever the
+path from the logic. The comparator therefore times the trim from its own strobe, which follows
+each update of vb's slave. It takes pol and hold_ref on the strobe's fall after a C1 sample and
+passes the retimed pol (polr) to the crossing switch, so the step reaches the divider for the
+next C2 sample. Its reference comes from the second strobe after that, once vb's slave has taken
+the step twice and va's once, and its residual from the last strobe before hold_ref rises. With
+hold_ref low for exactly two cycles that is the eighth strobe, two logic cycles after the step.
+The comparator keeps that decision on cmpo until the next trim step, and the logic reads it
+three cycles after pol.
 
 The trim's plausibility check uses ref_sign. The first bit records the sign of its reference. A
 later bit whose reference has the other sign is stepped again once, and a second disagreement is
@@ -158,7 +159,13 @@ sequencer takes it, so writes that come closer together than a clk_log cycle are
   cclk has no edges.
 - The count and q[2:0] are read through synchronisers three cycles after the gate closes, when
   they are static.
-- hold_ref leaves a falling-edge flop of clk_log: a half-cycle path from the sequencer.
+- pol and hold_ref leave flops on the same clk_log edge, and the comparator takes both on one
+  strobe fall, about 1.7 ns after the V_R falling edge that clocks clk_log. They must reach it
+  less than 0.2 ns apart and not within 0.2 ns of that fall, or the pair splits over two strobes
+  and the reference and residual move against the step. Outside that window every arrival lands
+  the step on the next C2 sample, with polr 1.33, 1.19 and 1.44 ns at least ahead of it at typ,
+  slow and fast (`benches/pol_retime.sp`, eight arrivals over a reference period, runs/retime).
+  The logic's flow, not built yet, is to hold this path.
 - cmpo is read through its synchroniser three cycles after pol, when the comparator holds it.
 - hold (watchdog), pdr (standby pin) and requal are combinations of flops of different domains
   driving analog pins.
@@ -184,9 +191,13 @@ sequencer takes it, so writes that come closer together than a clk_log cycle are
   the cold start does not lock or a wake does not settle within 10 us.
 
 The bench models ckdiv (clk_log after 18 V_R edges, cleared by pdr or requal), the tspc8 counts
-and the comparator's output stage: the plant's last strobe within 16 comparisons of the step,
-taken in the direction of its reference and held. It checks the release order at every release
-and standby entry, and that hold_ref is low at every residual strobe. The host port is driven
+and the comparator as the cell is built. pol and hold_ref reach it pol_delay comparisons after
+the clk_log edge that sent them, and it takes them on the strobe's fall after the next C1
+sample, so the plant takes the step on the following C2 sample. It holds alpha times the second
+strobe's va - vb as its reference, decides from the third strobe on, the third giving ref_sign,
+and keeps on cmpo the decision of the last strobe before its hold_ref rises. The bench checks the
+release order at every release and standby entry, that hold_ref falls on pol's edge and rises
+two cycles later, and that the kept decision is the eighth strobe's. The host port is driven
 while the loop keeps stepping, since a stopped clk_log is a reference loss to the watchdog.
 
 A lock is judged as the specification asks of the loop, never against the trim's own code:
@@ -202,6 +213,7 @@ A lock is judged as the specification asks of the loop, never against the trim's
 | case, on each corner's fit | checks |
 |---|---|
 | cold start | a lock as above |
+| cold start with pol and hold_ref reaching the comparator 0 and 3.33 ns after their edge | a lock as above |
 | bank shifted so that band 0 stays 50 MHz above the target at Gm's lowest vctrl, and band 31 50 MHz below at its highest | band_oor at the end band, stopped with hold and rst high |
 | bank shifted so that band 0 reaches the target at 0.3 V, and band 31 at 0.9 V | a lock as above in that band, no band_oor |
 | bands 30 MHz apart, the target 5 and 25 MHz below band 16 | a lock as above |
@@ -212,7 +224,7 @@ A lock is judged as the specification asks of the loop, never against the trim's
 | VCO shifted by 0.1 to 0.9 and 0.95 band step | a lock as above |
 | 16 release phases, -150 to +150 ps | a lock as above |
 | acquire time-out: the searched band flat 70 MHz above the target, its lower neighbour 100 MHz below | the other band tried once, a lock as above in it |
-| trim step of -52 ps; pol path delay 0, 1.67 and 3.33 ns | a lock as above |
+| trim step of -52 ps; pol and hold_ref reaching the comparator 0, 1.67 and 3.33 ns after their edge | a lock as above |
 | drift past the band's reach with control bit 0 set | lol and a halt, then a host restart clears lol and locks |
 | reference stopped 10 us while locked | hold kept, lol and ref_lost readable while stopped, codes intact, relock without a search |
 | reference stopped in standby, then the pin released | lol and ref_lost readable 3 us after the pin with hold kept, relock without a search once it returns |
@@ -224,30 +236,33 @@ A lock is judged as the specification asks of the loop, never against the trim's
 | standby at each step | whole cold start when trim_done was clear, restart from held codes when set |
 | wake from 64 restart phases | within 2 ps of the locked error 1.5 us after the pin, no search, codes kept, no lol |
 
-On the corner fits the bench runs 72 cases in about three minutes on one core, with 10 misses
-(runs/lead2/logic_run, fits of this build with the VCO's shape bands on a 0.05 V axis and
-alpha about 0.45). Every cold start locks at 25.64 us in the band nearest at vmid, at 11.23,
-10.37 and 9.00 MHz (typ, slow, fast), with the phase error on the plant's lock place (68.46,
-85.21 and 56.42 ps). Every miss is a trim whose lock point sits away from the corner's own
+On the corner fits the bench runs 78 cases in about three minutes on one core, with 11 misses
+(hand run runs/logic_final2, on the fits that the blocks bench wrote with the comparator as
+built). Every cold start locks at 25.64 us in the band nearest at vmid, at 11.79, 10.61 and
+9.08 MHz (typ, slow, fast), with the phase error on the plant's lock place (68.46, 85.20 and
+56.42 ps), and trims to the same code with pol and hold_ref reaching the comparator 0 or
+3.33 ns after their edge. Every miss is a trim whose lock point sits away from the corner's own
 band near vmid:
 
 | case | result |
 |---|---|
-| typ, band 0 reaching at 0.3 V | Gm code 34, 5.35 MHz |
-| typ, band 31 reaching at 0.9 V | Gm code 43, 24.43 MHz |
-| slow, band 0 reaching at 0.3 V | Gm code 36, 6.66 MHz |
-| slow, band 31 reaching at 0.9 V | Gm code 63, 26.44 MHz, 54.7 deg |
-| fast, band 0 reaching at 0.3 V | Gm code 39, 4.32 MHz, 46.1 deg |
-| fast, band 31 reaching at 0.9 V | Gm code 17, 13.46 MHz |
-| typ, VCO shifted by +0.10 band step | band 17, Gm code 26, 13.19 MHz |
-| typ, VCO shifted by +0.20 band step | band 17, Gm code 24, 13.84 MHz |
-| fast, 30 MHz steps, target 5 MHz below band 16 | Gm code 34, 12.03 MHz |
-| fast, drift past the band's reach, searched again | band 8, Gm code 33, 17.03 MHz |
+| typ, band 0 reaching at 0.3 V | Gm code 34, 5.45 MHz |
+| typ, band 31 reaching at 0.9 V | Gm code 46, 29.14 MHz, 49.7 deg |
+| slow, band 0 reaching at 0.3 V | Gm code 36, 6.65 MHz |
+| slow, band 31 reaching at 0.9 V | Gm code 63, 26.38 MHz, 54.8 deg |
+| fast, band 0 reaching at 0.3 V | Gm code 40, 4.42 MHz, 47.1 deg |
+| fast, band 31 reaching at 0.9 V | Gm code 17, 12.80 MHz |
+| typ, VCO shifted by +0.10 band step | band 17, Gm code 27, 14.16 MHz |
+| typ, VCO shifted by +0.20 band step | band 17, Gm code 26, 15.89 MHz |
+| typ, acquire time-out, the other band | band 16, Gm code 12, 12.70 MHz |
+| fast, 30 MHz steps, target 25 MHz below band 16 | band 15, Gm code 31, 7.95 MHz |
+| fast, drift past the band's reach, searched again | band 8, Gm code 33, 16.04 MHz |
 
 In each of them the logic locks in the right band and sets no band_oor, so the search and the
-out-of-range check are sound there, and the plant's own successive approximation
-(`model.plant.sar_trim`) ends on the same codes. The residual is biased by the VCO's curve. The
-step lifts vctrl by Gm's current through R, and the loop pulls back at the curve's chord over
+out-of-range check are sound there. The typ fit's slave delay now reads 0.85 ns, where it read
+0.04 ns (Design failures, cmp), which lifts the typ bandwidths, and the time-out case's band 16
+is the eleventh miss. In the other ten the residual is biased by the VCO's curve. The step lifts
+vctrl by Gm's current through R, and the loop pulls back at the curve's chord over
 that lift rather than at the slope where it locks. Near the ends of vctrl the slope changes
 steeply (on the fits before the finer axis the chord read 311, 337, 178 and 388 MHz/V where the
 slope at lock is 216, 280, 319 and 107 MHz/V), and near vmid the varactor's slope steps between
@@ -256,6 +271,6 @@ another slope. The step is one VCO cycle and always late, and no change of the t
 hold or alpha serves every point (Design failures, Logic); the remedy is a VCO whose slope
 stays even over vctrl.
 
-The planted fault `tests/faults/logic_sar_sign.patch` inverts the trim's decision. On a copy it
-raises the bench's failures from 4 to 52 of 72 on the fits before the finer VCO axis, with the
-trims at code 63 or 0 (62.45 MHz and 20.3 deg on the typ cold start, runs/logic2/fault_sar_sign).
+The planted fault `tests/faults/logic_sar_sign.patch` inverts the trim's decision. On a copy of
+this build it raises the bench's failures from 11 to 58 of 78, with the typ cold start trimmed to
+code 63 (48.78 MHz and 28.1 deg, hand run runs/faultcopy).
