@@ -68,7 +68,8 @@ doc/design_review.rst with the bench that made each. Each block's shortest bench
 by hand at four crossings of the corners (slow devices cold, fast devices hot at low supply, and
 the passives and HBTs against the MOS corner). The bias cell's tail current moves from 57 to
 153 uA over them, which costs the output swing at slow_cold (332.5 mVppd) and stops the VCO
-bench at fast_hot. The table, the misses and their causes are in doc/crossings.md.
+bench at fast_hot; it stops the same way with fast devices hot at the high supplies (vdd 1.26 V,
+vcc 2.625 V). The table, the misses and their causes are in doc/crossings.md.
 
 ## Two commands
 

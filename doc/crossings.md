@@ -94,9 +94,11 @@ on an earlier revision of the cell. The crossings add them instead: 57.0 uA at s
 - At fast_hot the vco bench stops at its first time step ("temperature limiting function
   received NaN", then timestep too small at the VCO's base-bias sink XQS). At the operating point
   XQS sits at VCE 0.12 V, because its 4 kohm collector resistor drops 1.1 V at the higher
-  current and vcc is only 2.375 V, and div1's tails sit at 0.02 to 0.04 V. A 2 kohm XRSC lets one
+  current, and div1's tails sit at 0.02 to 0.04 V. A 2 kohm XRSC lets one
   point run (band 0 at 0.6 V: 18.67 GHz, 834 mVppd, runs/cross/small/vco_fh), but div1 stays
-  saturated, so the cell was left as it is (crossing-vco-hot).
+  saturated, so the cell was left as it is (crossing-vco-hot). The high supplies do not save it:
+  with fast devices hot at vdd 1.26 V and vcc 2.625 V (ff, bcs, 125 C) the VCO bench fails the
+  same way, time step too small at XQS.
 - The divider chain's deck runs from its own 100 uA reference, so it does not see this spread.
   div1 with the real bias line is exercised only inside the vco bench.
 
