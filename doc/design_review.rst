@@ -232,8 +232,9 @@ Review of the plan
        low.
      - partly shown (attempt 2): va and vb drive capacitors into summing nodes that a feedback
        stage holds, so the load is 12.8 and 13.5 fF with hold_ref low and high at typ (11.9 to
-       14.5 fF over the corners), alpha 0.253 by capacitor ratio; the offset is 8.1 mV at 3 sigma
-       from 16 samples at typ (limit 5 mV), set by the preamp pair and the latch (open).
+       14.5 fF over the corners), alpha 0.442 from its decisions at typ (0.584 by capacitor
+       ratio); the offset is 5.94 mV at 3 sigma from 16 samples at typ (limit 5 mV,
+       runs/cmpb/typ), set by the preamp pair and the latch (open).
    * - BR-12 loop bench cannot fit CI
      - About 72 minutes a corner at 17 s per simulated ns.
      - high
@@ -722,8 +723,9 @@ figures and met both rows (runs/cmp/signoff_typ, signoff_slow, signoff_fast).
      - shown at typ: the loop's standby 33.9 uA (bias 21.2, comparator 7.8, VCO 2.7, rbuf 1.3,
        Gm 0.7 uA, the rest under 0.1 uA each) over two windows within 2 % at 120 ns, vctrl held
        on C (hand run runs/lead/t5; the same in the clean-clone CI run of 87a5e6d); Gm alone
-       35.5 nA (runs/gm/standby_typ_r17b), the comparator alone 0.010 uA with its strobes
-       stopped (runs/cmp), and 7.8 uA in the loop, not traced yet (cmp-standby)
+       35.5 nA (runs/gm/standby_typ_r17b), the comparator alone 0.0066 uA with its strobes
+       stopped (runs/cmpb/typ), and 10.4 uA in the loop with its pol and hold_ref flops
+       (runs/loop_start), not traced yet (cmp-standby)
    * - Trim read off the step
      - The cell decided every strobe; the logic read strobes 22 to 24: 5.4 to 7.1 MHz.
      - high
