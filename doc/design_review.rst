@@ -724,8 +724,8 @@ figures and met both rows (runs/cmp/signoff_typ, signoff_slow, signoff_fast).
        Gm 0.7 uA, the rest under 0.1 uA each) over two windows within 2 % at 120 ns, vctrl held
        on C (hand run runs/lead/t5; the same in the clean-clone CI run of 87a5e6d); Gm alone
        35.5 nA (runs/gm/standby_typ_r17b), the comparator alone 0.0066 uA with its strobes
-       stopped (runs/cmpb/typ), and 10.4 uA in the loop with its pol and hold_ref flops
-       (runs/loop_start), not traced yet (cmp-standby)
+       stopped (runs/cmpb/typ), and 7.93 uA in the loop (33.99 uA in all, clean-clone CI run of
+       1cc81bb), not traced yet (cmp-standby)
    * - Trim read off the step
      - The cell decided every strobe; the logic read strobes 22 to 24: 5.4 to 7.1 MHz.
      - high

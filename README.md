@@ -48,11 +48,11 @@ Figures marked "pending" stand in `signoff/pending` with their reasons.
 | band_overlap | >= 20 % | 72.8 % typ, 71.6 slow, 73.3 fast | the same runs |
 | out_swing | >= 400 mVppd | 573 mVppd typ, 593 slow, 598 fast | the same runs |
 | band_reach (the project's own row) | >= 100 MHz | 140 MHz typ, 148 slow, 128 fast | the same runs |
-| lock_freq_typ, lock_phase_typ | <= 100 ppm, <= 25 % | 49.40 ppm over the last 16 comparisons; the last 8 errors within 8.22 % of the start; the start 25.53 and 25.43 ps for 25 ps, V_R's first placed edges +0.09 and +0.76 ps from its settled cycle, the hold at 5.6 ppm (d32) and -10.3 ppm (tank), the held detector at 25.33 ps against its comparisons' 25.49 ps, Gm code 27 from the model's trim; the error undershoots after the release (BR-16) | whole transistor loop at typ, 3 held and 37 more reference cycles: the clean-clone CI run of d6113de (its typ loop bench); doc/plots/lock_typ.png from the same run, with the model from the same start |
-| lock_freq, lock_phase | the same at every corner | slow: 21.75 ppm, 5.30 %, the start 24.95 and 24.98 ps for 25 ps, the held detector at 24.97 ps against its comparisons' 24.97 ps; fast: 71.58 ppm, 14.18 %, the start 25.35 and 24.80 ps; the ten-cycle transistor runs start at 9.56/9.34 ps (slow) and 9.89/9.87 ps (fast) for 10 ps and correct with the right sign (20 comparisons each) | two-run form (settling run with the oscillator and dividers fitted, placed at its own pause; ten reference cycles on transistors), the clean-clone CI run of d6113de; by hand the same to within 0.9 ppm (runs/lead2/loop_slow, loop_fast) |
-| power | <= 60 mW at typ | 38.99 mW over the last 16 comparisons | the same typ run |
-| standby | <= 200 uA at typ | 33.85 uA: bias 21.2, comparator 7.8, VCO 2.7, rbuf 1.3, Gm 0.7, the rest under 0.1 each; vctrl held on C | the loop bench's transient into standby, two 10 ns windows within 2 % at 120 ns, beside the same typ run |
-| model_match | <= 20 % | pending: 66.70 % at typ; 102.37 % (settling run) and 333.53 % (ten-cycle run) at slow; 64.79 % and 336.94 % at fast; the transistor runs move well ahead of the model after Gm's release, which kicks vctrl (BR-16, three recorded attempts) | each run against the model fitted from the loop bench's own block runs, started as the run starts (`model.held_phase_step`), the clean-clone CI run of d6113de |
+| lock_freq_typ, lock_phase_typ | <= 100 ppm, <= 25 % | 54.59 ppm over the last 16 comparisons; the last 8 errors within 9.94 % of the start; the start 25.46 and 25.39 ps for 25 ps, V_R's first placed edges +0.09 and +0.76 ps from its settled cycle, the hold at 7.3 ppm (d32) and -9.9 ppm (tank), the held detector at 25.29 ps against its comparisons' 25.45 ps, Gm code 25 from the model's trim on the loop bench's own block runs; the error undershoots after the release (BR-16) | whole transistor loop at typ, 3 held and 37 more reference cycles: the clean-clone CI run of 1cc81bb (its typ loop bench); doc/plots/lock_typ.png from the clean-clone CI run of d6113de, on the comparator before its pol and hold_ref flops, with the model from the same start |
+| lock_freq, lock_phase | the same at every corner | slow: 23.85 ppm, 4.95 %, the start 24.95 and 24.97 ps for 25 ps, the held detector at 25.21 ps against its comparisons' 24.97 ps; fast: 69.79 ppm, 12.95 %, the start 25.33 and 24.80 ps; the ten-cycle transistor runs start at 9.57/9.34 ps (slow) and 9.88/9.84 ps (fast) for 10 ps and correct with the right sign (20 comparisons each) | two-run form (settling run with the oscillator and dividers fitted, placed at its own pause; ten reference cycles on transistors), the clean-clone CI run of 1cc81bb |
+| power | <= 60 mW at typ | 38.96 mW over the last 16 comparisons | the same typ run |
+| standby | <= 200 uA at typ | 33.99 uA: bias 21.2, comparator 7.9, VCO 2.7, rbuf 1.3, Gm 0.7, the rest under 0.1 each; vctrl held on C | the loop bench's transient into standby, two 10 ns windows within 2 % at 120 ns, beside the same typ run |
+| model_match | <= 20 % | pending: 66.58 % at typ; 102.01 % (settling run) and 322.53 % (ten-cycle run) at slow; 69.46 % and 339.81 % at fast; the transistor runs move well ahead of the model after Gm's release, which kicks vctrl (BR-16, three recorded attempts) | each run against the model fitted from the loop bench's own block runs, started as the run starts (`model.held_phase_step`), the clean-clone CI run of 1cc81bb |
 | bandwidth | 8 to 12 MHz | 11.793 typ, 10.614 slow, 9.084 fast | model after the logic's trim with the comparator as built (codes 27, 19 and 14, alpha 0.436, 0.440 and 0.438), the blocks bench's own command by hand on this build (`python3 benches/blocks.py --corner CORNER --save`, runs/blocks2_typ, blocks2_slow, blocks2_fast) |
 | phase_margin | >= 55 deg | 60.45 typ, 63.79 slow, 57.37 fast | the same runs, with Gm's own pole and no drawn C2 (BR-18) |
 | cold_lock, wake | <= 30 us, <= 1.5 us | 25.64 us at each corner; 0.573, 0.760, 0.520 us | the logic around the model on each run's own fit, the same runs |
@@ -137,4 +137,5 @@ run repeated the power-up. The clean-clone CI run of f738e1e took 101 min 19 s o
 (signoff's spec stage 92 minutes, its faults 8.5), with a hand typ loop run beside it for its
 first 50 minutes; the typ bench there gave the same figures as the hand run runs/lead/full. The clean-clone CI run of d6113de took 107 min 53 s on 8 cores with nothing beside it
 (spec stage 91 minutes, faults 16.5 with the filter fault's blocks bench at three corners), over
-the 105-minute budget.
+the 105-minute budget. The clean-clone CI run of 1cc81bb took 47 min 56 s on 8 cores with nothing
+beside it (spec stage 41 minutes, faults 6.7).
