@@ -370,7 +370,6 @@ module sequencer #(
           end
 
           S_TRIM_DECIDE: begin
-            hold_ref <= 1'b1;
             if (sign_known && ref_sign != expected_sign && !repeated) begin
               // A reference of the other sign is taken again once; if it repeats, it stands.
               repeated <= 1'b1;
